@@ -1,0 +1,72 @@
+# MEELO blocks: ports and conventions
+
+Every leaf block is one hand-written SPICE subcircuit in `blocks/NAME.sp`, with the port order below.
+`blocks/mmd.sp` and `blocks/pll.sp` are the levels above and hold no devices of their own but the
+mixer-switch loads (pll) and the divider's retiming cell (mmd).
+
+## Rules for every block
+
+- Devices: `sg13_lv_nmos`, `sg13_lv_pmos` (1.2 V core devices; `rfmode=1` only for the varactor),
+  `rppd` resistors, `cap_cmim` capacitors, and kit standard cells from
+  `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` where a block says so.
+  No behavioural element (B sources, ideal switches, XSPICE models, ideal R/L/C inside a block,
+  except the coil's pi model, which stands outside the VCO as the kit has no inductor model).
+- Supplies `vdd`, `vss` on every block, last in the port list. `en` low: no static current.
+- Every size has its reason in a short comment beside the device.
+- Control inputs are CMOS levels (0 / vdd). Bit buses are separate ports, LSB first.
+- Simulation cost: the loop deck runs ~700 ns at a 2.4 ps step, and each PSP device costs about
+  8.5 us per Newton iteration. One multi-finger device (`ng=`) is one device; many small parallel
+  instances are many. Keep the transistor count lean (budgets below).
+
+## Bias currents
+
+Every `ib*` pin carries a DC current that the `bias` block sources (PMOS mirror output) into the
+consumer, where it ends in a diode-connected `sg13_lv_nmos` to `vss` (pin voltage ~0.45-0.6 V).
+The consumer mirrors it to the currents it needs. Nominal values at tt:
+
+| bias pin | consumer | current |
+|---|---|---|
+| ib_cp | cp `ib` | 10 uA |
+| ib_vco | vco `ib` | 40 uA |
+| ib_cml0 | div2 `ib` | 10 uA |
+| ib_cml1 | mmd `ib` (mmd_cml) | 10 uA |
+| ib_cml2 | lobuf `ib` | 10 uA |
+| ib_cml3, ib_cml4 | spare, left open at the pll level | 10 uA |
+
+`vmid` = 0.575 V (middle of the tuning window 0.30-0.85 V), a high-impedance reference: it feeds
+gates (CP dummy buffer, force switch) and must not be loaded with more than ~1 uA DC.
+
+## Ports (subcircuit order) and budgets
+
+| file | `.subckt` line | devices | notes |
+|---|---|---|---|
+| bias.sp | `bias en ib_cp ib_vco ib_cml0 ib_cml1 ib_cml2 ib_cml3 ib_cml4 vmid vdd vss` | <= 20 | constant-gm with start-up; starts from a 1 us supply ramp |
+| pfd.sp | `pfd ref fb rst up upb dn dnb win vdd vss` | <= 90 | two sg13g2_dfrbp_1, reset delay 150-300 ps; rst=1 holds up, dn low; win=1 when the cycle's phase error is inside +-2 ns |
+| cp.sp | `cp up upb dn dnb ib trim0 trim1 trim2 fast hold force vmid out vt_lo vt_hi vdd vss` | <= 45 | Icp = 20-40 uA by trim, x4 with fast; dummy branch held at out by a unity-gain buffer; hold: sources off, switches open; force: out tied to vmid; vt_lo/vt_hi comparators at 0.35/0.80 V (CMOS out) |
+| lf.sp | `lf in fast vtune vdd vss` | <= 4 | R1-C1 // C2, then R3-C3; cap_cmim, rppd; fast shorts half of R1 |
+| vco.sp | `vco outp outn vtune band0 band1 band2 band3 park ib en vdd vss` | <= 20 | complementary cross-coupled; 4-bit binary cap_cmim bank, NMOS switches; MOS varactor; the coil is connected outside, across outp/outn |
+| coil.sp | `coil a b vss` | — | pi model: L, series R for Q = 10 at 3.8 GHz, substrate C at each end |
+| div2.sp | `div2 inp inn ip in qp qn ib en vdd vss` | <= 24 | CML master-slave; Q carries a dummy equal to the mmd_cml clock load (below) |
+| mmd_cml.sp | `mmd_cml ckp ckn p modin modout outp outn ib en vdd vss` | <= 40 | first 2/3 cell, CML inside; ckp/ckn CML from div2 I; p, modin CMOS in; modout, outp, outn CMOS out |
+| mmd_cmos.sp | `mmd_cmos ck p modin modout out vdd vss` | <= 26 | static CMOS 2/3 cell |
+| mmd.sp | `mmd ckp ckn p0 p1 p2 p3 sync fdiv ib en vdd vss` | level | mmd_cml (p0) + 3 x mmd_cmos (p1..p3), modulus 16 + P, P = 8 p3 + 4 p2 + 2 p1 + p0; fdiv retimed |
+| lobuf.sp | `lobuf ip in qp qn en ib loip loin loqp loqn vdd vss` | <= 70 | CML to rail-to-rail; each output drives one mixer-switch gate; gate per output retimed on its own falling edge; outputs clamp low when gated |
+
+The mmd_cml clock load, which div2 copies as its Q dummy: each of `ckp`, `ckn` drives the gates of
+`sg13_lv_nmos` totalling W = 8 um, L = 0.13 um (for example two 4 um clock-pair devices).
+
+Mixer-switch load (in `pll.sp`, one per LO output): `sg13_lv_nmos W=16u L=0.13u`, gate on the output,
+drain and source to vss.
+
+## Signal levels
+
+- VCO tank (outp/outn): differential, common mode ~vdd/2, ~0.4-0.5 V peak on each side; div2 takes
+  it DC-coupled.
+- div2 outputs: CML, common mode ~vdd - 0.2 V, >= 0.3 V peak-to-peak on each side, into mmd_cml
+  (I) and lobuf (I and Q).
+- Everything from mmd_cml's outputs on, pfd, cp logic, MASH: CMOS 0 / vdd.
+
+## Frequency plan (at the loop's typical channel)
+
+f_ref = 75 MHz; LO 1.87-1.94 GHz; VCO 3.74-3.88 GHz plus corner margin (bands cover ~3.55-4.1 GHz);
+N = 24.93-25.87; divider moduli 21-29 in use, 16-31 built.
