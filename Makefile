@@ -1,0 +1,43 @@
+# MEELO: receive LO synthesizer. `make loop` runs the closed loop on transistors at one corner;
+# `make test` runs the tests, then the sign-off, then prints what is still pending.
+CORNER ?= tt
+VENV   := .venv
+PY     := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all loop tuning test pytest signoff pending plots loop-swap clean
+
+all: test
+
+$(VENV)/.ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# the whole transistor loop with the MASH RTL in d_cosim, at one corner (about half an hour)
+loop: $(VENV)/.ready
+	signoff sim signoff/meelo.toml loop --corner $(CORNER)
+
+# the range rows' bench (VCO, div2, bias) at one corner
+tuning: $(VENV)/.ready
+	signoff sim signoff/meelo.toml tuning --corner $(CORNER)
+
+pytest: $(VENV)/.ready
+	$(PY) -m pytest -q tests
+
+signoff: $(VENV)/.ready
+	signoff run signoff/meelo.toml
+
+pending:
+	@echo "---- signoff/pending: what is not met or not built yet ----"
+	@cat signoff/pending
+
+test: pytest signoff pending
+
+# plots for docs/plots from the last `make loop` and `make tuning` runs at CORNER
+plots: $(VENV)/.ready
+	$(PY) model/plots.py --corner $(CORNER)
+
+clean:
+	rm -rf build
