@@ -1,16 +1,19 @@
 #!/usr/bin/env python3
 """MEELO loop bench: the whole synthesizer on transistors, with the MASH RTL in ngspice's d_cosim.
 
-Architecture section 6 and design review DR-1, DR-2, DR-8:
-  1. warm-up: operating point, a kick into the tank, 25 ns open loop (CP in hold, PFD in reset);
-     the state at the last tank voltage peak (coil current ~0) becomes the preset of every later run:
-     tank, coil current and div2 latches start running;
-  2. preset: open loop, vtune forced (every loop-filter node starts at the trial voltage, CP in hold),
-     a bracketed search (bisection steps with linear interpolation) until the LO is within 20 ppm of
-     N f_ref, in this same deck, with the same loads and the same TMAX;
-  3. pre-roll: 10 reference cycles in hold with the MASH running, which gives the fdiv edge after them;
-  4. the loop: the same run again, with the first reference edge at that fdiv edge + the static offset
-     + 200 ps, hold and PFD reset released half a reference period before it, then 40 reference cycles.
+Architecture section 6 and design review DR-1, DR-2, DR-8. Every run is the same deck from the same
+start: the operating point with every loop-filter node held at the preset vtune (CP in hold, PFD in
+reset) and a 100 mV kick across the tank, released at t = 0.
+  1. preset: open loop, vtune forced (the filter starts at the trial voltage and the pump is in hold),
+     a secant search on the measured slope (the band stepped if needed) until the LO, measured from
+     the tank's zero crossings after the start-up has settled, is within 20 ppm of N f_ref: in this
+     deck, with these loads and this TMAX;
+  2. the loop: 10 reference cycles of pre-roll in hold with the MASH running (the tank, coil current,
+     div2 latches and bias settle in the first ~30 ns), then the first reference edge at the fdiv
+     edge after them + the static offset + 200 ps (hold and PFD reset released half a reference
+     period before it), then 40 reference cycles. That fdiv edge is predicted from the last preset
+     trial, the same run up to its end: its last fdiv edge plus the twin's moduli times the LO period
+     it measured (the bench prints the prediction's error).
 Judged (DR-1): no cycle slip, every raw phase error inside +-2 ns, and the phase error less the
 modulator's T_LO * sum(y - F/2^20) at the last 4 edges between 0 and the step.
 
@@ -46,13 +49,16 @@ CYCLES = 40                      # reference cycles judged
 PPM_TOL = 20.0                   # preset accuracy (DR-2)
 WINDOW = (0.30, 0.85)            # tuning window of the charge pump
 RAW_WINDOW = 2e-9                # raw phase-error window (DR-1)
-WARMUP = 25e-9
-MEASURE = 12e-9                  # one preset trial: 2 ns settling + 10 ns of zero crossings
-SETTLE = 2e-9
+MEASURE = 40e-9                  # one preset trial: start-up, then 12 ns of zero crossings, which hold
+                                 # at least one fdiv edge (cycles <= 15.5 ns)
+SETTLE = 28e-9                   # tank, div2 and bias settled from the kick (loop bench, tt)
+KICK = 0.05                      # +-50 mV across the tank in the operating point
 MAX_TRIALS = 12                  # preset trials, by count
 BAND_TT = 8                      # band that holds the channel at tt by the VCO's design (blocks/vco.sp)
 BAND_ADDS_CAP = True             # a higher band code adds tank capacitance: lower frequency
 TRIM = 0                         # CP trim code (blocks/cp.sp)
+K_GUESS_PPM_PER_V = 26000.0      # first slope guess: K_VCO 100 MHz/V is 50 MHz/V at the LO, 2.6 %/V
+BAND_STEP_PPM = 16000.0          # one band step at the LO, ~30 MHz at the VCO (blocks/vco.sp)
 
 
 def channel(f_lo):
@@ -127,7 +133,9 @@ class Bench:
         self.f_target = self.n_mean * F_REF
         self.constant_p = constant_p
         self.cells = self.workdir / "loop_cells.spice"
-        self.cells.write_text(assemble(Path(netlist).read_text(), behavioural, self.n_int, self.frac))
+        cells = assemble(Path(netlist).read_text(), behavioural, self.n_int, self.frac)
+        self.cells.write_text(cells)
+        self.lf_nodes = ["vtune", "cpout"] + [f"xpll.xlf.{n}" for n in inner_nodes(cells, "lf")]
         if "mmd" in behavioural:
             # the behavioural divider carries the MASH (one Icarus d_cosim a simulation)
             build_behavioural_mmd(self.workdir)
@@ -198,6 +206,29 @@ def assemble(netlist, behavioural, n_int, frac):
     return "\n".join(parts)
 
 
+def inner_nodes(text, name):
+    """The nodes of a subcircuit that are not its ports (from its element lines)."""
+    m = re.search(rf"^\.subckt\s+{name}\s+(.*?)\n(.*?)^\.ends", text, re.I | re.M | re.S)
+    if not m:
+        raise RuntimeError(f"no subcircuit {name}")
+    head = m.group(1).split()
+    ports = {t.lower() for t in head if "=" not in t}
+    body = re.sub(r"\n\+", " ", m.group(2))
+    nodes = set()
+    for line in body.splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        kind = words[0][0].lower()
+        count = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "e": 4, "g": 4, "f": 2}.get(kind)
+        if kind == "x":
+            count = len([w for w in words[1:] if "=" not in w]) - 1
+        if count is None:
+            continue
+        nodes.update(w.lower() for w in words[1:1 + count])
+    return sorted(nodes - ports - {"0"})
+
+
 def drop_subckt(text, name):
     pattern = re.compile(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", re.I | re.M | re.S)
     return pattern.sub("", text)
@@ -253,69 +284,51 @@ def lo_frequency(raw):
     return 0.5 / period                      # LO = f_VCO / 2
 
 
-def snapshot(raw):
-    """Every node voltage at the last tank voltage peak (coil current ~0 there)."""
-    t, x = tank(raw)
-    peaks = np.nonzero((x[1:-1] > x[:-2]) & (x[1:-1] >= x[2:]))[0] + 1
-    i = peaks[-1]
-    state = {}
-    for name, v in raw.items():
-        m = re.fullmatch(r"v\((.*)\)", name)
-        node = m.group(1) if m else None
-        if node is None or "#" in node or node in ("vdd", "vss", "0", "ref", "hold", "rst"):
-            continue
-        state[node] = float(v[i])
-    return state
+def start(bench, v):
+    """.ic nodes of a run: every node of the loop filter at v, and the tank kicked apart."""
+    ic = {n: v for n in bench.lf_nodes}
+    ic.update({"xpll.tp": 0.6 + KICK, "xpll.tn": 0.6 - KICK})
+    return ic
 
 
-def with_vtune(state, v):
-    s = dict(state)
-    for node in s:
-        if node.startswith("xpll.xlf.") or node in ("xpll.vtune", "xpll.cpout", "vtune", "cpout"):
-            s[node] = v
-    return s
+def preset_search(bench, band):
+    """Secant search on the forced vtune (band stepped when the channel lies outside the window) until the
+    LO is within PPM_TOL/2 of N f_ref."""
+    trial = {}
 
-
-def preset_search(bench, state, band):
-    """Bracketed search on the forced vtune until the LO is within PPM_TOL of N f_ref."""
     def ppm_at(v, tag):
-        raw = bench.run(f"preset_{tag}", bench.base(band, v), MEASURE, 0.0, ic=with_vtune(state, v),
-                        save=["v(xpll.tp)", "v(xpll.tn)"])
+        raw = bench.run(f"preset_{tag}", bench.base(band, v), MEASURE, 0.0, ic=start(bench, v),
+                        save=["v(xpll.tp)", "v(xpll.tn)", "v(fdiv)"])
         f = lo_frequency(raw)
         ppm = (f / bench.f_target - 1) * 1e6
         bench.log(f"# band {band} vtune {v:.5f} V: LO {f/1e9:.6f} GHz, {ppm:+.1f} ppm")
+        trial[v] = (f, fdiv_edges(raw, bench.vdd))
         return ppm
     trials = 0
-    while True:
-        lo, hi = WINDOW
-        p_lo, p_hi = ppm_at(lo, f"b{band}_lo"), ppm_at(hi, f"b{band}_hi")
-        trials += 2
-        if p_lo * p_hi <= 0:
-            break
-        # the channel is outside this band: step toward it
-        need_higher_f = p_lo < 0 and p_hi < 0
-        band += (-1 if need_higher_f else 1) if BAND_ADDS_CAP else (1 if need_higher_f else -1)
-        if not 0 <= band <= 15 or trials >= MAX_TRIALS:
-            raise RuntimeError("no band holds the channel within the tuning window")
-    side = 0
-    v, p = (lo, p_lo) if abs(p_lo) < abs(p_hi) else (hi, p_hi)
+    k_ppm = K_GUESS_PPM_PER_V
+    v, p = sum(WINDOW) / 2, ppm_at(sum(WINDOW) / 2, "t0")
+    trials = 1
     while abs(p) > PPM_TOL / 2:
         if trials >= MAX_TRIALS:
             raise RuntimeError(f"preset search did not reach {PPM_TOL/2} ppm in {MAX_TRIALS} trials")
-        v = (lo * p_hi - hi * p_lo) / (p_hi - p_lo)      # linear interpolation inside the bracket
-        p = ppm_at(v, f"t{trials}")
+        v_next = v - p / k_ppm                                  # secant step on the measured slope
+        if not WINDOW[0] <= v_next <= WINDOW[1]:
+            # the channel lies outside this band's window: step the band toward it, restart at vmid
+            steps = max(1, int(round(abs(v_next - sum(WINDOW) / 2) * k_ppm / BAND_STEP_PPM)))
+            higher_f = v_next > v if k_ppm > 0 else v_next < v
+            band += (-steps if higher_f else steps) if BAND_ADDS_CAP else (steps if higher_f else -steps)
+            if not 0 <= band <= 15:
+                raise RuntimeError("no band holds the channel within the tuning window")
+            v, p = sum(WINDOW) / 2, ppm_at(sum(WINDOW) / 2, f"t{trials}")
+            trials += 1
+            continue
+        p_next = ppm_at(v_next, f"t{trials}")
         trials += 1
-        if p * p_lo > 0:
-            lo, p_lo = v, p
-            if side == -1:
-                p_hi /= 2                                  # Illinois: keep the far end from sticking
-            side = -1
-        else:
-            hi, p_hi = v, p
-            if side == 1:
-                p_lo /= 2
-            side = 1
-    return band, v, p
+        if v_next != v and p_next != p:
+            k_ppm = (p_next - p) / (v_next - v)
+        v, p = v_next, p_next
+    f_lo, edges = trial[v]
+    return band, v, p, f_lo, edges
 
 
 SAVE = ["v(xpll.tp)", "v(xpll.tn)", "v(fdiv)", "v(ref)", "v(vtune)", "v(p0)", "v(p1)", "v(p2)", "v(p3)",
@@ -385,30 +398,28 @@ def main():
     bench = Bench(a.header, a.netlist, a.dir, behavioural, a.vdd, constant_p=a.constant_p)
     wall = time.time()
 
-    # 1. warm-up from the operating point, with a kick into the tank
-    vmid = sum(WINDOW) / 2
-    kick = {"xpll.tp": 0.65, "xpll.tn": 0.55}
-    raw = bench.run("warmup", bench.base(BAND_TT, vmid), WARMUP, WARMUP - 1e-9, ic=kick, uic=False)
-    state = snapshot(raw)
-    # 2. preset in this deck
-    band, vpre, ppm = preset_search(bench, state, BAND_TT)
-    ic = with_vtune(state, vpre)
+    # 1. preset in this deck
+    band, vpre, ppm, f_lo, edges = preset_search(bench, BAND_TT)
+    ic = start(bench, vpre)
     p = bench.base(band, vpre)
-    # 3. pre-roll: 10 reference cycles in hold, MASH running; the fdiv edge after them
-    raw = bench.run("preroll", p, (PREROLL + 1.5) * T_REF, 0.0, ic=ic, save=["v(fdiv)"])
-    fd = fdiv_edges(raw, bench.vdd)
-    fd = fd[fd > MASH_RESET_END]
-    after = np.nonzero(fd > PREROLL * T_REF)[0]
-    if not len(after):
-        raise RuntimeError("no fdiv edge after the pre-roll")
-    m0 = int(after[0]) + 1                      # the first judged cycle starts at the MASH's m0-th edge
+    # 2. the fdiv edge after the pre-roll: the trial's last edge (the MASH's edge m_last), then the twin's
+    #    moduli at the LO period the trial measured
+    edges = edges[edges > MASH_RESET_END]
+    if not len(edges):
+        raise RuntimeError("no fdiv edge after the MASH's reset in the preset trial")
+    m_last = len(edges)
+    moduli = twin_moduli(bench, m_last, 2 * PREROLL)
+    t_pred = edges[-1] + np.concatenate([[0.0], np.cumsum(moduli)]) / f_lo    # edges m_last, m_last+1, ...
+    i0 = int(np.nonzero(t_pred > PREROLL * T_REF)[0][0])
+    m0 = m_last + i0                                   # the MASH edge that starts the judged cycles
     offset = static_offset(bench, m0)
-    t_first = fd[after[0]] + offset + STEP
-    # 4. the loop: same run, reference from t_first, hold and PFD reset released T_REF/2 before it
+    t_first = t_pred[i0] + offset + STEP
     p.update(tref0=t_first, trel=t_first - T_REF / 2)
     tstop = t_first + (CYCLES - 1) * T_REF + 0.4 * T_REF
     raw = bench.run("loop", p, tstop, 0.0, ic=ic, save=SAVE)
     r = judge(bench, raw, t_first, m0)
+    fd_all = fdiv_edges(raw, bench.vdd)
+    pred_err = fd_all[np.argmin(np.abs(fd_all - t_pred[i0]))] - t_pred[i0]
 
     out = Path(a.dir) / "lock_trace.csv"
     with out.open("w") as f:
@@ -422,6 +433,7 @@ def main():
     print(f"step_ps = {r['corrected'][0]*1e12:.2f}")
     print(f"step_raw_ps = {r['errors'][0]*1e12:.2f}")
     print(f"static_offset_ps = {offset*1e12:.2f}")
+    print(f"edge_prediction_ps = {pred_err*1e12:.2f}")
     print(f"raw_max_ps = {np.max(np.abs(r['errors']))*1e12:.2f}")
     print(f"corrected_last_ps = {r['corrected'][-1]*1e12:.2f}")
     print(f"p_timing_ok = {int(r['p_timing_ok'])}")
