@@ -1,0 +1,31 @@
+# Design failures met, with cause and fix
+
+Each entry names the bench and corner where it showed.
+
+## Loop bench
+
+- **Preset by `.ic ... uic` drifted 920 ppm after the start** (loop bench, div2 on transistors, the
+  rest behavioural, tt). Cause: `.ic` cannot set device-internal nodes (the PSP gate-resistance
+  nodes `#gp`); with `uic` they start at 0 V and drain the bias node of div2's tails (0.51 V to
+  0.32 V), which then recharges from 10 uA over ~20 ns while the tank's load and frequency move. The
+  12 ns preset trial measured the start of that drift, and the corrected phase error fell 12 ps a
+  cycle in the loop. Fix: every run starts from the operating point with the loop-filter nodes held
+  at the preset vtune and a 100 mV kick across the tank; the trial measures after 28 ns, and the
+  loop's 10-cycle pre-roll covers the start-up.
+- **The corrected phase error ran away from the step** (loop bench, all behavioural, tt). Cause: the
+  first reference edge was placed 200 ps after the fdiv edge, ignoring that the modulator's phase at
+  that edge sits ~700 ps from its mean; the pump saw a -600 ps mean error, not a 200 ps step. Fix:
+  the static offset now includes the modulator's mean phase over the judged cycles about its phase
+  at the first edge (from the twin, model/mash.py), and the corrected error is taken about the same
+  mean.
+- **Two d_cosim instances crash ngspice** (behavioural divider in Verilator beside the MASH in
+  Icarus: segmentation fault; two Icarus instances: "This VVP simulation has already run"). Fix:
+  the behavioural divider carries the MASH in one Icarus model (benches/behavioural/mmd.sp); the
+  transistor loop has only the MASH.
+- **d_cosim orders a Verilator input vector MSB first** (behavioural divider counted nothing).
+  Fix: the deck lists the vector's bits from the most significant.
+- **The MASH stayed unknown in d_cosim** (P read 0 every cycle). Cause: d_cosim starts every input
+  at 0 before the Verilog waits on it, so an active-low reset never sees a falling edge. Fix: the
+  deck drives rst_n high, low, high before the first fdiv edge.
+- **A behavioural capacitance made of `ddt()` in a B source stopped the transient** ("timestep too
+  small"). Fix: a real 1 pF capacitor driven at k times the tank voltage, its current fed back.
