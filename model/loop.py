@@ -57,12 +57,18 @@ MEASURE = 10e-9                  # one frequency reading: zero crossings over 10
 MOVE = 1e-9                      # settling after vtune moves; a band change waits 3 ns
 MAX_TRIALS = 12                  # preset readings, by count
 KICK = 0.05                      # +-50 mV across the tank in the operating point
+# Latches with a symmetric operating point get a side in the operating point (DR-2): div2's I and Q
+# outputs as in its running state (benches/div2.sp, tt), and mmd_cml's four CML latches
+# (benches/divider.sp); released at t = 0 with the kick.
+LATCH_IC = {"xpll.ip": 1.26, "xpll.in": 0.90, "xpll.qp": 1.22, "xpll.qn": 0.90,
+            "xpll.xmmd.x0.xp": 1.2, "xpll.xmmd.x0.xn": 0.8, "xpll.xmmd.x0.yp": 1.2, "xpll.xmmd.x0.yn": 0.7,
+            "xpll.xmmd.x0.zp": 0.8, "xpll.xmmd.x0.zn": 1.2, "xpll.xmmd.x0.mp": 0.7, "xpll.xmmd.x0.mn": 1.2}
 MASH_RESET_END = 2.1e-9          # the MASH leaves reset at 2.05 ns; fdiv edges after it clock it
-BAND_TT = 7                      # band that holds the channel at tt (first guess for the search)
+BAND_TT = 8                      # band that holds the channel at tt (tuning bench, tt): first guess
 BAND_ADDS_CAP = True             # a higher band code adds tank capacitance: lower frequency
 TRIM = 0                         # CP trim code (blocks/cp.sp)
-K_GUESS_PPM_PER_V = 26000.0      # first slope guess: K_VCO 100 MHz/V is 50 MHz/V at the LO, 2.6 %/V
-BAND_STEP_PPM = 8000.0           # one band step at the LO, ~30 MHz at the VCO (blocks/vco.sp)
+K_GUESS_PPM_PER_V = 31600.0      # first slope guess: K_VCO ~120 MHz/V at the VCO near the channel (tt)
+BAND_STEP_PPM = 6600.0           # one band step at the LO: ~25 MHz at the VCO (blocks/vco.sp)
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -197,6 +203,9 @@ class Bench:
         p.update(vpre=v, tref0=1.0, trel=1.0)            # no reference edge, hold and reset throughout
         ic = {n: v for n in self.lf_nodes}
         ic.update({"xpll.tp": 0.6 + KICK, "xpll.tn": 0.6 - KICK})
+        ic.update({n: val for n, val in LATCH_IC.items()
+                   if not ("div2" in self.behavioural and n.startswith("xpll.") and n.count(".") == 1)
+                   and not ("mmd" in self.behavioural and n.startswith("xpll.xmmd."))})
         lines = [f"* MEELO loop bench, {name}",
                  f".include {self.header}",
                  f".include {self.workdir / 'loop_cells.spice'}",

@@ -1,0 +1,97 @@
+MEELO vco block bench: one band (8) at vtune = vmid, tank frequency, swing, supply current, standby current
+* vco + coil, an ideal 40 uA into ib (the bias block's ib_vco), div2 as the tank's load (its own
+* ideal 10 uA, its own supply so that idd counts the VCO alone) with the loop's 12 um gate loads on I, Q.
+* Figures: f_vco_ghz and f_lo_ghz (rising zero crossings over 16 VCO periods from 3 ns), amp_mv (peak
+* of one tank node about its mean, 5-7 ns), vcm_v (its mean), idd_ma and power_mw (VCO supply, 5-7 ns
+* mean), off_ua (VCO supply current with en low and ib off, as in standby; operating point),
+* park_dv_mv and park_ivt_na (standby with park high: largest |tank node - vtune| and the current that
+* vtune's source delivers; operating point), and the steady state for the loop bench's preset at the
+* first rising differential zero crossing after 6 ns: ic_tp_v, ic_tn_v (tank nodes) and ic_il_ma (coil
+* current, from tp to tn).
+.include benches/tmax.inc
+.param en_on = 1 park_on = 0
+Vdd vdd 0 {vdd}
+Vdd2 vdd2 0 {vdd}
+Vss vss 0 0
+Ven en 0 {vdd*en_on}
+Vpark park 0 {vdd*park_on}
+Vt vtune 0 0.575
+Vb0 band0 0 0
+Vb1 band1 0 0
+Vb2 band2 0 0
+Vb3 band3 0 {vdd}
+Iib vdd ib {40u*en_on}
+Iibd vdd2 ibd {10u*en_on}
+Xvco tp tn vtune band0 band1 band2 band3 park ib en vdd vss vco
+Xl tp tn vss coil
+Xdiv2 tp tn ip in qp qn ibd en vdd2 vss div2
+XLip vss ip vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+XLin vss in vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+XLqp vss qp vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+XLqn vss qn vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+Ik tp tn PULSE(0 1.5m 10p 10p 10p 200p)
+* div2 kick: 200 uA out of ip for 300 ps (~0.1 V on one load) breaks the latches' symmetric state,
+* which an ideally balanced simulation can hold for many cycles (seen at ss); noise does it in silicon
+Ikd ip vss PULSE(0 200u 10p 10p 10p 300p)
+.tran 2p 8n 0 {tmax}
+.control
+run
+let vd = v(tp) - v(tn)
+let vi = v(ip) - v(in)
+let w1 = -1
+let w2 = -1
+let u1 = -1
+let u2 = -1
+let z = -1
+meas tran w1 when vd=0 rise=1 td=3n > /dev/null
+meas tran w2 when vd=0 rise=17 td=3n > /dev/null
+meas tran u1 when vi=0 rise=1 td=3n > /dev/null
+meas tran u2 when vi=0 rise=8 td=3n > /dev/null
+meas tran vmx max v(tp) from=5n to=7n > /dev/null
+meas tran vmn min v(tp) from=5n to=7n > /dev/null
+meas tran vav avg v(tp) from=5n to=7n > /dev/null
+meas tran iav avg i(vdd) from=5n to=7n > /dev/null
+meas tran z when vd=0 rise=1 td=6n > /dev/null
+if (w1 > 0) & (w2 > w1)
+  let f = 16/(w2 - w1)/1e9
+  echo "f_vco_ghz = $&f"
+end
+if (u1 > 0) & (u2 > u1)
+  let fl = 7/(u2 - u1)/1e9
+  echo "f_lo_ghz = $&fl"
+end
+let amp = (vmx - vmn)/2*1e3
+let idd = -iav*1e3
+let pw = idd*mean(v(vdd))
+echo "amp_mv = $&amp"
+echo "vcm_v = $&vav"
+echo "idd_ma = $&idd"
+echo "power_mw = $&pw"
+if z > 0
+  meas tran icp find v(tp) at=$&z > /dev/null
+  meas tran icn find v(tn) at=$&z > /dev/null
+  meas tran icl find i(l.xl.l1) at=$&z > /dev/null
+  let icl = icl*1e3
+  echo "ic_tp_v = $&icp"
+  echo "ic_tn_v = $&icn"
+  echo "ic_il_ma = $&icl"
+end
+alterparam en_on = 0
+reset
+op
+let ioff = -i(vdd)*1e6
+echo "off_ua = $&ioff"
+alterparam park_on = 1
+reset
+op
+let dp = abs(v(tp) - v(vtune))
+let dn = abs(v(tn) - v(vtune))
+let dv = dp*1e3
+if dn > dp
+  let dv = dn*1e3
+end
+let ivt = -i(vt)*1e9
+echo "park_dv_mv = $&dv"
+echo "park_ivt_na = $&ivt"
+.endc
+.end

@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Plots for docs/plots from the last bench runs at a corner (make plots CORNER=tt).
+
+  tuning_<corner>.png  LO against vtune for every band, from the tuning bench's run log
+  lock_<corner>.png    corrected phase error and vtune over the 40 cycles, from the loop bench's trace
+"""
+import argparse
+import csv
+import re
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "signoff"
+
+
+def figures(log):
+    """name = number lines of a run log."""
+    out = {}
+    for line in Path(log).read_text().splitlines():
+        m = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*", line)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def tuning(corner, out):
+    log = RUNS / "meelo.sim.tuning" / "spec" / "tuning" / corner / "run.log"
+    f = figures(log)
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=90)
+    points = [("035", 0.35), ("0575", 0.575), ("080", 0.80)]
+    for band in range(16):
+        xs = [v for tag, v in points if f"lo_b{band}_v{tag}_ghz" in f]
+        ys = [f[f"lo_b{band}_v{tag}_ghz"] for tag, v in points if f"lo_b{band}_v{tag}_ghz" in f]
+        ax.plot(xs, ys, marker=".", lw=1, label=str(band) if band % 3 == 0 else None)
+    ax.axhspan(1.87, 1.94, color="0.85", zorder=0, label="1.87-1.94 GHz")
+    ax.set_xlabel("vtune (V), window of the vt_lo / vt_hi thresholds")
+    ax.set_ylabel("LO at div2 I (GHz)")
+    ax.set_title(f"MEELO tuning curves, 16 bands, {corner} (tuning bench)")
+    ax.legend(fontsize=7, ncol=2, title="band", title_fontsize=7)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def lock(corner, out):
+    trace = RUNS / "meelo.sim.loop" / "spec" / "loop" / corner / "lock_trace.csv"
+    rows = list(csv.DictReader(trace.open()))
+    k = [int(r["cycle"]) for r in rows]
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=90, sharex=True)
+    a1.plot(k, [float(r["raw_ps"]) for r in rows], ".", color="0.6", label="raw")
+    a1.plot(k, [float(r["corrected_ps"]) for r in rows], "o-", ms=3, label="less T_LO*sum(y - F/2^20)")
+    a1.axhline(200, ls=":", color="k", lw=0.8)
+    a1.axhline(0, color="k", lw=0.5)
+    a1.set_ylabel("phase error (ps)")
+    a1.legend(fontsize=7)
+    a1.set_title(f"MEELO loop on transistors, 200 ps step, {corner} (loop bench)")
+    a2.plot(k, [1e3 * float(r["vtune_v"]) for r in rows], "o-", ms=3)
+    a2.set_ylabel("vtune (mV)")
+    a2.set_xlabel("reference cycle after the step")
+    for a in (a1, a2):
+        a.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--corner", default="tt")
+    a = ap.parse_args()
+    plots = ROOT / "docs" / "plots"
+    plots.mkdir(parents=True, exist_ok=True)
+    tuning(a.corner, plots / f"tuning_{a.corner}.png")
+    lock(a.corner, plots / f"lock_{a.corner}.png")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,62 @@
+# MEELO
+
+MEELO is the receive LO synthesizer of a DECT handset transceiver: a sigma-delta fractional-N
+charge-pump PLL that makes a 1.87-1.94 GHz quadrature LO from a 75 MHz reference, on IHP SG13G2
+sg13_lv devices at 1.2 V +-5 %, -40 to 85 C. Its analog blocks are hand-written SPICE subcircuits on
+the kit's transistors (`blocks/`), its modulator is synthesisable SystemVerilog (`rtl/`) that runs
+inside the transistor loop through ngspice's d_cosim, and its benches are plain ngspice decks and
+Python scripts (`benches/`, `model/`).
+
+```
+ ref 75 MHz ─► PFD ─up/dn─► CP ─► LF (3rd order) ─vtune─► VCO 3.5–4.1 GHz ─► DIV2 (CML) ─► I,Q ─► LOBUF ─► mixer switch gates
+               ▲ rst  win      trim, hold,  fast          ▲ band[3:0], park        │I        Q│          ▲ lo_en, one gate per output
+               │ fdiv ≈ 75 MHz  vt_lo/hi                                           ▼          ▼ (matched dummy)
+               └──────────── MMD: 2/3 CML ─ 2/3 TSPC ×3 (16–31), retimed ◄── P = N[k]−16 ◄── MASH 1-1-1, 20 b (clock fdiv)
+```
+
+State: issue "the whole loop at typical, on first-cut transistors, locking in CI". Every analog
+block is first-cut transistors sized by hand at tt (reasons beside the devices); the logic, the
+noise model, standby, relock, gating and layout are later work (`signoff/pending`).
+
+## Results
+
+Each figure names the run that made it. "loop bench" is `make loop` (`signoff sim signoff/meelo.toml
+loop --corner C`); "tuning bench" is `signoff sim signoff/meelo.toml tuning --corner C`.
+
+RESULTS_TABLE
+
+Every other row of the specification is not built yet and stands in `signoff/pending` with its
+reason.
+
+## Commands
+
+On a fresh machine of this project's kind (ngspice 45 with its shared library, Icarus Verilog,
+the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` come with the machine; the Makefile makes the
+Python venv):
+
+    make loop CORNER=tt    # the whole transistor loop with the MASH RTL, at one corner (tt, ss, ff)
+    make test              # pytest, then signoff run signoff/meelo.toml, then prints signoff/pending
+
+`make tuning CORNER=ss` runs the range bench alone. `.ci/run` installs what is missing and runs
+`make test`.
+
+## Sign-off
+
+The project needs `signoff` (on PATH; `signoff help`), the sign-off tool that reads
+`signoff/meelo.toml`. That file includes `signoff/meelo.limits.toml`, the locked copy of the
+specification's limits, which the project never edits. The last line of `signoff run` is the
+verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN: every failing row stands in
+`signoff/pending` with its reason, which `make test` prints.
+
+## Layout of the repository
+
+- `blocks/`: one leaf block a file (`bias`, `pfd`, `cp`, `lf`, `vco`, `coil`, `div2`, `mmd_cml`,
+  `mmd_cmos`, `lobuf`); `mmd.sp` and `pll.sp` are the levels above. Ports and conventions:
+  `docs/blocks.md`.
+- `benches/`: `tuning.sp` (range rows), `loop.sp` (the loop deck's body), block benches (`vco`,
+  `div2`, `divider`, `pfd`, `cp`, `bias`, `lobuf`), `tmax.inc` (the one TMAX, DR-8),
+  `behavioural/` (the stand-ins that closed the loop first).
+- `rtl/mash111.sv`, `tb/` (its co-simulation top and Icarus testbench), `model/mash.py` (its
+  bit-exact twin), `model/loop.py` and `model/ngshared.py` (the loop bench), `tests/` (pytest).
+- `signoff/`: the configuration, the locked limits, `pending`.
+- `docs/`: `blocks.md`, `review.md` (review table), `failures.md`, `plots/`.
