@@ -28,8 +28,8 @@ def figures(log):
     return out
 
 
-def tuning(corner, out):
-    log = RUNS / "meelo.sim.tuning" / "spec" / "tuning" / corner / "run.log"
+def tuning(corner, out, log=None):
+    log = log or RUNS / "meelo.sim.tuning" / "spec" / "tuning" / corner / "run.log"
     f = figures(log)
     fig, ax = plt.subplots(figsize=(6, 4), dpi=90)
     points = [("035", 0.35), ("0575", 0.575), ("080", 0.80)]
@@ -47,8 +47,8 @@ def tuning(corner, out):
     fig.savefig(out)
 
 
-def lock(corner, out):
-    trace = RUNS / "meelo.sim.loop" / "spec" / "loop" / corner / "lock_trace.csv"
+def lock(corner, out, trace=None):
+    trace = trace or RUNS / "meelo.sim.loop" / "spec" / "loop" / corner / "lock_trace.csv"
     rows = list(csv.DictReader(trace.open()))
     k = [int(r["cycle"]) for r in rows]
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=90, sharex=True)
@@ -71,11 +71,15 @@ def lock(corner, out):
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--only", choices=["tuning", "lock"], help="one plot only")
+    ap.add_argument("--log", help="a tuning run log or a loop lock_trace.csv other than the last run's")
     a = ap.parse_args()
     plots = ROOT / "docs" / "plots"
     plots.mkdir(parents=True, exist_ok=True)
-    tuning(a.corner, plots / f"tuning_{a.corner}.png")
-    lock(a.corner, plots / f"lock_{a.corner}.png")
+    if a.only != "lock":
+        tuning(a.corner, plots / f"tuning_{a.corner}.png", a.log if a.only == "tuning" else None)
+    if a.only != "tuning":
+        lock(a.corner, plots / f"lock_{a.corner}.png", a.log if a.only == "lock" else None)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,100 @@
+"""The loop bench's own arithmetic (model/loop.py) on waveforms made here with known answers:
+channel words, zero crossings, the LO frequency fit, the filter's preset nodes, the modulator's
+moduli and offset, and the lock verdict (DR-1, DR-2, DR-6)."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import loop  # noqa: E402
+import mash  # noqa: E402
+
+
+class FakeBench:
+    """What judge() and the twin helpers read of a bench."""
+    vdd = 1.2
+    n_int, frac = loop.channel(loop.LO_CHANNEL)
+    n_mean = n_int + frac / 2**20
+    f_target = n_mean * loop.F_REF
+
+
+def test_channel_word():
+    n_int, frac = loop.channel(1897.344e6)
+    assert (n_int, frac) == (25, 312392)
+    assert abs((n_int + frac / 2**20) * loop.F_REF - 1897.344e6) < loop.F_REF / 2**21
+
+
+def test_crossings_and_frequency_fit():
+    f = 3.795e9
+    t = np.arange(0, 20e-9, 2.4e-12)
+    x = np.sin(2 * np.pi * f * t + 0.3)
+    tc = loop.crossings(t, x)
+    exact = (np.arange(len(tc)) + 1 - 0.3 / (2 * np.pi)) / f
+    assert np.max(np.abs(tc - exact)) < 0.01e-12
+    assert abs(loop.lo_frequency(t, x, 2e-9, 18e-9) / (f / 2) - 1) < 1e-7
+
+
+def test_filter_preset_nodes():
+    nodes = loop.inner_nodes((ROOT / "blocks" / "lf.sp").read_text(), "lf")
+    assert nodes, "the filter has inner nodes to preset"
+    assert not {"in", "vtune", "fast", "vdd", "vss"} & set(nodes)
+
+
+def test_twin_moduli_follow_p():
+    b = FakeBench()
+    _, ps, _ = mash.mash_sequence(b.n_int, b.frac, 30)
+    n = loop.twin_moduli(b, 1, 20)
+    assert n[0] == 16 + mash.P_RESET
+    assert list(n[1:]) == [16 + p for p in ps[:19]]
+
+
+def synthetic_run(ppm=-10.0, drop_edge=None, extra_ps=0.0):
+    """A loop run whose VCO holds a fixed frequency (ppm off N f_ref) and whose divider counts the
+    twin's moduli: the phase error less the modulator's phase starts at the step and drifts."""
+    b = FakeBench()
+    f_lo = b.f_target * (1 + ppm * 1e-6)
+    m0 = 12
+    n = loop.twin_moduli(b, m0, loop.CYCLES + 2)
+    lo_index = np.concatenate([[0], np.cumsum(n)])
+    t0 = 20e-9
+    fd = t0 + lo_index / f_lo
+    offset = loop.static_offset(b, m0)
+    t_first = fd[0] + offset + loop.STEP + extra_ps * 1e-12
+    t = np.arange(0, t_first + loop.CYCLES * loop.T_REF, 5e-12)
+    lo = np.sin(2 * np.pi * f_lo * (t - t0) - 0.5)
+    edges = np.delete(fd, drop_edge) if drop_edge is not None else fd
+    last = np.searchsorted(edges, t, side="right") - 1
+    since = t - edges[np.clip(last, 0, None)]
+    nxt = edges[np.clip(last + 1, 0, len(edges) - 1)]
+    rise_next = np.clip((t - nxt) / 30e-12 + 0.5, 0, 1)      # 30 ps rising edges centred on the edges
+    rise_last = np.clip(since / 30e-12 + 0.5, 0, 1)
+    fdiv = b.vdd * np.maximum(rise_next, np.where((last >= 0) & (since < 5e-9), rise_last, 0.0))
+    p_value = np.where(last >= 0, (n[np.clip(last + 1, 0, len(n) - 1)] - 16), n[0] - 16)
+    p_value = np.where((last >= 0) & (since < 0.185e-9), n[np.clip(last, 0, len(n) - 1)] - 16, p_value)
+    raw = {"time": t, "v(fdiv)": fdiv, "v(xpll.ip)": lo, "v(xpll.in)": -lo,
+           "v(vtune)": np.full_like(t, 0.5), "i(vdd)": np.full_like(t, -1e-3)}
+    for i in range(4):
+        raw[f"v(p{i})"] = ((p_value.astype(int) >> i) & 1) * b.vdd
+    return b, dict(raw=raw, t_first=t_first, m0=m0)
+
+
+def test_verdict_locked_on_a_clean_run():
+    b, run = synthetic_run()
+    r = loop.judge(b, run)
+    assert r["p_timing_ok"] and r["twin_ok"] and not r["slip"]
+    assert abs(r["corrected"][0] - loop.STEP) < 1e-12
+    assert r["locked"] == 1
+    assert r["power_mw"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_verdict_catches_a_slip():
+    b, run = synthetic_run(drop_edge=20)
+    assert loop.judge(b, run)["locked"] == 0
+
+
+def test_verdict_catches_a_step_that_grew():
+    b, run = synthetic_run(ppm=+10.0)           # the error grows past the step: not pulled in
+    assert loop.judge(b, run)["locked"] == 0
