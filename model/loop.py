@@ -196,8 +196,11 @@ class Bench:
             subprocess.run(["sh", str(ROOT / "tb" / "build_mash_cosim.sh"), str(self.workdir)], check=True)
             (self.workdir / "mash_cosim.inc").write_text(MASH_DECK.format(n_int=self.n_int, frac=self.frac))
 
-    def deck(self, name, band, v, tstop, extra=()):
-        """A run deck: header, cells, TMAX, parameters, the loop body, the start and the transient."""
+    def deck(self, name, band, v, tstop):
+        """A run deck: header, cells, TMAX, parameters, the loop body, the bench's vtune forcing, the
+        start and the transient. vtune and the pump's output are forced through 1 ohm switches from
+        vpreset until trel: the varactor's rectified charge comes from the source, not from the filter,
+        while the tank starts up, so the loop starts from the preset the search measured."""
         p = {f"b{i}": (band >> i) & 1 for i in range(4)}
         p.update({f"t{i}": (TRIM >> i) & 1 for i in range(3)})
         p.update(vpre=v, tref0=1.0, trel=1.0)            # no reference edge, hold and reset throughout
@@ -212,7 +215,12 @@ class Bench:
                  f".include {ROOT / 'benches' / 'tmax.inc'}",
                  ".param " + " ".join(f"{k}={val:.12g}" for k, val in p.items()),
                  f".include {ROOT / 'benches' / 'loop.sp'}",
-                 *extra,
+                 "* bench: vtune and the pump's output forced from vpreset until trel",
+                 f"Vpreset vpreset 0 {v:.9g}",
+                 "Vpctl pctl 0 PWL(0 1 {trel} 1 {trel+20p} 0)",
+                 "Spreset1 vtune vpreset pctl 0 swpreset",
+                 "Spreset2 cpout vpreset pctl 0 swpreset",
+                 ".model swpreset sw vt=0.5 vh=0.05 ron=1 roff=1e13",
                  ".ic " + " ".join(f"v({n})={val:.9g}" for n, val in ic.items()),
                  ".save " + " ".join(SAVE),
                  f".tran 1p {tstop:.12g} 0 {{tmax}}",
@@ -244,9 +252,7 @@ def static_offset(bench, m0):
 def preset(bench, band):
     """Secant search on the forced vtune in one open-loop transient. Returns band, vtune, ppm, readings."""
     v = sum(WINDOW) / 2
-    force = ["* bench: vtune and the pump's output forced from vpreset (preset search only)",
-             f"Vpreset vpreset 0 {v:.9g}", "Rpreset1 vtune vpreset 1", "Rpreset2 cpout vpreset 1"]
-    deck = bench.deck("preset", band, v, 400e-9, force)
+    deck = bench.deck("preset", band, v, 400e-9)
     s = Session(bench.workdir, "preset.log")
     s.load(deck)
     readings = []
@@ -293,7 +299,10 @@ def closed_loop(bench, band, v):
     t_stop = (PREROLL - 1) * T_REF
     s.run_to(t_stop)
     t = s.vec("time")
-    f_lo = lo_frequency(t, s.vec("v(xpll.tp)") - s.vec("v(xpll.tn)"), START + 10e-9, t_stop)
+    tank = s.vec("v(xpll.tp)") - s.vec("v(xpll.tn)")
+    f_lo = lo_frequency(t, tank, START + 10e-9, t_stop)
+    drift = [(a, (lo_frequency(t, tank, a, a + 20e-9) / bench.f_target - 1) * 1e6)
+             for a in np.arange(START, t_stop - 20e-9, 20e-9)]
     edges = crossings(t, s.vec("v(fdiv)"), bench.vdd / 2)
     edges = edges[edges > MASH_RESET_END]
     if not len(edges):
@@ -311,11 +320,13 @@ def closed_loop(bench, band, v):
     s.command(f"alter @vref[pulse] = [ 0 {vdd} {t_first - 10e-12:.12g} 20p 20p {T_REF/2 - 20e-12:.12g} {T_REF:.12g} ]")
     for src in ("vhold", "vrst"):
         s.command(f"alter @{src}[pwl] = [ 0 {vdd} {t_rel:.12g} {vdd} {t_rel + 20e-12:.12g} 0 ]")
+    s.command(f"alter @vpctl[pwl] = [ 0 1 {t_rel:.12g} 1 {t_rel + 20e-12:.12g} 0 ]")
     tstop = t_first + (CYCLES - 1) * T_REF + 0.4 * T_REF
     s.run_to(tstop, resume=True)
     raw = {name: s.vec(name) for name in ["time"] + SAVE}
     s.close()
-    return dict(raw=raw, t_first=t_first, m0=m0, offset=offset, f_lo=f_lo, t_pred=t_pred[i0])
+    np.savez_compressed(bench.workdir / "loop_vectors.npz", **{k.replace("/", "_"): v for k, v in raw.items()})
+    return dict(raw=raw, t_first=t_first, m0=m0, offset=offset, f_lo=f_lo, t_pred=t_pred[i0], drift=drift)
 
 
 def p_stream(raw, vdd, edges):
@@ -377,6 +388,8 @@ def main():
     run = run_in_process(closed_loop, bench, band, vpre)
     r = judge(bench, run)
     ppm_b = (run["f_lo"] / bench.f_target - 1) * 1e6
+    for t0, ppm in run["drift"]:
+        print(f"# pre-roll LO from {t0*1e9:.0f} ns over 20 ns: {ppm:+.1f} ppm")
     fd = r["fdiv"]
     pred_err = fd[np.argmin(np.abs(fd - run["t_pred"]))] - run["t_pred"]
 
