@@ -4,6 +4,7 @@ CORNER ?= tt
 VENV   := .venv
 PY     := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all loop tuning test pytest signoff pending plots loop-swap clean
 
@@ -24,7 +25,8 @@ tuning: $(VENV)/.ready
 	signoff sim signoff/meelo.toml tuning --corner $(CORNER)
 
 pytest: $(VENV)/.ready
-	$(PY) -m pytest -q tests
+	mkdir -p build
+	$(PY) -m pytest -q --junitxml=build/pytest.xml tests
 
 signoff: $(VENV)/.ready
 	signoff run signoff/meelo.toml

@@ -1,0 +1,23 @@
+MEELO pfd at wake: the PFD's reset released 0.5 ns after an fb edge that leads ref by 1.3 ns
+* Second review, case 3. The PFD misses that fb edge and catches ref, so up stays high until the
+* next fb edge, a whole reference period, where the true error is 1.3 ns. The block does what a
+* tristate PFD does; the cure is in the logic's wake order (release rst midway between expected edge
+* pairs, e.g. on ref's falling edge, and the pump after it), not built yet (signoff/pending:
+* logic-standby). Prints the first up and dn pulse widths after the release.
+Vdd vdd 0 {vdd}
+Vref ref 0 PULSE(0 {vdd} 10n 20p 20p 6.6n 13.333n)
+Vfb fb 0 PULSE(0 {vdd} 8.7n 20p 20p 6.6n 13.333n)
+Vrst rst 0 PWL(0 {vdd} 9.2n {vdd} 9.22n 0)
+X1 ref fb rst up upb dn dnb win vdd 0 pfd
+.tran 1p 40n
+.control
+run
+let half = v(vdd)[0]/2
+meas tran upw trig v(up) val=$&half rise=1 targ v(up) val=$&half fall=1 > /dev/null
+meas tran dnw trig v(dn) val=$&half rise=1 targ v(dn) val=$&half fall=1 > /dev/null
+let upns = upw*1e9
+let dnns = dnw*1e9
+echo "up_after_release_ns = $&upns"
+echo "dn_after_release_ns = $&dnns"
+.endc
+.end

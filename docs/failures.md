@@ -29,3 +29,10 @@ Each entry names the bench and corner where it showed.
   deck drives rst_n high, low, high before the first fdiv edge.
 - **A behavioural capacitance made of `ddt()` in a B source stopped the transient** ("timestep too
   small"). Fix: a real 1 pF capacitor driven at k times the tank voltage, its current fed back.
+- **The whole transistor loop missed its first lock** (loop bench, all blocks on transistors, tt):
+  the pre-roll ran 89 ppm off the -6 ppm the preset search had found, the corrected error grew
+  1.2 ps a cycle and ended at 212 ps, above the 200 ps step. Cause: the search forced vtune, the
+  pre-roll did not; when the tank starts, the MOS varactor's mean channel charge (source and drain on
+  vtune) moves onto C3 (2.8 pF) and relaxes through R3 (53 kohm) over ~150 ns. The behavioural VCO,
+  with no such charge, had hidden it. Fix: vtune and the pump's output stay forced from the bench
+  source through the pre-roll and are released with hold and the PFD's reset.

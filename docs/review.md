@@ -23,7 +23,7 @@ run that was made; "later" names the part of the work that will cover it.
 |---|---|---|---|
 | 1 | A channel change never starts a band search | Held for the plan. Not built yet: the rule (on an N_int or F change, or lasting loss of lock, gate the LO and rerun the band search before closing the loop) is in the sequencer's pending entry, with a cocotb channel-change case. | `signoff/pending`: logic-sequencer, cocotb-bench |
 | 2 | Relock ~17 us when the divider restarts half an LO cycle off | Held for the plan (hand calculation; not simulated here). Not built yet: the relock bench takes the worst over release phase (+-T_LO/2) and modulator state, and the gear shift is sized for it at the lowest bandwidth. | `signoff/pending`: relock-bench |
-| 3 | PFD reset release at wake untimed | Held for the plan. The loop bench already releases the PFD's reset and the pump's hold half a reference period before the first reference edge, between edge pairs. The logic's wake order is not built yet: its rule is in the standby entry. | `model/loop.py`; `signoff/pending`: logic-standby |
+| 3 | PFD reset release at wake untimed | Held: `benches/pfd_wake.sp` releases the transistor PFD's reset 0.5 ns after an fb edge that leads ref by 1.3 ns, and up then stays high 12.35 ns (pfd_wake bench, tt). The loop bench already releases the reset and the pump's hold half a reference period before the first reference edge, between edge pairs. The logic's wake order is not built yet: its rule is in the standby entry. | `benches/pfd_wake.sp`, `model/loop.py`; `signoff/pending`: logic-standby |
 | 4 | Lock declared while more than a channel off | Held for the plan. Not built yet: lock only after win has held for the model's worst settling time to 2 ppm, cold start and wake apart. | `signoff/pending`: logic-lock-detect |
 | 5 | One retiming stage on asynchronous lo_en can make runts | Held for the plan. Still open: `lobuf` retimes once per output (the two-flop synchroniser did not fit the first cut's device budget), and the gating bench with the bisected lo_en time is not built. | `signoff/pending`: lobuf-synchroniser, gating-bench |
 | 6 | Range rows use a wider window than the band logic | Held for the plan. Fixed in the benches: the tuning bench measures range and overlap between the vt_lo and vt_hi thresholds (0.35-0.80 V), the stricter reading, and the loop's preset keeps vtune there. Blocking band steps beyond codes 0 and 15 is in the band-search entry. | `benches/tuning.sp`, `model/loop.py`; `signoff/pending`: logic-band-search |
