@@ -6,7 +6,8 @@ Architecture section 6 and design review DR-1, DR-2, DR-8. Both sessions run the
 same start: the operating point with every loop-filter node held at the trial vtune (CP in hold, PFD
 in reset, MASH reset) and a 100 mV kick across the tank, released at t = 0.
 
-  A. preset, open loop: vtune and the pump's output forced through 1 ohm from a bench source; after
+  A. preset, open loop: the pump's output forced through 1 ohm and vtune through 2 kohm (which keeps
+     the varactor's ripple on C3, as in the loop) from a bench source; after
      the start-up (28 ns) the LO is measured from the tank's zero crossings over 10 ns, the source is
      moved by a secant step on the measured slope (the band is stepped if the channel lies outside
      the window), and so on in the same transient until the LO is within 10 ppm of N f_ref.
@@ -54,7 +55,9 @@ WINDOW = (0.35, 0.80)            # vt_lo / vt_hi: the window the band logic keep
 RAW_WINDOW = 2e-9                # raw phase-error window (DR-1)
 START = 28e-9                    # tank, div2 and bias settled from the kick (loop bench, tt)
 MEASURE = 10e-9                  # one frequency reading: zero crossings over 10 ns
-MOVE = 1e-9                      # settling after vtune moves; a band change waits 3 ns
+R_FORCE_VTUNE = 2e3              # vtune's forcing resistor: >> C3's 15 ohm at f_VCO, tau with C3 ~6 ns
+MOVE = 20e-9                     # settling after vtune moves (3 tau of 2 kohm // 53 kohm with C3);
+                                 # a band change waits 3 times as long
 MAX_TRIALS = 12                  # preset readings, by count
 KICK = 0.05                      # +-50 mV across the tank in the operating point
 # Latches with a symmetric operating point get a side in the operating point (DR-2): div2's I and Q
@@ -198,9 +201,10 @@ class Bench:
 
     def deck(self, name, band, v, tstop):
         """A run deck: header, cells, TMAX, parameters, the loop body, the bench's vtune forcing, the
-        start and the transient. vtune and the pump's output are forced through 1 ohm switches from
-        vpreset until trel: the varactor's rectified charge comes from the source, not from the filter,
-        while the tank starts up, so the loop starts from the preset the search measured."""
+        start and the transient. The pump's output is forced through 1 ohm and vtune through 2 kohm from
+        vpreset until trel: the source holds the filter's DC while the tank starts, but vtune keeps the
+        ripple that the varactor's current makes on C3 (15 ohm at 3.8 GHz), so the tank runs at the
+        frequency it will have once released."""
         p = {f"b{i}": (band >> i) & 1 for i in range(4)}
         p.update({f"t{i}": (TRIM >> i) & 1 for i in range(3)})
         p.update(vpre=v, tref0=1.0, trel=1.0)            # no reference edge, hold and reset throughout
@@ -218,7 +222,8 @@ class Bench:
                  "* bench: vtune and the pump's output forced from vpreset until trel",
                  f"Vpreset vpreset 0 {v:.9g}",
                  "Vpctl pctl 0 PWL(0 1 {trel} 1 {trel+20p} 0)",
-                 "Spreset1 vtune vpreset pctl 0 swpreset",
+                 "Spreset1 vtune vpr1 pctl 0 swpreset",
+                 f"Rpreset1 vpr1 vpreset {R_FORCE_VTUNE:g}",
                  "Spreset2 cpout vpreset pctl 0 swpreset",
                  ".model swpreset sw vt=0.5 vh=0.05 ron=1 roff=1e13",
                  ".ic " + " ".join(f"v({n})={val:.9g}" for n, val in ic.items()),
@@ -361,7 +366,10 @@ def judge(bench, run):
     corrected = errors + T_REF / bench.n_mean * (s - np.mean(s))
     last = corrected[-4:]
     locked = (not slip) and bool(np.all(np.abs(errors) <= RAW_WINDOW)) and bool(np.all((last >= 0) & (last <= STEP)))
-    vtune = np.interp(t_ref - 0.1e-9, t, raw["v(vtune)"])
+    # vtune just before each reference edge, averaged over 4 VCO periods (its ripple from the varactor
+    # is ~4 mV peak-to-peak at f_VCO)
+    t_vco = 0.5 / bench.f_target
+    vtune = np.array([np.mean(raw["v(vtune)"][(t > tr - 0.1e-9 - 4 * t_vco) & (t <= tr - 0.1e-9)]) for tr in t_ref])
     sel = (t >= t_ref[0]) & (t <= t_ref[-1])
     power = -np.trapezoid(raw["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd
     return dict(locked=int(locked), errors=errors, corrected=corrected, vtune=vtune, power_mw=power * 1e3,

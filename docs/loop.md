@@ -9,7 +9,7 @@ has the steps. In short:
   d_cosim on fdiv. The channel is DECT carrier 1897.344 MHz: N_int = 25, F = 312392.
 - ngspice runs as a shared library (`model/ngshared.py`), so one transient can stop, be read,
   have its sources altered, and resume.
-- Session A, the preset: open loop, vtune and the pump's output forced through 1 ohm from a bench
+- Session A, the preset: open loop, the pump's output forced through 1 ohm and vtune through 2 kohm from a bench
   source, PFD in reset, pump in hold. After 28 ns of start-up the LO is read from the tank's zero
   crossings over 10 ns, the source moves by a secant step (the band steps if the channel is outside
   0.35-0.80 V), and so on in the same transient until the LO is within 10 ppm of N f_ref.
