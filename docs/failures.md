@@ -36,3 +36,9 @@ Each entry names the bench and corner where it showed.
   vtune) moves onto C3 (2.8 pF) and relaxes through R3 (53 kohm) over ~150 ns. The behavioural VCO,
   with no such charge, had hidden it. Fix: vtune and the pump's output stay forced from the bench
   source through the pre-roll and are released with hold and the PFD's reset.
+- **The released tank ran 110 ppm fast** (loop bench, all but the divider on transistors, tt; the
+  corrected error rose from 201 to 216 ps before the loop turned it). Cause: forced through 1 ohm,
+  vtune carried 0.6 mV of ripple; released, the varactor's current at f_VCO rippled it 3.9 mV
+  peak-to-peak on C3 and its mean rose 1.4 mV, so the tank the search had measured was not the tank
+  the loop ran. Fix: vtune is forced through 2 kohm (far above C3's 15 ohm at f_VCO), the pump's
+  output through 1 ohm, in the search and the pre-roll alike.
