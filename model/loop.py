@@ -58,7 +58,7 @@ MEASURE = 10e-9                  # one frequency reading: zero crossings over 10
 R_FORCE_VTUNE = 2e3              # vtune's forcing resistor: >> C3's 15 ohm at f_VCO, tau with C3 ~6 ns
 MOVE = 20e-9                     # settling after vtune moves (3 tau of 2 kohm // 53 kohm with C3);
                                  # a band change waits 3 times as long
-MAX_TRIALS = 12                  # preset readings, by count
+MAX_TRIALS = 16                  # preset readings, by count
 KICK = 0.05                      # +-50 mV across the tank in the operating point
 # Latches with a symmetric operating point get a side in the operating point (DR-2): div2's I and Q
 # outputs as in its running state (benches/div2.sp, tt), and mmd_cml's four CML latches
@@ -268,6 +268,7 @@ def preset(bench, band):
         f = lo_frequency(s.vec("time"), s.vec("v(xpll.tp)") - s.vec("v(xpll.tn)"), t_end - MEASURE, t_end)
         p = (f / bench.f_target - 1) * 1e6
         readings.append((band, v, f, p))
+        print(f"# preset reading: band {band}, vtune {v:.5f} V, LO {f/1e9:.6f} GHz, {p:+.1f} ppm", flush=True)
         if abs(p) <= PPM_TOL / 2:
             break
         if len(readings) >= MAX_TRIALS:
@@ -390,8 +391,6 @@ def main():
     bench = Bench(a.header, a.netlist, a.dir, [b for b in a.behavioural.split(",") if b], a.vdd)
 
     band, vpre, ppm_a, readings = run_in_process(preset, bench, BAND_TT)
-    for b, v, f, p in readings:
-        print(f"# preset reading: band {b}, vtune {v:.5f} V, LO {f/1e9:.6f} GHz, {p:+.1f} ppm")
     t_a = time.time() - wall
     run = run_in_process(closed_loop, bench, band, vpre)
     r = judge(bench, run)
