@@ -20,7 +20,7 @@ in reset, MASH reset) and a 100 mV kick across the tank, released at t = 0.
 
 Judged (DR-1): no cycle slip, every raw phase error inside +-2 ns, and the phase error less the
 modulator's T_LO * sum(y - F/2^20) (about its mean over the 40 cycles) at the last 4 edges between 0
-and the step. y comes from the d_cosim stream (P read before each fdiv edge); the LO cycles counted in
+and the step. y comes from the d_cosim stream (the P loaded on each fdiv edge); the LO cycles counted in
 each division cycle check P's timing (DR-6) and the twin checks the stream.
 
 Run by signoff as a command bench (reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, works in $SIGNOFF_DIR),
@@ -237,11 +237,11 @@ class Bench:
 
 def twin_moduli(bench, m0, n):
     """Moduli of the n division cycles that start at the MASH's edges m0, m0+1, ... (1-based), from
-    model/mash.py: the cycle that fdiv edge m starts counts 16 + the P held before edge m (the MMD
-    takes P on fdiv's rising edge, blocks/mmd.sp)."""
+    model/mash.py: the cycle that fdiv edge m starts counts 16 + the P that the MASH loads on edge m
+    (it leaves 185 ps after the edge; the mmd's cells read their p bits from ~2.6 ns after it,
+    blocks/mmd.sp)."""
     _, ps, _ = mash.mash_sequence(bench.n_int, bench.frac, m0 + n)
-    p_before = [mash.P_RESET] + list(ps)          # p_before[m-1] = P held before edge m
-    return 16 + np.array(p_before[m0 - 1: m0 - 1 + n])
+    return 16 + np.array(ps[m0 - 1: m0 - 1 + n])   # ps[m-1] = P loaded on edge m
 
 
 def static_offset(bench, m0):
@@ -336,9 +336,10 @@ def closed_loop(bench, band, v):
 
 
 def p_stream(raw, vdd, edges):
-    """P from the d_cosim stream, read 0.1 ns before each given fdiv edge (it changes 185 ps after one)."""
+    """P from the d_cosim stream, read 1 ns after each given fdiv edge: the P loaded on that edge
+    (it leaves 185 ps after the edge and holds to 185 ps after the next)."""
     t = raw["time"]
-    bits = [np.interp(edges - 0.1e-9, t, raw[f"v(p{i})"]) > vdd / 2 for i in range(4)]
+    bits = [np.interp(edges + 1e-9, t, raw[f"v(p{i})"]) > vdd / 2 for i in range(4)]
     return sum(b.astype(int) << i for i, b in enumerate(bits))
 
 
@@ -355,12 +356,12 @@ def judge(bench, run):
     # LO cycles counted in each division cycle, from the div2 I output
     lo_rise = crossings(t, raw["v(xpll.ip)"] - raw["v(xpll.in)"])
     counted = np.array([np.count_nonzero((lo_rise > a) & (lo_rise <= b)) for a, b in zip(fd_k[:-1], fd_k[1:])])
-    # y of each division cycle from the d_cosim stream: P read before fdiv edge j sets the modulus of
+    # y of each division cycle from the d_cosim stream: the P loaded on fdiv edge j sets the modulus of
     # the cycle that edge j starts; the counted LO cycles check that timing (DR-6), the twin the stream
-    p_before = p_stream(raw, vdd, fd_k)
-    y = 16 + p_before[:-1] - bench.n_int
-    p_timing_ok = bool(np.array_equal(counted, 16 + p_before[:-1]))
-    twin_ok = bool(np.array_equal(16 + p_before, twin_moduli(bench, run["m0"], len(p_before))))
+    p_loaded = p_stream(raw, vdd, fd_k)
+    y = 16 + p_loaded[:-1] - bench.n_int
+    p_timing_ok = bool(np.array_equal(counted, 16 + p_loaded[:-1]))
+    twin_ok = bool(np.array_equal(16 + p_loaded, twin_moduli(bench, run["m0"], len(p_loaded))))
     # the modulator's phase T_LO * sum_{j<k} (y_j - F/2^20), taken about its mean over the judged cycles
     s = np.concatenate([[0.0], np.cumsum(y - bench.frac / 2**20)])[:CYCLES]
     s = np.pad(s, (0, CYCLES - len(s)), mode="edge")

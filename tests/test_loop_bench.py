@@ -47,8 +47,7 @@ def test_twin_moduli_follow_p():
     b = FakeBench()
     _, ps, _ = mash.mash_sequence(b.n_int, b.frac, 30)
     n = loop.twin_moduli(b, 1, 20)
-    assert n[0] == 16 + mash.P_RESET
-    assert list(n[1:]) == [16 + p for p in ps[:19]]
+    assert list(n) == [16 + p for p in ps[:20]]     # the P loaded on edge m sets the cycle it starts
 
 
 def synthetic_run(ppm=-10.0, drop_edge=None, extra_ps=0.0):
@@ -72,8 +71,9 @@ def synthetic_run(ppm=-10.0, drop_edge=None, extra_ps=0.0):
     rise_next = np.clip((t - nxt) / 30e-12 + 0.5, 0, 1)      # 30 ps rising edges centred on the edges
     rise_last = np.clip(since / 30e-12 + 0.5, 0, 1)
     fdiv = b.vdd * np.maximum(rise_next, np.where((last >= 0) & (since < 5e-9), rise_last, 0.0))
-    p_value = np.where(last >= 0, (n[np.clip(last + 1, 0, len(n) - 1)] - 16), n[0] - 16)
-    p_value = np.where((last >= 0) & (since < 0.185e-9), n[np.clip(last, 0, len(n) - 1)] - 16, p_value)
+    # the P loaded on edge j (n[j] - 16) leaves 185 ps after it and holds to 185 ps after edge j+1
+    loaded = np.searchsorted(edges + 0.185e-9, t, side="right") - 1
+    p_value = np.where(loaded >= 0, n[np.clip(loaded, 0, len(n) - 1)] - 16, n[0] - 16)
     raw = {"time": t, "v(fdiv)": fdiv, "v(xpll.ip)": lo, "v(xpll.in)": -lo,
            "v(vtune)": np.full_like(t, 0.5), "i(vdd)": np.full_like(t, -1e-3)}
     for i in range(4):

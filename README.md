@@ -23,7 +23,30 @@ noise model, standby, relock, gating and layout are later work (`signoff/pending
 Each figure names the run that made it. "loop bench" is `make loop` (`signoff sim signoff/meelo.toml
 loop --corner C`); "tuning bench" is `signoff sim signoff/meelo.toml tuning --corner C`.
 
-RESULTS_TABLE
+Rows of the specification built in this issue (limits from `signoff/meelo.limits.toml`):
+
+| Row | Limit | tt | ss | ff | Run that made it |
+|---|---|---|---|---|---|
+| lo_low_end | <= 1.87 GHz | 1.813 | 1.768 | 1.855 | tuning bench, commit 6db9512 |
+| lo_high_end | >= 1.94 GHz | 2.009 | 1.964 | 2.046 | tuning bench, commit 6db9512 |
+| band_overlap | >= 30 % | 79.4 | **15.6 (missed)** | 120.7 | tuning bench, commit 6db9512 |
+| divider_speed | >= 1.94 GHz | >= 2.4 | 1.94 | >= 2.4 | divider bench, commit f19ef12 (moduli 16-31 tested at 1.94 and 2.4 GHz; at ss 4 of 16 cycles miscount at 2.4 GHz) |
+| lock_typical | locked = 1 | LOCK_TT | | | loop bench, commit f19ef12 |
+| lock | locked = 1 | LOCK_TT | LOCK_SS | LOCK_FF | loop bench, commit f19ef12 |
+| power | <= 18 mW | POWER_TT | | | loop bench, commit f19ef12 |
+
+The range rows are taken over 0.35-0.80 V, between the pump's vt_lo and vt_hi thresholds, the
+stricter reading (second review, case 6); over the pump's 0.30-0.85 V window the ss overlap was
+42.9 %. `power` is the transistor synthesizer with its LO buffer and mixer-switch gates; the logic
+runs as RTL and its 1 mW budget is not in it.
+
+Diagnostics (same runs):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| K_VCO per band at the VCO (MHz/V, 0.35-0.80 V) | 87.8-107.0 | 50.1-74.7 | 103.8-127.3 |
+| LO frequency at TMAX against TMAX/2 (band 8, 0.575 V) | -208 ppm | -196 ppm | -205 ppm |
+DIAG_ROWS
 
 Every other row of the specification is not built yet and stands in `signoff/pending` with its
 reason.

@@ -55,12 +55,16 @@ pre-roll), so their `preset_ppm` is the search's.
 | S4 | + pfd | two sessions | -0.4 | 200.6 | 182.5 | 1 |
 | S5 | + lobuf | two sessions | -0.2 | 198.2 | 182.6 | 1 |
 | S6 | + cp | two sessions | -0.2 | 198.2 | 187.4 | 1 |
-| S7 | + vco, coil | two sessions, forced pre-roll | S7_PPM | S7_STEP | S7_LAST | S7_LOCK |
+| S7 | + vco, coil | two sessions, pre-roll forced through 1 ohm | -5.1 | 201.1 | 212.9 | 0 |
+| S7 | + vco, coil, again | two sessions, vtune forced through 2 kohm | -8.7 | 200.9 | 188.8 | 1 |
 | S8 | + mmd_cml, mmd_cmos (all) | two sessions | +89.0 | 200.0 | 211.7 | 0 |
-| S8 | all, again | two sessions, forced pre-roll | see the README's results | | | |
+| S8 | all, again | two sessions, vtune forced through 2 kohm | see the README's results | | | |
 
 S8's first run missed: the pre-roll ran 89 ppm off the preset that the search had found (-6 ppm),
 so the error grew 1.2 ps a cycle and ended above the step. The search forces vtune; the pre-roll
 did not, and when the tank starts the MOS varactor's mean channel charge moves onto the filter's
 small C3 (2.8 pF), which then relaxes through R3 (53 kohm, ~150 ns). Forcing vtune through the
-pre-roll, as in the search, and releasing it with hold fixed it (docs/failures.md).
+pre-roll, as in the search, and releasing it with hold cured that, but S7 then showed the released
+tank ~110 ppm fast: forced through 1 ohm, vtune lost the ripple that the varactor's current makes on
+C3, and with it a 1.4 mV shift of its mean. Forcing vtune through 2 kohm (and the pump's output
+through 1 ohm), in the search and the pre-roll alike, fixed both (docs/failures.md).
