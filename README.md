@@ -31,9 +31,18 @@ Rows of the specification built in this issue (limits from `signoff/meelo.limits
 | lo_high_end | >= 1.94 GHz | 2.009 | 1.964 | 2.046 | tuning bench, commit 6db9512 |
 | band_overlap | >= 30 % | 79.4 | **15.6 (missed)** | 120.7 | tuning bench, commit 6db9512 |
 | divider_speed | >= 1.94 GHz | >= 2.4 | 1.94 | >= 2.4 | divider bench, commit f19ef12 (moduli 16-31 tested at 1.94 and 2.4 GHz; at ss 4 of 16 cycles miscount at 2.4 GHz) |
-| lock_typical | locked = 1 | LOCK_TT | | | loop bench, commit f19ef12 |
-| lock | locked = 1 | LOCK_TT | LOCK_SS | LOCK_FF | loop bench, commit f19ef12 |
-| power | <= 18 mW | POWER_TT | | | loop bench, commit f19ef12 |
+| lock_typical | locked = 1 | not yet shown (see below) | | | loop bench |
+| lock | locked = 1 | not yet shown | not yet shown | not yet shown | loop bench |
+| power | <= 18 mW | 5.76 | | | loop bench, commit f19ef12, tt (`signoff sim ... loop`) |
+
+The loop bench's last full-transistor run that finished (commit f19ef12, tt) printed locked = 0:
+the bench took the P held before an fdiv edge as the one that sets the cycle the edge starts, where
+the transistor divider reads the P that the MASH loads on that edge, so it placed the step one LO
+period (527 ps) off and judged the wrong y. Commit b5d6ee2 fixes the convention (its counted LO
+cycles and the stream then agree on every cycle of that run's waveforms, and the twin agrees with the
+stream); the loop runs on it at tt, ss and ff had not finished when this session ended, so the lock
+rows stand unshown here and CI is their first run. With every block but the divider on transistors
+the loop locks at tt (S7 in `docs/loop.md`: step 200.9 ps, 188.8 ps at the 40th edge).
 
 The range rows are taken over 0.35-0.80 V, between the pump's vt_lo and vt_hi thresholds, the
 stricter reading (second review, case 6); over the pump's 0.30-0.85 V window the ss overlap was
@@ -46,7 +55,14 @@ Diagnostics (same runs):
 |---|---|---|---|
 | K_VCO per band at the VCO (MHz/V, 0.35-0.80 V) | 87.8-107.0 | 50.1-74.7 | 103.8-127.3 |
 | LO frequency at TMAX against TMAX/2 (band 8, 0.575 V) | -208 ppm | -196 ppm | -205 ppm |
-DIAG_ROWS
+| loop: preset search, band and vtune (CI pre-check on b5d6ee2) | band 8, 0.4885 V, -8.4 ppm | band 5, 0.7971 V, -0.4 ppm | band 11, 0.3856 V, +0.2 ppm |
+| loop: tmax_ps | 2.4 | 2.4 | 2.4 |
+| loop bench run time, one thread on a shared 8-core machine | 37 min (S7), 59 min (f19ef12, 5 runs at once) | preset alone 10-20 min | preset alone ~12 min |
+
+The loop bench's run time is CPU-bound: ~400 PSP transistors (a quarter of them in the kit
+flip-flops) cost ~10 ms each per simulated ns at TMAX 2.4 ps, over ~140 ns of preset search and
+~670 ns of loop. `docs/plots/tuning_tt.png` shows the bands; the lock plot (`make plots`) waits for a finished
+loop run on the final bench.
 
 Every other row of the specification is not built yet and stands in `signoff/pending` with its
 reason.

@@ -42,3 +42,9 @@ Each entry names the bench and corner where it showed.
   peak-to-peak on C3 and its mean rose 1.4 mV, so the tank the search had measured was not the tank
   the loop ran. Fix: vtune is forced through 2 kohm (far above C3's 15 ohm at f_VCO), the pump's
   output through 1 ohm, in the search and the pre-roll alike.
+- **The step landed one LO period off** (loop bench, all blocks on transistors, tt, commit f19ef12:
+  step_ps -327, edge_prediction_ps 527, p_timing_ok 0, locked 0). Cause: the bench (and its
+  behavioural divider) took the P held before an fdiv edge as the one that sets the cycle that edge
+  starts; the transistor mmd reads its p bits from ~2.6 ns after the edge, after the MASH has loaded
+  the new P (185 ps). Fix: the bench, the twin's moduli and the behavioural divider take the P loaded
+  on the edge; on that run's waveforms the counted LO cycles then equal 16 + P on every cycle.

@@ -58,7 +58,8 @@ pre-roll), so their `preset_ppm` is the search's.
 | S7 | + vco, coil | two sessions, pre-roll forced through 1 ohm | -5.1 | 201.1 | 212.9 | 0 |
 | S7 | + vco, coil, again | two sessions, vtune forced through 2 kohm | -8.7 | 200.9 | 188.8 | 1 |
 | S8 | + mmd_cml, mmd_cmos (all) | two sessions | +89.0 | 200.0 | 211.7 | 0 |
-| S8 | all, again | two sessions, vtune forced through 2 kohm | see the README's results | | | |
+| S8 | all, again | two sessions, vtune forced through 2 kohm, P taken before the edge | -8.7 | -327.3 | 661.0 | 0 |
+| S8 | all, P loaded on the edge | as above, commit b5d6ee2 | not finished in this session | | | |
 
 S8's first run missed: the pre-roll ran 89 ppm off the preset that the search had found (-6 ppm),
 so the error grew 1.2 ps a cycle and ended above the step. The search forces vtune; the pre-roll
@@ -67,4 +68,8 @@ small C3 (2.8 pF), which then relaxes through R3 (53 kohm, ~150 ns). Forcing vtu
 pre-roll, as in the search, and releasing it with hold cured that, but S7 then showed the released
 tank ~110 ppm fast: forced through 1 ohm, vtune lost the ripple that the varactor's current makes on
 C3, and with it a 1.4 mV shift of its mean. Forcing vtune through 2 kohm (and the pump's output
-through 1 ohm), in the search and the pre-roll alike, fixed both (docs/failures.md).
+through 1 ohm), in the search and the pre-roll alike, fixed both (docs/failures.md). The next S8
+run placed its step 527 ps (one LO period) off: the bench took the P held before an fdiv edge as the
+one that sets the cycle, where the transistor divider reads the P loaded on that edge (the
+behavioural divider had read the earlier one). Its waveforms agree with the corrected convention on
+every cycle; the run on it had not finished when the session ended.
