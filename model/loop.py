@@ -257,7 +257,7 @@ def static_offset(bench, m0):
 def preset(bench, band):
     """Secant search on the forced vtune in one open-loop transient. Returns band, vtune, ppm, readings."""
     v = sum(WINDOW) / 2
-    deck = bench.deck("preset", band, v, 400e-9)
+    deck = bench.deck("preset", band, v, START + MAX_TRIALS * (3 * MOVE + MEASURE))   # the longest search
     s = Session(bench.workdir, "preset.log")
     s.load(deck)
     readings = []
