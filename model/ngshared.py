@@ -76,10 +76,6 @@ class Session:
         self.command(f"stop when time > {t:.12g}")
         self.command("resume" if resume else "run")
 
-    def finish(self):
-        self.command("delete all")
-        self.command("resume")
-
     def vec(self, name):
         m = re.fullmatch(r"i\((.*)\)", name)
         if m:                                     # a source's current is the vector NAME#branch
