@@ -7,12 +7,13 @@ same start: the operating point with every loop-filter node held at the trial vt
 in reset, MASH reset) and a 100 mV kick across the tank, released at t = 0.
 
   A. preset, open loop: the pump's output forced through 1 ohm and vtune through 2 kohm (which keeps
-     the varactor's ripple on C3, as in the loop) from a bench source; after
-     the start-up (28 ns) the LO is measured from the tank's zero crossings over 10 ns, the source is
-     moved by a secant step on the measured slope (the band is stepped if the channel lies outside
-     the window), and so on in the same transient until the LO is within 10 ppm of N f_ref.
-  B. the loop: the same deck without the forcing source, every filter node at the preset. 10
-     reference cycles of pre-roll in hold with the MASH running; at 9 cycles the transient stops, the
+     the varactor's ripple on C3, as in the loop) from a bench source; after the start-up (28 ns)
+     the LO is measured from the tank's zero crossings over 10 ns, the source is moved (secant, then
+     inverse quadratic steps; the band is stepped if the channel lies outside the window:
+     next_trial), and so on in the same transient until the LO is within 10 ppm of N f_ref.
+  B. the loop: the same deck, every filter node at the preset, vtune and the pump's output forced
+     from the same source until the release. 10 reference cycles of pre-roll in hold with the MASH
+     running; at 9 cycles the transient stops, the
      bench reads the LO frequency over the settled pre-roll (preset_ppm) and the fdiv edges so far,
      predicts the fdiv edge after the 10 cycles (last edge + the twin's moduli x T_LO), and places the
      first reference edge at it + the static offset + 200 ps, with hold and the PFD reset released
@@ -71,6 +72,8 @@ BAND_TT = 8                      # band that holds the channel at tt (tuning ben
 BAND_ADDS_CAP = True             # a higher band code adds tank capacitance: lower frequency
 TRIM = 0                         # CP trim code (blocks/cp.sp)
 K_GUESS_PPM_PER_V = 31600.0      # first slope guess: K_VCO ~120 MHz/V at the VCO near the channel (tt)
+K_MIN_PPM_PER_V = 3000.0         # least slope the search uses (~11 MHz/V at the VCO): below it the
+                                 # varactor is saturated and the channel is the next band's
 BAND_STEP_PPM = 6600.0           # one band step at the LO: ~25 MHz at the VCO (blocks/vco.sp)
 
 SPICEINIT = """set num_threads=1
@@ -254,8 +257,62 @@ def static_offset(bench, m0):
 
 # ---------------------------------------------------------------- session A: the preset
 
+def inverse_quadratic(points):
+    """vtune at which the quadratic through three (vtune, ppm) readings, taken as vtune(ppm), gives
+    0 ppm; None if two readings share a ppm."""
+    (v0, p0), (v1, p1), (v2, p2) = points
+    if p0 == p1 or p1 == p2 or p0 == p2:
+        return None
+    return (v0 * p1 * p2 / ((p0 - p1) * (p0 - p2)) + v1 * p0 * p2 / ((p1 - p0) * (p1 - p2))
+            + v2 * p0 * p1 / ((p2 - p0) * (p2 - p1)))
+
+
+def next_trial(readings, k_ppm):
+    """The preset search's next trial from its readings (band, vtune, LO, ppm), the last one being
+    the current: returns (band, vtune, settle, slope in ppm/V).
+
+    In a band: a secant step on the last two readings of the band (the first on the slope guess);
+    from the third reading on, inverse quadratic interpolation through the last three, which follows
+    the varactor's C-V as it flattens near the window's top (at ss the secant crept up on it). When
+    the channel lies outside the band's window the band steps toward it, by as many steps as the
+    offset holds, and the search restarts at the vtune that the band step (BAND_STEP_PPM a step) and
+    the slope predict, kept 50 mV inside the window, on the slope guess again; a band change waits
+    three times as long. It never steps back into a band it has left toward this one: the channel
+    then lies in the overlap, and this band's window edge is taken."""
+    band, v, _, p = readings[-1]
+    same = [(rv, rp) for rb, rv, _, rp in readings if rb == band]
+    if len(same) > 1 and same[-2][0] != v and same[-2][1] != p:
+        k_ppm = (p - same[-2][1]) / (v - same[-2][0])
+        # a flat or reversed slope means the varactor has saturated: the guess's sign, K_MIN at least
+        k_ppm = math.copysign(max(k_ppm * math.copysign(1, K_GUESS_PPM_PER_V), K_MIN_PPM_PER_V),
+                              K_GUESS_PPM_PER_V)
+    v_next = v - p / k_ppm
+    if len(same) > 2:
+        pts = sorted(same[-3:])
+        rising = all((b[1] - a[1]) * K_GUESS_PPM_PER_V > 0 for a, b in zip(pts, pts[1:]))
+        vq = inverse_quadratic(same[-3:]) if rising else None
+        # taken only on the secant's side of v and within 0.2 V of the readings
+        if vq is not None and (vq - v) * (v_next - v) > 0 and pts[0][0] - 0.2 <= vq <= pts[-1][0] + 0.2:
+            v_next = vq
+    if WINDOW[0] <= v_next <= WINDOW[1]:
+        return band, v_next, MOVE, k_ppm
+    steps = max(1, int(round(abs(v_next - v) * abs(k_ppm) / BAND_STEP_PPM)))
+    higher_f = (v_next > v) == (k_ppm > 0)
+    new = band + ((-steps if higher_f else steps) if BAND_ADDS_CAP else (steps if higher_f else -steps))
+    visited = [rb for rb, _, _, _ in readings]
+    if new in visited and visited.index(new) < visited.index(band):
+        # the search came from that band toward this one: the channel lies in the overlap, on this
+        # band's side of the window's edge; stay and take the edge
+        return band, min(max(v_next, WINDOW[0]), WINDOW[1]), MOVE, k_ppm
+    if not 0 <= new <= 15:
+        raise SimulationError("no band holds the channel within the tuning window")
+    p_new = p + steps * BAND_STEP_PPM * (1 if higher_f else -1)
+    v_new = min(max(v - p_new / k_ppm, WINDOW[0] + 0.05), WINDOW[1] - 0.05)
+    return new, v_new, 3 * MOVE, K_GUESS_PPM_PER_V
+
+
 def preset(bench, band):
-    """Secant search on the forced vtune in one open-loop transient. Returns band, vtune, ppm, readings."""
+    """The search on the forced vtune in one open-loop transient. Returns band, vtune, ppm, readings."""
     v = sum(WINDOW) / 2
     deck = bench.deck("preset", band, v, START + MAX_TRIALS * (3 * MOVE + MEASURE))   # the longest search
     s = Session(bench.workdir, "preset.log")
@@ -273,21 +330,11 @@ def preset(bench, band):
             break
         if len(readings) >= MAX_TRIALS:
             raise SimulationError(f"preset search did not reach {PPM_TOL/2} ppm in {MAX_TRIALS} readings")
-        if len(readings) > 1 and readings[-2][0] == band and readings[-2][1] != v and readings[-2][3] != p:
-            k_ppm = (p - readings[-2][3]) / (v - readings[-2][1])
-        v_next = v - p / k_ppm
-        settle = MOVE
-        if not WINDOW[0] <= v_next <= WINDOW[1]:
-            # the channel lies outside this band's window: step the band toward it, restart at the middle
-            steps = max(1, int(round(abs(v_next - sum(WINDOW) / 2) * abs(k_ppm) / BAND_STEP_PPM)))
-            higher_f = (v_next > v) == (k_ppm > 0)
-            band += (-steps if higher_f else steps) if BAND_ADDS_CAP else (steps if higher_f else -steps)
-            if not 0 <= band <= 15:
-                raise SimulationError("no band holds the channel within the tuning window")
+        band_next, v, settle, k_ppm = next_trial(readings, k_ppm)
+        if band_next != band:
+            band = band_next
             for i in range(4):
                 s.command(f"alter vb{i} dc = {bench.vdd * ((band >> i) & 1):.6g}")
-            v_next, settle = sum(WINDOW) / 2, 3 * MOVE
-        v = v_next
         s.command(f"alter vpreset dc = {v:.9g}")
         t_end += settle + MEASURE
         s.run_to(t_end, resume=True)

@@ -98,3 +98,54 @@ def test_verdict_catches_a_slip():
 def test_verdict_catches_a_step_that_grew():
     b, run = synthetic_run(ppm=+10.0)           # the error grows past the step: not pulled in
     assert loop.judge(b, run)["locked"] == 0
+
+
+def made_bands(top_ppm_per_v=2500.0):
+    """A made tuning plan for the preset search: 16 bands 6600 ppm apart, each band's LO (ppm from the
+    channel) rising 31600 ppm/V at the window's bottom and flattening to top_ppm_per_v at its top, as
+    the MOS varactor does at ss. Returns ppm(band, vtune)."""
+    lo, hi = loop.WINDOW
+    a = (31600.0 - top_ppm_per_v) / (hi - lo)
+
+    def ppm(band, v, offset):
+        x = min(v, hi + 0.2) - lo
+        return offset + (8 - band) * 6600.0 + 31600.0 * x - a * x**2 / 2
+    return ppm
+
+
+def search(ppm, offset, first_band=loop.BAND_TT):
+    """The preset search's steps (loop.next_trial) on a made tuning plan: readings, in order."""
+    band, v, k = first_band, sum(loop.WINDOW) / 2, loop.K_GUESS_PPM_PER_V
+    readings = []
+    while len(readings) < loop.MAX_TRIALS:
+        p = ppm(band, v, offset)
+        readings.append((band, v, 0.0, p))
+        if abs(p) <= loop.PPM_TOL / 2:
+            break
+        band, v, _, k = loop.next_trial(readings, k)
+    return readings
+
+
+@pytest.mark.parametrize("offset", [-21000.0, -7000.0, -3000.0, 0.0, 2600.0, 9000.0, 22600.0])
+@pytest.mark.parametrize("top", [2500.0, 15000.0])
+def test_preset_search_converges_inside_the_window(offset, top):
+    readings = search(made_bands(top), offset)
+    band, v, _, p = readings[-1]
+    assert abs(p) <= loop.PPM_TOL / 2, readings
+    assert loop.WINDOW[0] <= v <= loop.WINDOW[1]
+    assert len(readings) <= 8, readings
+
+
+def test_preset_search_does_not_return_to_a_band_it_left():
+    """On the ss tuning bench's curves, with the channel just above band 5's reach at the window's
+    top and inside band 4's window, the search that restarted each band at the window's middle
+    stepped back into band 5 and went round the two bands until its trial count ran out. Here the
+    channel sweeps across the top of band 8's reach on a made plan."""
+    ppm = made_bands(2500.0)
+    lo, hi = loop.WINDOW
+    for offset in np.linspace(-8300.0, -7000.0, 14):
+        readings = search(ppm, offset)
+        bands = [r[0] for r in readings]
+        changes = [b for a, b in zip(bands, bands[1:]) if a != b]
+        assert len(changes) == len(set(changes)), readings
+        assert abs(readings[-1][3]) <= loop.PPM_TOL / 2, readings
