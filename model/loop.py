@@ -72,6 +72,8 @@ BAND_TT = 8                      # band that holds the channel at tt (tuning ben
 BAND_ADDS_CAP = True             # a higher band code adds tank capacitance: lower frequency
 TRIM = 0                         # CP trim code (blocks/cp.sp)
 K_GUESS_PPM_PER_V = 31600.0      # first slope guess: K_VCO ~120 MHz/V at the VCO near the channel (tt)
+K_FLOOR_PPM_PER_V = 15800.0      # K_VCO's floor, 60 MHz/V at the VCO (DR-3): the search leaves a band
+                                 # toward whose channel the measured slope falls below it
 K_MIN_PPM_PER_V = 3000.0         # least slope the search uses (~11 MHz/V at the VCO): below it the
                                  # varactor is saturated and the channel is the next band's
 BAND_STEP_PPM = 6600.0           # one band step at the LO: ~25 MHz at the VCO (blocks/vco.sp)
@@ -274,15 +276,24 @@ def next_trial(readings, k_ppm):
     In a band: a secant step on the last two readings of the band (the first on the slope guess);
     from the third reading on, inverse quadratic interpolation through the last three, which follows
     the varactor's C-V as it flattens near the window's top (at ss the secant crept up on it). When
-    the channel lies outside the band's window the band steps toward it, by as many steps as the
+    the channel lies outside the band's window, or further on where the measured slope has fallen
+    below K_VCO's floor (the MOS varactor's top, where the loop's gain would be a fraction of its
+    design value), the band steps toward it, by as many steps as the
     offset holds, and the search restarts at the vtune that the band step (BAND_STEP_PPM a step) and
     the slope predict, kept 50 mV inside the window, on the slope guess again; a band change waits
-    three times as long. It never steps back into a band it has left toward this one: the channel
-    then lies in the overlap, and this band's window edge is taken."""
+    three times as long. A band is entered at most twice (so two bands can't take turns until the
+    trial count runs out; beyond that the band's window edge is taken), and a band entered the second
+    time keeps its flat part: the search came back because the next band could not reach the
+    channel inside its window."""
     band, v, _, p = readings[-1]
+    visited = [rb for rb, _, _, _ in readings]
+    entries = {b: sum(1 for i, x in enumerate(visited) if x == b and (i == 0 or visited[i - 1] != b))
+               for b in set(visited)}
     same = [(rv, rp) for rb, rv, _, rp in readings if rb == band]
+    flat = False
     if len(same) > 1 and same[-2][0] != v and same[-2][1] != p:
         k_ppm = (p - same[-2][1]) / (v - same[-2][0])
+        flat = abs(k_ppm) < K_FLOOR_PPM_PER_V and entries[band] == 1
         # a flat or reversed slope means the varactor has saturated: the guess's sign, K_MIN at least
         k_ppm = math.copysign(max(k_ppm * math.copysign(1, K_GUESS_PPM_PER_V), K_MIN_PPM_PER_V),
                               K_GUESS_PPM_PER_V)
@@ -294,15 +305,15 @@ def next_trial(readings, k_ppm):
         # taken only on the secant's side of v and within 0.2 V of the readings
         if vq is not None and (vq - v) * (v_next - v) > 0 and pts[0][0] - 0.2 <= vq <= pts[-1][0] + 0.2:
             v_next = vq
-    if WINDOW[0] <= v_next <= WINDOW[1]:
+    # toward a flat slope the loop would have too little gain: that part of the band is left to the
+    # next band, as the band logic's vt_hi / vt_lo step would leave it (0.763 V at ss, benches/cp.sp)
+    if WINDOW[0] <= v_next <= WINDOW[1] and not (flat and (v_next - v) * (v - same[-2][0]) > 0):
         return band, v_next, MOVE, k_ppm
     steps = max(1, int(round(abs(v_next - v) * abs(k_ppm) / BAND_STEP_PPM)))
     higher_f = (v_next > v) == (k_ppm > 0)
     new = band + ((-steps if higher_f else steps) if BAND_ADDS_CAP else (steps if higher_f else -steps))
-    visited = [rb for rb, _, _, _ in readings]
-    if new in visited and visited.index(new) < visited.index(band):
-        # the search came from that band toward this one: the channel lies in the overlap, on this
-        # band's side of the window's edge; stay and take the edge
+    if entries.get(new, 0) > 1:
+        # that band has been entered twice already: stay, and take this band's window edge
         return band, min(max(v_next, WINDOW[0]), WINDOW[1]), MOVE, k_ppm
     if not 0 <= new <= 15:
         raise SimulationError("no band holds the channel within the tuning window")

@@ -126,26 +126,32 @@ def search(ppm, offset, first_band=loop.BAND_TT):
     return readings
 
 
-@pytest.mark.parametrize("offset", [-21000.0, -7000.0, -3000.0, 0.0, 2600.0, 9000.0, 22600.0])
-@pytest.mark.parametrize("top", [2500.0, 15000.0])
-def test_preset_search_converges_inside_the_window(offset, top):
-    readings = search(made_bands(top), offset)
-    band, v, _, p = readings[-1]
-    assert abs(p) <= loop.PPM_TOL / 2, readings
-    assert loop.WINDOW[0] <= v <= loop.WINDOW[1]
-    assert len(readings) <= 8, readings
-
-
-def test_preset_search_does_not_return_to_a_band_it_left():
-    """On the ss tuning bench's curves, with the channel just above band 5's reach at the window's
-    top and inside band 4's window, the search that restarted each band at the window's middle
-    stepped back into band 5 and went round the two bands until its trial count ran out. Here the
-    channel sweeps across the top of band 8's reach on a made plan."""
-    ppm = made_bands(2500.0)
-    lo, hi = loop.WINDOW
-    for offset in np.linspace(-8300.0, -7000.0, 14):
+@pytest.mark.parametrize("top", [2500.0, 8000.0, 15000.0])
+def test_preset_search_converges_inside_the_window(top):
+    """Across three bands' worth of channel positions, 37 ppm apart: within 10 ppm inside the
+    window, in at most 8 readings, no band entered more than twice."""
+    ppm = made_bands(top)
+    for offset in np.arange(-30000.0, 30000.0, 37.0):
         readings = search(ppm, offset)
+        band, v, _, p = readings[-1]
+        assert abs(p) <= loop.PPM_TOL / 2 and loop.WINDOW[0] <= v <= loop.WINDOW[1], readings
+        assert len(readings) <= 8, readings
         bands = [r[0] for r in readings]
-        changes = [b for a, b in zip(bands, bands[1:]) if a != b]
-        assert len(changes) == len(set(changes)), readings
-        assert abs(readings[-1][3]) <= loop.PPM_TOL / 2, readings
+        entries = [b for i, b in enumerate(bands) if i == 0 or bands[i - 1] != b]
+        assert max(entries.count(b) for b in set(entries)) <= 2, readings
+
+
+def test_preset_search_leaves_a_flat_band_top():
+    """On the ss tuning bench's curves the channel sat near the top of band 5, where the MOS
+    varactor's slope is a tenth of its value at the window's bottom, and inside band 4's window. The
+    search ends on a slope under K_VCO's floor only where the next band can't reach the channel
+    inside the window (5 mV from its edge: the secant may overshoot an edge by less)."""
+    top = 2500.0
+    ppm = made_bands(top)
+    lo, hi = loop.WINDOW
+    a = (31600.0 - top) / (hi - lo)
+    for offset in np.arange(-30000.0, 30000.0, 37.0):
+        band, v, _, p = search(ppm, offset)[-1]
+        if 31600.0 - a * (v - lo) < loop.K_FLOOR_PPM_PER_V:
+            # the next band up in frequency (one code lower) starts above the channel
+            assert ppm(band - 1, lo + 0.005, offset) > 0, (offset, band, v)
