@@ -48,7 +48,7 @@ def tuning(corner, out, log=None):
 
 
 def lock(corner, out, trace=None):
-    trace = trace or RUNS / "meelo.sim.loop" / "spec" / "loop" / corner / "lock_trace.csv"
+    trace = Path(trace) if trace else RUNS / "meelo.sim.loop" / "spec" / "loop" / corner / "lock_trace.csv"
     rows = list(csv.DictReader(trace.open()))
     k = [int(r["cycle"]) for r in rows]
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=90, sharex=True)

@@ -48,3 +48,15 @@ Each entry names the bench and corner where it showed.
   starts; the transistor mmd reads its p bits from ~2.6 ns after the edge, after the MASH has loaded
   the new P (185 ps). Fix: the bench, the twin's moduli and the behavioural divider take the P loaded
   on the edge; on that run's waveforms the counted LO cycles then equal 16 + P on every cycle.
+- **The preset search crept up a flat band top, or went round two bands, at ss** (CI on commit
+  acc7f8a ended SIGNOFF FAIL in the spec rows after 78 minutes; the part of its log on record does
+  not name the row). At ss the channel lies just above band 5's reach at the window's top and inside
+  band 4's window (tuning bench, ss). The secant search, restarting each band at the window's
+  middle, crept up band 5 (0.575 V -1480 ppm, 0.714 V -161 ppm, 0.751 V -73 ppm in the loop deck,
+  CI pre-check run 2) toward the window's top, where the MOS varactor's slope is ~9 MHz/V at the
+  VCO, a twelfth of its tt value, so the loop's gain would be too; on the ss tuning curves with the
+  channel 150-600 ppm further up, it stepped to band 4, restarted at the middle, came back to band
+  5, and ran out of readings. Fix (`next_trial` in model/loop.py, pytest on made band plans):
+  inverse quadratic steps from the third reading, a new band restarted at the vtune the band step
+  predicts, a band left toward whose channel the measured slope is under K_VCO's floor (60 MHz/V at
+  the VCO, DR-3; the band logic's vt_hi step would leave it too), and a band entered at most twice.

@@ -11,8 +11,11 @@ has the steps. In short:
   have its sources altered, and resume.
 - Session A, the preset: open loop, the pump's output forced through 1 ohm and vtune through 2 kohm from a bench
   source, PFD in reset, pump in hold. After 28 ns of start-up the LO is read from the tank's zero
-  crossings over 10 ns, the source moves by a secant step (the band steps if the channel is outside
-  0.35-0.80 V), and so on in the same transient until the LO is within 10 ppm of N f_ref.
+  crossings over 10 ns, the source moves by a secant step, from the third reading in a band by
+  inverse quadratic interpolation (the band steps if the channel is outside 0.35-0.80 V, or lies
+  further on where the measured slope has fallen under K_VCO's floor of 60 MHz/V at the VCO; a band
+  is entered at most twice), and so on in the same transient until the LO is within 10 ppm of
+  N f_ref.
 - Session B, the loop: the same deck from the operating point at the preset (filter at vpreset,
   latches given a side, a 100 mV kick across the tank). 10 reference cycles of pre-roll in hold with
   vtune still forced; at 9 cycles the transient stops, the bench reads the pre-roll's LO
@@ -25,7 +28,7 @@ has the steps. In short:
   pump's own offset (0 in the first cut; the pump bench expects ~8 ps).
 - Verdict (DR-1): `locked = 1` when no cycle slips, every raw phase error is inside +-2 ns, and the
   phase error less T_LO * sum(y - F/2^20) (about its mean over the 40 cycles) is between 0 and 200 ps
-  at the last 4 edges. y comes from the P stream of d_cosim, read before each fdiv edge;
+  at the last 4 edges. y comes from the P stream of d_cosim, the P loaded on each fdiv edge (read 1 ns after it);
   `p_timing_ok` checks it against the LO cycles counted in each division cycle, `mash_twin_ok`
   against `model/mash.py`.
 - Diagnostics: `preset_search_ppm` (session A), `preset_ppm` (the pre-roll of session B),

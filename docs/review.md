@@ -13,7 +13,7 @@ run that was made; "later" names the part of the work that will cover it.
 | DR-3 | Band plan gaps, overlap lost at the slow corner | Tuning bench at every corner in sign-off (`lo_min_ghz`, `lo_max_ghz`, `overlap_pct`, K_VCO per band); nearest-band search and its cocotb case come with the logic. | tuning covered; logic later |
 | DR-4 | Loop gain, filter and bandwidth definition inconsistent | `lf` holds the plan's first-cut values with their loop calculation; the budget rows at both range ends and the middle at every corner come with `model/budget.py`. | later (model) |
 | DR-5 | Relock cannot close in 12 us as planned | Ports exist: `pfd` `rst`, `mmd` `sync`, `vco` `park`, `cp` `hold`/`fast`, `lf` `fast`. The relock bench (leakage at 85 C, model, cocotb wake order) comes later. | later (relock) |
-| DR-6 | fdiv domain timed at the wrong period; P's edge unstated | `rtl/mash111.sv` registers y and loads P on fdiv's rising edge with one cycle of latency, copied by `model/mash.py`; pytest compares them cycle by cycle; the loop bench checks in the transistor deck that the LO cycles counted in each division cycle equal 16 + the P read before its starting edge (`p_timing_ok`) and that the stream equals the twin (`mash_twin_ok`). The 9.5 ns flow constraint comes with the flow. | covered (pytest; loop, tt); flow later |
+| DR-6 | fdiv domain timed at the wrong period; P's edge unstated | `rtl/mash111.sv` registers y and loads P on fdiv's rising edge with one cycle of latency, copied by `model/mash.py`; pytest compares them cycle by cycle; the loop bench checks in the transistor deck that the LO cycles counted in each division cycle equal 16 + the P that the MASH loads on its starting edge (`p_timing_ok`) and that the stream equals the twin (`mash_twin_ok`). The 9.5 ns flow constraint comes with the flow. | covered (pytest; loop, tt); flow later |
 | DR-7 | LO gating cannot be runt-free as drawn | `lobuf` gates each output on its own falling edge and clamps it low; the gating bench (8 phases, every corner) comes later. | block built; bench later |
 | DR-8 | Trapezoidal step biases the tank frequency | One TMAX in `benches/tmax.inc` (2.4 ps <= T_VCO/100 at the top band), included by the tuning and loop decks; the tuning bench prints the frequency bias of TMAX against TMAX/2 once (`tmax_bias_ppm`). | covered (tuning) |
 
