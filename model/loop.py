@@ -370,7 +370,9 @@ def closed_loop(bench, band, v):
     edges = crossings(t, s.vec("v(fdiv)"), bench.vdd / 2)
     edges = edges[edges > MASH_RESET_END]
     if not len(edges):
-        raise SimulationError("no fdiv edge in the pre-roll")
+        # the divider is stalled: the loop can't close, and the verdict says so (main prints locked = 0)
+        s.close()
+        return dict(stalled=True, f_lo=f_lo, drift=drift, edges=0)
     m_last = len(edges)
     t_pred = edges[-1] + np.concatenate([[0.0], np.cumsum(twin_moduli(bench, m_last, 4))]) / f_lo
     i0 = int(np.nonzero(t_pred > PREROLL * T_REF)[0][0])
@@ -390,7 +392,8 @@ def closed_loop(bench, band, v):
     raw = {name: s.vec(name) for name in ["time"] + SAVE}
     s.close()
     np.savez_compressed(bench.workdir / "loop_vectors.npz", **{k.replace("/", "_"): v for k, v in raw.items()})
-    return dict(raw=raw, t_first=t_first, m0=m0, offset=offset, f_lo=f_lo, t_pred=t_pred[i0], drift=drift)
+    return dict(raw=raw, t_first=t_first, m0=m0, offset=offset, f_lo=f_lo, t_pred=t_pred[i0], drift=drift,
+                edges=m_last, stalled=False)
 
 
 def p_stream(raw, vdd, edges):
@@ -452,10 +455,22 @@ def main():
     band, vpre, ppm_a, readings = run_in_process(preset, bench, BAND_TT)
     t_a = time.time() - wall
     run = run_in_process(closed_loop, bench, band, vpre)
-    r = judge(bench, run)
     ppm_b = (run["f_lo"] / bench.f_target - 1) * 1e6
     for t0, ppm in run["drift"]:
         print(f"# pre-roll LO from {t0*1e9:.0f} ns over 20 ns: {ppm:+.1f} ppm")
+    if run["stalled"]:
+        print("# the divider gave no fdiv edge in the 9-cycle pre-roll: no step is placed, the loop can't close")
+        print(f"band = {band}")
+        print(f"vpreset_v = {vpre:.5f}")
+        print(f"preset_search_ppm = {ppm_a:.2f}")
+        print(f"preset_ppm = {ppm_b:.2f}")
+        print("fdiv_edges_preroll = 0")
+        print(f"tmax_ps = {tmax_seconds()*1e12:.3f}")
+        print(f"preset_s = {t_a:.0f}")
+        print(f"wall_s = {time.time()-wall:.0f}")
+        print("locked = 0")
+        return 0
+    r = judge(bench, run)
     fd = r["fdiv"]
     pred_err = fd[np.argmin(np.abs(fd - run["t_pred"]))] - run["t_pred"]
 
@@ -471,6 +486,7 @@ def main():
     print(f"step_ps = {r['corrected'][0]*1e12:.2f}")
     print(f"step_raw_ps = {r['errors'][0]*1e12:.2f}")
     print(f"static_offset_ps = {run['offset']*1e12:.2f}")
+    print(f"fdiv_edges_preroll = {run['edges']}")
     print(f"edge_prediction_ps = {pred_err*1e12:.2f}")
     print(f"raw_max_ps = {np.max(np.abs(r['errors']))*1e12:.2f}")
     print(f"corrected_last_ps = {r['corrected'][-1]*1e12:.2f}")

@@ -47,7 +47,7 @@ def tuning(corner, out, log=None):
     fig.savefig(out)
 
 
-def lock(corner, out, trace=None):
+def lock(corner, out, trace=None, run="loop bench"):
     trace = Path(trace) if trace else RUNS / "meelo.sim.loop" / "spec" / "loop" / corner / "lock_trace.csv"
     rows = list(csv.DictReader(trace.open()))
     k = [int(r["cycle"]) for r in rows]
@@ -58,7 +58,7 @@ def lock(corner, out, trace=None):
     a1.axhline(0, color="k", lw=0.5)
     a1.set_ylabel("phase error (ps)")
     a1.legend(fontsize=7)
-    a1.set_title(f"MEELO loop on transistors, 200 ps step, {corner} (loop bench)")
+    a1.set_title(f"MEELO loop on transistors, 200 ps step, {corner}\n({run})", fontsize=10)
     a2.plot(k, [1e3 * float(r["vtune_v"]) for r in rows], "o-", ms=3)
     a2.set_ylabel("vtune (mV)")
     a2.set_xlabel("reference cycle after the step")
@@ -73,13 +73,14 @@ def main():
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--only", choices=["tuning", "lock"], help="one plot only")
     ap.add_argument("--log", help="a tuning run log or a loop lock_trace.csv other than the last run's")
+    ap.add_argument("--run", default="loop bench", help="the run named in the lock plot's title")
     a = ap.parse_args()
     plots = ROOT / "docs" / "plots"
     plots.mkdir(parents=True, exist_ok=True)
     if a.only != "lock":
         tuning(a.corner, plots / f"tuning_{a.corner}.png", a.log if a.only == "tuning" else None)
     if a.only != "tuning":
-        lock(a.corner, plots / f"lock_{a.corner}.png", a.log if a.only == "lock" else None)
+        lock(a.corner, plots / f"lock_{a.corner}.png", a.log if a.only == "lock" else None, a.run)
 
 
 if __name__ == "__main__":

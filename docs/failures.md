@@ -60,3 +60,15 @@ Each entry names the bench and corner where it showed.
   inverse quadratic steps from the third reading, a new band restarted at the vtune the band step
   predicts, a band left toward whose channel the measured slope is under K_VCO's floor (60 MHz/V at
   the VCO, DR-3; the band logic's vt_hi step would leave it too), and a band entered at most twice.
+- **The divider stalls in the loop at ss** (loop bench `--corner ss` on the 7092b47 search: band 4,
+  0.392 V, +1.7 ppm, then no fdiv edge in the pre-roll; the ss loop deck run alone for 45 ns with its
+  nodes saved). Seen: the CMOS cells start with cell 1's modout high (the operating point with en
+  high); once it is high, cell 0 swallows, its Y latch swings only ~0.2 V about 0.9 V, the DCVS level
+  shifter's output o0 peaks at 0.56 V (vdd 1.14 V, 85 C), cell 1 gets no clock edge, holds modin
+  high, and cell 0 divides by 3 with no output from then on. Starting the cells with modout low only
+  postpones it to cell 1's first modout pulse (4.6 ns). The divider bench, with an ideal 0.2 V sine
+  clock, counts every modulus at ss at 1.94 GHz but misses 4 of 16 at 2.4 GHz: the margin is thin
+  and div2's drive in the loop is beyond it. Not fixed in this issue: the loop bench now reports a
+  stalled divider as `locked = 0` (with `fdiv_edges_preroll = 0`) instead of stopping, and the miss
+  stands in `signoff/pending` (meelo:spec:lock, mmd-ss-stall) for the mmd_cml rework (more Y swing
+  or a level shifter with more gain, and a chain reset on en / sync).
