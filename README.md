@@ -31,38 +31,44 @@ Rows of the specification built in this issue (limits from `signoff/meelo.limits
 | lo_high_end | >= 1.94 GHz | 2.009 | 1.964 | 2.046 | tuning bench, commit 6db9512 |
 | band_overlap | >= 30 % | 79.4 | **15.6 (missed)** | 120.7 | tuning bench, commit 6db9512 |
 | divider_speed | >= 1.94 GHz | >= 2.4 | 1.94 | >= 2.4 | divider bench, commit f19ef12 (moduli 16-31 tested at 1.94 and 2.4 GHz; at ss 4 of 16 cycles miscount at 2.4 GHz) |
-| lock_typical | locked = 1 | not yet shown (see below) | | | loop bench |
-| lock | locked = 1 | not yet shown | not yet shown | not yet shown | loop bench |
-| power | <= 18 mW | 5.76 | | | loop bench, commit f19ef12, tt (`signoff sim ... loop`) |
+| lock_typical | locked = 1 | **1** | | | loop bench, commit acc7f8a, tt |
+| lock | locked = 1 | 1 | **0 (missed: the divider stalls)** | 1 | loop bench, commit acc7f8a (tt, ff); ss on the 7092b47 preset search |
+| power | <= 18 mW | 5.76 | | | loop bench, commit acc7f8a, tt (whole synthesizer in lock, over the 40 cycles) |
 
-The loop bench's last full-transistor run that finished (commit f19ef12, tt) printed locked = 0:
-the bench took the P held before an fdiv edge as the one that sets the cycle the edge starts, where
-the transistor divider reads the P that the MASH loads on that edge, so it placed the step one LO
-period (527 ps) off and judged the wrong y. Commit b5d6ee2 fixes the convention (its counted LO
-cycles and the stream then agree on every cycle of that run's waveforms, and the twin agrees with the
-stream); the loop runs on it at tt, ss and ff had not finished when this session ended, so the lock
-rows stand unshown here and CI is their first run. With every block but the divider on transistors
-the loop locks at tt (S7 in `docs/loop.md`: step 200.9 ps, 188.8 ps at the 40th edge).
+The whole transistor loop with the MASH RTL in d_cosim locks at tt and ff: the phase error less the
+modulator's phase is 199.8 ps (tt) and 199.9 ps (ff) at the first reference edge (the 200 ps step)
+and has come down to 187.4 ps (tt) and 177.1 ps (ff) at the 40th edge, with every raw error inside
++-1 ns (`docs/plots/lock_tt.png`). At ss the preset search finds band 4 at 0.392 V
+(+1.7 ppm), but the divider stalls in the pre-roll: after cell 1's first end-of-cycle pulse, cell 0 of
+the mmd divides by 3 and its level shifter's output no longer reaches mid-rail, so no fdiv edge comes
+(`docs/failures.md`; `signoff/pending`: meelo:spec:lock, mmd-ss-stall).
 
 The range rows are taken over 0.35-0.80 V, between the pump's vt_lo and vt_hi thresholds, the
 stricter reading (second review, case 6); over the pump's 0.30-0.85 V window the ss overlap was
 42.9 %. `power` is the transistor synthesizer with its LO buffer and mixer-switch gates; the logic
 runs as RTL and its 1 mW budget is not in it.
 
-Diagnostics (same runs):
+Diagnostics (loop bench: tt and ff commit acc7f8a, ss the 7092b47 search; tuning bench as above):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | K_VCO per band at the VCO (MHz/V, 0.35-0.80 V) | 87.8-107.0 | 50.1-74.7 | 103.8-127.3 |
 | LO frequency at TMAX against TMAX/2 (band 8, 0.575 V) | -208 ppm | -196 ppm | -205 ppm |
-| loop: preset search, band and vtune (CI pre-check on b5d6ee2) | band 8, 0.4885 V, -8.4 ppm | band 5, 0.7971 V, -0.4 ppm | band 11, 0.3856 V, +0.2 ppm |
+| loop: preset (band, vtune, search / pre-roll error) | 8, 0.4885 V, -8.4 / -8.7 ppm | 4, 0.3921 V, +1.7 ppm / - | 11, 0.3856 V, +0.2 / -1.7 ppm |
+| loop: step_ps (corrected error at the first edge) | 199.81 | - | 199.89 |
+| loop: corrected_last_ps (40th edge) | 187.44 | - | 177.11 |
+| loop: raw_max_ps | 967.2 | - | 962.8 |
+| loop: edge_prediction_ps (predicted against simulated fdiv edge) | 0.19 | - | 0.11 |
+| loop: p_timing_ok, mash_twin_ok | 1, 1 | - | 1, 1 |
+| loop: power_mw | 5.758 | - | 7.603 |
 | loop: tmax_ps | 2.4 | 2.4 | 2.4 |
-| loop bench run time, one thread on a shared 8-core machine | 37 min (S7), 59 min (f19ef12, 5 runs at once) | preset alone 10-20 min | preset alone ~12 min |
+| loop bench run time (wall_s; one thread, 3-4 loop runs sharing the 8-core machine) | 63.5 min (preset 12.4 min) | preset 20 min, then 11 min to the stall | 82.5 min (preset 22.2 min) |
 
 The loop bench's run time is CPU-bound: ~400 PSP transistors (a quarter of them in the kit
-flip-flops) cost ~10 ms each per simulated ns at TMAX 2.4 ps, over ~140 ns of preset search and
-~670 ns of loop. `docs/plots/tuning_tt.png` shows the bands; the lock plot (`make plots`) waits for a finished
-loop run on the final bench.
+flip-flops) cost ~10 ms each per simulated ns at TMAX 2.4 ps (8.3 us a device evaluation, ~3 Newton
+iterations a time point, measured on this machine), over 130-300 ns of preset search and ~670 ns of
+pre-roll and loop. `docs/plots/tuning_tt.png` shows the bands, `docs/plots/lock_tt.png` the lock at
+tt.
 
 Every other row of the specification is not built yet and stands in `signoff/pending` with its
 reason.

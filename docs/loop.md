@@ -61,6 +61,7 @@ pre-roll), so their `preset_ppm` is the search's.
 | S7 | + vco, coil | two sessions, pre-roll forced through 1 ohm | -5.1 | 201.1 | 212.9 | 0 |
 | S7 | + vco, coil, again | two sessions, vtune forced through 2 kohm | -8.7 | 200.9 | 188.8 | 1 |
 | S8 | + mmd_cml, mmd_cmos (all) | two sessions | +89.0 | 200.0 | 211.7 | 0 |
+| S8 | + mmd_cml, mmd_cmos (all), again | two sessions, vtune forced through 2 kohm, P loaded on the fdiv edge (commit acc7f8a, `signoff sim ... loop`) | -8.7 | 199.8 | 187.4 | 1 |
 | S8 | all, again | two sessions, vtune forced through 2 kohm, P taken before the edge | -8.7 | -327.3 | 661.0 | 0 |
 | S8 | all, P loaded on the edge | as above, commit b5d6ee2 | not finished in this session | | | |
 
@@ -76,3 +77,7 @@ run placed its step 527 ps (one LO period) off: the bench took the P held before
 one that sets the cycle, where the transistor divider reads the P loaded on that edge (the
 behavioural divider had read the earlier one). Its waveforms agree with the corrected convention on
 every cycle; the run on it had not finished when the session ended.
+
+The same bench at the other corners (commit acc7f8a; ss with the 7092b47 preset search): ff locks
+(band 11, 0.3856 V, pre-roll -1.7 ppm, step 199.9 ps, 177.1 ps at the 40th edge); at ss the divider
+stalls in the pre-roll and the bench reports `locked = 0` (docs/failures.md).
