@@ -31,16 +31,17 @@ Rows of the specification built in this issue (limits from `signoff/meelo.limits
 | lo_high_end | >= 1.94 GHz | 2.009 | 1.964 | 2.046 | tuning bench, commit 6db9512 |
 | band_overlap | >= 30 % | 79.4 | **15.6 (missed)** | 120.7 | tuning bench, commit 6db9512 |
 | divider_speed | >= 1.94 GHz | >= 2.4 | 1.94 | >= 2.4 | divider bench, commit f19ef12 (moduli 16-31 tested at 1.94 and 2.4 GHz; at ss 4 of 16 cycles miscount at 2.4 GHz) |
-| lock_typical | locked = 1 | **1** | | | loop bench, commit acc7f8a, tt |
-| lock | locked = 1 | 1 | **0 (missed: the divider stalls)** | 1 | loop bench, commit acc7f8a (tt, ff); ss on the 7092b47 preset search |
-| power | <= 18 mW | 5.76 | | | loop bench, commit acc7f8a, tt (whole synthesizer in lock, over the 40 cycles) |
+| lock_typical | locked = 1 | **1** | | | loop bench in `.ci/run` on commit e8a6aab (clean clone), tt |
+| lock | locked = 1 | 1 | **0 (missed: the divider stalls)** | 1 | loop bench in `.ci/run` on commit e8a6aab |
+| power | <= 18 mW | 5.76 | | | loop bench in `.ci/run` on commit e8a6aab, tt (whole synthesizer in lock, over the 40 cycles) |
 
 The whole transistor loop with the MASH RTL in d_cosim locks at tt and ff: the phase error less the
 modulator's phase is 199.8 ps (tt) and 199.9 ps (ff) at the first reference edge (the 200 ps step)
-and has come down to 187.4 ps (tt) and 177.1 ps (ff) at the 40th edge, with every raw error inside
-+-1 ns (`docs/plots/lock_tt.png`). At ss the preset search finds band 4 at 0.392 V
+and has come down to 187.1 ps (tt) and 179.1 ps (ff) at the 40th edge, with every raw error inside
++-1 ns (`.ci/run` on commit e8a6aab; the plot, `docs/plots/lock_tt.png`, is the same bench at tt on
+commit acc7f8a, whose preset differed by 0.6 ppm: 187.4 ps at the 40th edge). At ss the preset search finds band 4 at 0.392 V
 (+1.7 ppm), but the divider stalls in the pre-roll: after cell 1's first end-of-cycle pulse, cell 0 of
-the mmd divides by 3 and its level shifter's output no longer reaches mid-rail, so no fdiv edge comes
+the mmd's swallow ends in a near tie and its level shifter's output no longer reaches mid-rail, so no fdiv edge comes
 (`docs/failures.md`; `signoff/pending`: meelo:spec:lock, mmd-ss-stall).
 
 The range rows are taken over 0.35-0.80 V, between the pump's vt_lo and vt_hi thresholds, the
@@ -48,26 +49,27 @@ stricter reading (second review, case 6); over the pump's 0.30-0.85 V window the
 42.9 %. `power` is the transistor synthesizer with its LO buffer and mixer-switch gates; the logic
 runs as RTL and its 1 mW budget is not in it.
 
-Diagnostics (loop bench: tt and ff commit acc7f8a, ss the 7092b47 search; tuning bench as above):
+Diagnostics (loop bench in `.ci/run` on commit e8a6aab; tuning bench as above):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | K_VCO per band at the VCO (MHz/V, 0.35-0.80 V) | 87.8-107.0 | 50.1-74.7 | 103.8-127.3 |
 | LO frequency at TMAX against TMAX/2 (band 8, 0.575 V) | -208 ppm | -196 ppm | -205 ppm |
-| loop: preset (band, vtune, search / pre-roll error) | 8, 0.4885 V, -8.4 / -8.7 ppm | 4, 0.3921 V, +1.7 ppm / - | 11, 0.3856 V, +0.2 / -1.7 ppm |
-| loop: step_ps (corrected error at the first edge) | 199.81 | - | 199.89 |
-| loop: corrected_last_ps (40th edge) | 187.44 | - | 177.11 |
-| loop: raw_max_ps | 967.2 | - | 962.8 |
-| loop: edge_prediction_ps (predicted against simulated fdiv edge) | 0.19 | - | 0.11 |
+| loop: preset (band, vtune, search / pre-roll error) | 8, 0.4885 V, -9.0 / -9.3 ppm | 4, 0.3921 V, +1.7 / +126.7 ppm (divider stalled) | 11, 0.3857 V, +4.5 / +2.3 ppm |
+| loop: step_ps (corrected error at the first edge) | 199.81 | - | 199.90 |
+| loop: corrected_last_ps (40th edge) | 187.11 | - | 179.11 |
+| loop: raw_max_ps | 967.0 | - | 964.2 |
+| loop: edge_prediction_ps (predicted against simulated fdiv edge) | 0.19 | - | 0.10 |
 | loop: p_timing_ok, mash_twin_ok | 1, 1 | - | 1, 1 |
 | loop: power_mw | 5.758 | - | 7.603 |
 | loop: tmax_ps | 2.4 | 2.4 | 2.4 |
-| loop bench run time (wall_s; one thread, 3-4 loop runs sharing the 8-core machine) | 63.5 min (preset 12.4 min) | preset 20 min, then 11 min to the stall | 82.5 min (preset 22.2 min) |
+| loop bench run time in `.ci/run` (wall_s; one thread each, 8 cores) | 59.4 min (preset 10.7 min) | 30.3 min (preset 20.6 min, then the stall) | 72.5 min (preset 18.1 min) |
 
 The loop bench's run time is CPU-bound: ~400 PSP transistors (a quarter of them in the kit
 flip-flops) cost ~10 ms each per simulated ns at TMAX 2.4 ps (8.3 us a device evaluation, ~3 Newton
 iterations a time point, measured on this machine), over 130-300 ns of preset search and ~670 ns of
-pre-roll and loop. `docs/plots/tuning_tt.png` shows the bands, `docs/plots/lock_tt.png` the lock at
+pre-roll and loop. `.ci/run` on a clean clone of commit e8a6aab (empty HOME, 8 cores) took 4401 s
+(73 min), over the 60 minutes the issue set: the ff loop run is its long pole. `docs/plots/tuning_tt.png` shows the bands, `docs/plots/lock_tt.png` the lock at
 tt.
 
 Every other row of the specification is not built yet and stands in `signoff/pending` with its

@@ -63,12 +63,17 @@ Each entry names the bench and corner where it showed.
 - **The divider stalls in the loop at ss** (loop bench `--corner ss` on the 7092b47 search: band 4,
   0.392 V, +1.7 ppm, then no fdiv edge in the pre-roll; the ss loop deck run alone for 45 ns with its
   nodes saved). Seen: the CMOS cells start with cell 1's modout high (the operating point with en
-  high); once it is high, cell 0 swallows, its Y latch swings only ~0.2 V about 0.9 V, the DCVS level
-  shifter's output o0 peaks at 0.56 V (vdd 1.14 V, 85 C), cell 1 gets no clock edge, holds modin
-  high, and cell 0 divides by 3 with no output from then on. Starting the cells with modout low only
+  high); once it is high, cell 0 swallows, and from then on its Y latch toggles every 2 input periods
+  but off centre (~0.2 V on the high side), the DCVS level shifter's output o0 peaks at 0.56 V
+  (vdd 1.14 V, 85 C), and cell 1 gets no clock edge and holds modin high. A reproducer (bias, div2
+  driven to the loop's ~0.25 V a side, mmd; ss) traced the swallow to a near tie: under div2's clock
+  the clock pair steers ~80/20, M's hold lets go during the swallow period, and the force pair draws
+  about what X's track pair draws (143 uA of the 620 uA tail). Starting the cells with modout low only
   postpones it to cell 1's first modout pulse (4.6 ns). The divider bench, with an ideal 0.2 V sine
   clock, counts every modulus at ss at 1.94 GHz but misses 4 of 16 at 2.4 GHz: the margin is thin
   and div2's drive in the loop is beyond it. Not fixed in this issue: the loop bench now reports a
   stalled divider as `locked = 0` (with `fdiv_edges_preroll = 0`) instead of stopping, and the miss
-  stands in `signoff/pending` (meelo:spec:lock, mmd-ss-stall) for the mmd_cml rework (more Y swing
-  or a level shifter with more gain, and a chain reset on en / sync).
+  stands in `signoff/pending` (meelo:spec:lock, mmd-ss-stall). Attempt 1, not taken: the M hold and
+  force pairs 4 -> 8 um cure the stall in the reproducer (25 LO cycles per fdiv period at ss, tt,
+  ff) and pass the divider bench at 1.94 GHz at every corner, but stop the cell outright at 2.4 GHz
+  at ss; the rework needs a structural change.
