@@ -458,45 +458,37 @@ def main():
     ppm_b = (run["f_lo"] / bench.f_target - 1) * 1e6
     for t0, ppm in run["drift"]:
         print(f"# pre-roll LO from {t0*1e9:.0f} ns over 20 ns: {ppm:+.1f} ppm")
-    if run["stalled"]:
-        print("# the divider gave no fdiv edge in the 9-cycle pre-roll: no step is placed, the loop can't close")
-        print(f"band = {band}")
-        print(f"vpreset_v = {vpre:.5f}")
-        print(f"preset_search_ppm = {ppm_a:.2f}")
-        print(f"preset_ppm = {ppm_b:.2f}")
-        print("fdiv_edges_preroll = 0")
-        print(f"tmax_ps = {tmax_seconds()*1e12:.3f}")
-        print(f"preset_s = {t_a:.0f}")
-        print(f"wall_s = {time.time()-wall:.0f}")
-        print("locked = 0")
-        return 0
-    r = judge(bench, run)
-    fd = r["fdiv"]
-    pred_err = fd[np.argmin(np.abs(fd - run["t_pred"]))] - run["t_pred"]
-
-    with (Path(a.dir) / "lock_trace.csv").open("w") as out:
-        out.write("cycle,raw_ps,corrected_ps,vtune_v,y\n")
-        for k in range(CYCLES):
-            yk = r["y"][k] if k < len(r["y"]) else ""
-            out.write(f"{k},{r['errors'][k]*1e12:.3f},{r['corrected'][k]*1e12:.3f},{r['vtune'][k]:.6f},{yk}\n")
     print(f"band = {band}")
     print(f"vpreset_v = {vpre:.5f}")
     print(f"preset_search_ppm = {ppm_a:.2f}")
     print(f"preset_ppm = {ppm_b:.2f}")
-    print(f"step_ps = {r['corrected'][0]*1e12:.2f}")
-    print(f"step_raw_ps = {r['errors'][0]*1e12:.2f}")
-    print(f"static_offset_ps = {run['offset']*1e12:.2f}")
     print(f"fdiv_edges_preroll = {run['edges']}")
-    print(f"edge_prediction_ps = {pred_err*1e12:.2f}")
-    print(f"raw_max_ps = {np.max(np.abs(r['errors']))*1e12:.2f}")
-    print(f"corrected_last_ps = {r['corrected'][-1]*1e12:.2f}")
-    print(f"p_timing_ok = {int(r['p_timing_ok'])}")
-    print(f"mash_twin_ok = {int(r['twin_ok'])}")
+    if run["stalled"]:
+        print("# the divider gave no fdiv edge in the 9-cycle pre-roll: no step is placed, the loop can't close")
+        locked = 0
+    else:
+        r = judge(bench, run)
+        fd = r["fdiv"]
+        pred_err = fd[np.argmin(np.abs(fd - run["t_pred"]))] - run["t_pred"]
+        with (Path(a.dir) / "lock_trace.csv").open("w") as out:
+            out.write("cycle,raw_ps,corrected_ps,vtune_v,y\n")
+            for k in range(CYCLES):
+                yk = r["y"][k] if k < len(r["y"]) else ""
+                out.write(f"{k},{r['errors'][k]*1e12:.3f},{r['corrected'][k]*1e12:.3f},{r['vtune'][k]:.6f},{yk}\n")
+        print(f"step_ps = {r['corrected'][0]*1e12:.2f}")
+        print(f"step_raw_ps = {r['errors'][0]*1e12:.2f}")
+        print(f"static_offset_ps = {run['offset']*1e12:.2f}")
+        print(f"edge_prediction_ps = {pred_err*1e12:.2f}")
+        print(f"raw_max_ps = {np.max(np.abs(r['errors']))*1e12:.2f}")
+        print(f"corrected_last_ps = {r['corrected'][-1]*1e12:.2f}")
+        print(f"p_timing_ok = {int(r['p_timing_ok'])}")
+        print(f"mash_twin_ok = {int(r['twin_ok'])}")
+        print(f"power_mw = {r['power_mw']:.3f}")
+        locked = r["locked"]
     print(f"tmax_ps = {tmax_seconds()*1e12:.3f}")
     print(f"preset_s = {t_a:.0f}")
     print(f"wall_s = {time.time()-wall:.0f}")
-    print(f"power_mw = {r['power_mw']:.3f}")
-    print(f"locked = {r['locked']}")
+    print(f"locked = {locked}")
     return 0
 
 
