@@ -1,0 +1,615 @@
+"""cocotb cases of MEELO's logic (rtl/meelo_logic.sv) against the analog model of tb/pll_model.py.
+
+Run by tb/run_logic.py (the `logic` command bench), which counts the cases and the failures.
+Each case starts from reset. Times are counted in reference cycles (T_REF_PS) of the bench.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Edge, FallingEdge, RisingEdge, Timer, with_timeout
+from cocotb.utils import get_sim_time
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
+
+import settle_estimate  # noqa: E402
+from model import mash  # noqa: E402
+from pll_model import (T_REF_PS, VMID, Bands, Pll, channel, lo_of)  # noqa: E402
+
+# sequencer states (rtl/sequencer.sv)
+S_OFF, S_UP, S_SEARCH, S_CLOSE, S_ACQ, S_LOCKED, S_LOST, S_STEP, S_GATE, S_SLEEP, S_REFLOST = \
+    range(11)
+
+F_LO_A = 1.9009e9            # a channel with a busy fraction
+WATCH = ["en_bias", "en_rf", "park", "hold", "sync", "rst", "fast", "force_vmid", "lo_en",
+         "locked", "band", "trim"]
+
+
+def param(dut, path, name):
+    obj = dut
+    for part in path:
+        obj = getattr(obj, part)
+    return int(getattr(obj, name).value)
+
+
+class Recorder:
+    """Logs every change of the watched outputs: (time ps, value, ref level at that time)."""
+
+    def __init__(self, dut, names=WATCH):
+        self.dut = dut
+        self.log = {n: [] for n in names}
+        self.log["state"] = []
+        self.log["gate"] = []
+        for n in names:
+            cocotb.start_soon(self._watch(n, getattr(dut, n)))
+        cocotb.start_soon(self._watch("state", dut.u_seq.state_o))
+        cocotb.start_soon(self._watch("gate", dut.u_bs.gate))
+
+    async def _watch(self, name, sig):
+        while True:
+            await Edge(sig)
+            await Timer(1, unit="ps")
+            self.log[name].append((get_sim_time("ps"), int(sig.value),
+                                   int(self.dut.ref_clk.value)))
+
+    def times(self, name, value):
+        return [t for t, v, _ in self.log[name] if v == value]
+
+    def first(self, name, value, after=0):
+        ts = [t for t in self.times(name, value) if t >= after]
+        return ts[0] if ts else None
+
+    def last(self, name, value, before=float("inf")):
+        ts = [t for t in self.times(name, value) if t <= before]
+        return ts[-1] if ts else None
+
+    def entry(self, name, value, after=0):
+        for e in self.log[name]:
+            if e[1] == value and e[0] >= after:
+                return e
+        return None
+
+
+def cycles(dt_ps):
+    return dt_ps / T_REF_PS
+
+
+class Checks:
+    """Collects a case's checks; the case fails at the end if any failed, naming them all."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.bad = []
+
+    def __call__(self, ok, what):
+        self.dut._log.info(("ok    " if ok else "FAIL  ") + what)
+        if not ok:
+            self.bad.append(what)
+
+    def done(self):
+        assert not self.bad, "; ".join(self.bad)
+
+
+async def wait_state(dut, state, timeout_us):
+    async def _w():
+        while int(dut.u_seq.state_o.value) != state:
+            await RisingEdge(dut.ref_clk)
+    await with_timeout(_w(), timeout_us, "us")
+
+
+async def cold_start(dut, f_lo=F_LO_A, bands=None, v0=0.0, override=None, pattern=None,
+                     record=True):
+    """Reset, channel, pll_en; returns (pll, recorder) once lo_en is high."""
+    pll = Pll(dut, bands=bands, v0=v0)
+    if pattern is not None:
+        pll.close_pattern = pattern
+    rec = Recorder(dut) if record else None
+    await pll.start()
+    nint, frac = channel(f_lo)
+    await pll.set_channel(nint, frac)
+    pll.set_phase_mean(nint, frac)
+    if override is not None:
+        await pll.write(0x0, 0x3 | (override << 4))
+    else:
+        await pll.write(0x0, 0x1)
+    await with_timeout(RisingEdge(dut.lo_en), 1500, "us")
+    return pll, rec
+
+
+def release_checks(ck, rec, after, what):
+    """Wake or close order after `after`: hold low, then sync low on a rising edge of ref, then
+    rst low on the falling edge that follows, >= 0.3 us after hold (R-5, case 3)."""
+    t_hold = rec.first("hold", 0, after)
+    e_rst = rec.entry("rst", 0, after)
+    e_sync = rec.entry("sync", 0, after)
+    ck(t_hold is not None and e_rst is not None and e_sync is not None,
+       f"{what}: hold, sync and rst are released")
+    if None in (t_hold, e_rst, e_sync):
+        return None
+    lead_us = (e_rst[0] - t_hold) * 1e-6
+    ck(lead_us >= 0.3, f"{what}: hold released {lead_us:.3f} us before the PFD's rst (>= 0.3)")
+    ck(e_rst[2] == 0, f"{what}: rst released while ref is low (on its falling edge)")
+    half = cycles(e_rst[0] - e_sync[0])
+    ck(0.4 <= half <= 0.6, f"{what}: rst released {half:.2f} cycles after the MMD's sync, "
+       "between the release edge and the next rising edge (the first fdiv edge)")
+    return e_rst[0]
+
+
+# ---------------------------------------------------------------------------------------------
+@cocotb.test()
+async def cold_start_order(dut):
+    """Cold start: bias -> VCO -> band search (force) -> close -> lock -> lo_en."""
+    ck = Checks(dut)
+    bands = Bands()
+    pll, rec = await cold_start(dut, bands=bands, v0=0.0)
+    t_bias = rec.first("en_bias", 1)
+    t_rf = rec.first("en_rf", 1)
+    t_force = rec.first("force_vmid", 1)
+    t_gate = rec.first("gate", 1)
+    t_lock = rec.first("locked", 1)
+    t_lo = rec.first("lo_en", 1)
+    ck(None not in (t_bias, t_rf, t_force, t_gate, t_lock, t_lo), "every step happened")
+    ck(t_bias < t_rf < t_force < t_gate, "bias, then VCO, then force, then the first count")
+    ck(cycles(t_rf - t_bias) >= 18.5, f"VCO {cycles(t_rf - t_bias):.1f} cycles after bias")
+    t_close = release_checks(ck, rec, t_gate, "close")
+    t_force_off = rec.first("force_vmid", 0, t_force)
+    ck(t_force_off is not None and t_close is not None and t_force_off < t_close,
+       "force released before the PFD's rst")
+    ck(t_close < t_lock <= t_lo, "lock after the close, lo_en with or after lock")
+    ck(len(rec.times("lo_en", 1)) == 1, "lo_en rose once, only at the end")
+    b = int(dut.band.value)
+    want = bands.nearest(F_LO_A)
+    ck(b == want, f"band {b}, nearest {want}")
+    ck(int(dut.hold.value) == 0 and int(dut.rst.value) == 0 and int(dut.fast.value) == 0,
+       "loop closed, no gear shift on a cold start")
+    ck(int(dut.en_bias.value) == 1 and int(dut.en_rf.value) == 1 and int(dut.park.value) == 0,
+       "blocks on, VCO not parked")
+    dut._log.info(f"cold start to lo_en: {(t_lo - t_bias) * 1e-6:.1f} us")
+    ck.done()
+
+
+# ---------------------------------------------------------------------------------------------
+async def retarget(dut, pll, f_lo, timeout_us=1200):
+    nint, frac = channel(f_lo)
+    await pll.set_channel(nint, frac)
+    await wait_state(dut, S_SEARCH, 5)
+    await wait_state(dut, S_CLOSE, timeout_us)
+
+
+@cocotb.test()
+async def band_search_nearest_at_edges(dut):
+    """Nearest band at band edges, within 1/8 step (DR-3): targets at the midpoint between two
+    bands +- 1/8 of that step must give the nearer band."""
+    ck = Checks(dut)
+    bands = Bands()
+    pll, rec = await cold_start(dut, bands=bands, v0=VMID)
+    for b in (3, 7, 11):
+        mid = (bands.f[b] + bands.f[b + 1]) / 4          # LO midpoint
+        step_lo = bands.step(b) / 2
+        for sign, want in ((+1, b), (-1, b + 1)):
+            f = mid + sign * step_lo / 8
+            await retarget(dut, pll, f)
+            got = int(dut.band.value)
+            err = abs(bands.f[got] / 2 - lo_of(*channel(f)))
+            best = min(abs(bands.f[k] / 2 - lo_of(*channel(f))) for k in range(16))
+            ck(got == want, f"target midpoint({b},{b + 1}) {'+' if sign > 0 else '-'} step/8: "
+               f"band {got}, nearest {want} (error {err / 1e6:.2f} MHz, best "
+               f"{best / 1e6:.2f} MHz, step/8 {step_lo / 8e6:.2f} MHz)")
+    ck.done()
+
+
+@cocotb.test()
+async def band_search_limits(dut):
+    """No step below code 0 or above 15 (second review case 6): targets beyond band 0's and band
+    15's reach stop the search at the code, flagged; vt_hi at code 0 does not step past it."""
+    ck = Checks(dut)
+    bands = Bands()
+    pll, rec = await cold_start(dut, bands=bands, v0=VMID)
+    for f, want in ((bands.f[0] / 2 + 30e6, 0), (bands.f[15] / 2 - 30e6, 15)):
+        await retarget(dut, pll, f, timeout_us=2000)
+        got = int(dut.band.value)
+        st = await pll.read(0x8)
+        ck(got == want, f"target {f / 1e9:.4f} GHz beyond the range: band {got} (want {want})")
+        ck((st >> 2) & 1 == 1, "the search reports it stopped at the edge (STATUS[2])")
+    steps = [v for _, v, _ in rec.log["band"]]
+    jumps = [abs(a - b) for a, b in zip([8] + steps, steps)]
+    ck(all(j <= 1 for j in jumps), f"the band moved one code at a time (largest jump "
+       f"{max(jumps) if jumps else 0}), never wrapping 0 <-> 15")
+    # relock at code 0 with the channel above its reach: vt_hi comes, no step below 0
+    await retarget(dut, pll, bands.f[0] / 2 + 30e6, timeout_us=2000)
+    await with_timeout(RisingEdge(dut.lo_en), 200, "us")
+    for _ in range(300):
+        await RisingEdge(dut.ref_clk)
+    ck(int(dut.vt_hi.value) == 1, "vt_hi is high at code 0 (vtune above 0.80 V)")
+    ck(int(dut.band.value) == 0 and int(dut.lo_en.value) == 1,
+       "no step below code 0, the LO stays on")
+    ck.done()
+
+
+@cocotb.test()
+async def band_search_settle_wait(dut):
+    """The forced filter settles over ~tau = 60 kohm x 0.59 nF before the first count: from a
+    filter at 0 V the first window opens after SETTLE cycles, with vtune within 6 mV of vmid;
+    counted at once, the same search would pick another band (the case that must fail)."""
+    ck = Checks(dut)
+    bands = Bands()
+    settle = param(dut, ["u_bs"], "SETTLE")
+    f = (bands.f[6] + bands.f[7]) / 4 + bands.step(6) / 2 / 8     # nearest: band 6
+    pll = Pll(dut, bands=bands, v0=0.0)
+    rec = Recorder(dut)
+    await pll.start()
+    nint, frac = channel(f)
+    await pll.set_channel(nint, frac)
+    await pll.write(0x0, 1)
+    await with_timeout(RisingEdge(dut.u_bs.gate), 1000, "us")
+    v_gate = pll.update_v()
+    t_force = rec.first("force_vmid", 1)
+    wait = cycles(get_sim_time("ps") - t_force)
+    ck(wait >= settle, f"first count {wait:.0f} cycles after force (SETTLE {settle})")
+    ck(abs(v_gate - VMID) < 6e-3, f"vtune {v_gate * 1e3:.1f} mV at the first count "
+       f"(vmid {VMID * 1e3:.0f} mV, within 6 mV)")
+    await wait_state(dut, S_CLOSE, 1000)
+    ck(int(dut.band.value) == 6, f"band {int(dut.band.value)}, nearest 6")
+    # what an immediate count would have seen: vtune 0 V, the band's frequency 57.5 MHz low
+    f_lo = lo_of(nint, frac)
+    early = min(range(16), key=lambda b: abs(bands.vco(b, 0.0) / 2 - f_lo))
+    ck(early != 6, f"counted at once (vtune 0 V) the search would pick band {early}: the wait "
+       "is what makes it right")
+    ck.done()
+
+
+# ---------------------------------------------------------------------------------------------
+@cocotb.test()
+async def lock_after_settling_cold(dut):
+    """Lock only after win has held for the cold count, the model's worst settling to 2 ppm
+    (case 4): broken runs of win restart the count."""
+    ck = Checks(dut)
+    n_cold = param(dut, ["u_ld"], "LOCK_COLD")
+    pattern = [0] * 50 + [1] * 300 + [0] * 2 + [1] * 2000 + [0]
+    pll, rec = await cold_start(dut, v0=VMID, override=9, pattern=pattern)
+    # the last miss of the pattern, as the logic sampled it
+    t_close = rec.first("rst", 0, rec.first("force_vmid", 1))
+    t_lock = rec.first("locked", 1)
+    t_miss = [t for _, w, t in pll.win_log if w == 0][-1]
+    c_lock = round(cycles(t_lock - t_close))
+    held = cycles(t_lock - t_miss)
+    ck(n_cold <= held <= n_cold + 4, f"locked {held:.1f} cycles after the last miss was driven "
+       f"(count {n_cold}, + 2 cycles of synchroniser)")
+    est = settle_estimate.worst(settle_estimate.COLD_CASES)
+    ck(n_cold * T_REF_PS * 1e-6 >= est, f"cold count {n_cold * T_REF_PS * 1e-6:.1f} us >= the "
+       f"linear estimate {est:.1f} us to 2 ppm")
+    ck(n_cold > 32, "not the 32 cycles first planned")
+    ck(len(rec.times("locked", 1)) == 1, "no early lock on the broken runs")
+    dut._log.info(f"lock {c_lock} cycles after the close")
+    ck.done()
+
+
+@cocotb.test()
+async def lock_after_settling_wake(dut):
+    """After standby the loop relocks with the wake count, apart from the cold one."""
+    ck = Checks(dut)
+    n_cold = param(dut, ["u_ld"], "LOCK_COLD")
+    n_wake = param(dut, ["u_ld"], "LOCK_WAKE")
+    pll, rec = await cold_start(dut, v0=VMID, override=9, pattern=[0] * 20)
+    dut.sby.value = 1
+    await Timer(10, unit="us")
+    pll.close_pattern = [0] * 7
+    t0 = get_sim_time("ps")
+    dut.sby.value = 0
+    await with_timeout(RisingEdge(dut.lo_en), 200, "us")
+    t_rst = rec.first("rst", 0, t0)
+    t_lock = rec.first("locked", 1, t0)
+    n = cycles(t_lock - t_rst)
+    ck(n_wake + 7 <= n <= n_wake + 7 + 4, f"wake: locked {n:.1f} cycles after rst's release "
+       f"(7 cycles of acquisition + count {n_wake})")
+    est = settle_estimate.worst(settle_estimate.WAKE_CASES)
+    ck(n_wake * T_REF_PS * 1e-6 >= est, f"wake count {n_wake * T_REF_PS * 1e-6:.1f} us >= the "
+       f"linear estimate {est:.1f} us to 2 ppm (18 ppm droop, +-T_LO/2, 3 us gear shift)")
+    ck(n_wake < n_cold, f"wake ({n_wake}) and cold ({n_cold}) counted apart")
+    ck.done()
+
+
+# ---------------------------------------------------------------------------------------------
+@cocotb.test()
+async def no_false_loss_mash(dut):
+    """No false loss over 1e4 MASH-dithered cycles in lock (DR-1): win from the twin's phase
+    T_LO * sum(y - F/2^20) about its long-run mean against +-2 ns. The same stream against a
+    +-0.5 ns window must lose lock (the case that must fail)."""
+    ck = Checks(dut)
+    pll, rec = await cold_start(dut, f_lo=F_LO_A, v0=VMID, override=9)
+    t0 = get_sim_time("ps")
+    n0 = len(pll.err_log)
+    for _ in range(10000):
+        await RisingEdge(dut.ref_clk)
+    errs = pll.err_log[n0:]
+    worst = max(abs(e) for e in errs)
+    sd = math.sqrt(sum(e * e for e in errs) / len(errs))
+    ck(len(errs) >= 10000, f"{len(errs)} cycles judged")
+    ck(rec.first("lo_en", 0, t0) is None and rec.first("locked", 0, t0) is None,
+       f"no loss over 1e4 cycles: phase within +-{worst:.3f} ns, sigma {sd:.3f} ns")
+    ck(0.2 < sd < 0.6 and worst < 1.3, "the modulator's phase as DR-1 says (sigma ~0.37 ns, "
+       "max ~1.07 ns)")
+    pll.win_ns = 0.5
+    t1 = get_sim_time("ps")
+    for _ in range(10000):
+        await RisingEdge(dut.ref_clk)
+        if int(dut.locked.value) == 0:
+            break
+    ck(rec.first("locked", 0, t1) is not None, "with a +-0.5 ns window the same stream loses "
+       "lock (the detector does see misses)")
+    ck.done()
+
+
+@cocotb.test()
+async def loss_of_lock(dut):
+    """Loss on 4 misses in 8 cycles, not on 3; LO gated at once; relock; a lasting loss reruns
+    the band search."""
+    ck = Checks(dut)
+    pll, rec = await cold_start(dut, v0=VMID, override=9)
+    pll.win_queue.extend([0, 1, 1, 0, 1, 1, 0, 1] + [1] * 20)     # 3 misses in 8
+    for _ in range(40):
+        await RisingEdge(dut.ref_clk)
+    ck(int(dut.locked.value) == 1 and int(dut.lo_en.value) == 1, "3 misses in 8: still locked")
+    t0 = get_sim_time("ps")
+    pll.win_queue.extend([0, 1, 0, 1, 0, 1, 0] + [1] * 5000)      # 4 misses in 7
+    for _ in range(20):
+        await RisingEdge(dut.ref_clk)
+    t_lo = rec.first("lo_en", 0, t0)
+    ck(t_lo is not None, "4 misses in 8: lock lost, lo_en low")
+    if t_lo is not None:
+        n = cycles(t_lo - t0)
+        ck(n <= 7 + 4, f"lo_en low {n:.1f} cycles after the first miss was driven")
+    ck(int(dut.hold.value) == 0 and int(dut.rst.value) == 0, "the loop stays closed to relock")
+    await with_timeout(RisingEdge(dut.lo_en), 100, "us")
+    ck(True, "relocked")
+    # lasting loss: win never comes back
+    t1 = get_sim_time("ps")
+    pll.win_queue.extend([0] * 12000)
+    await with_timeout(RisingEdge(dut.force_vmid), 200, "us")
+    n = cycles(get_sim_time("ps") - t1)
+    lasting = param(dut, ["u_seq"], "LOSS_LASTING")
+    ck(lasting <= n <= lasting + 12, f"lasting loss: band search rerun {n:.0f} cycles after "
+       f"(LOSS_LASTING {lasting})")
+    ck(int(dut.lo_en.value) == 0, "LO gated during the rerun")
+    ck.done()
+
+
+# ---------------------------------------------------------------------------------------------
+@cocotb.test()
+async def lost_reference(dut):
+    """No reference edge for 4 fdiv cycles: lo_en low, CP hold, PFD reset, codes frozen; on
+    return the wake order (hold >= 0.3 us before rst, rst on ref's falling edge), lock with the
+    wake count, then lo_en."""
+    ck = Checks(dut)
+    n_wake = param(dut, ["u_ld"], "LOCK_WAKE")
+    pll, rec = await cold_start(dut, v0=VMID, override=9)
+    band0, trim0 = int(dut.band.value), int(dut.trim.value)
+    await RisingEdge(dut.ref_clk)
+    t_last = get_sim_time("ps")
+    pll.stop_ref()
+    edges0 = pll.fdiv_edges
+    await Timer(2, unit="us")
+    t_lo = rec.first("lo_en", 0, t_last)
+    ck(t_lo is not None, "lo_en low without the reference")
+    if t_lo is not None:
+        ns = (t_lo - t_last) / 1000
+        ck(ns < 7 * 13.34, f"gated {ns:.1f} ns after the last reference edge (4 fdiv cycles "
+           "+ synchroniser)")
+    ck(int(dut.hold.value) == 1 and int(dut.rst.value) == 1, "CP held, PFD in reset")
+    ck(int(dut.band.value) == band0 and int(dut.trim.value) == trim0, "band and trim frozen")
+    ck(not [t for t, _, _ in rec.log["band"] if t >= t_last], "no band change while lost")
+    ck(pll.fdiv_edges > edges0 + 100, "fdiv runs on (free-running VCO)")
+    pll.close_pattern = [0] * 5
+    t_back = get_sim_time("ps")
+    pll.start_ref()
+    await with_timeout(RisingEdge(dut.lo_en), 200, "us")
+    t_rst = release_checks(ck, rec, t_back, "return")
+    t_lock = rec.first("locked", 1, t_back)
+    if t_rst is not None:
+        n = cycles(t_lock - t_rst)
+        ck(n_wake + 5 <= n <= n_wake + 5 + 4, f"relocked {n:.1f} cycles after rst (wake count)")
+        t_fast = rec.first("fast", 1, t_back)
+        ck(t_fast is not None, "gear shift on the return")
+    st = await pll.read(0x8)
+    ck((st >> 3) & 1 == 1, "STATUS records the lost reference")
+    ck(int(dut.band.value) == band0, "same band after the return")
+    ck.done()
+
+
+@cocotb.test()
+async def standby_keeps_state_and_wakes_in_order(dut):
+    """sby: lo_en low first, one reference cycle later hold, park, sync and blocks off; band, F
+    and the MASH state kept; wake: bias and VCO, hold >= 0.3 us before rst, rst on ref's falling
+    edge, 3 us of gear shift, lock, lo_en."""
+    ck = Checks(dut)
+    pll, rec = await cold_start(dut, f_lo=F_LO_A, v0=VMID, override=9)
+    for _ in range(37):
+        await RisingEdge(dut.ref_clk)
+    band0 = int(dut.band.value)
+    t0 = get_sim_time("ps")
+    dut.sby.value = 1
+    await Timer(2, unit="us")
+    m = dut.u_mash
+    saved = mash.MashState(acc1=int(m.acc1.value), acc2=int(m.acc2.value),
+                           acc3=int(m.acc3.value), c2_d1=int(m.c2_d1.value),
+                           c3_d1=int(m.c3_d1.value), c3_d2=int(m.c3_d2.value),
+                           lfsr=int(m.lfsr.value), y=m.y.value.to_signed(), p=int(m.p.value))
+    edges_sleep = pll.fdiv_edges
+    t_lo = rec.first("lo_en", 0, t0)
+    for name, val in (("hold", 1), ("park", 1), ("sync", 1), ("en_rf", 0), ("en_bias", 0),
+                      ("rst", 1)):
+        t = rec.first(name, val, t0)
+        n = cycles(t - t_lo) if None not in (t, t_lo) else float("nan")
+        ck(0.9 <= n <= 1.1, f"{name} -> {val} {n:.2f} reference cycles after lo_en (1)")
+    await Timer(8, unit="us")
+    ck(pll.fdiv_edges == edges_sleep, "no fdiv edge in standby")
+    ck(int(m.acc1.value) == saved.acc1 and int(m.lfsr.value) == saved.lfsr
+       and int(m.acc3.value) == saved.acc3, "MASH state kept")
+    ck(int(dut.band.value) == band0, "band kept")
+    nint, frac = channel(F_LO_A)
+    ck(int(dut.u_regs.frac_act.value) == frac and int(dut.u_regs.nint_act.value) == nint,
+       "F and N_int kept")
+    pll.close_pattern = [0] * 3
+    t1 = get_sim_time("ps")
+    dut.sby.value = 0
+    await with_timeout(RisingEdge(dut.lo_en), 200, "us")
+    await FallingEdge(dut.fdiv)
+    t_b, t_r = rec.first("en_bias", 1, t1), rec.first("en_rf", 1, t1)
+    t_h = rec.first("hold", 0, t1)
+    ck(None not in (t_b, t_r, t_h) and t_b <= t_r < t_h, "bias and VCO up before hold's release")
+    if None not in (t_b, t_h):
+        ck(cycles(t_h - t_b) * T_REF_PS * 1e-6 >= 0.5, "bias and VCO given >= 0.5 us")
+    t_rst = release_checks(ck, rec, t1, "wake")
+    t_f1, t_f0 = rec.first("fast", 1, t1), rec.first("fast", 0, t1 + 1)
+    if None not in (t_f1, t_f0, t_rst):
+        us = (t_f0 - t_f1) * 1e-6
+        ck(2.95 <= us <= 3.1, f"gear shift {us:.3f} us")
+        ck(0 <= cycles(t_f1 - t_rst) <= 1, "gear shift from the release of rst")
+    else:
+        ck(False, "gear shift seen")
+    ck(int(dut.band.value) == band0, "same band after the wake, no search")
+    ck(rec.first("force_vmid", 1, t1) is None, "no band search on the wake")
+    # the MASH continued from its kept state
+    n = pll.fdiv_edges - edges_sleep
+    s = saved
+    for _ in range(n):
+        s = mash.step(s, nint, frac)
+    ck(int(m.acc1.value) == s.acc1 and int(m.acc2.value) == s.acc2 and int(m.acc3.value) == s.acc3
+       and int(m.lfsr.value) == s.lfsr and m.y.value.to_signed() == s.y,
+       f"MASH after the wake equals the twin stepped {n} edges from the kept state")
+    ck.done()
+
+
+# ---------------------------------------------------------------------------------------------
+@cocotb.test()
+async def channel_change_reruns_search(dut):
+    """A commit of N_int/F gates the LO and reruns the band search before closing the loop
+    (second review case 1)."""
+    ck = Checks(dut)
+    bands = Bands()
+    f_a = bands.f[9] / 2
+    f_b = bands.f[6] / 2 + 1.3e6
+    pll, rec = await cold_start(dut, f_lo=f_a, bands=bands, v0=VMID)
+    ck(int(dut.band.value) == 9, f"channel A on band {int(dut.band.value)} (9)")
+    nint, frac = channel(f_b)
+    t0 = get_sim_time("ps")
+    await pll.set_channel(nint, frac)
+    await with_timeout(RisingEdge(dut.lo_en), 1000, "us")
+    t_lo = rec.first("lo_en", 0, t0)
+    t_force = rec.first("force_vmid", 1, t0)
+    t_close = rec.first("rst", 0, t0)
+    ck(t_lo is not None and t_force is not None and t_lo < t_force,
+       "lo_en low before the search forces the filter")
+    if t_lo is not None:
+        ck(cycles(t_lo - t0) <= 12, f"LO gated {cycles(t_lo - t0):.1f} cycles after the "
+           "channel's three writes began (the commit is the third, cycles 5-6)")
+    ck(t_close is not None and t_force < t_close, "search before the loop closes")
+    ck(rec.first("gate", 1, t0) is not None, "the band search counted again")
+    ck(int(dut.band.value) == 6, f"channel B on band {int(dut.band.value)} (6)")
+    ck(int(dut.u_regs.frac_act.value) == frac and int(dut.u_regs.nint_act.value) == nint,
+       "the new channel is in use")
+    ck.done()
+
+
+@cocotb.test()
+async def vt_flags_step_band_once(dut):
+    """After lock, vt_hi steps the band one code down (more frequency) and vt_lo one code up,
+    once per event, with the LO gated, then relock; flags in hold are ignored."""
+    ck = Checks(dut)
+    bands = Bands()
+    f = bands.f[8] / 2 + 2e6                                # nearest 8, vtune 0.615 V there
+    for start, direction in ((10, -1), (6, +1)):
+        pll, rec = await cold_start(dut, f_lo=f, bands=bands, v0=VMID, override=start,
+                                    pattern=[0] * 10)
+        t0 = get_sim_time("ps")
+        await pll.write(0x0, 0x1)                           # override off: steps from here
+        ck(int(dut.band.value) == start, f"locked on code {start} (forced)")
+        for _ in range(2):
+            await with_timeout(RisingEdge(dut.lo_en), 300, "us")
+        for _ in range(100):
+            await RisingEdge(dut.ref_clk)
+        vals = [v for t, v, _ in rec.log["band"] if t >= t0]
+        ck(vals == [start + direction, start + 2 * direction],
+           f"{'vt_hi' if direction < 0 else 'vt_lo'}: band steps one code at a time "
+           f"{[start] + vals}, ending at 8")
+        ck(int(dut.band.value) == 8 and int(dut.lo_en.value) == 1, "locked on code 8")
+        falls = [t for t in rec.times("lo_en", 0) if t >= t0]
+        steps = [t for t, _, _ in rec.log["band"] if t >= t0]
+        ck(len(falls) == 2 and all(a <= b for a, b in zip(falls, steps)),
+           "lo_en gated at each step")
+        ck(rec.first("force_vmid", 1, t0) is None, "no band search: a step and a relock")
+        before = [v for t, v, _ in rec.log["band"] if t < rec.first("rst", 0)]
+        ck(before in ([], [start]), f"no step while the pump was held (vt_lo reads 1 in hold): "
+           f"band {before} before the loop closed")
+        for t in pll.tasks:
+            t.cancel()
+        pll.stop_ref()
+        await Timer(100, unit="ns")
+    ck.done()
+
+
+# ---------------------------------------------------------------------------------------------
+@cocotb.test()
+async def mash_against_twin(dut):
+    """The MASH in the top equals model/mash.py edge for edge from reset, through a cold start;
+    the MMD gets N_int - 16 in the search and the MASH's P once the loop is closed."""
+    ck = Checks(dut)
+    nint, frac = channel(F_LO_A)
+    pll = Pll(dut, v0=VMID)
+    pll.mash_log = []
+    await pll.start()
+    await pll.set_channel(nint, frac)
+    pll.set_phase_mean(nint, frac)
+    await pll.write(0x0, 0x3 | (9 << 4))
+    await with_timeout(RisingEdge(dut.lo_en), 1000, "us")
+    for _ in range(3000):
+        await RisingEdge(dut.ref_clk)
+    log = pll.mash_log
+    y_m, p_m, _ = mash.mash_sequence(nint, frac, len(log))
+    first = next((k for k in range(len(log)) if (log[k][0], log[k][1]) != (y_m[k], p_m[k])), None)
+    ck(first is None, f"{len(log)} fdiv edges: y and P equal the twin"
+       + ("" if first is None else f" (first difference at edge {first + 1})"))
+    fixed = [r[2] for r in log[:200]]
+    ck(all(v == nint - 16 for v in fixed[5:]), "fixed modulus N_int in the search")
+    tail = log[-2000:]
+    ck(all(r[2] == r[1] for r in tail), "the MMD gets the MASH's P in lock")
+    ck(min(r[0] for r in tail) >= -3 and max(r[0] for r in tail) <= 4, "y in -3..+4")
+    ck.done()
+
+
+@cocotb.test()
+async def registers(dut):
+    """Reset values, write and read back, the commit of a channel, the trim table, STATUS."""
+    ck = Checks(dut)
+    pll = Pll(dut, v0=VMID)
+    await pll.start()
+    reset = {0x0: 0, 0x1: 25, 0x2: 0, 0x3: 0, 0x4: 0x8888, 0x5: 0x8888, 0x6: 0x8888,
+             0x7: 0x8888, 0x9: 25, 0xA: 0, 0xB: 0}
+    for a, v in reset.items():
+        got = await pll.read(a)
+        ck(got == v, f"reset value of 0x{a:X}: 0x{got:04X} (0x{v:04X})")
+    vals = {0x1: 24, 0x2: 0xBEEF, 0x3: 0x5, 0x4: 0x3210, 0x5: 0x7654, 0x6: 0xBA98, 0x7: 0xFEDC}
+    for a, v in vals.items():
+        await pll.write(a, v)
+    for a, v in vals.items():
+        got = await pll.read(a)
+        ck(got == v, f"0x{a:X} reads back 0x{got:04X} (0x{v:04X})")
+    ck(await pll.read(0x9) == 25, "the channel in use waits for the sequencer's load")
+    ck(int(dut.u_seq.chan_pend.value) == 1, "the FHI write committed the channel")
+    await pll.write(0x0, 0x00F2)
+    ck(await pll.read(0x0) == 0x00F2, "CTRL reads back")
+    ck(int(dut.u_seq.state_o.value) == S_OFF, "pll_en low: the sequencer stays off")
+    # trim = table[band]: band 8 after reset -> word 0x6 nibble 0
+    ck(int(dut.trim.value) == 0x8, f"trim {int(dut.trim.value)} = table[8] = 8")
+    await pll.write(0x6, 0xBA9C)
+    await RisingEdge(dut.ref_clk)
+    ck(int(dut.trim.value) == 0xC, "trim follows the table entry of the present band")
+    st = await pll.read(0x8)
+    ck(st & 0xF == 0 and (st >> 4) & 0xF == 8, f"STATUS 0x{st:04X}: unlocked, band 8")
+    await pll.write(0xC, 0xFFFF)
+    ck(await pll.read(0xC) == 0, "an unused address reads 0")
+    ck.done()
