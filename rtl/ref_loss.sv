@@ -1,21 +1,28 @@
 // ref_loss: loss-of-reference detector of MEELO (architecture.md §4).
 //
 // The reference is watched from the fdiv domain, since fdiv (the free-running VCO through the
-// MMD) keeps its clock when ref stops. ref toggles ref_tgl on every rising edge; fdiv carries the
-// toggle through a two-flop synchroniser and counts its own cycles since the toggle last changed.
-// No reference edge for LOSS_FDIV fdiv cycles sets lost_f, which the top ORs straight into hold
-// and rst and ANDs into lo_en (lo_en low, CP held, PFD in reset) with no ref edge needed.
-// Codes freeze by themselves: band, trim and the sequencer live in the ref domain, which has no
-// clock while the reference is away.
+// MMD) keeps its clock when ref stops. ref divides itself by four (ref_div[1] changes on every
+// second rising edge); fdiv carries that level through a two-flop synchroniser and counts its own
+// cycles since it last changed. No change for LOSS_FDIV fdiv cycles sets lost_f, which the top
+// ORs straight into hold and rst and ANDs into lo_en (lo_en low, CP held, PFD in reset) with no
+// ref edge needed. Codes freeze by themselves: band, trim and the sequencer live in the ref
+// domain, which has no clock while the reference is away.
+//
+// Why a level that changes every SECOND edge: in lock the loop aligns fdiv's edges with ref's,
+// and the modulator moves them +-1.1 ns about it (DR-1). A level changing on every ref edge, sampled
+// there, shows no change for as long as the fdiv edges fall alternately just before and just
+// after ref's (tb case no_false_loss_mash: false losses within 30 us). A level held for two
+// reference periods changes at least once in any four fdiv cycles, and at most once in one, as
+// long as the edges wander less than a reference period: at most 3 fdiv cycles in a row show no
+// change in lock; over the band search's fdiv of 61-98 MHz at most 3 as well. Four is the first
+// count free of false alarms; a lost reference is flagged within 2 reference periods (the level's
+// last change) + 4 fdiv cycles + the synchroniser.
 //
 // lost_f is cleared by a four-phase handshake, so that the ref domain sees every loss however short:
 // lost_f -> (two ref flops) lost_r -> (two fdiv flops) ack_f; lost_f clears only once ack_f is high
-// and the reference toggles again. The sequencer runs the wake order of architecture.md §3 when
+// and the reference runs again. The sequencer runs the wake order of architecture.md §3 when
 // lost_r falls.
 //
-// Margins: at 75 MHz each, the synchronised toggle changes on every fdiv cycle but one in
-// f_fdiv/(f_fdiv - f_ref); over the MMD's range (fdiv 61-98 MHz in the band search) at most two
-// cycles in a row show no change, so four cycles is the first count free of false alarms.
 // det_en (ref domain: VCO on and MMD released) holds the count at zero while fdiv is stopped or
 // starting (standby, sync, cold start), where its stale synchroniser would read as a loss.
 
@@ -32,23 +39,23 @@ module ref_loss #(
     output logic lost_r     // ref domain: lost_f through two ref flops (to the sequencer)
 );
 
-    // ---- ref domain: toggle on every reference edge; lost_f synchronised in ----
-    logic ref_tgl;
-    logic lost_m;
+    // ---- ref domain: ref / 4 (ref_div[1] changes every second edge); lost_f synchronised in ----
+    logic [1:0] ref_div;
+    logic       lost_m;
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            ref_tgl <= 1'b0;
+            ref_div <= 2'b00;
             lost_m  <= 1'b0;
             lost_r  <= 1'b0;
         end else begin
-            ref_tgl <= ~ref_tgl;
+            ref_div <= ref_div + 2'd1;
             lost_m  <= lost_f;
             lost_r  <= lost_m;
         end
     end
 
     // ---- fdiv domain ----
-    logic [2:0] tg;               // toggle synchroniser (tg[1]) and its last value (tg[2])
+    logic [2:0] tg;               // ref_div[1] synchroniser (tg[1]) and its last value (tg[2])
     logic [1:0] en_s, ack_s;      // det_en and lost_r synchronisers
     logic [2:0] quiet;            // fdiv cycles since the last reference edge (saturates)
     logic       seen;
@@ -63,7 +70,7 @@ module ref_loss #(
             quiet  <= 3'd0;
             lost_f <= 1'b0;
         end else begin
-            tg    <= {tg[1:0], ref_tgl};
+            tg    <= {tg[1:0], ref_div[1]};
             en_s  <= {en_s[0], det_en};
             ack_s <= {ack_s[0], lost_r};
             if (!en_s[1] || seen)

@@ -23,8 +23,7 @@ from collections import deque
 from pathlib import Path
 
 import cocotb
-from cocotb.clock import Clock
-from cocotb.triggers import Edge, RisingEdge, Timer
+from cocotb.triggers import RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -80,60 +79,63 @@ def now_ps():
 
 
 class Pll:
-    """Drives ref, fdiv, win, vt_lo and vt_hi of meelo_logic from the model above."""
+    """The analog model around tb/tb_logic.sv: sets the LO period of its fdiv source, drives win,
+    vt_lo and vt_hi, starts and stops its reference."""
+
+    CTL = ("en_rf", "sync", "force_vmid", "rst", "hold", "band")
 
     def __init__(self, dut, bands=None, v0=0.0):
         self.dut = dut
         self.bands = bands or Bands()
         self.v = v0                      # vtune
         self.t_v = 0.0                   # time of the last vtune update, ps
-        self.fdiv_edges = 0
-        self.y_sum = 0.0                 # sum of (y - F/2^20) since reset, LO cycles
-        self.y_mean = None               # its long-run mean (set by set_phase_mean)
-        self.ema = None
-        self.frac_seen = None
+        self.s = 0.0                     # sum of (y - F/2^20) over the MASH's edges, LO cycles
+        self.ys_prev = 0
+        self.n_prev = 0
+        self.y_mean = None               # its long-run mean from the twin (set_phase_mean)
+        self.ema = None                  # else its running mean (the loop's own, ~4096 cycles)
         self.win_queue = deque()         # forced win values, one per reference cycle
         self.close_pattern = [0] * 100   # win after each close of the loop (acquisition)
-        self.mash_log = None             # (y, p) of the MASH after each fdiv edge, when a list
         self.win_ns = WIN_NS
         self.offset_ns = 0.0
-        self.ramp_ns = 0.0               # extra phase added per reference cycle (a loss)
-        self.extra_ns = 0.0
-        self.ref_cycles = 0              # reference rising edges since start
-        self.win_log = []                # (ref cycle, win) while the loop is closed
+        self.win_log = []                # (win, time ps) while the loop is closed
         self.err_log = []
-        self.f_offset = 0.0              # LO frequency offset of the locked loop, Hz
-        self.clock = None
         self.tasks = []
         self.closed_prev = False
+        self.vt = (None, None)
+        self.ctl = {}
 
     # ---- start ----
     async def start(self):
         d = self.dut
-        for s in (d.win, d.vt_lo, d.vt_hi, d.sby, d.bus_we):
-            s.value = 0
-        d.bus_addr.value = 0
-        d.bus_wdata.value = 0
-        d.fdiv.value = 0
         d.rst_n.value = 0
-        d.ref_clk.value = 0
+        d.ref_on.value = 0
+        d.t_ref_ps.value = T_REF_PS
         await Timer(100, unit="ps")                # the asynchronous reset has settled
-        self.clock = Clock(d.ref_clk, T_REF_PS, unit="ps")
-        self.clock.start(start_high=False)
-        self.tasks.append(cocotb.start_soon(self._fdiv_gen()))
+        self._read_ctl()
+        self._update()
+        for n in self.CTL:
+            self.tasks.append(cocotb.start_soon(self._ctl_watch(getattr(d, n))))
+        self.tasks.append(cocotb.start_soon(self._ctl_watch(d.dut.u_regs.nint_act)))
+        self.tasks.append(cocotb.start_soon(self._ctl_watch(d.dut.u_regs.frac_act)))
+        self.tasks.append(cocotb.start_soon(self._slow()))
         self.tasks.append(cocotb.start_soon(self._win_gen()))
+        d.ref_on.value = 1
         await Timer(3 * T_REF_PS + 100, unit="ps")
         d.rst_n.value = 1
         await RisingEdge(d.ref_clk)
         await RisingEdge(d.ref_clk)
 
+    def stop(self):
+        for t in self.tasks:
+            t.cancel()
+        self.tasks = []
+
     def stop_ref(self):
-        self.clock.stop()
-        self.dut.ref_clk.value = 0
+        self.dut.ref_on.value = 0
 
     def start_ref(self):
-        self.clock = Clock(self.dut.ref_clk, T_REF_PS, unit="ps")
-        self.clock.start(start_high=False)
+        self.dut.ref_on.value = 1
 
     # ---- bus ----
     async def write(self, addr, data):
@@ -161,83 +163,81 @@ class Pll:
         await self.write(0x3, frac >> 16)
 
     # ---- the model ----
-    def closed(self):
+    def _read_ctl(self):
         d = self.dut
-        return int(d.rst.value) == 0 and int(d.hold.value) == 0 and int(d.force_vmid.value) == 0
+        c = {n: int(getattr(d, n).value) for n in self.CTL}
+        c["nint"] = int(d.dut.u_regs.nint_act.value)
+        c["frac"] = int(d.dut.u_regs.frac_act.value)
+        if self.ctl and (c["nint"], c["frac"]) != (self.ctl["nint"], self.ctl["frac"]):
+            self.y_mean = None                 # a new channel: the loop finds the new mean
+            self.ema = None
+        self.ctl = c
+
+    async def _ctl_watch(self, sig):
+        """The controls change rarely: cache them, re-read and recompute on any change."""
+        while True:
+            await sig.value_change
+            self._advance_v()                  # vtune up to now, in the mode before the change
+            self._read_ctl()
+            self._update()
+
+    async def _slow(self):
+        """vtune moves slowly (tau 35 us under force): recompute every microsecond."""
+        while True:
+            await Timer(1, unit="us")
+            self._update()
+
+    def closed(self):
+        c = self.ctl
+        return c["rst"] == 0 and c["hold"] == 0 and c["force_vmid"] == 0
 
     def f_target(self):
-        d = self.dut
-        return lo_of(int(d.u_regs.nint_act.value), int(d.u_regs.frac_act.value))
+        return lo_of(self.ctl["nint"], self.ctl["frac"])
 
     def v_lock(self):
-        b = int(self.dut.band.value)
-        return VMID + (2 * self.f_target() - self.bands.f[b]) / self.bands.k
+        return VMID + (2 * self.f_target() - self.bands.f[self.ctl["band"]]) / self.bands.k
 
-    def update_v(self):
-        """vtune at the present time from the present mode (updated at every fdiv edge)."""
-        d = self.dut
+    def _advance_v(self):
         t = now_ps()
         dt = (t - self.t_v) * 1e-12
         self.t_v = t
-        if int(d.en_rf.value) == 0:
-            return self.v
-        if int(d.force_vmid.value):
+        c = self.ctl
+        if c["en_rf"] == 0:
+            return
+        if c["force_vmid"]:
             self.v = VMID + (self.v - VMID) * math.exp(-dt / TAU_FORCE)
         elif self.closed():
             self.v = self.v_lock()
+
+    def update_v(self):
+        self._advance_v()
         return self.v
 
     def f_lo(self):
-        v = self.update_v()
         if self.closed():
-            return self.f_target() + self.f_offset
-        return self.bands.vco(int(self.dut.band.value), v) / 2
+            return self.f_target()
+        return self.bands.vco(self.ctl["band"], self.v) / 2
 
-    def running(self):
+    def _update(self):
+        """The LO period of tb_logic's fdiv source and the comparators, from the model now."""
         d = self.dut
-        return int(d.en_rf.value) == 1 and int(d.sync.value) == 0
-
-    async def _fdiv_gen(self):
-        d = self.dut
-        while True:
-            if not self.running():
-                d.fdiv.value = 0
-                await First2(d.sync, d.en_rf)
-                continue
-            # the MMD was released: the first edge after one whole count
-            t = float(now_ps())
-            m = 16 + int(d.p.value)
-            t += m * 1e12 / self.f_lo()
-            while True:
-                wait = int(round(t)) - int(now_ps())
-                await Timer(max(wait, 1), unit="ps")
-                if not self.running():
-                    break
-                d.fdiv.value = 1
-                await Timer(1, unit="ps")
-                self.fdiv_edges += 1
-                self._after_edge()
-                period = (16 + int(d.p.value)) * 1e12 / self.f_lo()
-                await Timer(int(period / 2), unit="ps")
-                d.fdiv.value = 0
-                t += period
-
-    def _after_edge(self):
-        d = self.dut
-        frac = int(d.u_mash.frac.value)
-        y = d.u_mash.y.value.to_signed()
-        self.y_sum += y - frac / 2**20
-        if self.ema is None:
-            self.ema = self.y_mean if self.y_mean is not None else self.y_sum
-        self.ema += (self.y_sum - self.ema) / 4096
-        if self.mash_log is not None:
-            self.mash_log.append((y, int(d.u_mash.p.value), int(d.p.value)))
-        # comparators
-        if int(d.hold.value):
-            d.vt_lo.value, d.vt_hi.value = 1, 0
+        self._advance_v()
+        d.t_lo_fs.value = int(round(1e15 / self.f_lo()))
+        if self.ctl["hold"]:
+            lo, hi = 1, 0                      # unbiased in hold (blocks/cp.sp)
         else:
-            d.vt_lo.value = int(self.v < VT_LO_V)
-            d.vt_hi.value = int(self.v > VT_HI_V)
+            lo, hi = int(self.v < VT_LO_V), int(self.v > VT_HI_V)
+        if (lo, hi) != self.vt:
+            self.vt = (lo, hi)
+            d.vt_lo.value, d.vt_hi.value = lo, hi
+
+    def _phase_sum(self):
+        """sum(y - F/2^20) over the MASH's edges so far, from tb_logic's counters."""
+        d = self.dut
+        ys, n = int(d.y_sum.value), int(d.n_fdiv.value)
+        self.s += (ys - self.ys_prev) - (n - self.n_prev) * self.ctl["frac"] / 2**20
+        self.ys_prev, self.n_prev = ys, n
+        return self.s
 
     def set_phase_mean(self, nint, frac, n=2**15):
         """The twin's long-run mean of sum(y - F/2^20) from reset (DR-1)."""
@@ -247,18 +247,27 @@ class Pll:
             s += v - frac / 2**20
             tot += s
         self.y_mean = tot / n
-        self.ema = self.y_mean
 
     def phase_ns(self):
-        t_lo = 1e9 / self.f_target()
-        ref = self.y_mean if self.y_mean is not None else self.ema
-        return t_lo * (self.y_sum - ref) + self.offset_ns + self.extra_ns
+        s = self._phase_sum()
+        if self.y_mean is not None:
+            ref = self.y_mean
+        else:
+            self.ema = s if self.ema is None else self.ema + (s - self.ema) / 4096
+            ref = self.ema
+        return 1e9 / self.f_target() * (s - ref) + self.offset_ns
 
     async def _win_gen(self):
+        """Per reference cycle while the loop is closed (win is sampled on ref's falling edge,
+        so it is set at the rising edge)."""
         d = self.dut
         while True:
+            if not self.closed() and not self.win_queue:
+                self.closed_prev = False
+                await d.rst.value_change
+                await Timer(1, unit="ps")
+                continue
             await RisingEdge(d.ref_clk)
-            self.ref_cycles += 1
             c = self.closed()
             if c and not self.closed_prev:
                 self.win_queue.extend(self.close_pattern)
@@ -268,16 +277,10 @@ class Pll:
             elif not c:
                 continue                       # PFD in reset: win keeps its last verdict
             else:
-                self.extra_ns += self.ramp_ns
                 err = self.phase_ns()
                 w = int(abs(err) < self.win_ns)
                 self.err_log.append(err)
-            await Timer(3000, unit="ps")       # the verdict is valid 2 ns after the pulse starts
             d.win.value = w
-            self.win_log.append((self.ref_cycles, w, now_ps()))
+            self.win_log.append((w, now_ps()))
 
 
-async def First2(a, b):
-    """Wait for a value change on either of two signals."""
-    from cocotb.triggers import First
-    await First(Edge(a), Edge(b))

@@ -27,8 +27,8 @@ ROOT = Path(__file__).resolve().parents[1]
 TB = ROOT / "tb"
 SOURCES = [ROOT / "rtl" / f for f in ("mash111.sv", "regs.sv", "sequencer.sv", "standby.sv",
                                       "band_search.sv", "lock_detect.sv", "ref_loss.sv",
-                                      "meelo_logic.sv")]
-TOP = "meelo_logic"
+                                      "meelo_logic.sv")] + [TB / "tb_logic.sv"]
+TOP = "tb_logic"
 SEED = 20261220
 
 # (control name, top parameters, cases that must fail)

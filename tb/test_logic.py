@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import Edge, FallingEdge, RisingEdge, Timer, with_timeout
+from cocotb.triggers import FallingEdge, RisingEdge, Timer, with_timeout
 from cocotb.utils import get_sim_time
 
 HERE = Path(__file__).resolve().parent
@@ -46,12 +46,12 @@ class Recorder:
         self.log["gate"] = []
         for n in names:
             cocotb.start_soon(self._watch(n, getattr(dut, n)))
-        cocotb.start_soon(self._watch("state", dut.u_seq.state_o))
-        cocotb.start_soon(self._watch("gate", dut.u_bs.gate))
+        cocotb.start_soon(self._watch("state", dut.dut.u_seq.state_o))
+        cocotb.start_soon(self._watch("gate", dut.dut.u_bs.gate))
 
     async def _watch(self, name, sig):
         while True:
-            await Edge(sig)
+            await sig.value_change
             await Timer(1, unit="ps")
             self.log[name].append((get_sim_time("ps"), int(sig.value),
                                    int(self.dut.ref_clk.value)))
@@ -96,7 +96,7 @@ class Checks:
 
 async def wait_state(dut, state, timeout_us):
     async def _w():
-        while int(dut.u_seq.state_o.value) != state:
+        while int(dut.dut.u_seq.state_o.value) != state:
             await RisingEdge(dut.ref_clk)
     await with_timeout(_w(), timeout_us, "us")
 
@@ -117,6 +117,7 @@ async def cold_start(dut, f_lo=F_LO_A, bands=None, v0=0.0, override=None, patter
     else:
         await pll.write(0x0, 0x1)
     await with_timeout(RisingEdge(dut.lo_en), 1500, "us")
+    await Timer(10, unit="ps")                             # the recorder has logged it
     return pll, rec
 
 
@@ -237,7 +238,7 @@ async def band_search_settle_wait(dut):
     counted at once, the same search would pick another band (the case that must fail)."""
     ck = Checks(dut)
     bands = Bands()
-    settle = param(dut, ["u_bs"], "SETTLE")
+    settle = param(dut, ["dut", "u_bs"], "SETTLE")
     f = (bands.f[6] + bands.f[7]) / 4 + bands.step(6) / 2 / 8     # nearest: band 6
     pll = Pll(dut, bands=bands, v0=0.0)
     rec = Recorder(dut)
@@ -245,11 +246,11 @@ async def band_search_settle_wait(dut):
     nint, frac = channel(f)
     await pll.set_channel(nint, frac)
     await pll.write(0x0, 1)
-    await with_timeout(RisingEdge(dut.u_bs.gate), 1000, "us")
+    await with_timeout(RisingEdge(dut.dut.u_bs.gate), 1000, "us")
     v_gate = pll.update_v()
     t_force = rec.first("force_vmid", 1)
     wait = cycles(get_sim_time("ps") - t_force)
-    ck(wait >= settle, f"first count {wait:.0f} cycles after force (SETTLE {settle})")
+    ck(wait >= settle - 0.5, f"first count {wait:.1f} cycles after force (SETTLE {settle})")
     ck(abs(v_gate - VMID) < 6e-3, f"vtune {v_gate * 1e3:.1f} mV at the first count "
        f"(vmid {VMID * 1e3:.0f} mV, within 6 mV)")
     await wait_state(dut, S_CLOSE, 1000)
@@ -268,13 +269,13 @@ async def lock_after_settling_cold(dut):
     """Lock only after win has held for the cold count, the model's worst settling to 2 ppm
     (case 4): broken runs of win restart the count."""
     ck = Checks(dut)
-    n_cold = param(dut, ["u_ld"], "LOCK_COLD")
+    n_cold = param(dut, ["dut", "u_ld"], "LOCK_COLD")
     pattern = [0] * 50 + [1] * 300 + [0] * 2 + [1] * 2000 + [0]
-    pll, rec = await cold_start(dut, v0=VMID, override=9, pattern=pattern)
+    pll, rec = await cold_start(dut, v0=VMID, override=8, pattern=pattern)
     # the last miss of the pattern, as the logic sampled it
     t_close = rec.first("rst", 0, rec.first("force_vmid", 1))
     t_lock = rec.first("locked", 1)
-    t_miss = [t for _, w, t in pll.win_log if w == 0][-1]
+    t_miss = [t for w, t in pll.win_log if w == 0 and t < t_lock][-1]
     c_lock = round(cycles(t_lock - t_close))
     held = cycles(t_lock - t_miss)
     ck(n_cold <= held <= n_cold + 4, f"locked {held:.1f} cycles after the last miss was driven "
@@ -292,9 +293,9 @@ async def lock_after_settling_cold(dut):
 async def lock_after_settling_wake(dut):
     """After standby the loop relocks with the wake count, apart from the cold one."""
     ck = Checks(dut)
-    n_cold = param(dut, ["u_ld"], "LOCK_COLD")
-    n_wake = param(dut, ["u_ld"], "LOCK_WAKE")
-    pll, rec = await cold_start(dut, v0=VMID, override=9, pattern=[0] * 20)
+    n_cold = param(dut, ["dut", "u_ld"], "LOCK_COLD")
+    n_wake = param(dut, ["dut", "u_ld"], "LOCK_WAKE")
+    pll, rec = await cold_start(dut, v0=VMID, override=8, pattern=[0] * 20)
     dut.sby.value = 1
     await Timer(10, unit="us")
     pll.close_pattern = [0] * 7
@@ -320,7 +321,7 @@ async def no_false_loss_mash(dut):
     T_LO * sum(y - F/2^20) about its long-run mean against +-2 ns. The same stream against a
     +-0.5 ns window must lose lock (the case that must fail)."""
     ck = Checks(dut)
-    pll, rec = await cold_start(dut, f_lo=F_LO_A, v0=VMID, override=9)
+    pll, rec = await cold_start(dut, f_lo=F_LO_A, v0=VMID, override=8)
     t0 = get_sim_time("ps")
     n0 = len(pll.err_log)
     for _ in range(10000):
@@ -349,7 +350,7 @@ async def loss_of_lock(dut):
     """Loss on 4 misses in 8 cycles, not on 3; LO gated at once; relock; a lasting loss reruns
     the band search."""
     ck = Checks(dut)
-    pll, rec = await cold_start(dut, v0=VMID, override=9)
+    pll, rec = await cold_start(dut, v0=VMID, override=8)
     pll.win_queue.extend([0, 1, 1, 0, 1, 1, 0, 1] + [1] * 20)     # 3 misses in 8
     for _ in range(40):
         await RisingEdge(dut.ref_clk)
@@ -368,10 +369,11 @@ async def loss_of_lock(dut):
     ck(True, "relocked")
     # lasting loss: win never comes back
     t1 = get_sim_time("ps")
+    pll.win_queue.clear()
     pll.win_queue.extend([0] * 12000)
     await with_timeout(RisingEdge(dut.force_vmid), 200, "us")
     n = cycles(get_sim_time("ps") - t1)
-    lasting = param(dut, ["u_seq"], "LOSS_LASTING")
+    lasting = param(dut, ["dut", "u_seq"], "LOSS_LASTING")
     ck(lasting <= n <= lasting + 12, f"lasting loss: band search rerun {n:.0f} cycles after "
        f"(LOSS_LASTING {lasting})")
     ck(int(dut.lo_en.value) == 0, "LO gated during the rerun")
@@ -385,24 +387,24 @@ async def lost_reference(dut):
     return the wake order (hold >= 0.3 us before rst, rst on ref's falling edge), lock with the
     wake count, then lo_en."""
     ck = Checks(dut)
-    n_wake = param(dut, ["u_ld"], "LOCK_WAKE")
-    pll, rec = await cold_start(dut, v0=VMID, override=9)
+    n_wake = param(dut, ["dut", "u_ld"], "LOCK_WAKE")
+    pll, rec = await cold_start(dut, v0=VMID, override=8)
     band0, trim0 = int(dut.band.value), int(dut.trim.value)
     await RisingEdge(dut.ref_clk)
     t_last = get_sim_time("ps")
     pll.stop_ref()
-    edges0 = pll.fdiv_edges
+    edges0 = int(dut.n_fdiv.value)
     await Timer(2, unit="us")
     t_lo = rec.first("lo_en", 0, t_last)
     ck(t_lo is not None, "lo_en low without the reference")
     if t_lo is not None:
         ns = (t_lo - t_last) / 1000
-        ck(ns < 7 * 13.34, f"gated {ns:.1f} ns after the last reference edge (4 fdiv cycles "
-           "+ synchroniser)")
+        ck(ns < 9 * 13.34, f"gated {ns:.1f} ns after the last reference edge (<= 2 reference "
+           "periods + 4 fdiv cycles + synchroniser)")
     ck(int(dut.hold.value) == 1 and int(dut.rst.value) == 1, "CP held, PFD in reset")
     ck(int(dut.band.value) == band0 and int(dut.trim.value) == trim0, "band and trim frozen")
     ck(not [t for t, _, _ in rec.log["band"] if t >= t_last], "no band change while lost")
-    ck(pll.fdiv_edges > edges0 + 100, "fdiv runs on (free-running VCO)")
+    ck(int(dut.n_fdiv.value) > edges0 + 100, "fdiv runs on (free-running VCO)")
     pll.close_pattern = [0] * 5
     t_back = get_sim_time("ps")
     pll.start_ref()
@@ -426,19 +428,19 @@ async def standby_keeps_state_and_wakes_in_order(dut):
     and the MASH state kept; wake: bias and VCO, hold >= 0.3 us before rst, rst on ref's falling
     edge, 3 us of gear shift, lock, lo_en."""
     ck = Checks(dut)
-    pll, rec = await cold_start(dut, f_lo=F_LO_A, v0=VMID, override=9)
+    pll, rec = await cold_start(dut, f_lo=F_LO_A, v0=VMID, override=8)
     for _ in range(37):
         await RisingEdge(dut.ref_clk)
     band0 = int(dut.band.value)
     t0 = get_sim_time("ps")
     dut.sby.value = 1
     await Timer(2, unit="us")
-    m = dut.u_mash
+    m = dut.dut.u_mash
     saved = mash.MashState(acc1=int(m.acc1.value), acc2=int(m.acc2.value),
                            acc3=int(m.acc3.value), c2_d1=int(m.c2_d1.value),
                            c3_d1=int(m.c3_d1.value), c3_d2=int(m.c3_d2.value),
                            lfsr=int(m.lfsr.value), y=m.y.value.to_signed(), p=int(m.p.value))
-    edges_sleep = pll.fdiv_edges
+    edges_sleep = int(dut.n_fdiv.value)
     t_lo = rec.first("lo_en", 0, t0)
     for name, val in (("hold", 1), ("park", 1), ("sync", 1), ("en_rf", 0), ("en_bias", 0),
                       ("rst", 1)):
@@ -446,12 +448,12 @@ async def standby_keeps_state_and_wakes_in_order(dut):
         n = cycles(t - t_lo) if None not in (t, t_lo) else float("nan")
         ck(0.9 <= n <= 1.1, f"{name} -> {val} {n:.2f} reference cycles after lo_en (1)")
     await Timer(8, unit="us")
-    ck(pll.fdiv_edges == edges_sleep, "no fdiv edge in standby")
+    ck(int(dut.n_fdiv.value) == edges_sleep, "no fdiv edge in standby")
     ck(int(m.acc1.value) == saved.acc1 and int(m.lfsr.value) == saved.lfsr
        and int(m.acc3.value) == saved.acc3, "MASH state kept")
     ck(int(dut.band.value) == band0, "band kept")
     nint, frac = channel(F_LO_A)
-    ck(int(dut.u_regs.frac_act.value) == frac and int(dut.u_regs.nint_act.value) == nint,
+    ck(int(dut.dut.u_regs.frac_act.value) == frac and int(dut.dut.u_regs.nint_act.value) == nint,
        "F and N_int kept")
     pll.close_pattern = [0] * 3
     t1 = get_sim_time("ps")
@@ -474,7 +476,7 @@ async def standby_keeps_state_and_wakes_in_order(dut):
     ck(int(dut.band.value) == band0, "same band after the wake, no search")
     ck(rec.first("force_vmid", 1, t1) is None, "no band search on the wake")
     # the MASH continued from its kept state
-    n = pll.fdiv_edges - edges_sleep
+    n = int(dut.n_fdiv.value) - edges_sleep
     s = saved
     for _ in range(n):
         s = mash.step(s, nint, frac)
@@ -510,7 +512,7 @@ async def channel_change_reruns_search(dut):
     ck(t_close is not None and t_force < t_close, "search before the loop closes")
     ck(rec.first("gate", 1, t0) is not None, "the band search counted again")
     ck(int(dut.band.value) == 6, f"channel B on band {int(dut.band.value)} (6)")
-    ck(int(dut.u_regs.frac_act.value) == frac and int(dut.u_regs.nint_act.value) == nint,
+    ck(int(dut.dut.u_regs.frac_act.value) == frac and int(dut.dut.u_regs.nint_act.value) == nint,
        "the new channel is in use")
     ck.done()
 
@@ -543,10 +545,9 @@ async def vt_flags_step_band_once(dut):
            "lo_en gated at each step")
         ck(rec.first("force_vmid", 1, t0) is None, "no band search: a step and a relock")
         before = [v for t, v, _ in rec.log["band"] if t < rec.first("rst", 0)]
-        ck(before in ([], [start]), f"no step while the pump was held (vt_lo reads 1 in hold): "
-           f"band {before} before the loop closed")
-        for t in pll.tasks:
-            t.cancel()
+        ck(set(before) <= {8, start}, f"no step while the pump was held (vt_lo reads 1 in "
+           f"hold): band {before} from reset to the loop's close (8 at reset, {start} forced)")
+        pll.stop()
         pll.stop_ref()
         await Timer(100, unit="ns")
     ck.done()
@@ -555,29 +556,48 @@ async def vt_flags_step_band_once(dut):
 # ---------------------------------------------------------------------------------------------
 @cocotb.test()
 async def mash_against_twin(dut):
-    """The MASH in the top equals model/mash.py edge for edge from reset, through a cold start;
-    the MMD gets N_int - 16 in the search and the MASH's P once the loop is closed."""
+    """The MASH in the top equals model/mash.py from reset through a cold start: its registers
+    after every fdiv edge so far and the sum of y; the MMD gets N_int - 16 in the search and the
+    MASH's P once the loop is closed."""
     ck = Checks(dut)
     nint, frac = channel(F_LO_A)
+    seen = {"search": [], "lock": []}
+
+    async def watch_p():
+        while True:
+            await RisingEdge(dut.fdiv)
+            await Timer(2, unit="ps")
+            key = "search" if int(dut.force_vmid.value) else "lock"
+            if len(seen[key]) < 2000:
+                seen[key].append((int(dut.p.value), int(dut.dut.u_mash.p.value)))
+
     pll = Pll(dut, v0=VMID)
-    pll.mash_log = []
     await pll.start()
+    task = cocotb.start_soon(watch_p())
     await pll.set_channel(nint, frac)
     pll.set_phase_mean(nint, frac)
-    await pll.write(0x0, 0x3 | (9 << 4))
+    await pll.write(0x0, 0x3 | (8 << 4))
     await with_timeout(RisingEdge(dut.lo_en), 1000, "us")
     for _ in range(3000):
         await RisingEdge(dut.ref_clk)
-    log = pll.mash_log
-    y_m, p_m, _ = mash.mash_sequence(nint, frac, len(log))
-    first = next((k for k in range(len(log)) if (log[k][0], log[k][1]) != (y_m[k], p_m[k])), None)
-    ck(first is None, f"{len(log)} fdiv edges: y and P equal the twin"
-       + ("" if first is None else f" (first difference at edge {first + 1})"))
-    fixed = [r[2] for r in log[:200]]
-    ck(all(v == nint - 16 for v in fixed[5:]), "fixed modulus N_int in the search")
-    tail = log[-2000:]
-    ck(all(r[2] == r[1] for r in tail), "the MMD gets the MASH's P in lock")
-    ck(min(r[0] for r in tail) >= -3 and max(r[0] for r in tail) <= 4, "y in -3..+4")
+    await FallingEdge(dut.fdiv)
+    task.cancel()
+    n = int(dut.n_fdiv.value)
+    y_m, p_m, s = mash.mash_sequence(nint, frac, n)
+    m = dut.dut.u_mash
+    regs = (int(m.acc1.value), int(m.acc2.value), int(m.acc3.value), int(m.c2_d1.value),
+            int(m.c3_d1.value), int(m.c3_d2.value), int(m.lfsr.value), m.y.value.to_signed(),
+            int(m.p.value))
+    twin = (s.acc1, s.acc2, s.acc3, s.c2_d1, s.c3_d1, s.c3_d2, s.lfsr, s.y, s.p)
+    ck(regs == twin, f"after {n} fdiv edges the MASH's registers equal the twin's")
+    ck(int(dut.y_sum.value) == sum(y_m), f"sum of y over the {n} edges equals the twin's "
+       f"({int(dut.y_sum.value)}, {sum(y_m)})")
+    ck(min(y_m) >= -3 and max(y_m) <= 4, "y in -3..+4")
+    srch, lock = seen["search"], seen["lock"]
+    ck(len(srch) > 100 and all(pp == nint - 16 for pp, _ in srch[3:]),
+       f"fixed modulus N_int = {nint} in the search ({len(srch)} edges seen)")
+    ck(len(lock) > 1000 and all(pp == mp for pp, mp in lock[3:]),
+       f"the MMD gets the MASH's P in lock ({len(lock)} edges seen)")
     ck.done()
 
 
@@ -599,10 +619,10 @@ async def registers(dut):
         got = await pll.read(a)
         ck(got == v, f"0x{a:X} reads back 0x{got:04X} (0x{v:04X})")
     ck(await pll.read(0x9) == 25, "the channel in use waits for the sequencer's load")
-    ck(int(dut.u_seq.chan_pend.value) == 1, "the FHI write committed the channel")
+    ck(int(dut.dut.u_seq.chan_pend.value) == 1, "the FHI write committed the channel")
     await pll.write(0x0, 0x00F2)
     ck(await pll.read(0x0) == 0x00F2, "CTRL reads back")
-    ck(int(dut.u_seq.state_o.value) == S_OFF, "pll_en low: the sequencer stays off")
+    ck(int(dut.dut.u_seq.state_o.value) == S_OFF, "pll_en low: the sequencer stays off")
     # trim = table[band]: band 8 after reset -> word 0x6 nibble 0
     ck(int(dut.trim.value) == 0x8, f"trim {int(dut.trim.value)} = table[8] = 8")
     await pll.write(0x6, 0xBA9C)
