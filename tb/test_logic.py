@@ -188,7 +188,18 @@ async def band_search_nearest_at_edges(dut):
     ck = Checks(dut)
     bands = Bands()
     pll, rec = await cold_start(dut, bands=bands, v0=VMID)
-    for b in (3, 7, 11):
+    await edge_targets(dut, ck, pll, bands, (3, 7, 11))
+    # the narrowest step at any corner: ~9.5 MHz at the LO (19 MHz at the VCO), K 50 MHz/V
+    pll.stop()
+    narrow = Bands(f_top=3.99e9, step=19e6, kvco=50e6, seed=2)
+    pll, rec = await cold_start(dut, f_lo=narrow.f[8] / 2, bands=narrow, v0=VMID)
+    await edge_targets(dut, ck, pll, narrow, (7,))
+    ck.done()
+
+
+async def edge_targets(dut, ck, pll, bands, pairs):
+    """Targets at the midpoint of bands b, b + 1 +- 1/8 of their step: the nearer band."""
+    for b in pairs:
         mid = (bands.f[b] + bands.f[b + 1]) / 4          # LO midpoint
         step_lo = bands.step(b) / 2
         for sign, want in ((+1, b), (-1, b + 1)):
@@ -200,7 +211,6 @@ async def band_search_nearest_at_edges(dut):
             ck(got == want, f"target midpoint({b},{b + 1}) {'+' if sign > 0 else '-'} step/8: "
                f"band {got}, nearest {want} (error {err / 1e6:.2f} MHz, best "
                f"{best / 1e6:.2f} MHz, step/8 {step_lo / 8e6:.2f} MHz)")
-    ck.done()
 
 
 @cocotb.test()
@@ -281,6 +291,8 @@ async def lock_after_settling_cold(dut):
     ck(n_cold <= held <= n_cold + 4, f"locked {held:.1f} cycles after the last miss was driven "
        f"(count {n_cold}, + 2 cycles of synchroniser)")
     est = settle_estimate.worst(settle_estimate.COLD_CASES)
+    ck(held * T_REF_PS * 1e-6 >= est, f"win held {held * T_REF_PS * 1e-6:.1f} us before lock, "
+       f">= the linear estimate {est:.1f} us to 2 ppm")
     ck(n_cold * T_REF_PS * 1e-6 >= est, f"cold count {n_cold * T_REF_PS * 1e-6:.1f} us >= the "
        f"linear estimate {est:.1f} us to 2 ppm")
     ck(n_cold > 32, "not the 32 cycles first planned")
@@ -308,6 +320,8 @@ async def lock_after_settling_wake(dut):
     ck(n_wake + 7 <= n <= n_wake + 7 + 4, f"wake: locked {n:.1f} cycles after rst's release "
        f"(7 cycles of acquisition + count {n_wake})")
     est = settle_estimate.worst(settle_estimate.WAKE_CASES)
+    ck((n - 7) * T_REF_PS * 1e-6 >= est, f"win held {(n - 7) * T_REF_PS * 1e-6:.1f} us before "
+       f"the wake's lock, >= the linear estimate {est:.1f} us to 2 ppm")
     ck(n_wake * T_REF_PS * 1e-6 >= est, f"wake count {n_wake * T_REF_PS * 1e-6:.1f} us >= the "
        f"linear estimate {est:.1f} us to 2 ppm (18 ppm droop, +-T_LO/2, 3 us gear shift)")
     ck(n_wake < n_cold, f"wake ({n_wake}) and cold ({n_cold}) counted apart")
@@ -321,19 +335,30 @@ async def no_false_loss_mash(dut):
     T_LO * sum(y - F/2^20) about its long-run mean against +-2 ns. The same stream against a
     +-0.5 ns window must lose lock (the case that must fail)."""
     ck = Checks(dut)
-    pll, rec = await cold_start(dut, f_lo=F_LO_A, v0=VMID, override=8)
-    t0 = get_sim_time("ps")
-    n0 = len(pll.err_log)
-    for _ in range(10000):
-        await RisingEdge(dut.ref_clk)
-    errs = pll.err_log[n0:]
-    worst = max(abs(e) for e in errs)
-    sd = math.sqrt(sum(e * e for e in errs) / len(errs))
-    ck(len(errs) >= 10000, f"{len(errs)} cycles judged")
-    ck(rec.first("lo_en", 0, t0) is None and rec.first("locked", 0, t0) is None,
-       f"no loss over 1e4 cycles: phase within +-{worst:.3f} ns, sigma {sd:.3f} ns")
-    ck(0.2 < sd < 0.6 and worst < 1.3, "the modulator's phase as DR-1 says (sigma ~0.37 ns, "
-       "max ~1.07 ns)")
+    bands = Bands()
+    # a busy fraction, a fraction near 1/2, and one a few LSB above an integer channel
+    f_half = lo_of(25, 2**19 + 1)
+    f_small = lo_of(25, 37)
+    for f in (f_small, f_half, F_LO_A):
+        pll, rec = await cold_start(dut, f_lo=f, bands=bands, v0=VMID,
+                                    override=bands.nearest(f))
+        nint, frac = channel(f)
+        t0 = get_sim_time("ps")
+        n0 = len(pll.err_log)
+        for _ in range(10000):
+            await RisingEdge(dut.ref_clk)
+        errs = pll.err_log[n0:]
+        worst = max(abs(e) for e in errs)
+        sd = math.sqrt(sum(e * e for e in errs) / len(errs))
+        ck(len(errs) >= 10000, f"F = {frac}: {len(errs)} cycles judged")
+        ck(rec.first("lo_en", 0, t0) is None and rec.first("locked", 0, t0) is None,
+           f"F = {frac}: no loss over 1e4 cycles: phase within +-{worst:.3f} ns about the "
+           f"twin's mean, sigma {sd:.3f} ns")
+        ck(worst < 1.3, f"F = {frac}: the modulator's phase within DR-1's +-2 T_LO (1.07 ns) "
+           "and its mean's offset")
+        if f != F_LO_A:
+            pll.stop()
+    ck(0.2 < sd < 0.6, "sigma as DR-1 says (~0.37 ns) on the busy fraction")
     pll.win_ns = 0.5
     t1 = get_sim_time("ps")
     for _ in range(10000):
@@ -419,6 +444,41 @@ async def lost_reference(dut):
     st = await pll.read(0x8)
     ck((st >> 3) & 1 == 1, "STATUS records the lost reference")
     ck(int(dut.band.value) == band0, "same band after the return")
+    ck.done()
+
+
+@cocotb.test()
+async def lost_reference_in_search(dut):
+    """A reference lost during the band search: the search is dropped (its count is void), and
+    on return it reruns from the start before the loop closes."""
+    ck = Checks(dut)
+    bands = Bands()
+    pll = Pll(dut, bands=bands, v0=VMID)
+    rec = Recorder(dut)
+    await pll.start()
+    await pll.set_channel(*channel(F_LO_A))
+    await pll.write(0x0, 1)
+    await with_timeout(RisingEdge(dut.dut.u_bs.gate), 400, "us")
+    for _ in range(1000):
+        await RisingEdge(dut.ref_clk)
+    pll.stop_ref()
+    await Timer(1, unit="us")
+    ck(int(dut.hold.value) == 1 and int(dut.rst.value) == 1 and int(dut.lo_en.value) == 0,
+       "held, in reset, LO off")
+    t_back = get_sim_time("ps")
+    pll.start_ref()
+    await with_timeout(RisingEdge(dut.lo_en), 1000, "us")
+    await Timer(10, unit="ps")
+    states = [v for t, v, _ in rec.log["state"] if t >= t_back]
+    ck(states[:2] == [S_REFLOST, S_SEARCH], f"states after the return {states[:6]}: REFLOST, then "
+       "SEARCH")
+    t_settle = rec.first("gate", 1, t_back)
+    ck(t_settle is not None and cycles(t_settle - t_back) >= param(dut, ["dut", "u_bs"], "SETTLE"),
+       "the rerun waits the whole settle again before counting")
+    ck(int(dut.band.value) == bands.nearest(F_LO_A), f"band {int(dut.band.value)}, nearest "
+       f"{bands.nearest(F_LO_A)}")
+    ck(rec.first("rst", 0) is not None and rec.first("rst", 0) > t_back,
+       "the loop closed only after the rerun")
     ck.done()
 
 
