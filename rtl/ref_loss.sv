@@ -11,7 +11,7 @@
 // Why a level that changes every SECOND edge: in lock the loop aligns fdiv's edges with ref's,
 // and the modulator moves them +-1.1 ns about it (DR-1). A level changing on every ref edge, sampled
 // there, shows no change for as long as the fdiv edges fall alternately just before and just
-// after ref's (tb case no_false_loss_mash: false losses within 30 us). A level held for two
+// after ref's, which the modulator's phase makes common. A level held for two
 // reference periods changes at least once in any four fdiv cycles, and at most once in one, as
 // long as the edges wander less than a reference period: at most 3 fdiv cycles in a row show no
 // change in lock; over the band search's fdiv of 61-98 MHz at most 3 as well. Four is the first
@@ -23,8 +23,13 @@
 // and the reference runs again. The sequencer runs the wake order of architecture.md §3 when
 // lost_r falls.
 //
-// det_en (ref domain: VCO on and MMD released) holds the count at zero while fdiv is stopped or
-// starting (standby, sync, cold start), where its stale synchroniser would read as a loss.
+// det_en (ref domain: VCO on and MMD released), registered, clears the fdiv side's synchronisers
+// and count ASYNCHRONOUSLY while low: fdiv has no edge in standby or under sync, so a synchronous
+// clear would not happen, and a stale count with a stale synchroniser would read as a loss on the
+// first fdiv edges of a wake. After its release the count waits three fdiv edges (en_s), until
+// both synchroniser stages compared hold real samples of the reference's level.
+// lost_f itself is cleared only by rst_n and the handshake: det_en never falls while it is set
+// (the sequencer keeps the MMD running in REFLOST until the handshake is done).
 
 `timescale 1ns / 1ps
 
@@ -42,43 +47,56 @@ module ref_loss #(
     // ---- ref domain: ref / 4 (ref_div[1] changes every second edge); lost_f synchronised in ----
     logic [1:0] ref_div;
     logic       lost_m;
+    logic       det_q;            // det_en registered: a glitch-free asynchronous clear
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             ref_div <= 2'b00;
             lost_m  <= 1'b0;
             lost_r  <= 1'b0;
+            det_q   <= 1'b0;
         end else begin
             ref_div <= ref_div + 2'd1;
             lost_m  <= lost_f;
             lost_r  <= lost_m;
+            det_q   <= det_en;
         end
     end
 
     // ---- fdiv domain ----
     logic [2:0] tg;               // ref_div[1] synchroniser (tg[1]) and its last value (tg[2])
-    logic [1:0] en_s, ack_s;      // det_en and lost_r synchronisers
+    logic [2:0] en_s;             // clear release: tg holds real samples once en_s[2] is high
+    logic [1:0] ack_s;            // lost_r synchroniser
     logic [2:0] quiet;            // fdiv cycles since the last reference edge (saturates)
     logic       seen;
 
     assign seen = tg[1] ^ tg[2];
 
-    always_ff @(posedge fdiv or negedge rst_n) begin
-        if (!rst_n) begin
-            tg     <= 3'b000;
-            en_s   <= 2'b00;
-            ack_s  <= 2'b00;
-            quiet  <= 3'd0;
-            lost_f <= 1'b0;
+    logic clr_n;
+    assign clr_n = rst_n & det_q;
+
+    always_ff @(posedge fdiv or negedge clr_n) begin
+        if (!clr_n) begin
+            tg    <= 3'b000;
+            en_s  <= 3'b000;
+            quiet <= 3'd0;
         end else begin
             tg    <= {tg[1:0], ref_div[1]};
-            en_s  <= {en_s[0], det_en};
-            ack_s <= {ack_s[0], lost_r};
-            if (!en_s[1] || seen)
+            en_s  <= {en_s[1:0], 1'b1};
+            if (seen || !en_s[2])
                 quiet <= 3'd0;
             else if (quiet != 3'(LOSS_FDIV))
                 quiet <= quiet + 3'd1;
+        end
+    end
+
+    always_ff @(posedge fdiv or negedge rst_n) begin
+        if (!rst_n) begin
+            ack_s  <= 2'b00;
+            lost_f <= 1'b0;
+        end else begin
+            ack_s <= {ack_s[0], lost_r};
             if (!lost_f)
-                lost_f <= en_s[1] && !seen && (quiet == 3'(LOSS_FDIV - 1));
+                lost_f <= en_s[2] && !seen && (quiet == 3'(LOSS_FDIV - 1));
             else if (ack_s[1] && seen)
                 lost_f <= 1'b0;
         end

@@ -548,6 +548,30 @@ async def standby_keeps_state_and_wakes_in_order(dut):
 
 # ---------------------------------------------------------------------------------------------
 @cocotb.test()
+async def standby_repeated_no_false_ref_loss(dut):
+    """Twenty standby periods of different lengths: each wake relocks without a false lost
+    reference (the detector's fdiv side sees no edge in standby and must not wake on stale
+    state), keeps the band, and never searches."""
+    ck = Checks(dut)
+    pll, rec = await cold_start(dut, v0=VMID, override=8)
+    t0 = get_sim_time("ps")
+    for k in range(20):
+        dut.sby.value = 1
+        await Timer(1000 + 373 * k + 17 * (k % 3), unit="ns")
+        dut.sby.value = 0
+        await with_timeout(RisingEdge(dut.lo_en), 100, "us")
+        await Timer(3 * T_REF_PS + 17 * k, unit="ps")
+    await Timer(10, unit="ps")
+    states = {v for t, v, _ in rec.log["state"] if t >= t0}
+    ck(S_REFLOST not in states, f"no lost reference over 20 wakes (states {sorted(states)})")
+    ck(S_SEARCH not in states, "no band search on a wake")
+    st = await pll.read(0x8)
+    ck((st >> 3) & 1 == 0, "STATUS shows no lost reference")
+    ck(len([t for t in rec.times("lo_en", 1) if t >= t0]) == 20, "twenty relocks")
+    ck.done()
+
+
+@cocotb.test()
 async def channel_change_reruns_search(dut):
     """A commit of N_int/F gates the LO and reruns the band search before closing the loop
     (second review case 1)."""
@@ -572,6 +596,8 @@ async def channel_change_reruns_search(dut):
     ck(t_close is not None and t_force < t_close, "search before the loop closes")
     ck(rec.first("gate", 1, t0) is not None, "the band search counted again")
     ck(int(dut.band.value) == 6, f"channel B on band {int(dut.band.value)} (6)")
+    dut._log.info(f"channel change to lo_en: {(get_sim_time('ps') - t0) * 1e-6:.1f} us "
+                  f"(band 9 -> 6: four counts after the settle)")
     ck(int(dut.dut.u_regs.frac_act.value) == frac and int(dut.dut.u_regs.nint_act.value) == nint,
        "the new channel is in use")
     ck.done()
