@@ -39,6 +39,11 @@ CONTROLS = [
 ]
 
 
+def one_line(text):
+    """A message on one comment line: the bench prints nothing a figure parser could misread."""
+    return " | ".join(x.strip() for x in str(text).splitlines() if x.strip())
+
+
 def case_names():
     """The cocotb tests of tb/test_logic.py, in file order."""
     tree = ast.parse((TB / "test_logic.py").read_text())
@@ -112,7 +117,7 @@ def main():
     try:
         res = run(base / "main", {}, names)
     except Exception as e:  # noqa: BLE001  (a build or simulator failure: no verdict at all)
-        print(f"# the simulator did not run: {type(e).__name__}: {e}")
+        print(f"# the simulator did not run: {type(e).__name__}: {one_line(e)}")
         return 2
     if res is None:
         print("# no results file from the cocotb run: the logic bench cannot give a verdict")
@@ -122,7 +127,7 @@ def main():
         ok, msg = res.get(n, (False, "did not run or report"))
         if not ok:
             failures += 1
-        print(f"# case {n}: {'pass' if ok else 'FAIL ' + msg[:600]}")
+        print(f"# case {n}: {'pass' if ok else 'FAIL ' + one_line(msg)[:600]}")
 
     if not args.no_controls and not args.only:
         for cname, params, must_fail in CONTROLS:
@@ -130,7 +135,8 @@ def main():
                 r = run(base / f"control_{cname}", params, must_fail)
             except Exception as e:  # noqa: BLE001
                 r = None
-                print(f"# control {cname}: the simulator did not run ({type(e).__name__}: {e})")
+                print(f"# control {cname}: the simulator did not run ({type(e).__name__}: "
+                      f"{one_line(e)})")
             for n in must_fail:
                 cases += 1
                 caught = r is not None and n in r and not r[n][0]
