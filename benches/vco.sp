@@ -1,17 +1,22 @@
-MEELO vco block bench: one band (8) at vtune = vmid, tank frequency, swing, supply current, standby current
-* vco + coil, an ideal 40 uA into ib (the bias block's ib_vco), div2 as the tank's load (its own
-* ideal 10 uA, its own supply so that idd counts the VCO alone) with the loop's 12 um gate loads on I, Q.
+MEELO vco block bench: one band (8) at vtune = vmid, tank frequency, swing, supply current, vtune's current, standby
+* vco + coil, fed by the bias block (ib_vco, as in the loop) on its own supply, div2 as the tank's load
+* (ib from bias ib_cml0, its own supply) with the loop's 12 um gate loads on I and Q; so idd counts the
+* VCO alone.
 * Figures: f_vco_ghz and f_lo_ghz (rising zero crossings over 16 VCO periods from 3 ns), amp_mv (peak
 * of one tank node about its mean, 5-7 ns), vcm_v (its mean), idd_ma and power_mw (VCO supply, 5-7 ns
-* mean), off_ua (VCO supply current with en low and ib off, as in standby; operating point),
-* park_dv_mv and park_ivt_na (standby with park high: largest |tank node - vtune| and the current that
-* vtune's source delivers; operating point), and the steady state for the loop bench's preset at the
-* first rising differential zero crossing after 6 ns: ic_tp_v, ic_tn_v (tank nodes) and ic_il_ma (coil
-* current, from tp to tn).
+* mean), vb_v (the varactor's gate reference), ivt_op_na (the mean current that vtune's source
+* delivers into the running VCO over 20-30 ns, after the varactor gates' ~3 ns bias RC has settled:
+* channel junctions, gate oxide and park switches; it adds to the pump's leakage in lock), off_ua (VCO
+* supply current with en low and the bias off, as in standby; operating point), park_dv_mv and
+* park_ivt_na (standby with park high: largest |node - vtune| over the tank nodes, the varactor gates
+* and vb, and the current that vtune's source delivers; operating point), and the steady state for the
+* loop bench's preset at the first rising differential zero crossing after 6 ns: ic_tp_v, ic_tn_v
+* (tank nodes) and ic_il_ma (coil current, from tp to tn).
 .include benches/tmax.inc
 .param en_on = 1 park_on = 0
 Vdd vdd 0 {vdd}
 Vdd2 vdd2 0 {vdd}
+Vddb vddb 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd*en_on}
 Vpark park 0 {vdd*park_on}
@@ -20,11 +25,16 @@ Vb0 band0 0 0
 Vb1 band1 0 0
 Vb2 band2 0 0
 Vb3 band3 0 {vdd}
-Iib vdd ib {40u*en_on}
-Iibd vdd2 ibd {10u*en_on}
-Xvco tp tn vtune band0 band1 band2 band3 park ib en vdd vss vco
+Xbias en ib_cp ib_vco ib_cml0 ib_cml1 ib_cml2 ib_cml3 ib_cml4 vmid vddb vss bias
+* bias outputs not used here end in resistors (10 uA into 50 k ~ a consumer diode's 0.5 V)
+Rcp ib_cp vss 50k
+Rc1 ib_cml1 vss 50k
+Rc2 ib_cml2 vss 50k
+Rc3 ib_cml3 vss 50k
+Rc4 ib_cml4 vss 50k
+Xvco tp tn vtune band0 band1 band2 band3 park ib_vco en vdd vss vco
 Xl tp tn vss coil
-Xdiv2 tp tn ip in qp qn ibd en vdd2 vss div2
+Xdiv2 tp tn ip in qp qn ib_cml0 en vdd2 vss div2
 XLip vss ip vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 XLin vss in vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 XLqp vss qp vss vss sg13_lv_nmos w=12u l=0.13u ng=4
@@ -33,7 +43,7 @@ Ik tp tn PULSE(0 1.5m 10p 10p 10p 200p)
 * div2 kick: 200 uA out of ip for 300 ps (~0.1 V on one load) breaks the latches' symmetric state,
 * which an ideally balanced simulation can hold for many cycles (seen at ss); noise does it in silicon
 Ikd ip vss PULSE(0 200u 10p 10p 10p 300p)
-.tran 2p 8n 0 {tmax}
+.tran 2p 30n 0 {tmax}
 .control
 run
 let vd = v(tp) - v(tn)
@@ -51,6 +61,8 @@ meas tran vmx max v(tp) from=5n to=7n > /dev/null
 meas tran vmn min v(tp) from=5n to=7n > /dev/null
 meas tran vav avg v(tp) from=5n to=7n > /dev/null
 meas tran iav avg i(vdd) from=5n to=7n > /dev/null
+meas tran vbav avg v(xvco.vb) from=20n to=30n > /dev/null
+meas tran itav avg i(vt) from=20n to=30n > /dev/null
 meas tran z when vd=0 rise=1 td=6n > /dev/null
 if (w1 > 0) & (w2 > w1)
   let f = 16/(w2 - w1)/1e9
@@ -63,10 +75,13 @@ end
 let amp = (vmx - vmn)/2*1e3
 let idd = -iav*1e3
 let pw = idd*mean(v(vdd))
+let ivt = -itav*1e9
 echo "amp_mv = $&amp"
 echo "vcm_v = $&vav"
 echo "idd_ma = $&idd"
 echo "power_mw = $&pw"
+echo "vb_v = $&vbav"
+echo "ivt_op_na = $&ivt"
 if z > 0
   meas tran icp find v(tp) at=$&z > /dev/null
   meas tran icn find v(tn) at=$&z > /dev/null
@@ -84,14 +99,15 @@ echo "off_ua = $&ioff"
 alterparam park_on = 1
 reset
 op
-let dp = abs(v(tp) - v(vtune))
-let dn = abs(v(tn) - v(vtune))
-let dv = dp*1e3
-if dn > dp
-  let dv = dn*1e3
-end
+let dv = vector(5)
+let dv[0] = abs(v(tp) - v(vtune))
+let dv[1] = abs(v(tn) - v(vtune))
+let dv[2] = abs(v(xvco.gp) - v(vtune))
+let dv[3] = abs(v(xvco.gn) - v(vtune))
+let dv[4] = abs(v(xvco.vb) - v(vtune))
+let dvm = vecmax(dv)*1e3
 let ivt = -i(vt)*1e9
-echo "park_dv_mv = $&dv"
+echo "park_dv_mv = $&dvm"
 echo "park_ivt_na = $&ivt"
 .endc
 .end
