@@ -7,12 +7,14 @@ MEELO tuning bench: vco + coil + div2 + bias; LO measured at div2's I output, 16
 *
 * Each point is one short transient: the tank starts from a 1.5 mA x 200 ps current kick (it reaches
 * its full swing within ~1.5 ns), div2 toggles from ~1 ns; the varactor's gate bias, disturbed by the
-* start, settles with its ~3 ns RC; the LO is taken from the rising zero crossings of v(ip) - v(in)
-* over 8 periods after tskip = 3.5 ns, the VCO from v(tp) - v(tn) over 16 periods, the tank's swing
-* and the VCO's own supply current over the same window. Trap (the default) with the shared step
-* limit tmax (DR-8).
+* start, settles with its ~3 ns RC. After tskip = 3.5 ns the VCO's frequency is taken from the rising
+* zero crossings of v(tp) - v(tn) over 16 periods, div2's from those of v(ip) - v(in) over 8 periods;
+* a point counts when div2's output is half the VCO within 0.1 % (no skipped or extra edge), and its
+* LO is then half the VCO's frequency (div2's own crossings wander ~100 ppm while its latches settle,
+* which the local slopes would amplify). The tank's swing and the VCO's own supply current are taken
+* over the same window. Trap (the default) with the shared step limit tmax (DR-8).
 *
-* Figures (LO in GHz at div2 I, slopes at the VCO in MHz/V):
+* Figures (LO in GHz, half the VCO, checked at div2 I; slopes at the VCO in MHz/V):
 *   The window is 0.35-0.80 V, between the pump's vt_lo and vt_hi thresholds, where the band logic lets
 *   vtune sit (second review, case 6: the stricter reading of the range rows; the pump's own window is
 *   0.30-0.85 V). Six points a band: 0.35, 0.44, 0.53, 0.62, 0.71, 0.80 V.
@@ -131,6 +133,7 @@ while code < 16
       let fvco = 16/(w2 - w1)/1e9
       if abs(2*flo/fvco - 1) < 1e-3
         let okp = 1
+        let flo = fvco/2
         meas tran vmx max v(tp) from=$&w1 to=$&w2 > /dev/null
         meas tran vmn min v(tp) from=$&w1 to=$&w2 > /dev/null
         meas tran iav avg i(vddv) from=$&w1 to=$&w2 > /dev/null

@@ -5,24 +5,27 @@
 *   capacitance and a LOWER frequency (code 0 highest band, code 15 lowest); LSB step ~21-27 MHz at the
 *   VCO (the step grows as f^3 toward code 0).
 * Tuning: vtune up -> varactor gate-to-channel voltage (vb - vtune) down -> less inversion -> less C ->
-*   frequency up (K_VCO > 0). The varactor's gate sits at vb = 0.9 vdd through 20 kohm, its channel on
-*   vtune, so its C-V transition lies at vtune ~ vb - Vt ~ 0.55 V, in the middle of the 0.35-0.80 V
-*   window, whatever the tank's common mode; the tank's ~0.45 V peak, coupled onto the gate, spreads
+*   frequency up (K_VCO > 0). The varactor's gate sits at vb = 0.92 vdd through 10 kohm, its channel
+*   on vtune, so its C-V transition lies at vtune ~ vb - Vt ~ 0.57 V, in the middle of the 0.35-0.80 V
+*   window, whatever the tank's common mode; the tank's ~0.5 V peak, coupled onto the gate, spreads
 *   the transition over the whole window, so the local slope varies about +-12 % across it.
-* Tank: ~0.89 pF a side in the middle band (fixed MIM ~44 %, devices and coil ~35 %, bank, varactor,
-*   div2; the budget is in docs/vco.md).
+* Tank capacitance a side (tt, band 8, vtune 0.575 V, ~888 fF with the 4 nH coil): fixed MIM 436 fF,
+*   bank 86 fF (0-162 fF over codes 0-15, ~10.8 fF a step), varactor branch 27 fF (+-9 fF over the
+*   window), div2's clock pairs 43 fF, and ~296 fF of the rest (cross-coupled pairs, coil ends, the
+*   bank's off switches, park switches), from the frequency with each part taken out.
 * en low: the tail switch and the vb divider's foot open, so no current flows.
 * park high (standby, with en low): the PMOS header and the vb divider's head open, and three small
 *   switches tie both tank nodes and vb to vtune, so the varactor's gate (through its bias resistors)
 *   and its channel sit at the same voltage (oxide at ~0 V, DR-5); park low in operation.
-* Devices: 23 MOS (sg13_lv) + 13 cap_cmim + 4 rppd.
+* Devices: 23 MOS (sg13_lv) + 12 cap_cmim + 4 rppd.
 .subckt vco outp outn vtune band0 band1 band2 band3 park ib en vdd vss
 * ---- tail: mirrors the 40 uA of ib ----
 * diode: takes ib (40 uA) at Vgs ~0.5 V; L 0.5 um, as the tail, for mirror accuracy and low flicker
 XD   ib   ib   vss  vss sg13_lv_nmos w=5u   l=0.5u  ng=1
-* tail: 30 x the diode, 1.2 mA nominal: under the ~0.62 V tank common mode it sits in triode
-* (Vds ~0.1-0.15 V), so the swing is voltage-limited at ~0.5 V peak a side at ss and the current
-* settles at ~1.1 mA (tt), ~0.9 mA (ss), ~1.3 mA (ff); 20 x gave 0.32 V a side at ss in the lowest band
+* tail: 30 x the diode, 1.2 mA nominal: under the 0.63-0.68 V tank common mode it sits in triode
+* (Vds ~0.1-0.15 V), so the swing is voltage-limited, >= 0.46 V peak a side at ss in every band, and the
+* current settles at ~1.1 mA (tt), ~0.9 mA (ss), ~1.4 mA (ff); 20 x gave 0.32 V a side at ss in the
+* lowest band
 XT   tail ib   ten  vss sg13_lv_nmos w=150u l=0.5u  ng=10
 * enable: ~11 ohm at Vgs = vdd, ~12 mV at 1.1 mA; en low opens the only path from the tank to vss
 XE   ten  en   vss  vss sg13_lv_nmos w=60u  l=0.13u ng=6
@@ -32,7 +35,7 @@ XE   ten  en   vss  vss sg13_lv_nmos w=60u  l=0.13u ng=6
 * loss 1/Rp (Rp ~0.85 kohm differential), for start-up at ss in the lowest band
 XN1  outp outn tail vss sg13_lv_nmos w=24u  l=0.13u ng=8
 XN2  outn outp tail vss sg13_lv_nmos w=24u  l=0.13u ng=8
-* PMOS pair: 2 x the NMOS width: centres the tank's common mode at ~0.62 V (ss) to 0.79 V (ff), so
+* PMOS pair: 2 x the NMOS width: centres the tank's common mode at ~0.63 V (ss) to 0.68 V (ff), so
 * the swing clips about equally at the tail and at the header
 XP1  outp outn ptop vdd sg13_lv_pmos w=48u  l=0.13u ng=20
 XP2  outn outp ptop vdd sg13_lv_pmos w=48u  l=0.13u ng=20
@@ -54,21 +57,22 @@ XCCN outn gn   cap_cmim w=13u l=13u
 *   L 0.5 um keeps the overlap capacitance (a fixed C) small against the channel's
 XV1  vtune gp  vtune vss sg13_lv_nmos w=4.4u l=0.5u ng=8 rfmode=1
 XV2  vtune gn  vtune vss sg13_lv_nmos w=4.4u l=0.5u ng=8 rfmode=1
-* gate bias resistors: rppd 0.5 x 40 um, ~20 kohm: far above the ~0.5 kohm of the coupling MIM and
-*   varactor at 3.8 GHz (they take ~3 % of the tank's Q), low enough that their noise on the gates
-*   stays ~-127 dBc/Hz at 1.728 MHz (VCO) through K_VCO; pole ~1/(2 pi 20k 0.3p) ~25 MHz, far above
-*   the loop's bandwidth
+* gate bias resistors: rppd 0.5 x 20 um, ~10 kohm: far above the ~0.5 kohm of the coupling MIM and
+*   varactor at 3.8 GHz (they take ~5 % of the tank's Q), low enough that their noise on the gates
+*   stays ~-130 dBc/Hz at 1.728 MHz (VCO, estimate through K_VCO) and that the gates' bias, shifted by
+*   the start of oscillation, settles in ~3 ns (20 kohm: ~6 ns, beyond the tuning bench's skip)
 XRP  gp   vb   vss  rppd w=0.5u l=20u
 XRN  gn   vb   vss  rppd w=0.5u l=20u
-* vb: 0.9 x vdd from a ratio of like rppd (head 0.5 x 8 um ~4.2 kohm, foot 0.5 x 72 um ~37 kohm;
-*   ~29 uA), Thevenin ~3.8 kohm, whose noise through K_VCO stays ~-131 dBc/Hz at 1.728 MHz (VCO); the
-*   ratio holds over process and temperature, and the varactor's Vt shifts (ss +, hot -; ff -, cold +)
-*   largely cancel, so the transition stays inside the window at every corner
+* vb: 0.92 x vdd from a ratio of like rppd (head 0.5 x 5 um ~2.8 kohm, foot 0.5 x 72 um ~37 kohm;
+*   ~28 uA), Thevenin ~3 kohm, whose noise through K_VCO stays ~-131 dBc/Hz at 1.728 MHz (VCO,
+*   estimate); the ratio holds over process and temperature, and the varactor's Vt shifts (ss +, hot -;
+*   ff -, cold +) largely cancel, so the transition stays inside the window at every corner
 XRBT vbt  vb   vss  rppd w=0.5u l=5u
 XRBB vb   vbf  vss  rppd w=0.5u l=72u
-* divider head and foot: opened by park and by en, so standby draws nothing; 2 um, ~0.3-0.5 kohm, ~1 %
-*   of the divider; the head's L 0.5 um keeps its off leakage (toward vtune through the vb park
-*   switch) well under the tank header's
+* divider head and foot: opened by park and by en, so standby draws nothing; the head 4 um (~0.3 kohm,
+*   a tenth of the head resistor; at L 0.5 um its ~5 kohm pulled vb down to 0.82 vdd), the foot 2 um
+*   (~0.3 kohm, 1 % of the foot); the head's off leakage reaches vtune through the vb park switch
+*   (~0.1 nA at ss, against the tank header's ~4.6 nA)
 XBT  vbt  park vdd  vdd sg13_lv_pmos w=4u   l=0.13u ng=1
 XBF  vbf  en   vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
 * vb park switch: ties vb, and through the bias resistors the varactor gates, to vtune in standby
@@ -77,9 +81,9 @@ XKB  vb   park vtune vss sg13_lv_nmos w=1u   l=0.13u ng=1
 *   ~2.3 ns against the 0.5 us wake
 XCB  vb   vss  cap_cmim w=20u l=20u
 * ---- fixed MIM across the tank: 12 um square, ~218 fF differential (~0.44 pF a side) ----
-* centres the bands with the 4 nH coil: LO ~1.81-2.01 GHz at tt, so that 1.87-1.94 GHz holds at ss and
-* ff with ~1.5 % left at each end for div2's redesigned load; MIM share of the tank ~60 % with the bank,
-* so the bands move ~-2.0 % (ss) and ~+1.8 % (ff) with the corners (DR-3)
+* centres the bands with the 4 nH coil: LO 1.80-2.00 GHz at tt, so that 1.87-1.94 GHz holds at ss and
+* ff with ~1.8 % left at each end for div2's redesigned load; MIM share of the tank ~58 % with the bank
+* and the coupling MIM, so the bands move ~-1.9 % (ss) and ~+1.6 % (ff) with the corners (DR-3)
 XCF  outp outn cap_cmim w=12u l=12u
 * ---- 4-bit binary bank: per bit a MIM from each tank node to a switch node, an NMOS switch between
 * the two switch nodes (its on-resistance shared by both sides: Q ~30 at 3.8 GHz), and a 0.3 um pull-down
