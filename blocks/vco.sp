@@ -52,9 +52,10 @@ XK2  outn park vtune vss sg13_lv_nmos w=1u   l=0.13u ng=1
 XCCP outp gp   cap_cmim w=13u l=13u
 XCCN outn gn   cap_cmim w=13u l=13u
 * varactor: 4.4 um x 0.5 um (2.2 um2, ~35 fF at full inversion a side): its swept C change over the
-*   window is ~1.45 LSB steps at tt (overlap ~55 %), ~1.4 at cap wcs (ss, ~42 %), whose larger MIM steps
-*   it must still overlap by 30 % (DR-3); the local K is then 70-100 MHz/V at the VCO in every band;
-*   L 0.5 um keeps the overlap capacitance (a fixed C) small against the channel's
+*   window (~18 fF a side through the coupling MIM) is ~1.6 LSB steps at tt (overlap ~58 %) and ~1.5 at
+*   cap wcs (ss, ~47 %), whose larger MIM steps it must still overlap by 30 % (DR-3); the local K is then
+*   63-105 MHz/V at the VCO over all bands and corners (60-120 budget); L 0.5 um keeps the overlap
+*   capacitance (a fixed C) small against the channel's
 XV1  vtune gp  vtune vss sg13_lv_nmos w=4.4u l=0.5u ng=8 rfmode=1
 XV2  vtune gn  vtune vss sg13_lv_nmos w=4.4u l=0.5u ng=8 rfmode=1
 * gate bias resistors: rppd 0.5 x 20 um, ~10 kohm: far above the ~0.5 kohm of the coupling MIM and

@@ -31,18 +31,23 @@ def figures(log):
 def tuning(corner, out, log=None):
     log = log or RUNS / "meelo.sim.tuning" / "spec" / "tuning" / corner / "run.log"
     f = figures(log)
-    fig, ax = plt.subplots(figsize=(6, 4), dpi=90)
-    points = [("035", 0.35), ("0575", 0.575), ("080", 0.80)]
+    fig, (ax, ak) = plt.subplots(2, 1, figsize=(6, 6), dpi=90, sharex=True)
+    points = [("035", 0.35), ("044", 0.44), ("053", 0.53), ("062", 0.62), ("071", 0.71), ("080", 0.80)]
     for band in range(16):
         xs = [v for tag, v in points if f"lo_b{band}_v{tag}_ghz" in f]
         ys = [f[f"lo_b{band}_v{tag}_ghz"] for tag, v in points if f"lo_b{band}_v{tag}_ghz" in f]
-        ax.plot(xs, ys, marker=".", lw=1, label=str(band) if band % 3 == 0 else None)
+        line, = ax.plot(xs, ys, marker=".", lw=1, label=str(band) if band % 3 == 0 else None)
+        ks = [(v, f[f"dfdv_b{band}_v{tag}_mhz_v"]) for tag, v in points if f"dfdv_b{band}_v{tag}_mhz_v" in f]
+        ak.plot([v for v, _ in ks], [k for _, k in ks], marker=".", lw=1, color=line.get_color())
     ax.axhspan(1.87, 1.94, color="0.85", zorder=0, label="1.87-1.94 GHz")
-    ax.set_xlabel("vtune (V), window of the vt_lo / vt_hi thresholds")
-    ax.set_ylabel("LO at div2 I (GHz)")
+    ak.axhspan(60, 120, color="0.9", zorder=0)
+    ax.set_ylabel("LO (GHz)")
+    ak.set_ylabel("local dF/dV at the VCO (MHz/V)")
+    ak.set_xlabel("vtune (V), window of the vt_lo / vt_hi thresholds")
     ax.set_title(f"MEELO tuning curves, 16 bands, {corner} (tuning bench)")
     ax.legend(fontsize=7, ncol=2, title="band", title_fontsize=7)
-    ax.grid(alpha=0.3)
+    for a in (ax, ak):
+        a.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out)
 
