@@ -3,10 +3,12 @@ MEELO vco block bench: one band (8) at vtune = vmid, tank frequency, swing, supp
 * (ib from bias ib_cml0, its own supply) with the loop's 12 um gate loads on I and Q; so idd counts the
 * VCO alone.
 * Figures: f_vco_ghz and f_lo_ghz (rising zero crossings over 16 VCO periods from 3 ns), amp_mv (peak
-* of one tank node about its mean, 5-7 ns), vcm_v (its mean), idd_ma and power_mw (VCO supply, 5-7 ns
-* mean), vb_v (the varactor's gate reference), ivt_op_na (the mean current that vtune's source
-* delivers into the running VCO over 20-30 ns, after the varactor gates' ~3 ns bias RC has settled:
-* channel junctions, gate oxide and park switches; it adds to the pump's leakage in lock), off_ua (VCO
+* of one tank node about its mean), vcm_v (its mean), idd_ma and power_mw (VCO supply, mean), all over
+* those 16 periods; vb_v (the varactor's gate reference) and ivt_op_na (the mean current that vtune's
+* source delivers into the running VCO: gate oxide, channel junctions, park switches; it adds to the
+* pump's leakage in lock), both over 32 whole periods from 20 ns, after the varactor gates' ~3 ns bias
+* RC has settled (the varactor's channel carries ~0.7 mA at 2 f_VCO: a mean over a part-period
+* window is off by ~1 uA); off_ua (VCO
 * supply current with en low and the bias off, as in standby; operating point), park_dv_mv and
 * park_ivt_na (standby with park high: largest |node - vtune| over the tank nodes, the varactor gates
 * and vb, and the current that vtune's source delivers; operating point), and the steady state for the
@@ -57,16 +59,22 @@ meas tran w1 when vd=0 rise=1 td=3n > /dev/null
 meas tran w2 when vd=0 rise=17 td=3n > /dev/null
 meas tran u1 when vi=0 rise=1 td=3n > /dev/null
 meas tran u2 when vi=0 rise=8 td=3n > /dev/null
-meas tran vmx max v(tp) from=5n to=7n > /dev/null
-meas tran vmn min v(tp) from=5n to=7n > /dev/null
-meas tran vav avg v(tp) from=5n to=7n > /dev/null
-meas tran iav avg i(vdd) from=5n to=7n > /dev/null
-meas tran vbav avg v(xvco.vb) from=20n to=30n > /dev/null
-meas tran itav avg i(vt) from=20n to=30n > /dev/null
+let za = -1
+let zb = -1
+meas tran za when vd=0 rise=1 td=20n > /dev/null
+meas tran zb when vd=0 rise=33 td=20n > /dev/null
+meas tran vmx max v(tp) from=$&w1 to=$&w2 > /dev/null
+meas tran vmn min v(tp) from=$&w1 to=$&w2 > /dev/null
+meas tran vav avg v(tp) from=$&w1 to=$&w2 > /dev/null
+meas tran iav avg i(vdd) from=$&w1 to=$&w2 > /dev/null
+meas tran vbav avg v(xvco.vb) from=$&za to=$&zb > /dev/null
+meas tran itav avg i(vt) from=$&za to=$&zb > /dev/null
 meas tran z when vd=0 rise=1 td=6n > /dev/null
 if (w1 > 0) & (w2 > w1)
   let f = 16/(w2 - w1)/1e9
   echo "f_vco_ghz = $&f"
+else
+  echo "note: no 16 VCO periods after 3 ns"
 end
 if (u1 > 0) & (u2 > u1)
   let fl = 7/(u2 - u1)/1e9
