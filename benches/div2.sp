@@ -1,175 +1,282 @@
-MEELO div2 bench: CML divide-by-two from an ideal tank drive, I and Q loaded as in the loop
-* Drive: inp/inn ideal sines, cm 0.6 V, 0.45 V peak a side, antiphase (the VCO tank's levels).
-* Bias: an ideal 10 uA into ib (bias ib_cml0). en at vdd. Power is div2's own vdd current.
-* Loads (gates of sg13_lv_nmos, L 0.13 um, source and drain tied to a 0.45 V tail level, as a CML
-* clock or input pair's tail would hold them):
-*   I: 8 um a side (mmd_cml clock pair) + 4 um a side (lobuf input);
-*   Q: 4 um a side (lobuf input); the 8 um mmd copy on Q is div2's own dummy.
-* Runs fin = 3.8 GHz first (the figures below), then spot frequencies for the range that still
-* divides: 3.4 and 4.3 GHz (the specified band), 0.5, 1, 2, 3, 5, 6, 8, 9, 10, 12 GHz.
-* "Divides" at a spot: f_out within 0.5 % of fin/2 over 4 output cycles after 2 ns of start-up, and
-* >= 0.3 V pk-pk on the differential I output.
-* iq_err_deg: Q's differential zero crossing after each of I's, over 4 rising and 4 falling edges of
-* ip-in, as (tQ - tI)/T_out * 360 - 90 (Q lags I by a quarter period), averaged.
-* fin_min_ghz/fin_max_ghz: lowest/highest spot that divides (0.5 GHz is the lowest spot run).
-* At 3.8 GHz also: cin_ff, rin_kohm (the load on each tank side at the fundamental: the quadrature
-* and in-phase parts of i(vinp) against v(inp)), and state_*_v, the node voltages at a rising zero
-* crossing of inp-inn (master about to track) with ip above in: initial conditions for the loop deck.
-* Last, en low with ib off (standby): ioff_na, div2's vdd current.
-* Figures are printed only from measures that succeeded (each is preset to a flag and checked);
-* meas output goes to /dev/null so that only the figures below read as "name = number".
-
+MEELO div2 bench: swing into the real loads, from the contract's least tank swing and from the VCO
+* div2 drives what it drives in the loop (blocks/pll.sp): on I the mmd (its CML cell's clock devices,
+* the chain running at modulus 25) and the LO buffer's I inputs; on Q the LO buffer's Q inputs and
+* div2's own dummy; the LO buffer's outputs drive the four mixer-switch gates (sg13_lv_nmos 16 um).
+* ib pins: ideal 10 uA each (the bias block's ib_cml0..2). div2 has its own supply
+* (vsd) so that power_mw is div2 alone.
+* Two drives of the same div2 and loads, one at a time (the other cut off by 1 Tohm):
+*   VCO: the transistor VCO and coil at the corner, ideal 40 uA into its ib, vtune 0.575 V, band 8, or
+*        band 6 or 10 if band 8's LO lies below 1.87 or above 1.94 GHz (one step toward the channel);
+*        prints band, f_lo_ghz, vco_amp_mv and vco_vcm_v (tank, one side, 5-7 ns) and
+*        swing_vco_vpp: the least pk-pk of ip, in, qp, qn over 5-7 ns.
+*   contract: ideal antiphase sines, 0.4 V peak a side (the tank's least swing, architecture section 1)
+*        about the tank common mode just measured (vco_vcm_v), at 3.74 and 3.88 GHz (the channel's
+*        ends); swing_vpp = the least pk-pk of ip, in, qp, qn over both runs (locked row div2_swing of
+*        signoff/div2.limits.toml). Then 3.4 and 4.3 GHz (toggles_3g4, toggles_4g3).
+* "Divides" (each run): 8 output periods of ip-in after the start-up (1.5 ns; VCO: 5 ns) within 0.5 % of fin/2, and Q
+* crossing as often as I. A run that does not divide prints its swing as 0 (a failed figure, never a
+* skipped one). In the 3.88 GHz contract run also: cin_ff and rin_kohm (load on each tank side at the
+* fundamental), iq_err_deg, cm_i_v, power_mw (div2's supply). Last, en low: ioff_na (div2's supply).
+* A case that must fail: the same deck with 0.2 V peak a side reads swing_vpp ~0.3 V (stated in
+* docs; run by hand).
 .include tmax.inc
-.param fin = 3.8e9
-* start-up 2 ns, then 6 output cycles of which 4 are measured
-.param tstop = {2e-9 + 12/fin}
+.include ../blocks/mmd.sp
+.param fin = 3.88e9 vcm = 0.65 amp = 0.4 rid = 1e-3 rvco = 1e12 envco = 0
+.param b0 = 0 b1 = 0 b2 = 0 b3 = 1
+.param tstop = 7e-9
 
 vsup vdd 0 {vdd}
-ven  en  0 {vdd}
-iib  0   ib 10u
-vinp inp 0 sin(0.6 0.45 {fin} 0 0 0)
-vinn inn 0 sin(0.6 0.45 {fin} 0 0 180)
+vsd  vdd2 0 {vdd}
+* en: div2's high throughout, so its gate bias starts settled (from standby its vb and clock gates take
+* ~10 ns to come down from vdd); the mmd's and the LO buffer's low at the operating point (their CML
+* latches off: the operating point then converges at every corner) and high from 0.15 ns on
+ven2 en2 0 {vdd}
+ven  en 0 pwl(0 0 0.1n 0 0.15n {vdd})
+vsy  sync 0 0
+* the ib currents follow en, as the bias block's do (an ideal 10 uA into a cut-off pin would drive it
+* to several volts)
+iib0 vdd2 ib0 10u
+iib1 vdd ib1 pwl(0 0 0.1n 0 0.15n 10u)
+iib2 vdd ib2 pwl(0 0 0.1n 0 0.15n 10u)
+* P = 9: modulus 25, the middle of the moduli in use
+vp0 p0 0 {vdd}
+vp1 p1 0 0
+vp2 p2 0 0
+vp3 p3 0 {vdd}
 
-xdut inp inn ip in qp qn ib en vdd 0 div2
+* contract drive
+vdp dp 0 sin({vcm} {amp} {fin} 0 0 0)
+vdn dn 0 sin({vcm} {amp} {fin} 0 0 180)
+rdp dp inp {rid}
+rdn dn inn {rid}
+* VCO drive
+vvt vtune 0 0.575
+vven ven 0 {vdd*envco}
+vpk park 0 0
+vb0 band0 0 {vdd*b0}
+vb1 band1 0 {vdd*b1}
+vb2 band2 0 {vdd*b2}
+vb3 band3 0 {vdd*b3}
+iibv vdd ibv {40u*envco}
+xvco tp tn vtune band0 band1 band2 band3 park ibv ven vdd 0 vco
+xl   tp tn 0 coil
+rtp tp inp {rvco}
+rtn tn inn {rvco}
+* tank start-up kick (VCO drive only)
+ik tp tn pulse(0 {1.5m*envco} 10p 10p 10p 200p)
 
-* loads
-vtl tl 0 0.45
-xlmp tl ip tl 0 sg13_lv_nmos w=8u l=0.13u ng=2
-xlmn tl in tl 0 sg13_lv_nmos w=8u l=0.13u ng=2
-xlip tl ip tl 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xlin tl in tl 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xlqp tl qp tl 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xlqn tl qn tl 0 sg13_lv_nmos w=4u l=0.13u ng=2
-
-* start the latches off their symmetric (metastable) point: a noiseless simulation stays there
-.ic v(ip)=1.2 v(in)=0.8 v(qp)=1.2 v(qn)=0.8
-
-.tran {tmax} {tstop} 0 {tmax}
+xdut inp inn ip in qp qn ib0 en2 vdd2 0 div2
+xmmd ip in p0 p1 p2 p3 sync fdiv ib1 en vdd 0 mmd
+xlob ip in qp qn en ib2 loip loin loqp loqn vdd 0 lobuf
+xmsi 0 loip 0 0 sg13_lv_nmos w=16u l=0.13u
+xmsib 0 loin 0 0 sg13_lv_nmos w=16u l=0.13u
+xmsq 0 loqp 0 0 sg13_lv_nmos w=16u l=0.13u
+xmsqb 0 loqn 0 0 sg13_lv_nmos w=16u l=0.13u
+* div2 kick: 200 uA out of ip for 300 ps breaks the latches' symmetric state, which a noiseless,
+* balanced simulation can hold for many cycles
+ikd ip 0 pulse(0 200u 0.2n 10p 10p 300p)
 
 .control
 set noaskquit
 let flag = -999
-let fmin_ok = 1e30
-let fmax_ok = 0
-foreach f 3.8e9 3.4e9 4.3e9 0.5e9 1e9 2e9 3e9 5e9 6e9 8e9 9e9 10e9 12e9
-  alterparam fin = $f
+let swmin = 1e3
+let nfail = 0
+let vcm_meas = flag
+
+* ---------------- VCO drive ----------------
+alterparam rid = 1e12
+alterparam rvco = 1e-3
+alterparam envco = 1
+let band = 8
+let pass = 0
+let done = 0
+while done < 1
   reset
-  run
-  let fin_now = $f
-  let vdd_now = mean(v(vdd))
-  let vid = v(ip) - v(in)
-  let vqd = v(qp) - v(qn)
-  let tend = 2e-9 + 12/fin_now
-  let ok = 0
-  let good = 0
-  * output period from rising crossings 1 and 5 of ip-in after 2 ns of start-up
-  let t1 = flag
-  let t5 = flag
-  let ppd = flag
-  * count rising crossings of I and Q after 2 ns first, so that no crossing measure can fail
-  let npt = length(vid)
-  let late = time[1,npt-1] gt 2e-9
-  let posi = vid gt 0
-  let posq = vqd gt 0
-  let ri = ((posi[1,npt-1] - posi[0,npt-2]) gt 0.5)*late
-  let rq = ((posq[1,npt-1] - posq[0,npt-2]) gt 0.5)*late
+  tran 2p 7n 0 4.9p
+  let pass = pass + 1
+  let vd = v(tp) - v(tn)
+  let vi = v(ip) - v(in)
+  let vq = v(qp) - v(qn)
+  let npt = length(vi)
+  let late = time[1,npt-1] gt 5e-9
+  let ri = ((vi[1,npt-1] gt 0) - (vi[0,npt-2] gt 0) gt 0.5)*late
+  let rq = ((vq[1,npt-1] gt 0) - (vq[0,npt-2] gt 0) gt 0.5)*late
   let nri = mean(ri)*length(ri)
   let nrq = mean(rq)*length(rq)
-  if nri > 5.5
-    if nrq > 5.5
-      meas tran t1 when vid=0 rise=1 td=2n > /dev/null
-      meas tran t5 when vid=0 rise=5 td=2n > /dev/null
+  let flo = 0
+  let u1 = flag
+  let u2 = flag
+  if nri > 2.5
+    meas tran u1 when vi=0 rise=1 td=5n > /dev/null
+    meas tran u2 when vi=0 rise=3 td=5n > /dev/null
+    if (u1 > 0) & (u2 > u1)
+      let flo = 2/(u2 - u1)
     end
   end
-  meas tran ppd pp vid from=2n to=$&tend > /dev/null
-  if t1 > 0
-    if t5 > t1
-      let tout = (t5 - t1)/4
-      let fout = 1/tout
-      let ratio = fout/(fin_now/2)
-      if abs(ratio - 1) < 5e-3
-        if ppd > 0.3
-          let ok = 1
-        end
+  let done = 1
+  if pass < 2
+    if (flo > 0) & (flo < 1.87e9)
+      let band = 6
+      alterparam b1 = 1
+      alterparam b2 = 1
+      alterparam b3 = 0
+      let done = 0
+    end
+    if flo > 1.94e9
+      let band = 10
+      alterparam b1 = 1
+      let done = 0
+    end
+  end
+end
+meas tran vmx max v(tp) from=5n to=7n > /dev/null
+meas tran vmn min v(tp) from=5n to=7n > /dev/null
+meas tran vav avg v(tp) from=5n to=7n > /dev/null
+let vcm_meas = vav
+let vamp = (vmx - vmn)/2*1e3
+meas tran s1 pp v(ip) from=5n to=7n > /dev/null
+meas tran s2 pp v(in) from=5n to=7n > /dev/null
+meas tran s3 pp v(qp) from=5n to=7n > /dev/null
+meas tran s4 pp v(qn) from=5n to=7n > /dev/null
+let swv = s1
+if s2 < swv
+  let swv = s2
+end
+if s3 < swv
+  let swv = s3
+end
+if s4 < swv
+  let swv = s4
+end
+* divides: LO crossings as expected within 2 %, Q as often as I
+let fexp = 0
+if (u1 > 0) & (u2 > u1)
+  meas tran w1 when vd=0 rise=1 td=5n > /dev/null
+  meas tran w5 when vd=0 rise=5 td=5n > /dev/null
+  let fexp = 4/(w5 - w1)/2
+end
+let okv = 0
+if (fexp > 0) & (abs(flo/fexp - 1) < 5e-3) & (abs(nri - nrq) < 1.5)
+  let okv = 1
+end
+if okv < 1
+  let swv = 0
+  let nfail = nfail + 1
+end
+let flg = flo/1e9
+echo "band = $&band"
+echo "f_lo_ghz = $&flg"
+echo "vco_amp_mv = $&vamp"
+echo "vco_vcm_v = $&vcm_meas"
+echo "swing_vco_vpp = $&swv"
+
+* ---------------- contract drive ----------------
+alterparam rid = 1e-3
+alterparam rvco = 1e12
+alterparam envco = 0
+alterparam vcm = $&vcm_meas
+foreach f 3.74e9 3.88e9 3.4e9 4.3e9
+  alterparam fin = $f
+  reset
+  * 1.5 ns of start-up, then 8 output periods and one spare
+  let tsc = 1.5e-9 + 9.5*2/$f
+  tran 2p $&tsc 0 4.9p
+  let fnow = $f
+  let vi = v(ip) - v(in)
+  let vq = v(qp) - v(qn)
+  let npt = length(vi)
+  let late = time[1,npt-1] gt 1.5e-9
+  let ri = ((vi[1,npt-1] gt 0) - (vi[0,npt-2] gt 0) gt 0.5)*late
+  let rq = ((vq[1,npt-1] gt 0) - (vq[0,npt-2] gt 0) gt 0.5)*late
+  let nri = mean(ri)*length(ri)
+  let nrq = mean(rq)*length(rq)
+  let ok = 0
+  let t1 = flag
+  let t9 = flag
+  if (nri > 8.5) & (abs(nri - nrq) < 1.5)
+    meas tran t1 when vi=0 rise=1 td=1.5n > /dev/null
+    meas tran t9 when vi=0 rise=9 td=1.5n > /dev/null
+    if (t1 > 0) & (t9 > t1)
+      let fout = 8/(t9 - t1)
+      if abs(fout/(fnow/2) - 1) < 5e-3
+        let ok = 1
       end
     end
   end
+  let sw = 0
   if ok > 0
-    if fin_now < fmin_ok
-      let fmin_ok = fin_now
+    meas tran s1 pp v(ip) from=$&t1 to=$&t9 > /dev/null
+    meas tran s2 pp v(in) from=$&t1 to=$&t9 > /dev/null
+    meas tran s3 pp v(qp) from=$&t1 to=$&t9 > /dev/null
+    meas tran s4 pp v(qn) from=$&t1 to=$&t9 > /dev/null
+    let sw = s1
+    if s2 < sw
+      let sw = s2
     end
-    if fin_now > fmax_ok
-      let fmax_ok = fin_now
+    if s3 < sw
+      let sw = s3
     end
-    echo "spot $&fin_now Hz: divides, fout $&fout Hz, ip-in $&ppd V pk-pk"
-  else
-    echo "spot $&fin_now Hz: does not divide"
+    if s4 < sw
+      let sw = s4
+    end
   end
-  * levels, current and I/Q over the same 4 output cycles (only where it divides)
-  if ok > 0
-    let good = 1
-    let vx1 = flag
-    let vn1 = flag
-    let vx2 = flag
-    let vn2 = flag
-    let vx3 = flag
-    let vn3 = flag
-    let vx4 = flag
-    let vn4 = flag
-    let av1 = flag
-    let av2 = flag
-    let av3 = flag
-    let av4 = flag
-    let isup = flag
-    meas tran vx1 max v(ip) from=$&t1 to=$&t5 > /dev/null
-    meas tran vn1 min v(ip) from=$&t1 to=$&t5 > /dev/null
-    meas tran vx2 max v(in) from=$&t1 to=$&t5 > /dev/null
-    meas tran vn2 min v(in) from=$&t1 to=$&t5 > /dev/null
-    meas tran vx3 max v(qp) from=$&t1 to=$&t5 > /dev/null
-    meas tran vn3 min v(qp) from=$&t1 to=$&t5 > /dev/null
-    meas tran vx4 max v(qn) from=$&t1 to=$&t5 > /dev/null
-    meas tran vn4 min v(qn) from=$&t1 to=$&t5 > /dev/null
-    meas tran av1 avg v(ip) from=$&t1 to=$&t5 > /dev/null
-    meas tran av2 avg v(in) from=$&t1 to=$&t5 > /dev/null
-    meas tran av3 avg v(qp) from=$&t1 to=$&t5 > /dev/null
-    meas tran av4 avg v(qn) from=$&t1 to=$&t5 > /dev/null
-    meas tran isup avg i(vsup) from=$&t1 to=$&t5 > /dev/null
-    if vn1 < 0
-      let good = 0
+  if fnow = 3.4e9
+    echo "toggles_3g4 = $&ok"
+    echo "swing_3g4_vpp = $&sw"
+  end
+  if fnow = 4.3e9
+    echo "toggles_4g3 = $&ok"
+    echo "swing_4g3_vpp = $&sw"
+  end
+  if fnow < 3.9e9
+    if fnow > 3.5e9
+      if sw < swmin
+        let swmin = sw
+      end
+      if ok < 1
+        let nfail = nfail + 1
+      end
+      if fnow = 3.74e9
+        echo "swing_3g74_vpp = $&sw"
+      end
+      if fnow = 3.88e9
+        echo "swing_3g88_vpp = $&sw"
+      end
     end
-    if vn2 < 0
-      let good = 0
-    end
-    if vn3 < 0
-      let good = 0
-    end
-    if vn4 < 0
-      let good = 0
-    end
-    if av1 < 0
-      let good = 0
-    end
-    if av2 < 0
-      let good = 0
-    end
-    if av3 < 0
-      let good = 0
-    end
-    if av4 < 0
-      let good = 0
-    end
-    if isup = flag
-      let good = 0
-    end
+  end
+  if (fnow = 3.88e9) & (ok > 0)
+    meas tran isup avg i(vsd) from=$&t1 to=$&t9 > /dev/null
+    meas tran a1 avg v(ip) from=$&t1 to=$&t9 > /dev/null
+    meas tran a2 avg v(in) from=$&t1 to=$&t9 > /dev/null
+    let pmw = -isup*mean(v(vdd))*1e3
+    let cmi = (a1 + a2)/2
+    echo "power_mw = $&pmw"
+    echo "cm_i_v = $&cmi"
+    * load on one tank side at the fundamental: C = avg(i dv/dt)/avg((dv/dt)^2), R = avg(v^2)/avg(i v)
+    let dvp = deriv(v(inp))
+    let pq = -i(vdp)*dvp
+    let dv2 = dvp*dvp
+    meas tran pqa avg pq from=$&t1 to=$&t9 > /dev/null
+    meas tran dva avg dv2 from=$&t1 to=$&t9 > /dev/null
+    let vac = v(inp) - vcm_meas
+    let pr = -i(vdp)*vac
+    let va2 = vac*vac
+    meas tran pra avg pr from=$&t1 to=$&t9 > /dev/null
+    meas tran vaa avg va2 from=$&t1 to=$&t9 > /dev/null
+    let cinf = pqa/dva*1e15
+    let rink = vaa/pra/1e3
+    echo "cin_ff = $&cinf"
+    echo "rin_kohm = $&rink"
     * I/Q: Q's differential crossing after each of 4 rising and 4 falling crossings of ip-in
+    let tout = (t9 - t1)/8
     let nq = 0
     let sq = 0
     foreach k 1 2 3 4
       let ti = flag
       let tq = flag
-      meas tran ti when vid=0 rise=$k td=2n > /dev/null
+      meas tran ti when vi=0 rise=$k td=1.5n > /dev/null
       if ti > 0
-        meas tran tq when vqd=0 rise=1 td=$&ti > /dev/null
+        meas tran tq when vq=0 rise=1 td=$&ti > /dev/null
         if tq > ti
           let sq = sq + (tq - ti)/tout*360 - 90
           let nq = nq + 1
@@ -177,185 +284,31 @@ foreach f 3.8e9 3.4e9 4.3e9 0.5e9 1e9 2e9 3e9 5e9 6e9 8e9 9e9 10e9 12e9
       end
       let ti = flag
       let tq = flag
-      meas tran ti when vid=0 fall=$k td=2n > /dev/null
+      meas tran ti when vi=0 fall=$k td=1.5n > /dev/null
       if ti > 0
-        meas tran tq when vqd=0 fall=1 td=$&ti > /dev/null
+        meas tran tq when vq=0 fall=1 td=$&ti > /dev/null
         if tq > ti
           let sq = sq + (tq - ti)/tout*360 - 90
           let nq = nq + 1
         end
       end
     end
-    if nq < 8
-      let good = 0
-    end
-    if good > 0
-      let sw_i = min(vx1 - vn1, vx2 - vn2)
-      let sw_q = min(vx3 - vn3, vx4 - vn4)
-      let cm_i = (av1 + av2)/2
-      let cm_q = (av3 + av4)/2
-      let idd = -isup
+    if nq > 7.5
       let iqe = sq/nq
-      let fghz = fout/1e9
-      let swi = sw_i
-      let swq = sw_q
-      let cmi = cm_i
-      let cmq = cm_q
-      let imw = idd*1e3
-      let pmw = idd*vdd_now*1e3
-      echo "spot $&fin_now Hz: swing I $&swi V, Q $&swq V, cm I $&cmi V, Q $&cmq V, idd $&imw mA, iq $&iqe deg"
-      if fin_now = 3.8e9
-        * input capacitance at the fundamental: C = avg(i dv/dt)/avg((dv/dt)^2) over 8 input cycles
-        let dvp = deriv(v(inp))
-        let pq = -i(vinp)*dvp
-        let dv2 = dvp*dvp
-        let pqa = flag
-        let dva = flag
-        meas tran pqa avg pq from=$&t1 to=$&t5 > /dev/null
-        meas tran dva avg dv2 from=$&t1 to=$&t5 > /dev/null
-        * and its parallel resistance: R = avg((v - 0.6)^2)/avg(i (v - 0.6))
-        let vac = v(inp) - 0.6
-        let pr = -i(vinp)*vac
-        let va2 = vac*vac
-        let pra = flag
-        let vaa = flag
-        meas tran pra avg pr from=$&t1 to=$&t5 > /dev/null
-        meas tran vaa avg va2 from=$&t1 to=$&t5 > /dev/null
-        if dva > 0
-          let cinf = pqa/dva*1e15
-          echo "cin_ff = $&cinf"
-        end
-        if pra > 0
-          if vaa > 0
-            let rink = vaa/pra/1e3
-            echo "rin_kohm = $&rink"
-          end
-        end
-        * latch state at the first rising crossing of inp-inn after 3 ns with ip above in
-        let vck = v(inp) - v(inn)
-        let ts1 = flag
-        let sip = flag
-        let sin = flag
-        meas tran ts1 when vck=0 rise=1 td=3n > /dev/null
-        if ts1 > 0
-          meas tran sip find v(ip) at=$&ts1 > /dev/null
-          meas tran sin find v(in) at=$&ts1 > /dev/null
-          if sip < sin
-            let ts1 = flag
-            meas tran ts1 when vck=0 rise=2 td=3n > /dev/null
-          end
-        end
-        if ts1 > 0
-          let stok = 1
-          let st_ip = flag
-          meas tran st_ip find v(ip) at=$&ts1 > /dev/null
-          if st_ip < 0
-            let stok = 0
-          end
-          let st_in = flag
-          meas tran st_in find v(in) at=$&ts1 > /dev/null
-          if st_in < 0
-            let stok = 0
-          end
-          let st_qp = flag
-          meas tran st_qp find v(qp) at=$&ts1 > /dev/null
-          if st_qp < 0
-            let stok = 0
-          end
-          let st_qn = flag
-          meas tran st_qn find v(qn) at=$&ts1 > /dev/null
-          if st_qn < 0
-            let stok = 0
-          end
-          let st_tm = flag
-          meas tran st_tm find v(xdut.tm) at=$&ts1 > /dev/null
-          if st_tm < 0
-            let stok = 0
-          end
-          let st_ts = flag
-          meas tran st_ts find v(xdut.ts) at=$&ts1 > /dev/null
-          if st_ts < 0
-            let stok = 0
-          end
-          let st_mt = flag
-          meas tran st_mt find v(xdut.mt) at=$&ts1 > /dev/null
-          if st_mt < 0
-            let stok = 0
-          end
-          let st_mh = flag
-          meas tran st_mh find v(xdut.mh) at=$&ts1 > /dev/null
-          if st_mh < 0
-            let stok = 0
-          end
-          let st_st = flag
-          meas tran st_st find v(xdut.st) at=$&ts1 > /dev/null
-          if st_st < 0
-            let stok = 0
-          end
-          let st_sh = flag
-          meas tran st_sh find v(xdut.sh) at=$&ts1 > /dev/null
-          if st_sh < 0
-            let stok = 0
-          end
-          let st_vs = flag
-          meas tran st_vs find v(xdut.vs) at=$&ts1 > /dev/null
-          if st_vs < 0
-            let stok = 0
-          end
-          let st_ib = flag
-          meas tran st_ib find v(ib) at=$&ts1 > /dev/null
-          if st_ib < 0
-            let stok = 0
-          end
-          if stok > 0
-            let tsn = ts1*1e9
-            echo "state_t_ns = $&tsn"
-            echo "state_ip_v = $&st_ip"
-            echo "state_in_v = $&st_in"
-            echo "state_qp_v = $&st_qp"
-            echo "state_qn_v = $&st_qn"
-            echo "state_tm_v = $&st_tm"
-            echo "state_ts_v = $&st_ts"
-            echo "state_mt_v = $&st_mt"
-            echo "state_mh_v = $&st_mh"
-            echo "state_st_v = $&st_st"
-            echo "state_sh_v = $&st_sh"
-            echo "state_vs_v = $&st_vs"
-            echo "state_ib_v = $&st_ib"
-          end
-        end
-        echo "f_out_ghz = $&fghz"
-        echo "swing_i_v = $&swi"
-        echo "swing_q_v = $&swq"
-        echo "cm_i_v = $&cmi"
-        echo "cm_q_v = $&cmq"
-        echo "idd_ma = $&imw"
-        echo "power_mw = $&pmw"
-        echo "iq_err_deg = $&iqe"
-      end
-      if fin_now = 3.4e9
-        echo "swing_3g4_v = $&swi"
-        echo "iq_err_3g4_deg = $&iqe"
-      end
-      if fin_now = 4.3e9
-        echo "swing_4g3_v = $&swi"
-        echo "iq_err_4g3_deg = $&iqe"
-      end
+      echo "iq_err_deg = $&iqe"
     end
   end
 end
-* en low: static current (op, sines at their 0.6 V offsets; ib off too, as the bias block is in
-* standby: an ideal 10 uA with its path cut would drive ib to a nonphysical ~4.8 V)
-alter ven dc = 0
-alter iib dc = 0
+echo "swing_vpp = $&swmin"
+echo "runs_not_dividing = $&nfail"
+* en low (standby): div2's static current; ib off too, as the bias block is in standby
+alter ven pwl = [ 0 0 1 0 ]
+alter ven2 dc = 0
+alter iib0 dc = 0
+alter iib1 pwl = [ 0 0 1 0 ]
+alter iib2 pwl = [ 0 0 1 0 ]
 op
-let ioff = abs(i(vsup))*1e9
+let ioff = abs(i(vsd))*1e9
 echo "ioff_na = $&ioff"
-if fmax_ok > 0
-  let fx = fmax_ok/1e9
-  let fn = fmin_ok/1e9
-  echo "fin_max_ghz = $&fx"
-  echo "fin_min_ghz = $&fn"
-end
 .endc
 .end

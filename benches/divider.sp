@@ -1,20 +1,29 @@
-MEELO divider bench: mmd (mmd_cml + 3 x mmd_cmos + retiming flip-flop), every modulus 16-31
-* What it does: ckp/ckn are ideal CML sines (common mode vdd - 0.2 V, 0.2 V peak per side, antiphase) at
-* fin = 1.94 GHz, then again at 2.4 GHz; ib is an ideal 10 uA into the pin; sync low; en low at the
-* operating point and high from 0.15 ns on (the divider starts as it does on the chip: see start-up below).
+MEELO divider bench: div2 on transistors into the mmd (mmd_cml + 3 x mmd_cmos + retiming flip-flop), every modulus 16-31
+* Drive (R-2): div2 on transistors, its inputs ideal antiphase sines at the contract's least tank swing,
+* 0.4 V peak a side, about the ss tank common mode 0.65 V (benches/vco.sp, ss), at 2 x fin; div2's I
+* output clocks the mmd as in the loop. div2's other loads as in the loop: on I and Q the LO buffer's
+* input networks (its 3.5 um MIM, 50 kOhm self-bias rppd and 2/1 um inverter a pin, blocks/lobuf.sp;
+* the rest of the buffer sits behind the inverters and div2 does not see it). div2 is AC-coupled, so
+* its drive does not depend on the common mode at other corners.
+* ib: ideal 10 uA into div2's and the mmd's pins (the bias block's ib_cml0, ib_cml1); sync low; en low at
+* the operating point and high from 0.15 ns on (the divider starts from an arbitrary state, as on the chip).
+* fin (the LO, div2's output) runs 1.94 GHz (the row), then 2.4 GHz (the aim at ss), and 2.2 GHz if
+* 2.4 GHz fails.
 * P is stepped as the MASH would step it: a counter of fdiv rising edges picks P = seq[count], and the bits
 * reach the divider 1.0 ns after each fdiv rise (the MASH's worst case). seq runs 5 five times (the
 * start-up cycle and four warm-up cycles, not checked), then 21 -> 29 -> 25 (P 5, 13, 9), then the
 * other 13 moduli, with the long jumps 16 -> 31 and back, so each of the 16 moduli 16-31 is one checked
 * division cycle (fdiv rises 5 to 21) of one run, and each cycle's length checks that the P set after
 * the fdiv rise that starts it is the one that counts (the timing stated in blocks/mmd.sp).
-* All levels follow {vdd} (clock common mode, P and en levels, the fdiv threshold vdd/2, the counter's
-* step), so the deck is the same at every corner.
-* Prints, per frequency F (f1g94, f2g4): modNN_ok_F (1 when the cycle started with modulus NN set lasts
-* NN input periods within 0.1), errors_F (cycles that counted wrong), fdiv_delay_ps_F and
-* fdiv_delay_spread_ps_F (fdiv rise from the input's rising zero crossing, mean and max - min over the
-* 16 cycles), power_mw_F (vdd, whole mmd incl. the 10 uA of ib); then fmax_ghz = the highest of the
-* frequencies run at which all 16 moduli counted right (a lower bound of the divider's fmax, not a search).
+* Prints, per frequency F (f1g94, f2g2, f2g4): modNN_ok_F (1 when the cycle started with modulus NN set
+* lasts NN LO periods within 0.1; a missing fdiv edge counts as 0), errors_F (cycles that counted wrong,
+* 16 when the divider stops), fdiv_delay_ps_F (fdiv rise after the LO's rising crossing, mean over the
+* 16 cycles) and power_mw_F (the mmd's supply incl. the 10 uA of ib, over the 16 cycles), the last two
+* only where every cycle counted right; then fmax_ghz = the highest frequency run at which all 16
+* moduli counted right (0 if none: a lower bound of the divider's fmax, not a search).
+* LO period: 1/fin (div2 divides the ideal 2 fin drive exactly; a div2 that does not shows as miscounts).
+* A case that must fail: the same deck with div2's inputs at 0.1 V peak a side reads fmax_ghz = 0
+* (run by hand).
 .include tmax.inc
 .include ../blocks/mmd.sp
 .param fin=1.94g
@@ -22,13 +31,38 @@ MEELO divider bench: mmd (mmd_cml + 3 x mmd_cmos + retiming flip-flop), every mo
 .csparam vddc={vdd}
 
 vdd vdd 0 {vdd}
-* clock: ckp - ckn = 0.4 V cos(2 pi fin t): rising zero crossings at (k + 0.75)/fin
-vckp ckp 0 sin({vdd-0.2} 0.2 {fin} 0 0 90)
-vckn ckn 0 sin({vdd-0.2} -0.2 {fin} 0 0 90)
-iib vdd ib 10u
+vd2 vdd2 0 {vdd}
+* div2 drive: 0.4 V peak a side at 2 fin about 0.65 V
+vinp inp 0 sin(0.65 0.4 {2*fin} 0 0 0)
+vinn inn 0 sin(0.65 0.4 {2*fin} 0 0 180)
+* the ib currents follow en, as the bias block's do (an ideal 10 uA into a cut-off pin would drive it
+* to several volts at the operating point)
+iib0 vdd2 ib0 pwl(0 0 0.1n 0 0.15n 10u)
+iib vdd ib pwl(0 0 0.1n 0 0.15n 10u)
 ven en 0 pwl(0 0 0.1n 0 0.15n {vdd})
 vsy sync 0 0
-xdut ckp ckn p0 p1 p2 p3 sync fdiv ib en vdd 0 mmd
+xd2  inp inn ip in qp qn ib0 en vdd2 0 div2
+xdut ip in p0 p1 p2 p3 sync fdiv ib en vdd 0 mmd
+* div2 kick: 200 uA out of ip for 300 ps breaks its latches' symmetric state
+ikd ip 0 pulse(0 200u 0.2n 10p 10p 300p)
+* the LO buffer's input network on each div2 output (blocks/lobuf.sp: MIM, self-bias rppd, first
+* inverter; its rail taken as vss)
+xlc1 ip la1 cap_cmim w=3.5u l=3.5u
+xlr1 la1 lb1 0 rppd w=0.5u l=96u
+xlp1 lb1 la1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xln1 lb1 la1 0 0 sg13_lv_nmos w=1u l=0.13u
+xlc2 in la2 cap_cmim w=3.5u l=3.5u
+xlr2 la2 lb2 0 rppd w=0.5u l=96u
+xlp2 lb2 la2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xln2 lb2 la2 0 0 sg13_lv_nmos w=1u l=0.13u
+xlc3 qp la3 cap_cmim w=3.5u l=3.5u
+xlr3 la3 lb3 0 rppd w=0.5u l=96u
+xlp3 lb3 la3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xln3 lb3 la3 0 0 sg13_lv_nmos w=1u l=0.13u
+xlc4 qn la4 cap_cmim w=3.5u l=3.5u
+xlr4 la4 lb4 0 rppd w=0.5u l=96u
+xlp4 lb4 la4 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xln4 lb4 la4 0 0 sg13_lv_nmos w=1u l=0.13u
 * load of fdiv: two kit flip-flop clock pins (PFD, MASH) ~5 fF, and the 10 fF of the edge counter below
 
 * ---- P source: counter of fdiv rises, delayed 1 ns, then seq[count] ----
@@ -67,15 +101,11 @@ bp3 p3 0 v={vdd}*pwl(2*v(dd), -1,0, 0.45,0, 0.55,0, 1.45,0, 1.55,0, 2.45,0, 2.55
 + 15.55,0, 16.45,0, 16.55,1, 17.45,1, 17.55,0, 18.45,0, 18.55,1, 19.45,1, 19.55,0, 20.45,0, 20.55,0,
 + 40,0)
 
-* start-up: the operating point is taken with en low (CML cell off, retiming flip-flop reset, fdiv low),
-* and en rises at 0.1-0.15 ns. A .ic that set the CML latches to one state (their symmetric point with en
-* high is a valid but useless solution) left no operating point at ss or ff (gmin and source stepping
-* both fail with the latch nodes held). With en low the operating point converges at every corner, and
-* the latches leave their symmetric start within the first input periods. The divider then starts
-* from an arbitrary state, and its first division cycles can count wrong (this deck with one warm-up
-* cycle, 150 input periods at 1.94 GHz in plain ngspice, P held at 5 = modulus 21: cycle 1 = 14 periods
-* at ss, cycle 2 = 26 at tt), so fdiv rises 1-4 start unchecked warm-up cycles, and the checks start at
-* rise 5.
+* start-up: the operating point is taken with en low (CML cells off, retiming flip-flop reset, fdiv low),
+* and en rises at 0.1-0.15 ns. With en low the operating point converges at every corner, and the
+* latches leave their symmetric start within the first input periods. The divider then starts from an
+* arbitrary state, and its first division cycles can count wrong, so fdiv rises 1-4 start unchecked
+* warm-up cycles, and the checks start at rise 5.
 
 .control
 set noaskquit
@@ -83,61 +113,105 @@ let seq = vector(21)
 compose seq values 5 5 5 5 5 5 13 9 0 15 1 14 2 12 3 11 4 10 6 8 7
 let fmax = 0
 let half = vddc/2
-foreach f 1.94e9 2.4e9
-  alterparam fin=$f
+let flist = vector(3)
+compose flist values 1.94e9 2.4e9 2.2e9
+let j = 0
+while j lt 3
+  let fv = flist[j]
+  let j = j + 1
+  * 2.2 GHz only when 2.4 GHz failed
+  if (fv lt 2.3e9) & (fv gt 2e9) & (fmax gt 2.3)
+    continue
+  end
+  alterparam fin=$&fv
   reset
-  let fv = $f
   * start-up (first fdiv rise within ~21 periods) + 4 warm-up cycles (84) + the 16 checked (376) + margin
   let tstop = 510/fv
   tran 2p $&tstop 0 $&tmaxc
   if fv lt 2e9
     set tag = f1g94
   else
-    set tag = f2g4
+    if fv lt 2.3e9
+      set tag = f2g2
+    else
+      set tag = f2g4
+    end
   end
-  let nerr = 0
-  let k = 5
-  let dsum = 0
-  let dmin = 1e9
-  let dmax = -1e9
-  while k le 20
-    let k1 = k + 1
-    * a measure that finds nothing keeps its old value: start from 0, so a missing edge counts as an error
-    let ta = 0
-    let tb = 0
-    meas tran ta when v(fdiv)=$&half rise=$&k
-    meas tran tb when v(fdiv)=$&half rise=$&k1
-    let ratio = (tb - ta)*fv
-    let nexp = 16 + seq[k]
-    let ok = 1*(abs(ratio - nexp) lt 0.1)
-    let nerr = nerr + 1 - ok
-    echo mod{$&nexp}_ok_{$tag} = $&ok
-    * delay of this fdiv rise from the input's rising zero crossing that clocked it, taken as the last
-    * crossing at least 0.3 ns before the rise (the flip-flop's clock-to-out alone is ~0.2 ns, and the
-    * whole delay is under 0.3 ns + one input period)
-    let tc = (floor(ta*fv - 0.75 - 0.3e-9*fv) + 0.75)/fv
-    let dl = (ta - tc)*1e12
-    let dsum = dsum + dl
-    if dl lt dmin
-      let dmin = dl
+  * fdiv rises as a vector, no measure: nr = their count, tr = their times (linear interpolation)
+  let vf = v(fdiv) - half
+  let npt = length(vf)
+  let up = (vf[0,npt-2] lt 0) * (vf[1,npt-1] ge 0)
+  let nr = floor(mean(up)*length(up) + 0.5)
+  let tr = vector(30)*0
+  let k = 0
+  * walk only over the rises (a few dozen): find each by the cumulative count
+  while (k lt nr) & (k lt 30)
+    * index of the (k+1)-th rise
+    let lo = 0
+    let hi = npt - 2
+    while hi - lo gt 1
+      let mid = floor((lo + hi)/2)
+      if mean(up[0,mid])*(mid + 1) gt k + 0.5
+        let hi = mid
+      else
+        let lo = mid
+      end
     end
-    if dl gt dmax
-      let dmax = dl
+    if mean(up[0,lo])*(lo + 1) gt k + 0.5
+      let hi = lo
     end
+    let t0 = time[hi]
+    let t1 = time[hi+1]
+    let y0 = vf[hi]
+    let y1 = vf[hi+1]
+    let tr[k] = t0 + (t1 - t0)*(0 - y0)/(y1 - y0)
     let k = k + 1
   end
-  let dmean = dsum/16
-  let dspread = dmax - dmin
-  meas tran tfirst when v(fdiv)=$&half rise=5
-  meas tran tlast when v(fdiv)=$&half rise=21
-  meas tran iav avg i(vdd) from=$&tfirst to=$&tlast
-  let pmw = -iav*vddc*1e3
+  let tlo = 1/fv
+  let nerr = 0
+  let dsum = 0
+  let kk = 4
+  while kk le 19
+    let ok = 0
+    let nexp = 16 + seq[kk+1]
+    if nr ge kk + 2
+      let ratio = (tr[kk+1] - tr[kk])/tlo
+      let ok = 1*(abs(ratio - nexp) lt 0.1)
+    end
+    let nerr = nerr + 1 - ok
+    echo mod{$&nexp}_ok_{$tag} = $&ok
+    let kk = kk + 1
+  end
   echo errors_{$tag} = $&nerr
-  echo fdiv_delay_ps_{$tag} = $&dmean
-  echo fdiv_delay_spread_ps_{$tag} = $&dspread
-  echo power_mw_{$tag} = $&pmw
   if nerr eq 0
-    let fmax = fv/1e9
+    let ta = tr[4]
+    let tb = tr[20]
+    meas tran iav avg i(vdd) from=$&ta to=$&tb > /dev/null
+    let pmw = -iav*vddc*1e3
+    echo power_mw_{$tag} = $&pmw
+    let vi = v(ip) - v(in)
+    let dsum = 0
+    let nd = 0
+    let kk = 4
+    while kk le 19
+      let tk = tr[kk]
+      * the LO's last rising crossing at least 0.3 ns before the fdiv rise
+      let tw = tk - 0.3e-9 - tlo
+      let tc = -1
+      meas tran tc when vi=0 rise=1 td=$&tw > /dev/null
+      if (tc gt tw) & (tc lt tk)
+        let dsum = dsum + (tk - tc)
+        let nd = nd + 1
+      end
+      let kk = kk + 1
+    end
+    if nd eq 16
+      let dmean = dsum/16*1e12
+      echo fdiv_delay_ps_{$tag} = $&dmean
+    end
+    if fv/1e9 gt fmax
+      let fmax = fv/1e9
+    end
   end
 end
 echo fmax_ghz = $&fmax

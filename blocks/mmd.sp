@@ -12,8 +12,9 @@
 * LO period). Counted from that o0 edge, cell i decides its swallow (reads m_i & p_i) on its clock edge
 *   cell 0: 8 T; cell 1: 8-9 T; cell 2: 8-11 T; cell 3: 8-15 T   (all moduli 16-31)
 * (edge-level model of the chain, checked cycle by cycle against benches/divider.sp). The CMOS cells
-* need p settled one setup (< 0.1 ns) before that edge; the CML cell needs p0 from the middle of the
-* period before it (7.5 T), when its force pair must win the Q master. So P is first needed 5.5 T - t_cq
+* need p settled one setup (< 0.1 ns) before that edge; the CML cell needs c = modin & p0 (a CMOS
+* NAND and inverter, ~0.1 ns) from the middle of the period before it (7.5 T), when its Q master starts
+* to track the swallow. So P is first needed 5.5 T - t_cq
 * after fdiv rises (2.6 ns at 1.94 GHz, 2.1 ns at 2.4 GHz), and every p is read before the next fdiv
 * rise (>= 16 T later): P that the MASH registers on fdiv's RISING edge and that settles within ~1 ns
 * sets the length of the division cycle that this fdiv rise starts (the next fdiv period), with
