@@ -9,10 +9,12 @@
 *   on vtune, so its C-V transition lies at vtune ~ vb - Vt ~ 0.57 V, in the middle of the 0.35-0.80 V
 *   window, whatever the tank's common mode; the tank's ~0.5 V peak, coupled onto the gate, spreads
 *   the transition over the whole window, so the local slope varies about +-12 % across it.
-* Tank capacitance a side (tt, band 8, vtune 0.575 V, ~888 fF with the 4 nH coil): fixed MIM 436 fF,
-*   bank 86 fF (0-162 fF over codes 0-15, ~10.8 fF a step), varactor branch 27 fF (+-9 fF over the
-*   window), div2's clock pairs 43 fF, and ~296 fF of the rest (cross-coupled pairs, coil ends, the
-*   bank's off switches, park switches), from the frequency with each part taken out.
+* Tank capacitance a side (tt, band 8, vtune 0.575 V, ~885 fF with the 4 nH coil): fixed MIM 436 fF,
+*   bank 86 fF (0-162 fF over codes 0-15, ~10.8 fF a step), varactor branch 26 fF (+-9 fF over the
+*   window), div2's AC-coupled clock input 40 fF, and ~297 fF of the rest (cross-coupled pairs, coil
+*   ends, the bank's off switches, park switches), from the frequency with each part taken out; one
+*   LSB step is ~11 fF, so the bands can be re-centred by the fixed MIM (~7 fF a side per 0.1 um of its
+*   side).
 * en low: the tail switch and the vb divider's foot open, so no current flows.
 * park high (standby, with en low): the PMOS header and the vb divider's head open, and three small
 *   switches tie both tank nodes and vb to vtune, so the varactor's gate (through its bias resistors)
@@ -22,7 +24,7 @@
 * ---- tail: mirrors the 40 uA of ib ----
 * diode: takes ib (40 uA) at Vgs ~0.5 V; L 0.5 um, as the tail, for mirror accuracy and low flicker
 XD   ib   ib   vss  vss sg13_lv_nmos w=5u   l=0.5u  ng=1
-* tail: 30 x the diode, 1.2 mA nominal: under the 0.63-0.68 V tank common mode it sits in triode
+* tail: 30 x the diode, 1.2 mA nominal: under the 0.61-0.70 V tank common mode it sits in triode
 * (Vds ~0.1-0.15 V), so the swing is voltage-limited, >= 0.46 V peak a side at ss in every band, and the
 * current settles at ~1.1 mA (tt), ~0.9 mA (ss), ~1.4 mA (ff); 20 x gave 0.32 V a side at ss in the
 * lowest band
@@ -35,7 +37,7 @@ XE   ten  en   vss  vss sg13_lv_nmos w=60u  l=0.13u ng=6
 * loss 1/Rp (Rp ~0.85 kohm differential), for start-up at ss in the lowest band
 XN1  outp outn tail vss sg13_lv_nmos w=24u  l=0.13u ng=8
 XN2  outn outp tail vss sg13_lv_nmos w=24u  l=0.13u ng=8
-* PMOS pair: 2 x the NMOS width: centres the tank's common mode at ~0.63 V (ss) to 0.68 V (ff), so
+* PMOS pair: 2 x the NMOS width: centres the tank's common mode at ~0.61 V (ss) to 0.70 V (ff), so
 * the swing clips about equally at the tail and at the header
 XP1  outp outn ptop vdd sg13_lv_pmos w=48u  l=0.13u ng=20
 XP2  outn outp ptop vdd sg13_lv_pmos w=48u  l=0.13u ng=20
