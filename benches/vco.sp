@@ -6,9 +6,10 @@ MEELO vco block bench: one band (8) at vtune = vmid, tank frequency, swing, supp
 * of one tank node about its mean), vcm_v (its mean), idd_ma and power_mw (VCO supply, mean), all over
 * those 16 periods; vb_v (the varactor's gate reference) and ivt_op_na (the mean current that vtune's
 * source delivers into the running VCO: gate oxide, channel junctions, park switches; it adds to the
-* pump's leakage in lock), both over 32 whole periods from 20 ns, after the varactor gates' ~3 ns bias
-* RC has settled (the varactor's channel carries ~0.7 mA at 2 f_VCO: a mean over a part-period
-* window is off by ~1 uA); off_ua (VCO
+* pump's leakage in lock), both over 144 whole periods from 20 ns, after the varactor gates' ~3 ns
+* bias RC has settled. The varactor's channel carries ~0.7 mA at 2 f_VCO, so the mean is a small
+* difference: over a part-period window it is off by ~1 uA, and 32-period means from 20, 30 and 40 ns
+* differ by ~25 nA (tt), which is this figure's resolution; off_ua (VCO
 * supply current with en low and the bias off, as in standby; operating point), park_dv_mv and
 * park_ivt_na (standby with park high: largest |node - vtune| over the tank nodes, the varactor gates
 * and vb, and the current that vtune's source delivers; operating point), and the steady state for the
@@ -45,7 +46,7 @@ Ik tp tn PULSE(0 1.5m 10p 10p 10p 200p)
 * div2 kick: 200 uA out of ip for 300 ps (~0.1 V on one load) breaks the latches' symmetric state,
 * which an ideally balanced simulation can hold for many cycles (seen at ss); noise does it in silicon
 Ikd ip vss PULSE(0 200u 10p 10p 10p 300p)
-.tran 2p 30n 0 {tmax}
+.tran 2p 60n 0 {tmax}
 .control
 run
 let vd = v(tp) - v(tn)
@@ -62,7 +63,7 @@ meas tran u2 when vi=0 rise=8 td=3n > /dev/null
 let za = -1
 let zb = -1
 meas tran za when vd=0 rise=1 td=20n > /dev/null
-meas tran zb when vd=0 rise=33 td=20n > /dev/null
+meas tran zb when vd=0 rise=145 td=20n > /dev/null
 meas tran vmx max v(tp) from=$&w1 to=$&w2 > /dev/null
 meas tran vmn min v(tp) from=$&w1 to=$&w2 > /dev/null
 meas tran vav avg v(tp) from=$&w1 to=$&w2 > /dev/null
