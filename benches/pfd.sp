@@ -1,120 +1,196 @@
-MEELO pfd bench: pulse widths, reset pulse and win at phase offsets of fb against ref (75 MHz)
-* ref and fb: 75 MHz, 50 ps edges. Cycles 0-1 under rst = 1 (fb at +1 ns): up and dn must stay low.
-* Then fb at -3, -1, 0, +0.05, +0.2, +1, +3 ns against ref (fb late = ref leads = up pulse).
-* Figures: up_X_ns, dn_X_ns (pulse widths at vdd/2), reset_X_ns (RESET_B low width), win_X (0/1,
-* sampled half a reference period after the ref edge), up_rst_max_v, dn_rst_max_v; the measures
-* behind them print in seconds (t*_s) and volts (vwin_*_v).
-* Loads: 10 fF on up, upb, dn, dnb (the CP switch gates and wiring), 5 fF on win.
+MEELO pfd bench: PFD + CP on transistors, phase offset swept through zero, every cycle reset, charge linear
+* Two PFD + CP pairs run side by side in one transient, each PFD driving its own pump (trim code 5,
+* ~21 uA, the first-cut design point) into out = 0.575 V held by a source; ref and fb reach each PFD
+* through kit buffers (sg13g2_buf_1), as from the reference buffer and the divider's retiming cell.
+* The pumps' ib copy the current of the transistor bias block at the corner (bias ib_cp into a
+* replica of the pump's reference diode, copied by F sources); vmid is the bias block's.
+* fb runs at a period slightly longer than ref's, so the offset o = t(fb) - t(ref) (o > 0: ref leads,
+* up) steps by a fixed amount every reference cycle k (T = 13.3333 ns, ref edges at 5 ns + k T):
+*   coarse pair (xpa, xca): o_k = -3.50 ns + k x 0.25 ns  (k = 2..26: -3.00 ... +3.00 ns)
+*   fine pair   (xpb, xcb): o_k = -80 ps + k x 10 ps      (k = 2..26: -60 ... +180 ps; 0 and +-10 ps among them)
+* rst is high for cycles 0 and 1 (released at 25 ns, between edge pairs); both outputs must stay low.
+* Per cycle k >= 2 it prints, named by the offset in ps (TAG: m3000 = -3000 ps, p10 = +10 ps, 0):
+*   qa_fc_TAG, qb_fc_TAG  net charge into out over the cycle (t_k - T/2 ... t_k + T/2), fC (up positive)
+*   upa_ns_TAG, dna_ns_TAG, rba_ns_TAG  up, dn and RESET_B-low widths at vdd/2 (coarse pair)
+*   wina_TAG   win sampled at ref's falling edge (t_k + T/2)
+* Summary figures:
+*   up_rst_max_v, dn_rst_max_v   outputs under rst (both ~0)
+*   outputs_low_max_v   the highest up or dn anywhere between one cycle's reset and the next
+*                       cycle's pulses, over every cycle of both pairs (a flop left set reads ~vdd;
+*                       benches/pfd_wake.sp prints the same figure for a case that must read high)
+*   reset_margin_min_ps  least time from the later of up, dn falling to RESET_B rising, every cycle
+*   overlap_0_ps, overlap_min_ps  time both up and dn are high at o = 0, and least over the fine sweep
+*   slope_coarse_ua  (q(+1 ns) - q(-1 ns)) / 2 ns;  slope_fine_ua  (q(+60 ps) - q(-60 ps)) / 120 ps
+*   gain_m10_pct, gain_p10_pct  100 (q(+-10 ps) - q(0)) / (slope_coarse x (+-10 ps)): ~100 with no
+*                       dead zone, ~0 inside one
 vdd vdd 0 {vdd}
-vref ref 0 pulse(0 {vdd} 5.000n 50p 50p 6.6167n 13.3333n)
-vfb fb 0 pwl(0 0
-+ 6.000n 0 6.050n {vdd} 12.667n {vdd} 12.717n 0
-+ 19.333n 0 19.383n {vdd} 26.000n {vdd} 26.050n 0
-+ 28.667n 0 28.717n {vdd} 35.333n {vdd} 35.383n 0
-+ 44.000n 0 44.050n {vdd} 50.667n {vdd} 50.717n 0
-+ 58.333n 0 58.383n {vdd} 65.000n {vdd} 65.050n 0
-+ 71.717n 0 71.767n {vdd} 78.383n {vdd} 78.433n 0
-+ 85.200n 0 85.250n {vdd} 91.867n {vdd} 91.917n 0
-+ 99.333n 0 99.383n {vdd} 106.000n {vdd} 106.050n 0
-+ 114.667n 0 114.717n {vdd} 121.333n {vdd} 121.383n 0)
-vrst rst 0 pwl(0 {vdd} 24n {vdd} 24.05n 0)
-xp ref fb rst up upb dn dnb win vdd 0 pfd
-cl1 up 0 10f
-cl2 upb 0 10f
-cl3 dn 0 10f
-cl4 dnb 0 10f
-cl5 win 0 5f
-.tran 5p 125.0n 0 5p
+vhi hi 0 {vdd}
+vlo lo 0 0
+* trim code 5 = trim0 + trim2
+* ---- bias block at the corner, its ib_cp into a replica of the pump's reference diode ----
+xbias hi ibcp ibvco ibc0 ibc1 ibc2 ibc3 ibc4 vmid vdd 0 bias
+vsib ibcp ibr 0
+xmr ibr ibr 0 0 sg13_lv_nmos w=2u l=2u m=8
+fa vdd iba vsib 1
+fb2 vdd ibb vsib 1
+* ---- stimulus: ideal edges into kit buffers ----
+vref refi 0 pulse(0 {vdd} 5n 50p 50p 6.6167n 13.3333n)
+vfba fbai 0 pulse(0 {vdd} 1.5n 50p 50p 6.6167n 13.5833n)
+vfbb fbbi 0 pulse(0 {vdd} 4.92n 50p 50p 6.6167n 13.3433n)
+vrst rst 0 pwl(0 {vdd} 25n {vdd} 25.05n 0)
+xbra refa refi vdd 0 sg13g2_buf_1
+xbfa fba fbai vdd 0 sg13g2_buf_1
+xbrb refb refi vdd 0 sg13g2_buf_1
+xbfb fbb fbbi vdd 0 sg13g2_buf_1
+* ---- coarse pair ----
+xpa refa fba rst upa upba dna dnba wina vdd 0 pfd
+xca upa upba dna dnba iba hi lo hi lo lo lo lo vmid oa vtla vtha vdd 0 cp
+voa oa 0 0.575
+* ---- fine pair ----
+xpb refb fbb rst upb upbb dnb dnbb winb vdd 0 pfd
+xcb upb upbb dnb dnbb ibb hi lo hi lo lo lo lo vmid ob vtlb vthb vdd 0 cp
+vob ob 0 0.575
+cwa wina 0 5f
+cwb winb 0 5f
+.tran 5p 365n 0 10p
 .control
 run
 let vdd = v(vdd)[0]
-meas tran up_rst_max_v MAX v(up) FROM=1n TO=24n
-meas tran dn_rst_max_v MAX v(dn) FROM=1n TO=24n
+let half = vdd/2
+let tp = 13.3333e-9
+let t0 = 5e-9
+meas tran up_rst_max_v MAX v(upa) FROM=1n TO=25n
+meas tran dn_rst_max_v MAX v(dna) FROM=1n TO=25n
 echo "up_rst_max_v = $&up_rst_max_v"
 echo "dn_rst_max_v = $&dn_rst_max_v"
-meas tran tup_m3_s TRIG v(up) VAL={vdd/2} TD=27.667n RISE=1 TARG v(up) VAL={vdd/2} TD=27.667n FALL=1
-meas tran tdn_m3_s TRIG v(dn) VAL={vdd/2} TD=27.667n RISE=1 TARG v(dn) VAL={vdd/2} TD=27.667n FALL=1
-meas tran trb_m3_s TRIG v(xp.rb) VAL={vdd/2} TD=27.667n FALL=1 TARG v(xp.rb) VAL={vdd/2} TD=27.667n RISE=1
-meas tran vwin_m3_v FIND v(win) AT=38.333n
-meas tran tup_m1_s TRIG v(up) VAL={vdd/2} TD=41.000n RISE=1 TARG v(up) VAL={vdd/2} TD=41.000n FALL=1
-meas tran tdn_m1_s TRIG v(dn) VAL={vdd/2} TD=41.000n RISE=1 TARG v(dn) VAL={vdd/2} TD=41.000n FALL=1
-meas tran trb_m1_s TRIG v(xp.rb) VAL={vdd/2} TD=41.000n FALL=1 TARG v(xp.rb) VAL={vdd/2} TD=41.000n RISE=1
-meas tran vwin_m1_v FIND v(win) AT=51.667n
-meas tran tup_0_s TRIG v(up) VAL={vdd/2} TD=54.333n RISE=1 TARG v(up) VAL={vdd/2} TD=54.333n FALL=1
-meas tran tdn_0_s TRIG v(dn) VAL={vdd/2} TD=54.333n RISE=1 TARG v(dn) VAL={vdd/2} TD=54.333n FALL=1
-meas tran trb_0_s TRIG v(xp.rb) VAL={vdd/2} TD=54.333n FALL=1 TARG v(xp.rb) VAL={vdd/2} TD=54.333n RISE=1
-meas tran vwin_0_v FIND v(win) AT=65.000n
-meas tran tup_p005_s TRIG v(up) VAL={vdd/2} TD=67.667n RISE=1 TARG v(up) VAL={vdd/2} TD=67.667n FALL=1
-meas tran tdn_p005_s TRIG v(dn) VAL={vdd/2} TD=67.667n RISE=1 TARG v(dn) VAL={vdd/2} TD=67.667n FALL=1
-meas tran trb_p005_s TRIG v(xp.rb) VAL={vdd/2} TD=67.667n FALL=1 TARG v(xp.rb) VAL={vdd/2} TD=67.667n RISE=1
-meas tran vwin_p005_v FIND v(win) AT=78.333n
-meas tran tup_p02_s TRIG v(up) VAL={vdd/2} TD=81.000n RISE=1 TARG v(up) VAL={vdd/2} TD=81.000n FALL=1
-meas tran tdn_p02_s TRIG v(dn) VAL={vdd/2} TD=81.000n RISE=1 TARG v(dn) VAL={vdd/2} TD=81.000n FALL=1
-meas tran trb_p02_s TRIG v(xp.rb) VAL={vdd/2} TD=81.000n FALL=1 TARG v(xp.rb) VAL={vdd/2} TD=81.000n RISE=1
-meas tran vwin_p02_v FIND v(win) AT=91.667n
-meas tran tup_p1_s TRIG v(up) VAL={vdd/2} TD=94.333n RISE=1 TARG v(up) VAL={vdd/2} TD=94.333n FALL=1
-meas tran tdn_p1_s TRIG v(dn) VAL={vdd/2} TD=94.333n RISE=1 TARG v(dn) VAL={vdd/2} TD=94.333n FALL=1
-meas tran trb_p1_s TRIG v(xp.rb) VAL={vdd/2} TD=94.333n FALL=1 TARG v(xp.rb) VAL={vdd/2} TD=94.333n RISE=1
-meas tran vwin_p1_v FIND v(win) AT=105.000n
-meas tran tup_p3_s TRIG v(up) VAL={vdd/2} TD=107.667n RISE=1 TARG v(up) VAL={vdd/2} TD=107.667n FALL=1
-meas tran tdn_p3_s TRIG v(dn) VAL={vdd/2} TD=107.667n RISE=1 TARG v(dn) VAL={vdd/2} TD=107.667n FALL=1
-meas tran trb_p3_s TRIG v(xp.rb) VAL={vdd/2} TD=107.667n FALL=1 TARG v(xp.rb) VAL={vdd/2} TD=107.667n RISE=1
-meas tran vwin_p3_v FIND v(win) AT=118.333n
-let up_m3_ns = tup_m3_s*1e9
-let dn_m3_ns = tdn_m3_s*1e9
-let rb_m3_ns = trb_m3_s*1e9
-let win_m3 = vwin_m3_v gt vdd/2
-echo "up_m3_ns = $&up_m3_ns"
-echo "dn_m3_ns = $&dn_m3_ns"
-echo "reset_m3_ns = $&rb_m3_ns"
-echo "win_m3 = $&win_m3"
-let up_m1_ns = tup_m1_s*1e9
-let dn_m1_ns = tdn_m1_s*1e9
-let rb_m1_ns = trb_m1_s*1e9
-let win_m1 = vwin_m1_v gt vdd/2
-echo "up_m1_ns = $&up_m1_ns"
-echo "dn_m1_ns = $&dn_m1_ns"
-echo "reset_m1_ns = $&rb_m1_ns"
-echo "win_m1 = $&win_m1"
-let up_0_ns = tup_0_s*1e9
-let dn_0_ns = tdn_0_s*1e9
-let rb_0_ns = trb_0_s*1e9
-let win_0 = vwin_0_v gt vdd/2
-echo "up_0_ns = $&up_0_ns"
-echo "dn_0_ns = $&dn_0_ns"
-echo "reset_0_ns = $&rb_0_ns"
-echo "win_0 = $&win_0"
-let up_p005_ns = tup_p005_s*1e9
-let dn_p005_ns = tdn_p005_s*1e9
-let rb_p005_ns = trb_p005_s*1e9
-let win_p005 = vwin_p005_v gt vdd/2
-echo "up_p005_ns = $&up_p005_ns"
-echo "dn_p005_ns = $&dn_p005_ns"
-echo "reset_p005_ns = $&rb_p005_ns"
-echo "win_p005 = $&win_p005"
-let up_p02_ns = tup_p02_s*1e9
-let dn_p02_ns = tdn_p02_s*1e9
-let rb_p02_ns = trb_p02_s*1e9
-let win_p02 = vwin_p02_v gt vdd/2
-echo "up_p02_ns = $&up_p02_ns"
-echo "dn_p02_ns = $&dn_p02_ns"
-echo "reset_p02_ns = $&rb_p02_ns"
-echo "win_p02 = $&win_p02"
-let up_p1_ns = tup_p1_s*1e9
-let dn_p1_ns = tdn_p1_s*1e9
-let rb_p1_ns = trb_p1_s*1e9
-let win_p1 = vwin_p1_v gt vdd/2
-echo "up_p1_ns = $&up_p1_ns"
-echo "dn_p1_ns = $&dn_p1_ns"
-echo "reset_p1_ns = $&rb_p1_ns"
-echo "win_p1 = $&win_p1"
-let up_p3_ns = tup_p3_s*1e9
-let dn_p3_ns = tdn_p3_s*1e9
-let rb_p3_ns = trb_p3_s*1e9
-let win_p3 = vwin_p3_v gt vdd/2
-echo "up_p3_ns = $&up_p3_ns"
-echo "dn_p3_ns = $&dn_p3_ns"
-echo "reset_p3_ns = $&rb_p3_ns"
-echo "win_p3 = $&win_p3"
+* between resets: coarse pulses end by t_k + 3.8 ns and start after t_(k+1) - 3 ns; fine ones within
+* +-1 ns; each cycle's quiet window is checked on both pairs
+let ph = time - t0 - tp*floor((time - t0)/tp)
+let qa = (ph gt 4.0e-9) * (ph lt (tp - 3.2e-9)) * (time gt 30e-9)
+let qb = (ph gt 2.0e-9) * (ph lt (tp - 2.0e-9)) * (time gt 30e-9)
+let hia = vecmax(v(upa)*qa)
+let a = vecmax(v(dna)*qa)
+let a = (a gt hia)*a + (a le hia)*hia
+let hia = vecmax(v(upb)*qb)
+let a = (a gt hia)*a + (a le hia)*hia
+let hia = vecmax(v(dnb)*qb)
+let a = (a gt hia)*a + (a le hia)*hia
+echo "outputs_low_max_v = $&a"
+let rmin = 1
+let omin = 1
+let k = 2
+while k le 26
+  let tk = t0 + k*tp
+  let oa = -3.5e-9 + k*0.25e-9
+  let ob = -80e-12 + k*10e-12
+  let w1 = tk - tp/2
+  let w2 = tk + tp/2
+  let td = tk - 4e-9
+  * the offsets in ps, for the names
+  let na = floor(abs(oa)*1e12 + 0.5)
+  let nb = floor(abs(ob)*1e12 + 0.5)
+  let sa = (oa gt 1e-13) - (oa lt -1e-13)
+  let sb = (ob gt 1e-13) - (ob lt -1e-13)
+  meas tran qca INTEG i(voa) FROM=$&w1 TO=$&w2
+  meas tran qcb INTEG i(vob) FROM=$&w1 TO=$&w2
+  let qfa = qca*1e15
+  let qfb = qcb*1e15
+  if sb lt 0
+    echo "qb_fc_m$&nb = $&qfb"
+  else
+    if sb gt 0
+      echo "qb_fc_p$&nb = $&qfb"
+    else
+      echo "qb_fc_0 = $&qfb"
+    end
+  end
+  meas tran tura WHEN v(upa)=$&half RISE=1 FROM=$&td
+  meas tran tufa WHEN v(upa)=$&half FALL=1 FROM=$&td
+  meas tran tdra WHEN v(dna)=$&half RISE=1 FROM=$&td
+  meas tran tdfa WHEN v(dna)=$&half FALL=1 FROM=$&td
+  meas tran trfa WHEN v(xpa.rb)=$&half FALL=1 FROM=$&td
+  meas tran trra WHEN v(xpa.rb)=$&half RISE=1 FROM=$&td
+  meas tran vwa FIND v(wina) AT=$&w2
+  let upw = (tufa - tura)*1e9
+  let dnw = (tdfa - tdra)*1e9
+  let rbw = (trra - trfa)*1e9
+  let wn = vwa gt half
+  if sa lt 0
+    echo "qa_fc_m$&na = $&qfa"
+    echo "upa_ns_m$&na = $&upw"
+    echo "dna_ns_m$&na = $&dnw"
+    echo "rba_ns_m$&na = $&rbw"
+    echo "wina_m$&na = $&wn"
+  else
+    if sa gt 0
+      echo "qa_fc_p$&na = $&qfa"
+      echo "upa_ns_p$&na = $&upw"
+      echo "dna_ns_p$&na = $&dnw"
+      echo "rba_ns_p$&na = $&rbw"
+      echo "wina_p$&na = $&wn"
+    else
+      echo "qa_fc_0 = $&qfa"
+      echo "upa_ns_0 = $&upw"
+      echo "dna_ns_0 = $&dnw"
+      echo "rba_ns_0 = $&rbw"
+      echo "wina_0 = $&wn"
+    end
+  end
+  let mg = trra - ((tufa gt tdfa)*tufa + (tufa le tdfa)*tdfa)
+  if mg lt rmin
+    let rmin = mg
+  end
+  meas tran turb WHEN v(upb)=$&half RISE=1 FROM=$&td
+  meas tran tufb WHEN v(upb)=$&half FALL=1 FROM=$&td
+  meas tran tdrb WHEN v(dnb)=$&half RISE=1 FROM=$&td
+  meas tran tdfb WHEN v(dnb)=$&half FALL=1 FROM=$&td
+  meas tran trrb WHEN v(xpb.rb)=$&half RISE=1 FROM=$&td
+  let mg = trrb - ((tufb gt tdfb)*tufb + (tufb le tdfb)*tdfb)
+  if mg lt rmin
+    let rmin = mg
+  end
+  let ov = ((tufb lt tdfb)*tufb + (tufb ge tdfb)*tdfb) - ((turb gt tdrb)*turb + (turb le tdrb)*tdrb)
+  if ov lt omin
+    let omin = ov
+  end
+  if abs(ob) lt 1e-13
+    let ov0 = ov*1e12
+    let q0 = qfb
+  end
+  if abs(ob - 10e-12) lt 1e-13
+    let qp10 = qfb
+  end
+  if abs(ob + 10e-12) lt 1e-13
+    let qm10 = qfb
+  end
+  if abs(ob - 60e-12) lt 1e-13
+    let qp60 = qfb
+  end
+  if abs(ob + 60e-12) lt 1e-13
+    let qm60 = qfb
+  end
+  if abs(oa - 1e-9) lt 1e-13
+    let qp1 = qfa
+  end
+  if abs(oa + 1e-9) lt 1e-13
+    let qm1 = qfa
+  end
+  let k = k + 1
+end
+let a = rmin*1e12
+echo "reset_margin_min_ps = $&a"
+echo "overlap_0_ps = $&ov0"
+let a = omin*1e12
+echo "overlap_min_ps = $&a"
+let sc = (qp1 - qm1)/2e-9*1e-15
+let sf = (qp60 - qm60)/120e-12*1e-15
+let a = sc*1e6
+echo "slope_coarse_ua = $&a"
+let a = sf*1e6
+echo "slope_fine_ua = $&a"
+let a = 100*(qp10 - q0)*1e-15/(sc*10e-12)
+echo "gain_p10_pct = $&a"
+let a = 100*(qm10 - q0)*1e-15/(sc*(-10e-12))
+echo "gain_m10_pct = $&a"
 .endc
 .end

@@ -3,7 +3,9 @@ MEELO pfd at wake: the PFD's reset released 0.5 ns after an fb edge that leads r
 * next fb edge, a whole reference period, where the true error is 1.3 ns. The block does what a
 * tristate PFD does; the cure is in the logic's wake order (release rst midway between expected edge
 * pairs, e.g. on ref's falling edge, and the pump after it), not built yet (signoff/pending:
-* logic-standby). Prints the first up and dn pulse widths after the release.
+* logic-standby). Prints the first up and dn pulse widths after the release, and outputs_low_max_v
+* as benches/pfd.sp takes it (up or dn between t_k + 4 ns and t_k + T - 3.2 ns after the first ref
+* edge t_k = 10 ns): here the case that must read high (~vdd), where pfd.sp must read ~0.
 Vdd vdd 0 {vdd}
 Vref ref 0 PULSE(0 {vdd} 10n 20p 20p 6.6n 13.333n)
 Vfb fb 0 PULSE(0 {vdd} 8.7n 20p 20p 6.6n 13.333n)
@@ -19,5 +21,9 @@ let upns = upw*1e9
 let dnns = dnw*1e9
 echo "up_after_release_ns = $&upns"
 echo "dn_after_release_ns = $&dnns"
+meas tran uq MAX v(up) FROM=14n TO=20.13n > /dev/null
+meas tran dq MAX v(dn) FROM=14n TO=20.13n > /dev/null
+let a = (uq gt dq)*uq + (uq le dq)*dq
+echo "outputs_low_max_v = $&a"
 .endc
 .end

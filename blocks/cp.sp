@@ -1,71 +1,104 @@
-* MEELO cp: current-steering charge pump. Icp = 21.2 uA + code x 2.77 uA at out = 0.575 V (code =
-* 4 trim2 + 2 trim1 + trim0; 21.2 / 40.6 uA at codes 0 / 7, bench cp, tt; 20.2 / 38.6 uA at ss),
-* x3.76 with fast (79.7 uA at code 0, tt; 75.2 uA at ss). Reference: ib (10 uA) into a diode of 8 NMOS units (1.25 uA a unit); the bank mirrors
-* 14 units + 2, 4, 8 units on trim0..2 into a PMOS diode of 4 units (1 with fast). The bank's drains
-* sit at ~0.7 V against the diode's 0.3 V, and the lv NMOS's low output resistance adds ~20 % (code
-* 0) to ~15 % (code 7) to the unit ratio: that is in the mapping above.
+* MEELO cp: current-steering charge pump with a held dummy branch.
+* Icp ~ 10 uA + code x 2 uA (code = 8 trim3 + 4 trim2 + 2 trim1 + trim0: 10-40 uA, the first-cut
+* filter's 21 uA near code 5-6), x4 with fast; figures by corner in docs/blocks.md (bench cp).
+* Reference: ib (10 uA from the bias block) into a diode of 8 NMOS units (1.25 uA a unit); the bank
+* mirrors a base of 7 units and 1.3, 2.6, 5.2, 10.4 units on trim0..3 into a PMOS diode of 4 units
+* (1 unit with fast). The bank's drains sit at ~0.7 V against the diode's ~0.45 V, and the lv NMOS's
+* output conductance adds ~20 % to the unit ratio: the base and step are sized with it.
 * Up source and dn copy: 4 PMOS units each (1:1; 4:1 with fast, the diode down to 1 unit).
-* dn side: copy -> cascoded NMOS diode -> cascoded NMOS sink, both cascodes gated from vmid (gates
-* only, no DC load), so sink and diode see the same Vds whatever out is (a plain lv NMOS sink changes
-* ~12 % over 0.30-0.85 V). The PMOS side is plain, L = 3u.
-* Steering: each source goes to out, or to the dummy node dum, which a 5-transistor unity-gain
-* buffer holds at out's voltage. hold = 1: the reference line is pulled to vss, so the bank, the
-* PMOS diode, up source, copy, sink, buffer and comparators all turn off (the comparators are then
-* undriven: vt_lo reads 1, vt_hi ~0.2 V; the logic ignores both while hold = 1);
-* the switches to out are open while the PFD is held in rst (up = dn = 0), as the standby order
-* does: hold does not gate up/dn itself (device budget). Static current with hold = 1: the bias
-* block's 10 uA into the hold switch, and the divider's 4 uA. force = 1: out tied to vmid by an NMOS.
+* dn side: copy -> cascoded NMOS diode -> cascoded NMOS sink, both cascodes gated from a bias that
+* follows the current, so sink and diode see the same Vds whatever out is. The PMOS side is plain.
+* Steering: each source goes to out, or to the dummy node dum. dum is held at out's voltage by 5.8 pF
+* of cap_cmim (>= 5 pF at cap bcs; a 1.2 ns pulse of 40 uA moves it < 10 mV) and by a unity-gain
+* buffer made of two single-stage followers in parallel (NMOS-input, works from ~0.45 V up; PMOS-input,
+* works up to ~0.7 V), so the window 0.30-0.85 V is covered at every corner. Each follower's tail is
+* 80 uA (twice the largest Icp; it sources or sinks up to its tail), x4 with fast.
+* hold = 1: the reference line is pulled to vss, so the bank, the PMOS diode, up source, copy, sink,
+* buffer and comparators all turn off (the comparators are then undriven: vt_lo reads 1, vt_hi low;
+* the logic ignores both while hold = 1); the switches to out are open while the PFD is held in rst
+* (up = dn = 0), as the standby order does. force = 1: out tied to vmid by an NMOS.
 * vt_hi / vt_lo: 5-transistor comparators of out against 0.80 / 0.35 V from an rppd divider on
 * vdd (4 uA; the thresholds follow vdd, +-5 %), each with an output inverter.
-* Devices: 42 MOS + 3 rppd = 45 (budget 45).
-.subckt cp up upb dn dnb ib trim0 trim1 trim2 fast hold force vmid out vt_lo vt_hi vdd vss
+* Devices: 55 MOS + 3 rppd + 1 cap_cmim = 59 (the 45 of the first cut, plus trim3's 2 and the
+* second follower and fast tails: 12).
+.subckt cp up upb dn dnb ib trim0 trim1 trim2 trim3 fast hold force vmid out vt_lo vt_hi vdd vss
 * ---- reference and trim bank: NMOS unit W/L = 2u/2u (moderate inversion, 1.25 uA a unit) ----
 xm0 ib ib vss vss sg13_lv_nmos w=2u l=2u m=8
-xmb0 pg ib vss vss sg13_lv_nmos w=2u l=2u m=14
-xmb1 s1 ib vss vss sg13_lv_nmos w=2u l=2u m=2
-xmb2 s2 ib vss vss sg13_lv_nmos w=2u l=2u m=4
-xmb3 s3 ib vss vss sg13_lv_nmos w=2u l=2u m=8
-* trim switches: 1u/0.13u, ~1 kohm, < 12 mV at 11.4 uA
+* base 7 units: ~10.5 uA with the bank's Vds (code 0)
+xmb0 pg ib vss vss sg13_lv_nmos w=2u l=2u m=7
+* trim legs of 1.3 units (w = 2.6u): ~2 uA a code step
+xmb1 s1 ib vss vss sg13_lv_nmos w=2.6u l=2u
+xmb2 s2 ib vss vss sg13_lv_nmos w=2.6u l=2u m=2
+xmb3 s3 ib vss vss sg13_lv_nmos w=2.6u l=2u m=4
+xmb4 s4 ib vss vss sg13_lv_nmos w=2.6u l=2u m=8
+* trim switches: 1u/0.13u (~1 kohm, < 10 mV at 8 uA); trim3's 2u (16 uA)
 xst0 pg trim0 s1 vss sg13_lv_nmos w=1u l=0.13u
 xst1 pg trim1 s2 vss sg13_lv_nmos w=1u l=0.13u
 xst2 pg trim2 s3 vss sg13_lv_nmos w=1u l=0.13u
+xst3 pg trim3 s4 vss sg13_lv_nmos w=2u l=0.13u
 * hold: pulls the reference line to vss (the bias block's 10 uA ends in this switch): bank, buffer
 * and comparator tails all turn off, and the PMOS diode, up source, copy and sink starve.
 * 1u/0.13u: ~1 kohm, ib sits at ~10 mV
 xmhd ib hold vss vss sg13_lv_nmos w=1u l=0.13u
-* ---- PMOS diode: unit W/L = 24u/3u (5-10 uA a unit, Vsg ~0.5 V; 20-40 uA with fast; L = 3u for output
+* ---- PMOS diode: unit W/L = 24u/3u (2.5-10 uA a unit, Vsg ~0.5-0.65 V; L = 3u for output
 * resistance); 1 unit always, 3 more through the fast switch (on while fast = 0) ----
 xmpd1 pg pg vdd vdd sg13_lv_pmos w=24u l=3u
 xmpd3 pf pg vdd vdd sg13_lv_pmos w=24u l=3u m=3
 xmpf pf fast pg vdd sg13_lv_pmos w=4u l=0.13u
 * up source and dn copy: 4 units each (1:1 normally, 4:1 with fast)
 xmup pu pg vdd vdd sg13_lv_pmos w=24u l=3u m=4
-xmcp pc pg vdd vdd sg13_lv_pmos w=24u l=3u m=4
+xmcp pcc pg vdd vdd sg13_lv_pmos w=24u l=3u m=4
+* level shift: a wide NMOS diode (weak inversion, ~0.3 V) lifts the copy's drain to ~0.55-0.7 V, so
+* its Vsd is near the up source's (vdd - out) in the window's middle at every corner and code
+* (with the copy's drain at pc the copy ran 2-3 % above the up source, by a corner-dependent amount)
+xmls pcc pcc pc vss sg13_lv_nmos w=16u l=0.5u
+* cascode bias: one PMOS unit (Icp/4, x4 with fast like the rest) into a weak NMOS diode (W/L 2,
+* 1/32 of the cascodes' W/L per unit current): cb sits ~0.1 V (weak inversion) to ~0.2 V (40 uA)
+* above a cascode's Vgs, so nd and nn sit above the bottom devices' saturation and below pc by more
+* than the diode-side cascode needs, over 10-160 uA (a fixed gate at vmid starved the diode-side
+* cascode at code 0: docs/failures.md)
+xmcb cb pg vdd vdd sg13_lv_pmos w=24u l=3u
+xmcbd cb cb vss vss sg13_lv_nmos w=2u l=1.5u
 * ---- dn side: cascoded diode (the sink's gate pc is the diode-side cascode's drain) and cascoded
-* sink. Diode and sink unit W/L = 4u/2u (Vgs ~0.35 V at 5 uA a unit, ~0.6 V at 20 uA with fast;
-* pc stays above nd by more than the cascode's Vdsat at both); cascodes 4u/1u with gate on vmid
-* (Vgs ~0.39 V: nd, nn ~0.19 V, so the sink cascode stays saturated down to out = 0.30 V) ----
-xmndc pc vmid nd vss sg13_lv_nmos w=4u l=1u m=4
-xmnd nd pc vss vss sg13_lv_nmos w=4u l=2u m=4
-xmnc pn vmid nn vss sg13_lv_nmos w=4u l=1u m=4
-* sink 1 % narrower than its diode: centres the plain PMOS side's systematic error (up falls
-* ~1.3 % from out = 0.30 to 0.85 V) inside +-2 % over the window (bench cp, tt)
-xmdn nn pc vss vss sg13_lv_nmos w=3.96u l=2u m=4
-* ---- steering switches: PMOS 4u, NMOS 2u, L min (a few hundred ohm; small charge) ----
-xsuo out upb pu vdd sg13_lv_pmos w=4u l=0.13u
-xsud dum up pu vdd sg13_lv_pmos w=4u l=0.13u
-xsdo out dn pn vss sg13_lv_nmos w=2u l=0.13u
-xsdd dum dnb pn vss sg13_lv_nmos w=2u l=0.13u
+* sink. Diode and sink 8u/2u x 8 (W/L 32: weak inversion at 10 uA, Vov ~0.1 V at 40 uA, ~0.2 V
+* at 160 uA with fast; L = 2u for low DIBL); cascodes 16u/2u x 8 (W/L 64), gates on cb ----
+xmndc pc cb nd vss sg13_lv_nmos w=16u l=2u m=8
+xmnd nd pc vss vss sg13_lv_nmos w=8u l=2u m=8
+xmnc pn cb nn vss sg13_lv_nmos w=16u l=2u m=8
+* sink 1.25 % narrower than its diode: centres the window's error (the plain PMOS up source falls
+* ~1.5 % from out = 0.30 to 0.85 V, the sink rises ~0.8 %; ss runs ~0.8 % above ff) inside +-2 %
+xmdn nn pc vss vss sg13_lv_nmos w=7.9u l=2u m=8
+* ---- steering switches: PMOS 8u, NMOS 4u, L min (~0.5 kohm at out = 0.85 V: < 25 mV at 40 uA) ----
+xsuo out upb pu vdd sg13_lv_pmos w=8u l=0.13u
+xsud dum up pu vdd sg13_lv_pmos w=8u l=0.13u
+xsdo out dn pn vss sg13_lv_nmos w=4u l=0.13u
+xsdd dum dnb pn vss sg13_lv_nmos w=4u l=0.13u
 * ---- force: out to vmid; 8u/0.13u (Vgs 0.63 V at vmid); off, its gate sits >= 0.3 V below both
 * sides, so only junction leakage remains ----
 xmf out force vmid vss sg13_lv_nmos w=8u l=0.13u
-* ---- dummy buffer: NMOS pair in weak inversion (10u/0.5u: Vgs ~0.25 V, works down to ~0.35 V),
-* PMOS mirror 4u/1u, tail 14 units (17.5 uA, ~20 uA with its Vds), which it can source or sink into dum ----
-xb1 b1 out tb vss sg13_lv_nmos w=10u l=0.5u
-xb2 dum dum tb vss sg13_lv_nmos w=10u l=0.5u
-xb3 b1 b1 vdd vdd sg13_lv_pmos w=4u l=1u
-xb4 dum b1 vdd vdd sg13_lv_pmos w=4u l=1u
-xb5 tb ib vss vss sg13_lv_nmos w=2u l=2u m=14
+* ---- dummy node: 62u x 62u cap_cmim = 5.8 pF (5.2 pF at cap bcs) ----
+xcd dum vss cap_cmim w=62u l=62u
+* ---- follower N: NMOS pair 20u/0.3u (near weak inversion at 40 uA a side: Vgs ~0.4 V), PMOS mirror
+* 16u/0.5u (Vsd ~0.2 V left at out = 0.85 V); tail 2u/1u x 32 (80 uA), + x 96 through a switch with
+* fast (320 uA) ----
+xn1 na out tn vss sg13_lv_nmos w=20u l=0.3u
+xn2 dum dum tn vss sg13_lv_nmos w=20u l=0.3u
+xn3 na na vdd vdd sg13_lv_pmos w=16u l=0.5u
+xn4 dum na vdd vdd sg13_lv_pmos w=16u l=0.5u
+xn5 tn ib vss vss sg13_lv_nmos w=2u l=1u m=32
+xn6 tnf ib vss vss sg13_lv_nmos w=2u l=1u m=96
+xn7 tn fast tnf vss sg13_lv_nmos w=8u l=0.13u
+* ---- follower P: PMOS pair 40u/0.3u (Vsg ~0.4 V at 40 uA a side), NMOS mirror 8u/0.5u; tail from a
+* PMOS diode of 4 units (1 with fast) fed 10 uA from ib, tail 32 units of 4u/1u (80 uA; 320 uA) ----
+xp1 pa out tp vdd sg13_lv_pmos w=40u l=0.3u
+xp2 dum dum tp vdd sg13_lv_pmos w=40u l=0.3u
+xp3 pa pa vss vss sg13_lv_nmos w=8u l=0.5u
+xp4 dum pa vss vss sg13_lv_nmos w=8u l=0.5u
+xpb pbt ib vss vss sg13_lv_nmos w=2u l=2u m=8
+xpd1 pbt pbt vdd vdd sg13_lv_pmos w=4u l=1u
+xpd3 pbf pbt vdd vdd sg13_lv_pmos w=4u l=1u m=3
+xpfs pbf fast pbt vdd sg13_lv_pmos w=2u l=0.13u
+xp5 tp pbt vdd vdd sg13_lv_pmos w=4u l=1u m=32
 * ---- thresholds: rppd divider, w = 0.5u, 260 ohm/sq, 4 uA: 100k / 112.5k / 87.5k, each one
 * meander of 8 legs (b = 7): 0.800 / 0.350 V at 1.2 V (plain ngspice op, res_typ) ----
 xra vdd v80 vss rppd w=0.5u l=23.65u b=7

@@ -5,26 +5,43 @@
 *
 * up, dn: flop Q; upb, dnb: flop Q_N (one inverter earlier than Q, so the CP's dummy-side switch
 * is released slightly before the out-side switch closes: make-before-break on the source node).
-* Reset: rb = NOT(up.dn + rst) -> RESET_B of both flops; rst = 1 holds up = dn = 0.
+* Reset: rb -> RESET_B of both flops falls on up.dn (or rst) and rises only after both flops have
+* reset plus a delay element (below); rst = 1 holds up = dn = 0.
 * win: 1 when the latest up/dn pulse was shorter than ~2 ns + the reset pulse, i.e. the cycle's phase
 * error is inside +-2 ns (DR-1). Valid from 2 ns after a pulse starts until the next pulse starts:
-* sample it on the falling edge of ref. Devices: 2 x 34 (flops) + 6 (reset) + 12 MOS, 1 rppd and
-* 1 cap_cmim (win) = 88 (budget 90).
+* sample it on the falling edge of ref. Devices: 2 x 34 (flops) + 14 (reset with its delay) + 12 MOS,
+* 1 rppd and 1 cap_cmim (win) = 96 (the first cut's budget of 90, plus the reset delay's 8).
 .subckt pfd ref fb rst up upb dn dnb win vdd vss
 * ---- the two flip-flops, D tied high ----
 x1 up upb ref vdd rb vdd vss sg13g2_dfrbp_1
 x2 dn dnb fb vdd rb vdd vss sg13g2_dfrbp_1
-* ---- reset path: rb = NOT(up.dn + rst), one AOI21 stage. The kit flop's reset-to-Q (~0.26 ns)
-* plus this gate (~0.09 ns) already make the up/dn overlap ~0.35 ns, longer than the CP switches'
-* turn-on, so no delay element is added (bench pfd, tt) ----
+* ---- reset path with a reset delay: rb (RESET_B of both flops) falls as soon as up and dn are
+* both high (or rst), and rises only once BOTH flops have reset (upb and dnb high) and a delay element
+* has passed: a C-element with a keeper, whose pull-up is gated by ud = NOT upb, dd = NOT dnb
+* through slow-falling inverters. So the reset pulse never ends before the slower flop has reset
+* (no race between the two flops at any corner or under mismatch), yet the overlap stays the kit
+* flop's reset-to-Q plus one pull-down (~0.35 ns at tt): no delay is added before the reset.
 * pull-down: up, dn in series (2x the cell's 0.74u each, as a series pair), rst alone
 xmna1 rb up na vss sg13_lv_nmos w=1.48u l=0.13u
 xmna2 na dn vss vss sg13_lv_nmos w=1.48u l=0.13u
 xmnr rb rst vss vss sg13_lv_nmos w=0.74u l=0.13u
-* pull-up: up, dn in parallel, then rst in series (2x for the series stack)
-xmpa1 rb up nr vdd sg13_lv_pmos w=1.12u l=0.13u
-xmpa2 rb dn nr vdd sg13_lv_pmos w=1.12u l=0.13u
-xmpr nr rst vdd vdd sg13_lv_pmos w=2.24u l=0.13u
+* pull-up: rst, ud, dd in series, 1u each (rb needs no speed here: it rises after the reset)
+xmpr nr1 rst vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmpu nr2 ud nr1 vdd sg13_lv_pmos w=1u l=0.13u
+xmpd rb dd nr2 vdd sg13_lv_pmos w=1u l=0.13u
+* keeper: holds rb while only one of up, dn is high (neither network conducts); 0.3u/1u, weak
+* against the 1.48u pull-down pair
+xmki rbi rb vdd vdd sg13_lv_pmos w=0.42u l=0.13u
+xmkin rbi rb vss vss sg13_lv_nmos w=0.42u l=0.13u
+xmkp rb rbi vdd vdd sg13_lv_pmos w=0.3u l=1u
+xmkn rb rbi vss vss sg13_lv_nmos w=0.3u l=1u
+* delay element: ud = NOT upb (dd = NOT dnb). Rises fast (PMOS 1u) so the pull-up is off by the time
+* both outputs are high; falls slowly (NMOS 0.3u/1u, ~0.2 ns at tt into the pull-up gate) after the
+* flop's Q_N has risen: the reset is held that long past the slower flop's reset
+xmdup ud upb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmdun ud upb vss vss sg13_lv_nmos w=0.3u l=1u
+xmddp dd dnb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmddn dd dnb vss vss sg13_lv_nmos w=0.3u l=1u
 * ---- win: pulse-width discriminator, timed by an RC (rppd, cap_cmim: +-10 % each at the corners,
 * where a MOS current would move the window by more than 50 %) ----
 * c: precharged high through two series PMOS while up = dn = 0 (0.3u: c takes ~1 ns to recharge, so t
