@@ -127,7 +127,7 @@ foreach s c0 c15 f15
       let tk = t0 + k*tp
       let w1 = tk - tp/2
       let w2 = tk + tp/2
-      meas tran qq INTEG i(vo_{$s}_{$v}) FROM=$&w1 TO=$&w2
+      meas tran qq INTEG i(vo_{$s}_{$v}) FROM=$&w1 TO=$&w2 > /dev/null
       let qf = qq*1e15
       let j = k - 2
       let qv[j] = qf
@@ -145,11 +145,11 @@ foreach s c0 c15 f15
     end
     let a1 = t0 + 27*tp + 3e-9
     let a2 = t0 + 27*tp + 12e-9
-    meas tran qu INTEG i(vo_{$s}_{$v}) FROM=$&a1 TO=$&a2
+    meas tran qu INTEG i(vo_{$s}_{$v}) FROM=$&a1 TO=$&a2 > /dev/null
     let iu = qu/9e-9
     let a1 = t0 + 29*tp + 4e-9
     let a2 = t0 + 29*tp + 12.5e-9
-    meas tran qd INTEG i(vo_{$s}_{$v}) FROM=$&a1 TO=$&a2
+    meas tran qd INTEG i(vo_{$s}_{$v}) FROM=$&a1 TO=$&a2 > /dev/null
     let idn = -qd/8.5e-9
     let a = iu*1e6
     echo "icp_up_{$s}_{$v}_ua = $&a"

@@ -59,8 +59,8 @@ let vdd = v(vdd)[0]
 let half = vdd/2
 let tp = 13.3333e-9
 let t0 = 5e-9
-meas tran up_rst_max_v MAX v(upa) FROM=1n TO=25n
-meas tran dn_rst_max_v MAX v(dna) FROM=1n TO=25n
+meas tran up_rst_max_v MAX v(upa) FROM=1n TO=25n > /dev/null
+meas tran dn_rst_max_v MAX v(dna) FROM=1n TO=25n > /dev/null
 echo "up_rst_max_v = $&up_rst_max_v"
 echo "dn_rst_max_v = $&dn_rst_max_v"
 * between resets: coarse pulses end by t_k + 3.8 ns and start after t_(k+1) - 3 ns; fine ones within
@@ -91,8 +91,8 @@ while k le 26
   let nb = floor(abs(ob)*1e12 + 0.5)
   let sa = (oa gt 1e-13) - (oa lt -1e-13)
   let sb = (ob gt 1e-13) - (ob lt -1e-13)
-  meas tran qca INTEG i(voa) FROM=$&w1 TO=$&w2
-  meas tran qcb INTEG i(vob) FROM=$&w1 TO=$&w2
+  meas tran qca INTEG i(voa) FROM=$&w1 TO=$&w2 > /dev/null
+  meas tran qcb INTEG i(vob) FROM=$&w1 TO=$&w2 > /dev/null
   let qfa = qca*1e15
   let qfb = qcb*1e15
   if sb lt 0
@@ -104,13 +104,13 @@ while k le 26
       echo "qb_fc_0 = $&qfb"
     end
   end
-  meas tran tura WHEN v(upa)=$&half RISE=1 FROM=$&td
-  meas tran tufa WHEN v(upa)=$&half FALL=1 FROM=$&td
-  meas tran tdra WHEN v(dna)=$&half RISE=1 FROM=$&td
-  meas tran tdfa WHEN v(dna)=$&half FALL=1 FROM=$&td
-  meas tran trfa WHEN v(xpa.rb)=$&half FALL=1 FROM=$&td
-  meas tran trra WHEN v(xpa.rb)=$&half RISE=1 FROM=$&td
-  meas tran vwa FIND v(wina) AT=$&w2
+  meas tran tura WHEN v(upa)=$&half RISE=1 FROM=$&td > /dev/null
+  meas tran tufa WHEN v(upa)=$&half FALL=1 FROM=$&td > /dev/null
+  meas tran tdra WHEN v(dna)=$&half RISE=1 FROM=$&td > /dev/null
+  meas tran tdfa WHEN v(dna)=$&half FALL=1 FROM=$&td > /dev/null
+  meas tran trfa WHEN v(xpa.rb)=$&half FALL=1 FROM=$&td > /dev/null
+  meas tran trra WHEN v(xpa.rb)=$&half RISE=1 FROM=$&td > /dev/null
+  meas tran vwa FIND v(wina) AT=$&w2 > /dev/null
   let upw = (tufa - tura)*1e9
   let dnw = (tdfa - tdra)*1e9
   let rbw = (trra - trfa)*1e9
@@ -140,11 +140,11 @@ while k le 26
   if mg lt rmin
     let rmin = mg
   end
-  meas tran turb WHEN v(upb)=$&half RISE=1 FROM=$&td
-  meas tran tufb WHEN v(upb)=$&half FALL=1 FROM=$&td
-  meas tran tdrb WHEN v(dnb)=$&half RISE=1 FROM=$&td
-  meas tran tdfb WHEN v(dnb)=$&half FALL=1 FROM=$&td
-  meas tran trrb WHEN v(xpb.rb)=$&half RISE=1 FROM=$&td
+  meas tran turb WHEN v(upb)=$&half RISE=1 FROM=$&td > /dev/null
+  meas tran tufb WHEN v(upb)=$&half FALL=1 FROM=$&td > /dev/null
+  meas tran tdrb WHEN v(dnb)=$&half RISE=1 FROM=$&td > /dev/null
+  meas tran tdfb WHEN v(dnb)=$&half FALL=1 FROM=$&td > /dev/null
+  meas tran trrb WHEN v(xpb.rb)=$&half RISE=1 FROM=$&td > /dev/null
   let mg = trrb - ((tufb gt tdfb)*tufb + (tufb le tdfb)*tdfb)
   if mg lt rmin
     let rmin = mg

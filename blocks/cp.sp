@@ -68,11 +68,13 @@ xmnc pn cb nn vss sg13_lv_nmos w=16u l=2u m=8
 * sink 1.25 % narrower than its diode: centres the window's error (the plain PMOS up source falls
 * ~1.5 % from out = 0.30 to 0.85 V, the sink rises ~0.8 %; ss runs ~0.8 % above ff) inside +-2 %
 xmdn nn pc vss vss sg13_lv_nmos w=7.9u l=2u m=8
-* ---- steering switches: PMOS 8u, NMOS 4u, L min (~0.5 kohm at out = 0.85 V: < 25 mV at 40 uA) ----
-xsuo out upb pu vdd sg13_lv_pmos w=8u l=0.13u
-xsud dum up pu vdd sg13_lv_pmos w=8u l=0.13u
-xsdo out dn pn vss sg13_lv_nmos w=4u l=0.13u
-xsdd dum dnb pn vss sg13_lv_nmos w=4u l=0.13u
+* ---- steering switches: PMOS 4u, NMOS 2u, L min (a few hundred ohm; small charge). Off, the
+* out-side pair leaks into out by gate-induced drain leakage (in proportion to W, not to L): at
+* ss, 85 C, ~22 pA at out = 0.30 V, ~12 pA at 0.575 V (bench cp), so they are kept this small ----
+xsuo out upb pu vdd sg13_lv_pmos w=4u l=0.13u
+xsud dum up pu vdd sg13_lv_pmos w=4u l=0.13u
+xsdo out dn pn vss sg13_lv_nmos w=2u l=0.13u
+xsdd dum dnb pn vss sg13_lv_nmos w=2u l=0.13u
 * ---- force: out to vmid; 8u/0.13u (Vgs 0.63 V at vmid); off, its gate sits >= 0.3 V below both
 * sides, so only junction leakage remains ----
 xmf out force vmid vss sg13_lv_nmos w=8u l=0.13u
