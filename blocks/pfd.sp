@@ -20,7 +20,8 @@ x2 dn dnb fb vdd rb vdd vss sg13g2_dfrbp_1
 * has passed: a C-element with a keeper, whose pull-up is gated by ud = NOT upb, dd = NOT dnb
 * through slow-falling inverters. So the reset pulse never ends before the slower flop has reset
 * (no race between the two flops at any corner or under mismatch), yet the overlap stays the kit
-* flop's reset-to-Q plus one pull-down (~0.35 ns at tt): no delay is added before the reset.
+* flop's reset-to-Q plus one pull-down: no delay is added before the reset. Bench pfd: overlap at
+* zero offset 324 / 452 / 237 ps (tt / ss / ff), reset held >= 281 ps past the slower flop's reset.
 * pull-down: up, dn in series (2x the cell's 0.74u each, as a series pair), rst alone
 xmna1 rb up na vss sg13_lv_nmos w=1.48u l=0.13u
 xmna2 na dn vss vss sg13_lv_nmos w=1.48u l=0.13u
@@ -36,8 +37,9 @@ xmkin rbi rb vss vss sg13_lv_nmos w=0.42u l=0.13u
 xmkp rb rbi vdd vdd sg13_lv_pmos w=0.3u l=1u
 xmkn rb rbi vss vss sg13_lv_nmos w=0.3u l=1u
 * delay element: ud = NOT upb (dd = NOT dnb). Rises fast (PMOS 1u) so the pull-up is off by the time
-* both outputs are high; falls slowly (NMOS 0.3u/1u, ~0.2 ns at tt into the pull-up gate) after the
-* flop's Q_N has risen: the reset is held that long past the slower flop's reset
+* both outputs are high; falls slowly (NMOS 0.3u/1u into the pull-up gate) after the flop's Q_N has
+* risen: with the pull-up stack, the reset is held 391 / 519 / 281 ps (tt / ss / ff) past the later
+* of up and dn falling
 xmdup ud upb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmdun ud upb vss vss sg13_lv_nmos w=0.3u l=1u
 xmddp dd dnb vdd vdd sg13_lv_pmos w=1u l=0.13u
