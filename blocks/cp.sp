@@ -21,8 +21,8 @@
 * (up = dn = 0), as the standby order does. force = 1: out tied to vmid by an NMOS.
 * vt_hi / vt_lo: 5-transistor comparators of out against 0.80 / 0.35 V from an rppd divider on
 * vdd (4 uA; the thresholds follow vdd, +-5 %), each with an output inverter.
-* Devices: 55 MOS + 3 rppd + 1 cap_cmim = 59 (the 45 of the first cut, plus trim3's 2 and the
-* second follower and fast tails: 12).
+* Devices: 58 MOS + 3 rppd + 1 cap_cmim = 62 (the first cut's 45, plus trim3's 2, the copy's level
+* shift 1, the cascode bias 2, the second follower 9 and follower N's fast tail 2).
 .subckt cp up upb dn dnb ib trim0 trim1 trim2 trim3 fast hold force vmid out vt_lo vt_hi vdd vss
 * ---- reference and trim bank: NMOS unit W/L = 2u/2u (moderate inversion, 1.25 uA a unit) ----
 xm0 ib ib vss vss sg13_lv_nmos w=2u l=2u m=8
