@@ -77,3 +77,58 @@ Each entry names the bench and corner where it showed.
   force pairs 4 -> 8 um cure the stall in the reproducer (25 LO cycles per fdiv period at ss, tt,
   ff) and pass the divider bench at 1.94 GHz at every corner, but stop the cell outright at 2.4 GHz
   at ss; the rework needs a structural change.
+
+## VCO and range (issue "Logic, model and every corner")
+
+- **The tuning law was compressive** (tuning bench, every corner, commit 6db9512). Cause: the
+  varactor's gate sat on the tank, so its C-V knee followed the tank's 0.7 V common mode: the local K
+  fell to ~9 MHz/V at the window's top at ss and the ss overlap was 15.6 % (R-1). Fix: the varactor
+  AC-coupled through cap_cmim, its gate biased at 0.92 vdd from a switched rppd divider, its channel
+  on vtune; the knee sits near 0.57 V and the swing spreads it over 0.35-0.80 V (local K 63.7-105.6
+  MHz/V over all bands and corners, tuning bench, commit a3b35f2).
+- **The tank swung 0.25-0.39 V a side at ss** (R-2). Cause: the 20x tail sat in triode under the
+  tank's common mode. Fix: a 30x tail and wider pairs: >= 0.46 V a side at ss.
+- **The varactor's gate bias came out at 0.82 vdd** (tuning bench, tt, during the redesign). Cause:
+  a 2 um / 0.5 um PMOS switch (~5 kohm) at the top of the divider; the K peak moved to 0.4 V. Fix:
+  a 4 um / 0.13 um switch and a 5 um top resistor.
+- **The frequency still settled inside the measurement window** (tuning bench, tt). Cause: 20 kohm
+  gate resistors gave a 6 ns time constant, ~500 ppm of drift over 25 ns. Fix: 10 kohm, and the
+  reading from 3.5 ns.
+- **A false 56 MHz/V end slope** (tuning bench, tt, band 13). Cause: div2's zero crossings wander
+  ~100 ppm while its latches settle. Fix: the LO is taken as half the tank's frequency, with div2
+  checked to divide within 0.1 %.
+- **vtune's current read -369 nA** (vco bench, tt). Cause: a mean over a part-period of the
+  varactor's channel current at 2 f_VCO. Fix: a mean over whole VCO periods (-20 nA at tt).
+
+## Charge pump and PFD (issue "Logic, model and every corner")
+
+- **Pump mismatch of 5 % at code 0** (cp bench, tt). Cause: with the cascode gates on vmid the
+  diode-side cascode had only 17 mV across it at 10 uA. Fix: the cascode gates take a weak diode fed
+  Icp/4, which follows the current from 10 to 160 uA.
+- **The dn copy ran 2-3 % above the up source, differently at each corner** (cp bench). Cause: the
+  copy's drain sat ~0.3 V lower and saw 0.3 V more Vsd. Fix: an NMOS diode lifts the copy's drain,
+  and a sink 1.25 % narrower centres what remains over the window (mismatch <= 1.72 % at codes 0-15).
+- **Hold leakage doubled with 8u/4u steering switches** (cp bench, ss, commit 27fd50d: 39.4 pA max).
+  Cause: gate-induced drain leakage of the off out-side switches, in proportion to W. Fix: back to
+  4u/2u (21.8 pA max, still over the 20 pA budget: pending cp-hold-leakage). Pulling the pump's gate
+  lines to the rails in hold (the dummy node fell to ~20 mV, -18 to -77 pA) and tying the dummy node
+  to out in hold (~60 nA from out) were tried and not taken.
+- **The PFD bench saw no edge** (pfd bench, first run). Cause: the kit buffers were wired with their
+  ports reversed (X is the first port). Fix in the bench.
+- **The 4.9 ps step of the frequency benches cost 6.4 minutes on a block bench** (pfd bench). Fix:
+  the block benches take their own step limit; TMAX binds only the frequency benches.
+
+## Logic (issue "Logic, model and every corner")
+
+- **A false lost reference in lock** (logic bench, before commit 49179fa). Cause: `ref_loss` sampled
+  a level that toggled on every ref edge with fdiv; in lock fdiv's edges line up with ref's and the
+  modulator moves them by +-1.1 ns, so edges falling alternately just before and just after ref's
+  read "no change" for long runs. Fix: watch ref/4, whose level changes at least once in any four
+  fdiv cycles.
+- **A false lost reference on a wake** (logic bench, before commit a52714a). Cause: fdiv has no
+  edges in standby, so the detector's fdiv-side synchroniser and count kept stale values. Fix: both
+  cleared asynchronously while the detector is disarmed, armed three fdiv edges after the wake; the
+  case `standby_repeated_no_false_ref_loss` (20 wakes) fails on the old detector.
+- **yosys read_slang turns an incomplete always_comb into a logic loop, not a latch cell** (synthesis
+  test). A tool behaviour, not a design fault: the test also fails on a logic loop, and two controls
+  show both latch forms are caught.
