@@ -257,8 +257,9 @@ def fit_filter(f, y):
         raise MeasureError("lf admittance is not a filter's (no capacitance or no conductance)")
 
     def resid(q):
-        ym = lf_model_y(np.exp(q), f)
-        e = np.log(ym / y)
+        with np.errstate(all="ignore"):
+            e = np.log(lf_model_y(np.exp(q), f) / y)
+        e = np.where(np.isfinite(e), e, 1e3)          # a diverging trial is a bad fit, not a crash
         return np.concatenate([e.real, e.imag])
 
     best = None
@@ -284,10 +285,21 @@ def filter_values(c, fast=False):
     admittance from 10 Hz to 1 GHz (in at vmid, fast as given); fit_rms is the fit's rms error of
     ln(Y). With fast the fitted r1 is the shorted value."""
     f, y = lf_admittance(c, fast=fast)
+    return elements_from_admittance(f, y)
+
+
+def elements_from_admittance(f, y):
+    """The fitted elements, or MeasureError when the admittance is not R1-C1 // C2, R3-C3: a fit worse
+    than 5 % rms in ln Y, or a zero or pole outside the measured band (a capacitor standing in for a
+    short or a resistor standing in for an open)."""
     p, rms = fit_filter(f, y)
+    r1, c1, c2, r3, c3 = p
+    f_zero, f_pole3 = 1 / (2 * math.pi * r1 * c1), 1 / (2 * math.pi * r3 * c3)
     if rms > 0.05:
         raise MeasureError(f"lf fit: rms error of ln Y {rms:.3f}: the block is not R1-C1 // C2, R3-C3")
-    return {"r1": p[0], "c1": p[1], "c2": p[2], "r3": p[3], "c3": p[4], "fit_rms": rms}
+    if not (10 * f[0] < f_zero < f_pole3 < f[-1] / 10):
+        raise MeasureError(f"lf fit: zero {f_zero:.3g} Hz, R3-C3 pole {f_pole3:.3g} Hz not inside the band")
+    return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3, "fit_rms": rms}
 
 
 # ---------------------------------------------------------------- VCO
