@@ -6,7 +6,7 @@ PY     := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all loop tuning test pytest signoff pending plots clean
+.PHONY: all loop tuning budget test pytest signoff pending plots clean
 
 all: test
 
@@ -19,6 +19,14 @@ $(VENV)/.ready: requirements.txt
 # the whole transistor loop with the MASH RTL in d_cosim, at one corner (about half an hour)
 loop: $(VENV)/.ready
 	signoff sim signoff/meelo.toml loop --corner $(CORNER)
+
+# the noise and loop budget at one corner (blocks measured on transistors, then the model: estimates);
+# it draws phase noise by source against the receive mask into docs/plots/pn_$(CORNER).png
+BUDGET_RUN := build/signoff/meelo.sim.budget/spec/budget/$(CORNER)
+budget: $(VENV)/.ready
+	signoff sim signoff/meelo.toml budget --corner $(CORNER)
+	mkdir -p docs/plots
+	cp $(BUDGET_RUN)/pn_$(CORNER).png docs/plots/pn_$(CORNER).png
 
 # the range rows' bench (VCO, div2, bias) at one corner
 tuning: $(VENV)/.ready

@@ -198,6 +198,11 @@ def pump_currents(c, code, fast=False, vout=VMID):
     return {"up": iu, "dn": idn, "icp": icp, "mismatch": (iu - idn) / icp}
 
 
+# Icp x K_VCO (A.Hz/V, K at the VCO) that blocks/lf.sp is computed for: the trim keeps the loop's
+# gain at it (DR-4). First cut: 21 uA x 100 MHz/V.
+ICP_K_DESIGN = 21e-6 * 100e6
+
+
 def trim_code(k_vco, icp_by_code, product):
     """The trim code whose Icp x K_VCO comes nearest to product (A.Hz/V at the VCO): the table the
     logic's registers hold (DR-4). icp_by_code: {code: Icp in A} as measured at the corner."""
@@ -390,3 +395,51 @@ def kvco_and_lo(c, band, vtune):
 def lo_frequency(c, band, vtune):
     """f_LO (Hz) at div2 I for one band and vtune."""
     return vco_frequencies(c, band, [vtune], f"lo_b{band}_v{vtune:.4f}")[0][1]
+
+
+# ---------------------------------------------------------------- the lock point of a channel
+
+WINDOW = (0.35, 0.80)          # vt_lo / vt_hi: where the band logic keeps vtune
+BAND_GUESS = 8
+
+
+def lock_point(c, f_lo, probe=None):
+    """The band and vtune at which the VCO gives f_lo (Hz, at the LO) at the corner, as the band logic
+    leaves it (nearest band: the one whose vmid frequency is nearest the channel, then vtune solved
+    by Newton steps on the measured local slope), with the local K there. probe caches this call
+    chain's own vmid readings {band: f_LO}. Returns dict band, vtune, k_vco (Hz/V at the VCO),
+    f_lo_meas, err_ppm. The frequency is the TMAX-step simulation's (DR-8: ~-1000 ppm against a
+    fine step, common to the loop deck's preset)."""
+    probe = {} if probe is None else probe
+
+    def f_mid(b):
+        if b not in probe:
+            probe[b] = lo_frequency(c, b, VMID)
+        return probe[b]
+
+    b = BAND_GUESS
+    f8 = f_mid(b)
+    # a higher band code adds capacitance: lower frequency. Step per code from a second band.
+    b2 = b + 4 if f8 > f_lo else b - 4
+    step = (f8 - f_mid(b2)) / (b2 - b)                # Hz per code (positive: frequency falls with code)
+    if step <= 0:
+        raise MeasureError(f"band {b2} is not below band {b} in frequency")
+    b = min(15, max(0, b + round((f8 - f_lo) / step)))
+    for _ in range(6):                               # walk to the nearest band (vmid frequency)
+        here = abs(f_mid(b) - f_lo)
+        nb = b + (1 if f_mid(b) > f_lo else -1)
+        if not 0 <= nb <= 15 or abs(f_mid(nb) - f_lo) >= here:
+            break
+        b = nb
+    v, k, f = VMID, None, f_mid(b)
+    for _ in range(4):                               # Newton on the local slope
+        k, f = kvco_and_lo(c, b, v)
+        dv = (f_lo - f) / (0.5 * k)
+        if abs(f / f_lo - 1) < 100e-6:
+            break
+        v = v + dv
+        if not WINDOW[0] - 0.05 <= v <= WINDOW[1] + 0.05:
+            raise MeasureError(f"channel {f_lo / 1e9:.4f} GHz: vtune {v:.3f} V leaves the window in band {b}")
+    if abs(f / f_lo - 1) > 300e-6:
+        raise MeasureError(f"channel {f_lo / 1e9:.4f} GHz: no vtune within 300 ppm in band {b}")
+    return {"band": b, "vtune": v, "k_vco": k, "f_lo_meas": f, "err_ppm": (f / f_lo - 1) * 1e6}
