@@ -55,6 +55,72 @@ def loop_points(c, icp_by_code, filt):
     return points
 
 
+# Stated assumptions (not measured here):
+# the reference: a 75 MHz crystal oscillator whose phase noise is flat at -150 dBc/Hz over the
+# offsets that matter (10 kHz-10 MHz); the divider's retimed fdiv edge and each PFD flip-flop's edge: 0.2 ps
+# and 0.1 ps rms of white jitter (kit flip-flops, not simulated with noise).
+L_REF_DBC = -150.0
+SIGMA_DIV = 0.2e-12
+SIGMA_PFD = 0.1e-12
+OFFSETS = {"pn_1m728_dbc": 1.728e6, "pn_3m456_dbc": 3.456e6, "pn_5m184_dbc": 5.184e6}
+MASK = [(1.728e6, -92.0), (3.456e6, -111.0), (5.184e6, -117.0)]     # the receive mask (specification)
+
+
+def noise_at(c, p, filt, s_lf_vt, curve, f):
+    """The LO's phase noise by source (two-sided rad^2/Hz) at one channel point."""
+    a = loopeq.open_loop(p["icp"], p["k_vco"] / 2, p["n"], filt)
+    s_vco, info = ms.vco_phase_noise(c, p["band"], p["vtune"], 2 * p["f_lo_meas"], f)
+    lock = ms.pump_in_lock(c, p["code"], p["vtune"])
+    n_int, frac = int(p["n"]), round((p["n"] - int(p["n"])) * 2**20)
+    dt_mash = ms.mash_phase(n_int, frac, p["f_lo"])
+    # pump: on-state noise through the time it is on each cycle (both sources through the reset
+    # overlap, one through the modulator's phase); white noise scales with the duty, flicker with its square
+    s_cp = ms.pump_noise(c, p["code"], p["vtune"], f)
+    white = ms.pump_noise(c, p["code"], p["vtune"], np.array([1e7, 3e7]))[-1]
+    t_both = min(lock["t_up"], lock["t_dn"])
+    duty = (t_both + 0.5 * np.mean(np.abs(dt_mash))) / T_REF
+    s_en_cp = loopeq.one_to_two_sided(duty * white + duty ** 2 * np.clip(s_cp - white, 0, None)) / p["icp"] ** 2
+    s_en_nl, e_rms = ms.charge_error_noise(curve[0], curve[1], lock["offset"], p["icp"], dt_mash, f)
+    s_en_edges = (SIGMA_DIV ** 2 + 2 * SIGMA_PFD ** 2) / T_REF * np.ones_like(f)
+    s_en_ref = 10 ** (L_REF_DBC / 10) / (2 * np.pi) ** 2 * np.ones_like(f)
+    src = {
+        "VCO (ISF, .noise)": loopeq.s_out_vco(f, a, loopeq.one_to_two_sided(s_vco) / 4),
+        "pump (.noise, on time)": loopeq.s_out_pfd(f, a, p["n"], s_en_cp),
+        "pump charge error x MASH": loopeq.s_out_pfd(f, a, p["n"], s_en_nl),
+        "MASH quantization": loopeq.s_out_sd(f, a, T_REF),
+        "filter resistors (.noise)": loopeq.s_out_lf(f, a, p["k_vco"] / 2, loopeq.one_to_two_sided(s_lf_vt)),
+        "divider + PFD edges (assumed)": loopeq.s_out_pfd(f, a, p["n"], s_en_edges),
+        "reference (assumed)": loopeq.s_out_pfd(f, a, p["n"], s_en_ref),
+    }
+    z_vt = abs(loopeq.freq_resp(loopeq.z_lf(filt["r1"], filt["c1"], filt["c2"], filt["r3"], filt["c3"]), F_REF))
+    spur = loopeq.ref_spur_dbc(abs(lock["i1"]), z_vt, p["k_vco"] / 2, F_REF)
+    return src, {"spur": spur, "lock": lock, "duty": duty, "e_rms": e_rms, "isf": info}
+
+
+def plot(path, corner, f, src, label):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(7.5, 4.6), dpi=90)
+    total = sum(src.values())
+    for name, s in src.items():
+        ax.semilogx(f, loopeq.dbc(s), lw=1.2, label=name)
+    ax.semilogx(f, loopeq.dbc(total), "k", lw=2.2, label="total")
+    for fo, lim in MASK:
+        ax.plot([fo], [lim], "rv", ms=9)
+    ax.step([1e4] + [m[0] for m in MASK] + [f[-1]], [-92, -92, -111, -117, -117], "r--", where="post",
+            lw=1, label="receive mask (limits at 1.728/3.456/5.184 MHz)")
+    ax.set_xlim(f[0], f[-1])
+    ax.set_ylim(-180, -60)
+    ax.set_xlabel("offset from the LO (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_title(f"MEELO LO phase noise by source at {corner} (estimate): {label}", fontsize=9)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=7, loc="lower left")
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 def main():
     wall = time.time()
     c = ms.Corner.from_env()
@@ -84,6 +150,54 @@ def main():
     worst_bw = min(points, key=lambda p: bw_margin(p["bw"]))
     print(f"bw_khz = {worst_bw['bw'] / 1e3:.2f}")
     print(f"pm_deg = {min(p['pm'] for p in points):.2f}")
+
+    # ---- noise and spur at the three channel points
+    f = np.unique(np.concatenate([np.logspace(3, 7.5, 271), list(OFFSETS.values()), [1e4, 1e7]]))
+    channel = [p for p in points if p["kind"] == "channel"]
+    mid = channel[len(channel) // 2]
+    curve = ms.pump_charge_curve(c, mid["code"], mid["vtune"])
+    q0 = float(np.interp(0.0, *curve))
+    for x, q in zip(*curve):
+        dev = f"{((q - q0) / (mid['icp'] * x) - 1) * 100:+.1f} %" if x else "-"
+        print(f"# charge curve, code {mid['code']}, out {mid['vtune']:.3f} V: offset {x * 1e9:+.2f} ns, "
+              f"{q * 1e15:+.3f} fC (slope from 0 against Icp: {dev})")
+    for x, q in zip(*curve):
+        if abs(abs(x) - 1e-9) < 1e-13:
+            print(f"charge_error_{'p' if x > 0 else 'm'}1ns_pct = {((q - q0) / (mid['icp'] * x) - 1) * 100:.2f}")
+    s_lf_vt = ms.lf_noise(c, mid["vtune"], f)
+    worst = {k: -1e9 for k in OFFSETS}
+    worst_j, worst_spur, worst_src = 0.0, -1e9, None
+    for p in channel:
+        src, extra = noise_at(c, p, filt, s_lf_vt, curve, f)
+        total = sum(src.values())
+        tag = f"b{p['band']}_v{round(p['vtune'] * 1000):03d}"
+        for name, fo in OFFSETS.items():
+            i = int(np.argmin(np.abs(f - fo)))
+            lead = max(src, key=lambda k: src[k][i])
+            print(f"# {tag} at {fo / 1e6:.3f} MHz: total {loopeq.dbc(total[i]):.1f} dBc/Hz, led by {lead} "
+                  f"({loopeq.dbc(src[lead][i]):.1f})")
+            print(f"{name[:-4]}_{tag}_dbc = {loopeq.dbc(total[i]):.2f}")
+            if loopeq.dbc(total[i]) > worst[name]:
+                worst[name] = float(loopeq.dbc(total[i]))
+                if name == "pn_1m728_dbc":
+                    worst_src = (p, src)
+        j = loopeq.jitter_rms(f, total, p["f_lo"])
+        print(f"jitter_{tag}_ps = {j * 1e12:.3f}")
+        print(f"spur_{tag}_dbc = {extra['spur']:.2f}")
+        print(f"# {tag}: VCO {extra['isf']['f_vco'] / 1e9:.4f} GHz, ISF rms {extra['isf']['h_rms']:.3g} rad/C, "
+              f"pump in lock: offset {extra['lock']['offset'] * 1e12:.1f} ps, up {extra['lock']['t_up'] * 1e12:.0f} ps, "
+              f"dn {extra['lock']['t_dn'] * 1e12:.0f} ps, f_ref current {abs(extra['lock']['i1']) * 1e9:.2f} nA; "
+              f"pump duty {extra['duty'] * 100:.2f} %, charge error rms {extra['e_rms'] * 1e3:.3f} e-3 of a cycle")
+        worst_j = max(worst_j, j)
+        worst_spur = max(worst_spur, extra["spur"])
+    for name in OFFSETS:
+        print(f"{name} = {worst[name]:.2f}")
+    print(f"jitter_ps = {worst_j * 1e12:.3f}")
+    print(f"spur_dbc = {worst_spur:.2f}")
+    p, src = worst_src
+    plot(c.dir / f"pn_{c.name}.png", c.name, f, src,
+         f"band {p['band']}, vtune {p['vtune']:.3f} V, LO {p['f_lo'] / 1e9:.3f} GHz, code {p['code']}")
+    print("# the phase noise, jitter and spur figures are ESTIMATES (linear model, .noise and ISF)")
     cpu = sum(c.runs.values())
     print(f"ngspice_cpu_s = {cpu:.1f}")
     print(f"wall_s = {time.time() - wall:.0f}")

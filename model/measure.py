@@ -335,7 +335,7 @@ def vco_deck(c, band, vtunes, t_stop, t_meas, step=None, extra=""):
     for i, v in enumerate(vtunes):
         lines += [f"alterparam vt = {v:.6f}", "reset", f"tran 2p {t_stop:.4g} 0 {step:.4g}",
                   "let vd = v(tp) - v(tn)", "let vi = v(ip) - v(in)",
-                  f"wrdata vco_{i}.txt vd vi", "destroy all"]
+                  f"wrdata vco_{i}.txt vd vi v(tp) v(tn)", "destroy all"]
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -443,3 +443,277 @@ def lock_point(c, f_lo, probe=None):
     if abs(f / f_lo - 1) > 300e-6:
         raise MeasureError(f"channel {f_lo / 1e9:.4f} GHz: no vtune within 300 ppm in band {b}")
     return {"band": b, "vtune": v, "k_vco": k, "f_lo_meas": f, "err_ppm": (f / f_lo - 1) * 1e6}
+
+
+# ---------------------------------------------------------------- VCO phase noise: ISF and .noise
+
+ISF_KICKS = 24            # charge kicks in the one transient (20-50)
+ISF_SPACING = 12          # VCO cycles from kick to kick: 4 to settle, 7 crossings fitted
+ISF_SETTLE = 4            # cycles after a kick before its crossings are fitted (amplitude recovered)
+ISF_Q = 4e-15             # C, differential: ~1 % of the tank's charge swing, a phase step <~ 0.4 ps
+ISF_PULSE = 2e-12         # s, the kick's width (<1 % of a cycle)
+ISF_START = 4e-9          # s, tank settled from its start kick
+BIAS_POINTS = 16          # points of the cycle at which .noise runs
+
+
+def vco_isf(c, band, vtune, f_vco_guess):
+    """Impulse sensitivity of the VCO's phase to a differential charge: ISF_KICKS kicks of ISF_Q (into
+    tp, out of tn) at phases stepping through the cycle, in one transient at 200 steps a cycle. Returns
+    (phase in rad from the rising zero crossing of v(tp)-v(tn), h in rad/C, f_VCO, the cycle's
+    waveform as (phase, v(tp), v(tn)) arrays)."""
+    t0 = 1 / f_vco_guess
+    step = t0 / 200
+    kick_t = [ISF_START + (k + 1) * ISF_SPACING * t0 + (k / ISF_KICKS) * t0 for k in range(ISF_KICKS)]
+    amp = ISF_Q / ISF_PULSE
+    pwl = ["0 0"]
+    for t in kick_t:
+        pwl += [f"{t - ISF_PULSE / 2 - 0.2e-12:.6e} 0", f"{t - ISF_PULSE / 2:.6e} {amp:.6e}",
+                f"{t + ISF_PULSE / 2:.6e} {amp:.6e}", f"{t + ISF_PULSE / 2 + 0.2e-12:.6e} 0"]
+    kick = "* charge kicks, into tp and out of tn\nIkk tn tp PWL(" + " ".join(pwl) + ")"
+    t_stop = kick_t[-1] + ISF_SPACING * t0
+    body = vco_deck(c, band, [vtune], t_stop, None, step=step, extra=kick)
+    _, work = c.run(f"isf_b{band}_v{vtune:.4f}", body, f"VCO ISF, band {band}, vtune {vtune:.4f}, {ISF_KICKS} kicks")
+    d = np.loadtxt(work / "vco_0.txt")
+    t, vd, vp, vn = d[:, 0], d[:, 1], d[:, 5], d[:, 7]
+    tc = zero_crossings(t, vd)
+    edges = [ISF_START] + kick_t + [t_stop]
+    lines = []
+    for k in range(len(edges) - 1):
+        lo = edges[k] + (ISF_SETTLE if k > 0 else 0) * t0
+        hi = edges[k + 1] - 0.5 * t0
+        idx = np.nonzero((tc > lo) & (tc < hi))[0]
+        if len(idx) < 5:
+            raise MeasureError(f"ISF: too few crossings between kicks {k - 1} and {k}")
+        lines.append(np.polyfit(idx, tc[idx], 1))           # crossing time against global index
+    period = float(np.median([ln[0] for ln in lines]))
+    phase, h = [], []
+    for k, tk in enumerate(kick_t):
+        j = np.searchsorted(tc, tk)                          # index of the first crossing after the kick
+        before, after = lines[k], lines[k + 1]
+        dt = np.polyval(after, j) - np.polyval(before, j)
+        crossing_before = np.polyval(before, j - 1)
+        phase.append(2 * np.pi * (((tk - crossing_before) / period) % 1.0))
+        h.append(-2 * np.pi * dt / period / ISF_Q)
+    order = np.argsort(phase)
+    # one settled cycle of the waveform, before the first kick
+    tz = tc[(tc > ISF_START) & (tc < kick_t[0] - t0)]
+    ta = tz[-2]
+    ph = np.linspace(0, 2 * np.pi, BIAS_POINTS, endpoint=False)
+    ts = ta + ph / (2 * np.pi) * period
+    wave = (ph, np.interp(ts, t, vp), np.interp(ts, t, vn))
+    return np.asarray(phase)[order], np.asarray(h)[order], 1 / period, wave
+
+
+def vco_noise_currents(c, band, vtune, wave, f_vco, f_low):
+    """.noise at the cycle's bias points: tp and tn held at the waveform's voltages (tail and header
+    nodes solved at DC), the short-circuit noise current i_d = (i_tp - i_tn)/2 that the devices push
+    into the tank, one-sided A^2/Hz. Returns (S at f_vco with the coil in, shape (points,)) and (S at
+    each f_low without the coil, (points, len(f_low))): the coil's noise is taken at the oscillation,
+    where its Norton current is the tank's loss; at low frequency it only circulates through the coil."""
+    ph, vp, vn = wave
+    out = {}
+    for with_coil in (True, False):
+        conn = {"outp": "tp", "outn": "tn", "vtune": "vtune", "park": "0", "ib": "ibv", "en": "hi",
+                "vdd": "vdd", "vss": "0"}
+        for i in range(4):
+            conn[f"band{i}"] = "hi" if (band >> i) & 1 else "0"
+        lines = [c.vsrc(), f"Vhi hi 0 {c.vdd}", f"Vt vtune 0 {vtune:.6f}", ".param vpv = 0.6 vnv = 0.6",
+                 "Vp tp 0 dc {vpv} ac 0", "Vn tn 0 dc {vnv}",
+                 "* i_d = (i(Vp) - i(Vn)) / 2 as a noiseless voltage",
+                 "Hp nd1 0 Vp 0.5", "Hn nd nd1 Vn -0.5",
+                 bias_lines(c, "b", ib_vco="ibv", vmid="vmidb"), c.inst("Xvco", "vco", conn),
+                 ".options sparse"]
+        if with_coil:
+            lines.append(c.inst("Xl", "coil", {"a": "tp", "b": "tn", "vss": "0"}))
+        lines.append(".control")
+        for k in range(len(ph)):
+            lines += [f"alterparam vpv = {vp[k]:.6f}", f"alterparam vnv = {vn[k]:.6f}", "reset"]
+            if with_coil:
+                lines.append(f"noise v(nd) Vp lin 1 {f_vco:.6e} {f_vco:.6e}")
+            else:
+                lines.append(f"noise v(nd) Vp dec 2 {f_low[0]:.4e} {f_low[-1]:.4e}")
+            lines += [f"wrdata noise_{k}.txt noise1.onoise_spectrum", "destroy all"]
+        lines.append(".endc")
+        tag = "rf" if with_coil else "lf"
+        _, work = c.run(f"vconoise_{tag}_b{band}_v{vtune:.4f}", "\n".join(lines),
+                        f"VCO noise currents at {len(ph)} bias points ({tag})")
+        rows = []
+        for k in range(len(ph)):
+            d = np.atleast_2d(np.loadtxt(work / f"noise_{k}.txt"))
+            if with_coil:
+                rows.append(d[0, 1] ** 2)
+            else:
+                rows.append(np.interp(np.log(f_low), np.log(d[:, 0]), np.log(d[:, 1] ** 2)))
+        out[tag] = np.array(rows) if with_coil else np.exp(np.array(rows))
+    if not (np.all(np.isfinite(out["rf"])) and np.all(out["rf"] > 0) and np.all(np.isfinite(out["lf"]))):
+        raise MeasureError("VCO .noise gave no finite noise current")
+    return out["rf"], out["lf"]
+
+
+def vco_phase_noise(c, band, vtune, f_vco_guess, f_off):
+    """One-sided S_phi of the VCO at the VCO (rad^2/Hz) at offsets f_off, from the ISF and the noise
+    currents at the cycle's bias points (cyclostationary, Hajimiri-Lee):
+        S_phi(df) = [ <h^2 S_rf> - <h sqrt(S_rf)>^2 + <h sqrt(S_low(df))>^2 ] / (2 pi df)^2
+    the first two terms the white noise near the carrier's harmonics (the DC term taken out), the last
+    the low-frequency noise (flicker) through the ISF's mean. Also returns the ISF and its figures."""
+    phase, h, f_vco, wave = vco_isf(c, band, vtune, f_vco_guess)
+    f_low = np.asarray(f_off, dtype=float)
+    s_rf, s_lf = vco_noise_currents(c, band, vtune, wave, f_vco, np.array([f_low.min(), f_low.max()]) if
+                                    len(f_low) < 2 else f_low)
+    # h at the bias points: periodic interpolation of the kicks
+    hp = np.interp(wave[0], np.concatenate([phase - 2 * np.pi, phase, phase + 2 * np.pi]), np.tile(h, 3))
+    white = np.mean(hp ** 2 * s_rf) - np.mean(hp * np.sqrt(s_rf)) ** 2
+    low = np.mean(hp[:, None] * np.sqrt(s_lf), axis=0) ** 2
+    s_phi = (white + low) / (2 * np.pi * f_low) ** 2
+    return s_phi, {"phase": phase, "h": h, "f_vco": f_vco, "h_rms": math.sqrt(np.mean(h ** 2)),
+                   "h_dc": float(np.mean(hp)), "s_rf": s_rf, "wave": wave}
+
+
+# ---------------------------------------------------------------- the pump in lock: charge and spur
+
+T_REF = 1 / 75e6
+PUMP_TMAX = 10e-12        # s: ~35 points over the ~0.35 ns reset overlap
+
+
+def pump_cycles(c, code, vout, offsets, fast=False, cycles=2):
+    """The PFD and pump (with its transistor bias block) at each phase offset of fb against ref
+    (s, positive: fb late, up longer), out held at vout: for each offset the last cycle's net
+    charge into out (C), the fundamental of the out current at f_ref (complex amplitude, A) and the
+    up and dn pulse widths (s). ref and fb: 75 MHz, 50 ps edges (ref from the crystal's buffer; fb as
+    the divider's retiming flop gives it). The window is one reference period centred on the last
+    ref edge."""
+    trims = c.trim_ports()
+    lv = bits(code, trims)
+    t_edge = [2e-9 + k * T_REF for k in range(cycles)]      # fb may lead ref by up to 1.2 ns
+    conn = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "ib": "ibp", "fast": "hi" if fast else "0",
+            "hold": "0", "force": "0", "vmid": "vmidb", "out": "o", "vt_lo": "vlo", "vt_hi": "vhi",
+            "vdd": "vdd", "vss": "0"}
+    conn.update(lv)
+    lines = [c.vsrc(), f"Vhi hi 0 {c.vdd}", ".param dly = 0", f"Vo o 0 {vout}",
+             bias_lines(c, "b", ib_cp="ibp", vmid="vmidb"),
+             c.inst("Xpfd", "pfd", {"ref": "ref", "fb": "fb", "rst": "0", "up": "up", "upb": "upb", "dn": "dn",
+                                    "dnb": "dnb", "win": "win", "vdd": "vdd", "vss": "0"}),
+             c.inst("Xcp", "cp", conn),
+             "Cwin win 0 5f",
+             f"Vref ref 0 PULSE(0 {c.vdd} {t_edge[0]:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})",
+             f"Vfb fb 0 PULSE(0 {c.vdd} {{{t_edge[0]:.6e} + dly}} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})",
+             ".control"]
+    t_stop = t_edge[-1] + T_REF / 2
+    for k, d in enumerate(offsets):
+        lines += [f"alterparam dly = {d:.6e}", "reset", f"tran 1p {t_stop:.6e} 0 {PUMP_TMAX:.3g}",
+                  f"wrdata cyc_{k}.txt i(Vo) v(up) v(dn)", "destroy all"]
+    lines.append(".endc")
+    sub = f"pumpcyc_c{code}{'_fast' if fast else ''}_v{vout:.3f}_{len(offsets)}"
+    _, work = c.run(sub, "\n".join(lines), f"pfd + cp in lock, code {code}, out {vout} V")
+    res = []
+    t0, t1 = t_edge[-1] - T_REF / 2, t_edge[-1] + T_REF / 2
+    for k in range(len(offsets)):
+        d = np.loadtxt(work / f"cyc_{k}.txt")
+        t, i_src, vu, vd = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
+        keep = (t >= t0) & (t <= t1)
+        tt, ii = t[keep], i_src[keep]                  # current from the pump into out (through Vo)
+        q = np.trapezoid(ii, tt)
+        i1 = 2 / T_REF * np.trapezoid(ii * np.exp(-2j * np.pi * (tt - t_edge[-1]) / T_REF), tt)
+        res.append({"offset": offsets[k], "q": q, "i1": i1, "t_up": pulse_width(tt, vu[keep], c.vdd / 2),
+                    "t_dn": pulse_width(tt, vd[keep], c.vdd / 2)})
+    return res
+
+
+def pulse_width(t, v, level):
+    """Total time v spends above level in the window."""
+    above = v > level
+    dt = np.diff(t)
+    return float(np.sum(dt[above[:-1] & above[1:]]) + 0.5 * np.sum(dt[above[:-1] ^ above[1:]]))
+
+
+def pump_in_lock(c, code, vout, fast=False):
+    """The offset at which the pump's net charge per cycle is zero (the loop's static offset), found
+    from runs at 0 and +-20 ps, and the pump's cycle there: its f_ref current component (A, amplitude)
+    and pulse widths. Mismatch, leakage, charge sharing and the reset overlap are all in it."""
+    r = pump_cycles(c, code, vout, [-20e-12, 0.0, 20e-12], fast)
+    x = np.array([p["offset"] for p in r])
+    q = np.array([p["q"] for p in r])
+    slope, q0 = np.polyfit(x, q, 1)
+    if slope <= 0:
+        raise MeasureError(f"pump code {code}: net charge does not rise with the offset")
+    d0 = -q0 / slope
+    lock = pump_cycles(c, code, vout, [d0], fast)[0]
+    lock.update(slope=slope, offset=d0)
+    return lock
+
+
+def pump_charge_curve(c, code, vout, offsets=None):
+    """Net charge per cycle (C) against the PFD's phase offset (s): the pump-linearity curve (R-4),
+    from the transistor PFD, pump and bias at the corner."""
+    offsets = np.round(np.linspace(-1.2e-9, 1.2e-9, 13), 15) if offsets is None else offsets
+    r = pump_cycles(c, code, vout, list(offsets))
+    return np.array([p["offset"] for p in r]), np.array([p["q"] for p in r])
+
+
+def pump_noise(c, code, vout, f):
+    """One-sided noise current (A^2/Hz) of the pump into out held at vout, in the on state (up and dn
+    both on, as through the PFD's reset overlap), at frequencies f; the pump biased by its transistor
+    bias block, whose noise is in it. The switch gates sit at the rails, as the PFD's outputs hold them."""
+    lv = bits(code, c.trim_ports())
+    conn = {"up": "hi", "upb": "0", "dn": "hi", "dnb": "0", "ib": "ibp", "fast": "0", "hold": "0",
+            "force": "0", "vmid": "vmidb", "out": "o", "vt_lo": "vlo", "vt_hi": "vhi", "vdd": "vdd", "vss": "0"}
+    conn.update(lv)
+    lines = [c.vsrc(), f"Vhi hi 0 {c.vdd}", f"Vo o 0 dc {vout} ac 0", "* the noise current into Vo as a noiseless voltage",
+             "Hi ni 0 Vo 1", bias_lines(c, "b", ib_cp="ibp", vmid="vmidb"), c.inst("Xcp", "cp", conn),
+             ".options sparse", ".control",
+             f"noise v(ni) Vo dec 5 {min(f):.4e} {max(f):.4e}", "wrdata cpnoise.txt noise1.onoise_spectrum", ".endc"]
+    sub = f"cpnoise_c{code}_v{vout:.3f}"
+    _, work = c.run(sub, "\n".join(lines), f"pump noise in the on state, code {code}, out {vout} V")
+    d = np.loadtxt(work / "cpnoise.txt")
+    s = np.exp(np.interp(np.log(f), np.log(d[:, 0]), np.log(d[:, 1] ** 2)))
+    if not np.all(np.isfinite(s)) or np.any(s <= 0):
+        raise MeasureError(f"{sub}: no finite noise current")
+    return s
+
+
+def lf_noise(c, vtune, f):
+    """One-sided noise voltage (V^2/Hz) at vtune of the lf block alone, the pump's output an open
+    current source (in held at vtune's DC through 1 Tohm), at frequencies f: the resistors' noise
+    as the kit's rppd model gives it at the corner's temperature."""
+    conn = {"in": "in", "fast": "0", "vtune": "vt", "vdd": "vdd", "vss": "0"}
+    lines = [c.vsrc(), f"Vb nb 0 dc {vtune} ac 0", "Rdc in nb 1e12", c.inst("Xlf", "lf", conn), ".options sparse",
+             ".control", f"noise v(vt) Vb dec 5 {min(f):.4e} {max(f):.4e}",
+             "wrdata lfnoise.txt noise1.onoise_spectrum", ".endc"]
+    _, work = c.run(f"lfnoise_v{vtune:.3f}", "\n".join(lines), "lf resistor noise at vtune")
+    d = np.loadtxt(work / "lfnoise.txt")
+    s = np.exp(np.interp(np.log(f), np.log(d[:, 0]), np.log(d[:, 1] ** 2)))
+    if not np.all(np.isfinite(s)) or np.any(s <= 0):
+        raise MeasureError("lf .noise gave no finite noise")
+    return s
+
+
+# ---------------------------------------------------------------- PFD-referred sources from the pump
+
+def mash_phase(n_int, frac, f_lo, cycles=2**16, settle=1024):
+    """The divider edge's modulator phase in s, T_LO * sum(y - F/2^20) about its mean, per reference
+    cycle, from the bit-exact twin (model/mash.py)."""
+    import mash
+    y, _, _ = mash.mash_sequence(n_int, frac, settle + cycles)
+    e = np.cumsum(np.asarray(y[settle:], dtype=float) - frac / 2**20)
+    return (e - e.mean()) / f_lo
+
+
+def charge_error_noise(offsets, q, d0, icp, dt_mash, f):
+    """Two-sided PFD-referred density S_en (1/Hz) of the pump's charge error: the measured charge
+    curve q(offset) less its straight line through the lock point d0, sampled at d0 + the modulator's
+    phase each cycle (the sign-dependent error folds the modulator's noise in-band, R-4), as a
+    fraction e = charge / (Icp T) per cycle. Welch's two-sided estimate times nothing: it is already
+    var(e) T per Hz. Also returns the rms of e."""
+    from scipy import signal
+    q_at = lambda x: np.interp(x, offsets, q)
+    h = 20e-12
+    slope = (q_at(d0 + h) - q_at(d0 - h)) / (2 * h)
+    x = d0 + dt_mash
+    if x.min() < offsets[0] or x.max() > offsets[-1]:
+        raise MeasureError("the modulator's phase leaves the measured charge curve")
+    err = (q_at(x) - q_at(d0) - slope * dt_mash) / (icp * T_REF)
+    err = err - err.mean()
+    fw, s = signal.welch(err, fs=1 / T_REF, window="hann", nperseg=4096, return_onesided=False)
+    pos = fw > 0
+    s_f = np.interp(f, fw[pos], s[pos])
+    return s_f, float(np.std(err))
