@@ -35,6 +35,11 @@ def bw_margin(bw):
     return min(bw - BW_BAND[0], BW_BAND[1] - bw)
 
 
+def with_vco(filt, c_vt):
+    """The filter as the loop sees it: the VCO's capacitance at vtune adds to C3."""
+    return dict(filt, c3=filt["c3"] + c_vt)
+
+
 def loop_points(c, icp_by_code, filt):
     """Lock points and window ends with their trim code, Icp and loop figures."""
     probe, points = {}, []
@@ -44,14 +49,15 @@ def loop_points(c, icp_by_code, filt):
         points.append(lp)
     for lp in list(points):
         for v in ms.WINDOW:
-            k, f = ms.kvco_and_lo(c, lp["band"], v)
-            points.append({"kind": "window", "band": lp["band"], "vtune": v, "k_vco": k, "f_lo": f,
-                           "f_lo_meas": f})
+            r = ms.vco_step(c, lp["band"], v)
+            points.append({"kind": "window", "band": lp["band"], "vtune": v, "k_vco": r["k_vco"],
+                           "c_vt": r["c_vt"], "f_lo": r["f_lo"], "f_lo_meas": r["f_lo"]})
     for p in points:
         p["code"] = ms.trim_code(p["k_vco"], icp_by_code, ms.ICP_K_DESIGN)
         p["icp"] = ms.pump_current(c, p["code"], vout=p["vtune"])
         p["n"] = p["f_lo"] / F_REF
-        p.update(loopeq.loop_figures(p["icp"], p["k_vco"] / 2, p["n"], filt))
+        p["filt"] = with_vco(filt, p["c_vt"])
+        p.update(loopeq.loop_figures(p["icp"], p["k_vco"] / 2, p["n"], p["filt"]))
     return points
 
 
@@ -66,8 +72,9 @@ OFFSETS = {"pn_1m728_dbc": 1.728e6, "pn_3m456_dbc": 3.456e6, "pn_5m184_dbc": 5.1
 MASK = [(1.728e6, -92.0), (3.456e6, -111.0), (5.184e6, -117.0)]     # the receive mask (specification)
 
 
-def noise_at(c, p, filt, s_lf_vt, curve, f):
+def noise_at(c, p, s_lf_vt, curve, f):
     """The LO's phase noise by source (two-sided rad^2/Hz) at one channel point."""
+    filt = p["filt"]
     a = loopeq.open_loop(p["icp"], p["k_vco"] / 2, p["n"], filt)
     s_vco, info = ms.vco_phase_noise(c, p["band"], p["vtune"], 2 * p["f_lo_meas"], f)
     lock = ms.pump_in_lock(c, p["code"], p["vtune"])
@@ -141,7 +148,7 @@ def main():
     for p in points:
         tag = f"b{p['band']}_v{round(p['vtune'] * 1000):03d}"
         print(f"# point {p['kind']}: band {p['band']}, vtune {p['vtune']:.4f} V, LO {p['f_lo_meas'] / 1e9:.5f} GHz, "
-              f"K {p['k_vco'] / 1e6:.1f} MHz/V, code {p['code']}, Icp {p['icp'] * 1e6:.2f} uA, "
+              f"K {p['k_vco'] / 1e6:.1f} MHz/V, C at vtune {p['c_vt'] * 1e15:.0f} fF, code {p['code']}, Icp {p['icp'] * 1e6:.2f} uA, "
               f"f_c {p['fc'] / 1e3:.1f} kHz, bw {p['bw'] / 1e3:.1f} kHz, pm {p['pm']:.1f} deg")
         print(f"kvco_{tag}_mhz_v = {p['k_vco'] / 1e6:.2f}")
         print(f"bw_{tag}_khz = {p['bw'] / 1e3:.2f}")
@@ -168,7 +175,7 @@ def main():
     worst = {k: -1e9 for k in OFFSETS}
     worst_j, worst_spur, worst_src = 0.0, -1e9, None
     for p in channel:
-        src, extra = noise_at(c, p, filt, s_lf_vt, curve, f)
+        src, extra = noise_at(c, p, s_lf_vt, curve, f)
         total = sum(src.values())
         tag = f"b{p['band']}_v{round(p['vtune'] * 1000):03d}"
         for name, fo in OFFSETS.items():

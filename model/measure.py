@@ -379,17 +379,54 @@ def vco_frequencies(c, band, vtunes, tag):
 
 
 def kvco_local(c, band, vtune):
-    """Local dF/dV at the VCO (Hz/V) at vtune in a band: two transients at vtune +- 15 mV (VCO + coil +
-    div2 + bias on transistors, trap, the shared TMAX), the tank's frequency from a fit to its zero
-    crossings over 3-11 ns (~30 periods)."""
+    """Local dF/dV at the VCO (Hz/V) at vtune in a band: one transient stepped from vtune - 15 mV to
+    vtune + 15 mV (VCO + coil + div2 + bias on transistors, trap, the shared TMAX), the tank's frequency
+    from fits to its zero crossings over ~30 periods on each side of the step (vco_step)."""
     return kvco_and_lo(c, band, vtune)[0]
 
 
 def kvco_and_lo(c, band, vtune):
-    """(K at the VCO in Hz/V, f_LO at vtune in Hz) from the same two transients."""
+    """(K at the VCO in Hz/V, f_LO at vtune in Hz) from one transient stepped from vtune - 15 mV to
+    vtune + 15 mV (vco_step)."""
+    r = vco_step(c, band, vtune)
+    return r["k_vco"], r["f_lo"]
+
+
+def vco_step(c, band, vtune):
+    """VCO + coil + div2 + bias at the corner, two transients from the same start: vtune - KV_DV and
+    vtune + KV_DV, the tank's frequency in each over 3-11 ns (~30 periods, zero-crossing fit). Both
+    runs start alike, so the tank's slow settling (~160 ppm over the first 15 ns at tt) drops out of
+    the difference, which gives the local K at the VCO. The first run then steps vtune to vtune + KV_DV
+    (11-11.2 ns) and goes on to 14 ns: the charge that the vtune source delivers across the step,
+    averaged over whole periods, gives the VCO's mean capacitance at vtune (the varactor's share of C3).
+    Returns k_vco (Hz/V), f_lo (Hz, the mean of the two), c_vt (F)."""
     lo, hi = vtune - KV_DV, vtune + KV_DV
-    (fv1, fl1), (fv2, fl2) = vco_frequencies(c, band, [lo, hi], f"kvco_b{band}_v{vtune:.4f}")
-    return (fv2 - fv1) / (hi - lo), 0.5 * (fl1 + fl2)
+    t_step, t_end = KV_T1, KV_T1 + 3e-9
+    extra = (".param dstep = 0\n"
+             f"Vt2 vtune vt0 PWL(0 0 {t_step:.4e} 0 {t_step + 0.2e-9:.4e} {{dstep}})")
+    body = vco_deck(c, band, [lo], t_end, None, extra=extra)
+    body = body.replace("Vt vtune 0 {vt}", "Vt vt0 0 {vt}")
+    body = body.replace("wrdata vco_0.txt vd vi v(tp) v(tn)", "wrdata vco_0.txt vd vi i(Vt2) v(tn)")
+    body = body.replace(f"alterparam vt = {lo:.6f}", f"alterparam vt = {lo:.6f}\nalterparam dstep = {hi - lo:.6f}")
+    second = [f"alterparam vt = {hi:.6f}", "alterparam dstep = 0", "reset",
+              f"tran 2p {t_step + 0.1e-9:.4e} 0 {tmax():.4g}", "let vd = v(tp) - v(tn)", "let vi = v(ip) - v(in)",
+              "wrdata vco_1.txt vd vi i(Vt2) v(tn)", "destroy all"]
+    body = body.replace("\n.endc", "\n" + "\n".join(second) + "\n.endc")
+    _, work = c.run(f"kvco_b{band}_v{vtune:.4f}", body, f"VCO + div2, band {band}, vtune {lo:.4f} / {hi:.4f}")
+    (fv1, fl1), (fv2, fl2) = read_vco(work, 0, KV_T0, t_step), read_vco(work, 1, KV_T0, t_step)
+    d = np.loadtxt(work / "vco_0.txt")
+    t, i = d[:, 0], d[:, 5]
+    q = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
+    period = 1 / fv1
+
+    def mean_q(t1):
+        k = (t >= t1 - 2 * period) & (t <= t1)
+        return np.trapezoid(q[k], t[k]) / (t[k][-1] - t[k][0])
+
+    c_vt = -(mean_q(t_end) - mean_q(t_step)) / (hi - lo)     # i(Vt2) flows out of vtune through the source
+    if not 0 < c_vt < 10e-12:
+        raise MeasureError(f"{work.name}: VCO capacitance at vtune {c_vt:.3g} F is not plausible")
+    return {"k_vco": (fv2 - fv1) / (hi - lo), "f_lo": 0.5 * (fl1 + fl2), "c_vt": c_vt}
 
 
 def lo_frequency(c, band, vtune):
@@ -408,7 +445,7 @@ def lock_point(c, f_lo, probe=None):
     leaves it (nearest band: the one whose vmid frequency is nearest the channel, then vtune solved
     by Newton steps on the measured local slope), with the local K there. probe caches this call
     chain's own vmid readings {band: f_LO}. Returns dict band, vtune, k_vco (Hz/V at the VCO),
-    f_lo_meas, err_ppm. The frequency is the TMAX-step simulation's (DR-8: ~-1000 ppm against a
+    c_vt (F, the VCO's capacitance at vtune), f_lo_meas, err_ppm. The frequency is the TMAX-step simulation's (DR-8: ~-1000 ppm against a
     fine step, common to the loop deck's preset)."""
     probe = {} if probe is None else probe
 
@@ -433,7 +470,8 @@ def lock_point(c, f_lo, probe=None):
         b = nb
     v, k, f = VMID, None, f_mid(b)
     for _ in range(4):                               # Newton on the local slope
-        k, f = kvco_and_lo(c, b, v)
+        r = vco_step(c, b, v)
+        k, f = r["k_vco"], r["f_lo"]
         dv = (f_lo - f) / (0.5 * k)
         if abs(f / f_lo - 1) < 100e-6:
             break
@@ -442,7 +480,7 @@ def lock_point(c, f_lo, probe=None):
             raise MeasureError(f"channel {f_lo / 1e9:.4f} GHz: vtune {v:.3f} V leaves the window in band {b}")
     if abs(f / f_lo - 1) > 300e-6:
         raise MeasureError(f"channel {f_lo / 1e9:.4f} GHz: no vtune within 300 ppm in band {b}")
-    return {"band": b, "vtune": v, "k_vco": k, "f_lo_meas": f, "err_ppm": (f / f_lo - 1) * 1e6}
+    return {"band": b, "vtune": v, "k_vco": k, "c_vt": r["c_vt"], "f_lo_meas": f, "err_ppm": (f / f_lo - 1) * 1e6}
 
 
 # ---------------------------------------------------------------- VCO phase noise: ISF and .noise
@@ -717,3 +755,4 @@ def charge_error_noise(offsets, q, d0, icp, dt_mash, f):
     pos = fw > 0
     s_f = np.interp(f, fw[pos], s[pos])
     return s_f, float(np.std(err))
+
