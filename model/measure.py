@@ -485,8 +485,8 @@ def lock_point(c, f_lo, probe=None):
 
 # ---------------------------------------------------------------- VCO phase noise: ISF and .noise
 
-ISF_KICKS = 24            # charge kicks in the one transient (20-50)
-ISF_SPACING = 12          # VCO cycles from kick to kick: 4 to settle, 7 crossings fitted
+ISF_KICKS = 20            # charge kicks in the one transient (20-50; 24 x 12 cycles gave the same L within 0.1 dB, tt)
+ISF_SPACING = 10          # VCO cycles from kick to kick: 4 to settle, 5 crossings fitted
 ISF_SETTLE = 4            # cycles after a kick before its crossings are fitted (amplitude recovered)
 ISF_Q = 4e-15             # C, differential: ~1 % of the tank's charge swing, a phase step <~ 0.4 ps
 ISF_PULSE = 2e-12         # s, the kick's width (<1 % of a cycle)
