@@ -1,32 +1,38 @@
-* MEELO lf: third-order passive loop filter, first cut (architecture section 2, DR-4).
-* in (CP out) -- R1 = R1a + R1b (2 x 7 kohm) -- C1 560 pF to vss;  C2 28 pF from in to vss;
-* in -- R3 53 kohm -- vtune, C3 2.8 pF from vtune to vss.
-* Computed for K_VCO = 100 MHz/V at the VCO (50 MHz/V LO-referred), Icp = 21 uA, N = 25, alpha = 1:
-*   zero 1/(2 pi R1 C1) = 20.3 kHz (f_c / 4.4); pole (C1 + C2)/(2 pi R1 C1 C2) = 426 kHz (4.8 f_c);
-*   pole 1/(2 pi R3 C3) = 1.07 MHz (12 f_c); crossover 89 kHz, phase margin 61 deg, -3 dB of G 145 kHz.
-*   fast (Icp x 4, R1/2): zero 40.6 kHz, pole 853 kHz, crossover 177 kHz, phase margin 56 deg.
-*   (ideal R and C in a numpy evaluation of A(f) = (Icp/2pi) Z(f) (2 pi K_V,LO / s) / N.)
-* These values are recomputed from the measured K_VCO and Icp once the VCO and CP benches run at
-* every corner; the varactor's capacitance adds to C3.
+* MEELO lf: third-order passive loop filter (architecture section 2, DR-4).
+* in (CP out) -- R1 = R1a + R1b (2 x 7.2 kohm) -- C1 613 pF to vss;  C2 25.5 pF from in to vss;
+* in -- R3 57.7 kohm -- vtune, C3 2.49 pF from vtune to vss (with the VCO's ~60 fF at vtune, 2.55 pF).
+* Computed for Icp x K_VCO = 2100 A.Hz/V (the pump's trim holds it: model/measure.py, TRIM_ICP_TT and
+* ICP_K_DESIGN), K_VCO at the VCO (K_V,LO = K_VCO / 2), N = 25.4, alpha = 1, as the loop of
+* model/loopeq.py:
+*   crossover f_c 90 kHz; zero 1/(2 pi R1 C1) = f_c / 5 = 18.0 kHz; pole (C1 + C2)/(2 pi R1 C1 C2) =
+*   5 f_c = 450 kHz; pole 1/(2 pi R3 C3) = 12 f_c = 1.08 MHz; C3 = C2 / 10 (the third pole stands
+*   apart; a smaller C3 needs a larger, noisier R3); phase margin 61.6 deg, -3 dB of G 145 kHz.
+*   fast (Icp x 4, R1/2): crossover 178 kHz, phase margin 57 deg (the gear shift keeps zeta).
+* Why these placements: the measured local K (64-98 MHz/V over the three channels and the window
+* ends, tt/ss/ff) with the trim table's codes leaves +-5 % of Icp x K, and rppd and cap_cmim at their
+* corners move R1 by -11/+11 % and C by -10/+10 %, so the bandwidth spans 142-165 kHz (inside
+* 120-180) with the margin >= 59 deg at the worst point (the zero and pole at f_c/5 and 5 f_c give
+* ~2 deg more margin at the R/C corners than 4.5 and 4.5, for 11 % more C_tot).
+* C_tot 641 pF, 0.427 mm2 of cap_cmim (limit 0.5 mm2).
 * Devices: 3 rppd, 3 cap_cmim, 4 MOS (the fast transmission gate and its inverter).
 .subckt lf in fast vtune vdd vss
-* rppd, 260 ohm/sq at typ, w = 1u (wide enough that +-0.01 um of width is 1 %):
-* R1 halves 27 squares each, 7.01 kohm (res_typ, plain ngspice op)
-xr1a in m1 vss rppd w=1u l=27u
-xr1b m1 c1t vss rppd w=1u l=27u
-* R3: 204 squares as one meander of 6 legs of 33.3 um (b = 5 bends), 53.0 kohm
-xr3 in vtune vss rppd w=1u l=33.3u b=5
-* cap_cmim, 1.50 fF/um2 (cap_typ): C1 611 um square = 560 pF (0.37 mm2; drawn as an array of
-* unit cells later), C2 136.6 um = 28.0 pF, C3 43.15 um = 2.80 pF
-xc1 c1t vss cap_cmim w=611u l=611u
-xc2 in vss cap_cmim w=136.6u l=136.6u
-xc3 vtune vss cap_cmim w=43.15u l=43.15u
+* rppd w = 1u (wide enough that +-0.01 um of width is 1 %), 259 ohm per um of length at res_typ
+* (the first cut's 27 um leg measured 7.005 kohm):
+* R1 halves 27.81 um each, 7.22 kohm
+xr1a in m1 vss rppd w=1u l=27.81u
+xr1b m1 c1t vss rppd w=1u l=27.81u
+* R3: one meander of 6 legs of 36.3 um (b = 5 bends), 57.7 kohm
+xr3 in vtune vss rppd w=1u l=36.3u b=5
+* cap_cmim, 1.50 fF/um2 at cap_typ (the first cut's 611 um square measured 560 pF):
+* C1 639 um square = 613 pF (0.408 mm2; drawn as an array of unit cells), C2 130.4 um = 25.5 pF,
+* C3 40.6 um = 2.49 pF
+xc1 c1t vss cap_cmim w=639u l=639u
+xc2 in vss cap_cmim w=130.4u l=130.4u
+xc3 vtune vss cap_cmim w=40.6u l=40.6u
 * fast: transmission gate across R1b. An NMOS alone (gate at vdd) is off at vtune = 0.85 V
 * (Vgs 0.35 V with body effect), so a PMOS on the inverted fast shares it:
 * NMOS 10u/0.13u (~100 ohm at 0.3 V), PMOS 20u/0.13u (carries the top of the window); both
 * sides sit at the same DC voltage, so the open gate leaks no subthreshold current.
-* R1 measured 14.01 kohm; with fast 7.11 / 7.37 / 7.29 kohm at in = 0.30 / 0.575 / 0.85 V (plain
-* ngspice op, tt)
 xsn m1 fast c1t vss sg13_lv_nmos w=10u l=0.13u
 xsp m1 fastb c1t vdd sg13_lv_pmos w=20u l=0.13u
 xip fastb fast vdd vdd sg13_lv_pmos w=0.42u l=0.13u

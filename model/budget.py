@@ -40,7 +40,7 @@ def with_vco(filt, c_vt):
     return dict(filt, c3=filt["c3"] + c_vt)
 
 
-def loop_points(c, icp_by_code, filt):
+def loop_points(c, filt):
     """Lock points and window ends with their trim code, Icp and loop figures."""
     probe, points = {}, []
     for f_lo in CHANNELS:
@@ -53,7 +53,7 @@ def loop_points(c, icp_by_code, filt):
             points.append({"kind": "window", "band": lp["band"], "vtune": v, "k_vco": r["k_vco"],
                            "c_vt": r["c_vt"], "f_lo": r["f_lo"], "f_lo_meas": r["f_lo"]})
     for p in points:
-        p["code"] = ms.trim_code(p["k_vco"], icp_by_code, ms.ICP_K_DESIGN)
+        p["code"] = ms.table_code(p["k_vco"])                  # the logic's fixed table (tt Icp)
         p["icp"] = ms.pump_current(c, p["code"], vout=p["vtune"])
         p["n"] = p["f_lo"] / F_REF
         p["filt"] = with_vco(filt, p["c_vt"])
@@ -143,8 +143,12 @@ def main():
     print(f"lf_r1_fast_kohm = {filt_fast['r1'] * 1e-3:.4g}")
     for code in codes:
         print(f"icp_c{code}_ua = {icp_by_code[code] * 1e6:.3f}")
+    for k_from, k_to, code in ms.trim_table(ms.TRIM_ICP_TT, ms.ICP_K_DESIGN):
+        print(f"# trim table: K {k_from / 1e6:.1f}-{k_to / 1e6:.1f} MHz/V -> code {code} "
+              f"(Icp {icp_by_code[code] * 1e6:.2f} uA here, K x Icp {icp_by_code[code] * (k_from * k_to) ** 0.5:.0f} "
+              f"at the range's middle against {ms.ICP_K_DESIGN:.0f})")
 
-    points = loop_points(c, icp_by_code, filt)
+    points = loop_points(c, filt)
     for p in points:
         tag = f"b{p['band']}_v{round(p['vtune'] * 1000):03d}"
         print(f"# point {p['kind']}: band {p['band']}, vtune {p['vtune']:.4f} V, LO {p['f_lo_meas'] / 1e9:.5f} GHz, "

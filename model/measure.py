@@ -199,14 +199,25 @@ def pump_currents(c, code, fast=False, vout=VMID):
 
 
 # Icp x K_VCO (A.Hz/V, K at the VCO) that blocks/lf.sp is computed for: the trim keeps the loop's
-# gain at it (DR-4). First cut: 21 uA x 100 MHz/V.
-ICP_K_DESIGN = 21e-6 * 100e6
+# gain at it (DR-4), e.g. 26.25 uA x 80 MHz/V.
+ICP_K_DESIGN = 2100.0
+# The pump's Icp by trim code at tt, out at 0.575 V (pump_current on blocks/cp.sp of commit 27fd50d,
+# the budget bench's tt run), from which the logic's register table is made: the table is fixed
+# in silicon, so at every corner a measured K picks the same code, whatever that code's Icp is there.
+TRIM_ICP_TT = {code: i * 1e-6 for code, i in enumerate(
+    [10.83, 12.80, 14.73, 16.70, 18.51, 20.48, 22.41, 24.38, 26.25, 28.21, 30.13, 32.09, 33.90, 35.85, 37.76, 39.71])}
 
 
 def trim_code(k_vco, icp_by_code, product):
     """The trim code whose Icp x K_VCO comes nearest to product (A.Hz/V at the VCO): the table the
     logic's registers hold (DR-4). icp_by_code: {code: Icp in A} as measured at the corner."""
     return min(icp_by_code, key=lambda code: abs(math.log(icp_by_code[code] * k_vco / product)))
+
+
+def table_code(k_vco):
+    """The register table's trim code for a measured local K at the VCO (Hz/V): trim_code on the tt
+    Icp of each code (TRIM_ICP_TT) and ICP_K_DESIGN."""
+    return trim_code(k_vco, TRIM_ICP_TT, ICP_K_DESIGN)
 
 
 def trim_table(icp_by_code, product, k_lo=40e6, k_hi=160e6):
