@@ -72,7 +72,7 @@ OFFSETS = {"pn_1m728_dbc": 1.728e6, "pn_3m456_dbc": 3.456e6, "pn_5m184_dbc": 5.1
 MASK = [(1.728e6, -92.0), (3.456e6, -111.0), (5.184e6, -117.0)]     # the receive mask (specification)
 
 
-def noise_at(c, p, s_lf_vt, curve, f):
+def noise_at(c, p, s_lf_vt, lin, f):
     """The LO's phase noise by source (two-sided rad^2/Hz) at one channel point."""
     filt = p["filt"]
     a = loopeq.open_loop(p["icp"], p["k_vco"] / 2, p["n"], filt)
@@ -87,7 +87,8 @@ def noise_at(c, p, s_lf_vt, curve, f):
     t_both = min(lock["t_up"], lock["t_dn"])
     duty = (t_both + 0.5 * np.mean(np.abs(dt_mash))) / T_REF
     s_en_cp = loopeq.one_to_two_sided(duty * white + duty ** 2 * np.clip(s_cp - white, 0, None)) / p["icp"] ** 2
-    s_en_nl, e_rms = ms.charge_error_noise(curve[0], curve[1], lock["offset"], p["icp"], dt_mash, f)
+    curve = ms.charge_curve_for(lin, p["icp"])
+    s_en_nl, e_rms = ms.charge_error_noise(curve[0], curve[1], None, p["icp"], dt_mash, f)
     s_en_edges = (SIGMA_DIV ** 2 + 2 * SIGMA_PFD ** 2) / T_REF * np.ones_like(f)
     s_en_ref = 10 ** (L_REF_DBC / 10) / (2 * np.pi) ** 2 * np.ones_like(f)
     src = {
@@ -166,20 +167,17 @@ def main():
     f = np.unique(np.concatenate([np.logspace(3, 7.5, 271), list(OFFSETS.values()), [1e4, 1e7]]))
     channel = [p for p in points if p["kind"] == "channel"]
     mid = channel[len(channel) // 2]
-    curve = ms.pump_charge_curve(c, mid["code"], mid["vtune"])
-    q0 = float(np.interp(0.0, *curve))
-    for x, q in zip(*curve):
-        dev = f"{((q - q0) / (mid['icp'] * x) - 1) * 100:+.1f} %" if x else "-"
-        print(f"# charge curve, code {mid['code']}, out {mid['vtune']:.3f} V: offset {x * 1e9:+.2f} ns, "
-              f"{q * 1e15:+.3f} fC (slope from 0 against Icp: {dev})")
-    for x, q in zip(*curve):
-        if abs(abs(x) - 1e-9) < 1e-13:
-            print(f"charge_error_{'p' if x > 0 else 'm'}1ns_pct = {((q - q0) / (mid['icp'] * x) - 1) * 100:.2f}")
+    lin = ms.cp_linearity(c)
+    for s, (x, q, i) in lin.items():
+        q0 = float(np.interp(0.0, x, q))
+        for sign, name in ((1, "p"), (-1, "m")):
+            q1 = float(np.interp(sign * 1e-9, x, q))
+            print(f"charge_error_{s}_{name}1ns_pct = {((q1 - q0) / (i * sign * 1e-9) - 1) * 100:.2f}")
     s_lf_vt = ms.lf_noise(c, mid["vtune"], f)
     worst = {k: -1e9 for k in OFFSETS}
     worst_j, worst_spur, worst_src = 0.0, -1e9, None
     for p in channel:
-        src, extra = noise_at(c, p, s_lf_vt, curve, f)
+        src, extra = noise_at(c, p, s_lf_vt, lin, f)
         total = sum(src.values())
         tag = f"b{p['band']}_v{round(p['vtune'] * 1000):03d}"
         for name, fo in OFFSETS.items():

@@ -628,9 +628,9 @@ def pump_cycles(c, code, vout, offsets, fast=False, cycles=2):
     """The PFD and pump (with its transistor bias block) at each phase offset of fb against ref
     (s, positive: fb late, up longer), out held at vout: for each offset the last cycle's net
     charge into out (C), the fundamental of the out current at f_ref (complex amplitude, A) and the
-    up and dn pulse widths (s). ref and fb: 75 MHz, 50 ps edges (ref from the crystal's buffer; fb as
-    the divider's retiming flop gives it). The window is one reference period centred on the last
-    ref edge."""
+    up and dn pulse widths (s). ref and fb: 75 MHz, 50 ps edges through kit AND gates (as the
+    reference buffer and the divider's retiming cell drive the PFD; benches/cp_linearity.sp does the
+    same). The window is one reference period centred on the last ref edge."""
     trims = c.trim_ports()
     lv = bits(code, trims)
     t_edge = [2e-9 + k * T_REF for k in range(cycles)]      # fb may lead ref by up to 1.2 ns
@@ -644,9 +644,12 @@ def pump_cycles(c, code, vout, offsets, fast=False, cycles=2):
                                     "dnb": "dnb", "win": "win", "vdd": "vdd", "vss": "0"}),
              c.inst("Xcp", "cp", conn),
              "Cwin win 0 5f",
-             f"Vref ref 0 PULSE(0 {c.vdd} {t_edge[0]:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})",
-             f"Vfb fb 0 PULSE(0 {c.vdd} {{{t_edge[0]:.6e} + dly}} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})",
+             f"Vref refi 0 PULSE(0 {c.vdd} {t_edge[0]:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})",
+             f"Vfb fbi 0 PULSE(0 {c.vdd} {{{t_edge[0]:.6e} + dly}} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})",
+             "* ref and fb through kit gates, as the reference buffer and the divider's retiming cell drive the PFD",
+             "Xgr ref refi hi vdd 0 sg13g2_and2_1", "Xgf fb fbi hi vdd 0 sg13g2_and2_1",
              ".control"]
+    lines.insert(0, kit_cells(c, "sg13g2_and2_1"))
     t_stop = t_edge[-1] + T_REF / 2
     for k, d in enumerate(offsets):
         lines += [f"alterparam dly = {d:.6e}", "reset", f"tran 1p {t_stop:.6e} 0 {PUMP_TMAX:.3g}",
@@ -689,14 +692,6 @@ def pump_in_lock(c, code, vout, fast=False):
     lock = pump_cycles(c, code, vout, [d0], fast)[0]
     lock.update(slope=slope, offset=d0)
     return lock
-
-
-def pump_charge_curve(c, code, vout, offsets=None):
-    """Net charge per cycle (C) against the PFD's phase offset (s): the pump-linearity curve (R-4),
-    from the transistor PFD, pump and bias at the corner."""
-    offsets = np.round(np.linspace(-1.2e-9, 1.2e-9, 13), 15) if offsets is None else offsets
-    r = pump_cycles(c, code, vout, list(offsets))
-    return np.array([p["offset"] for p in r]), np.array([p["q"] for p in r])
 
 
 def pump_noise(c, code, vout, f):
@@ -749,12 +744,15 @@ def mash_phase(n_int, frac, f_lo, cycles=2**16, settle=1024):
 
 def charge_error_noise(offsets, q, d0, icp, dt_mash, f):
     """Two-sided PFD-referred density S_en (1/Hz) of the pump's charge error: the measured charge
-    curve q(offset) less its straight line through the lock point d0, sampled at d0 + the modulator's
+    curve q(offset) less its straight line through the lock point d0 (None: the curve's zero), sampled at d0 + the modulator's
     phase each cycle (the sign-dependent error folds the modulator's noise in-band, R-4), as a
     fraction e = charge / (Icp T) per cycle. Welch's two-sided estimate times nothing: it is already
     var(e) T per Hz. Also returns the rms of e."""
     from scipy import signal
     q_at = lambda x: np.interp(x, offsets, q)
+    if d0 is None:                                   # the curve's own zero: where the loop holds it
+        i = int(np.nonzero(np.diff(np.sign(q)) > 0)[0][0])
+        d0 = offsets[i] - q[i] * (offsets[i + 1] - offsets[i]) / (q[i + 1] - q[i])
     h = 20e-12
     slope = (q_at(d0 + h) - q_at(d0 - h)) / (2 * h)
     x = d0 + dt_mash
@@ -767,3 +765,73 @@ def charge_error_noise(offsets, q, d0, icp, dt_mash, f):
     s_f = np.interp(f, fw[pos], s[pos])
     return s_f, float(np.std(err))
 
+
+
+# ---------------------------------------------------------------- the pump helper's linearity deck
+
+CP_LINEARITY = ROOT / "benches" / "cp_linearity.sp"
+LIN_SETS = ("c0", "c15")          # the deck's pairs whose curves the budget reads (codes 0 and 15)
+LIN_V = "v0575"                    # out at 0.575 V, the middle of the window
+
+
+def kit_cells(c, text):
+    """Subcircuits of the kit's standard cells that text instantiates and the corner's netlist lacks
+    (signoff adds them to a deck, not to a command bench), from $PDK_ROOT's sg13g2_stdcell.spice."""
+    have = {p.lower() for p in re.findall(r"^\.subckt\s+(\S+)", c.netlist.read_text(), re.I | re.M)}
+    want = {w.lower() for w in re.findall(r"\b(sg13g2_[a-z0-9_]+)\b", text, re.I)} - have
+    if not want:
+        return ""
+    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    out = []
+    for name in sorted(want):
+        m = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", lib.read_text(), re.I | re.M | re.S)
+        if not m:
+            raise MeasureError(f"kit cell {name} not in {lib.name}")
+        out.append(m.group(0))
+    return "".join(out)
+
+
+def cp_linearity(c):
+    """The pump helper's benches/cp_linearity.sp (PFD + pump pairs on transistors, ref and fb through
+    kit gates, the bias block at the corner) run through the corner's header and netlist with only the
+    pairs LIN_SETS at LIN_V kept, and its printed points read back: {set: (offsets s, q C, Icp A)}."""
+    text = CP_LINEARITY.read_text()
+    title, body = text.split("\n", 1)
+    drop = [f"_{s}_{v}" for s in ("c0", "c15", "f15") for v in ("v035", "v0575", "v080")
+            if not (s in LIN_SETS and v == LIN_V)]
+    lines = [ln for ln in body.splitlines() if not any(d in ln.split()[0] if ln.split() else False for d in drop)]
+    body = "\n".join(lines)
+    body, n1 = re.subn(r"^foreach s c0 c15 f15$", "foreach s " + " ".join(LIN_SETS), body, flags=re.M)
+    body, n2 = re.subn(r"^  foreach v v035 v0575 v080$", f"  foreach v {LIN_V}", body, flags=re.M)
+    if n1 != 1 or n2 != 1:
+        raise MeasureError("benches/cp_linearity.sp: its loops over the pairs are not as this reader expects")
+    body = body.replace(".end\n", "").rstrip()
+    if body.endswith(".end"):
+        body = body[:-4]
+    body = f"* {title.strip()} (pairs {', '.join(LIN_SETS)} at {LIN_V})\n{kit_cells(c, body)}\n{body}"
+    figs, _ = c.run("cp_linearity", body, "pump linearity (benches/cp_linearity.sp, two pairs)")
+    out = {}
+    for s in LIN_SETS:
+        pts = []
+        for name, val in figs.items():
+            m = re.fullmatch(rf"q_{s}_{LIN_V}_(m|p)?(\d+)", name)
+            if m:
+                x = int(m.group(2)) * 1e-12 * (-1 if m.group(1) == "m" else 1)
+                pts.append((x, val * 1e-15))
+        if len(pts) != 25:
+            raise MeasureError(f"cp_linearity: {len(pts)} charge points for {s}, not 25")
+        pts.sort()
+        up, dn = need(figs, [f"icp_up_{s}_{LIN_V}_ua", f"icp_dn_{s}_{LIN_V}_ua"], "cp_linearity")
+        out[s] = (np.array([p[0] for p in pts]), np.array([p[1] for p in pts]), 0.5 * (up + dn) * 1e-6)
+    return out
+
+
+def charge_curve_for(lin, icp):
+    """The charge curve at a pump current icp, between the deck's code-0 and code-15 curves: each taken
+    per unit of its own Icp (a time), mixed by where icp lies between their currents, times icp."""
+    x0, q0, i0 = lin["c0"]
+    x1, q1, i1 = lin["c15"]
+    if not np.allclose(x0, x1):
+        raise MeasureError("cp_linearity: the two curves are not on the same offsets")
+    w = min(1.0, max(0.0, (icp - i0) / (i1 - i0)))
+    return x0, icp * ((1 - w) * q0 / i0 + w * q1 / i1)

@@ -133,3 +133,24 @@ def test_trim_code_nearest_product():
     for k_from, k_to, code in rows:
         k = math.sqrt(k_from * k_to)
         assert measure.trim_code(k, icp, product) == code
+
+
+def test_a_linear_pump_folds_no_noise_and_a_sign_dependent_one_does():
+    """The charge-error source (R-4): a straight charge curve gives nothing; one whose slope differs by
+    20 % between the signs (a case that must show) gives an in-band density."""
+    x = np.linspace(-1.2e-9, 1.2e-9, 25)
+    icp = 25e-6
+    dt = measure.mash_phase(25, round(0.3 * 2**20), 1.9e9, cycles=2**14)
+    f = np.array([1e4, 1e5])
+    s_lin, e_lin = measure.charge_error_noise(x, icp * x - 1e-15, None, icp, dt, f)
+    assert e_lin < 1e-9
+    q_bent = np.where(x > 0, icp * x, 0.8 * icp * x)
+    s_bent, e_bent = measure.charge_error_noise(x, q_bent, None, icp, dt, f)
+    assert e_bent > 1e-3 and np.all(s_bent > 1e-14)
+
+
+def test_charge_curve_between_codes():
+    x = np.linspace(-1e-9, 1e-9, 5)
+    lin = {"c0": (x, 10e-6 * x, 10e-6), "c15": (x, 0.9 * 40e-6 * x, 40e-6)}
+    _, q = measure.charge_curve_for(lin, 25e-6)
+    assert q[-1] == pytest.approx(25e-6 * 1e-9 * 0.95, rel=1e-9)
