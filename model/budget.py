@@ -8,8 +8,9 @@ measured block parameters (model/measure.py, model/loopeq.py).
 
 Points: the channels at both ends and the middle of the LO range (1.870, 1.905, 1.940 GHz) at the
 vtune where the VCO gives them, and vtune at 0.35 and 0.80 V in each of those bands. At each point
-the pump's trim is the table's code for the local K measured there (the logic sets it from K near
-the lock point: R-1, DR-4). Printed: bw_khz (the point whose bandwidth lies nearest an edge of, or
+the pump's trim is the register table's code for the local K measured there (the logic sets it from
+K near the lock point: R-1, DR-4); the table is fixed (measure.TRIM_ICP_TT), its Icp the corner's.
+The VCO's capacitance at vtune adds to C3. Printed: bw_khz (the point whose bandwidth lies nearest an edge of, or
 farthest outside, 120-180 kHz), pm_deg (least), and the phase noise, jitter and spur at the worst
 channel point.
 """

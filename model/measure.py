@@ -47,6 +47,14 @@ class MeasureError(RuntimeError):
     """A measurement that could not run or gave no figure."""
 
 
+def pdk_dir():
+    """The kit's folder, $PDK_ROOT/ihp-sg13g2 ($PDK_ROOT must be set: the Makefile exports it)."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MeasureError("PDK_ROOT is not set")
+    return f"{root}/ihp-sg13g2"
+
+
 def tmax():
     """The one transient step limit of benches/tmax.inc (DR-8), in s."""
     m = re.search(r"^\.param\s+tmax\s*=\s*([0-9.eE+-]+)", (ROOT / "benches" / "tmax.inc").read_text(), re.M)
@@ -103,8 +111,7 @@ class Corner:
         """Run a batch deck (header, cells, body) in DIR/sub; return its printed figures and the folder."""
         work = self.dir / sub
         work.mkdir(parents=True, exist_ok=True)
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
-        (work / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+        (work / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk_dir()))
         deck = work / "deck.sp"
         deck.write_text(f"MEELO {title}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
         t0 = os.times()
@@ -320,7 +327,7 @@ def elements_from_admittance(f, y):
 
 # ---------------------------------------------------------------- VCO
 
-def vco_deck(c, band, vtunes, t_stop, t_meas, step=None, extra=""):
+def vco_deck(c, band, vtunes, t_stop, step=None, extra=""):
     """VCO + coil + div2 + bias on transistors at the corner (div2 loaded as in the tuning bench), one
     transient per vtune in vtunes (alterparam, reset), each writing the tank and div2 I to wrdata files."""
     step = tmax() if step is None else step
@@ -384,7 +391,7 @@ KV_T0, KV_T1 = 3e-9, 11e-9
 
 def vco_frequencies(c, band, vtunes, tag):
     """f_VCO and f_LO (Hz) at each vtune of a band, one deck."""
-    body = vco_deck(c, band, vtunes, KV_T1 + 0.1e-9, None)
+    body = vco_deck(c, band, vtunes, KV_T1 + 0.1e-9)
     _, work = c.run(tag, body, f"VCO + div2, band {band}, vtune " + " ".join(f"{v:.4f}" for v in vtunes))
     return [read_vco(work, i, KV_T0, KV_T1) for i in range(len(vtunes))]
 
@@ -415,7 +422,7 @@ def vco_step(c, band, vtune):
     t_step, t_end = KV_T1, KV_T1 + 3e-9
     extra = (".param dstep = 0\n"
              f"Vt2 vtune vt0 PWL(0 0 {t_step:.4e} 0 {t_step + 0.2e-9:.4e} {{dstep}})")
-    body = vco_deck(c, band, [lo], t_end, None, extra=extra)
+    body = vco_deck(c, band, [lo], t_end, extra=extra)
     body = body.replace("Vt vtune 0 {vt}", "Vt vt0 0 {vt}")
     body = body.replace("wrdata vco_0.txt vd vi v(tp) v(tn)", "wrdata vco_0.txt vd vi i(Vt2) v(tn)")
     body = body.replace(f"alterparam vt = {lo:.6f}", f"alterparam vt = {lo:.6f}\nalterparam dstep = {hi - lo:.6f}")
@@ -520,7 +527,7 @@ def vco_isf(c, band, vtune, f_vco_guess):
                 f"{t + ISF_PULSE / 2:.6e} {amp:.6e}", f"{t + ISF_PULSE / 2 + 0.2e-12:.6e} 0"]
     kick = "* charge kicks, into tp and out of tn\nIkk tn tp PWL(" + " ".join(pwl) + ")"
     t_stop = kick_t[-1] + ISF_SPACING * t0
-    body = vco_deck(c, band, [vtune], t_stop, None, step=step, extra=kick)
+    body = vco_deck(c, band, [vtune], t_stop, step=step, extra=kick)
     _, work = c.run(f"isf_b{band}_v{vtune:.4f}", body, f"VCO ISF, band {band}, vtune {vtune:.4f}, {ISF_KICKS} kicks")
     d = np.loadtxt(work / "vco_0.txt")
     t, vd, vp, vn = d[:, 0], d[:, 1], d[:, 5], d[:, 7]
@@ -781,7 +788,7 @@ def kit_cells(c, text):
     want = {w.lower() for w in re.findall(r"\b(sg13g2_[a-z0-9_]+)\b", text, re.I)} - have
     if not want:
         return ""
-    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    lib = Path(pdk_dir()) / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     out = []
     for name in sorted(want):
         m = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", lib.read_text(), re.I | re.M | re.S)
