@@ -10,9 +10,10 @@
 *   fast (Icp x 4, R1/2): crossover 178 kHz, phase margin 57 deg (the gear shift keeps zeta).
 * Why these placements: the measured local K (64-98 MHz/V over the three channels and the window
 * ends, tt/ss/ff) with the trim table's codes leaves +-5 % of Icp x K, and rppd and cap_cmim at their
-* corners move R1 by -11/+11 % and C by -10/+10 %, so the bandwidth spans 142-165 kHz (inside
-* 120-180) with the margin >= 59 deg at the worst point (the zero and pole at f_c/5 and 5 f_c give
-* ~2 deg more margin at the R/C corners than 4.5 and 4.5, for 11 % more C_tot).
+* corners move R1 by -11/+11 % and C by -10/+10 % (the bias block's Icp moves the other way, -6/+22 %),
+* so the bandwidth spans 142-165 kHz (inside 120-180) with the margin 59.3-62.2 deg over the three
+* channels and the window ends at tt, ss and ff (budget bench); the zero and pole at f_c/5 and 5 f_c
+* give ~2 deg more margin at the R/C corners than 4.5 and 4.5, for 11 % more C_tot.
 * C_tot 641 pF, 0.427 mm2 of cap_cmim (limit 0.5 mm2).
 * Devices: 3 rppd, 3 cap_cmim, 4 MOS (the fast transmission gate and its inverter).
 .subckt lf in fast vtune vdd vss
