@@ -11,7 +11,7 @@
 * Why these placements: the measured local K (64-98 MHz/V over the three channels and the window
 * ends, tt/ss/ff) with the trim table's codes leaves +-5 % of Icp x K, and rppd and cap_cmim at their
 * corners move R1 by -11/+11 % and C by -10/+10 % (the bias block's Icp moves the other way, -6/+22 %),
-* so the bandwidth spans 142-165 kHz (inside 120-180) with the margin 59.3-62.2 deg over the three
+* so the bandwidth spans 139-163 kHz (inside 120-180) with the margin 59.3-62.2 deg over the three
 * channels and the window ends at tt, ss and ff (budget bench); the zero and pole at f_c/5 and 5 f_c
 * give ~2 deg more margin at the R/C corners than 4.5 and 4.5, for 11 % more C_tot.
 * C_tot 641 pF, 0.427 mm2 of cap_cmim (limit 0.5 mm2).
