@@ -132,3 +132,19 @@ Each entry names the bench and corner where it showed.
 - **yosys read_slang turns an incomplete always_comb into a logic loop, not a latch cell** (synthesis
   test). A tool behaviour, not a design fault: the test also fails on a logic loop, and two controls
   show both latch forms are caught.
+
+## Model and budget (issue "Logic, model and every corner")
+
+- **The local K read from one stepped transient was 90 instead of 70 MHz/V** (measure.kvco_local,
+  tt, band 8). Cause: the tank's frequency drifts ~160 ppm over its first 15 ns, which a single
+  stepped run reads as slope. Fix: two transients with the same start, read over the same window
+  (70.34 and 70.30 MHz/V read at 3-11 ns and 20-30 ns).
+- **The trim picked from each corner's own Icp left ff at 118.7 kHz** (budget bench, first-cut
+  filter). Cause: the logic's table is fixed, not measured per part. Fix: a fixed table built from
+  the tt Icp (measure.table_code), so the bias block's Icp shift (-6 / +22 %) offsets rppd's R1 shift
+  (+11 / -11 %).
+- **The pump's charge curve read +288 fC at -1.2 ns** (budget bench). Cause: the first fb edge fell
+  at a negative time. Fix: the first edge at 2 ns.
+- **The first-cut VCO failed bandwidth and margin at ss** (budget bench on commit df78b60: 15.96 kHz,
+  29.38 deg at vtune 0.80 V, where the local K was 3.1 MHz/V). Cause: R-1. Fix: the flattened VCO,
+  then lf and the trim table recomputed (budget bench on commit 1819627: 139-163 kHz, >= 59.35 deg).
