@@ -7,7 +7,7 @@
 * ff, benches/vco.sp) no longer sets the tails' headroom. vb = 2/3 vdd from an rppd ratio: the swing is
 * flat within 5 % for vb 0.7-0.9 V at ss and tt (a vb sweep with an ideal vb, 3.88 GHz, 0.4 V peak a
 * side), so a ratio of like resistors, which holds over process and temperature, is enough.
-* Outputs: cm ~vdd - 0.27 V, >= 0.4 V pk-pk a side at ss into the real loads (benches/div2.sp).
+* Outputs: cm ~vdd - 0.23 V, >= 0.4 V pk-pk a side at ss into the real loads (benches/div2.sp).
 * Bias: ib (10 uA from bias ib_cml0) ends in the diode xmb; each tail is 72 x the diode (0.72 mA
 *     nominal; ~0.93 mA as run at tt: the tails' gate ripple rectifies up; 2.27 mW in all at tt).
 * en: one NMOS switch under the diode, both tails and the vb ratio (their common node vs), so en low

@@ -28,7 +28,7 @@
 * tracked before the edge); zp 0.7, zn 1.2 and mp 0.7, mn 1.2 (Z and M hold M = 0). Any of the
 * states (Q, M) = (1, 0), (0, 1), (0, 0) with X = Q and Z = M is a defined start.
 *
-* ports: ckp ckn  CML clock (cm ~vdd - 0.27 V, >= 0.4 V pk-pk a side); each loads four 2 um x 0.13 um
+* ports: ckp ckn  CML clock (cm ~vdd - 0.23 V, >= 0.4 V pk-pk a side); each loads four 2 um x 0.13 um
 *        NMOS gates (8 um in all), which div2 copies as its Q dummy
 *        p modin  CMOS in;  modout outp outn  CMOS out;  ib  10 uA in (diode here);  en  CMOS, low = off
 * devices: 56 MOS (45 NMOS, 11 PMOS), 8 rppd (budget in docs/blocks.md: 40; the per-latch tails, the
