@@ -17,8 +17,10 @@ MEELO div2 bench: swing into the real loads, from the contract's least tank swin
 * crossing as often as I. A run that does not divide prints its swing as 0 (a failed figure, never a
 * skipped one). In the 3.88 GHz contract run also: cin_ff and rin_kohm (load on each tank side at the
 * fundamental), iq_err_deg, cm_i_v, power_mw (div2's supply). Last, en low: ioff_na (div2's supply).
-* A case that must fail: the same deck with 0.2 V peak a side reads swing_vpp ~0.3 V (stated in
-* docs; run by hand).
+* A case that must fail: the same deck with the contract drive at 0.15 V peak a side (below the
+* contract) reads swing_vpp = 0.317 at ss (scratch copy, plain ngspice). The first-cut DC-coupled div2
+* passes this deck at ss (0.478) because the tank's common mode is 0.62-0.66 V here; its fault was
+* the loop's 0.25 V a side and the tails' headroom, which the VCO's swing and the coupling now remove.
 .include tmax.inc
 .include ../blocks/mmd.sp
 .param fin = 3.88e9 vcm = 0.65 amp = 0.4 rid = 1e-3 rvco = 1e12 envco = 0

@@ -22,8 +22,10 @@ MEELO divider bench: div2 on transistors into the mmd (mmd_cml + 3 x mmd_cmos + 
 * only where every cycle counted right; then fmax_ghz = the highest frequency run at which all 16
 * moduli counted right (0 if none: a lower bound of the divider's fmax, not a search).
 * LO period: 1/fin (div2 divides the ideal 2 fin drive exactly; a div2 that does not shows as miscounts).
-* A case that must fail: the same deck with div2's inputs at 0.1 V peak a side reads fmax_ghz = 0
-* (run by hand).
+* Cases that must fail (scratch copies of this deck, plain ngspice, ss): a planted bug, the swallow
+* switch's gate in mmd_cml tied to vss (in a swallow neither side of the Q master's track stage then
+* conducts), miscounts 8 of 16 moduli at 1.94 GHz; the first-cut mmd_cml (four latches on one tail and
+* a force pair) misses 4 of 16 at 2.4 GHz and reads fmax_ghz = 2.2.
 .include tmax.inc
 .include ../blocks/mmd.sp
 .param fin=1.94g
