@@ -17,7 +17,7 @@
 *     level of a CML tail, so the dummy channel is partly inverted as a switching clock device's is.
 * Loads: rppd rather than PMOS in triode: linear, no gate bias to make, swing set by Itail*R, with the
 *     R and I spreads as the only corner shift of the output levels.
-* Devices: 22 MOS (18 latch + 1 diode + 1 enable + 2 dummy), 5 cap_cmim, 8 rppd.
+* Devices: 18 MOS (14 latch + 1 diode + 1 enable + 2 dummy), 3 cap_cmim, 8 rppd.
 .subckt div2 inp inn ip in qp qn ib en vdd vss
 * ---- bias and enable ----
 * diode: 10 uA at Vgs ~0.50 V (tt, in the block); L 0.26 um for mirror accuracy at a small area
