@@ -13,8 +13,11 @@
 * en: one NMOS switch under the diode, both tails and the vb ratio (their common node vs), so en low
 *     cuts every path from vdd to vss (outputs, vb and the gates rise to vdd, ib floats).
 * Q dummy: mmd_cml's clock devices (four 2 um gates a side, L 0.13 um, 8 um in all) hang on I only; qp
-*     and qn carry the same gate width, source and drain tied to the mirror-gate node ib (~0.5 V): the DC
-*     level of a CML tail, so the dummy channel is partly inverted as a switching clock device's is.
+*     and qn carry a static device, source and drain tied to the mirror-gate node ib (~0.5 V, the DC
+*     level of a CML tail). A switching clock pair loads its gate more than a static one of the same
+*     width: with an 8 um dummy Q led by 1.55 deg at tt (-0.23 deg with a static 8 um dummy on I too);
+*     13 um matches the delay: -0.04 deg at tt, -0.20 deg at ss (benches/div2.sp's contract drive at
+*     3.88 GHz, 12 zero crossings; 12 um -0.34, 16 um +0.84 deg at tt).
 * Loads: rppd rather than PMOS in triode: linear, no gate bias to make, swing set by Itail*R, with the
 *     R and I spreads as the only corner shift of the output levels.
 * Devices: 18 MOS (14 latch + 1 diode + 1 enable + 2 dummy), 3 cap_cmim, 8 rppd.
@@ -68,7 +71,7 @@ xm13 qp  qn  sh  vss sg13_lv_nmos w=16u  l=0.13u ng=4
 xm14 qn  qp  sh  vss sg13_lv_nmos w=16u  l=0.13u ng=4
 xr3  vdd qp  vss rppd w=1e-6 l=1.7e-6
 xr4  vdd qn  vss rppd w=1e-6 l=1.7e-6
-* ---- Q dummy: the mmd_cml clock load (8 um, L 0.13 um a side) that I carries ----
-xmdp ib  qp  ib  vss sg13_lv_nmos w=8u   l=0.13u ng=2
-xmdn ib  qn  ib  vss sg13_lv_nmos w=8u   l=0.13u ng=2
+* ---- Q dummy: matches the delay of the switching mmd_cml clock load (8 um) that I carries ----
+xmdp ib  qp  ib  vss sg13_lv_nmos w=13u  l=0.13u ng=2
+xmdn ib  qn  ib  vss sg13_lv_nmos w=13u  l=0.13u ng=2
 .ends div2
