@@ -148,3 +148,23 @@ Each entry names the bench and corner where it showed.
 - **The first-cut VCO failed bandwidth and margin at ss** (budget bench on commit df78b60: 15.96 kHz,
   29.38 deg at vtune 0.80 V, where the local K was 3.1 MHz/V). Cause: R-1. Fix: the flattened VCO,
   then lf and the trim table recomputed (budget bench on commit 1819627: 139-163 kHz, >= 59.35 deg).
+
+## Divide-by-two and divider (issue "Logic, model and every corner")
+
+- **The ss stall, fixed in the divider** (pending mmd-ss-stall of the first loop). Cause: four CML
+  latches on one tail, a force pair that tied with the track pair during the swallow, and a level
+  shifter that could not resolve the small swing that followed; in the loop the DC-coupled div2 at
+  the ss tank's lower swing and common mode made it worse. Fix: a conventional 2/3 cell, four CML
+  latches each with its own tail and clock pair, the swallow AND merged into the Q master's track
+  stage and switched by c = modin & p, an OTA CML-to-CMOS; div2's clock pairs AC-coupled. The
+  divider bench, driven from div2 on transistors at the contract's least swing, reads fmax 2.4 GHz at
+  every corner (commit b783d77); the first-cut cell in the same bench at ss misses 4 of 16 moduli at
+  2.4 GHz.
+- **The div2 bench read "does not divide" on every run** (three bench faults). ngspice has no `sum()`
+  (crossings are now counted as mean x length); ideal 10 uA into ib pins cut off by en drove them to
+  2.9-5.5 V and the operating point failed (the sources now follow en); with en rising at 0.15 ns,
+  vb and the clock gates took ~10 ns to settle and 5 ns runs never did (en high from the operating
+  point, longer runs).
+- **Q led I by 1.55 deg with an 8 um static dummy** (div2 bench, tt, 3.88 GHz). Cause: a switching
+  clock pair loads more than a static one of the same width. Fix: a 13 um dummy (-0.03 / -0.14 /
+  +0.15 deg at tt / ss / ff in the bench).
