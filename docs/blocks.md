@@ -44,26 +44,27 @@ gates (CP dummy buffer, force switch) and must not be loaded with more than ~1 u
 | pfd.sp | `pfd ref fb rst up upb dn dnb win vdd vss` | <= 96 | two sg13g2_dfrbp_1; reset path a C-element with a keeper and a delay element on its release, so the reset ends only after both flops have reset; rst=1 holds up, dn low; win=1 when the cycle's phase error is inside +-2 ns. Budget grown from 90 for the reset delay |
 | cp.sp | `cp up upb dn dnb ib trim0 trim1 trim2 trim3 fast hold force vmid out vt_lo vt_hi vdd vss` | <= 62 | Icp = 10-40 uA by 4-bit trim, x4 with fast; dummy node held at out by >= 5 pF of cap_cmim and two unity-gain followers (NMOS- and PMOS-input, 80 uA tail each, x4 with fast); hold: sources off (the switches open only with the PFD held in rst); force: out tied to vmid; vt_lo/vt_hi comparators at 0.35/0.80 V (CMOS out). Budget grown from 45 for trim3, the second follower, the fast tails, the cascode bias and the copy's level shift |
 | lf.sp | `lf in fast vtune vdd vss` | <= 4 | R1-C1 // C2, then R3-C3; cap_cmim, rppd; fast shorts half of R1 |
-| vco.sp | `vco outp outn vtune band0 band1 band2 band3 park ib en vdd vss` | <= 20 | complementary cross-coupled; 4-bit binary cap_cmim bank, NMOS switches; MOS varactor; the coil is connected outside, across outp/outn |
+| vco.sp | `vco outp outn vtune band0 band1 band2 band3 park ib en vdd vss` | <= 39 | complementary cross-coupled; 4-bit binary cap_cmim bank, NMOS switches; MOS varactor AC-coupled through cap_cmim, its gate biased at 0.92 vdd from an rppd divider that en switches off, its channel on vtune (a flat local K, R-1); the coil is connected outside, across outp/outn. 23 MOS, 12 cap_cmim, 4 rppd |
 | coil.sp | `coil a b vss` | — | pi model: L, series R for Q = 10 at 3.8 GHz, substrate C at each end |
-| div2.sp | `div2 inp inn ip in qp qn ib en vdd vss` | <= 24 | CML master-slave; Q carries a dummy equal to the mmd_cml clock load (below) |
-| mmd_cml.sp | `mmd_cml ckp ckn p modin modout outp outn ib en vdd vss` | <= 40 | first 2/3 cell, CML inside; ckp/ckn CML from div2 I; p, modin CMOS in; modout, outp, outn CMOS out |
+| div2.sp | `div2 inp inn ip in qp qn ib en vdd vss` | <= 29 | CML master-slave; clock pairs AC-coupled through cap_cmim with their own gate bias (R-2); Q carries a dummy matched to the delay of the mmd_cml clock load (below). 18 MOS, 3 cap_cmim, 8 rppd |
+| mmd_cml.sp | `mmd_cml ckp ckn p modin modout outp outn ib en vdd vss` | <= 64 | first 2/3 cell: four CML latches, each with its own tail and clock pair (R-2), the swallow AND merged into the Q master; OTA CML-to-CMOS; ckp/ckn CML from div2 I; p, modin CMOS in; modout, outp, outn CMOS out. 56 MOS, 8 rppd |
 | mmd_cmos.sp | `mmd_cmos ck p modin modout out vdd vss` | <= 26 | static CMOS 2/3 cell |
 | mmd.sp | `mmd ckp ckn p0 p1 p2 p3 sync fdiv ib en vdd vss` | level | mmd_cml (p0) + 3 x mmd_cmos (p1..p3), modulus 16 + P, P = 8 p3 + 4 p2 + 2 p1 + p0; fdiv retimed |
 | lobuf.sp | `lobuf ip in qp qn en ib loip loin loqp loqn vdd vss` | <= 70 | CML to rail-to-rail; each output drives one mixer-switch gate; gate per output retimed on its own falling edge; outputs clamp low when gated |
 
 The mmd_cml clock load, which div2 copies as its Q dummy: each of `ckp`, `ckn` drives the gates of
-`sg13_lv_nmos` totalling W = 8 um, L = 0.13 um (for example two 4 um clock-pair devices).
+`sg13_lv_nmos` totalling W = 8 um, L = 0.13 um (four 2 um clock-pair devices, switching); div2's static Q dummy is
+13 um, which matches the switching load's delay (blocks/div2.sp).
 
 Mixer-switch load (in `pll.sp`, one per LO output): `sg13_lv_nmos W=16u L=0.13u`, gate on the output,
 drain and source to vss.
 
 ## Signal levels
 
-- VCO tank (outp/outn): differential, common mode ~vdd/2, ~0.4-0.5 V peak on each side; div2 takes
-  it DC-coupled.
-- div2 outputs: CML, common mode ~vdd - 0.2 V, >= 0.3 V peak-to-peak on each side, into mmd_cml
-  (I) and lobuf (I and Q).
+- VCO tank (outp/outn): differential, common mode 0.61-0.71 V, >= 0.46 V peak on each side at ss
+  (tuning bench); div2 takes it AC-coupled (architecture section 1: >= 0.4 V peak a side).
+- div2 outputs: CML, common mode ~vdd - 0.23 V, >= 0.4 V peak-to-peak on each side at ss into its
+  real loads, mmd_cml (I) and lobuf (I and Q).
 - Everything from mmd_cml's outputs on, pfd, cp logic, MASH: CMOS 0 / vdd.
 
 ## Frequency plan (at the loop's typical channel)
