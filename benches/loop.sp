@@ -1,14 +1,15 @@
 * MEELO loop bench body: the synthesizer (blocks/pll.sp), its supply, reference, control levels and the
 * MASH RTL in d_cosim. model/loop.py writes each run's deck around it: the corner's header, the cells,
 * benches/tmax.inc, and the parameters
-*   b0..b3 band code, t0..t2 CP trim, vpre preset vtune (its .ic), tref0 first reference edge,
-*   trel release of CP hold and PFD reset (hold and reset before it).
+*   b0..b3 band code, t0..t3 CP trim code, vpre preset vtune (its .ic), tref0 first reference edge,
+*   trel release of the PFD's reset (and of the bench's forcing, which model/loop.py adds).
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 * reference: 75 MHz, 50 % duty, 20 ps edges, first rising edge at tref0
 Vref ref 0 PULSE(0 {vdd} {tref0} 20p 20p {0.5/75e6-20p} {1/75e6})
-* CP hold and PFD reset until trel (10 reference cycles of pre-roll, then the loop)
-Vhold hold 0 PWL(0 {vdd} {trel} {vdd} {trel+20p} 0)
+* the pump's hold is low from the operating point on: its bias runs through the whole pre-roll (R-5);
+* the PFD is held in reset until trel, half a reference period before the first reference edge
+Vhold hold 0 0
 Vrst rst 0 PWL(0 {vdd} {trel} {vdd} {trel+20p} 0)
 Vb0 band0 0 {vdd*b0}
 Vb1 band1 0 {vdd*b1}
@@ -17,6 +18,7 @@ Vb3 band3 0 {vdd*b3}
 Vt0 trim0 0 {vdd*t0}
 Vt1 trim1 0 {vdd*t1}
 Vt2 trim2 0 {vdd*t2}
+Vt3 trim3 0 {vdd*t3}
 Vfast fast 0 0
 Vforce force 0 0
 Vsync sync 0 0

@@ -1,28 +1,34 @@
 #!/usr/bin/env python3
 """MEELO loop bench: the whole synthesizer on transistors, with the MASH RTL in ngspice's d_cosim.
 
-Architecture section 6 and design review DR-1, DR-2, DR-8. Both sessions run the loop deck
+Architecture section 6, design review DR-1, DR-2, DR-8 and R-3, R-5, R-7. One transient of the loop deck
 (benches/loop.sp around blocks/pll.sp) at the corner, with the one TMAX of benches/tmax.inc, from the
-same start: the operating point with every loop-filter node held at the trial vtune (CP in hold, PFD
-in reset, MASH reset) and a 100 mV kick across the tank, released at t = 0.
+operating point with every loop-filter node held at the trial vtune, the divider's latches given a side
+and a 100 mV kick across the tank. The pump's hold is low from the operating point on, so its bias runs
+through the whole pre-roll (R-5); the PFD is in reset and the filter forced until the release.
 
-  A. preset, open loop: the pump's output forced through 1 ohm and vtune through 2 kohm (which keeps
-     the varactor's ripple on C3, as in the loop) from a bench source; after the start-up (28 ns)
-     the LO is measured from the tank's zero crossings over 10 ns, the source is moved (secant, then
-     inverse quadratic steps; the band is stepped if the channel lies outside the window:
-     next_trial), and so on in the same transient until the LO is within 10 ppm of N f_ref.
-  B. the loop: the same deck, every filter node at the preset, vtune and the pump's output forced
-     from the same source until the release. 10 reference cycles of pre-roll in hold with the MASH
-     running; at 9 cycles the transient stops, the
-     bench reads the LO frequency over the settled pre-roll (preset_ppm) and the fdiv edges so far,
-     predicts the fdiv edge after the 10 cycles (last edge + the twin's moduli x T_LO), and places the
-     first reference edge at it + the static offset + 200 ps, with hold and the PFD reset released
-     half a reference period before; then 40 reference cycles.
+  1. Pre-roll and preset, open loop: vtune forced through 2 kohm (which keeps the varactor's ripple on C3,
+     as in the loop), the pump's output and the filter's inner nodes through 1 ohm, from one bench source.
+     After the start-up (28 ns) the LO is measured from the tank's zero crossings over 10 ns, the source
+     moves (secant, then inverse quadratic steps; the band steps if the channel lies outside the window:
+     next_trial), and so on in the same transient until the LO is within 10 ppm of N f_ref. The first
+     guesses are the middle band code and the window's middle; the band step and the slope are then
+     taken from the readings.
+  2. Local slope and trim: K at the preset from VCO + coil + div2 + bias at the corner, vtune +-15 mV
+     about it (model/measure.py; the search's own secant is printed beside it); the pump's trim code is
+     the one whose current, measured at the corner, puts the loop's -3 dB bandwidth nearest 150 kHz with
+     that K and the filter measured at the corner. During the search the code follows the band's secant,
+     so the pump's bias has settled by the step; a change at the end gets TRIM_SETTLE cycles.
+  3. The step: the transient stops, the bench reads the fdiv edges so far, predicts the next ones from the
+     twin's moduli, and places the first reference edge at one of them + the static offset + 200 ps. Only
+     the PFD's reset and the forcing are released, half a reference period before it; then 40 cycles.
 
-Judged (DR-1): no cycle slip, every raw phase error inside +-2 ns, and the phase error less the
-modulator's T_LO * sum(y - F/2^20) (about its mean over the 40 cycles) at the last 4 edges between 0
-and the step. y comes from the d_cosim stream (the P loaded on each fdiv edge); the LO cycles counted in
-each division cycle check P's timing (DR-6) and the twin checks the stream.
+Judged (DR-1, R-3): no cycle slip, every raw phase error inside +-2 ns, and the pull-in follows the
+model: the phase error less the modulator's T_LO * sum(y - F/2^20) (taken about the twin's long-run
+mean) and less the drift of the measured pre-roll frequency falls from the step as the sampled loop of
+model/trajectory.py does (same MASH sequence, same start edge, the measured Icp, filter and local K, the
+same pre-roll frequency), within the trajectory row's 20 %. vtune_error_pct compares vtune, sampled just
+before each reference edge, with the model's (architecture section 5).
 
 Run by signoff as a command bench (reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, works in $SIGNOFF_DIR),
 or by hand: model/loop.py --header H --netlist N --dir D [--behavioural vco,div2,...].
@@ -31,6 +37,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -40,6 +47,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mash  # noqa: E402  bit-exact twin of rtl/mash111.sv
+import measure  # noqa: E402  block measurements at the corner
+import trajectory  # noqa: E402  the sampled loop
 from ngshared import Session, SimulationError, run_in_process  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,34 +58,34 @@ T_REF = 1.0 / F_REF
 LO_CHANNEL = 1897.344e6          # DECT carrier 0 (EU), middle of the 1.87-1.94 GHz range
 STEP = 200e-12                   # the specification's phase step
 CP_OFFSET = 0.0                  # the pump's own static phase offset (mismatch x reset overlap), first cut 0
-PREROLL = 10                     # reference cycles in hold before the step (DR-2)
 CYCLES = 40                      # reference cycles judged
 PPM_TOL = 20.0                   # preset accuracy (DR-2); the search aims at half of it
 WINDOW = (0.35, 0.80)            # vt_lo / vt_hi: the window the band logic keeps vtune in
 RAW_WINDOW = 2e-9                # raw phase-error window (DR-1)
+TRAJECTORY_TOL_PCT = 20.0        # the trajectory row's tolerance (vtune_follows_model)
+BW_TARGET = 150e3                # the loop's -3 dB bandwidth (specification)
+LONG_RUN = 1 << 14               # twin cycles over which the modulator's mean phase is taken
 START = 28e-9                    # tank, div2 and bias settled from the kick (loop bench, tt)
 MEASURE = 10e-9                  # one frequency reading: zero crossings over 10 ns
 R_FORCE_VTUNE = 2e3              # vtune's forcing resistor: >> C3's 15 ohm at f_VCO, tau with C3 ~6 ns
 MOVE = 20e-9                     # settling after vtune moves (3 tau of 2 kohm // 53 kohm with C3);
                                  # a band change waits 3 times as long
+MIN_SLOPE_DV = 0.003             # readings closer than this give no slope (~1 ppm a reading: < 2 %)
+SLOPE_SPAN = 0.06                # readings this far from the preset serve its local slope
 MAX_TRIALS = 16                  # preset readings, by count
+TRIM_SETTLE = 8                  # reference cycles the pump's bias gets after a trim change at the end
 KICK = 0.05                      # +-50 mV across the tank in the operating point
-# Latches with a symmetric operating point get a side in the operating point (DR-2): div2's I and Q
-# outputs as in its running state (benches/div2.sp, tt), and mmd_cml's four CML latches
-# (benches/divider.sp); released at t = 0 with the kick.
-LATCH_IC = {"xpll.ip": 1.26, "xpll.in": 0.90, "xpll.qp": 1.22, "xpll.qn": 0.90,
-            "xpll.xmmd.x0.xp": 1.2, "xpll.xmmd.x0.xn": 0.8, "xpll.xmmd.x0.yp": 1.2, "xpll.xmmd.x0.yn": 0.7,
-            "xpll.xmmd.x0.zp": 0.8, "xpll.xmmd.x0.zn": 1.2, "xpll.xmmd.x0.mp": 0.7, "xpll.xmmd.x0.mn": 1.2}
+LATCH_SWING = 0.4                # latch presets: the load's side at vdd, the other this far below
 MASH_RESET_END = 2.1e-9          # the MASH leaves reset at 2.05 ns; fdiv edges after it clock it
-BAND_TT = 8                      # band that holds the channel at tt (tuning bench, tt): first guess
+BAND_START = 8                   # first guess: the middle of the 16 codes
 BAND_ADDS_CAP = True             # a higher band code adds tank capacitance: lower frequency
-TRIM = 0                         # CP trim code (blocks/cp.sp)
-K_GUESS_PPM_PER_V = 31600.0      # first slope guess: K_VCO ~120 MHz/V at the VCO near the channel (tt)
+TRIM_START = 0                   # trim code until the search has a slope in its band
+K_GUESS_PPM_PER_V = 31600.0      # first slope guess: K_VCO ~120 MHz/V at the VCO
 K_FLOOR_PPM_PER_V = 15800.0      # K_VCO's floor, 60 MHz/V at the VCO (DR-3): the search leaves a band
                                  # toward whose channel the measured slope falls below it
 K_MIN_PPM_PER_V = 3000.0         # least slope the search uses (~11 MHz/V at the VCO): below it the
                                  # varactor is saturated and the channel is the next band's
-BAND_STEP_PPM = 6600.0           # one band step at the LO: ~25 MHz at the VCO (blocks/vco.sp)
+BAND_STEP_PPM = 6600.0           # first guess of one band step at the LO, until the readings give it
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -177,10 +186,70 @@ def inner_nodes(text, name):
     return sorted(nodes - ports - {"0"})
 
 
+def subckt_body(text, name):
+    """(ports, body lines with continuations joined) of a subcircuit, or None."""
+    m = re.search(rf"^\.subckt\s+{name}\s+(.*?)\n(.*?)^\.ends", re.sub(r"\n\+", " ", text), re.I | re.M | re.S)
+    if not m:
+        return None
+    return [t.lower() for t in m.group(1).split() if "=" not in t], m.group(2).splitlines()
+
+
+def instance_of(text, parent, child):
+    """(instance name, connections) of the first instance of child inside parent."""
+    sub = subckt_body(text, parent)
+    if sub:
+        for line in sub[1]:
+            words = [w.lower() for w in line.split() if "=" not in w]
+            if words and words[0][0] == "x" and words[-1] == child.lower():
+                return words[0], words[1:-1]
+    raise RuntimeError(f"no {child} inside {parent}")
+
+
+def loaded_pairs(text, name):
+    """Differential pairs of a CML block's latch nets: nets with a load resistor to vdd, named X + 'p' and
+    X + 'n' (a CMOS stage's PMOS-loaded nets are left to the operating point)."""
+    ports, body = subckt_body(text, name)
+    nets = set()
+    for line in body:
+        plain = [w.lower() for w in line.split() if "=" not in w]
+        if not plain or plain[0][0] != "x":
+            continue
+        model, terms = plain[-1], plain[1:-1]
+        if model in ("rppd", "rsil", "rhigh") and "vdd" in terms[:2]:
+            nets.update(t for t in terms[:2] if t != "vdd")
+    return ports, sorted((n, n[:-1] + "n") for n in nets if n.endswith("p") and n[:-1] + "n" in nets)
+
+
+def node_path(text, chain, net):
+    """The loop deck's name of a net of the last block in chain ([(parent, child), ...] from pll down):
+    mapped up through each instance while it is a port."""
+    insts = [instance_of(text, p, c) for p, c in chain]
+    level, name = len(chain), net
+    while level > 0:
+        ports = subckt_body(text, chain[level - 1][1])[0]
+        if name not in ports:
+            break
+        name = insts[level - 1][1][ports.index(name)]
+        level -= 1
+    return ".".join(["xpll"] + [insts[i][0] for i in range(level)] + [name])
+
+
+def latch_presets(text, vdd):
+    """A side for every CML latch of div2 and mmd_cml, read from the corner's netlist (DR-2): the p net at
+    vdd and the n net LATCH_SWING below, as node names of the loop deck. A latch has no preferred state;
+    the operating point only needs it off its metastable point."""
+    out = {}
+    for chain in ([("pll", "div2")], [("pll", "mmd"), ("mmd", "mmd_cml")]):
+        for pos, neg in loaded_pairs(text, chain[-1][1])[1]:
+            out[node_path(text, chain, pos)] = vdd
+            out[node_path(text, chain, neg)] = vdd - LATCH_SWING
+    return out
+
+
 class Bench:
     """The loop deck at one corner, in one run folder."""
 
-    def __init__(self, header, netlist, workdir, behavioural=(), vdd=1.2):
+    def __init__(self, header, netlist, workdir, behavioural=(), vdd=1.2, temp=27.0, corner="tt"):
         self.header = Path(header).resolve()
         self.workdir = Path(workdir).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
@@ -191,9 +260,12 @@ class Bench:
         self.n_int, self.frac = channel(LO_CHANNEL)
         self.n_mean = self.n_int + self.frac / 2**20
         self.f_target = self.n_mean * F_REF
+        self.corner = measure.Corner(name=corner, header=self.header, netlist=Path(netlist).resolve(),
+                                     dir=self.workdir / "measure", vdd=vdd, temp=temp)
         cells = assemble(Path(netlist).read_text(), self.behavioural, self.n_int, self.frac)
         (self.workdir / "loop_cells.spice").write_text(cells)
-        self.lf_nodes = ["vtune", "cpout"] + [f"xpll.xlf.{n}" for n in inner_nodes(cells, "lf")]
+        self.lf_nodes = [f"xpll.xlf.{n}" for n in inner_nodes(cells, "lf")]
+        self.latch_ic = {} if {"div2", "mmd"} & set(self.behavioural) else latch_presets(cells, vdd)
         if "mmd" in self.behavioural:
             # the behavioural divider carries the MASH (one Icarus d_cosim a simulation)
             subprocess.run(["iverilog", "-g2012", "-s", "mmd_mash_beh", "-o", str(self.workdir / "mmd_mash_beh.vvp"),
@@ -204,32 +276,32 @@ class Bench:
             subprocess.run(["sh", str(ROOT / "tb" / "build_mash_cosim.sh"), str(self.workdir)], check=True)
             (self.workdir / "mash_cosim.inc").write_text(MASH_DECK.format(n_int=self.n_int, frac=self.frac))
 
-    def deck(self, name, band, v, tstop):
-        """A run deck: header, cells, TMAX, parameters, the loop body, the bench's vtune forcing, the
-        start and the transient. The pump's output is forced through 1 ohm and vtune through 2 kohm from
-        vpreset until trel: the source holds the filter's DC while the tank starts, but vtune keeps the
-        ripple that the varactor's current makes on C3 (15 ohm at 3.8 GHz), so the tank runs at the
-        frequency it will have once released."""
+    def deck(self, name, band, trim, v, tstop):
+        """The run deck: header, cells, TMAX, parameters, the loop body, the bench's forcing, the start and
+        the transient. vtune is forced through 2 kohm from vpreset until trel, the pump's output and the
+        filter's inner nodes through 1 ohm: the source holds the filter's DC while the tank starts and
+        while the search moves it, but vtune keeps the ripple that the varactor's current makes on C3
+        (15 ohm at 3.8 GHz), so the tank runs at the frequency it will have once released."""
         p = {f"b{i}": (band >> i) & 1 for i in range(4)}
-        p.update({f"t{i}": (TRIM >> i) & 1 for i in range(3)})
-        p.update(vpre=v, tref0=1.0, trel=1.0)            # no reference edge, hold and reset throughout
-        ic = {n: v for n in self.lf_nodes}
+        p.update({f"t{i}": (trim >> i) & 1 for i in range(4)})
+        p.update(vpre=v, tref0=1.0, trel=1.0)            # no reference edge, reset throughout
+        ic = {n: v for n in ["vtune", "cpout"] + self.lf_nodes}
         ic.update({"xpll.tp": 0.6 + KICK, "xpll.tn": 0.6 - KICK})
-        ic.update({n: val for n, val in LATCH_IC.items()
-                   if not ("div2" in self.behavioural and n.startswith("xpll.") and n.count(".") == 1)
-                   and not ("mmd" in self.behavioural and n.startswith("xpll.xmmd."))})
+        ic.update(self.latch_ic)
+        force = ["* bench: vtune, the pump's output and the filter's inner nodes forced from vpreset until trel",
+                 f"Vpreset vpreset 0 {v:.9g}",
+                 "Vpctl pctl 0 PWL(0 1 {trel} 1 {trel+20p} 0)",
+                 "Sforce0 vtune vpr0 pctl 0 swpreset",
+                 f"Rforce0 vpr0 vpreset {R_FORCE_VTUNE:g}",
+                 "Sforce1 cpout vpreset pctl 0 swpreset"]
+        force += [f"Sforce{i + 2} {n} vpreset pctl 0 swpreset" for i, n in enumerate(self.lf_nodes)]
         lines = [f"* MEELO loop bench, {name}",
                  f".include {self.header}",
                  f".include {self.workdir / 'loop_cells.spice'}",
                  f".include {ROOT / 'benches' / 'tmax.inc'}",
                  ".param " + " ".join(f"{k}={val:.12g}" for k, val in p.items()),
                  f".include {ROOT / 'benches' / 'loop.sp'}",
-                 "* bench: vtune and the pump's output forced from vpreset until trel",
-                 f"Vpreset vpreset 0 {v:.9g}",
-                 "Vpctl pctl 0 PWL(0 1 {trel} 1 {trel+20p} 0)",
-                 "Spreset1 vtune vpr1 pctl 0 swpreset",
-                 f"Rpreset1 vpr1 vpreset {R_FORCE_VTUNE:g}",
-                 "Spreset2 cpout vpreset pctl 0 swpreset",
+                 *force,
                  ".model swpreset sw vt=0.5 vh=0.05 ron=1 roff=1e13",
                  ".ic " + " ".join(f"v({n})={val:.9g}" for n, val in ic.items()),
                  ".save " + " ".join(SAVE),
@@ -249,15 +321,25 @@ def twin_moduli(bench, m0, n):
     return 16 + np.array(ps[m0 - 1: m0 - 1 + n])   # ps[m-1] = P loaded on edge m
 
 
+def modulator_phase(bench, moduli):
+    """sum_{j<k} (N_j - N) in LO cycles, k = 0 .. len(moduli): the modulator's phase at each edge."""
+    return np.concatenate([[0.0], np.cumsum(np.asarray(moduli) - bench.n_mean)])
+
+
+def long_run_mean(bench, m0):
+    """The modulator's mean phase about its phase at edge m0, over LONG_RUN cycles of the twin (LO
+    cycles): the phase the locked loop holds, since a 150 kHz loop averages over hundreds of cycles."""
+    return float(np.mean(modulator_phase(bench, twin_moduli(bench, m0, LONG_RUN))[:LONG_RUN]))
+
+
 def static_offset(bench, m0):
     """The reference-to-fdiv offset that the locked loop holds at the first judged edge: the pump's own
-    offset, plus the modulator's mean phase over the judged cycles about its phase at that edge
-    (T_LO * mean_k sum_{j<k} (N_j - N)), since in lock the pump's mean charge is zero."""
-    s = np.concatenate([[0.0], np.cumsum(twin_moduli(bench, m0, CYCLES) - bench.n_mean)])[:CYCLES]
-    return CP_OFFSET + T_REF / bench.n_mean * float(np.mean(s))
+    offset plus the modulator's long-run mean phase about its phase at that edge (in lock the pump's
+    mean charge is zero)."""
+    return CP_OFFSET + T_REF / bench.n_mean * long_run_mean(bench, m0)
 
 
-# ---------------------------------------------------------------- session A: the preset
+# ---------------------------------------------------------------- the preset search
 
 def inverse_quadratic(points):
     """vtune at which the quadratic through three (vtune, ppm) readings, taken as vtune(ppm), gives
@@ -269,7 +351,7 @@ def inverse_quadratic(points):
             + v2 * p0 * p1 / ((p2 - p0) * (p2 - p1)))
 
 
-def next_trial(readings, k_ppm):
+def next_trial(readings, k_ppm, band_step_ppm=BAND_STEP_PPM):
     """The preset search's next trial from its readings (band, vtune, LO, ppm), the last one being
     the current: returns (band, vtune, settle, slope in ppm/V).
 
@@ -279,7 +361,8 @@ def next_trial(readings, k_ppm):
     the channel lies outside the band's window, or further on where the measured slope has fallen
     below K_VCO's floor (the MOS varactor's top, where the loop's gain would be a fraction of its
     design value), the band steps toward it, by as many steps as the
-    offset holds, and the search restarts at the vtune that the band step (BAND_STEP_PPM a step) and
+    offset holds, and the search restarts at the vtune that the band step (band_step_ppm: measured once
+    the search has changed band, BAND_STEP_PPM before) and
     the slope predict, kept 50 mV inside the window, on the slope guess again; a band change waits
     three times as long. A band is entered at most twice (so two bands can't take turns until the
     trial count runs out; beyond that the band's window edge is taken), and a band entered the second
@@ -309,7 +392,7 @@ def next_trial(readings, k_ppm):
     # next band, as the band logic's vt_hi / vt_lo step would leave it (0.763 V at ss, benches/cp.sp)
     if WINDOW[0] <= v_next <= WINDOW[1] and not (flat and (v_next - v) * (v - same[-2][0]) > 0):
         return band, v_next, MOVE, k_ppm
-    steps = max(1, int(round(abs(v_next - v) * abs(k_ppm) / BAND_STEP_PPM)))
+    steps = max(1, int(round(abs(v_next - v) * abs(k_ppm) / band_step_ppm)))
     higher_f = (v_next > v) == (k_ppm > 0)
     new = band + ((-steps if higher_f else steps) if BAND_ADDS_CAP else (steps if higher_f else -steps))
     if entries.get(new, 0) > 1:
@@ -317,84 +400,141 @@ def next_trial(readings, k_ppm):
         return band, min(max(v_next, WINDOW[0]), WINDOW[1]), MOVE, k_ppm
     if not 0 <= new <= 15:
         raise SimulationError("no band holds the channel within the tuning window")
-    p_new = p + steps * BAND_STEP_PPM * (1 if higher_f else -1)
+    p_new = p + steps * band_step_ppm * (1 if higher_f else -1)
     v_new = min(max(v - p_new / k_ppm, WINDOW[0] + 0.05), WINDOW[1] - 0.05)
     return new, v_new, 3 * MOVE, K_GUESS_PPM_PER_V
 
 
-def preset(bench, band):
-    """The search on the forced vtune in one open-loop transient. Returns band, vtune, ppm, readings."""
-    v = sum(WINDOW) / 2
-    deck = bench.deck("preset", band, v, START + MAX_TRIALS * (3 * MOVE + MEASURE))   # the longest search
-    s = Session(bench.workdir, "preset.log")
-    s.load(deck)
-    readings = []
+def local_slope(readings, band, v):
+    """The LO's slope in ppm/V at vtune v in band, from the search's readings there (the latest at each
+    vtune): the secant from the reading at v to the nearest one at least MIN_SLOPE_DV and at most
+    SLOPE_SPAN away; None if there is none. A reading taken 20 ns after a move of dv lags it by ~2.5 %
+    of dv (3.7 time constants), so the secant reads up to ~2.5 % low."""
+    latest = {}
+    for rb, rv, _, rp in readings:
+        if rb == band:
+            latest[round(rv, 6)] = rp
+    here = latest.get(round(v, 6))
+    others = sorted((x for x in latest if MIN_SLOPE_DV <= abs(x - v) <= SLOPE_SPAN), key=lambda x: abs(x - v))
+    if here is None or not others:
+        return None
+    return float((latest[others[0]] - here) / (others[0] - v))
+
+
+def choose_trim(bench, k_ppm, icp_by_code, filt):
+    """The trim code whose measured Icp puts the loop's -3 dB bandwidth nearest BW_TARGET with the local
+    slope k_ppm (ppm/V at the LO) and the filter measured at the corner (DR-4, R-1)."""
+    icp = trajectory.icp_for_bandwidth(k_ppm * 1e-6 * bench.f_target, bench.n_mean, filt, BW_TARGET)
+    return min(icp_by_code, key=lambda code: abs(math.log(icp_by_code[code] / icp)))
+
+
+def set_trim(s, bench, code):
+    for i in range(4):
+        s.command(f"alter vt{i} dc = {bench.vdd * ((code >> i) & 1):.6g}")
+
+
+def read_lo(s, bench, t0, t1):
+    f = lo_frequency(s.vec("time"), s.vec("v(xpll.tp)") - s.vec("v(xpll.tn)"), t0, t1)
+    return f, (f / bench.f_target - 1) * 1e6
+
+
+def loop_session(bench, icp_by_code, filt):
+    """The one transient: pre-roll with the preset search, the trim, the step and the 40 cycles."""
+    band, trim, v = BAND_START, TRIM_START, sum(WINDOW) / 2
+    t_max = (START + MEASURE + (MAX_TRIALS + 2) * (3 * MOVE + MEASURE) + TRIM_SETTLE * T_REF
+             + (CYCLES + 3) * T_REF)
+    s = Session(bench.workdir, "loop.log")
+    s.load(bench.deck("loop", band, trim, v, t_max))
+    readings, t_trim = [], None                        # t_trim: the last trim change
     t_end = START + MEASURE
     s.run_to(t_end)
-    k_ppm = K_GUESS_PPM_PER_V
-    while True:
-        f = lo_frequency(s.vec("time"), s.vec("v(xpll.tp)") - s.vec("v(xpll.tn)"), t_end - MEASURE, t_end)
-        p = (f / bench.f_target - 1) * 1e6
+    k_ppm, band_step = K_GUESS_PPM_PER_V, BAND_STEP_PPM
+
+    def reading(v):
+        f, p = read_lo(s, bench, t_end - MEASURE, t_end)
         readings.append((band, v, f, p))
         print(f"# preset reading: band {band}, vtune {v:.5f} V, LO {f/1e9:.6f} GHz, {p:+.1f} ppm", flush=True)
+        return p
+
+    def move(v_new, band_new, settle):
+        nonlocal t_end, band
+        if band_new != band:
+            band = band_new
+            for i in range(4):
+                s.command(f"alter vb{i} dc = {bench.vdd * ((band >> i) & 1):.6g}")
+        s.command(f"alter vpreset dc = {v_new:.9g}")
+        t_end += settle + MEASURE
+        s.run_to(t_end, resume=True)
+
+    while True:
+        p = reading(v)
+        if len(readings) > 1 and readings[-2][0] != band:        # the band step, as measured
+            b0, v0, _, p0 = readings[-2]
+            step = abs(p - (p0 + k_old * (v - v0))) / abs(band - b0)
+            band_step = step if step > 0.2 * BAND_STEP_PPM else band_step
+        k_loc = local_slope(readings, band, v)
+        if k_loc is not None and k_loc > 0:                      # the trim follows the band's slope
+            code = choose_trim(bench, k_loc, icp_by_code, filt)
+            if code != trim:
+                trim, t_trim = code, t_end
+                set_trim(s, bench, trim)
         if abs(p) <= PPM_TOL / 2:
             break
         if len(readings) >= MAX_TRIALS:
             raise SimulationError(f"preset search did not reach {PPM_TOL/2} ppm in {MAX_TRIALS} readings")
-        band_next, v, settle, k_ppm = next_trial(readings, k_ppm)
-        if band_next != band:
-            band = band_next
-            for i in range(4):
-                s.command(f"alter vb{i} dc = {bench.vdd * ((band >> i) & 1):.6g}")
-        s.command(f"alter vpreset dc = {v:.9g}")
-        t_end += settle + MEASURE
+        k_old = local_slope(readings, band, v) or k_ppm
+        band_next, v, settle, k_ppm = next_trial(readings, k_ppm, band_step)
+        move(v, band_next, settle)
+    k_search = local_slope(readings, band, v)
+    t_search = t_end
+    # the local slope at the preset for the trim and the model: VCO + coil + div2 + bias at the corner,
+    # vtune +-15 mV about the preset (model/measure.py), the search's secant printed beside it
+    k_vco = measure.kvco_local(bench.corner, band, v)
+    k_ppm = k_vco / 2 / bench.f_target * 1e6
+    code = choose_trim(bench, k_ppm, icp_by_code, filt)
+    if code != trim:
+        trim, t_trim = code, t_end
+        set_trim(s, bench, trim)
+    if t_trim is not None and t_end - t_trim < TRIM_SETTLE * T_REF:   # the pump's bias follows a late change
+        t_end = t_trim + TRIM_SETTLE * T_REF
         s.run_to(t_end, resume=True)
-    s.close()
-    return band, v, p, readings
-
-
-# ---------------------------------------------------------------- session B: the loop
-
-def closed_loop(bench, band, v):
-    """The 10-cycle pre-roll, the step placed from the predicted fdiv edge, and the 40 cycles."""
-    deck = bench.deck("loop", band, v, PREROLL * T_REF + (CYCLES + 1) * T_REF)
-    s = Session(bench.workdir, "loop.log")
-    s.load(deck)
-    t_stop = (PREROLL - 1) * T_REF
-    s.run_to(t_stop)
+    # the step: fdiv edges so far, the next ones predicted from the twin's moduli at the last reading's LO
     t = s.vec("time")
-    tank = s.vec("v(xpll.tp)") - s.vec("v(xpll.tn)")
-    f_lo = lo_frequency(t, tank, START + 10e-9, t_stop)
-    drift = [(a, (lo_frequency(t, tank, a, a + 20e-9) / bench.f_target - 1) * 1e6)
-             for a in np.arange(START, t_stop - 20e-9, 20e-9)]
     edges = crossings(t, s.vec("v(fdiv)"), bench.vdd / 2)
     edges = edges[edges > MASH_RESET_END]
+    common = dict(band=band, vpre=v, trim=trim, k_ppm=k_ppm, k_search=k_search, readings=readings, t_search=t_search,
+                  trim_settle=None if t_trim is None else t_end - t_trim, edges=len(edges), band_step=band_step)
     if not len(edges):
-        # the divider is stalled: the loop can't close, and the verdict says so (main prints locked = 0)
-        s.close()
-        return dict(stalled=True, f_lo=f_lo, drift=drift, edges=0)
+        s.close()          # the divider is stalled: the loop can't close, and the verdict says so
+        return dict(common, stalled=True)
+    f_lo = readings[-1][2]
     m_last = len(edges)
-    t_pred = edges[-1] + np.concatenate([[0.0], np.cumsum(twin_moduli(bench, m_last, 4))]) / f_lo
-    i0 = int(np.nonzero(t_pred > PREROLL * T_REF)[0][0])
-    m0 = m_last + i0                                   # the MASH edge that starts the judged cycles
-    offset = static_offset(bench, m0)
-    t_first = t_pred[i0] + offset + STEP
-    t_rel = t_first - T_REF / 2
-    if t_rel <= t_stop:
-        raise SimulationError("the release would fall before the transient's stop")
+    t_pred = edges[-1] + np.concatenate([[0.0], np.cumsum(twin_moduli(bench, m_last, 8))]) / f_lo
+    for i0 in range(1, len(t_pred)):
+        m0 = m_last + i0                                 # the MASH edge that starts the judged cycles
+        offset = static_offset(bench, m0)
+        t_first = t_pred[i0] + offset + STEP
+        t_rel = t_first - T_REF / 2
+        if t_rel > t_end + 1e-9:
+            break
+    else:
+        raise SimulationError("no fdiv edge to place the step on")
     vdd = bench.vdd
     s.command(f"alter @vref[pulse] = [ 0 {vdd} {t_first - 10e-12:.12g} 20p 20p {T_REF/2 - 20e-12:.12g} {T_REF:.12g} ]")
-    for src in ("vhold", "vrst"):
-        s.command(f"alter @{src}[pwl] = [ 0 {vdd} {t_rel:.12g} {vdd} {t_rel + 20e-12:.12g} 0 ]")
+    s.command(f"alter @vrst[pwl] = [ 0 {vdd} {t_rel:.12g} {vdd} {t_rel + 20e-12:.12g} 0 ]")
     s.command(f"alter @vpctl[pwl] = [ 0 1 {t_rel:.12g} 1 {t_rel + 20e-12:.12g} 0 ]")
     tstop = t_first + (CYCLES - 1) * T_REF + 0.4 * T_REF
     s.run_to(tstop, resume=True)
     raw = {name: s.vec(name) for name in ["time"] + SAVE}
     s.close()
-    np.savez_compressed(bench.workdir / "loop_vectors.npz", **{k.replace("/", "_"): v for k, v in raw.items()})
-    return dict(raw=raw, t_first=t_first, m0=m0, offset=offset, f_lo=f_lo, t_pred=t_pred[i0], drift=drift,
-                edges=m_last, stalled=False)
+    # the pre-roll's LO: from the last reading's start to the release, vtune still forced
+    f_pre = lo_frequency(raw["time"], raw["v(xpll.tp)"] - raw["v(xpll.tn)"], t_search - MEASURE, t_rel)
+    np.savez_compressed(bench.workdir / "loop_vectors.npz", **{k.replace("/", "_"): x for k, x in raw.items()})
+    return dict(common, stalled=False, raw=raw, t_first=t_first, t_rel=t_rel, m0=m0, offset=offset,
+                f_pre=f_pre, t_pred=t_pred[i0])
 
+
+# ---------------------------------------------------------------- the verdict
 
 def p_stream(raw, vdd, edges):
     """P from the d_cosim stream, read 1 ns after each given fdiv edge: the P loaded on that edge
@@ -404,9 +544,24 @@ def p_stream(raw, vdd, edges):
     return sum(b.astype(int) << i for i, b in enumerate(bits))
 
 
-def judge(bench, run):
-    """Phase errors, the modulator's correction, the verdict and the diagnostics."""
+def sample_vtune(t, vtune, t_ref, f_lo):
+    """vtune just before each reference edge: its mean over the SAMPLE_VCO_PERIODS VCO periods that end
+    SAMPLE_GAP before the edge (its ripple from the varactor is ~4 mV peak-to-peak at f_VCO)."""
+    win = trajectory.SAMPLE_VCO_PERIODS * 0.5 / f_lo
+    return np.array([np.mean(vtune[(t > tr - trajectory.SAMPLE_GAP - win) & (t <= tr - trajectory.SAMPLE_GAP)])
+                     for tr in t_ref])
+
+
+def pull_in(corrected, drift):
+    """The loop's pull-in: the corrected error at the first edge less its mean over the last 4, each
+    less the pre-roll frequency's drift."""
+    return corrected[0] - float(np.mean(corrected[-4:] - drift[-4:]))
+
+
+def judge(bench, run, params):
+    """Phase errors, the modulator's correction, the model's trajectory, the verdict and the diagnostics."""
     raw, vdd, t = run["raw"], bench.vdd, run["raw"]["time"]
+    t_lo = T_REF / bench.n_mean
     t_ref = run["t_first"] + T_REF * np.arange(CYCLES)
     fd = crossings(t, raw["v(fdiv)"], vdd / 2)
     nearest = [int(np.argmin(np.abs(fd - tr))) for tr in t_ref]
@@ -422,21 +577,41 @@ def judge(bench, run):
     p_loaded = p_stream(raw, vdd, fd_k)
     y = 16 + p_loaded[:-1] - bench.n_int
     p_timing_ok = bool(np.array_equal(counted, 16 + p_loaded[:-1]))
-    twin_ok = bool(np.array_equal(16 + p_loaded, twin_moduli(bench, run["m0"], len(p_loaded))))
-    # the modulator's phase T_LO * sum_{j<k} (y_j - F/2^20), taken about its mean over the judged cycles
+    moduli = twin_moduli(bench, run["m0"], CYCLES + 1)
+    twin_ok = bool(np.array_equal(16 + p_loaded, moduli[:len(p_loaded)]))
+    # the modulator's phase T_LO * sum_{j<k} (y_j - F/2^20), about the twin's long-run mean
+    s_bar = long_run_mean(bench, run["m0"])
     s = np.concatenate([[0.0], np.cumsum(y - bench.frac / 2**20)])[:CYCLES]
     s = np.pad(s, (0, CYCLES - len(s)), mode="edge")
-    corrected = errors + T_REF / bench.n_mean * (s - np.mean(s))
-    last = corrected[-4:]
-    locked = (not slip) and bool(np.all(np.abs(errors) <= RAW_WINDOW)) and bool(np.all((last >= 0) & (last <= STEP)))
-    # vtune just before each reference edge, averaged over 4 VCO periods (its ripple from the varactor
-    # is ~4 mV peak-to-peak at f_VCO)
-    t_vco = 0.5 / bench.f_target
-    vtune = np.array([np.mean(raw["v(vtune)"][(t > tr - 0.1e-9 - 4 * t_vco) & (t <= tr - 0.1e-9)]) for tr in t_ref])
+    corrected = errors + t_lo * (s - s_bar)
+    # the drift of the pre-roll frequency: the error grows T_REF * (f_pre / f_target - 1) a cycle
+    drift = T_REF * (run["f_pre"] / bench.f_target - 1) * np.arange(CYCLES)
+    # the model from the same start edge (edge m0 as simulated), the same release and reference edges
+    t_fd0 = fd[int(np.argmin(np.abs(fd - run["t_pred"])))]
+    model = trajectory.simulate(params, moduli, run["t_first"], t_fd0, run["t_rel"], CYCLES, t_ref=t_ref)
+    s_model = modulator_phase(bench, moduli)[:CYCLES]
+    corrected_model = model["errors"] + t_lo * (s_model - s_bar)
+    pullin, pullin_model = pull_in(corrected, drift), pull_in(corrected_model, drift)
+    pullin_error = 100 * abs(pullin - pullin_model) / pullin_model if pullin_model > 0 else math.inf
+    vtune = sample_vtune(t, raw["v(vtune)"], t_ref, run["f_pre"])
+    v_model = model["vtune"]
+    swing = float(np.max(np.abs(v_model - v_model[0])))
+    vtune_error = 100 * float(np.max(np.abs(vtune - v_model))) / swing if swing > 0 else math.inf
+    locked = ((not slip) and bool(np.all(np.abs(errors) <= RAW_WINDOW))
+              and pullin_error <= TRAJECTORY_TOL_PCT)
     sel = (t >= t_ref[0]) & (t <= t_ref[-1])
     power = -np.trapezoid(raw["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd
-    return dict(locked=int(locked), errors=errors, corrected=corrected, vtune=vtune, power_mw=power * 1e3,
-                p_timing_ok=p_timing_ok, twin_ok=twin_ok, y=y, slip=slip, fdiv=fd)
+    return dict(locked=int(locked), errors=errors, corrected=corrected, corrected_model=corrected_model,
+                vtune=vtune, vtune_model=v_model, vtune_error_pct=vtune_error, pullin=pullin,
+                pullin_model=pullin_model, pullin_error_pct=pullin_error, drift=drift, power_mw=power * 1e3,
+                p_timing_ok=p_timing_ok, twin_ok=twin_ok, y=y, slip=slip, fdiv=fd, t_fd0=t_fd0)
+
+
+def cpu_minutes():
+    """CPU time of this bench: its own process and every child it waited for (the simulation processes,
+    the measurement decks, the RTL's compile)."""
+    a, b = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime) / 60
 
 
 def main():
@@ -445,49 +620,75 @@ def main():
     ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     ap.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    ap.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--behavioural", default="", help="blocks replaced by benches/behavioural stand-ins")
     a = ap.parse_args()
     if not (a.header and a.netlist and a.dir):
         ap.error("needs $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR (or --header, --netlist, --dir)")
     wall = time.time()
-    bench = Bench(a.header, a.netlist, a.dir, [b for b in a.behavioural.split(",") if b], a.vdd)
+    bench = Bench(a.header, a.netlist, a.dir, [b for b in a.behavioural.split(",") if b], a.vdd, a.temp, a.corner)
+    c = bench.corner
+    # the pump at every trim code and the filter, measured at the corner (model/measure.py)
+    icp_by_code = {code: measure.pump_current(c, code) for code in range(2 ** len(c.trim_ports()))}
+    filt = {k: float(x) for k, x in measure.filter_values(c).items() if k != "fit_rms"}
+    for code, icp in icp_by_code.items():
+        print(f"# pump code {code}: {icp*1e6:.2f} uA at 0.575 V")
+    print("# filter at the corner: " + ", ".join(f"{k} {x:.4g}" for k, x in filt.items()))
 
-    band, vpre, ppm_a, readings = run_in_process(preset, bench, BAND_TT)
-    t_a = time.time() - wall
-    run = run_in_process(closed_loop, bench, band, vpre)
-    ppm_b = (run["f_lo"] / bench.f_target - 1) * 1e6
-    for t0, ppm in run["drift"]:
-        print(f"# pre-roll LO from {t0*1e9:.0f} ns over 20 ns: {ppm:+.1f} ppm")
-    print(f"band = {band}")
-    print(f"vpreset_v = {vpre:.5f}")
-    print(f"preset_search_ppm = {ppm_a:.2f}")
-    print(f"preset_ppm = {ppm_b:.2f}")
+    run = run_in_process(loop_session, bench, icp_by_code, filt)
+    k_lo = run["k_ppm"] * 1e-6 * bench.f_target                       # Hz/V at the LO
+    print(f"band = {run['band']}")
+    print(f"vpreset_v = {run['vpre']:.5f}")
+    print(f"preset_search_ppm = {run['readings'][-1][3]:.2f}")
+    print(f"preset_readings = {len(run['readings'])}")
+    print(f"band_step_ppm = {run['band_step']:.0f}")
+    print(f"kvco_local_mhz_per_v = {2 * k_lo / 1e6:.2f}")
+    if run["k_search"] is not None:
+        print(f"kvco_search_mhz_per_v = {2 * run['k_search'] * 1e-6 * bench.f_target / 1e6:.2f}")
+    print(f"trim = {run['trim']}")
+    if run["trim_settle"] is not None:
+        print(f"trim_settle_ns = {run['trim_settle']*1e9:.1f}")
     print(f"fdiv_edges_preroll = {run['edges']}")
     if run["stalled"]:
-        print("# the divider gave no fdiv edge in the 9-cycle pre-roll: no step is placed, the loop can't close")
+        print("# the divider gave no fdiv edge in the pre-roll: no step is placed, the loop can't close")
         locked = 0
     else:
-        r = judge(bench, run)
+        icp = measure.pump_current(c, run["trim"], vout=run["vpre"])
+        params = trajectory.LoopParams(icp=icp, k_lo=k_lo, f0=run["f_pre"], v0=run["vpre"], **filt)
+        r = judge(bench, run, params)
         fd = r["fdiv"]
-        pred_err = fd[np.argmin(np.abs(fd - run["t_pred"]))] - run["t_pred"]
+        pred_err = r["t_fd0"] - run["t_pred"]
         with (Path(a.dir) / "lock_trace.csv").open("w") as out:
-            out.write("cycle,raw_ps,corrected_ps,vtune_v,y\n")
+            out.write("cycle,raw_ps,corrected_ps,model_corrected_ps,drift_ps,vtune_v,model_vtune_v,y\n")
             for k in range(CYCLES):
                 yk = r["y"][k] if k < len(r["y"]) else ""
-                out.write(f"{k},{r['errors'][k]*1e12:.3f},{r['corrected'][k]*1e12:.3f},{r['vtune'][k]:.6f},{yk}\n")
+                out.write(f"{k},{r['errors'][k]*1e12:.3f},{r['corrected'][k]*1e12:.3f},"
+                          f"{r['corrected_model'][k]*1e12:.3f},{r['drift'][k]*1e12:.3f},"
+                          f"{r['vtune'][k]:.6f},{r['vtune_model'][k]:.6f},{yk}\n")
+        print(f"icp_ua = {icp*1e6:.3f}")
+        print(f"bw_model_khz = {trajectory.bandwidth(icp, k_lo, bench.n_mean, filt)/1e3:.1f}")
+        print(f"preset_ppm = {(run['f_pre'] / bench.f_target - 1) * 1e6:.2f}")
         print(f"step_ps = {r['corrected'][0]*1e12:.2f}")
         print(f"step_raw_ps = {r['errors'][0]*1e12:.2f}")
         print(f"static_offset_ps = {run['offset']*1e12:.2f}")
         print(f"edge_prediction_ps = {pred_err*1e12:.2f}")
         print(f"raw_max_ps = {np.max(np.abs(r['errors']))*1e12:.2f}")
         print(f"corrected_last_ps = {r['corrected'][-1]*1e12:.2f}")
+        print(f"drift_last_ps = {r['drift'][-1]*1e12:.2f}")
+        print(f"pullin_ps = {r['pullin']*1e12:.2f}")
+        print(f"pullin_model_ps = {r['pullin_model']*1e12:.2f}")
+        print(f"pullin_error_pct = {r['pullin_error_pct']:.1f}")
+        print(f"vtune_swing_model_mv = {1e3*np.max(np.abs(r['vtune_model'] - r['vtune_model'][0])):.3f}")
+        print(f"vtune_error_pct = {r['vtune_error_pct']:.1f}")
         print(f"p_timing_ok = {int(r['p_timing_ok'])}")
         print(f"mash_twin_ok = {int(r['twin_ok'])}")
         print(f"power_mw = {r['power_mw']:.3f}")
         locked = r["locked"]
     print(f"tmax_ps = {tmax_seconds()*1e12:.3f}")
-    print(f"preset_s = {t_a:.0f}")
+    print(f"search_ns = {run['t_search']*1e9:.0f}")
     print(f"wall_s = {time.time()-wall:.0f}")
+    print(f"cpu_min = {cpu_minutes():.1f}")
     print(f"locked = {locked}")
     return 0
 

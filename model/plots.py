@@ -2,7 +2,8 @@
 """Plots for docs/plots from the last bench runs at a corner (make plots CORNER=tt).
 
   tuning_<corner>.png  LO against vtune for every band, from the tuning bench's run log
-  lock_<corner>.png    corrected phase error and vtune over the 40 cycles, from the loop bench's trace
+  lock_<corner>.png    corrected phase error and vtune over the 40 cycles against the model, from the
+                       loop bench's trace
 """
 import argparse
 import csv
@@ -51,17 +52,23 @@ def lock(corner, out, trace=None, run="loop bench"):
     trace = Path(trace) if trace else RUNS / "meelo.sim.loop" / "spec" / "loop" / corner / "lock_trace.csv"
     rows = list(csv.DictReader(trace.open()))
     k = [int(r["cycle"]) for r in rows]
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=90, sharex=True)
-    a1.plot(k, [float(r["raw_ps"]) for r in rows], ".", color="0.6", label="raw")
-    a1.plot(k, [float(r["corrected_ps"]) for r in rows], "o-", ms=3, label="less T_LO*sum(y - F/2^20)")
+    col = lambda name: [float(r[name]) for r in rows]  # noqa: E731
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.8), dpi=90, sharex=True)
+    a1.plot(k, col("raw_ps"), ".", color="0.6", label="raw")
+    a1.plot(k, [c - d for c, d in zip(col("corrected_ps"), col("drift_ps"))], "o-", ms=3,
+            label="transistors, less T_LO*sum(y - F/2^20) and the pre-roll drift")
+    a1.plot(k, [c - d for c, d in zip(col("model_corrected_ps"), col("drift_ps"))], "--", color="C3",
+            label="model (model/trajectory.py)")
     a1.axhline(200, ls=":", color="k", lw=0.8)
     a1.axhline(0, color="k", lw=0.5)
     a1.set_ylabel("phase error (ps)")
-    a1.legend(fontsize=7)
+    a1.legend(fontsize=6)
     a1.set_title(f"MEELO loop on transistors, 200 ps step, {corner}\n({run})", fontsize=10)
-    a2.plot(k, [1e3 * float(r["vtune_v"]) for r in rows], "o-", ms=3)
+    a2.plot(k, [1e3 * v for v in col("vtune_v")], "o-", ms=3, label="transistors")
+    a2.plot(k, [1e3 * v for v in col("model_vtune_v")], "--", color="C3", label="model")
     a2.set_ylabel("vtune (mV)")
     a2.set_xlabel("reference cycle after the step")
+    a2.legend(fontsize=6)
     for a in (a1, a2):
         a.grid(alpha=0.3)
     fig.tight_layout()

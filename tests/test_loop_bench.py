@@ -1,6 +1,8 @@
-"""The loop bench's own arithmetic (model/loop.py) on waveforms made here with known answers:
-channel words, zero crossings, the LO frequency fit, the filter's preset nodes, the modulator's
-moduli and offset, and the lock verdict (DR-1, DR-2, DR-6)."""
+"""The loop bench's own arithmetic (model/loop.py, model/trajectory.py) on waveforms made here with known
+answers: channel words, zero crossings, the LO frequency fit, the filter's preset nodes, the latch presets,
+the modulator's moduli and offset, the sampled loop, and the lock verdict (DR-1, DR-2, DR-6, R-3): a loop
+that is its model locks; a dead loop and a half-gain loop do not."""
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -50,54 +52,138 @@ def test_twin_moduli_follow_p():
     assert list(n) == [16 + p for p in ps[:20]]     # the P loaded on edge m sets the cycle it starts
 
 
-def synthetic_run(ppm=-10.0, drop_edge=None, extra_ps=0.0):
-    """A loop run whose VCO holds a fixed frequency (ppm off N f_ref) and whose divider counts the
-    twin's moduli: the phase error less the modulator's phase starts at the step and drifts."""
+FILTER = dict(r1=14.0e3, c1=560e-12, c2=28e-12, r3=53e3, c3=2.8e-12)   # the first cut (blocks/lf.sp)
+
+
+def loop_params(icp=21.2e-6, ppm=0.0, k_vco=120e6):
     b = FakeBench()
-    f_lo = b.f_target * (1 + ppm * 1e-6)
-    m0 = 12
-    n = loop.twin_moduli(b, m0, loop.CYCLES + 2)
-    lo_index = np.concatenate([[0], np.cumsum(n)])
-    t0 = 20e-9
-    fd = t0 + lo_index / f_lo
-    offset = loop.static_offset(b, m0)
-    t_first = fd[0] + offset + loop.STEP + extra_ps * 1e-12
-    t = np.arange(0, t_first + loop.CYCLES * loop.T_REF, 5e-12)
-    lo = np.sin(2 * np.pi * f_lo * (t - t0) - 0.5)
-    edges = np.delete(fd, drop_edge) if drop_edge is not None else fd
-    last = np.searchsorted(edges, t, side="right") - 1
-    since = t - edges[np.clip(last, 0, None)]
-    nxt = edges[np.clip(last + 1, 0, len(edges) - 1)]
-    rise_next = np.clip((t - nxt) / 30e-12 + 0.5, 0, 1)      # 30 ps rising edges centred on the edges
-    rise_last = np.clip(since / 30e-12 + 0.5, 0, 1)
-    fdiv = b.vdd * np.maximum(rise_next, np.where((last >= 0) & (since < 5e-9), rise_last, 0.0))
-    # the P loaded on edge j (n[j] - 16) leaves 185 ps after it and holds to 185 ps after edge j+1
-    loaded = np.searchsorted(edges + 0.185e-9, t, side="right") - 1
-    p_value = np.where(loaded >= 0, n[np.clip(loaded, 0, len(n) - 1)] - 16, n[0] - 16)
+    return loop.trajectory.LoopParams(icp=icp, k_lo=k_vco / 2, f0=b.f_target * (1 + ppm * 1e-6), v0=0.49,
+                                      **FILTER)
+
+
+def made_run(fd, moduli, m0, vt_times, vt_values, f_pre, t_first, t_rel):
+    """Waveforms of a loop run with the given fdiv edges (edge m0 first), the moduli of the cycles they
+    start, and vtune through the given points: the LO's rising edges spread evenly over each division
+    cycle (so each cycle counts its modulus), the P loaded on edge j held from 185 ps after it to 185 ps
+    after the next, 30 ps fdiv edges."""
+    b = FakeBench()
+    t = np.arange(t_rel - 2e-9, fd[-1] + 3e-9, 5e-12)
+    lo_edges = np.concatenate([fd[j] + (np.arange(moduli[j]) + 0.5) * (fd[j + 1] - fd[j]) / moduli[j]
+                               for j in range(len(fd) - 1)])
+    phase = np.interp(t, lo_edges, np.arange(len(lo_edges)), left=-0.25, right=len(lo_edges) - 0.75)
+    lo = np.sin(2 * np.pi * phase)
+    fdiv = np.zeros_like(t)
+    for e in fd:
+        fdiv = np.maximum(fdiv, np.clip((t - e) / 30e-12 + 0.5, 0, 1) * (t < e + 5e-9))
+    fdiv *= b.vdd
+    loaded = np.searchsorted(fd + 0.185e-9, t, side="right") - 1
+    p_value = np.asarray(moduli)[np.clip(loaded, 0, len(moduli) - 1)] - 16
     raw = {"time": t, "v(fdiv)": fdiv, "v(xpll.ip)": lo, "v(xpll.in)": -lo,
-           "v(vtune)": np.full_like(t, 0.5), "i(vdd)": np.full_like(t, -1e-3)}
+           "v(vtune)": np.interp(t, vt_times, vt_values), "i(vdd)": np.full_like(t, -1e-3)}
     for i in range(4):
         raw[f"v(p{i})"] = ((p_value.astype(int) >> i) & 1) * b.vdd
-    return b, dict(raw=raw, t_first=t_first, m0=m0)
+    return dict(raw=raw, t_first=t_first, t_rel=t_rel, m0=m0, f_pre=f_pre, t_pred=fd[0])
 
 
-def test_verdict_locked_on_a_clean_run():
-    b, run = synthetic_run()
-    r = loop.judge(b, run)
+def run_of(kind, params, ppm=0.0, gain=1.0, drop_edge=None):
+    """A made run whose transistor loop is the model itself (kind 'model', Icp scaled by gain), or a dead
+    loop: a VCO at a fixed frequency (ppm off N f_ref) and no pump ('dead')."""
+    b = FakeBench()
+    m0 = 12
+    moduli = loop.twin_moduli(b, m0, loop.CYCLES + 4)
+    fd0 = 200e-9
+    t_first = fd0 + loop.static_offset(b, m0) + loop.STEP
+    t_rel = t_first - loop.T_REF / 2
+    t_ref = t_first + loop.T_REF * np.arange(loop.CYCLES)
+    win = loop.trajectory.SAMPLE_VCO_PERIODS * 0.5 / b.f_target
+    t_sample = t_ref - loop.trajectory.SAMPLE_GAP - win / 2
+    if kind == "dead":
+        f_lo = b.f_target * (1 + ppm * 1e-6)
+        fd = fd0 + np.concatenate([[0.0], np.cumsum(moduli)]) / f_lo
+        vt = np.full(loop.CYCLES, params.v0)
+        f_pre = f_lo
+    else:
+        made = dataclasses.replace(params, icp=params.icp * gain,
+                                   f0=b.f_target * (1 + ppm * 1e-6))
+        m = loop.trajectory.simulate(made, moduli, t_first, fd0, t_rel, loop.CYCLES, t_ref=t_ref)
+        fd = m["fdiv"]
+        vt = m["vtune"]
+        f_pre = made.f0
+        extra = fd[-1] + np.cumsum(moduli[len(fd) - 1:len(fd) + 2]) / made.f0
+        fd = np.concatenate([fd, extra])
+    n_edges = len(fd)
+    if drop_edge is not None:
+        fd = np.delete(fd, drop_edge)
+    run = made_run(fd, moduli[:n_edges], m0, t_sample, vt, f_pre, t_first, t_rel)
+    return b, run
+
+
+def test_verdict_locked_when_the_loop_follows_the_model():
+    """A transistor loop that is the model (same Icp, K, filter, preset error) locks, and its vtune
+    follows the model's to well inside the row's 20 %."""
+    p = loop_params(ppm=-6.0)
+    b, run = run_of("model", p, ppm=-6.0)
+    r = loop.judge(b, run, p)
     assert r["p_timing_ok"] and r["twin_ok"] and not r["slip"]
     assert abs(r["corrected"][0] - loop.STEP) < 1e-12
+    assert r["pullin_error_pct"] < 2 and r["vtune_error_pct"] < 2
     assert r["locked"] == 1
     assert r["power_mw"] == pytest.approx(1.2, rel=1e-6)
 
 
+@pytest.mark.parametrize("ppm", [-20.0, -10.0, 0.0, 10.0, 20.0])
+def test_verdict_dead_loop_is_not_locked(ppm):
+    """A fixed-frequency VCO with no pump, at any preset error the search leaves (R-3), gives locked = 0:
+    less the measured pre-roll drift it does not pull in at all."""
+    p = loop_params(ppm=ppm)
+    b, run = run_of("dead", p, ppm=ppm)
+    r = loop.judge(b, run, p)
+    assert abs(r["pullin"]) < 0.5e-12
+    assert r["locked"] == 0
+    assert r["vtune_error_pct"] > 50
+
+
+@pytest.mark.parametrize("ppm", [-10.0, 0.0, 10.0])
+def test_verdict_half_gain_loop_is_not_locked(ppm):
+    """A loop with half the pump current the model was given pulls in about half as far: locked = 0."""
+    p = loop_params(ppm=ppm)
+    b, run = run_of("model", p, ppm=ppm, gain=0.5)
+    r = loop.judge(b, run, p)
+    assert 35 < r["pullin_error_pct"] < 65
+    assert r["locked"] == 0
+    assert r["vtune_error_pct"] > 20
+
+
 def test_verdict_catches_a_slip():
-    b, run = synthetic_run(drop_edge=20)
-    assert loop.judge(b, run)["locked"] == 0
+    p = loop_params()
+    b, run = run_of("model", p, drop_edge=20)
+    assert loop.judge(b, run, p)["locked"] == 0
 
 
-def test_verdict_catches_a_step_that_grew():
-    b, run = synthetic_run(ppm=+10.0)           # the error grows past the step: not pulled in
-    assert loop.judge(b, run)["locked"] == 0
+def test_sampled_loop_settles_to_the_modulators_mean_phase():
+    """Over 2000 cycles the sampled loop pulls the corrected error from the 200 ps step to within 2 ps
+    of zero (the pump's offset is 0 in the model): its equations hold a locked loop where the bench
+    places it."""
+    b = FakeBench()
+    p = loop_params()
+    m0, n = 12, 2000
+    moduli = loop.twin_moduli(b, m0, n + 2)
+    fd0 = 100e-9
+    t_first = fd0 + loop.static_offset(b, m0) + loop.STEP
+    m = loop.trajectory.simulate(p, moduli, t_first, fd0, t_first - loop.T_REF / 2, n)
+    s = loop.modulator_phase(b, moduli)[:n]
+    corrected = m["errors"] + loop.T_REF / b.n_mean * (s - loop.long_run_mean(b, m0))
+    assert abs(corrected[0] - loop.STEP) < 1e-15
+    assert abs(np.mean(corrected[-200:])) < 2e-12
+
+
+def test_open_loop_bandwidth_of_the_first_cut():
+    """The first cut of blocks/lf.sp: K_VCO 100 MHz/V, Icp 21 uA, N 25 give a -3 dB bandwidth of
+    145-147 kHz (its own comment and architecture section 2)."""
+    bw = loop.trajectory.bandwidth(21e-6, 50e6, 25.0, FILTER)
+    assert 143e3 < bw < 149e3
+    icp = loop.trajectory.icp_for_bandwidth(50e6, 25.0, FILTER, bw)
+    assert icp == pytest.approx(21e-6, rel=1e-3)
 
 
 def made_bands(top_ppm_per_v=2500.0):
@@ -113,7 +199,7 @@ def made_bands(top_ppm_per_v=2500.0):
     return ppm
 
 
-def search(ppm, offset, first_band=loop.BAND_TT):
+def search(ppm, offset, first_band=loop.BAND_START):
     """The preset search's steps (loop.next_trial) on a made tuning plan: readings, in order."""
     band, v, k = first_band, sum(loop.WINDOW) / 2, loop.K_GUESS_PPM_PER_V
     readings = []
@@ -155,3 +241,18 @@ def test_preset_search_leaves_a_flat_band_top():
         if 31600.0 - a * (v - lo) < loop.K_FLOOR_PPM_PER_V:
             # the next band up in frequency (one code lower) starts above the channel
             assert ppm(band - 1, lo + 0.005, offset) > 0, (offset, band, v)
+
+
+def test_sampled_loop_propagation_is_the_matrix_exponential():
+    """The trajectory's closed-form step equals expm(M(i) dt) z of the filter and VCO equations."""
+    from scipy.linalg import expm
+    tr = loop.trajectory
+    p = loop_params(ppm=-5.0)
+    piece = tr._Piece(p)
+    m0, b = tr._matrix(p)
+    z = np.array([0.4921, 0.4897, 0.4903, 3.2, 1.0])
+    for i, dt in ((0.0, 13.3e-9), (21.2e-6, 0.35e-9), (-21.2e-6, 1.1e-9), (21.2e-6, 2e-6)):
+        exact = expm((m0 + i * b) * dt) @ z
+        got = piece.propagate(z, i, dt)
+        assert np.allclose(got[:3], exact[:3], rtol=0, atol=1e-12)
+        assert abs(got[3] - exact[3]) < 1e-9
