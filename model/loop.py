@@ -16,8 +16,9 @@ through the whole pre-roll (R-5); the PFD is in reset and the filter forced unti
      taken from the readings.
   2. Local slope and trim: K at the preset from VCO + coil + div2 + bias at the corner, vtune +-15 mV
      about it (model/measure.py; the search's own secant is printed beside it); the pump's trim code is
-     the one whose current, measured at the corner, puts the loop's -3 dB bandwidth nearest 150 kHz with
-     that K and the filter measured at the corner. During the search the code follows the band's secant,
+     the one whose current, measured at the corner, times that K comes nearest the product the filter is
+     computed for (measure.trim_code, DR-4, as the budget and the logic's table take it). During the
+     search the code follows the band's secant,
      so the pump's bias has settled by the step; a change at the end gets TRIM_SETTLE cycles.
   3. The step: the transient stops, the bench reads the fdiv edges so far, predicts the next ones from the
      twin's moduli, and places the first reference edge at one of them + the static offset + 200 ps. Only
@@ -47,6 +48,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mash  # noqa: E402  bit-exact twin of rtl/mash111.sv
+import loopeq  # noqa: E402  the loop's equations (bandwidth, margin)
 import measure  # noqa: E402  block measurements at the corner
 import trajectory  # noqa: E402  the sampled loop
 from ngshared import Session, SimulationError, run_in_process  # noqa: E402
@@ -63,7 +65,6 @@ PPM_TOL = 20.0                   # preset accuracy (DR-2); the search aims at ha
 WINDOW = (0.35, 0.80)            # vt_lo / vt_hi: the window the band logic keeps vtune in
 RAW_WINDOW = 2e-9                # raw phase-error window (DR-1)
 TRAJECTORY_TOL_PCT = 20.0        # the trajectory row's tolerance (vtune_follows_model)
-BW_TARGET = 150e3                # the loop's -3 dB bandwidth (specification)
 LONG_RUN = 1 << 14               # twin cycles over which the modulator's mean phase is taken
 START = 28e-9                    # tank, div2 and bias settled from the kick (loop bench, tt)
 MEASURE = 10e-9                  # one frequency reading: zero crossings over 10 ns
@@ -421,11 +422,10 @@ def local_slope(readings, band, v):
     return float((latest[others[0]] - here) / (others[0] - v))
 
 
-def choose_trim(bench, k_ppm, icp_by_code, filt):
-    """The trim code whose measured Icp puts the loop's -3 dB bandwidth nearest BW_TARGET with the local
-    slope k_ppm (ppm/V at the LO) and the filter measured at the corner (DR-4, R-1)."""
-    icp = trajectory.icp_for_bandwidth(k_ppm * 1e-6 * bench.f_target, bench.n_mean, filt, BW_TARGET)
-    return min(icp_by_code, key=lambda code: abs(math.log(icp_by_code[code] / icp)))
+def choose_trim(bench, k_ppm, icp_by_code):
+    """The trim code for the local slope k_ppm (ppm/V at the LO): the one whose measured Icp times K_VCO
+    comes nearest the product the filter is computed for (model/measure.py, DR-4: the logic's table)."""
+    return measure.trim_code(2 * k_ppm * 1e-6 * bench.f_target, icp_by_code, measure.ICP_K_DESIGN)
 
 
 def set_trim(s, bench, code):
@@ -438,7 +438,7 @@ def read_lo(s, bench, t0, t1):
     return f, (f / bench.f_target - 1) * 1e6
 
 
-def loop_session(bench, icp_by_code, filt):
+def loop_session(bench, icp_by_code):
     """The one transient: pre-roll with the preset search, the trim, the step and the 40 cycles."""
     band, trim, v = BAND_START, TRIM_START, sum(WINDOW) / 2
     t_max = (START + MEASURE + (MAX_TRIALS + 2) * (3 * MOVE + MEASURE) + TRIM_SETTLE * T_REF
@@ -474,7 +474,7 @@ def loop_session(bench, icp_by_code, filt):
             band_step = step if step > 0.2 * BAND_STEP_PPM else band_step
         k_loc = local_slope(readings, band, v)
         if k_loc is not None and k_loc > 0:                      # the trim follows the band's slope
-            code = choose_trim(bench, k_loc, icp_by_code, filt)
+            code = choose_trim(bench, k_loc, icp_by_code)
             if code != trim:
                 trim, t_trim = code, t_end
                 set_trim(s, bench, trim)
@@ -491,7 +491,7 @@ def loop_session(bench, icp_by_code, filt):
     # vtune +-15 mV about the preset (model/measure.py), the search's secant printed beside it
     k_vco = measure.kvco_local(bench.corner, band, v)
     k_ppm = k_vco / 2 / bench.f_target * 1e6
-    code = choose_trim(bench, k_ppm, icp_by_code, filt)
+    code = choose_trim(bench, k_ppm, icp_by_code)
     if code != trim:
         trim, t_trim = code, t_end
         set_trim(s, bench, trim)
@@ -636,7 +636,7 @@ def main():
         print(f"# pump code {code}: {icp*1e6:.2f} uA at 0.575 V")
     print("# filter at the corner: " + ", ".join(f"{k} {x:.4g}" for k, x in filt.items()))
 
-    run = run_in_process(loop_session, bench, icp_by_code, filt)
+    run = run_in_process(loop_session, bench, icp_by_code)
     k_lo = run["k_ppm"] * 1e-6 * bench.f_target                       # Hz/V at the LO
     print(f"band = {run['band']}")
     print(f"vpreset_v = {run['vpre']:.5f}")
@@ -667,7 +667,9 @@ def main():
                           f"{r['corrected_model'][k]*1e12:.3f},{r['drift'][k]*1e12:.3f},"
                           f"{r['vtune'][k]:.6f},{r['vtune_model'][k]:.6f},{yk}\n")
         print(f"icp_ua = {icp*1e6:.3f}")
-        print(f"bw_model_khz = {trajectory.bandwidth(icp, k_lo, bench.n_mean, filt)/1e3:.1f}")
+        fig = loopeq.loop_figures(icp, k_lo, bench.n_mean, filt)
+        print(f"bw_model_khz = {fig['bw']/1e3:.1f}")
+        print(f"pm_model_deg = {fig['pm']:.1f}")
         print(f"preset_ppm = {(run['f_pre'] / bench.f_target - 1) * 1e6:.2f}")
         print(f"step_ps = {r['corrected'][0]*1e12:.2f}")
         print(f"step_raw_ps = {r['errors'][0]*1e12:.2f}")

@@ -24,7 +24,6 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import brentq
 
 SAMPLE_GAP = 0.1e-9          # vtune's window ends this long before the reference edge (model/loop.py)
 SAMPLE_VCO_PERIODS = 4       # and spans this many VCO periods
@@ -177,38 +176,3 @@ def simulate(p, moduli, t_first, t_fdiv0, t_start, cycles, t_ref=None):
     n = min(cycles, len(fdiv))
     errors = t_ref[:n] - fdiv[:n]
     return dict(errors=errors, fdiv=fdiv, vtune=vt_acc, t_ref=t_ref[:cycles])
-
-
-def open_loop(f, icp, k_lo, n, filt):
-    """A(f) = (Icp / 2 pi) Z_LF(f) (2 pi K_LO / j w) / N of the continuous loop (tristate PFD, alpha = 1),
-    Z_LF the transimpedance from the pump's current to vtune of R1-C1 // C2, then R3-C3."""
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    y_in = s * filt["c2"] + 1 / (filt["r1"] + 1 / (s * filt["c1"])) + 1 / (filt["r3"] + 1 / (s * filt["c3"]))
-    z = 1 / (y_in * (1 + s * filt["r3"] * filt["c3"]))
-    return icp / (2 * np.pi) * z * (2 * np.pi * k_lo / s) / n
-
-
-def bandwidth(icp, k_lo, n, filt):
-    """The -3 dB frequency of G = A / (1 + A) (architecture section 1), in Hz: the first fall of |G|
-    under 1/sqrt(2) on a grid, refined by root finding."""
-    def excess(f):
-        a = open_loop(f, icp, k_lo, n, filt)
-        return np.abs(a / (1 + a)) - 1 / math.sqrt(2)
-    f = np.logspace(3, 8, 501)
-    below = np.nonzero(excess(f) < 0)[0]
-    if not len(below) or below[0] == 0:
-        return math.inf if not len(below) else float(f[0])
-    return float(brentq(lambda x: float(excess(np.array([x]))[0]), f[below[0] - 1], f[below[0]], xtol=1e-3))
-
-
-def icp_for_bandwidth(k_lo, n, filt, target=150e3):
-    """The pump current that puts the -3 dB bandwidth at target with this K and filter (bisection on a
-    log scale; the bandwidth rises with Icp K)."""
-    lo, hi = 1e-7, 1e-3
-    for _ in range(60):
-        mid = math.sqrt(lo * hi)
-        if bandwidth(mid, k_lo, n, filt) < target:
-            lo = mid
-        else:
-            hi = mid
-    return math.sqrt(lo * hi)

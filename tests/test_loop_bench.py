@@ -177,15 +177,6 @@ def test_sampled_loop_settles_to_the_modulators_mean_phase():
     assert abs(np.mean(corrected[-200:])) < 2e-12
 
 
-def test_open_loop_bandwidth_of_the_first_cut():
-    """The first cut of blocks/lf.sp: K_VCO 100 MHz/V, Icp 21 uA, N 25 give a -3 dB bandwidth of
-    145-147 kHz (its own comment and architecture section 2)."""
-    bw = loop.trajectory.bandwidth(21e-6, 50e6, 25.0, FILTER)
-    assert 143e3 < bw < 149e3
-    icp = loop.trajectory.icp_for_bandwidth(50e6, 25.0, FILTER, bw)
-    assert icp == pytest.approx(21e-6, rel=1e-3)
-
-
 def made_bands(top_ppm_per_v=2500.0):
     """A made tuning plan for the preset search: 16 bands 6600 ppm apart, each band's LO (ppm from the
     channel) rising 31600 ppm/V at the window's bottom and flattening to top_ppm_per_v at its top, as
