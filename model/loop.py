@@ -67,10 +67,13 @@ RAW_WINDOW = 2e-9                # raw phase-error window (DR-1)
 TRAJECTORY_TOL_PCT = 20.0        # the trajectory row's tolerance (vtune_follows_model)
 LONG_RUN = 1 << 14               # twin cycles over which the modulator's mean phase is taken
 START = 28e-9                    # tank, div2 and bias settled from the kick (loop bench, tt)
-MEASURE = 10e-9                  # one frequency reading: zero crossings over 10 ns
+MEASURE = 8e-9                   # one frequency reading: zero crossings over 8 ns (~30 VCO periods)
 R_FORCE_VTUNE = 2e3              # vtune's forcing resistor: >> C3's 15 ohm at f_VCO, tau with C3 ~6 ns
-MOVE = 20e-9                     # settling after vtune moves (3 tau of 2 kohm // 53 kohm with C3);
+MOVE = 20e-9                     # most settling after vtune moves (3.7 tau of 2 kohm // 53 kohm with C3);
                                  # a band change waits 3 times as long
+MOVE_MIN = 6e-9                  # least settling after a move; between, until vtune's mean over the last
+SETTLE_CHUNK = 2e-9              # 2 ns is within a quarter of the preset tolerance of the source
+                                 # (PPM_TOL / 4 at the slope in use)
 MIN_SLOPE_DV = 0.003             # readings closer than this give no slope (~1 ppm a reading: < 2 %)
 SLOPE_SPAN = 0.06                # readings this far from the preset serve its local slope
 MAX_TRIALS = 16                  # preset readings, by count
@@ -113,7 +116,8 @@ Amash_out [p3_d p2_d p1_d p0_d y3_d y2_d y1_d y0_d] [p3 p2 p1 p0 y3 y2 y1 y0] ma
 """
 
 SAVE = ["v(xpll.tp)", "v(xpll.tn)", "v(fdiv)", "v(ref)", "v(vtune)", "v(p0)", "v(p1)", "v(p2)", "v(p3)",
-        "i(vdd)", "v(up)", "v(dn)", "v(xpll.ip)", "v(xpll.in)", "v(win)"]
+        "i(vdd)", "v(up)", "v(dn)", "v(xpll.ip)", "v(xpll.in)", "v(win)", "v(cpout)", "v(xpll.ib_vco)",
+        "v(xpll.ib_cp)"]
 
 
 def channel(f_lo):
@@ -304,6 +308,8 @@ class Bench:
                  f".include {ROOT / 'benches' / 'loop.sp'}",
                  *force,
                  ".model swpreset sw vt=0.5 vh=0.05 ron=1 roff=1e13",
+                 "* KLU: the same time points and iterations as Sparse 1.3, 8 % less time (40 ns of this deck, tt)",
+                 ".options klu",
                  ".ic " + " ".join(f"v({n})={val:.9g}" for n, val in ic.items()),
                  ".save " + " ".join(SAVE),
                  f".tran 1p {tstop:.12g} 0 {{tmax}}",
@@ -456,14 +462,29 @@ def loop_session(bench, icp_by_code):
         print(f"# preset reading: band {band}, vtune {v:.5f} V, LO {f/1e9:.6f} GHz, {p:+.1f} ppm", flush=True)
         return p
 
-    def move(v_new, band_new, settle):
+    def move(v_new, band_new, settle, k):
+        """Band and source to their next trial; then run until vtune has settled (by its mean over the
+        last SETTLE_CHUNK against the source, at the slope k in use), MOVE_MIN at least and settle at
+        most; then one reading's time."""
         nonlocal t_end, band
+        least = MOVE_MIN if band_new == band else MOVE
         if band_new != band:
             band = band_new
             for i in range(4):
                 s.command(f"alter vb{i} dc = {bench.vdd * ((band >> i) & 1):.6g}")
         s.command(f"alter vpreset dc = {v_new:.9g}")
-        t_end += settle + MEASURE
+        t0 = t_end
+        t_end += least
+        s.run_to(t_end, resume=True)
+        tol = PPM_TOL / 4 / max(abs(k), K_MIN_PPM_PER_V)
+        while t_end < t0 + settle:
+            t = s.vec("time")
+            last = s.vec("v(vtune)")[t > t_end - SETTLE_CHUNK]
+            if abs(float(np.mean(last)) - v_new) < tol:
+                break
+            t_end += SETTLE_CHUNK
+            s.run_to(t_end, resume=True)
+        t_end += MEASURE
         s.run_to(t_end, resume=True)
 
     while True:
@@ -484,7 +505,7 @@ def loop_session(bench, icp_by_code):
             raise SimulationError(f"preset search did not reach {PPM_TOL/2} ppm in {MAX_TRIALS} readings")
         k_old = local_slope(readings, band, v) or k_ppm
         band_next, v, settle, k_ppm = next_trial(readings, k_ppm, band_step)
-        move(v, band_next, settle)
+        move(v, band_next, settle, k_ppm)
     k_search = local_slope(readings, band, v)
     t_search = t_end
     # the local slope at the preset for the trim and the model: VCO + coil + div2 + bias at the corner,
@@ -523,7 +544,7 @@ def loop_session(bench, icp_by_code):
     s.command(f"alter @vref[pulse] = [ 0 {vdd} {t_first - 10e-12:.12g} 20p 20p {T_REF/2 - 20e-12:.12g} {T_REF:.12g} ]")
     s.command(f"alter @vrst[pwl] = [ 0 {vdd} {t_rel:.12g} {vdd} {t_rel + 20e-12:.12g} 0 ]")
     s.command(f"alter @vpctl[pwl] = [ 0 1 {t_rel:.12g} 1 {t_rel + 20e-12:.12g} 0 ]")
-    tstop = t_first + (CYCLES - 1) * T_REF + 0.4 * T_REF
+    tstop = t_first + (CYCLES - 1) * T_REF + RAW_WINDOW + 0.5e-9     # the last edge pair, inside +-2 ns
     s.run_to(tstop, resume=True)
     raw = {name: s.vec(name) for name in ["time"] + SAVE}
     s.close()
@@ -545,11 +566,18 @@ def p_stream(raw, vdd, edges):
 
 
 def sample_vtune(t, vtune, t_ref, f_lo):
-    """vtune just before each reference edge: its mean over the SAMPLE_VCO_PERIODS VCO periods that end
-    SAMPLE_GAP before the edge (its ripple from the varactor is ~4 mV peak-to-peak at f_VCO)."""
+    """vtune just before each reference edge: its time average (the simulator's steps are uneven) over
+    the SAMPLE_VCO_PERIODS VCO periods that end SAMPLE_GAP before the edge, so that its ripple from the
+    varactor (~4 mV peak-to-peak at f_VCO) averages out; a plain mean of the samples read 0.33 mV low."""
     win = trajectory.SAMPLE_VCO_PERIODS * 0.5 / f_lo
-    return np.array([np.mean(vtune[(t > tr - trajectory.SAMPLE_GAP - win) & (t <= tr - trajectory.SAMPLE_GAP)])
-                     for tr in t_ref])
+    out = []
+    for tr in t_ref:
+        a, b = tr - trajectory.SAMPLE_GAP - win, tr - trajectory.SAMPLE_GAP
+        inner = (t > a) & (t < b)
+        tt = np.concatenate([[a], t[inner], [b]])
+        vv = np.concatenate([[np.interp(a, t, vtune)], vtune[inner], [np.interp(b, t, vtune)]])
+        out.append(np.trapezoid(vv, tt) / win)
+    return np.array(out)
 
 
 def pull_in(corrected, drift):
