@@ -63,7 +63,9 @@ class Session:
         start = len(self.lines)
         if self.lib.ngSpice_Command(text.encode()) != 0 or self.exited is not None:
             raise SimulationError(f"ngspice refused '{text}'")
-        bad = [ln for ln in self.lines[start:] if FATAL.search(ln)]
+        # the operating point's gmin stepping may warn of a singular matrix before source stepping
+        # converges: a warning, not a failure (a transient that cannot go on says "timestep too small")
+        bad = [ln for ln in self.lines[start:] if FATAL.search(ln) and not ln.startswith("Warning: singular matrix")]
         if bad:
             raise SimulationError(f"'{text}': " + "; ".join(bad[:4]))
 
