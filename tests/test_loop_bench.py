@@ -247,3 +247,17 @@ def test_sampled_loop_propagation_is_the_matrix_exponential():
         got = piece.propagate(z, i, dt)
         assert np.allclose(got[:3], exact[:3], rtol=0, atol=1e-12)
         assert abs(got[3] - exact[3]) < 1e-9
+
+
+def test_latch_presets_name_the_cml_latches():
+    """The divider's CML latches get a side from the netlist itself (resistor-loaded p/n pairs of div2
+    and mmd_cml, mapped up to the loop deck's node names); CMOS nets are left to the operating point."""
+    cells = "\n".join((ROOT / "blocks" / f"{b}.sp").read_text() for b in ("div2", "mmd_cml", "mmd", "pll"))
+    ic = loop.latch_presets(cells, 1.2)
+    assert ic["xpll.ip"] == 1.2 and ic["xpll.in"] == pytest.approx(0.8)
+    assert ic["xpll.qp"] == 1.2 and ic["xpll.qn"] == pytest.approx(0.8)
+    inner = [n for n in ic if n.startswith("xpll.xmmd.")]
+    assert len(inner) >= 4 and len(inner) % 2 == 0
+    _, body = loop.subckt_body(cells, "mmd_cml")
+    nets = {w.lower() for line in body for w in line.split()}
+    assert all(n.split(".")[-1] in nets for n in inner)
