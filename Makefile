@@ -16,7 +16,7 @@ $(VENV)/.ready: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-# the whole transistor loop with the MASH RTL in d_cosim, at one corner (about half an hour)
+# the whole transistor loop with the MASH RTL in d_cosim, at one corner (under 35 minutes of one core)
 loop: $(VENV)/.ready
 	signoff sim signoff/meelo.toml loop --corner $(CORNER)
 
@@ -31,6 +31,10 @@ budget: $(VENV)/.ready
 # the range rows' bench (VCO, div2, bias) at one corner
 tuning: $(VENV)/.ready
 	signoff sim signoff/meelo.toml tuning --corner $(CORNER)
+
+# the logic's cocotb cases on Icarus (no corner bears on them): prints cases and failures
+logic: $(VENV)/.ready
+	signoff sim signoff/meelo.toml logic --corner tt
 
 pytest: $(VENV)/.ready
 	mkdir -p build
