@@ -6,7 +6,7 @@ PY     := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all loop tuning budget test pytest signoff pending plots clean
+.PHONY: all loop tuning budget logic test pytest signoff pending plots clean
 
 all: test
 
