@@ -9,11 +9,11 @@ through the whole pre-roll (R-5); the PFD is in reset and the filter forced unti
 
   1. Pre-roll and preset, open loop: vtune forced through 2 kohm (which keeps the varactor's ripple on C3,
      as in the loop), the pump's output and the filter's inner nodes through 1 ohm, from one bench source.
-     After the start-up (28 ns) the LO is measured from the tank's zero crossings over 10 ns, the source
+     After the start-up (28 ns) the LO is measured from the tank's zero crossings over 8 ns, the source
      moves (secant, then inverse quadratic steps; the band steps if the channel lies outside the window:
-     next_trial), and so on in the same transient until the LO is within 10 ppm of N f_ref. The first
-     guesses are the middle band code and the window's middle; the band step and the slope are then
-     taken from the readings.
+     next_trial), and so on in the same transient until the LO is within 10 ppm of N f_ref. The band,
+     vtune and slope to start from are measured first on VCO + coil + div2 + bias (first_guess), so the
+     deck starts in its band: after a band change the bank's switched-off nodes drift for hundreds of ns.
   2. Local slope and trim: K at the preset from VCO + coil + div2 + bias at the corner, vtune +-15 mV
      about it (model/measure.py; the search's own secant is printed beside it); the pump's trim code is
      the one whose current, measured at the corner, times that K comes nearest the product the filter is
@@ -81,7 +81,8 @@ TRIM_SETTLE = 8                  # reference cycles the pump's bias gets after a
 KICK = 0.05                      # +-50 mV across the tank in the operating point
 LATCH_SWING = 0.4                # latch presets: the load's side at vdd, the other this far below
 MASH_RESET_END = 2.1e-9          # the MASH leaves reset at 2.05 ns; fdiv edges after it clock it
-BAND_START = 8                   # first guess: the middle of the 16 codes
+BAND_START = 8                   # the first probe of the band plan: the middle of the 16 codes
+GUESS_BANDS = 4                  # bands the first guess may probe (VCO + div2 deck, ~6 s each)
 BAND_ADDS_CAP = True             # a higher band code adds tank capacitance: lower frequency
 TRIM_START = 0                   # trim code until the search has a slope in its band
 K_GUESS_PPM_PER_V = 31600.0      # first slope guess: K_VCO ~120 MHz/V at the VCO
@@ -412,6 +413,38 @@ def next_trial(readings, k_ppm, band_step_ppm=BAND_STEP_PPM):
     return new, v_new, 3 * MOVE, K_GUESS_PPM_PER_V
 
 
+def first_guess(bench):
+    """Band, vtune and slope to start the search from, measured at the corner on VCO + coil + div2 + bias
+    (model/measure.py, vtune +-15 mV about each point): the middle band at the window's middle, then the
+    band that the measured offset and band step point to, until the channel lies inside the window (at
+    most GUESS_BANDS bands). Starting the loop deck in its band spares it band changes, after which the
+    bank's switched-off nodes drift for hundreds of ns (docs/failures.md). Returns (band, vtune, slope in
+    ppm/V at the LO, band step in ppm, readings)."""
+    c, vmid = bench.corner, sum(WINDOW) / 2
+    band, step, seen = BAND_START, BAND_STEP_PPM, []
+    for _ in range(GUESS_BANDS):
+        k_vco, f_lo = measure.kvco_and_lo(c, band, vmid)
+        p = (f_lo / bench.f_target - 1) * 1e6
+        k_ppm = k_vco / 2 / bench.f_target * 1e6
+        seen.append((band, p, k_ppm))
+        print(f"# first guess: band {band} at {vmid} V: {p:+.0f} ppm, K_VCO {k_vco/1e6:.1f} MHz/V", flush=True)
+        if len(seen) > 1 and seen[-1][0] != seen[-2][0]:
+            step = abs(seen[-1][1] - seen[-2][1]) / abs(seen[-1][0] - seen[-2][0])
+        v = vmid - p / max(k_ppm, K_MIN_PPM_PER_V)
+        if WINDOW[0] + 0.05 <= v <= WINDOW[1] - 0.05 or len(seen) == GUESS_BANDS:
+            break
+        # toward the channel: a higher code adds capacitance (lower frequency)
+        shift = max(1, int(round(abs(v - vmid) * k_ppm / step)))
+        higher_f = p < 0
+        new = band + ((-shift if higher_f else shift) if BAND_ADDS_CAP else (shift if higher_f else -shift))
+        new = min(max(new, 0), 15)
+        if new == band or new in [b for b, _, _ in seen]:
+            break
+        band = new
+    v = min(max(v, WINDOW[0] + 0.05), WINDOW[1] - 0.05)
+    return band, v, k_ppm, step, seen
+
+
 def local_slope(readings, band, v):
     """The LO's slope in ppm/V at vtune v in band, from the search's readings there (the latest at each
     vtune): the secant from the reading at v to the nearest one at least MIN_SLOPE_DV and at most
@@ -444,9 +477,10 @@ def read_lo(s, bench, t0, t1):
     return f, (f / bench.f_target - 1) * 1e6
 
 
-def loop_session(bench, icp_by_code):
+def loop_session(bench, icp_by_code, guess):
     """The one transient: pre-roll with the preset search, the trim, the step and the 40 cycles."""
-    band, trim, v = BAND_START, TRIM_START, sum(WINDOW) / 2
+    band, v, k_guess, band_step = guess
+    trim = TRIM_START
     t_max = (START + MEASURE + (MAX_TRIALS + 2) * (3 * MOVE + MEASURE) + TRIM_SETTLE * T_REF
              + (CYCLES + 3) * T_REF)
     s = Session(bench.workdir, "loop.log")
@@ -454,7 +488,7 @@ def loop_session(bench, icp_by_code):
     readings, t_trim = [], None                        # t_trim: the last trim change
     t_end = START + MEASURE
     s.run_to(t_end)
-    k_ppm, band_step = K_GUESS_PPM_PER_V, BAND_STEP_PPM
+    k_ppm = k_guess
 
     def reading(v):
         f, p = read_lo(s, bench, t_end - MEASURE, t_end)
@@ -664,7 +698,8 @@ def main():
         print(f"# pump code {code}: {icp*1e6:.2f} uA at 0.575 V")
     print("# filter at the corner: " + ", ".join(f"{k} {x:.4g}" for k, x in filt.items()))
 
-    run = run_in_process(loop_session, bench, icp_by_code)
+    band0, v0, k0, step0, _ = first_guess(bench)
+    run = run_in_process(loop_session, bench, icp_by_code, (band0, v0, k0, step0))
     k_lo = run["k_ppm"] * 1e-6 * bench.f_target                       # Hz/V at the LO
     print(f"band = {run['band']}")
     print(f"vpreset_v = {run['vpre']:.5f}")
