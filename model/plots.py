@@ -59,14 +59,15 @@ def lock(corner, out, trace=None, run="loop bench"):
     k = [int(r["cycle"]) for r in rows]
     col = lambda name: [float(r[name]) for r in rows]  # noqa: E731
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.8), dpi=90, sharex=True)
-    a1.plot(k, col("raw_ps"), ".", color="0.6", label="raw")
+    raw = a1.twinx()
+    raw.plot(k, col("raw_ps"), ".", color="0.75", ms=3)
+    raw.set_ylabel("raw phase error (ps, grey)", fontsize=7, color="0.5")
+    raw.tick_params(labelsize=7, colors="0.5")
     a1.plot(k, [c - d for c, d in zip(col("corrected_ps"), col("drift_ps"))], "o-", ms=3,
             label="transistors, less T_LO*sum(y - F/2^20) and the pre-roll drift")
     a1.plot(k, [c - d for c, d in zip(col("model_corrected_ps"), col("drift_ps"))], "--", color="C3",
             label="model (model/trajectory.py)")
-    a1.axhline(200, ls=":", color="k", lw=0.8)
-    a1.axhline(0, color="k", lw=0.5)
-    a1.set_ylabel("phase error (ps)")
+    a1.set_ylabel("phase error less the\nmodulator's phase (ps)")
     a1.legend(fontsize=6)
     a1.set_title(f"MEELO loop on transistors, 200 ps step, {corner}\n({run})", fontsize=10)
     a2.plot(k, [1e3 * v for v in col("vtune_v")], "o-", ms=3, label="transistors")
