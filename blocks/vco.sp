@@ -19,7 +19,7 @@
 * park high (standby, with en low): the PMOS header and the vb divider's head open, and three small
 *   switches tie both tank nodes and vb to vtune, so the varactor's gate (through its bias resistors)
 *   and its channel sit at the same voltage (oxide at ~0 V, DR-5); park low in operation.
-* Devices: 23 MOS (sg13_lv) + 12 cap_cmim + 4 rppd.
+* Devices: 31 MOS (sg13_lv) + 12 cap_cmim + 4 rppd.
 .subckt vco outp outn vtune band0 band1 band2 band3 park ib en vdd vss
 * ---- tail: mirrors the 40 uA of ib ----
 * diode: takes ib (40 uA) at Vgs ~0.5 V; L 0.5 um, as the tail, for mirror accuracy and low flicker
@@ -54,9 +54,10 @@ XK2  outn park vtune vss sg13_lv_nmos w=1u   l=0.13u ng=1
 XCCP outp gp   cap_cmim w=13u l=13u
 XCCN outn gn   cap_cmim w=13u l=13u
 * varactor: 4.4 um x 0.5 um (2.2 um2, ~35 fF at full inversion a side): its swept C change over the
-*   window (~18 fF a side through the coupling MIM) is ~1.6 LSB steps at tt (overlap ~58 %) and ~1.5 at
-*   cap wcs (ss, ~47 %), whose larger MIM steps it must still overlap by 30 % (DR-3); the local K is then
-*   63-105 MHz/V at the VCO over all bands and corners (60-120 budget); L 0.5 um keeps the overlap
+*   window (~18 fF a side through the coupling MIM) is ~1.35 LSB steps with the off switch nodes held
+*   at vdd (overlap 35 % at tt, 34 % at ss with cap wcs, 51 % at ff; tuning bench), over the 30 % that
+*   DR-3 asks at every corner; the local K is then ~64-105 MHz/V at the VCO over all bands and corners
+*   (60-120 budget); L 0.5 um keeps the overlap
 *   capacitance (a fixed C) small against the channel's
 XV1  vtune gp  vtune vss sg13_lv_nmos w=4.4u l=0.5u ng=8 rfmode=1
 XV2  vtune gn  vtune vss sg13_lv_nmos w=4.4u l=0.5u ng=8 rfmode=1
@@ -89,24 +90,38 @@ XCB  vb   vss  cap_cmim w=20u l=20u
 * and the coupling MIM, so the bands move ~-1.9 % (ss) and ~+1.6 % (ff) with the corners (DR-3)
 XCF  outp outn cap_cmim w=12u l=12u
 * ---- 4-bit binary bank: per bit a MIM from each tank node to a switch node, an NMOS switch between
-* the two switch nodes (its on-resistance shared by both sides: Q ~30 at 3.8 GHz), and a 0.3 um pull-down
-* that gives the switch nodes a DC level when on (else gate leakage floats them up and the switch opens).
+* the two switch nodes (its on-resistance shared by both sides: Q ~30 at 3.8 GHz), a 0.3 um pull-down
+* that gives the switch nodes a DC level when on (else gate leakage floats them up and the switch opens),
+* and a weak PMOS pull-up on each switch node that holds it at vdd when off: a floating off node charges
+* through its junction under the tank swing (rectified), and the bank's capacitance, with it the LO,
+* drifts for microseconds at a fixed vtune. At vdd the switch's junctions stay reverse-biased through
+* the whole swing and the switch stays off (Vgs = -vdd). Pull-up 0.15/2 um: ~200 kohm, a time constant
+* of a few ns on the node; in series with the node's capacitance it loads each tank side by > 100 kohm
+* a node (~1 % of the tank's loss); off (bit on) it leaks nothing against the 0.3 um pull-down.
 * LSB: 2.9 um square MIM ~13 fF a side in series with the switch; off, the switch's ~2 fF of junction
 * leaves ~1.8 fF, so a step is ~11 fF a side, ~24 MHz at the VCO; each bit doubles MIM area and W.
 XC0P outp a0   cap_cmim w=2.9u l=2.9u
 XC0N outn b0   cap_cmim w=2.9u l=2.9u
 XS0  a0   band0 b0  vss sg13_lv_nmos w=3.2u  l=0.13u ng=2
 XR0  a0   band0 vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XUA0 a0   band0 vdd vdd sg13_lv_pmos w=0.15u l=2u
+XUB0 b0   band0 vdd vdd sg13_lv_pmos w=0.15u l=2u
 XC1P outp a1   cap_cmim w=4.1u l=4.1u
 XC1N outn b1   cap_cmim w=4.1u l=4.1u
 XS1  a1   band1 b1  vss sg13_lv_nmos w=6.4u  l=0.13u ng=4
 XR1  a1   band1 vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XUA1 a1   band1 vdd vdd sg13_lv_pmos w=0.15u l=2u
+XUB1 b1   band1 vdd vdd sg13_lv_pmos w=0.15u l=2u
 XC2P outp a2   cap_cmim w=5.8u l=5.8u
 XC2N outn b2   cap_cmim w=5.8u l=5.8u
 XS2  a2   band2 b2  vss sg13_lv_nmos w=12.8u l=0.13u ng=8
 XR2  a2   band2 vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XUA2 a2   band2 vdd vdd sg13_lv_pmos w=0.15u l=2u
+XUB2 b2   band2 vdd vdd sg13_lv_pmos w=0.15u l=2u
 XC3P outp a3   cap_cmim w=8.2u l=8.2u
 XC3N outn b3   cap_cmim w=8.2u l=8.2u
 XS3  a3   band3 b3  vss sg13_lv_nmos w=25.6u l=0.13u ng=16
 XR3  a3   band3 vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XUA3 a3   band3 vdd vdd sg13_lv_pmos w=0.15u l=2u
+XUB3 b3   band3 vdd vdd sg13_lv_pmos w=0.15u l=2u
 .ends vco

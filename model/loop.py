@@ -13,13 +13,12 @@ through the whole pre-roll (R-5); the PFD is in reset and the filter forced unti
      moves (secant, then inverse quadratic steps; the band steps if the channel lies outside the window:
      next_trial), and so on in the same transient until the LO is within 10 ppm of N f_ref. The band,
      vtune and slope to start from are measured first on VCO + coil + div2 + bias (first_guess), so the
-     deck starts in its band: after a band change the bank's switched-off nodes drift for hundreds of ns.
-  2. Local slope and trim: K at the preset from VCO + coil + div2 + bias at the corner, vtune +-15 mV
-     about it (model/measure.py; the search's own secant is printed beside it); the pump's trim code is
-     the one whose current, measured at the corner, times that K comes nearest the product the filter is
-     computed for (measure.trim_code, DR-4, as the budget and the logic's table take it). During the
-     search the code follows the band's secant,
-     so the pump's bias has settled by the step; a change at the end gets TRIM_SETTLE cycles.
+     deck starts in its band and the search spends its readings on vtune alone.
+  2. Trim and local slope: the pump's trim code is the logic's register table's for the first guess's
+     K (measure.table_code, DR-4, as the budget takes it), set from the operating point on, so the
+     pump's bias runs unchanged through the pre-roll. K at the preset, for the model, from VCO + coil +
+     div2 + bias at the corner, vtune +-15 mV about it (model/measure.py; the search's own secant is
+     printed beside it); Icp at that code and the preset's vtune, measured at the corner.
   3. The step: the transient stops, the bench reads the fdiv edges so far, predicts the next ones from the
      twin's moduli, and places the first reference edge at one of them + the static offset + 200 ps. Only
      the PFD's reset and the forcing are released, half a reference period before it; then 40 cycles.
@@ -77,14 +76,12 @@ SETTLE_CHUNK = 2e-9              # 2 ns is within a quarter of the preset tolera
 MIN_SLOPE_DV = 0.003             # readings closer than this give no slope (~1 ppm a reading: < 2 %)
 SLOPE_SPAN = 0.06                # readings this far from the preset serve its local slope
 MAX_TRIALS = 16                  # preset readings, by count
-TRIM_SETTLE = 8                  # reference cycles the pump's bias gets after a trim change at the end
 KICK = 0.05                      # +-50 mV across the tank in the operating point
 LATCH_SWING = 0.4                # latch presets: the load's side at vdd, the other this far below
 MASH_RESET_END = 2.1e-9          # the MASH leaves reset at 2.05 ns; fdiv edges after it clock it
 BAND_START = 8                   # the first probe of the band plan: the middle of the 16 codes
 GUESS_BANDS = 4                  # bands the first guess may probe (VCO + div2 deck, ~6 s each)
 BAND_ADDS_CAP = True             # a higher band code adds tank capacitance: lower frequency
-TRIM_START = 0                   # trim code until the search has a slope in its band
 K_GUESS_PPM_PER_V = 31600.0      # first slope guess: K_VCO ~120 MHz/V at the VCO
 K_FLOOR_PPM_PER_V = 15800.0      # K_VCO's floor, 60 MHz/V at the VCO (DR-3): the search leaves a band
                                  # toward whose channel the measured slope falls below it
@@ -461,15 +458,11 @@ def local_slope(readings, band, v):
     return float((latest[others[0]] - here) / (others[0] - v))
 
 
-def choose_trim(bench, k_ppm, icp_by_code):
-    """The trim code for the local slope k_ppm (ppm/V at the LO): the one whose measured Icp times K_VCO
-    comes nearest the product the filter is computed for (model/measure.py, DR-4: the logic's table)."""
-    return measure.trim_code(2 * k_ppm * 1e-6 * bench.f_target, icp_by_code, measure.ICP_K_DESIGN)
-
-
-def set_trim(s, bench, code):
-    for i in range(4):
-        s.command(f"alter vt{i} dc = {bench.vdd * ((code >> i) & 1):.6g}")
+def choose_trim(bench, k_ppm):
+    """The trim code for the local slope k_ppm (ppm/V at the LO): the logic's fixed register table
+    (measure.table_code, DR-4), as the budget takes it; the corner's own Icp at that code then sets the
+    loop's gain."""
+    return measure.table_code(2 * k_ppm * 1e-6 * bench.f_target)
 
 
 def read_lo(s, bench, t0, t1):
@@ -477,15 +470,14 @@ def read_lo(s, bench, t0, t1):
     return f, (f / bench.f_target - 1) * 1e6
 
 
-def loop_session(bench, icp_by_code, guess):
+def loop_session(bench, guess):
     """The one transient: pre-roll with the preset search, the trim, the step and the 40 cycles."""
     band, v, k_guess, band_step = guess
-    trim = TRIM_START
-    t_max = (START + MEASURE + (MAX_TRIALS + 2) * (3 * MOVE + MEASURE) + TRIM_SETTLE * T_REF
-             + (CYCLES + 3) * T_REF)
+    trim = choose_trim(bench, k_guess)                 # from the first guess's K, near the lock point
+    t_max = START + MEASURE + (MAX_TRIALS + 2) * (3 * MOVE + MEASURE) + (CYCLES + 3) * T_REF
     s = Session(bench.workdir, "loop.log")
     s.load(bench.deck("loop", band, trim, v, t_max))
-    readings, t_trim = [], None                        # t_trim: the last trim change
+    readings = []
     t_end = START + MEASURE
     s.run_to(t_end)
     k_ppm = k_guess
@@ -527,12 +519,6 @@ def loop_session(bench, icp_by_code, guess):
             b0, v0, _, p0 = readings[-2]
             step = abs(p - (p0 + k_old * (v - v0))) / abs(band - b0)
             band_step = step if step > 0.2 * BAND_STEP_PPM else band_step
-        k_loc = local_slope(readings, band, v)
-        if k_loc is not None and k_loc > 0:                      # the trim follows the band's slope
-            code = choose_trim(bench, k_loc, icp_by_code)
-            if code != trim:
-                trim, t_trim = code, t_end
-                set_trim(s, bench, trim)
         if abs(p) <= PPM_TOL / 2:
             break
         if len(readings) >= MAX_TRIALS:
@@ -542,23 +528,17 @@ def loop_session(bench, icp_by_code, guess):
         move(v, band_next, settle, k_ppm)
     k_search = local_slope(readings, band, v)
     t_search = t_end
-    # the local slope at the preset for the trim and the model: VCO + coil + div2 + bias at the corner,
-    # vtune +-15 mV about the preset (model/measure.py), the search's secant printed beside it
+    # the local slope at the preset for the model: VCO + coil + div2 + bias at the corner, vtune +-15 mV
+    # about the preset (model/measure.py), the search's secant printed beside it. The trim stays the
+    # first guess's code, so the pump's bias has run unchanged through the whole pre-roll (R-5).
     k_vco = measure.kvco_local(bench.corner, band, v)
     k_ppm = k_vco / 2 / bench.f_target * 1e6
-    code = choose_trim(bench, k_ppm, icp_by_code)
-    if code != trim:
-        trim, t_trim = code, t_end
-        set_trim(s, bench, trim)
-    if t_trim is not None and t_end - t_trim < TRIM_SETTLE * T_REF:   # the pump's bias follows a late change
-        t_end = t_trim + TRIM_SETTLE * T_REF
-        s.run_to(t_end, resume=True)
     # the step: fdiv edges so far, the next ones predicted from the twin's moduli at the last reading's LO
     t = s.vec("time")
     edges = crossings(t, s.vec("v(fdiv)"), bench.vdd / 2)
     edges = edges[edges > MASH_RESET_END]
     common = dict(band=band, vpre=v, trim=trim, k_ppm=k_ppm, k_search=k_search, readings=readings, t_search=t_search,
-                  trim_settle=None if t_trim is None else t_end - t_trim, edges=len(edges), band_step=band_step)
+                  edges=len(edges), band_step=band_step)
     if not len(edges):
         s.close()          # the divider is stalled: the loop can't close, and the verdict says so
         return dict(common, stalled=True)
@@ -691,15 +671,12 @@ def main():
     wall = time.time()
     bench = Bench(a.header, a.netlist, a.dir, [b for b in a.behavioural.split(",") if b], a.vdd, a.temp, a.corner)
     c = bench.corner
-    # the pump at every trim code and the filter, measured at the corner (model/measure.py)
-    icp_by_code = {code: measure.pump_current(c, code) for code in range(2 ** len(c.trim_ports()))}
+    # the filter, measured at the corner (model/measure.py)
     filt = {k: float(x) for k, x in measure.filter_values(c).items() if k != "fit_rms"}
-    for code, icp in icp_by_code.items():
-        print(f"# pump code {code}: {icp*1e6:.2f} uA at 0.575 V")
     print("# filter at the corner: " + ", ".join(f"{k} {x:.4g}" for k, x in filt.items()))
 
     band0, v0, k0, step0, _ = first_guess(bench)
-    run = run_in_process(loop_session, bench, icp_by_code, (band0, v0, k0, step0))
+    run = run_in_process(loop_session, bench, (band0, v0, k0, step0))
     k_lo = run["k_ppm"] * 1e-6 * bench.f_target                       # Hz/V at the LO
     print(f"band = {run['band']}")
     print(f"vpreset_v = {run['vpre']:.5f}")
@@ -710,8 +687,6 @@ def main():
     if run["k_search"] is not None:
         print(f"kvco_search_mhz_per_v = {2 * run['k_search'] * 1e-6 * bench.f_target / 1e6:.2f}")
     print(f"trim = {run['trim']}")
-    if run["trim_settle"] is not None:
-        print(f"trim_settle_ns = {run['trim_settle']*1e9:.1f}")
     print(f"fdiv_edges_preroll = {run['edges']}")
     if run["stalled"]:
         print("# the divider gave no fdiv edge in the pre-roll: no step is placed, the loop can't close")

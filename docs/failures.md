@@ -168,3 +168,26 @@ Each entry names the bench and corner where it showed.
 - **Q led I by 1.55 deg with an 8 um static dummy** (div2 bench, tt, 3.88 GHz). Cause: a switching
   clock pair loads more than a static one of the same width. Fix: a 13 um dummy (-0.03 / -0.14 /
   +0.15 deg at tt / ss / ff in the bench).
+
+## Loop bench (issue "Logic, model and every corner")
+
+- **vtune read 0.33 mV low** (loop bench, tt, dev run at 21:02: vtune_error_pct 20.3). Cause: a plain
+  mean of unevenly spaced time points over the varactor's 4 mV ripple. Fix: a time average (the same
+  waveforms then give 6.5 %).
+- **A run stopped before its transient** (loop bench, tt, commit 90aa97a). Cause: with KLU, the
+  operating point's gmin stepping prints "Warning: singular matrix" before source stepping
+  converges, and the bench took it as fatal. Fix: that warning alone is not a failure.
+- **The search's readings drifted by hundreds of ppm after a band change** (loop bench, ss, merged
+  blocks: -207 / +206 / +241 ppm at 0.565 / 0.571 / 0.568 V). Fix: first_guess measures the band on
+  VCO + coil + div2 + bias before the transient, so the deck starts in it.
+- **The LO drifted at a fixed vtune, and the loop pulled in less than its model** (loop bench on the
+  merged blocks: tt pull-in 11.1 ps against the model's 14.7, ss 0.65 against 13.4; ss LO +14 ppm in
+  the forced pre-roll). Cause: the VCO bank's switched-off nodes floated: their pull-downs are gated
+  by the band bits, and under the tank swing the nodes charged through their junctions (0.09 to
+  0.19 V over 600 ns at tt, still rising), moving the bank's capacitance for microseconds; the first
+  VCO had the same fault (+34 ppm/us at tt). Fix: a weak PMOS pull-up (0.15/2 um) on each switch node
+  holds it at vdd while its bit is off. On VCO + coil + div2 + bias at a fixed vtune (tt, band 8,
+  0.685 V) the frequency then moves 0.8 ppm from 100-150 ns to 340-390 ns, against -14, -6, +4.5 ppm
+  steps on the old bank (scratch runs of measure.vco_deck, 400 ns).
+- **A late trim change cost 107 ns of settling** (~6 minutes of the bench at every merged corner).
+  Fix: the trim is the register table's code for the first guess's K, set from the operating point.
