@@ -1,47 +1,43 @@
 # The loop bench
 
 `model/loop.py`, run by `make loop CORNER=c` (`signoff sim signoff/meelo.toml loop --corner c`) and by
-`signoff run` at every corner. Design review DR-1, DR-2, DR-6 and DR-8 set its method; its docstring
-has the steps. In short:
+`signoff run` at every corner. Design review DR-1, DR-2, DR-6, DR-8 and R-3, R-5, R-7 set its method;
+its docstring has the steps. In short:
 
 - The deck is `benches/loop.sp` around `blocks/pll.sp`, with the corner's header and cells from
-  signoff, the one TMAX of `benches/tmax.inc` (2.4 ps), and the MASH RTL (`rtl/mash111.sv`) in
-  d_cosim on fdiv. The channel is DECT carrier 1897.344 MHz: N_int = 25, F = 312392.
-- ngspice runs as a shared library (`model/ngshared.py`), so one transient can stop, be read,
-  have its sources altered, and resume.
-- Session A, the preset: open loop, the pump's output forced through 1 ohm and vtune through 2 kohm from a bench
-  source, PFD in reset, pump in hold. After 28 ns of start-up the LO is read from the tank's zero
-  crossings over 10 ns, the source moves by a secant step, from the third reading in a band by
-  inverse quadratic interpolation (the band steps if the channel is outside 0.35-0.80 V, or lies
-  further on where the measured slope has fallen under K_VCO's floor of 60 MHz/V at the VCO; a band
-  is entered at most twice), and so on in the same transient until the LO is within 10 ppm of
-  N f_ref.
-- Session B, the loop: the same deck from the operating point at the preset (filter at vpreset,
-  latches given a side, a 100 mV kick across the tank). 10 reference cycles of pre-roll in hold with
-  vtune still forced; at 9 cycles the transient stops, the bench reads the pre-roll's LO
-  (`preset_ppm`) and its fdiv edges, predicts the fdiv edge after the 10 cycles from the last one and
-  the twin's moduli, and places the first reference edge at it + the static offset + 200 ps. Hold,
-  the PFD's reset and the forcing switches are released half a reference period before that edge;
-  then 40 reference cycles.
-- The static offset is the phase the locked loop holds at that edge: the modulator's mean phase over
-  the 40 cycles about its phase at the edge (T_LO * mean of sum(N_j - N), from the twin), plus the
-  pump's own offset (0 in the first cut; the pump bench expects ~8 ps).
-- Verdict (DR-1): `locked = 1` when no cycle slips, every raw phase error is inside +-2 ns, and the
-  phase error less T_LO * sum(y - F/2^20) (about its mean over the 40 cycles) is between 0 and 200 ps
-  at the last 4 edges. y comes from the P stream of d_cosim, the P loaded on each fdiv edge (read 1 ns after it);
-  `p_timing_ok` checks it against the LO cycles counted in each division cycle, `mash_twin_ok`
-  against `model/mash.py`.
-- Diagnostics: `preset_search_ppm` (session A), `preset_ppm` (the pre-roll of session B),
-  `step_ps` (the corrected error at the first edge), `step_raw_ps`, `static_offset_ps`,
-  `edge_prediction_ps` (predicted against simulated fdiv edge), `raw_max_ps`, `corrected_last_ps`,
-  `tmax_ps`, `preset_s` and `wall_s`. `lock_trace.csv` in the run folder has the 40 cycles (raw and
-  corrected error, vtune just before each reference edge, y) for `model/plots.py` and, later,
-  `model/trajectory.py`.
+  signoff, the one TMAX of `benches/tmax.inc` (4.9 ps: trap at 50 steps a cycle of the top band), and
+  the MASH RTL (`rtl/mash111.sv`) in d_cosim on fdiv. The channel is DECT carrier 1897.344 MHz:
+  N_int = 25, F = 312392. ngspice runs as a shared library (`model/ngshared.py`), so one transient
+  can stop, be read, have its sources altered, and resume.
+- Before the transient, at the corner: the filter's elements fitted to the lf block's simulated
+  admittance (`measure.filter_values`), and the first guess: band, vtune and slope measured on VCO +
+  coil + div2 + bias (`first_guess`), so the loop deck starts in the channel's band. The pump's trim
+  is the logic's register table's code for that slope (`measure.table_code`), set from the operating
+  point on.
+- One transient: the pre-roll with the preset search (vtune forced through 2 kohm, the pump's output
+  and the filter's inner nodes through 1 ohm; the LO read from the tank's zero crossings over 8 ns;
+  secant, then inverse quadratic steps, until the LO is within 10 ppm of N f_ref), with the pump's
+  hold low from the operating point, so its bias runs through the whole pre-roll (R-5) and the PFD in
+  reset. Then the step: the bench reads the fdiv edges so far, predicts the next ones from the twin's
+  moduli, places the first reference edge at one of them + the static offset + 200 ps, and releases
+  only the PFD's reset and the forcing half a reference period before it; then 40 reference cycles.
+- The model: `model/trajectory.py`, the sampled loop with the same MASH sequence and latency, the
+  same start edge and the pre-roll's measured frequency, with the measured Icp (at the trim code and
+  the preset's vtune), filter and local K (`measure.kvco_local` at the preset).
+- Verdict (DR-1, R-3): `locked = 1` when no cycle slips, every raw phase error is inside +-2 ns, and
+  the pull-in (the phase error less T_LO * sum(y - F/2^20), taken about the twin's long-run mean, less
+  the drift of the measured pre-roll frequency) is within 20 % of the model's (`pullin_ps`,
+  `pullin_model_ps`, `pullin_error_pct`). `vtune_error_pct` = 100 max_k |v_tr[k] - v_model[k]| /
+  max_k |v_model[k] - v_model[0]|, vtune time-averaged just before each reference edge (architecture
+  section 5). `p_timing_ok` checks P against the LO cycles counted in each division cycle,
+  `mash_twin_ok` the d_cosim stream against `model/mash.py`.
 - `power_mw` is the mean supply power of the whole transistor synthesizer, the LO buffer and its
-  four mixer-switch gates included, over the 40 cycles. The logic (MASH, and later the rest) runs
-  as RTL and is not in it: its 1 mW budget stands until the flow gives a gate-level figure.
+  four mixer-switch gates included, over the 40 cycles; the logic runs as RTL and its 1 mW budget is
+  not in it. `cpu_min` is the bench's own CPU time, its ngspice runs included.
+- `lock_trace.csv` in the run folder holds the 40 cycles (raw, corrected and model errors, drift,
+  vtune and the model's vtune, y) for `model/plots.py` (`docs/plots/lock_tt.png`, `lock_ss.png`).
 
-## How the loop was closed: behavioural first, then one block at a time
+## How the first transistor loop was closed: behavioural first, then one block at a time (first issue)
 
 The stand-ins in `benches/behavioural/` closed the loop first; each block then replaced its stand-in
 in turn, with the loop rerun after each swap (`python3 model/loop.py --header H --netlist N --dir D

@@ -1,29 +1,44 @@
 # MEELO review table
 
-The design review of the plan (DR-1 ... DR-8, in the shared design review) and the second review's
-cases (filed as an issue), each with the test or run that covers it and its status. "Covered" names a
+The design review of the plan (DR-1 ... DR-8, in the shared design review), the second review's
+cases (filed as an issue) and the review of the first transistor loop (R-1 ... R-7), each with the test or run that covers it and its status. "Covered" names a
 run that was made; "later" names the part of the work that will cover it.
 
 ## Design review of the plan
 
 | DR | Fault | Covered by | Status |
 |---|---|---|---|
-| DR-1 | Lock windows narrower than the modulator's phase wander | Loop bench (`model/loop.py`): raw window +-2 ns, judged on the phase error less T_LO*sum(y - F/2^20) from the d_cosim stream; `pfd` has its `win` output (+-2 ns). The cocotb case "no false loss over 1e4 MASH cycles" comes with `lock_detect`. | bench covered (loop, tt and ff; at ss the divider stalls first); logic later |
-| DR-2 | The loop bench does not start in lock | Loop bench: preset searched in the loop deck itself (open loop, vtune forced, to 10 ppm), 10 cycles of pre-roll in hold that cover the tank's, div2's and the bias's start-up, first reference edge at the predicted fdiv edge + static offset + 200 ps; prints `preset_ppm` (measured in the loop's own pre-roll) and `step_ps`. Presetting every node by `.ic` failed (docs/failures.md): device-internal nodes cannot be set. | covered (loop, tt and ff) |
-| DR-3 | Band plan gaps, overlap lost at the slow corner | Tuning bench at every corner in sign-off (`lo_min_ghz`, `lo_max_ghz`, `overlap_pct`, K_VCO per band); nearest-band search and its cocotb case come with the logic. The loop bench's preset search leaves a band toward whose channel the slope falls under the 60 MHz/V floor. | tuning covered; logic later |
-| DR-4 | Loop gain, filter and bandwidth definition inconsistent | `lf` holds the plan's first-cut values with their loop calculation; the budget rows at both range ends and the middle at every corner come with `model/budget.py`. | later (model) |
-| DR-5 | Relock cannot close in 12 us as planned | Ports exist: `pfd` `rst`, `mmd` `sync`, `vco` `park`, `cp` `hold`/`fast`, `lf` `fast`. The relock bench (leakage at 85 C, model, cocotb wake order) comes later. | later (relock) |
-| DR-6 | fdiv domain timed at the wrong period; P's edge unstated | `rtl/mash111.sv` registers y and loads P on fdiv's rising edge with one cycle of latency, copied by `model/mash.py`; pytest compares them cycle by cycle; the loop bench checks in the transistor deck that the LO cycles counted in each division cycle equal 16 + the P that the MASH loads on its starting edge (`p_timing_ok`) and that the stream equals the twin (`mash_twin_ok`). The 9.5 ns flow constraint comes with the flow. | covered (pytest; loop, tt and ff); flow later |
+| DR-1 | Lock windows narrower than the modulator's phase wander | Loop bench (`model/loop.py`): raw window +-2 ns, judged on the phase error less T_LO*sum(y - F/2^20) from the d_cosim stream; `pfd` has its `win` output (+-2 ns); `lock_detect` counts win, and the cocotb case holds lock over 1e4 MASH-dithered cycles at three fractions with no false loss (modulator phase max 1.136 ns; logic bench, commit 7bcf10b). | covered |
+| DR-2 | The loop bench does not start in lock | Loop bench: preset searched in the loop deck itself (open loop, vtune forced, to 10 ppm) from a first guess measured on VCO + div2 at the corner, latches given a side, the pump's bias running through the pre-roll, first reference edge at the predicted fdiv edge + static offset + 200 ps; prints `preset_ppm` and `step_ps`. Presetting every node by `.ic` failed (docs/failures.md). | covered |
+| DR-3 | Band plan gaps, overlap lost at the slow corner | Tuning bench at every corner (`lo_min_ghz`, `lo_max_ghz`, `overlap_pct`, dF/dV at 6 points a band); `band_search` picks the nearest band at <= 1/8 step and never steps below code 0 or above 15 (cocotb nearest-band and band-limit cases, logic bench, commit 7bcf10b). | covered |
+| DR-4 | Loop gain, filter and bandwidth definition inconsistent | `lf` recomputed from the measured local K and Icp; the trim table (model/measure.py, table_code) keeps Icp x K near the design product; `model/budget.py` evaluates bandwidth (-3 dB of G) and margin at both range ends, the middle, and vtune 0.35 / 0.80 V at every corner. | covered (budget bench at every corner) |
+| DR-5 | Relock cannot close in 12 us as planned | Ports exist: `pfd` `rst`, `mmd` `sync`, `vco` `park`, `cp` `hold`/`fast`, `lf` `fast`; the logic's standby and wake order with its cocotb cases (logic bench, commit 7bcf10b). The relock bench (leakage at 85 C, model) comes with the relock issue. | logic covered; relock later |
+| DR-6 | fdiv domain timed at the wrong period; P's edge unstated | `rtl/mash111.sv` registers y and loads P on fdiv's rising edge with one cycle of latency, copied by `model/mash.py` and `model/trajectory.py`; pytest and a cocotb case compare RTL and twin cycle by cycle; the loop bench checks P's timing in the transistor deck (`p_timing_ok`) and the stream against the twin (`mash_twin_ok`). The 9.5 ns flow constraint comes with the flow. | covered; flow later |
 | DR-7 | LO gating cannot be runt-free as drawn | `lobuf` gates each output on its own falling edge and clamps it low; the gating bench (8 phases, every corner) comes later. | block built; bench later |
-| DR-8 | Trapezoidal step biases the tank frequency | One TMAX in `benches/tmax.inc` (2.4 ps <= T_VCO/100 at the top band), included by the tuning and loop decks; the tuning bench prints the frequency bias of TMAX against TMAX/2 once (`tmax_bias_ppm`). | covered (tuning) |
+| DR-8 | Trapezoidal step biases the tank frequency | One TMAX in `benches/tmax.inc` (4.9 ps: trap at 50 steps a cycle of the top band, R-7), included by the tuning and loop decks and by model/measure.py's VCO decks; the tuning bench prints the bias of TMAX against TMAX/2 (`tmax_bias_ppm`, -862 ppm at tt, commit 5e88b13); the preset is searched in the loop deck, so the bias is common to the search and the loop. | covered |
 
 ## Second review (cases read from the plan)
 
 | Case | Finding | Answer | Where |
 |---|---|---|---|
-| 1 | A channel change never starts a band search | Held for the plan. Not built yet: the rule (on an N_int or F change, or lasting loss of lock, gate the LO and rerun the band search before closing the loop) is in the sequencer's pending entry, with a cocotb channel-change case. | `signoff/pending`: logic-sequencer, cocotb-bench |
+| 1 | A channel change never starts a band search | Built: on an N_int or F change, or a lasting loss of lock, the sequencer gates the LO and reruns the band search before closing the loop (cocotb channel-change case, logic bench, commit 7bcf10b). | `rtl/sequencer.sv`, `tb/test_logic.py` |
 | 2 | Relock ~17 us when the divider restarts half an LO cycle off | Held for the plan (hand calculation; not simulated here). Not built yet: the relock bench takes the worst over release phase (+-T_LO/2) and modulator state, and the gear shift is sized for it at the lowest bandwidth. | `signoff/pending`: relock-bench |
-| 3 | PFD reset release at wake untimed | Held: `benches/pfd_wake.sp` releases the transistor PFD's reset 0.5 ns after an fb edge that leads ref by 1.3 ns, and up then stays high 12.35 ns (pfd_wake bench, tt). The loop bench already releases the reset and the pump's hold half a reference period before the first reference edge, between edge pairs. The logic's wake order is not built yet: its rule is in the standby entry. | `benches/pfd_wake.sp`, `model/loop.py`; `signoff/pending`: logic-standby |
-| 4 | Lock declared while more than a channel off | Held for the plan. Not built yet: lock only after win has held for the model's worst settling time to 2 ppm, cold start and wake apart. | `signoff/pending`: logic-lock-detect |
+| 3 | PFD reset release at wake untimed | Built: the standby block releases hold 0.327 us before rst and rst on ref's falling edge, between edge pairs (cocotb wake cases, logic bench, commit 7bcf10b); `benches/pfd_wake.sp` shows what an untimed release does (up held high). | `rtl/standby.sv`, `benches/pfd_wake.sp` |
+| 4 | Lock declared while more than a channel off | Built: lock only after win has held for a settling time, cold start and wake counted apart (cocotb lock cases with must-fail controls at 16 and 32 cycles). The counts are a linear estimate on the first-cut loop, not yet the model's trajectory. | `rtl/lock_detect.sv`; `signoff/pending`: logic-lock-counts |
 | 5 | One retiming stage on asynchronous lo_en can make runts | Held for the plan. Still open: `lobuf` retimes once per output (the two-flop synchroniser did not fit the first cut's device budget), and the gating bench with the bisected lo_en time is not built. | `signoff/pending`: lobuf-synchroniser, gating-bench |
-| 6 | Range rows use a wider window than the band logic | Held for the plan. Fixed in the benches: the tuning bench measures range and overlap between the vt_lo and vt_hi thresholds (0.35-0.80 V), the stricter reading, and the loop's preset keeps vtune there. Blocking band steps beyond codes 0 and 15 is in the band-search entry. | `benches/tuning.sp`, `model/loop.py`; `signoff/pending`: logic-band-search |
+| 6 | Range rows use a wider window than the band logic | Fixed in the benches: range and overlap between the vt_lo and vt_hi thresholds (0.35-0.80 V); the band search never steps below code 0 or above 15 (cocotb case, logic bench, commit 7bcf10b). | `benches/tuning.sp`, `rtl/band_search.sv` |
+
+## Review of the first transistor loop (R-1 ... R-7, in the shared design review)
+
+Runs named as "BENCH bench, commit C" are `signoff sim signoff/meelo.toml BENCH --corner tt|ss|ff` on
+that commit; "CI" is `.ci/run` on a clean clone (README, Results).
+
+| R | Finding | Covered by | Status |
+|---|---|---|---|
+| R-1 | The loop gain can't be held: local K over 10:1, the trim 1.9:1 upward | `vco`: the varactor AC-coupled through cap_cmim, its gate biased from a fixed 0.92 vdd divider; the tuning bench prints dF/dV at 6 points a band (local K 63.6-99.0 MHz/V at tt over all bands, tuning bench, commit 5e88b13). `cp`: Icp ~10-40 uA in 4 b (cp bench, commit 7297ee8). `lf` and the trim table recomputed from the measured local K and Icp (model/measure.py, table_code); the budget evaluates bandwidth and margin at the three channel points and at vtune 0.35 and 0.80 V in each band, every corner | covered (budget bench, commit 1819627: 139-163 kHz, >= 59.35 deg at every corner; CI reruns it) |
+| R-2 | At ss the VCO -> div2 -> divider chain gets less signal than its benches assume | VCO tank >= 0.46 V peak a side at ss (tuning bench); `div2` clock pairs AC-coupled, `swing_vpp` >= 0.508 V at ss at the contract's least swing and 0.521 V from the transistor VCO (div2 bench, commit b783d77); `mmd_cml` four latches each with its own tail, OTA CML-to-CMOS: every modulus 16-31 at 2.4 GHz at every corner, driven from div2 on transistors at the contract's least swing (divider bench, commit b783d77); in the loop deck at ss the divider gives its fdiv edges and `p_timing_ok` = 1 | covered for the VCO, div2 and divider; lobuf and the gating bench come with the gating issue (`signoff/pending`: lobuf-ss-swing) |
+| R-3 | The loop bench's verdict passes a loop that is not there | `model/loop.py` judges the pull-in less the measured pre-roll drift, about the twin's long-run mean, against `model/trajectory.py`'s sampled loop (same MASH sequence, start edge, measured Icp, filter and local K) within 20 %; `vtune_error_pct` printed. pytest on made waveforms: a dead loop (-20 ... +20 ppm) and a half-gain loop give locked = 0; the fixed-frequency locked = 1 case is gone | covered (pytest; loop bench at every corner in CI) |
+| R-4 | The pump's dummy buffer can neither supply nor follow its current | `cp`: the dummy node on 5.8 pF of cap_cmim, held by two unity-gain followers (NMOS and PMOS input, 80 uA tails, x4 with fast); `benches/cp_linearity.sp`: net charge per cycle against PFD offset -1.2 ... +1.2 ns at 0.35, 0.575, 0.80 V, codes 0 and 15 and fast, every corner (charge error at +-1 ns, code 15: <= 2.9 %; cp_linearity bench, commit 7297ee8); the budget reads its curve | covered; fast at code 15 misses its mismatch (`signoff/pending`: cp-fast-high-code) |
+| R-5 | hold starves the pump's bias, and the loop is judged before it restarts | The loop bench holds the pump's hold low from the operating point on and releases only the PFD's rst and the forcing before the step; the trim is set from the operating point. The logic's wake order: hold released 0.327 us before rst, rst on ref's falling edge (cocotb wake cases, logic bench, commit 7bcf10b) | covered |
+| R-6 | The PFD has no delay in its reset | `pfd`: the reset path is a C-element with a keeper and a delay element on its release; the pfd bench at every corner sweeps the offset through zero (both signs, 0 and +-10 ps): both outputs low after every reset (<= 2.5 mV), no dead zone (gain at +-10 ps 105-131 % of the +-1 ns slope) (pfd bench, commit 7297ee8) | covered; the overlap is 324 / 452 ps at tt / ss against 150-300 ps (`signoff/pending`: pfd-reset-overlap) |
+| R-7 | The loop bench costs more than CI can carry | TMAX 4.9 ps (trap at 50 steps a cycle of the top band, `benches/tmax.inc`, its bias -862 ppm at tt printed by the tuning bench); one transient for the preset search, pre-roll, step and 40 cycles; the first guess measured on VCO + div2 so the search starts in its band; the trim set from the operating point; `.ci/run` prints the CPU time in all and by bench | partly: the bench's cost stands over 35 minutes a corner (`signoff/pending`: loop-bench-cost) |
