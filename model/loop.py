@@ -89,15 +89,6 @@ K_MIN_PPM_PER_V = 3000.0         # least slope the search uses (~11 MHz/V at the
                                  # varactor is saturated and the channel is the next band's
 BAND_STEP_PPM = 6600.0           # first guess of one band step at the LO, until the readings give it
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi {pdk}/libs.tech/ngspice/osdi/mosvar.osdi
-osdi {pdk}/libs.tech/ngspice/osdi/psp103.osdi
-osdi {pdk}/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi {pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi
-"""
 
 MASH_DECK = """* MASH 1-1-1 RTL (rtl/mash111.sv under tb/mash_cosim.sv) in d_cosim, clocked by fdiv's rising edge.
 * rst_n: high, low, high before the first fdiv edge (d_cosim starts its inputs at 0, so only a falling
@@ -259,7 +250,7 @@ class Bench:
         self.vdd = vdd
         self.behavioural = list(behavioural)
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
-        (self.workdir / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+        (self.workdir / ".spiceinit").write_text(measure.SPICEINIT.format(pdk=pdk))
         self.n_int, self.frac = channel(LO_CHANNEL)
         self.n_mean = self.n_int + self.frac / 2**20
         self.f_target = self.n_mean * F_REF

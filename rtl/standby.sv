@@ -146,19 +146,7 @@ module standby #(
                         closed  <= 1'b1;
                     end
                 end
-                CMD_SLEEP: begin
-                    en_bias <= 1'b0;
-                    en_rf   <= 1'b0;
-                    park    <= 1'b1;
-                    hold    <= 1'b1;
-                    sync    <= 1'b1;
-                    rst_req <= 1'b1;
-                    up_done <= 1'b0;
-                    closed  <= 1'b0;
-                    force_o   <= 1'b0;
-                    fast_t  <= '0;
-                end
-                default: begin                           // CMD_OFF
+                default: begin                           // CMD_OFF and CMD_SLEEP: the same outputs
                     en_bias <= 1'b0;
                     en_rf   <= 1'b0;
                     park    <= 1'b1;
