@@ -3,97 +3,120 @@
 MEELO is the receive LO synthesizer of a DECT handset transceiver: a sigma-delta fractional-N
 charge-pump PLL that makes a 1.87-1.94 GHz quadrature LO from a 75 MHz reference, on IHP SG13G2
 sg13_lv devices at 1.2 V +-5 %, -40 to 85 C. Its analog blocks are hand-written SPICE subcircuits on
-the kit's transistors (`blocks/`), its modulator is synthesisable SystemVerilog (`rtl/`) that runs
-inside the transistor loop through ngspice's d_cosim, and its benches are plain ngspice decks and
-Python scripts (`benches/`, `model/`).
+the kit's transistors (`blocks/`), its logic is synthesisable SystemVerilog (`rtl/`) whose modulator
+runs inside the transistor loop through ngspice's d_cosim, its loop model is Python (`model/`), and
+its benches are plain ngspice decks and Python scripts (`benches/`, `model/`, `tb/`).
 
 ```
- ref 75 MHz ─► PFD ─up/dn─► CP ─► LF (3rd order) ─vtune─► VCO 3.5–4.1 GHz ─► DIV2 (CML) ─► I,Q ─► LOBUF ─► mixer switch gates
-               ▲ rst  win      trim, hold,  fast          ▲ band[3:0], park        │I        Q│          ▲ lo_en, one gate per output
+ ref 75 MHz ─► PFD ─up/dn─► CP ─► LF (3rd order) ─vtune─► VCO 3.54–4.04 GHz ─► DIV2 (CML) ─► I,Q ─► LOBUF ─► mixer switch gates
+               ▲ rst  win      trim[3:0], hold, fast      ▲ band[3:0], park        │I        Q│          ▲ lo_en, one gate per output
                │ fdiv ≈ 75 MHz  vt_lo/hi                                           ▼          ▼ (matched dummy)
-               └──────────── MMD: 2/3 CML ─ 2/3 TSPC ×3 (16–31), retimed ◄── P = N[k]−16 ◄── MASH 1-1-1, 20 b (clock fdiv)
+               └──────────── MMD: 2/3 CML ─ 2/3 CMOS ×3 (16–31), retimed ◄── P = N[k]−16 ◄── MASH 1-1-1, 20 b (clock fdiv)
+   logic (rtl/meelo_logic.sv): sequencer · band search · lock detect · ref-loss detect · standby · registers · mash111
 ```
 
-State: issue "the whole loop at typical, on first-cut transistors, locking in CI". Every analog
-block is first-cut transistors sized by hand at tt (reasons beside the devices); the logic, the
-noise model, standby, relock, gating and layout are later work (`signoff/pending`).
+State: issue "Logic, model and every corner". Every analog block works at tt, ss and ff on its
+bench; the loop model and its budget are measured from the blocks at each corner; the logic passes
+its cocotb cases. Standby, relock, gating, the I/Q row, the drawn divide-by-two, the logic's flow and
+the datasheet are later issues (`signoff/pending`).
 
 ## Results
 
-Each figure names the run that made it. "loop bench" is `make loop` (`signoff sim signoff/meelo.toml
-loop --corner C`); "tuning bench" is `signoff sim signoff/meelo.toml tuning --corner C`.
+Each figure names the run that made it. "X bench" is `signoff sim signoff/meelo.toml X --corner C`
+on the commit named; `make test` runs every bench a row reads at every corner (`signoff run`).
 
-Rows of the specification built in this issue (limits from `signoff/meelo.limits.toml`):
+Rows of the specification (limits from `signoff/meelo.limits.toml`). Figures from `.ci/run` on a
+clean clone of commit 11a22e1 (empty HOME, 8 cores; "CI" below), unless the row says otherwise.
 
-| Row | Limit | tt | ss | ff | Run that made it |
+| Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| lo_low_end | <= 1.87 GHz | 1.813 | 1.768 | 1.855 | tuning bench, commit 6db9512 |
-| lo_high_end | >= 1.94 GHz | 2.009 | 1.964 | 2.046 | tuning bench, commit 6db9512 |
-| band_overlap | >= 30 % | 79.4 | **15.6 (missed)** | 120.7 | tuning bench, commit 6db9512 |
-| divider_speed | >= 1.94 GHz | >= 2.4 | 1.94 | >= 2.4 | divider bench, commit f19ef12 (moduli 16-31 tested at 1.94 and 2.4 GHz; at ss 4 of 16 cycles miscount at 2.4 GHz) |
-| lock_typical | locked = 1 | **1** | | | loop bench in `.ci/run` on commit e8a6aab (clean clone), tt |
-| lock | locked = 1 | 1 | **0 (missed: the divider stalls)** | 1 | loop bench in `.ci/run` on commit e8a6aab |
-| power | <= 18 mW | 5.76 | | | loop bench in `.ci/run` on commit e8a6aab, tt (whole synthesizer in lock, over the 40 cycles) |
+| lo_low_end | <= 1.87 GHz | 1.808 | 1.771 | 1.838 | CI, tuning bench |
+| lo_high_end | >= 1.94 GHz | 2.003 | 1.977 | 2.021 | CI, tuning bench |
+| band_overlap | >= 30 % | 35.3 | 34.4 | 51.1 | CI, tuning bench |
+| divider_speed | >= 1.94 GHz | 2.4 | 2.4 | 2.4 | CI, divider bench (every modulus 16-31 at 1.94 and 2.4 GHz, from div2 on transistors at the contract's least swing) |
+| loop_bandwidth | 120-180 kHz | 138.7 | 163.5 | 163.7 | CI, budget bench (the point nearest an edge of the band, of 9) |
+| phase_margin | >= 55 deg | 61.4 | 59.2 | 61.9 | CI, budget bench (least of 9 points) |
+| pn_1m728 | <= -92 dBc/Hz | -123.3 | -123.1 | -123.7 | CI, budget bench (estimate) |
+| pn_3m456 | <= -111 dBc/Hz | -130.1 | -129.9 | -130.5 | CI, budget bench (estimate) |
+| pn_5m184 | <= -117 dBc/Hz | -133.8 | -133.6 | -134.2 | CI, budget bench (estimate) |
+| pn_5m184_transmit (stretch) | <= -128 dBc/Hz | -133.8 | -133.6 | -134.2 | CI, budget bench (estimate) |
+| jitter | <= 3.5 ps rms | 1.85 | 1.40 | 0.98 | CI, budget bench (estimate, 10 kHz-10 MHz) |
+| ref_spur | <= -42 dBc (ss) | -173.8 | -170.0 | -166.7 | CI, budget bench (estimate) |
+| lock_typical | locked = 1 (tt) | **1** | | | CI, loop bench |
+| lock | locked = 1 | 1 | **0 (missed)** | **0 (missed)** | CI, loop bench |
+| vtune_follows_model | <= 20 % | 19.8 | **36.1 (missed)** | 18.8 | CI, loop bench |
+| power | <= 18 mW (tt) | 6.10 | | | CI, loop bench (whole transistor synthesizer in lock, LO buffer and mixer-switch gates included; the logic runs as RTL) |
+| logic_failures | 0 | 0 | | | CI, logic bench (19 cocotb cases, 3 of them must-fail controls) |
+| logic_cases | >= 8 | 19 | | | CI, logic bench |
 
-The whole transistor loop with the MASH RTL in d_cosim locks at tt and ff: the phase error less the
-modulator's phase is 199.8 ps (tt) and 199.9 ps (ff) at the first reference edge (the 200 ps step)
-and has come down to 187.1 ps (tt) and 179.1 ps (ff) at the 40th edge, with every raw error inside
-+-1 ns (`.ci/run` on commit e8a6aab; the plot, `docs/plots/lock_tt.png`, is the same bench at tt on
-commit acc7f8a, whose preset differed by 0.6 ppm: 187.4 ps at the 40th edge). At ss the preset search finds band 4 at 0.392 V
-(+1.7 ppm), but the divider stalls in the pre-roll: after cell 1's first end-of-cycle pulse, cell 0 of
-the mmd's swallow ends in a near tie and its level shifter's output no longer reaches mid-rail, so no fdiv edge comes
-(`docs/failures.md`; `signoff/pending`: meelo:spec:lock, mmd-ss-stall).
+Rows not built yet (relock, standby_power, iq_phase, no_runt, the flow's four rows) stand in
+`signoff/pending` with their reasons.
 
-The range rows are taken over 0.35-0.80 V, between the pump's vt_lo and vt_hi thresholds, the
-stricter reading (second review, case 6); over the pump's 0.30-0.85 V window the ss overlap was
-42.9 %. `power` is the transistor synthesizer with its LO buffer and mixer-switch gates; the logic
-runs as RTL and its 1 mW budget is not in it.
+At every corner the loop's raw phase error stays inside +-0.95 ns (raw_max_ps) and P's timing is
+right (p_timing_ok), but at ss and ff it pulls the 200 ps step in faster than its model:
+20.0 ps against 13.6 (47 % off) at ss and 32.8 against 24.1 (36 %) at ff, against the row's 20 %; tt
+is inside it (20.1 against 16.9, 18.8 %). The cause is not traced yet. At ss the preset search
+converged in two readings and the step came 66 ns after the start, while the VCO + div2 + bias deck
+still moves by +15-23 ppm between 30-80 ns and 100-150 ns after its start-up kick (scratch runs at
+ss, band 5), which the bench takes for pull-in; at ff the search ran 218 ns and the excess remains,
+so the loop gain that the model takes (the pump's charge near zero offset, the local K at the
+preset) is the other suspect. `signoff/pending` has it (meelo:spec:lock,
+meelo:spec:vtune_follows_model).
 
-Diagnostics (loop bench in `.ci/run` on commit e8a6aab; tuning bench as above):
+`.ci/run` on commit 11a22e1: exit 0, `make test` 3323 s of wall time on 8 cores, 182.8 core-minutes
+of CPU (loop bench 42.6 / 27.1 / 48.8 at tt / ss / ff, budget 23.8, divider 21.0, tuning 15.7, logic
+0.8, the rest 3.1), SIGNOFF OPEN with 15 of 24 items passed and every failing one pending. The loop
+bench stays over its 35 minutes a corner at tt and ff (pending loop-bench-cost).
+
+Diagnostics (CI, 11a22e1):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| K_VCO per band at the VCO (MHz/V, 0.35-0.80 V) | 87.8-107.0 | 50.1-74.7 | 103.8-127.3 |
-| LO frequency at TMAX against TMAX/2 (band 8, 0.575 V) | -208 ppm | -196 ppm | -205 ppm |
-| loop: preset (band, vtune, search / pre-roll error) | 8, 0.4885 V, -9.0 / -9.3 ppm | 4, 0.3921 V, +1.7 / +126.7 ppm (divider stalled) | 11, 0.3857 V, +4.5 / +2.3 ppm |
-| loop: step_ps (corrected error at the first edge) | 199.81 | - | 199.90 |
-| loop: corrected_last_ps (40th edge) | 187.11 | - | 179.11 |
-| loop: raw_max_ps | 967.0 | - | 964.2 |
-| loop: edge_prediction_ps (predicted against simulated fdiv edge) | 0.19 | - | 0.10 |
-| loop: p_timing_ok, mash_twin_ok | 1, 1 | - | 1, 1 |
-| loop: power_mw | 5.758 | - | 7.603 |
-| loop: tmax_ps | 2.4 | 2.4 | 2.4 |
-| loop bench run time in `.ci/run` (wall_s; one thread each, 8 cores) | 59.4 min (preset 10.7 min) | 30.3 min (preset 20.6 min, then the stall) | 72.5 min (preset 18.1 min) |
+| local K over all bands, 0.35-0.80 V (MHz/V at the VCO, tuning bench) | 63.6-99.0 | 64.7-98.8 | 63.9-105.7 |
+| tank swing, least peak a side (mV, tuning bench) | 532 | 461 | 599 |
+| tmax_bias_ppm (TMAX 4.9 ps against 2.45 ps, tuning bench) | -862 | -823 | -856 |
+| loop: band, preset vtune | 8, 0.694 V | 5, 0.519 V | 10, 0.598 V |
+| loop: preset_ppm (pre-roll), readings | 8.72, 6 | 2.84, 2 | 2.00, 6 |
+| loop: trim code, Icp | 7, 24.3 uA | 6, 21.0 uA | 7, 29.7 uA |
+| loop: local K at the preset (MHz/V at the VCO) | 84.6 | 92.6 | 88.6 |
+| loop: model bandwidth, margin | 142.5 kHz, 61.8 deg | 153.0 kHz, 60.0 deg | 162.0 kHz, 62.1 deg |
+| loop: step_ps | 199.98 | 199.99 | 199.99 |
+| loop: pull-in, transistors / model (ps) | 20.12 / 16.94 (18.8 %) | 20.00 / 13.58 (47.3 %) | 32.83 / 24.09 (36.3 %) |
+| loop: raw_max_ps | 950.0 | 941.2 | 943.7 |
+| loop: p_timing_ok | 1 | 1 | 1 |
+| loop: power_mw | 6.101 | 4.792 | 7.866 |
+| loop: cpu_min (the bench's own; limit 35, R-7) | 42.7 | 27.1 | 48.8 |
+| budget: ngspice CPU | 8.2 min | 8.5 min | 8.2 min |
 
-The loop bench's run time is CPU-bound: ~400 PSP transistors (a quarter of them in the kit
-flip-flops) cost ~10 ms each per simulated ns at TMAX 2.4 ps (8.3 us a device evaluation, ~3 Newton
-iterations a time point, measured on this machine), over 130-300 ns of preset search and ~670 ns of
-pre-roll and loop. `.ci/run` on a clean clone of commit e8a6aab (empty HOME, 8 cores) took 4401 s
-(73 min), over the 60 minutes the issue set: the ff loop run is its long pole. `docs/plots/tuning_tt.png` shows the bands, `docs/plots/lock_tt.png` the lock at
-tt.
-
-Every other row of the specification is not built yet and stands in `signoff/pending` with its
-reason.
+At 1.728, 3.456 and 5.184 MHz the VCO leads the phase noise at every corner (budget bench); the
+filter's resistors lead between ~30 and 300 kHz. The reference's noise (-150 dBc/Hz flat) and the
+divider's and PFD's edge jitter (0.2 and 0.1 ps) are stated assumptions of the budget, not
+simulated. `docs/plots/pn_ss.png` shows phase noise by source against the receive mask (make budget
+CORNER=ss, commit af240b9), `docs/plots/tuning_*.png` the bands and local slope, and
+`docs/plots/lock_*.png` the 40 cycles against the model.
 
 ## Commands
 
 On a fresh machine of this project's kind (ngspice 45 with its shared library, Icarus Verilog,
-the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` come with the machine; the Makefile makes the
-Python venv):
+Yosys, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` come with the machine; the Makefile makes
+the Python venv from `requirements.txt`):
 
     make loop CORNER=tt    # the whole transistor loop with the MASH RTL, at one corner (tt, ss, ff)
     make test              # pytest, then signoff run signoff/meelo.toml, then prints signoff/pending
 
-`make tuning CORNER=ss` runs the range bench alone. `.ci/run` installs what is missing and runs
-`make test`.
+Also: `make budget CORNER=ss` (blocks measured at the corner, the loop model's rows, and
+`docs/plots/pn_ss.png`), `make tuning CORNER=ss` (the range rows), `make logic` (the cocotb cases),
+`make plots CORNER=tt`. `.ci/run` installs what is missing, runs `make test` and prints its CPU time
+in all and by bench.
 
 ## Sign-off
 
 The project needs `signoff` (on PATH; `signoff help`), the sign-off tool that reads
 `signoff/meelo.toml`. That file includes `signoff/meelo.limits.toml`, the locked copy of the
-specification's limits, which the project never edits. The last line of `signoff run` is the
-verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN: every failing row stands in
-`signoff/pending` with its reason, which `make test` prints.
+specification's limits, which the project never edits (`signoff/div2.limits.toml`, locked too,
+waits for the drawn divide-by-two). The last line of `signoff run` is the verdict, and only SIGNOFF
+PASS is signed off. Today it ends SIGNOFF OPEN: every failing row stands in `signoff/pending` with
+its reason, which `make test` prints.
 
 ## Layout of the repository
 
@@ -101,9 +124,13 @@ verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN: every 
   `mmd_cmos`, `lobuf`); `mmd.sp` and `pll.sp` are the levels above. Ports and conventions:
   `docs/blocks.md`.
 - `benches/`: `tuning.sp` (range rows), `loop.sp` (the loop deck's body), block benches (`vco`,
-  `div2`, `divider`, `pfd`, `cp`, `bias`, `lobuf`), `tmax.inc` (the one TMAX, DR-8),
-  `behavioural/` (the stand-ins that closed the loop first).
-- `rtl/mash111.sv`, `tb/` (its co-simulation top and Icarus testbench), `model/mash.py` (its
-  bit-exact twin), `model/loop.py` and `model/ngshared.py` (the loop bench), `tests/` (pytest).
-- `signoff/`: the configuration, the locked limits, `pending`.
-- `docs/`: `blocks.md`, `review.md` (review table), `failures.md`, `plots/`.
+  `div2`, `divider`, `pfd`, `pfd_wake`, `cp`, `cp_linearity`, `bias`, `lobuf`), `tmax.inc` (the one
+  TMAX, DR-8), `behavioural/` (the stand-ins that closed the loop first).
+- `rtl/`: `mash111`, `sequencer`, `band_search`, `lock_detect`, `ref_loss`, `standby`, `regs` and the
+  top `meelo_logic`. `tb/`: the cocotb bench (`test_logic.py`, `run_logic.py`, its analog stand-in
+  `pll_model.py`) and the MASH's co-simulation top.
+- `model/`: `loopeq.py` (the loop's equations), `measure.py` (the blocks measured at a corner),
+  `budget.py` and `loop.py` (the two benches), `trajectory.py` (the sampled loop), `mash.py` (the
+  MASH's bit-exact twin), `ngshared.py`, `plots.py`. `tests/`: pytest.
+- `signoff/`: the configuration, the locked limits, `pending`. `.ci/`: the CI script and its CPU count.
+- `docs/`: `blocks.md`, `loop.md`, `review.md` (review table), `failures.md`, `plots/`.
