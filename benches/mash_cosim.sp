@@ -1,7 +1,7 @@
 MEELO mash_cosim: rtl/mash111.sv in XSPICE d_cosim (Icarus), clocked by a 75 MHz fdiv
 * Demo of the loop deck's modulator. Run from a folder holding mash_cosim.vvp, built from rtl/ by
 *   tb/build_mash_cosim.sh FOLDER   (or, the same:)
-*   iverilog -g2012 -s mash_cosim -o mash_cosim.vvp /work/main/rtl/mash111.sv /work/main/tb/mash_cosim.sv
+*   iverilog -g2012 -s mash_cosim -o mash_cosim.vvp rtl/mash111.sv tb/mash_cosim.sv
 * N_int and F come from the plusargs below (or from -P mash_cosim.NINT=.. -P mash_cosim.FRAC=..).
 * Prints P (and y) after each of 40 fdiv rising edges, their means, and P's delay after the edge.
 
