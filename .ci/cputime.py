@@ -36,34 +36,27 @@ def run_folder(pid):
     return (m.group(1), m.group(2), m.group(3)) if m else None
 
 
-def parents():
-    """pid -> parent pid of every process now running."""
-    up = {}
+def processes():
+    """pid -> (parent pid, CPU seconds: utime + stime) of every process now running, one read of
+    /proc/PID/stat each."""
+    now = {}
     for name in os.listdir("/proc"):
         if name.isdigit():
             try:
                 with open(f"/proc/{name}/stat") as f:
-                    up[int(name)] = int(f.read().rsplit(")", 1)[1].split()[1])
+                    fields = f.read().rsplit(")", 1)[1].split()
+                now[int(name)] = (int(fields[1]), (int(fields[11]) + int(fields[12])) / TICK)
             except (OSError, IndexError, ValueError):
                 pass
-    return up
+    return now
 
 
-def descends(pid, root, up):
+def descends(pid, root, now):
     while pid > 1:
-        pid = up.get(pid, 0)
+        pid = now.get(pid, (0, 0.0))[0]
         if pid == root:
             return True
     return False
-
-
-def cpu_seconds(pid):
-    try:
-        with open(f"/proc/{pid}/stat") as f:
-            fields = f.read().rsplit(")", 1)[1].split()
-    except OSError:
-        return None
-    return (int(fields[11]) + int(fields[12])) / TICK   # utime, stime
 
 
 def main():
@@ -74,20 +67,18 @@ def main():
     seen = {}                       # (pid, start) -> (bench key, cpu seconds)
     me = os.getpid()
     while child.poll() is None:
-        up = parents()
-        for pid in up:
-            if pid in (me, child.pid) or not descends(pid, child.pid, up):
+        now = processes()
+        for pid, (_, cpu) in now.items():
+            if pid in (me, child.pid) or not descends(pid, child.pid, now):
                 continue
             key = run_folder(pid)
             if key is None:
                 continue
-            cpu = cpu_seconds(pid)
             try:
                 start = os.stat(f"/proc/{pid}").st_ctime
             except OSError:
                 continue
-            if cpu is not None:
-                seen[(pid, start)] = (key, cpu)
+            seen[(pid, start)] = (key, cpu)
         time.sleep(1.0)
     rc = child.returncode
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
