@@ -58,7 +58,9 @@ F_REF = 75e6
 T_REF = 1.0 / F_REF
 LO_CHANNEL = 1897.344e6          # DECT carrier 0 (EU), middle of the 1.87-1.94 GHz range
 STEP = 200e-12                   # the specification's phase step
-CP_OFFSET = 0.0                  # the pump's own static phase offset (mismatch x reset overlap), first cut 0
+PUMP_CURVE_OFFSETS = [x * 1e-9 for x in (-1.2, -0.9, -0.6, -0.4, -0.2, -0.1, 0.0, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2)]
+                                 # the PFD + pump's charge curve: the raw errors' span (+-1 ns of modulator
+                                 # phase with the step), closer near zero where the reset overlap bends it
 CYCLES = 40                      # reference cycles judged
 PPM_TOL = 20.0                   # preset accuracy (DR-2); the search aims at half of it
 WINDOW = (0.35, 0.80)            # vt_lo / vt_hi: the window the band logic keeps vtune in
@@ -330,9 +332,42 @@ def long_run_mean(bench, m0):
 
 def static_offset(bench, m0):
     """The reference-to-fdiv offset that the locked loop holds at the first judged edge: the pump's own
-    offset plus the modulator's long-run mean phase about its phase at that edge (in lock the pump's
-    mean charge is zero)."""
-    return CP_OFFSET + T_REF / bench.n_mean * long_run_mean(bench, m0)
+    offset (bench.cp_offset, from its charge curve: pump_offset) plus the modulator's long-run mean phase
+    about its phase at that edge (in lock the pump's mean charge is zero)."""
+    return bench.cp_offset + T_REF / bench.n_mean * long_run_mean(bench, m0)
+
+
+def pump_curve(bench, code, vout):
+    """The PFD + pump's net charge a reference cycle against d = t_fdiv - t_ref (fb late: up longer), on
+    transistors at the corner with the bias block, ref and fb through kit gates (model/measure.py's
+    pump_cycles), at the trim code and vtune: (offsets s, charges C). Icp d leaves out the reset
+    overlap's net charge (up and dn both on, their mismatch, the switches' injection) and the gain's
+    bend near zero offset (docs/failures.md); the model takes the curve."""
+    r = measure.pump_cycles(bench.corner, code, vout, PUMP_CURVE_OFFSETS)
+    return np.array([x["offset"] for x in r]), np.array([x["q"] for x in r])
+
+
+def pump_offset(bench, curve):
+    """The pump's static offset d0 (s, fb late positive): where its charge, averaged over the modulator's
+    phase (T_LO sum(y - F/2^20) about its long-run mean, LONG_RUN cycles of the twin), is zero; the
+    locked loop holds fdiv that late on average. Beyond the curve's ends the charge runs on at the
+    curve's end-to-end slope."""
+    x, q = curve
+    icp = (q[-1] - q[0]) / (x[-1] - x[0])
+    rest = q - icp * x
+    phase = modulator_phase(bench, twin_moduli(bench, 1, LONG_RUN))[:LONG_RUN]
+    dt = (phase - phase.mean()) * T_REF / bench.n_mean
+
+    def mean_q(d):
+        return float(np.mean(icp * (d + dt) + np.interp(d + dt, x, rest)))
+
+    lo, hi = -1e-9, 1e-9
+    if not mean_q(lo) < 0 < mean_q(hi):
+        raise SimulationError("the pump's charge curve does not cross zero within +-1 ns")
+    for _ in range(40):                      # bisection to ~2 fs
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if mean_q(mid) < 0 else (lo, mid)
+    return 0.5 * (lo + hi)
 
 
 # ---------------------------------------------------------------- the preset search
@@ -347,7 +382,7 @@ def inverse_quadratic(points):
             + v2 * p0 * p1 / ((p2 - p0) * (p2 - p1)))
 
 
-def next_trial(readings, k_ppm, band_step_ppm=BAND_STEP_PPM):
+def next_trial(readings, k_ppm, band_step_ppm=BAND_STEP_PPM, slope_at=None):
     """The preset search's next trial from its readings (band, vtune, LO, ppm), the last one being
     the current: returns (band, vtune, settle, slope in ppm/V).
 
@@ -363,7 +398,9 @@ def next_trial(readings, k_ppm, band_step_ppm=BAND_STEP_PPM):
     three times as long. A band is entered at most twice (so two bands can't take turns until the
     trial count runs out; beyond that the band's window edge is taken), and a band entered the second
     time keeps its flat part: the search came back because the next band could not reach the
-    channel inside its window."""
+    channel inside its window. slope_at(band, vtune), if given, measures the slope (ppm/V) on the VCO
+    deck; a secant under the floor is checked with it before the band is left, since the loop deck's
+    secant reads up to ~30 % low while its tank still settles after the start (docs/failures.md)."""
     band, v, _, p = readings[-1]
     visited = [rb for rb, _, _, _ in readings]
     entries = {b: sum(1 for i, x in enumerate(visited) if x == b and (i == 0 or visited[i - 1] != b))
@@ -373,6 +410,9 @@ def next_trial(readings, k_ppm, band_step_ppm=BAND_STEP_PPM):
     if len(same) > 1 and same[-2][0] != v and same[-2][1] != p:
         k_ppm = (p - same[-2][1]) / (v - same[-2][0])
         flat = abs(k_ppm) < K_FLOOR_PPM_PER_V and entries[band] == 1
+        if flat and slope_at is not None:
+            k_ppm = slope_at(band, v)
+            flat = abs(k_ppm) < K_FLOOR_PPM_PER_V
         # a flat or reversed slope means the varactor has saturated: the guess's sign, K_MIN at least
         k_ppm = math.copysign(max(k_ppm * math.copysign(1, K_GUESS_PPM_PER_V), K_MIN_PPM_PER_V),
                               K_GUESS_PPM_PER_V)
@@ -462,11 +502,16 @@ def read_lo(s, bench, t0, t1):
 
 
 def loop_session(bench, guess):
-    """The one transient: pre-roll with the preset search, the trim, the step and the 40 cycles."""
-    band, v, k_guess, band_step = guess
-    trim = choose_trim(bench, k_guess)                 # from the first guess's K, near the lock point
+    """The one transient: pre-roll with the preset search at the given trim, the step and the 40 cycles."""
+    band, v, k_guess, band_step, trim = guess
     t_max = START + MEASURE + (MAX_TRIALS + 2) * (3 * MOVE + MEASURE) + (CYCLES + 3) * T_REF
     s = Session(bench.workdir, "loop.log")
+    # ngspice cuts trtol from its default 7 to 1 in a circuit with XSPICE 'A' devices (the MASH's
+    # d_cosim and bridges): a step control 7 x tighter than that of the tuning, VCO and pump decks, so
+    # that the tank's trap bias (DR-8) differed between the first guess and this deck (~170 ppm at tt)
+    # and every step cost more (~30 % of the pre-roll's CPU, tt). xtrtol keeps the default: the same
+    # step control as the other decks, TMAX still 50 steps a cycle of the top band (benches/tmax.inc).
+    s.command("set xtrtol=7")
     s.load(bench.deck("loop", band, trim, v, t_max))
     readings = []
     t_end = START + MEASURE
@@ -504,6 +549,12 @@ def loop_session(bench, guess):
         t_end += MEASURE
         s.run_to(t_end, resume=True)
 
+    def slope_at(b, vt):
+        """The LO's slope (ppm/V) on VCO + coil + div2 + bias at the corner, vtune +-15 mV."""
+        k = measure.kvco_local(bench.corner, b, vt) / 2 / bench.f_target * 1e6
+        print(f"# slope check on the VCO deck: band {b}, vtune {vt:.5f} V, {k:.0f} ppm/V", flush=True)
+        return k
+
     while True:
         p = reading(v)
         if len(readings) > 1 and readings[-2][0] != band:        # the band step, as measured
@@ -515,7 +566,7 @@ def loop_session(bench, guess):
         if len(readings) >= MAX_TRIALS:
             raise SimulationError(f"preset search did not reach {PPM_TOL/2} ppm in {MAX_TRIALS} readings")
         k_old = local_slope(readings, band, v) or k_ppm
-        band_next, v, settle, k_ppm = next_trial(readings, k_ppm, band_step)
+        band_next, v, settle, k_ppm = next_trial(readings, k_ppm, band_step, slope_at)
         move(v, band_next, settle, k_ppm)
     k_search = local_slope(readings, band, v)
     t_search = t_end
@@ -591,7 +642,7 @@ def pull_in(corrected, drift):
     return corrected[0] - float(np.mean(corrected[-4:] - drift[-4:]))
 
 
-def judge(bench, run, params):
+def judge(bench, run, params, curve=None):
     """Phase errors, the modulator's correction, the model's trajectory, the verdict and the diagnostics."""
     raw, vdd, t = run["raw"], bench.vdd, run["raw"]["time"]
     t_lo = T_REF / bench.n_mean
@@ -621,7 +672,8 @@ def judge(bench, run, params):
     drift = T_REF * (run["f_pre"] / bench.f_target - 1) * np.arange(CYCLES)
     # the model from the same start edge (edge m0 as simulated), the same release and reference edges
     t_fd0 = fd[int(np.argmin(np.abs(fd - run["t_pred"])))]
-    model = trajectory.simulate(params, moduli, run["t_first"], t_fd0, run["t_rel"], CYCLES, t_ref=t_ref)
+    model = trajectory.simulate(params, moduli, run["t_first"], t_fd0, run["t_rel"], CYCLES, t_ref=t_ref,
+                                curve=curve)
     s_model = modulator_phase(bench, moduli)[:CYCLES]
     corrected_model = model["errors"] + t_lo * (s_model - s_bar)
     pullin, pullin_model = pull_in(corrected, drift), pull_in(corrected_model, drift)
@@ -667,7 +719,13 @@ def main():
     print("# filter at the corner: " + ", ".join(f"{k} {x:.4g}" for k, x in filt.items()))
 
     band0, v0, k0, step0, _ = first_guess(bench)
-    run = run_in_process(loop_session, bench, (band0, v0, k0, step0))
+    # the trim: the register table's code for the first guess's K, near the lock point; the pump's charge
+    # curve at that code and the first guess's vtune (the preset lands within ~20 mV of it), and from it
+    # the static offset that the step is placed from (the locked loop's phase)
+    trim = choose_trim(bench, k0)
+    curve = pump_curve(bench, trim, v0)
+    bench.cp_offset = -pump_offset(bench, curve)
+    run = run_in_process(loop_session, bench, (band0, v0, k0, step0, trim))
     k_lo = run["k_ppm"] * 1e-6 * bench.f_target                       # Hz/V at the LO
     print(f"band = {run['band']}")
     print(f"vpreset_v = {run['vpre']:.5f}")
@@ -685,7 +743,7 @@ def main():
     else:
         icp = measure.pump_current(c, run["trim"], vout=run["vpre"])
         params = trajectory.LoopParams(icp=icp, k_lo=k_lo, f0=run["f_pre"], v0=run["vpre"], **filt)
-        r = judge(bench, run, params)
+        r = judge(bench, run, params, curve)
         fd = r["fdiv"]
         pred_err = r["t_fd0"] - run["t_pred"]
         with (Path(a.dir) / "lock_trace.csv").open("w") as out:
@@ -696,6 +754,12 @@ def main():
                           f"{r['corrected_model'][k]*1e12:.3f},{r['drift'][k]*1e12:.3f},"
                           f"{r['vtune'][k]:.6f},{r['vtune_model'][k]:.6f},{yk}\n")
         print(f"icp_ua = {icp*1e6:.3f}")
+        x, q = curve
+        print("# pump charge curve (d = t_fdiv - t_ref, ps: fC): "
+              + ", ".join(f"{a*1e12:.0f}: {b*1e15:.3f}" for a, b in zip(x, q)))
+        print(f"pump_q0_fc = {float(np.interp(0.0, x, q))*1e15:.3f}")
+        print(f"pump_gain_ua = {(q[-1] - q[0]) / (x[-1] - x[0])*1e6:.3f}")
+        print(f"pump_offset_ps = {-bench.cp_offset*1e12:.2f}")
         fig = loopeq.loop_figures(icp, k_lo, bench.n_mean, filt)
         print(f"bw_model_khz = {fig['bw']/1e3:.1f}")
         print(f"pm_model_deg = {fig['pm']:.1f}")

@@ -6,7 +6,9 @@ Architecture section 5 and design review R-3. The loop of the loop bench, edge b
   divider edges    the LO phase phi (in LO cycles) reaches sum_{j<=m} N[j]   (N[j] = 16 + P from the
                    MASH twin, model/mash.py, the P loaded on the edge that starts the cycle: the RTL's
                    latency), starting from the transistor loop's own fdiv edge m0 (the same start edge)
-  tristate PFD     ref first: +Icp from t_ref until the fdiv edge; fdiv first: -Icp until t_ref
+  tristate PFD     ref first: +Icp from t_ref until the fdiv edge; fdiv first: -Icp until t_ref;
+                   with the pump's measured charge curve q(d) (net charge a cycle against the offset
+                   d = t_fdiv - t_ref), the rest of it, q(d) - Icp d, at the later edge as a charge into C2
   filter           C2 dv2/dt = i - (v2 - v1)/R1 - (v2 - v3)/R3;  C1 dv1/dt = (v2 - v1)/R1;
                    C3 dv3/dt = (v2 - v3)/R3                              (v3 = vtune)
   VCO (LO-referred) dphi/dt = f0 + K_LO (v3 - v0)
@@ -16,6 +18,11 @@ preset vtune at which every filter node starts (the bench forces them there unti
 local slope at the preset, Icp, R1, C1, C2, R3, C3 measured at the corner. Between edges the system is
 linear with a constant input, so each interval is integrated exactly (the filter's eigenvectors); a divider edge
 is the root of phi(t) = target inside its interval (phi rises monotonically).
+
+The pump's charge curve holds what Icp d leaves out: the net charge of the reset overlap (up and dn
+both on, with their mismatch and the switches' charge injection), which sets the loop's static offset,
+and the gain's departure from the DC current near zero offset. Its rest is a pulse of < 0.3 ns at the
+later edge; taken as an impulse into C2 against the filter's fastest time constant (R3 C3, ~0.14 us).
 
 vtune is sampled as the bench samples it: its mean over the 4 VCO periods that end 0.1 ns before each
 reference edge. The phase error is t_ref[k] - t_fdiv[m0 + k], as the bench takes it.
@@ -113,13 +120,14 @@ class _Piece:
         return t
 
 
-def simulate(p, moduli, t_first, t_fdiv0, t_start, cycles, t_ref=None):
+def simulate(p, moduli, t_first, t_fdiv0, t_start, cycles, t_ref=None, curve=None):
     """The sampled loop from t_start (the bench's release of the PFD and the forcing) to just before the
     last judged reference edge.
 
     moduli: N of the division cycles that start at the transistor loop's fdiv edges m0, m0+1, ...
     (at least cycles + 1 of them); t_fdiv0: the time of edge m0 in the transistor loop; t_first: the
-    first judged reference edge. Returns dict with the raw phase errors t_ref[k] - t_fdiv[k], the
+    first judged reference edge. curve: (offsets, charges), the PFD + pump's net charge a cycle against
+    d = t_fdiv - t_ref (s, C; model/loop.py measures it at the corner), or None for Icp d. Returns dict with the raw phase errors t_ref[k] - t_fdiv[k], the
     fdiv edges, vtune sampled before each reference edge, and the pump's charge per cycle."""
     if t_ref is None:
         t_ref = t_first + (1.0 / 75e6) * np.arange(cycles)
@@ -144,6 +152,15 @@ def simulate(p, moduli, t_first, t_fdiv0, t_start, cycles, t_ref=None):
     fdiv = []
     next_ref, next_fd = 0, 0
     up = dn = False                            # the PFD's flops, both reset at the release
+    t_set = None                               # the edge that set the flop that is on
+
+    def rest_of_charge(d):
+        """The measured charge for offset d less the Icp d delivered between the edges, as a step of v2
+        (beyond the curve's ends the rest is held at its end value)."""
+        if curve is None:
+            return 0.0
+        x = np.asarray(curve[0], dtype=float)
+        return float(np.interp(d, x, np.asarray(curve[1], dtype=float) - p.icp * x)) / p.c2
     i_pump = 0.0
     si = 0
     t_end = t_ref[cycles - 1] + 0.5 / 75e6     # half a cycle past the last judged reference edge
@@ -165,9 +182,15 @@ def simulate(p, moduli, t_first, t_fdiv0, t_start, cycles, t_ref=None):
             z[3] -= targets[next_fd]           # phi counted from this edge (keeps its precision)
             targets = targets - targets[next_fd]
             next_fd += 1
+            if up:                             # ref came first: d = t - t_set > 0
+                z[0] += rest_of_charge(t - t_set)
+            t_set = None if up else t
             up, dn = (False, False) if up else (False, True)
         elif t_r <= t_end:                     # a reference edge: up sets, or it resets dn
             next_ref += 1
+            if dn:                             # fdiv came first: d = t_set - t < 0
+                z[0] += rest_of_charge(t_set - t)
+            t_set = None if dn else t
             up, dn = (False, False) if dn else (True, False)
         else:
             break

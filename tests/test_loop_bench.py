@@ -21,6 +21,7 @@ class FakeBench:
     n_int, frac = loop.channel(loop.LO_CHANNEL)
     n_mean = n_int + frac / 2**20
     f_target = n_mean * loop.F_REF
+    cp_offset = 0.0
 
 
 def test_channel_word():
@@ -85,10 +86,12 @@ def made_run(fd, moduli, m0, vt_times, vt_values, f_pre, t_first, t_rel):
     return dict(raw=raw, t_first=t_first, t_rel=t_rel, m0=m0, f_pre=f_pre, t_pred=fd[0])
 
 
-def run_of(kind, params, ppm=0.0, gain=1.0, drop_edge=None):
-    """A made run whose transistor loop is the model itself (kind 'model', Icp scaled by gain), or a dead
-    loop: a VCO at a fixed frequency (ppm off N f_ref) and no pump ('dead')."""
+def run_of(kind, params, ppm=0.0, gain=1.0, drop_edge=None, curve=None, cp_offset=0.0):
+    """A made run whose transistor loop is the model itself (kind 'model', Icp scaled by gain, its pump's
+    charge curve given), or a dead loop: a VCO at a fixed frequency (ppm off N f_ref) and no pump
+    ('dead'); the step placed from the static offset cp_offset."""
     b = FakeBench()
+    b.cp_offset = cp_offset
     m0 = 12
     moduli = loop.twin_moduli(b, m0, loop.CYCLES + 4)
     fd0 = 200e-9
@@ -105,7 +108,7 @@ def run_of(kind, params, ppm=0.0, gain=1.0, drop_edge=None):
     else:
         made = dataclasses.replace(params, icp=params.icp * gain,
                                    f0=b.f_target * (1 + ppm * 1e-6))
-        m = loop.trajectory.simulate(made, moduli, t_first, fd0, t_rel, loop.CYCLES, t_ref=t_ref)
+        m = loop.trajectory.simulate(made, moduli, t_first, fd0, t_rel, loop.CYCLES, t_ref=t_ref, curve=curve)
         fd = m["fdiv"]
         vt = m["vtune"]
         f_pre = made.f0
@@ -175,6 +178,66 @@ def test_sampled_loop_settles_to_the_modulators_mean_phase():
     corrected = m["errors"] + loop.T_REF / b.n_mean * (s - loop.long_run_mean(b, m0))
     assert abs(corrected[0] - loop.STEP) < 1e-15
     assert abs(np.mean(corrected[-200:])) < 2e-12
+
+
+def offset_curve(icp, d0):
+    """A made PFD + pump curve: Icp (d - d0) with a bend near zero, as the reset overlap gives."""
+    x = np.array(loop.PUMP_CURVE_OFFSETS)
+    return x, icp * (x - d0) + 0.1 * icp * 100e-12 * np.exp(-(x / 150e-12) ** 2)
+
+
+def test_pump_offset_of_a_linear_curve():
+    """A pump whose charge is G (d - d0) holds the loop d0 late on average, whatever the modulator's
+    dither."""
+    b = FakeBench()
+    x = np.array(loop.PUMP_CURVE_OFFSETS)
+    for d0 in (-40e-12, 0.0, 75e-12):
+        assert loop.pump_offset(b, (x, 23e-6 * (x - d0))) == pytest.approx(d0, abs=0.05e-12)
+
+
+def test_sampled_loop_with_a_pump_curve_settles_at_its_offset():
+    """With the pump's offset curve the sampled loop starts the step from the offset that pump_offset
+    gives and pulls the corrected error to it (to -d0, since e = t_ref - t_fdiv)."""
+    b = FakeBench()
+    p = loop_params()
+    curve = offset_curve(p.icp, 60e-12)
+    b.cp_offset = -loop.pump_offset(b, curve)
+    m0, n = 12, 2000
+    moduli = loop.twin_moduli(b, m0, n + 2)
+    fd0 = 100e-9
+    t_first = fd0 + loop.static_offset(b, m0) + loop.STEP
+    m = loop.trajectory.simulate(p, moduli, t_first, fd0, t_first - loop.T_REF / 2, n, curve=curve)
+    s = loop.modulator_phase(b, moduli)[:n]
+    corrected = m["errors"] + loop.T_REF / b.n_mean * (s - loop.long_run_mean(b, m0))
+    assert abs(corrected[0] - (loop.STEP + b.cp_offset)) < 1e-15
+    assert abs(np.mean(corrected[-200:]) - b.cp_offset) < 2e-12
+
+
+def test_a_linear_curve_is_icp_times_offset():
+    """The curve Icp d adds nothing: the same trajectory as the model without a curve."""
+    b = FakeBench()
+    p = loop_params()
+    x = np.array(loop.PUMP_CURVE_OFFSETS)
+    moduli = loop.twin_moduli(b, 12, 60)
+    t_first = 100e-9 + loop.static_offset(b, 12) + loop.STEP
+    a = loop.trajectory.simulate(p, moduli, t_first, 100e-9, t_first - loop.T_REF / 2, 40)
+    c = loop.trajectory.simulate(p, moduli, t_first, 100e-9, t_first - loop.T_REF / 2, 40, curve=(x, p.icp * x))
+    assert np.allclose(a["errors"], c["errors"], atol=1e-16) and np.allclose(a["vtune"], c["vtune"], atol=1e-12)
+
+
+def test_verdict_needs_the_pumps_curve():
+    """A transistor loop whose pump holds a 60 ps offset locks against a model given its curve; against
+    a model with Icp d alone (the first cut, docs/failures.md) the pull-in misses the 20 %: locked = 0."""
+    p = loop_params()
+    curve = offset_curve(p.icp, 60e-12)
+    b0 = FakeBench()
+    cp_offset = -loop.pump_offset(b0, curve)
+    b, run = run_of("model", p, curve=curve, cp_offset=0.0)
+    assert loop.judge(b, run, p, curve)["locked"] == 1
+    assert loop.judge(b, run, p)["locked"] == 0
+    b, run = run_of("model", p, curve=curve, cp_offset=cp_offset)
+    r = loop.judge(b, run, p, curve)
+    assert r["locked"] == 1 and r["pullin_error_pct"] < 2 and r["vtune_error_pct"] < 2
 
 
 def made_bands(top_ppm_per_v=2500.0):
