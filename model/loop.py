@@ -14,20 +14,24 @@ through the whole pre-roll (R-5); the PFD is in reset and the filter forced unti
      next_trial), and so on in the same transient until the LO is within 10 ppm of N f_ref. The band,
      vtune and slope to start from are measured first on VCO + coil + div2 + bias (first_guess), so the
      deck starts in its band and the search spends its readings on vtune alone.
-  2. Trim and local slope: the pump's trim code is the logic's register table's for the first guess's
-     K (measure.table_code, DR-4, as the budget takes it), set from the operating point on, so the
-     pump's bias runs unchanged through the pre-roll. K at the preset, for the model, from VCO + coil +
+  2. Trim, pump curve and local slope: the pump's trim code is the logic's register table's for the
+     first guess's K (measure.table_code, DR-4, as the budget takes it), set from the operating point
+     on, so the pump's bias runs unchanged through the pre-roll. At that code and the first guess's
+     vtune the PFD + pump's net charge a cycle is measured against the offset (9 offsets over
+     +-1.2 ns, pump_curve): the model takes it, and the pump's static offset under the modulator's
+     dither (pump_offset) is where the locked loop sits. K at the preset, for the model, from VCO + coil +
      div2 + bias at the corner, vtune +-15 mV about it (model/measure.py; the search's own secant is
      printed beside it); Icp at that code and the preset's vtune, measured at the corner.
   3. The step: the transient stops, the bench reads the fdiv edges so far, predicts the next ones from the
-     twin's moduli, and places the first reference edge at one of them + the static offset + 200 ps. Only
+     twin's moduli, and places the first reference edge at one of them + the static offset (the
+     pump's and the modulator's) + 200 ps. Only
      the PFD's reset and the forcing are released, half a reference period before it; then 40 cycles.
 
 Judged (DR-1, R-3): no cycle slip, every raw phase error inside +-2 ns, and the pull-in follows the
 model: the phase error less the modulator's T_LO * sum(y - F/2^20) (taken about the twin's long-run
 mean) and less the drift of the measured pre-roll frequency falls from the step as the sampled loop of
-model/trajectory.py does (same MASH sequence, same start edge, the measured Icp, filter and local K, the
-same pre-roll frequency), within the trajectory row's 20 %. vtune_error_pct compares vtune, sampled just
+model/trajectory.py does (same MASH sequence, same start edge, the measured Icp and pump curve, filter and
+local K, the same pre-roll frequency), within the trajectory row's 20 %. vtune_error_pct compares vtune, sampled just
 before each reference edge, with the model's (architecture section 5).
 
 Run by signoff as a command bench (reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, works in $SIGNOFF_DIR),
@@ -58,7 +62,7 @@ F_REF = 75e6
 T_REF = 1.0 / F_REF
 LO_CHANNEL = 1897.344e6          # DECT carrier 0 (EU), middle of the 1.87-1.94 GHz range
 STEP = 200e-12                   # the specification's phase step
-PUMP_CURVE_OFFSETS = [x * 1e-9 for x in (-1.2, -0.9, -0.6, -0.4, -0.2, -0.1, 0.0, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2)]
+PUMP_CURVE_OFFSETS = [x * 1e-9 for x in (-1.2, -0.8, -0.4, -0.2, 0.0, 0.2, 0.4, 0.8, 1.2)]
                                  # the PFD + pump's charge curve: the raw errors' span (+-1 ns of modulator
                                  # phase with the step), closer near zero where the reset overlap bends it
 CYCLES = 40                      # reference cycles judged
@@ -67,7 +71,8 @@ WINDOW = (0.35, 0.80)            # vt_lo / vt_hi: the window the band logic keep
 RAW_WINDOW = 2e-9                # raw phase-error window (DR-1)
 TRAJECTORY_TOL_PCT = 20.0        # the trajectory row's tolerance (vtune_follows_model)
 LONG_RUN = 1 << 14               # twin cycles over which the modulator's mean phase is taken
-START = 28e-9                    # tank, div2 and bias settled from the kick (loop bench, tt)
+START = 60e-9                    # tank, div2 and bias settled from the kick; after it the LO still
+                                 # rises ~10 ppm over ~90 ns (28 ns left ~40: VCO + div2 deck, tt)
 MEASURE = 8e-9                   # one frequency reading: zero crossings over 8 ns (~30 VCO periods)
 R_FORCE_VTUNE = 2e3              # vtune's forcing resistor: >> C3's 15 ohm at f_VCO, tau with C3 ~6 ns
 MOVE = 20e-9                     # most settling after vtune moves (3.7 tau of 2 kohm // 53 kohm with C3);
@@ -399,20 +404,23 @@ def next_trial(readings, k_ppm, band_step_ppm=BAND_STEP_PPM, slope_at=None):
     trial count runs out; beyond that the band's window edge is taken), and a band entered the second
     time keeps its flat part: the search came back because the next band could not reach the
     channel inside its window. slope_at(band, vtune), if given, measures the slope (ppm/V) on the VCO
-    deck; a secant under the floor is checked with it before the band is left, since the loop deck's
-    secant reads up to ~30 % low while its tank still settles after the start (docs/failures.md)."""
+    deck; a secant under the floor or of the wrong sign is checked with it before the band is left or
+    the step is taken, since the loop deck's secant reads up to ~30 % low while its tank still settles
+    after the start (docs/failures.md); two readings closer than MIN_SLOPE_DV give no secant (the
+    search steps on the slope in use)."""
     band, v, _, p = readings[-1]
     visited = [rb for rb, _, _, _ in readings]
     entries = {b: sum(1 for i, x in enumerate(visited) if x == b and (i == 0 or visited[i - 1] != b))
                for b in set(visited)}
     same = [(rv, rp) for rb, rv, _, rp in readings if rb == band]
     flat = False
-    if len(same) > 1 and same[-2][0] != v and same[-2][1] != p:
+    if len(same) > 1 and abs(v - same[-2][0]) >= MIN_SLOPE_DV and same[-2][1] != p:
         k_ppm = (p - same[-2][1]) / (v - same[-2][0])
         flat = abs(k_ppm) < K_FLOOR_PPM_PER_V and entries[band] == 1
-        if flat and slope_at is not None:
+        reversed_ = k_ppm * K_GUESS_PPM_PER_V < 0
+        if (flat or reversed_) and slope_at is not None:
             k_ppm = slope_at(band, v)
-            flat = abs(k_ppm) < K_FLOOR_PPM_PER_V
+            flat = abs(k_ppm) < K_FLOOR_PPM_PER_V and entries[band] == 1
         # a flat or reversed slope means the varactor has saturated: the guess's sign, K_MIN at least
         k_ppm = math.copysign(max(k_ppm * math.copysign(1, K_GUESS_PPM_PER_V), K_MIN_PPM_PER_V),
                               K_GUESS_PPM_PER_V)
@@ -764,7 +772,7 @@ def main():
         print(f"bw_model_khz = {fig['bw']/1e3:.1f}")
         print(f"pm_model_deg = {fig['pm']:.1f}")
         print(f"preset_ppm = {(run['f_pre'] / bench.f_target - 1) * 1e6:.2f}")
-        print(f"step_ps = {r['corrected'][0]*1e12:.2f}")
+        print(f"step_ps = {(r['corrected'][0] - bench.cp_offset)*1e12:.2f}")    # from the locked loop's phase
         print(f"step_raw_ps = {r['errors'][0]*1e12:.2f}")
         print(f"static_offset_ps = {run['offset']*1e12:.2f}")
         print(f"edge_prediction_ps = {pred_err*1e12:.2f}")

@@ -324,3 +324,14 @@ def test_latch_presets_name_the_cml_latches():
     _, body = loop.subckt_body(cells, "mmd_cml")
     nets = {w.lower() for line in body for w in line.split()}
     assert all(n.split(".")[-1] in nets for n in inner)
+
+
+def test_a_low_secant_is_checked_before_the_band_is_left():
+    """Two readings whose secant reads under K_VCO's floor (the loop deck's tank still settling) leave
+    the band on the secant alone; with the VCO deck's slope at the reading (slope_at) above the floor
+    the search stays and steps on that slope."""
+    readings = [(8, 0.7132, 0.0, 310.5), (8, 0.69973, 0.0, 98.1)]
+    band, _, _, _ = loop.next_trial(readings, loop.K_GUESS_PPM_PER_V)
+    assert band != 8
+    band, v, _, k = loop.next_trial(readings, loop.K_GUESS_PPM_PER_V, slope_at=lambda b, vt: 22300.0)
+    assert band == 8 and k == 22300.0 and v == pytest.approx(0.69973 - 98.1 / 22300.0)
