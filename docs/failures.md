@@ -191,3 +191,26 @@ Each entry names the bench and corner where it showed.
   steps on the old bank (scratch runs of measure.vco_deck, 400 ns).
 - **A late trim change cost 107 ns of settling** (~6 minutes of the bench at every merged corner).
   Fix: the trim is the register table's code for the first guess's K, set from the operating point.
+- **The transistor loop pulled in faster than its model** (CI on commit 11a22e1: pull-in 18.8 / 47.3 /
+  36.3 % off at tt / ss / ff, locked = 0 at ss and ff). Cause: the model's pump was Icp times the
+  offset. On transistors the PFD + pump's net charge a cycle at zero offset is -0.87 / -1.74 /
+  -1.22 fC at the loop's codes 7 / 6 / 7 (the reset overlap, up and dn both on, with their mismatch
+  and the switches' injection), so the locked loop sits 42 / 81 / 41 ps late, and the bench's step,
+  placed 200 ps from zero offset, was 240-280 ps from the lock point; the slope near zero offset is
+  also ~13 % above the DC current. Fix: the bench measures the curve (9 offsets over +-1.2 ns at the
+  trim code) and the model takes it; the step is placed from the pump's offset under the modulator's
+  dither. On the CI run's own vectors the curve alone gives 4.3 / 0.6 / 10.8 %.
+- **ngspice tightened the loop deck's step control sevenfold** (every loop run: "Reducing trtol to 1
+  for xspice 'A' devices"). Cause: with the MASH's d_cosim and bridges in the deck, ngspice sets
+  trtol to 1, while the tuning, VCO and pump decks run at its default 7: the first guess and the
+  loop deck differed by ~170 ppm of trap bias at a fixed vtune (tt, 80 ns scratch runs of the loop
+  deck) and the loop deck spent more steps. Fix: `set xtrtol=7` in the loop session. The 40 judged
+  cycles then took 25.1 / 25.2 / 24.9 minutes (tt / ss / ff, dev runs on 05f81f6) against 31.5 /
+  23.6 / 36.8 (CI, 11a22e1).
+- **The preset search left the right band on a low secant** (CI, 11a22e1: tt and ff, 6 readings,
+  218 ns, ~11 minutes of the bench). Cause: the tank's LO still rose ~40 ppm after the 28 ns start
+  (VCO + div2 deck, tt: slow nodes are the bank's off switch nodes, div2's clock-gate bias, 8 mV over
+  130 ns, and the varactors' internal bulk nodes), so a secant read 60 MHz/V against the 84 measured
+  on the VCO deck, under the 60 MHz/V floor, and the search stepped a band and back. Fix: readings
+  from 60 ns, no secant from two readings under 3 mV apart, and a low or reversed secant checked on
+  the VCO deck before it is acted on.

@@ -13,17 +13,25 @@ its docstring has the steps. In short:
   admittance (`measure.filter_values`), and the first guess: band, vtune and slope measured on VCO +
   coil + div2 + bias (`first_guess`), so the loop deck starts in the channel's band. The pump's trim
   is the logic's register table's code for that slope (`measure.table_code`), set from the operating
-  point on.
-- One transient: the pre-roll with the preset search (vtune forced through 2 kohm, the pump's output
-  and the filter's inner nodes through 1 ohm; the LO read from the tank's zero crossings over 8 ns;
-  secant, then inverse quadratic steps, until the LO is within 10 ppm of N f_ref), with the pump's
+  point on. At that code and the first guess's vtune the PFD + pump's net charge a cycle is measured
+  against the offset d = t_fdiv - t_ref (9 offsets over +-1.2 ns, `pump_curve`, the pump with its bias
+  block, ref and fb through kit gates); `pump_offset` finds where its mean over the modulator's phase
+  is zero: the locked loop's static offset (`pump_offset_ps`).
+- One transient, with ngspice's trtol kept at its default 7 (`set xtrtol=7`: with the d_cosim in the
+  deck ngspice would cut it to 1, a step control unlike the other decks'): the pre-roll with the
+  preset search (vtune forced through 2 kohm, the pump's output and the filter's inner nodes through
+  1 ohm; the first reading from 60 ns, the LO read from the tank's zero crossings over 8 ns; secant,
+  then inverse quadratic steps, a low or reversed secant checked on the VCO deck, until the LO is
+  within 10 ppm of N f_ref), with the pump's
   hold low from the operating point, so its bias runs through the whole pre-roll (R-5) and the PFD in
   reset. Then the step: the bench reads the fdiv edges so far, predicts the next ones from the twin's
-  moduli, places the first reference edge at one of them + the static offset + 200 ps, and releases
+  moduli, places the first reference edge at one of them + the static offset (the pump's and the
+  modulator's long-run mean) + 200 ps, and releases
   only the PFD's reset and the forcing half a reference period before it; then 40 reference cycles.
 - The model: `model/trajectory.py`, the sampled loop with the same MASH sequence and latency, the
   same start edge and the pre-roll's measured frequency, with the measured Icp (at the trim code and
-  the preset's vtune), filter and local K (`measure.kvco_local` at the preset).
+  the preset's vtune), the pump's charge curve (Icp between the edges and the rest of the curve's
+  charge at the later edge), filter and local K (`measure.kvco_local` at the preset).
 - Verdict (DR-1, R-3): `locked = 1` when no cycle slips, every raw phase error is inside +-2 ns, and
   the pull-in (the phase error less T_LO * sum(y - F/2^20), taken about the twin's long-run mean, less
   the drift of the measured pre-roll frequency) is within 20 % of the model's (`pullin_ps`,
