@@ -113,18 +113,22 @@ class _Piece:
         return t
 
 
-def simulate(p, moduli, t_first, t_fdiv0, t_start, cycles, t_ref=None):
+def simulate(p, moduli, t_first, t_fdiv0, t_start, cycles, t_ref=None, gear=None):
     """The sampled loop from t_start (the bench's release of the PFD and the forcing) to just before the
     last judged reference edge.
 
     moduli: N of the division cycles that start at the transistor loop's fdiv edges m0, m0+1, ...
     (at least cycles + 1 of them); t_fdiv0: the time of edge m0 in the transistor loop; t_first: the
     first judged reference edge. Returns dict with the raw phase errors t_ref[k] - t_fdiv[k], the
-    fdiv edges, vtune sampled before each reference edge, and the pump's charge per cycle."""
+    fdiv edges, vtune sampled before each reference edge, and the pump's charge per cycle.
+    gear: None, or (p_fast, t_gear_end): the wake's gear shift, the loop on p_fast (Icp x4, R1 halved)
+    from t_start until t_gear_end, then on p; the filter's nodes carry over."""
     if t_ref is None:
         t_ref = t_first + (1.0 / 75e6) * np.arange(cycles)
     t_ref = np.asarray(t_ref, dtype=float)
-    piece = _Piece(p)
+    piece, active, t_gear = _Piece(p), p, math.inf
+    if gear is not None:
+        piece, active, t_gear = _Piece(gear[0]), gear[0], gear[1]
     # the LO phase at t_start, counted so that edge m0 falls at t_fdiv0 (the filter is at v0 until then,
     # unless a reference edge comes first, which the event loop handles)
     z = np.array([p.v0, p.v0, p.v0, 0.0, 1.0])
@@ -149,7 +153,8 @@ def simulate(p, moduli, t_first, t_fdiv0, t_start, cycles, t_ref=None):
     t_end = t_ref[cycles - 1] + 0.5 / 75e6     # half a cycle past the last judged reference edge
     while True:
         t_r = t_ref[next_ref] if next_ref < len(t_ref) else math.inf
-        horizon = min(t_r, t_end) - t
+        stop = min(t_r, t_end, t_gear)
+        horizon = stop - t
         dt_fd = None
         if horizon > 0 and next_fd < len(targets):
             dt_fd = piece.crossing(z, i_pump, horizon, targets[next_fd])
@@ -166,12 +171,14 @@ def simulate(p, moduli, t_first, t_fdiv0, t_start, cycles, t_ref=None):
             targets = targets - targets[next_fd]
             next_fd += 1
             up, dn = (False, False) if up else (False, True)
+        elif stop == t_gear < min(t_r, t_end):  # the gear shift ends
+            piece, active, t_gear = _Piece(p), p, math.inf
         elif t_r <= t_end:                     # a reference edge: up sets, or it resets dn
             next_ref += 1
             up, dn = (False, False) if dn else (True, False)
         else:
             break
-        i_pump = p.icp * (int(up) - int(dn))
+        i_pump = active.icp * (int(up) - int(dn))
     fdiv = np.array(fdiv)
     n = min(cycles, len(fdiv))
     errors = t_ref[:n] - fdiv[:n]

@@ -8,14 +8,17 @@
 //
 // Lock: win held for the model's worst settling time to 2 ppm, counted in reference cycles from
 // the first cycle of an unbroken run of win; any miss restarts the count. Two counts, by how the
-// loop closed (tb/settle_estimate.py, a linear estimate: first-cut loop of architecture.md §2,
-// Icp 21 uA, K_VCO 100 MHz/V at the VCO, N = 25, 145 kHz, 60.6 deg; recompute from the model):
+// loop closed, from tb/settle_from_model.py (model/trajectory.py's sampled loop with the MASH
+// twin, on the filter, Icp and local K_VCO measured at tt, ss and ff by the budget bench, CI on
+// commit 11a22e1; loops at the row's 120 and 180 kHz and the budget's lowest and highest
+// bandwidth; settled = the LO's mean over each division cycle within 2 ppm, from the release):
 //   LOCK_COLD  cold start, channel change, band step: the loop closes on the band search's
-//              residual, at most a whole band step (<= 20 MHz at the LO, 11000 ppm) with 2 ns of
-//              phase error: 45.6 us to 2 ppm -> 3456 cycles (46.1 us);
-//   LOCK_WAKE  wake from standby or a lost reference: 18 ppm of droop (architecture.md §3) and up
-//              to half an LO cycle (0.27 ns) of release phase, 3 us of gear shift: 18.3 us to
-//              2 ppm -> 1400 cycles (18.7 us).
+//              residual, up to 1/2 + 1/8 of the widest band step (4990 ppm at ss), with up to
+//              +-1.9 ns of start phase: worst 60.06 us (ss, 163.5 kHz) -> 4505 cycles;
+//   LOCK_WAKE  wake from standby or a lost reference: +-18 ppm of droop (architecture.md §3),
+//              +-T_LO/2 of release phase about the stored MASH phase, two MASH states, the
+//              3 us gear shift of standby.sv: worst 22.54 us (ss, 120 kHz) -> 1691 cycles.
+// The count covers the settling from the release whatever win does before its last miss.
 // Both are far from the 32 cycles (0.43 us) first planned (second review case 4).
 //
 // Loss: once locked, 4 misses among the last 8 cycles drop lock (one-cycle pulse on lost).
@@ -27,9 +30,9 @@
 `timescale 1ns / 1ps
 
 module lock_detect #(
-    parameter int LOCK_COLD = 3456,     // 46.1 us of win, see above
-    parameter int LOCK_WAKE = 1400,     // 18.7 us of win, see above
-    parameter int CW        = 12        // count width: LOCK_COLD < 2^CW
+    parameter int LOCK_COLD = 4505,     // 60.07 us of win, see above
+    parameter int LOCK_WAKE = 1691,     // 22.55 us of win, see above
+    parameter int CW        = 13        // count width: LOCK_COLD < 2^CW
 ) (
     input  logic clk,       // ref
     input  logic rst_n,     // asynchronous, active low

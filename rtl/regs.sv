@@ -8,7 +8,11 @@
 //   0x3 FHI     F[19:16]; a write here COMMITS N_int and F as the new channel    reset 0
 //               (chan_commit: the sequencer gates the LO and reruns the band search)
 //   0x4..0x7    Icp trim table: 4-bit code of band 4a+i in bits [4i+3:4i] of word 0x4+a;
-//               trim = table[band] (DR-4: Icp * K_VCO held within +-10 %)      reset 8 each
+//               trim = table[band] (DR-4: Icp * K_VCO held within +-10 %)
+//               reset 0x6665 0x7666 0x7777 0x8888 (bands 0..15: 5, 6 x6, 7 x5, 8 x4): each
+//               band's code for its local K at vmid, the model's table_code on the tt
+//               tuning bench's K (tb/trim_table.py); a uniform 8 held Icp * K to within
+//               +-10 % only for K 77-83 MHz/V, and bands 0-11 sit at 84-98 MHz/V
 //   0x8 STATUS  read: [0] locked [1] lo_en [2] band search at code 0/15 [3] reference lost
 //               since cleared (sticky) [7:4] band [11:8] sequencer state [12] band valid
 //               write 1 to [3] clears the sticky bit
@@ -50,6 +54,8 @@ module regs (
     logic [4:0]  nint_n;
     logic [19:0] frac_n;
     logic [15:0] trim_w [4];
+    // the trim table's reset words (tb/trim_table.py, see above)
+    localparam logic [63:0] TRIM_RESET = 64'h8888_7777_7666_6665;   // word 0x7 .. word 0x4
     logic        lost_seen;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -63,7 +69,7 @@ module regs (
             frac_act    <= 20'd0;
             chan_commit <= 1'b0;
             lost_seen   <= 1'b0;
-            for (int i = 0; i < 4; i++) trim_w[i] <= 16'h8888;
+            for (int i = 0; i < 4; i++) trim_w[i] <= TRIM_RESET[16 * i +: 16];
         end else begin
             chan_commit <= 1'b0;
             if (ref_lost) lost_seen <= 1'b1;

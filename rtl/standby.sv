@@ -21,8 +21,10 @@
 //              sequencer drops lo_en one reference cycle before it sends CMD_SLEEP (DR-7).
 //
 // rst rises with its request on a rising edge and falls only on a falling edge: rst = rst_req |
-// rst_neg, two flops, so it is high whenever hold is (blocks/cp.sp: hold opens no switch, the
-// PFD must be in reset; pending cp-hold-switches). Band code, F and the MASH state are kept in
+// rst_neg, two flops. Every command that sets hold sets rst_req on the same edge, and hold falls
+// 24.5 cycles before rst, so rst is high whenever hold is (blocks/cp.sp: hold turns the sources
+// off but opens no steering switch; the PFD in reset keeps them open). A lost reference raises
+// both at the top (meelo_logic.sv). tb/test_logic.py pfd_reset_whenever_hold checks it. Band code, F and the MASH state are kept in
 // standby by construction: the band and channel registers only change in a search, and the MASH
 // has no fdiv edge while sync holds the MMD.
 // The sync release is on a reference edge; the choice of the LO edge (nearest the reference edge

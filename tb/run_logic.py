@@ -5,8 +5,9 @@ Prints one line a case (`# case NAME: pass` or `# case NAME: FAIL ...`), then th
     cases = N        cases run, the must-fail controls among them
     failures = N     cases that failed, and cases that did not run or report
 A must-fail control rebuilds the top with one parameter made wrong (the product's parameter,
-overridden for the run) and reruns the case that must catch it: the control passes when that case
-fails, and counts as a failure when it passes.
+overridden for the run), or from a copy of rtl/ with a deliberate test bug patched in
+(tb/controls/*.patch, applied with `patch`), and reruns the case that must catch it: the control
+passes when that case fails, and counts as a failure when it passes or cannot be built.
 Exits non-zero when the simulator or cocotb cannot run at all (no iverilog, a build error, no
 results file from the main run); a case that cannot run counts as a failure.
 
@@ -18,6 +19,7 @@ import ast
 import os
 import resource
 import shutil
+import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ET
@@ -31,11 +33,13 @@ SOURCES = [ROOT / "rtl" / f for f in ("mash111.sv", "regs.sv", "sequencer.sv", "
 TOP = "tb_logic"
 SEED = 20261220
 
-# (control name, top parameters, cases that must fail)
+# (control name, top parameters, deliberate test bug patched into a copy of rtl/, cases that must fail)
 CONTROLS = [
-    ("settle_16_cycles", {"SETTLE": 16}, ["band_search_settle_wait"]),
-    ("lock_32_cycles", {"LOCK_COLD": 32, "LOCK_WAKE": 32},
+    ("settle_16_cycles", {"SETTLE": 16}, None, ["band_search_settle_wait"]),
+    ("lock_32_cycles", {"LOCK_COLD": 32, "LOCK_WAKE": 32}, None,
      ["lock_after_settling_cold", "lock_after_settling_wake"]),
+    ("rst_after_hold", {}, "rst_after_hold.patch", ["pfd_reset_whenever_hold"]),
+    ("lost_ref_no_rst", {}, "lost_ref_no_rst.patch", ["pfd_reset_whenever_hold"]),
 ]
 
 
@@ -70,12 +74,27 @@ def results(xml_path):
     return out
 
 
-def run(work, params, cases):
-    """Build the top with params and run the given cases; returns results() or None."""
+def patched_sources(work, patch):
+    """SOURCES with rtl/ taken from a copy under work with tb/controls/<patch> applied."""
+    copy = work / "src"
+    if copy.exists():
+        shutil.rmtree(copy)
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    r = subprocess.run(["patch", "-p1", "--forward", "-d", str(copy), "-i", str(TB / "controls" / patch)],
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        raise RuntimeError(f"patch {patch} did not apply: {r.stdout} {r.stderr}")
+    return [copy / "rtl" / s.name if s.parent == ROOT / "rtl" else s for s in SOURCES]
+
+
+def run(work, params, cases, patch=None):
+    """Build the top with params (and a deliberate test bug) and run the given cases; returns
+    results() or None."""
     from cocotb_tools.runner import get_runner
     runner = get_runner("icarus")
     build = work / "build"
-    runner.build(sources=[str(s) for s in SOURCES], hdl_toplevel=TOP, build_dir=str(build),
+    sources = SOURCES if patch is None else patched_sources(work, patch)
+    runner.build(sources=[str(s) for s in sources], hdl_toplevel=TOP, build_dir=str(build),
                  build_args=["-g2012"], parameters=params, timescale=("1ns", "1ps"),
                  always=True, log_file=str(work / "build.log"))
     xml = work / "results.xml"
@@ -95,7 +114,7 @@ def main():
     ap.add_argument("--no-controls", action="store_true")
     args = ap.parse_args()
 
-    for tool in ("iverilog", "vvp"):
+    for tool in ("iverilog", "vvp", "patch"):
         if shutil.which(tool) is None:
             print(f"# {tool} is not on PATH: the logic bench cannot run")
             return 2
@@ -130,9 +149,9 @@ def main():
         print(f"# case {n}: {'pass' if ok else 'FAIL ' + one_line(msg)[:600]}")
 
     if not args.no_controls and not args.only:
-        for cname, params, must_fail in CONTROLS:
+        for cname, params, patch, must_fail in CONTROLS:
             try:
-                r = run(base / f"control_{cname}", params, must_fail)
+                r = run(base / f"control_{cname}", params, must_fail, patch)
             except Exception as e:  # noqa: BLE001
                 r = None
                 print(f"# control {cname}: the simulator did not run ({type(e).__name__}: "
@@ -142,7 +161,8 @@ def main():
                 caught = r is not None and n in r and not r[n][0]
                 if not caught:
                     failures += 1
-                print(f"# control {cname} ({params}): case {n} "
+                what = patch if patch else params
+                print(f"# control {cname} ({what}): case {n} "
                       + ("fails, as it must" if caught else "did NOT fail: the case misses it"))
 
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)

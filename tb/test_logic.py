@@ -9,14 +9,15 @@ import sys
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, Timer, with_timeout
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer, with_timeout
 from cocotb.utils import get_sim_time
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 
-import settle_estimate  # noqa: E402
+import settle_figures  # noqa: E402
+import trim_table  # noqa: E402
 from model import mash  # noqa: E402
 from pll_model import (T_REF_PS, VMID, Bands, Pll, channel, lo_of)  # noqa: E402
 
@@ -290,11 +291,11 @@ async def lock_after_settling_cold(dut):
     held = cycles(t_lock - t_miss)
     ck(n_cold <= held <= n_cold + 4, f"locked {held:.1f} cycles after the last miss was driven "
        f"(count {n_cold}, + 2 cycles of synchroniser)")
-    est = settle_estimate.worst(settle_estimate.COLD_CASES)
+    est = settle_figures.COLD_SETTLE_US
     ck(held * T_REF_PS * 1e-6 >= est, f"win held {held * T_REF_PS * 1e-6:.1f} us before lock, "
-       f">= the linear estimate {est:.1f} us to 2 ppm")
-    ck(n_cold * T_REF_PS * 1e-6 >= est, f"cold count {n_cold * T_REF_PS * 1e-6:.1f} us >= the "
-       f"linear estimate {est:.1f} us to 2 ppm")
+       f">= the model's worst settling to 2 ppm, {est:.1f} us (tb/settle_from_model.py)")
+    ck(n_cold >= settle_figures.COLD_CYCLES, f"cold count {n_cold} >= the model's "
+       f"{settle_figures.COLD_CYCLES} cycles ({settle_figures.COLD_WORST})")
     ck(n_cold > 32, "not the 32 cycles first planned")
     ck(len(rec.times("locked", 1)) == 1, "no early lock on the broken runs")
     dut._log.info(f"lock {c_lock} cycles after the close")
@@ -319,11 +320,11 @@ async def lock_after_settling_wake(dut):
     n = cycles(t_lock - t_rst)
     ck(n_wake + 7 <= n <= n_wake + 7 + 4, f"wake: locked {n:.1f} cycles after rst's release "
        f"(7 cycles of acquisition + count {n_wake})")
-    est = settle_estimate.worst(settle_estimate.WAKE_CASES)
+    est = settle_figures.WAKE_SETTLE_US
     ck((n - 7) * T_REF_PS * 1e-6 >= est, f"win held {(n - 7) * T_REF_PS * 1e-6:.1f} us before "
-       f"the wake's lock, >= the linear estimate {est:.1f} us to 2 ppm")
-    ck(n_wake * T_REF_PS * 1e-6 >= est, f"wake count {n_wake * T_REF_PS * 1e-6:.1f} us >= the "
-       f"linear estimate {est:.1f} us to 2 ppm (18 ppm droop, +-T_LO/2, 3 us gear shift)")
+       f"the wake's lock, >= the model's worst settling to 2 ppm, {est:.1f} us")
+    ck(n_wake >= settle_figures.WAKE_CYCLES, f"wake count {n_wake} >= the model's "
+       f"{settle_figures.WAKE_CYCLES} cycles ({settle_figures.WAKE_WORST})")
     ck(n_wake < n_cold, f"wake ({n_wake}) and cold ({n_cold}) counted apart")
     ck.done()
 
@@ -479,6 +480,63 @@ async def lost_reference_in_search(dut):
        f"{bands.nearest(F_LO_A)}")
     ck(rec.first("rst", 0) is not None and rec.first("rst", 0) > t_back,
        "the loop closed only after the rerun")
+    ck.done()
+
+
+class HoldRstMonitor:
+    """The pump's hold turns its sources off but opens no steering switch (blocks/cp.sp): the PFD
+    must be in reset whenever hold is high. Checks hold -> rst at the end of every time step in
+    which either changes, from the start of the case."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.bad = []                # times (ps) at which hold = 1 and rst = 0
+        self.changes = 0
+        self.hold_rises = 0
+        for sig in (dut.hold, dut.rst):
+            cocotb.start_soon(self._watch(sig))
+
+    async def _watch(self, sig):
+        while True:
+            await sig.value_change
+            await ReadOnly()
+            self.changes += 1
+            hold, rst = int(self.dut.hold.value), int(self.dut.rst.value)
+            if sig is self.dut.hold and hold == 1:
+                self.hold_rises += 1
+            if hold == 1 and rst == 0:
+                self.bad.append(get_sim_time("ps"))
+
+
+@cocotb.test()
+async def pfd_reset_whenever_hold(dut):
+    """hold high only with the PFD's rst high (pending cp-hold-switches), through every way into
+    and out of hold: cold start and band search, standby and wake, a lost reference and its
+    return, a channel change, pll_en low."""
+    ck = Checks(dut)
+    mon = HoldRstMonitor(dut)
+    pll, rec = await cold_start(dut, v0=VMID, override=8, pattern=[0] * 5)
+    dut.sby.value = 1
+    await Timer(3, unit="us")
+    dut.sby.value = 0
+    await with_timeout(RisingEdge(dut.lo_en), 200, "us")
+    pll.stop_ref()
+    await Timer(2, unit="us")
+    pll.start_ref()
+    await with_timeout(RisingEdge(dut.lo_en), 200, "us")
+    bands = pll.bands
+    await pll.write(0x0, 0x1)                                  # band override off: a real search
+    await pll.set_channel(*channel(bands.f[6] / 2))
+    await with_timeout(RisingEdge(dut.lo_en), 1500, "us")
+    await pll.write(0x0, 0x0)                                  # pll_en low: everything off
+    await Timer(1, unit="us")
+    await Timer(10, unit="ps")
+    ck(int(dut.hold.value) == 1 and int(dut.rst.value) == 1, "off: held and in reset")
+    ck(mon.hold_rises >= 4, f"hold rose {mon.hold_rises} times (standby, lost reference, "
+       "channel change, off)")
+    ck(rec.first("rst", 0) is not None, "the loop closed at least once")
+    ck(not mon.bad, f"hold high with rst low at {len(mon.bad)} of {mon.changes} changes"
+       + (f", first at {mon.bad[0] / 1e6:.4f} us" if mon.bad else ""))
     ck.done()
 
 
@@ -693,8 +751,9 @@ async def registers(dut):
     ck = Checks(dut)
     pll = Pll(dut, v0=VMID)
     await pll.start()
-    reset = {0x0: 0, 0x1: 25, 0x2: 0, 0x3: 0, 0x4: 0x8888, 0x5: 0x8888, 0x6: 0x8888,
-             0x7: 0x8888, 0x9: 25, 0xA: 0, 0xB: 0}
+    table = trim_table.words(trim_table.codes())           # the model's code by band (DR-4)
+    reset = {0x0: 0, 0x1: 25, 0x2: 0, 0x3: 0, 0x4: table[0], 0x5: table[1], 0x6: table[2],
+             0x7: table[3], 0x9: 25, 0xA: 0, 0xB: 0}
     for a, v in reset.items():
         got = await pll.read(a)
         ck(got == v, f"reset value of 0x{a:X}: 0x{got:04X} (0x{v:04X})")
@@ -709,8 +768,9 @@ async def registers(dut):
     await pll.write(0x0, 0x00F2)
     ck(await pll.read(0x0) == 0x00F2, "CTRL reads back")
     ck(int(dut.dut.u_seq.state_o.value) == S_OFF, "pll_en low: the sequencer stays off")
-    # trim = table[band]: band 8 after reset -> word 0x6 nibble 0
-    ck(int(dut.trim.value) == 0x8, f"trim {int(dut.trim.value)} = table[8] = 8")
+    # trim = table[band]: band 8 after reset -> word 0x6 nibble 0, as written above
+    want = vals[0x6] & 0xF
+    ck(int(dut.trim.value) == want, f"trim {int(dut.trim.value)} = table[8] = {want}")
     await pll.write(0x6, 0xBA9C)
     await RisingEdge(dut.ref_clk)
     ck(int(dut.trim.value) == 0xC, "trim follows the table entry of the present band")

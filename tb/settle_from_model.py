@@ -1,0 +1,257 @@
+"""Lock counts of rtl/lock_detect.sv from the loop model: the worst settling time to 2 ppm.
+
+The loop is model/trajectory.py's sampled loop (tristate PFD edge by edge, the third-order filter
+integrated exactly between edges, the divider's moduli from the MASH twin model/mash.py), on the
+filter, pump current and local K_VCO measured at each corner by the budget bench (CI on commit
+11a22e1, `budget` at tt, ss and ff); bandwidth and phase margin from model/loopeq.py.
+
+Loops, at each corner (filter of that corner, the VCO's capacitance at vtune added to C3):
+  bw120, bw180   the channel point's K_VCO with Icp scaled so that the -3 dB bandwidth is the
+                 loop_bandwidth row's 120 and 180 kHz: any loop that meets the row lies between;
+  bud_lo, bud_hi the budget's own points of lowest and highest bandwidth (K, Icp at their code).
+Cases (the loop closes at t_rel, the PFD's rst released half a reference cycle before the first
+compared reference edge; the start phase is counted from the phase the locked loop holds, i.e.
+the modulator's long-run mean, as model/loop.py's static offset):
+  cold  after the band search, vtune at vmid: the LO off by the nearest band's residual, up to
+        half the corner's widest band step plus the search's 1/8 step (DR-3), either sign; the
+        MMD restarted with no stored phase: +-(2 T_LO of modulator phase + 0.8 ns of MMD delay,
+        DR-2) = +-1.9 ns; the MASH from a running state;
+  wake  standby or a lost reference: the budgeted droop, +-18 ppm (architecture section 3);
+        up to half an LO cycle of release phase about the stored MASH phase (the relock row's
+        case); two MASH states; the gear shift (Icp x4, R1 halved) for T_FAST cycles of
+        rtl/standby.sv from the release.
+Settling: the LO's mean frequency over each division cycle, N[k] / (t_fdiv[k+1] - t_fdiv[k]),
+against N f_ref; the settling time is the end of the last cycle off by more than 2 ppm, from the
+release. In lock the modulator alone moves it by up to ~1.2 ppm (printed: ripple; above 1.5 ppm
+the script stops: no settling figure); a case that has not settled within 85 % of its run is an
+error, not a figure.
+
+The counts are the worst settling times in reference cycles, rounded up; lock_detect counts win
+from the first cycle of its unbroken run, which starts at or after the release, so the count
+covers the settling whatever win does before it.
+
+    python tb/settle_from_model.py           every case, the worst, the counts, the RTL's check
+    python tb/settle_from_model.py --write   also rewrites tb/settle_figures.py (generated)
+"""
+
+import argparse
+import math
+import re
+import sys
+import time
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import loopeq, mash, trajectory  # noqa: E402
+
+F_REF = 75e6
+T_REF = 1 / F_REF
+TOL_PPM = 2.0
+V_MID = 0.575
+BW_ROW = (120e3, 180e3)
+COLD_PHASE = 1.9e-9          # 2 T_LO (1.07 ns) of modulator phase + 0.8 ns of MMD delay (DR-2)
+DROOP_PPM = 18.0             # architecture section 3: <= 40 pA for 10 ms at 85 C -> <= 18 ppm
+MASH_COLD = (1000,)          # fdiv edges the twin has run from reset at the close
+MASH_WAKE = (1000, 3001)
+CYCLES_COLD = 6000           # 80 us
+CYCLES_WAKE = 2250           # 30 us
+RIPPLE_MAX = 0.75            # the modulator's own ripple in lock must stay under 3/4 of TOL_PPM
+LONG_RUN = 4000              # cycles of the twin for its long-run mean phase (model/loop.py's)
+
+# Measured at the corners: filter (budget bench's lf fit, with R1 under fast), the widest band
+# step at vmid among the bands that cover 1.87-1.94 GHz (tuning bench, lo_b*_v053/v062 read at
+# 0.575 V), and the budget's points: (name, LO Hz, K_VCO Hz/V at the VCO, Icp A at the table's
+# code, capacitance at vtune F, bandwidth Hz as the budget printed it). CI on commit 11a22e1.
+CORNERS = {
+    "tt": dict(filt=dict(r1=14.43e3, c1=612.6e-12, c2=25.55e-12, r3=57.51e3, c3=2.495e-12),
+               r1_fast=7.604e3, step=14.16e6,
+               channel=("b7_v0.568", 1.905e9, 89.8e6, 24.35e-6, 69e-15, 152.0e3),
+               bud_lo=("b7_v0.800", 1.9149e9, 77.4e6, 26.13e-6, 54e-15, 138.7e3),
+               bud_hi=("b7_v0.568", 1.905e9, 89.8e6, 24.35e-6, 69e-15, 152.0e3)),
+    "ss": dict(filt=dict(r1=16.03e3, c1=674e-12, c2=28.11e-12, r3=63.97e3, c3=2.743e-12),
+               r1_fast=8.872e3, step=14.93e6,
+               channel=("b5_v0.707", 1.905e9, 84.6e6, 22.83e-6, 54e-15, 151.4e3),
+               bud_lo=("b2_v0.800", 1.94924e9, 78.9e6, 24.53e-6, 48e-15, 148.0e3),
+               bud_hi=("b7_v0.485", 1.87001e9, 89.1e6, 22.87e-6, 70e-15, 163.5e3)),
+    "ff": dict(filt=dict(r1=12.89e3, c1=551.3e-12, c2=22.99e-12, r3=51.27e3, c3=2.247e-12),
+               r1_fast=6.66e3, step=13.29e6,
+               channel=("b9_v0.542", 1.905e9, 92.5e6, 27.36e-6, 75e-15, 154.7e3),
+               bud_lo=("b9_v0.800", 1.9163e9, 79.2e6, 31.91e-6, 60e-15, 153.5e3),
+               bud_hi=("b13_v0.350", 1.85626e9, 59.5e6, 43.66e-6, 94e-15, 163.7e3)),
+}
+
+
+def rtl_param(path, name):
+    """A parameter's default in an RTL file (the product's value)."""
+    m = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", (ROOT / path).read_text())
+    if not m:
+        raise SystemExit(f"{path}: no parameter {name}")
+    return int(m.group(1))
+
+
+def channel_words(f_lo):
+    n = f_lo / F_REF
+    n_int = int(n)
+    frac = round((n - n_int) * mash.ACC_MOD)
+    return n_int, frac
+
+
+def loop(corner, kind):
+    """One loop: dict with LoopParams fields but f0 and v0, its LO, name, bandwidth and margin."""
+    c = CORNERS[corner]
+    if kind in ("bud_lo", "bud_hi"):
+        name, f_lo, k, icp, c_vt, _ = c[kind]
+    else:
+        name, f_lo, k, icp0, c_vt, _ = c["channel"]
+        want = BW_ROW[0] if kind == "bw120" else BW_ROW[1]
+        filt = dict(c["filt"], c3=c["filt"]["c3"] + c_vt)
+        lo, hi = 0.2 * icp0, 5 * icp0            # bandwidth rises with Icp: bisect in log Icp
+        for _ in range(40):
+            mid = math.sqrt(lo * hi)
+            bw = loopeq.loop_figures(mid, k / 2, f_lo / F_REF, filt)["bw"]
+            lo, hi = (mid, hi) if bw < want else (lo, mid)
+        icp = math.sqrt(lo * hi)
+    n_int, frac = channel_words(f_lo)
+    f_lo = (n_int + frac / mash.ACC_MOD) * F_REF
+    filt = dict(c["filt"], c3=c["filt"]["c3"] + c_vt)
+    fig = loopeq.loop_figures(icp, k / 2, f_lo / F_REF, filt)
+    return dict(corner=corner, kind=kind, name=name, f_lo=f_lo, n_int=n_int, frac=frac, k_lo=k / 2,
+                icp=icp, filt=filt, r1_fast=c["r1_fast"], bw=fig["bw"], pm=fig["pm"])
+
+
+def moduli_from(lp, k0, n):
+    """Moduli of n division cycles from the twin's edge k0 on, and its long-run mean phase there."""
+    _, ps, _ = mash.mash_sequence(lp["n_int"], lp["frac"], k0 + max(n, LONG_RUN) + 1)
+    mod = 16 + np.array(ps[k0:])
+    n_mean = lp["n_int"] + lp["frac"] / mash.ACC_MOD
+    phase = np.concatenate([[0.0], np.cumsum(mod[:LONG_RUN] - n_mean)])
+    return mod[:n + 1], float(np.mean(phase[:LONG_RUN]))
+
+
+def settle(lp, df_ppm, phase, k0, cycles, gear_cycles=0):
+    """Settling time (s, from the release) to TOL_PPM, and the largest phase error (s)."""
+    t_lo = 1 / lp["f_lo"]
+    mod, s_bar = moduli_from(lp, k0, cycles + 2)
+    p = trajectory.LoopParams(icp=lp["icp"], k_lo=lp["k_lo"], f0=lp["f_lo"] * (1 + df_ppm * 1e-6),
+                              v0=V_MID, **lp["filt"])
+    t_first = 1e-6
+    t_rel = t_first - T_REF / 2
+    gear = None
+    if gear_cycles:
+        gear = (replace(p, icp=4 * p.icp, r1=lp["r1_fast"]), t_rel + gear_cycles * T_REF)
+    # the locked loop holds t_ref - t_fdiv = T_LO (s_bar - s_k): the first edge there, less `phase`
+    r = trajectory.simulate(p, mod, t_first, t_first - t_lo * s_bar - phase, t_rel, cycles, gear=gear)
+    fd = r["fdiv"]
+    n_cyc = len(fd) - 1
+    err_ppm = (mod[:n_cyc] / np.diff(fd) / lp["f_lo"] - 1) * 1e6
+    bad = np.nonzero(np.abs(err_ppm) > TOL_PPM)[0]
+    t_settle = (fd[bad[-1] + 1] - t_rel) if len(bad) else 0.0
+    return float(t_settle), float(np.max(np.abs(r["errors"]))), err_ppm, fd[-1] - t_rel
+
+
+def settle_case(case):
+    """Settling time (s) of one stored case (tb/settle_figures.py): the pytest's recomputation."""
+    lp = loop(case["corner"], case["kind"])
+    return settle(lp, case["df_ppm"], case["phase_s"], case["k0"], case["cycles"], case["gear"])[0]
+
+
+def run_cases(corners=("tt", "ss", "ff"), kinds=("bw120", "bw180", "bud_lo", "bud_hi"), only=None):
+    """Every case; returns {family: [(settle_s, label, case)]} and the ripple in lock per loop."""
+    t_fast = rtl_param("rtl/standby.sv", "T_FAST")
+    out = {"cold": [], "wake": []}
+    ripple = []
+    for corner in corners:
+        c = CORNERS[corner]
+        for kind in kinds:
+            lp = loop(corner, kind)
+            print(f"# loop {corner} {kind} ({lp['name']}): LO {lp['f_lo'] / 1e9:.4f} GHz, K_VCO "
+                  f"{2 * lp['k_lo'] / 1e6:.1f} MHz/V, Icp {lp['icp'] * 1e6:.2f} uA, bw "
+                  f"{lp['bw'] / 1e3:.1f} kHz, pm {lp['pm']:.1f} deg")
+            t_lo = 1 / lp["f_lo"]
+            cases = []
+            if only in (None, "ripple"):
+                _, _, e, span = settle(lp, 0.0, 0.0, MASH_WAKE[0], 1500)
+                rip = float(np.max(np.abs(e[300:])))
+                ripple.append(rip)
+                print(f"#   lock, no error: the modulator moves the cycle's LO by at most {rip:.2f} ppm")
+                if rip > RIPPLE_MAX * TOL_PPM:
+                    raise SystemExit(f"{corner} {kind}: modulator ripple {rip:.2f} ppm, too near "
+                                     f"{TOL_PPM} ppm for a settling figure")
+            df_cold = (0.5 + 0.125) * c["step"] / lp["f_lo"] * 1e6
+            if only in (None, "cold"):
+                for sign in (1, -1):
+                    for ph in (-COLD_PHASE, COLD_PHASE):
+                        for k0 in MASH_COLD:
+                            cases.append(("cold", sign * df_cold, ph, k0, CYCLES_COLD, 0))
+            if only in (None, "wake"):
+                for sign in (1, -1):
+                    for ph in (-t_lo / 2, t_lo / 2):
+                        for k0 in MASH_WAKE:
+                            cases.append(("wake", sign * DROOP_PPM, ph, k0, CYCLES_WAKE, t_fast))
+            for fam, df, ph, k0, cyc, gear in cases:
+                ts, emax, _, span = settle(lp, df, ph, k0, cyc, gear)
+                case = dict(corner=corner, kind=kind, df_ppm=df, phase_s=ph, k0=k0, cycles=cyc, gear=gear)
+                label = (f"{corner} {kind} {fam}: {df:+.0f} ppm, phase {ph * 1e9:+.3f} ns, MASH at edge "
+                         f"{k0}{', gear shift %d cycles' % gear if gear else ''}")
+                if ts > 0.85 * span:
+                    raise SystemExit(f"{label}: not settled within 85 % of the run ({span * 1e6:.1f} us)")
+                print(f"#   {fam}: {df:+8.1f} ppm, phase {ph * 1e9:+.3f} ns, MASH edge {k0}: settled to "
+                      f"{TOL_PPM:.0f} ppm at {ts * 1e6:6.2f} us, largest phase error {emax * 1e9:.2f} ns")
+                out[fam].append((ts, label, case))
+    return out, ripple
+
+
+FIGURES = ROOT / "tb" / "settle_figures.py"
+
+
+def write_figures(worst, counts):
+    lines = [
+        '"""Generated by tb/settle_from_model.py --write: do not edit. The model\'s worst settling',
+        'times to 2 ppm and the lock counts that cover them (rtl/lock_detect.sv), read by',
+        'tb/test_logic.py and checked against the script by tests/test_settle_model.py."""',
+        "",
+    ]
+    for fam in ("cold", "wake"):
+        ts, label, case = worst[fam]
+        lines.append(f"{fam.upper()}_SETTLE_US = {ts * 1e6:.3f}")
+        lines.append(f"{fam.upper()}_CYCLES = {counts[fam]}")
+        lines.append(f"{fam.upper()}_WORST = {label!r}")
+        lines.append(f"{fam.upper()}_CASE = {case!r}")
+    FIGURES.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--write", action="store_true", help="rewrite tb/settle_figures.py")
+    args = ap.parse_args()
+    t0 = time.process_time()
+    out, ripple = run_cases()
+    worst, counts = {}, {}
+    for fam in ("cold", "wake"):
+        worst[fam] = max(out[fam], key=lambda x: x[0])
+        counts[fam] = math.ceil(worst[fam][0] / T_REF)
+        print(f"# worst {fam}: {worst[fam][1]}")
+        print(f"{fam}_settle_us = {worst[fam][0] * 1e6:.2f}")
+        print(f"{fam}_cycles = {counts[fam]}")
+    print(f"lock_ripple_ppm = {max(ripple):.3f}")
+    ok = 1
+    for fam, name in (("cold", "LOCK_COLD"), ("wake", "LOCK_WAKE")):
+        have = rtl_param("rtl/lock_detect.sv", name)
+        good = have >= counts[fam]
+        ok &= good
+        print(f"# rtl/lock_detect.sv {name} = {have}: {'covers' if good else 'does NOT cover'} "
+              f"the model's {counts[fam]}")
+    print(f"rtl_counts_ok = {ok}")
+    print(f"# cpu {time.process_time() - t0:.0f} s")
+    if args.write:
+        write_figures(worst, counts)
+        print(f"# wrote {FIGURES.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
