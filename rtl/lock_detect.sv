@@ -12,9 +12,11 @@
 // twin, on the filter, Icp and local K_VCO measured at tt, ss and ff by the budget bench, CI on
 // commit 11a22e1; loops at the row's 120 and 180 kHz and the budget's lowest and highest
 // bandwidth; settled = the LO's mean over each division cycle within 2 ppm, from the release):
-//   LOCK_COLD  cold start, channel change, band step: the loop closes on the band search's
-//              residual, up to 1/2 + 1/8 of the widest band step (4990 ppm at ss), with up to
-//              +-1.9 ns of start phase: worst 60.06 us (ss, 163.5 kHz) -> 4505 cycles;
+//   LOCK_COLD  cold start and channel change: the loop closes on the band search's residual,
+//              up to 1/2 + 1/8 of the widest band step (4990 ppm at ss), with up to +-1.9 ns of
+//              start phase: worst 60.06 us (ss, 163.5 kHz); a band step after lock (vt_lo /
+//              vt_hi): the LO jumps a whole step, 7837 ppm at ss, with cycle slips: worst
+//              66.59 us (ss, 120 kHz) -> 4995 cycles;
 //   LOCK_WAKE  wake from standby or a lost reference: +-18 ppm of droop (architecture.md §3),
 //              +-T_LO/2 of release phase about the stored MASH phase, two MASH states, the
 //              3 us gear shift of standby.sv: worst 22.54 us (ss, 120 kHz) -> 1691 cycles.
@@ -30,7 +32,7 @@
 `timescale 1ns / 1ps
 
 module lock_detect #(
-    parameter int LOCK_COLD = 4505,     // 60.07 us of win, see above
+    parameter int LOCK_COLD = 4995,     // 66.60 us of win, see above
     parameter int LOCK_WAKE = 1691,     // 22.55 us of win, see above
     parameter int CW        = 13        // count width: LOCK_COLD < 2^CW
 ) (

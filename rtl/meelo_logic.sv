@@ -21,7 +21,7 @@
 
 module meelo_logic #(
     parameter int SETTLE    = 12288,    // band search: forced-filter settle (band_search.sv)
-    parameter int LOCK_COLD = 4505,     // lock counts (lock_detect.sv)
+    parameter int LOCK_COLD = 4995,     // lock counts (lock_detect.sv)
     parameter int LOCK_WAKE = 1691
 ) (
     input  logic        ref_clk,    // 75 MHz reference
@@ -113,8 +113,13 @@ module meelo_logic #(
         .locked(locked), .lost(ld_lost), .win_s(win_s)
     );
 
+    // the ref domain holds the loop itself: the sequencer in REFLOST (state 10, sequencer.sv), its
+    // hold and rst high, its lo_en low; only then may the lost-reference gating let go (ref_loss.sv)
+    logic rl_held;
+    assign rl_held = (state == 4'd10) && sb_hold && sb_rst && !seq_lo_en;
+
     ref_loss u_rl (
-        .ref_clk(ref_clk), .fdiv(fdiv), .rst_n(rst_ref_n), .det_en(en_rf && !sync),
+        .ref_clk(ref_clk), .fdiv(fdiv), .rst_n(rst_ref_n), .det_en(en_rf && !sync), .held(rl_held),
         .lost_f(lost_f), .lost_r(lost_r)
     );
 

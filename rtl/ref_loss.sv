@@ -18,10 +18,14 @@
 // count free of false alarms; a lost reference is flagged within 2 reference periods (the level's
 // last change) + 4 fdiv cycles + the synchroniser.
 //
-// lost_f is cleared by a four-phase handshake, so that the ref domain sees every loss however short:
-// lost_f -> (two ref flops) lost_r -> (two fdiv flops) ack_f; lost_f clears only once ack_f is high
-// and the reference runs again. The sequencer runs the wake order of architecture.md §3 when
-// lost_r falls.
+// lost_f is cleared by a four-phase handshake, so that the ref domain sees every loss however short
+// and has taken the loop over before the gating lets go: lost_f -> (two ref flops) lost_r; the
+// acknowledge ack_r = lost_r & held, registered in the ref domain, where held says the ref domain
+// itself now holds the loop (the sequencer in REFLOST with hold and rst high and lo_en low:
+// meelo_logic.sv) -> (two fdiv flops) ack_s; lost_f clears only once ack_s is high and the
+// reference runs again. Acknowledging on lost_r alone let lost_f fall while the sequencer's own
+// hold and rst were still low: hold, rst and lo_en dropped together for a cycle on the return.
+// The sequencer runs the wake order of architecture.md §3 when lost_r falls.
 //
 // det_en (ref domain: VCO on and MMD released), registered, clears the fdiv side's synchronisers
 // and count ASYNCHRONOUSLY while low: fdiv has no edge in standby or under sync, so a synchronous
@@ -40,6 +44,7 @@ module ref_loss #(
     input  logic fdiv,      // divider output, ~75 MHz
     input  logic rst_n,     // asynchronous, active low
     input  logic det_en,    // ref domain: detector armed (VCO on, MMD released)
+    input  logic held,      // ref domain: the sequencer holds the loop (REFLOST, hold, rst)
     output logic lost_f,    // fdiv domain: reference lost (to the top's output gating)
     output logic lost_r     // ref domain: lost_f through two ref flops (to the sequencer)
 );
@@ -48,24 +53,27 @@ module ref_loss #(
     logic [1:0] ref_div;
     logic       lost_m;
     logic       det_q;            // det_en registered: a glitch-free asynchronous clear
+    logic       ack_r;            // the acknowledge, one flop before it crosses
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             ref_div <= 2'b00;
             lost_m  <= 1'b0;
             lost_r  <= 1'b0;
             det_q   <= 1'b0;
+            ack_r   <= 1'b0;
         end else begin
             ref_div <= ref_div + 2'd1;
             lost_m  <= lost_f;
             lost_r  <= lost_m;
             det_q   <= det_en;
+            ack_r   <= lost_r & held;
         end
     end
 
     // ---- fdiv domain ----
     logic [2:0] tg;               // ref_div[1] synchroniser (tg[1]) and its last value (tg[2])
     logic [2:0] en_s;             // clear release: tg holds real samples once en_s[2] is high
-    logic [1:0] ack_s;            // lost_r synchroniser
+    logic [1:0] ack_s;            // ack_r synchroniser
     logic [2:0] quiet;            // fdiv cycles since the last reference edge (saturates)
     logic       seen;
 
@@ -94,7 +102,7 @@ module ref_loss #(
             ack_s  <= 2'b00;
             lost_f <= 1'b0;
         end else begin
-            ack_s <= {ack_s[0], lost_r};
+            ack_s <= {ack_s[0], ack_r};
             if (!lost_f)
                 lost_f <= en_s[2] && !seen && (quiet == 3'(LOSS_FDIV - 1));
             else if (ack_s[1] && seen)

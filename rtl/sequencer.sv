@@ -25,7 +25,7 @@
 
 module sequencer #(
     parameter int VT_FILT      = 8,      // cycles a vt flag must hold: comparator chatter
-    parameter int LOSS_LASTING = 9010    // 2 x the cold lock count (120 us) without relock
+    parameter int LOSS_LASTING = 9990    // 2 x the cold lock count (133 us) without relock
 ) (
     input  logic       clk,             // ref
     input  logic       rst_n,           // asynchronous, active low

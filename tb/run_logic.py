@@ -40,6 +40,7 @@ CONTROLS = [
      ["lock_after_settling_cold", "lock_after_settling_wake"]),
     ("rst_after_hold", {}, "rst_after_hold.patch", ["pfd_reset_whenever_hold"]),
     ("lost_ref_no_rst", {}, "lost_ref_no_rst.patch", ["pfd_reset_whenever_hold"]),
+    ("ack_on_lost_r", {}, "ack_on_lost_r.patch", ["lost_reference_every_phase"]),
 ]
 
 

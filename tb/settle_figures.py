@@ -2,10 +2,10 @@
 times to 2 ppm and the lock counts that cover them (rtl/lock_detect.sv), read by
 tb/test_logic.py and checked against the script by tests/test_settle_model.py."""
 
-COLD_SETTLE_US = 60.060
-COLD_CYCLES = 4505
-COLD_WORST = 'ss bud_hi cold: -4990 ppm, phase +1.900 ns, MASH at edge 1000'
-COLD_CASE = {'corner': 'ss', 'kind': 'bud_hi', 'df_ppm': -4989.946528864016, 'phase_s': 1.9e-09, 'k0': 1000, 'cycles': 6000, 'gear': 0}
+COLD_SETTLE_US = 66.594
+COLD_CYCLES = 4995
+COLD_WORST = 'ss bw120 step: +7837 ppm, phase +0.000 ns, MASH at edge 1000'
+COLD_CASE = {'corner': 'ss', 'kind': 'bw120', 'df_ppm': 7837.270458911342, 'phase_s': 0.0, 'k0': 1000, 'cycles': 7500, 'gear': 0}
 WAKE_SETTLE_US = 22.540
 WAKE_CYCLES = 1691
 WAKE_WORST = 'ss bw120 wake: -18 ppm, phase +0.262 ns, MASH at edge 1000, gear shift 225 cycles'

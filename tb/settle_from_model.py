@@ -16,6 +16,9 @@ the modulator's long-run mean, as model/loop.py's static offset):
         half the corner's widest band step plus the search's 1/8 step (DR-3), either sign; the
         MMD restarted with no stored phase: +-(2 T_LO of modulator phase + 0.8 ns of MMD delay,
         DR-2) = +-1.9 ns; the MASH from a running state;
+  step  a band step after lock (vt_lo / vt_hi, the sequencer's STEP): the loop stays closed and
+        the LO jumps by a whole band step, the corner's widest, either sign; it relocks on the
+        cold count, so the cold count covers the worst of cold and step;
   wake  standby or a lost reference: the budgeted droop, +-18 ppm (architecture section 3);
         up to half an LO cycle of release phase about the stored MASH phase (the relock row's
         case); two MASH states; the gear shift (Icp x4, R1 halved) for T_FAST cycles of
@@ -59,6 +62,7 @@ DROOP_PPM = 18.0             # architecture section 3: <= 40 pA for 10 ms at 85 
 MASH_COLD = (1000,)          # fdiv edges the twin has run from reset at the close
 MASH_WAKE = (1000, 3001)
 CYCLES_COLD = 6000           # 80 us
+CYCLES_STEP = 7500           # 100 us
 CYCLES_WAKE = 2250           # 30 us
 RIPPLE_MAX = 0.75            # the modulator's own ripple in lock must stay under 3/4 of TOL_PPM
 LONG_RUN = 4000              # cycles of the twin for its long-run mean phase (model/loop.py's)
@@ -188,19 +192,24 @@ def run_cases(corners=("tt", "ss", "ff"), kinds=("bw120", "bw180", "bud_lo", "bu
                     for ph in (-COLD_PHASE, COLD_PHASE):
                         for k0 in MASH_COLD:
                             cases.append(("cold", sign * df_cold, ph, k0, CYCLES_COLD, 0))
+            if only in (None, "cold", "step"):
+                for sign in (1, -1):
+                    cases.append(("step", sign * c["step"] / lp["f_lo"] * 1e6, 0.0, MASH_COLD[0],
+                                  CYCLES_STEP, 0))
             if only in (None, "wake"):
                 for sign in (1, -1):
                     for ph in (-t_lo / 2, t_lo / 2):
                         for k0 in MASH_WAKE:
                             cases.append(("wake", sign * DROOP_PPM, ph, k0, CYCLES_WAKE, t_fast))
-            for fam, df, ph, k0, cyc, gear in cases:
+            for what, df, ph, k0, cyc, gear in cases:
+                fam = "wake" if what == "wake" else "cold"          # a band step relocks on the cold count
                 ts, emax, _, span = settle(lp, df, ph, k0, cyc, gear)
                 case = dict(corner=corner, kind=kind, df_ppm=df, phase_s=ph, k0=k0, cycles=cyc, gear=gear)
-                label = (f"{corner} {kind} {fam}: {df:+.0f} ppm, phase {ph * 1e9:+.3f} ns, MASH at edge "
+                label = (f"{corner} {kind} {what}: {df:+.0f} ppm, phase {ph * 1e9:+.3f} ns, MASH at edge "
                          f"{k0}{', gear shift %d cycles' % gear if gear else ''}")
                 if ts > 0.85 * span:
                     raise SystemExit(f"{label}: not settled within 85 % of the run ({span * 1e6:.1f} us)")
-                print(f"#   {fam}: {df:+8.1f} ppm, phase {ph * 1e9:+.3f} ns, MASH edge {k0}: settled to "
+                print(f"#   {what}: {df:+8.1f} ppm, phase {ph * 1e9:+.3f} ns, MASH edge {k0}: settled to "
                       f"{TOL_PPM:.0f} ppm at {ts * 1e6:6.2f} us, largest phase error {emax * 1e9:.2f} ns")
                 out[fam].append((ts, label, case))
     return out, ripple

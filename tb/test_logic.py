@@ -449,6 +449,42 @@ async def lost_reference(dut):
 
 
 @cocotb.test()
+async def lost_reference_every_phase(dut):
+    """Two hundred losses of the reference in a row, stop and return stepped against fdiv (whose
+    period the MASH moves by up to 4 LO cycles): on each return the gating hands the loop back to
+    the sequencer with no glitch (hold released >= 0.3 us before the PFD's rst), hold is never high
+    with rst low, and after the last the loop relocks once, with lo_en after lock."""
+    ck = Checks(dut)
+    mon = HoldRstMonitor(dut)
+    pll, rec = await cold_start(dut, v0=VMID, override=8, pattern=[0] * 3)
+    n_events, bad_lead = 200, []
+    t0 = get_sim_time("ps")
+    for k in range(n_events):
+        await RisingEdge(dut.ref_clk)
+        await Timer(1 + (731 * k) % T_REF_PS, unit="ps")
+        pll.stop_ref()
+        await Timer(1500 * 1000 + 377 * k, unit="ps")
+        t_back = get_sim_time("ps")
+        pll.start_ref()
+        await Timer(1200, unit="ns")                            # past the release of rst (0.33 us)
+        t_h, t_r = rec.first("hold", 0, t_back), rec.first("rst", 0, t_back)
+        lead = (t_r - t_h) * 1e-6 if None not in (t_h, t_r) else float("nan")
+        if not lead >= 0.3:
+            bad_lead.append((k, round(lead, 4)))
+    pll.close_pattern = [0] * 3
+    await with_timeout(RisingEdge(dut.lo_en), 100, "us")
+    await Timer(10, unit="ps")
+    ck(not bad_lead, f"hold released >= 0.3 us before rst on each return: {len(bad_lead)} of "
+       f"{n_events} not (event, us): {bad_lead[:6]}")
+    rises = [t for t in rec.times("lo_en", 1) if t > t0]
+    t_lock = rec.first("locked", 1, t0)
+    ck(len(rises) == 1 and t_lock is not None and rises[0] >= t_lock,
+       f"lo_en rose {len(rises)} time(s) over the {n_events} losses, once, with the relock")
+    ck(not mon.bad, f"hold high with rst low at {len(mon.bad)} of {mon.changes} changes")
+    ck.done()
+
+
+@cocotb.test()
 async def lost_reference_in_search(dut):
     """A reference lost during the band search: the search is dropped (its count is void), and
     on return it reruns from the start before the loop closes."""
