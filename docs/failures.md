@@ -132,6 +132,18 @@ Each entry names the bench and corner where it showed.
 - **yosys read_slang turns an incomplete always_comb into a logic loop, not a latch cell** (synthesis
   test). A tool behaviour, not a design fault: the test also fails on a logic loop, and two controls
   show both latch forms are caught.
+- **The lock counts were too short** (3456 and 1400 reference cycles, rtl/lock_detect.sv before
+  commit 6e19dd6). Cause: a linear continuous estimate on the first-cut filter, which missed ss's
+  slower R1 C1 (10.8 us against 8.8 at tt) and the whole-step relock after a band step, which slips
+  cycles. Fix: the counts from model/trajectory.py's sampled loop (tb/settle_from_model.py): cold
+  4995 (66.6 us, ss, 120 kHz, band step), wake 1691 (22.5 us).
+- **The lost-reference handshake could drop hold and rst together for ~0.6 ns on a return** (logic
+  bench, once the new counts moved the case's timing). Cause: `ref_loss` acknowledged on `lost_r`
+  alone, so `lost_f` could clear before the sequencer had raised its hold and rst. Fix: acknowledge
+  only once the sequencer holds the loop, registered before the crossing; case
+  `lost_reference_every_phase` (200 losses) fails on the old handshake (1 of 200, tb/controls/).
+- **A uniform trim reset of code 8 held Icp x K to within +23 % only** (band 0, K 98.4 MHz/V at tt),
+  outside DR-4's +-10 %. Fix: a reset word per band (tb/trim_table.py).
 
 ## Model and budget (issue "Logic, model and every corner")
 
