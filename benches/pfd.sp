@@ -18,7 +18,8 @@ MEELO pfd bench: PFD + CP on transistors, phase offset swept through zero, every
 *   outputs_low_max_v   the highest up or dn anywhere between one cycle's reset and the next
 *                       cycle's pulses, over every cycle of both pairs (a flop left set reads ~vdd;
 *                       benches/pfd_wake.sp prints the same figure for a case that must read high)
-*   reset_margin_min_ps  least time from the later of up, dn falling to RESET_B rising, every cycle
+*   reset_margin_min_ps  least time from the later flop's Q falling (the pfd's inner nets qu, qd; the
+*                       outputs, gated by the reset, fall earlier) to RESET_B rising, every cycle
 *   overlap_0_ps, overlap_min_ps  time both up and dn are high at o = 0, and least over the fine sweep
 *   slope_coarse_ua  (q(+1 ns) - q(-1 ns)) / 2 ns;  slope_fine_ua  (q(+60 ps) - q(-60 ps)) / 120 ps
 *   gain_m10_pct, gain_p10_pct  100 (q(+-10 ps) - q(0)) / (slope_coarse x (+-10 ps)): ~100 with no
@@ -136,7 +137,9 @@ while k le 26
       echo "wina_0 = $&wn"
     end
   end
-  let mg = trra - ((tufa gt tdfa)*tufa + (tufa le tdfa)*tdfa)
+  meas tran tqua WHEN v(xpa.qu)=$&half FALL=1 FROM=$&td > /dev/null
+  meas tran tqda WHEN v(xpa.qd)=$&half FALL=1 FROM=$&td > /dev/null
+  let mg = trra - ((tqua gt tqda)*tqua + (tqua le tqda)*tqda)
   if mg lt rmin
     let rmin = mg
   end
@@ -145,7 +148,9 @@ while k le 26
   meas tran tdrb WHEN v(dnb)=$&half RISE=1 FROM=$&td > /dev/null
   meas tran tdfb WHEN v(dnb)=$&half FALL=1 FROM=$&td > /dev/null
   meas tran trrb WHEN v(xpb.rb)=$&half RISE=1 FROM=$&td > /dev/null
-  let mg = trrb - ((tufb gt tdfb)*tufb + (tufb le tdfb)*tdfb)
+  meas tran tqub WHEN v(xpb.qu)=$&half FALL=1 FROM=$&td > /dev/null
+  meas tran tqdb WHEN v(xpb.qd)=$&half FALL=1 FROM=$&td > /dev/null
+  let mg = trrb - ((tqub gt tqdb)*tqub + (tqub le tqdb)*tqdb)
   if mg lt rmin
     let rmin = mg
   end

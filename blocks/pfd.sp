@@ -3,28 +3,29 @@
 * from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice into the run's
 * cells.spice itself; a block needs no .include (signoff drops one). A plain ngspice run includes that file.
 *
-* up, dn: flop Q; upb, dnb: flop Q_N (one inverter earlier than Q, so the CP's dummy-side switch
-* is released slightly before the out-side switch closes: make-before-break on the source node).
+* up, upb, dn, dnb: each flop's output gated by the delayed reset, so the reset overlap is set by the
+* pull-down, an rppd/cap_cmim delay and two gates, not by the kit flop's reset-to-Q (263 / 369 / 191 ps
+* at tt / ss / ff alone, too slow for the 150-300 ps budget at ss). The pump's out-side switch takes
+* the first gate's output on both sides (upb from a NAND, dn from a NOR), its dummy-side switch the
+* inverter after it: make-before-break on both sources alike, so the overlap's charge cancels.
 * Reset: rb -> RESET_B of both flops falls on up.dn (or rst) and rises only after both flops have
 * reset plus a delay element (below); rst = 1 holds up = dn = 0.
 * win: 1 when the latest up/dn pulse was shorter than ~2 ns + the reset pulse, i.e. the cycle's phase
 * error is inside +-2 ns (DR-1). Valid from 2 ns after a pulse starts until the next pulse starts:
-* sample it on the falling edge of ref. Devices: 2 x 34 (flops) + 14 (reset with its delay) + 12 MOS,
-* 1 rppd and 1 cap_cmim (win) = 96 (the first cut's budget of 90, plus the reset delay's 8).
+* sample it on the falling edge of ref. Devices: 2 x 34 (flops) + 14 (reset with its delay) + 16
+* (output gates with the overlap delay's two inverters) + 12 MOS, 2 rppd and 2 cap_cmim = 114.
 .subckt pfd ref fb rst up upb dn dnb win vdd vss
 * ---- the two flip-flops, D tied high ----
-x1 up upb ref vdd rb vdd vss sg13g2_dfrbp_1
-x2 dn dnb fb vdd rb vdd vss sg13g2_dfrbp_1
-* ---- reset path with a reset delay: rb (RESET_B of both flops) falls as soon as up and dn are
-* both high (or rst), and rises only once BOTH flops have reset (upb and dnb high) and a delay element
-* has passed: a C-element with a keeper, whose pull-up is gated by ud = NOT upb, dd = NOT dnb
-* through slow-falling inverters. So the reset pulse never ends before the slower flop has reset
-* (no race between the two flops at any corner or under mismatch), yet the overlap stays the kit
-* flop's reset-to-Q plus one pull-down: no delay is added before the reset. Bench pfd: overlap at
-* zero offset 324 / 452 / 237 ps (tt / ss / ff), reset held >= 281 ps past the slower flop's reset.
-* pull-down: up, dn in series (2x the cell's 0.74u each, as a series pair), rst alone
-xmna1 rb up na vss sg13_lv_nmos w=1.48u l=0.13u
-xmna2 na dn vss vss sg13_lv_nmos w=1.48u l=0.13u
+x1 qu qub ref vdd rb vdd vss sg13g2_dfrbp_1
+x2 qd qdb fb vdd rb vdd vss sg13g2_dfrbp_1
+* ---- reset path with a reset delay: rb (RESET_B of both flops) falls as soon as both flops are set
+* (or rst), and rises only once BOTH flops have reset (qub and qdb high) and a delay element has
+* passed: a C-element with a keeper, whose pull-up is gated by ud = NOT qub, dd = NOT qdb through
+* slow-falling inverters. So the reset pulse never ends before the slower flop has reset (no race
+* between the two flops at any corner or under mismatch).
+* pull-down: the flops' Q in series (2x the cell's 0.74u each, as a series pair), rst alone
+xmna1 rb qu na vss sg13_lv_nmos w=1.48u l=0.13u
+xmna2 na qd vss vss sg13_lv_nmos w=1.48u l=0.13u
 xmnr rb rst vss vss sg13_lv_nmos w=0.74u l=0.13u
 * pull-up: rst, ud, dd in series, 1u each (rb needs no speed here: it rises after the reset)
 xmpr nr1 rst vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -36,14 +37,45 @@ xmki rbi rb vdd vdd sg13_lv_pmos w=0.42u l=0.13u
 xmkin rbi rb vss vss sg13_lv_nmos w=0.42u l=0.13u
 xmkp rb rbi vdd vdd sg13_lv_pmos w=0.3u l=1u
 xmkn rb rbi vss vss sg13_lv_nmos w=0.3u l=1u
-* delay element: ud = NOT upb (dd = NOT dnb). Rises fast (PMOS 1u) so the pull-up is off by the time
-* both outputs are high; falls slowly (NMOS 0.3u/1u into the pull-up gate) after the flop's Q_N has
-* risen: with the pull-up stack, the reset is held 391 / 519 / 281 ps (tt / ss / ff) past the later
-* of up and dn falling
-xmdup ud upb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmdun ud upb vss vss sg13_lv_nmos w=0.3u l=1u
-xmddp dd dnb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmddn dd dnb vss vss sg13_lv_nmos w=0.3u l=1u
+* delay element: ud = NOT qub (dd = NOT qdb). Rises fast (PMOS 1u) so the pull-up is off by the time
+* both flops are set; falls slowly (NMOS 0.3u/1u into the pull-up gate) after the flop's Q_N has
+* risen: with the pull-up stack, the reset is held >= 613 / 846 / 418 ps (tt / ss / ff, bench pfd) past the
+* later flop's Q falling
+xmdup ud qub vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmdun ud qub vss vss sg13_lv_nmos w=0.3u l=1u
+xmddp dd qdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmddn dd qdb vss vss sg13_lv_nmos w=0.3u l=1u
+* ---- output gates: up = qu AND rbd, dn = qd AND rbd. The overlap at zero offset is rb's pull-down,
+* the delay rb -> rbd and one gate: 210 / 275 / 164 ps at tt / ss / ff (bench pfd). The RC (rppd 0.5u x 10u, ~5 kohm; cap_cmim 2.2u x 2.2u,
+* ~8 fF, + the inverter's gate) carries a part of the delay that spreads less over the corners than the
+* gates do (overlap ss / ff 1.7, where the flop alone gives 1.9), centring it in 150-300 ps ----
+xrd rb rbr vss rppd w=0.5u l=10u b=0
+xcrd rbr vss cap_cmim w=2.2u l=2.2u
+* two inverters 2u/1u: rbn ends dn through the NOR, rbd (one inverter later) ends up through the NAND,
+* which is one stage faster than the NOR's series PMOS: both pulses end together
+xiap rbn rbr vdd vdd sg13_lv_pmos w=2u l=0.13u
+xian rbn rbr vss vss sg13_lv_nmos w=1u l=0.13u
+xibp rbd rbn vdd vdd sg13_lv_pmos w=2u l=0.13u
+xibn rbd rbn vss vss sg13_lv_nmos w=1u l=0.13u
+* upb = NAND(qu, rbd): drives the up source's out-side PMOS switch (4u) and up's inverter; NMOS 1.5u in
+* series (fall ~ the NOR's rise), PMOS 3u (its rise ~ the NOR's fall)
+xgun1 upb qu gu1 vss sg13_lv_nmos w=1.5u l=0.13u
+xgun2 gu1 rbd vss vss sg13_lv_nmos w=1.5u l=0.13u
+xgup1 upb qu vdd vdd sg13_lv_pmos w=3u l=0.13u
+xgup2 upb rbd vdd vdd sg13_lv_pmos w=3u l=0.13u
+* up = NOT upb: the dummy-side switch, released one inverter after the out-side switch closes
+xgui1 up upb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xgui2 up upb vss vss sg13_lv_nmos w=1u l=0.13u
+* dn = NOR(qdb, rbn): drives the sink's out-side NMOS switch (2u) and dnb's inverter; PMOS 5u in series
+* (its rise with the NAND's fall), NMOS 0.6u (its fall sized so that dn's pulse equals upb's: the
+* net charge at zero offset within +-0.1 fC at every corner)
+xgdp1 gd1 qdb vdd vdd sg13_lv_pmos w=5u l=0.13u
+xgdp2 dn rbn gd1 vdd sg13_lv_pmos w=5u l=0.13u
+xgdn1 dn qdb vss vss sg13_lv_nmos w=0.6u l=0.13u
+xgdn2 dn rbn vss vss sg13_lv_nmos w=0.6u l=0.13u
+* dnb = NOT dn: the dummy-side switch, as on the up side
+xgdi1 dnb dn vdd vdd sg13_lv_pmos w=2u l=0.13u
+xgdi2 dnb dn vss vss sg13_lv_nmos w=1u l=0.13u
 * ---- win: pulse-width discriminator, timed by an RC (rppd, cap_cmim: +-10 % each at the corners,
 * where a MOS current would move the window by more than 50 %) ----
 * c: precharged high through two series PMOS while up = dn = 0 (0.3u: c takes ~1 ns to recharge, so t
@@ -62,7 +94,7 @@ xmws2 m dn vss vss sg13_lv_nmos w=0.42u l=0.13u
 xmtp t c vdd vdd sg13_lv_pmos w=0.42u l=0.13u
 xmtn t c vss vss sg13_lv_nmos w=0.42u l=0.13u
 * transmission gates pass t into the storage node s while up or dn is high (full levels at ss too);
-* the PMOS halves (upb, dnb) open one inverter before the NMOS halves, both long before c recovers
+* upb opens before up, dn before dnb (one inverter), both long before c recovers
 xmsp1 s upb t vdd sg13_lv_pmos w=0.42u l=0.13u
 xmsn1 s up t vss sg13_lv_nmos w=0.42u l=0.13u
 xmsp2 s dnb t vdd sg13_lv_pmos w=0.42u l=0.13u
