@@ -1,4 +1,4 @@
-MEELO pfd at wake: the PFD's reset released 0.5 ns after an fb edge that leads ref by 1.3 ns
+MEELO pfd at wake: the PFD's reset released 0.1 ns after an fb edge that leads ref by 1.3 ns
 * Second review, case 3. The PFD misses that fb edge and catches ref, so up stays high until the
 * next fb edge, a whole reference period, where the true error is 1.3 ns. The block does what a
 * tristate PFD does; the cure is in the logic's wake order (release rst midway between expected edge
@@ -6,10 +6,13 @@ MEELO pfd at wake: the PFD's reset released 0.5 ns after an fb edge that leads r
 * logic-standby). Prints the first up and dn pulse widths after the release, and outputs_low_max_v
 * as benches/pfd.sp takes it (up or dn between t_k + 4 ns and t_k + T - 3.2 ns after the first ref
 * edge t_k = 10 ns): here the case that must read high (~vdd), where pfd.sp must read ~0.
+* The release comes 1.2 ns before ref, so that the PFD is out of reset by then: RESET_B takes ~0.8 ns
+* to rise after rst falls (the C-element's weak pull-up, with the overlap delay's RC on rb), and a
+* release 0.8 ns before ref leaves both flops reset at the ref edge.
 Vdd vdd 0 {vdd}
 Vref ref 0 PULSE(0 {vdd} 10n 20p 20p 6.6n 13.333n)
 Vfb fb 0 PULSE(0 {vdd} 8.7n 20p 20p 6.6n 13.333n)
-Vrst rst 0 PWL(0 {vdd} 9.2n {vdd} 9.22n 0)
+Vrst rst 0 PWL(0 {vdd} 8.8n {vdd} 8.82n 0)
 X1 ref fb rst up upb dn dnb win vdd 0 pfd
 .tran 1p 40n
 .control

@@ -39,15 +39,15 @@ xmkp rb rbi vdd vdd sg13_lv_pmos w=0.3u l=1u
 xmkn rb rbi vss vss sg13_lv_nmos w=0.3u l=1u
 * delay element: ud = NOT qub (dd = NOT qdb). Rises fast (PMOS 1u) so the pull-up is off by the time
 * both flops are set; falls slowly (NMOS 0.3u/1u into the pull-up gate) after the flop's Q_N has
-* risen: with the pull-up stack, the reset is held >= 613 / 846 / 418 ps (tt / ss / ff, bench pfd) past the
-* later flop's Q falling
+* risen: with the pull-up stack, the reset is held >= 613 / 846 / 418 ps (tt / ss / ff, bench
+* pfd) past the later flop's Q falling
 xmdup ud qub vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmdun ud qub vss vss sg13_lv_nmos w=0.3u l=1u
 xmddp dd qdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmddn dd qdb vss vss sg13_lv_nmos w=0.3u l=1u
 * ---- output gates: up = qu AND rbd, dn = qd AND rbd. The overlap at zero offset is rb's pull-down,
-* the delay rb -> rbd and one gate: 210 / 275 / 164 ps at tt / ss / ff (bench pfd). The RC (rppd 0.5u x 10u, ~5 kohm; cap_cmim 2.2u x 2.2u,
-* ~8 fF, + the inverter's gate) carries a part of the delay that spreads less over the corners than the
+* the delay rb -> rbd and one gate: 210 / 275 / 164 ps at tt / ss / ff (bench pfd). The RC (rppd
+* 0.5u x 10u, ~5 kohm; cap_cmim 2.2u x 2.2u, ~8 fF, + the inverter's gate) carries a part of the delay that spreads less over the corners than the
 * gates do (overlap ss / ff 1.7, where the flop alone gives 1.9), centring it in 150-300 ps ----
 xrd rb rbr vss rppd w=0.5u l=10u b=0
 xcrd rbr vss cap_cmim w=2.2u l=2.2u
