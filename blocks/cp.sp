@@ -16,13 +16,14 @@
 * works up to ~0.7 V), so the window 0.30-0.85 V is covered at every corner. Each follower's tail is
 * 80 uA (twice the largest Icp; it sources or sinks up to its tail), x4 with fast.
 * hold = 1: the reference line is pulled to vss, so the bank, the PMOS diode, up source, copy, sink,
-* buffer and comparators all turn off (the comparators are then undriven: vt_lo reads 1, vt_hi low;
+* buffer and comparators all turn off (the comparators are then undriven: vt_lo reads 0, vt_hi 1;
 * the logic ignores both while hold = 1); the switches to out are open while the PFD is held in rst
 * (up = dn = 0), as the standby order does. force = 1: out tied to vmid by an NMOS.
-* vt_hi / vt_lo: 5-transistor comparators of out against 0.80 / 0.35 V from an rppd divider on
-* vdd (4 uA; the thresholds follow vdd, +-5 %), each with an output inverter.
-* Devices: 58 MOS + 3 rppd + 1 cap_cmim = 62 (the first cut's 45, plus trim3's 2, the copy's level
-* shift 1, the cascode bias 2, the second follower 9 and follower N's fast tail 2).
+* vt_hi / vt_lo: 5-transistor comparators of out against 0.80 / 0.35 V from a Vgs multiplier fed by a
+* copy of ib (below; held over the corners to +-11 mV), each with an output inverter.
+* Devices: 63 MOS + 3 rppd + 1 cap_cmim = 67 (the first cut's 45, plus trim3's 2, the copy's level
+* shift 1, the cascode bias 2, the second follower 9, follower N's fast tail 2 and the thresholds'
+* reference 5).
 .subckt cp up upb dn dnb ib trim0 trim1 trim2 trim3 fast hold force vmid out vt_lo vt_hi vdd vss
 * ---- reference and trim bank: NMOS unit W/L = 2u/2u (moderate inversion, 1.25 uA a unit) ----
 xm0 ib ib vss vss sg13_lv_nmos w=2u l=2u m=8
@@ -103,11 +104,28 @@ xpd1 pbt pbt vdd vdd sg13_lv_pmos w=4u l=1u
 xpd3 pbf pbt vdd vdd sg13_lv_pmos w=4u l=1u m=3
 xpfs pbf fast pbt vdd sg13_lv_pmos w=2u l=0.13u
 xp5 tp pbt vdd vdd sg13_lv_pmos w=4u l=1u m=32
-* ---- thresholds: rppd divider, w = 0.5u, 260 ohm/sq, 4 uA: 100k / 112.5k / 87.5k, each one
-* meander of 8 legs (b = 7): 0.800 / 0.350 V at 1.2 V (plain ngspice op, res_typ) ----
-xra vdd v80 vss rppd w=0.5u l=23.65u b=7
-xrb v80 v35 vss rppd w=0.5u l=26.7u b=7
-xrc v35 vss vss rppd w=0.5u l=20.6u b=7
+* ---- thresholds: a Vgs multiplier on a copy of ib, not a divider on vdd (which moved them with vdd,
+* 0.324 / 0.763 V at ss). xtm's gate g sits at its Vgs in weak inversion (~0.25 V at ~6 uA): at this
+* density ss's higher Vt and 85 C's lower, and ff's lower Vt and -40 C's higher, nearly cancel, and
+* the rppd string v80 - v35 - g - vss multiplies it: v80 = Vgs (1 + (Ra + Rb)/R2), v35 = Vgs (1 +
+* Rb/R2). Bench cp, trip points (comparator offsets in them): vt_lo 0.347 / 0.352 / 0.357 V, vt_hi
+* 0.790 / 0.802 / 0.812 V (tt / ss / ff) ----
+* copy: NMOS 7 units of ib's 8 (2u/2u, as the bank), ~9 uA; PMOS diode and source 16u/1u (Vov ~0.13
+* V: Vsd >= 0.34 V left at v80 = 0.80 V, vdd 1.14 V)
+xtn tpd ib vss vss sg13_lv_nmos w=2u l=2u m=7
+xtpd tpd tpd vdd vdd sg13_lv_pmos w=16u l=1u
+xtps v80 tpd vdd vdd sg13_lv_pmos w=16u l=1u
+* hold: ib is off, and this 0.5u switch holds v80 near vdd - Vt (~0.6 V, ~4 uA in the string), so the
+* comparators' reference inputs stay on and their out-side input devices' channels sit near out:
+* with v80 at 0 the vt_hi input device's gate tunnels ~90 pA from out at 0.85 V (tt)
+xth vdd hold v80 vss sg13_lv_nmos w=0.5u l=0.13u
+* the multiplier: 6u/1u (W/L 6 at ~6 uA: the density where its Vgs holds over the corners)
+xtm v80 g vss vss sg13_lv_nmos w=6u l=1u
+* string, rppd w = 0.5u, meanders of 8 legs (~4.2 kohm a um of leg): Ra 97.1k, Rb 16.1k, R2 60.0k
+* (~3 uA); the ratios set the thresholds, centred over the corners
+xra v80 v35 vss rppd w=0.5u l=22.96u b=7
+xrb v35 g vss rppd w=0.5u l=3.82u b=7
+xr2 g vss vss rppd w=0.5u l=14.19u b=7
 * ---- vt_hi: 5T comparator (tail 1 unit, ~1.4 uA); ho is high while out < 0.80 V; ho's low level is
 * the tail node (~0.6 V), so the inverter is skewed (strong PMOS, weak NMOS: threshold ~0.8 V) ----
 xh1 h1 v80 th vss sg13_lv_nmos w=4u l=0.5u

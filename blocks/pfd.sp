@@ -47,8 +47,9 @@ xmddp dd qdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmddn dd qdb vss vss sg13_lv_nmos w=0.3u l=1u
 * ---- output gates: up = qu AND rbd, dn = qd AND rbd. The overlap at zero offset is rb's pull-down,
 * the delay rb -> rbd and one gate: 210 / 275 / 164 ps at tt / ss / ff (bench pfd). The RC (rppd
-* 0.5u x 10u, ~5 kohm; cap_cmim 2.2u x 2.2u, ~8 fF, + the inverter's gate) carries a part of the delay that spreads less over the corners than the
-* gates do (overlap ss / ff 1.7, where the flop alone gives 1.9), centring it in 150-300 ps ----
+* 0.5u x 10u, ~5 kohm; cap_cmim 2.2u x 2.2u, ~8 fF, + the inverter's gate) carries a part of the
+* delay that spreads less over the corners than the gates do (overlap ss / ff 1.7, where the flop
+* alone gives 1.9), centring it in 150-300 ps ----
 xrd rb rbr vss rppd w=0.5u l=10u b=0
 xcrd rbr vss cap_cmim w=2.2u l=2.2u
 * two inverters 2u/1u: rbn ends dn through the NOR, rbd (one inverter later) ends up through the NAND,
