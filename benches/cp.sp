@@ -21,6 +21,8 @@ MEELO cp bench: Icp at every code, up/dn mismatch over the window, fast, the dum
 *   at the corner's temperature; idd_hold_ua, idd_idle_ua (pump's own supply, the bias block's 10 uA
 *   into ib on top); force_ron_030_ohm, force_ron_085_ohm; vt_lo_trip_v, vt_hi_trip_v;
 *   vt_lo_hold_030_v, vt_hi_hold_085_v (comparator outputs in hold)
+*   leak_hold_85c_pa, leak_hold_85c_max_pa  the hold leakage as above, rerun at 85 C at this corner's
+*   process and supply (the cp row's condition; the corner's own temperature is -40 C at ff, 27 C at tt)
 vdd vdd 0 {vdd}
 vddh vddh 0 {vdd}
 vddi vddi 0 {vdd}
@@ -209,5 +211,13 @@ echo "vt_lo_hold_030_v = $&a"
 let vh = v(vh_h0)
 let a = vh[120]
 echo "vt_hi_hold_085_v = $&a"
+* the hold leakage again at 85 C (last: the sweep replaces the vectors above)
+option temp=85
+dc vo 0.25 0.95 0.005
+let lk = i(vs_h0)*1e12
+let a = lk[65]
+echo "leak_hold_85c_pa = $&a"
+let a = vecmax(abs(lk[10,120]))
+echo "leak_hold_85c_max_pa = $&a"
 .endc
 .end
