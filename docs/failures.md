@@ -118,6 +118,23 @@ Each entry names the bench and corner where it showed.
 - **The 4.9 ps step of the frequency benches cost 6.4 minutes on a block bench** (pfd bench). Fix:
   the block benches take their own step limit; TMAX binds only the frequency benches.
 
+- **The PFD's reset overlap ran 324 / 452 / 237 ps** (pfd bench, tt / ss / ff, against 150-300).
+  Cause: the kit flop's reset-to-Q (263 / 369 / 191 ps alone) plus one pull-down. Fix: the outputs
+  gated by the delayed reset (upb from a NAND of Q and it, dn from a NOR of Q_N and it): 209.6 /
+  275.3 / 163.8 ps (commit 2054467); the pump's static offset at code 7, 0.575 V went from 48.9 /
+  69.6 / 39.9 ps to -2.0 / -0.8 / +2.4 ps.
+- **The first gating left -3.5 fC at zero offset** (scratch, tt). Cause: on dn the dummy-side switch
+  opened before the out-side one closed, and up's dummy inverter lagged. Fix: dn from a NOR, so both
+  out-side switches take the first gate; sizes matched to within +-0.1 fC.
+- **pfd_wake's must-read-high case read 0.0002 V after the gating.** Cause: the flops' reset now
+  lifts ~0.8 ns after rst falls. Fix: the case releases 0.1 ns after the fb edge (was 0.5 ns).
+- **vt_hi's input drew ~90 pA from out in hold** (tt, 0.85 V), once the thresholds came from a
+  reference fed by ib. Cause: with ib off the reference node fell to 0. Fix: a 0.5 um switch holds it
+  near vdd - Vt in hold.
+- **The cp bench measured hold leakage only at each corner's own temperature**, not at the cp row's
+  85 C. Fix: a rerun at 85 C at every corner's process and supply (leak_hold_85c_max_pa); it shows
+  42.3 / 21.7 / 128.1 pA (pending cp-hold-leakage).
+
 ## Logic (issue "Logic, model and every corner")
 
 - **A false lost reference in lock** (logic bench, before commit 49179fa). Cause: `ref_loss` sampled
