@@ -842,3 +842,334 @@ def charge_curve_for(lin, icp):
         raise MeasureError("cp_linearity: the two curves are not on the same offsets")
     w = min(1.0, max(0.0, (icp - i0) / (i1 - i0)))
     return x0, icp * ((1 - w) * q0 / i0 + w * q1 / i1)
+
+
+# ---------------------------------------------------------------- the loop's gain under the modulator's dither
+
+def effective_pump(offsets, q, dt_mash, h=20e-12):
+    """The pump's gain as the loop sees it under the modulator's dither (R-4): the mean charge per
+    cycle over the modulator's phase distribution, Q(x) = mean_k q(x + dt_k), its zero x0 (the loop's
+    static offset: where the mean charge is zero) and its slope dQ/dx there (A: the effective Icp, since
+    an ideal pump gives q = Icp x). offsets, q: a measured charge curve (s, C); dt_mash: the divider
+    edge's modulator phase each cycle (s, mash_phase). Returns (icp_eff, x0)."""
+    offsets, q, dt = np.asarray(offsets), np.asarray(q), np.asarray(dt_mash)
+    lo, hi = offsets[0] - dt.min() + h, offsets[-1] - dt.max() - h
+    if not lo < hi:
+        raise MeasureError("the modulator's phase spans more than the measured charge curve")
+    mean_q = lambda x: float(np.mean(np.interp(x + dt, offsets, q)))
+    grid = np.linspace(lo, hi, 97)
+    vals = np.array([mean_q(x) for x in grid])
+    up = np.nonzero((vals[:-1] <= 0) & (vals[1:] > 0))[0]
+    if len(up) == 0:
+        raise MeasureError("the mean charge over the modulator's phase has no zero inside the curve")
+    a, b = grid[up[0]], grid[up[0] + 1]
+    for _ in range(60):
+        m = 0.5 * (a + b)
+        a, b = (m, b) if mean_q(m) <= 0 else (a, m)
+    x0 = 0.5 * (a + b)
+    slope = (mean_q(x0 + h) - mean_q(x0 - h)) / (2 * h)
+    if slope <= 0:
+        raise MeasureError("the mean charge does not rise with the offset")
+    return slope, x0
+
+
+# ---------------------------------------------------------------- edge jitter: v_n / slew at the switching bias
+
+EDGE_NOISE_F = (1e3, 1e11)     # Hz: each stage's .noise band; the node's own pole closes it inside
+EDGE_TRAN_STEP = 2e-12         # s: the slew deck's step (~25 points over a 50 ps edge)
+EDGE_TRAN_STOP = 15e-9         # s: one fdiv rise (modulus 16: 8.4 ns a cycle) and one ref edge after EDGE_T0
+EDGE_T0 = 3e-9                 # s: div2 and the mmd running (div2 kicked at 0.2 ns)
+KIT_LIB = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+FLOP = "sg13g2_dfrbp_1"
+MODEL_TOKENS = re.compile(r"^(sg13_lv_nmos|sg13_lv_pmos|rppd|rsil|rhigh|cap_cmim)$", re.I)
+
+
+def subckt_devices(text, cell):
+    """{name: (nodes, model, params)} of the device lines of one subcircuit in a netlist text
+    (continuation lines joined), names and nodes lower case."""
+    text = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends\b", text, re.I | re.M | re.S)
+    if not m:
+        raise MeasureError(f"no subcircuit {cell}")
+    out = {}
+    for line in m.group(0).splitlines()[1:-1]:
+        tok = line.split()
+        if not tok or tok[0][0] in "*.$" or not tok[0].lower().startswith("x"):
+            continue
+        k = next((i for i, t in enumerate(tok) if MODEL_TOKENS.match(t)), None)
+        if k is None:
+            continue
+        out[tok[0].lower()] = ([t.lower() for t in tok[1:k]], tok[k], " ".join(tok[k + 1:]))
+    return out
+
+
+def rail(node):
+    """A device's rail node as the stage deck names it (vdd, or 0 for vss)."""
+    return "vdd" if node in ("vdd",) else "0"
+
+
+# Edge paths: each stage is a node of the path and the devices that drive it, held at its switching
+# bias by a noiseless source on the stage's input (inp, relative to rel when given). fixed: other
+# nodes held at a voltage (a number, "vdd", "0", a bias net of the deck, or ("cm", p, n): the mean of
+# two of the stage's nodes, a noiseless B source). loads: (cell, node): the devices of that cell whose
+# gate is on that node, hung on the stage's output as gate loads (drain and source at their bulk).
+def _flop_stages(q_node, q_loads):
+    """The kit flip-flop's CLK-to-output path for a rising output on a rising CLK: CLK -> clkneg ->
+    clkpos (opens the slave's transmission gate) -> net5 -> net1 -> Q, or net5 -> Q_N."""
+    inv = lambda d, out, inp, loads: {"cell": FLOP, "devices": d, "out": out, "inp": inp, "loads": loads,
+                                      "fixed": {"reset_b": "vdd"}}
+    st = [inv(["xn2", "xp2"], "clkneg", "clk", [(FLOP, "clkneg")]),
+          inv(["xn3", "xp3"], "clkpos", "clkneg", [(FLOP, "clkpos")]),
+          {"cell": FLOP, "devices": ["xn8", "xp8", "xn9", "xp9"], "out": "net5", "inp": "net6",
+           "fixed": {"clkpos": "vdd", "clkneg": "0", "reset_b": "vdd"}, "loads": [(FLOP, "net5")]}]
+    if q_node == "q_n":
+        st.append(inv(["xn14", "xp14"], "q_n", "net5", q_loads))
+    else:
+        st += [inv(["xn15", "xp15"], "net1", "net5", [(FLOP, "net1")]),
+               inv(["xn16", "xp16"], "q", "net1", q_loads)]
+    return st
+
+
+def edge_paths(c):
+    """The three edge paths whose jitter enters S_en, with the transient node of each stage (for its
+    slew) in the slew deck: the retimed fdiv (mmd_cml's CML-to-CMOS OTA and inverter, then the
+    retiming flip-flop into the PFD's fb and the MASH's clock pins), the PFD's up flop to Q_N (upb
+    closes the pump's out-side up switch) and its dn flop to Q (dn closes the out-side dn switch)."""
+    ota = ["xnb", "xnen", "xlt", "xl1", "xl2", "xp1", "xp2", "xp3", "xp4", "xn1", "xn2", "xpu"]
+    fdiv = [{"cell": "mmd_cml", "devices": ota, "out": "a", "inp": "yp", "rel": "yn",
+             "fixed": {"yn": "ycm", "ib": "ibm", "en": "vdd"}, "loads": [("mmd_cml", "a")]},
+            {"cell": "mmd_cml", "devices": ["xi1p", "xi1n"], "out": "outp", "inp": "a", "fixed": {},
+             "loads": [("mmd_cml", "outp"), ("mmd_cmos", "ck"), (FLOP, "clk")]}]
+    fdiv += _flop_stages("q", [(FLOP, "clk"), (FLOP, "clk")])
+    # the path's nodes in the slew deck: the first stage's input, then each stage's output (the
+    # transmission-gate stage is timed by clkpos, its input in this list)
+    fdiv_nodes = ["ydiff", "xmmd.x0.a", "xmmd.o0", "xmmd.xrt.clkneg", "xmmd.xrt.clkpos", "xmmd.xrt.net5",
+                  "xmmd.xrt.net1", "fdiv"]
+    up = _flop_stages("q_n", [("pfd", "upb"), ("cp", "upb")])
+    dn = _flop_stages("q", [("pfd", "dn"), ("cp", "dn")])
+    flop_nodes = lambda x, clk, last: [clk, f"xpfd.{x}.clkneg", f"xpfd.{x}.clkpos", f"xpfd.{x}.net5"] + last
+    return {"fdiv": (fdiv, fdiv_nodes), "up": (up, flop_nodes("x1", "ref", ["upb"])),
+            "dn": (dn, flop_nodes("x2", "fdiv", ["xpfd.x2.net1", "dn"]))}
+
+
+def _cell_text(c, cell):
+    if cell.lower().startswith("sg13g2_"):
+        return (Path(pdk_dir()) / KIT_LIB).read_text()
+    return c.netlist.read_text()
+
+
+def stage_lines(c, k, st, vin):
+    """Deck lines of one stage (prefix s<k>_), its input source at vin (V, relative to rel if given)."""
+    devs = subckt_devices(_cell_text(c, st["cell"]), st["cell"])
+    pre = f"s{k}_"
+    fixed = {n.lower(): v for n, v in st["fixed"].items()}
+
+    def node(n):
+        if n in ("vdd",):
+            return "vdd"
+        if n in ("vss", "0", "gnd"):
+            return "0"
+        if n in fixed and isinstance(fixed[n], str) and not fixed[n].startswith("cm"):
+            return {"vdd": "vdd", "0": "0"}.get(fixed[n], fixed[n])
+        return pre + n
+    lines = []
+    for name in st["devices"]:
+        if name not in devs:
+            raise MeasureError(f"{st['cell']}: no device {name}")
+        nodes, model, params = devs[name]
+        lines.append(f"x{pre}{name} " + " ".join(node(n) for n in nodes) + f" {model} {params}")
+    for n, v in fixed.items():
+        if isinstance(v, tuple):
+            lines.append(f"B{pre}{n} {pre}{n} 0 V=(v({pre}{v[1]})+v({pre}{v[2]}))/2")
+        elif not isinstance(v, str):
+            lines.append(f"V{pre}{n} {pre}{n} 0 {v:.6f}")
+    ref = node(st["rel"]) if st.get("rel") else "0"
+    lines.append(f"V{pre}in {node(st['inp'])} {ref} dc {vin:.6f} ac 0")
+    outs = st["out"] if isinstance(st["out"], tuple) else (st["out"],)
+    j = 0
+    for cell, gate in st["loads"]:
+        on = [gate.lower()] if gate.lower() in outs else outs      # a load named by an output goes there only
+        for name, (nodes, model, params) in subckt_devices(_cell_text(c, cell), cell).items():
+            if cell == st["cell"] and name in st["devices"]:
+                continue
+            if "mos" not in model.lower() or nodes[1] != gate.lower():
+                continue
+            r = rail(nodes[3])
+            for o in on:
+                j += 1
+                lines.append(f"x{pre}ld{j} {r} {pre}{o} {r} {r} {model} {params}")
+    for ln in st.get("extra", []):
+        lines.append(ln.format(**{o: pre + o for o in outs}, pre=pre))
+    return lines
+
+
+def _out_expr(k, st):
+    o = st["out"]
+    return f"v(s{k}_{o[0]},s{k}_{o[1]})" if isinstance(o, tuple) else f"v(s{k}_{o})"
+
+
+def stage_noise(c, tag, stages, nets, sweep):
+    """Each stage held at its switching bias: its input swept (DC) to the value that puts its output at
+    its crossing level (vdd/2; 0 for a differential output), then .noise there. nets: extra deck lines
+    (bias, fixed nets). Returns per stage (f, S_out, S_in): the output's and the input-referred
+    one-sided noise voltage (V^2/Hz) on a log grid over EDGE_NOISE_F; and the input values."""
+    lines = [c.vsrc(), nets]
+    for k, st in enumerate(stages):
+        lines += stage_lines(c, k, st, 0.5 * c.vdd)
+    lines.append(".options sparse\n.control")
+    for k, st in enumerate(stages):
+        lo, hi = sweep(st)
+        lines += [f"dc Vs{k}_in {lo:.4f} {hi:.4f} {(hi - lo) / 1200:.6f}", f"wrdata dc_{k}.txt {_out_expr(k, st)}",
+                  "destroy all"]
+    lines.append(".endc")
+    _, work = c.run(f"{tag}_dc", "\n".join(lines), f"edge stages ({tag}): DC sweeps")
+    vin = []
+    for k, st in enumerate(stages):
+        d = np.loadtxt(work / f"dc_{k}.txt")
+        x, y = d[:, 0], d[:, 1]
+        level = 0.0 if isinstance(st["out"], tuple) else 0.5 * c.vdd
+        sg = np.sign(y - level)
+        i = np.nonzero(sg[:-1] != sg[1:])[0]
+        if len(i) != 1:
+            raise MeasureError(f"{tag} stage {k} ({st['out']}): output crosses {level:.2f} V {len(i)} times in the sweep")
+        i = int(i[0])
+        vin.append(float(x[i] + (level - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i])))
+    lines = [c.vsrc(), nets]
+    for k, st in enumerate(stages):
+        lines += stage_lines(c, k, st, vin[k])
+    lines.append(".options sparse\n.control")
+    for k, st in enumerate(stages):
+        lines += [f"noise {_out_expr(k, st)} Vs{k}_in dec 10 {EDGE_NOISE_F[0]:.3e} {EDGE_NOISE_F[1]:.3e}",
+                  f"wrdata noise_{k}.txt noise1.onoise_spectrum noise1.inoise_spectrum", "destroy all"]
+    lines.append(".endc")
+    _, work = c.run(f"{tag}_noise", "\n".join(lines), f"edge stages ({tag}): .noise at the switching bias")
+    out = []
+    for k in range(len(stages)):
+        d = np.loadtxt(work / f"noise_{k}.txt")
+        so, si = d[:, 1] ** 2, d[:, 3] ** 2
+        if not (np.all(np.isfinite(so)) and np.all(so > 0) and np.all(np.isfinite(si)) and np.all(si > 0)):
+            raise MeasureError(f"{tag} stage {k}: no finite noise")
+        out.append((d[:, 0], so, si))
+    return out, vin
+
+
+def edge_sequence_noise(f_st, s_out, s_in, sr_out, sr_in, f_sample, f):
+    """One stage's share of an edge's timing noise, the edge sampled at f_sample (v_n / slew rule):
+        S_t(f)  = (1/2) S_in(f) / SR_in^2  +  sigma_hf^2 / f_sample     two-sided s^2/Hz, |f| < f_sample/2
+        sigma_hf^2 = integral from f_sample/2 up of S_out df / SR_out^2
+    The noise inside the sampled edge's Nyquist band is read at the stage's input (a slow noise shifts
+    the stage's threshold against its input's edge: input-referred over the input's slew); the noise
+    above it is read at the output over the output's slew, and folds into the band as a white sequence
+    (the lecture's ref/divider jitter example, slides 62-63: a white jitter sigma gives sigma^2 T).
+    Returns (S_t at f, sigma_hf^2, the in-band variance from 10 kHz to f_sample/2)."""
+    hi = f_st >= f_sample / 2
+    var_hf = float(np.trapezoid(s_out[hi], f_st[hi])) / sr_out ** 2
+    low = np.exp(np.interp(np.log(f), np.log(f_st), np.log(s_in))) / sr_in ** 2
+    band = (f_st >= 1e4) & (f_st <= f_sample / 2)
+    var_in = float(np.trapezoid(s_in[band], f_st[band])) / sr_in ** 2
+    return 0.5 * low + var_hf / f_sample, var_hf, var_in
+
+
+def crossing_slew(t, v, level, t_before):
+    """(time, |dv/dt|) of v's last crossing of level before t_before."""
+    s = np.sign(v - level)
+    i = np.nonzero((s[:-1] != s[1:]) & (t[1:] <= t_before))[0]
+    if len(i) == 0:
+        return None
+    i = int(i[-1])
+    tc = t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    j = slice(max(i - 1, 0), i + 3)
+    slew = abs(np.polyfit(t[j], v[j], 1)[0])
+    return tc, slew
+
+
+def edge_slews(c, f_lo, code):
+    """The slew of each edge-path node at its crossing, from one transient: div2 driven at the
+    contract's least tank swing (0.4 V peak a side, antiphase sines at 2 f_lo about 0.65 V: div2 is
+    AC-coupled, so the common mode does not matter) into the mmd at modulus 16 (p = 0) and its loads as
+    in the loop; fdiv into the PFD's fb and one more kit flip-flop clock pin (the MASH); ref at
+    f_lo / 16 through a kit AND gate; the pump at the code, out held at vmid; everything biased by the
+    transistor bias block. Returns {path: [(node, mean slew V/s)]} and the mean of Y's common mode in
+    mmd_cml (V) over the run's second half."""
+    paths = edge_paths(c)
+    t_ref = 16 / f_lo
+    conn = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "ib": "ibp", "fast": "0", "hold": "0",
+            "force": "0", "vmid": "vmidb", "out": "o", "vt_lo": "vlo", "vt_hi": "vhi", "vdd": "vdd", "vss": "0"}
+    conn.update(bits(code, c.trim_ports()))
+    lines = [c.vsrc(), f"Vhi hi 0 {c.vdd}", f".include {ROOT / 'blocks' / 'mmd.sp'}", f"Vo o 0 {VMID}",
+             bias_lines(c, "b", ib_cml0="ibd", ib_cml1="ibm", ib_cp="ibp", vmid="vmidb"),
+             f"Vinp inp 0 sin(0.65 0.4 {2 * f_lo:.6e} 0 0 0)", f"Vinn inn 0 sin(0.65 0.4 {2 * f_lo:.6e} 0 0 180)",
+             c.inst("Xdiv2", "div2", {"inp": "inp", "inn": "inn", "ip": "ip", "in": "in", "qp": "qp", "qn": "qn",
+                                      "ib": "ibd", "en": "hi", "vdd": "vdd", "vss": "0"}),
+             "XLip 0 ip 0 0 sg13_lv_nmos w=12u l=0.13u ng=4", "XLin 0 in 0 0 sg13_lv_nmos w=12u l=0.13u ng=4",
+             "XLqp 0 qp 0 0 sg13_lv_nmos w=12u l=0.13u ng=4", "XLqn 0 qn 0 0 sg13_lv_nmos w=12u l=0.13u ng=4",
+             "Ikd ip 0 PULSE(0 200u 0.2n 10p 10p 300p)",
+             "Xmmd ip in 0 0 0 0 0 fdiv ibm hi vdd 0 mmd",
+             "Xmash fq fqb fdiv hi hi vdd 0 sg13g2_dfrbp_1",
+             c.inst("Xpfd", "pfd", {"ref": "ref", "fb": "fdiv", "rst": "0", "up": "up", "upb": "upb", "dn": "dn",
+                                    "dnb": "dnb", "win": "win", "vdd": "vdd", "vss": "0"}),
+             c.inst("Xcp", "cp", conn), "Cwin win 0 5f",
+             f"Vref refi 0 PULSE(0 {c.vdd} 6n 50p 50p {t_ref / 2 - 50e-12:.6e} {t_ref:.6e})",
+             "Xgr ref refi hi vdd 0 sg13g2_and2_1"]
+    nodes = sorted({n for _, (_, ns) in paths.items() for n in ns if n != "ydiff"} | {"xmmd.x0.yp", "xmmd.x0.yn"})
+    lines += [".options sparse", ".control", f"tran 1p {EDGE_TRAN_STOP:.4e} 0 {EDGE_TRAN_STEP:.3g}",
+              "wrdata edges.txt " + " ".join(f"v({n})" for n in nodes), ".endc"]
+    body = "\n".join(lines)
+    body = kit_cells(c, body + " sg13g2_dfrbp_1") + body          # mmd.sp's retiming flop too
+    _, work = c.run("edge_slews", body, "edge slews: div2 (least swing) -> mmd -> PFD + pump")
+    d = np.loadtxt(work / "edges.txt")
+    t = d[:, 0]
+    v = {n: d[:, 2 * i + 1] for i, n in enumerate(nodes)}
+    late = t > EDGE_TRAN_STOP / 2
+    ycm = float(np.mean(0.5 * (v["xmmd.x0.yp"] + v["xmmd.x0.yn"])[late]))
+    mid = 0.5 * c.vdd
+    v["ydiff"] = v["xmmd.x0.yp"] - v["xmmd.x0.yn"] + mid       # Y's differential output, crossing at mid
+    out = {}
+    for path, (_, ns) in paths.items():
+        last = v[ns[-1]]
+        rising = path != "up"                      # upb falls as the up switch closes
+        s = np.sign(last - mid)
+        edge = np.nonzero(((s[:-1] < s[1:]) if rising else (s[:-1] > s[1:])) & (t[1:] > EDGE_T0))[0]
+        if len(edge) == 0:
+            raise MeasureError(f"edge_slews: no {'rising' if rising else 'falling'} {ns[-1]} edge after {EDGE_T0 * 1e9:.0f} ns")
+        per = []
+        for i in edge:
+            t_b, row = t[i + 1] + 1e-15, []
+            for n in reversed(ns):
+                cs = crossing_slew(t, v[n], mid, t_b)
+                if cs is None or t_b - cs[0] > 1e-9:
+                    raise MeasureError(f"edge_slews: {n} has no crossing within 1 ns before the next stage's")
+                t_b = cs[0] + 1e-15
+                row.append(cs[1])
+            per.append(row[::-1])
+        out[path] = list(zip(ns, np.mean(per, axis=0)))
+    return out, ycm
+
+
+def edge_jitter(c, f_lo, code, f):
+    """The retimed fdiv's and each PFD flop's edge jitter at the corner, by the v_n / slew rule: each
+    stage of the edge's path (edge_paths) is held at its switching bias (its input at the DC value
+    that puts its output at its crossing level, the stage loaded as in the block) and .noise gives its
+    output's and its input-referred noise voltage; the slews of its input and output nodes at their
+    crossings come from one transient (edge_slews); stages add in power (edge_sequence_noise: each edge
+    is sampled once a reference period). At the DC switching bias a CMOS stage has its full
+    small-signal gain, so the output-referred part counts gain x kT/C rather than the noise integrated
+    over the edge's own transition time: an estimate on the high side.
+    Returns {path: {"sigma": rms s (10 kHz up), "sigma_hf": s, "stages": [(node, sigma s)],
+    "s_t": two-sided S_t (s^2/Hz) at f}}."""
+    slews, ycm = edge_slews(c, f_lo, code)
+    nets = "\n".join([f"Vhi hi 0 {c.vdd}", bias_lines(c, "b", ib_cml1="ibm"), f"Vycm ycm 0 {ycm:.6f}"])
+    res = {}
+    for path, (stages, _) in edge_paths(c).items():
+        sweep = lambda st: (-0.15, 0.15) if st.get("rel") else (0.25 * c.vdd, 0.75 * c.vdd)
+        sv, _ = stage_noise(c, f"edge_{path}", stages, nets, sweep)
+        sr = [x[1] for x in slews[path]]
+        s_t, var_hf, var_all, rows = np.zeros(len(f)), 0.0, 0.0, []
+        for k, (fn, so, si) in enumerate(sv):
+            st_k, hf, inb = edge_sequence_noise(fn, so, si, sr[k + 1], sr[k], 1 / T_REF, f)
+            s_t += st_k
+            var_hf += hf
+            var_all += hf + inb
+            rows.append((slews[path][k + 1][0], math.sqrt(hf + inb), sr[k + 1]))
+        res[path] = {"sigma": math.sqrt(var_all), "sigma_hf": math.sqrt(var_hf), "stages": rows, "s_t": s_t}
+    return res
