@@ -13,6 +13,21 @@ K near the lock point: R-1, DR-4); the table is fixed (measure.TRIM_ICP_TT), its
 The VCO's capacitance at vtune adds to C3. Printed: bw_khz (the point whose bandwidth lies nearest an edge of, or
 farthest outside, 120-180 kHz), pm_deg (least), and the phase noise, jitter and spur at the worst
 channel point.
+
+The loop's gain is the pump's effective one, not its DC Icp. The PFD + pump's charge per cycle is not
+Icp x offset: it has an offset and a slope that departs from the DC current near zero offset (R-4,
+benches/cp_linearity.sp). Under the modulator the divider edge's phase error each cycle is x + dt_k,
+dt_k spread over about +-1 ns (measure.mash_phase), so what the loop integrates is the mean charge
+Q(x) = mean_k q(x + dt_k); it holds x at Q's zero x0, and a small phase change moves the charge by
+dQ/dx there: that slope is the Icp of the loop's linear model (A, G, bandwidth, margin, and the
+PFD-referred noise's scale), measure.effective_pump, at each point with that point's MASH sequence
+and its pump current. The DC-Icp figures are printed beside it (bw_dc_*, pm_dc_*) for comparison.
+
+Noise sources measured at the corner: the VCO (ISF and .noise), the pump (.noise in the on state),
+the pump's charge error under the MASH, the filter's resistors, div2 (its master latch's .noise at its
+switching bias over I's slew, LO-referred: measure.div2_noise), and the edges of the retimed fdiv and
+both PFD flops (each stage's .noise at its switching bias over its slew: measure.edge_jitter). One
+stated assumption remains: the reference, an external 75 MHz crystal oscillator, at -150 dBc/Hz flat.
 """
 import math
 import sys
@@ -41,8 +56,9 @@ def with_vco(filt, c_vt):
     return dict(filt, c3=filt["c3"] + c_vt)
 
 
-def loop_points(c, filt):
-    """Lock points and window ends with their trim code, Icp and loop figures."""
+def loop_points(c, filt, lin):
+    """Lock points and window ends with their trim code, Icp, effective Icp under the MASH and loop
+    figures (the effective gain's; the DC Icp's as bw_dc, pm_dc)."""
     probe, points = {}, []
     for f_lo in CHANNELS:
         lp = ms.lock_point(c, f_lo, probe)
@@ -58,52 +74,59 @@ def loop_points(c, filt):
         p["icp"] = ms.pump_current(c, p["code"], vout=p["vtune"])
         p["n"] = p["f_lo"] / F_REF
         p["filt"] = with_vco(filt, p["c_vt"])
-        p.update(loopeq.loop_figures(p["icp"], p["k_vco"] / 2, p["n"], p["filt"]))
+        n_int, frac = int(p["n"]), round((p["n"] - int(p["n"])) * 2**20)
+        p["dt_mash"] = ms.mash_phase(n_int, frac, p["f_lo"])
+        p["curve"] = ms.charge_curve_for(lin, p["icp"])
+        p["icp_eff"], p["x0"] = ms.effective_pump(p["curve"][0], p["curve"][1], p["dt_mash"])
+        dc = loopeq.loop_figures(p["icp"], p["k_vco"] / 2, p["n"], p["filt"])
+        p.update(bw_dc=dc["bw"], pm_dc=dc["pm"])
+        p.update(loopeq.loop_figures(p["icp_eff"], p["k_vco"] / 2, p["n"], p["filt"]))
     return points
 
 
-# Stated assumptions (not measured here):
-# the reference: a 75 MHz crystal oscillator whose phase noise is flat at -150 dBc/Hz over the
-# offsets that matter (10 kHz-10 MHz); the divider's retimed fdiv edge and each PFD flip-flop's edge: 0.2 ps
-# and 0.1 ps rms of white jitter (kit flip-flops, not simulated with noise).
+# The one stated assumption (not measured here): the reference, an external 75 MHz crystal
+# oscillator outside MEELO, whose phase noise is flat at -150 dBc/Hz over the offsets that matter
+# (10 kHz-10 MHz).
 L_REF_DBC = -150.0
-SIGMA_DIV = 0.2e-12
-SIGMA_PFD = 0.1e-12
 OFFSETS = {"pn_1m728_dbc": 1.728e6, "pn_3m456_dbc": 3.456e6, "pn_5m184_dbc": 5.184e6}
 MASK = [(1.728e6, -92.0), (3.456e6, -111.0), (5.184e6, -117.0)]     # the receive mask (specification)
 
 
-def noise_at(c, p, s_lf_vt, lin, f):
-    """The LO's phase noise by source (two-sided rad^2/Hz) at one channel point."""
+def noise_at(c, p, s_lf_vt, edges, f):
+    """The LO's phase noise by source (two-sided rad^2/Hz) at one channel point. edges: two-sided
+    timing noise (s^2/Hz at f) of the fdiv and PFD edges together (measure.edge_jitter). The loop
+    is the effective gain's (icp_eff); PFD-referred sources are scaled by it."""
     filt = p["filt"]
-    a = loopeq.open_loop(p["icp"], p["k_vco"] / 2, p["n"], filt)
+    icp = p["icp_eff"]
+    a = loopeq.open_loop(icp, p["k_vco"] / 2, p["n"], filt)
     s_vco, info = ms.vco_phase_noise(c, p["band"], p["vtune"], 2 * p["f_lo_meas"], f)
     lock = ms.pump_in_lock(c, p["code"], p["vtune"])
-    n_int, frac = int(p["n"]), round((p["n"] - int(p["n"])) * 2**20)
-    dt_mash = ms.mash_phase(n_int, frac, p["f_lo"])
+    dt_mash = p["dt_mash"]
     # pump: on-state noise through the time it is on each cycle (both sources through the reset
     # overlap, one through the modulator's phase); white noise scales with the duty, flicker with its square
     s_cp = ms.pump_noise(c, p["code"], p["vtune"], f)
     white = ms.pump_noise(c, p["code"], p["vtune"], np.array([1e7, 3e7]))[-1]
     t_both = min(lock["t_up"], lock["t_dn"])
     duty = (t_both + 0.5 * np.mean(np.abs(dt_mash))) / T_REF
-    s_en_cp = loopeq.one_to_two_sided(duty * white + duty ** 2 * np.clip(s_cp - white, 0, None)) / p["icp"] ** 2
-    curve = ms.charge_curve_for(lin, p["icp"])
-    s_en_nl, e_rms = ms.charge_error_noise(curve[0], curve[1], None, p["icp"], dt_mash, f)
-    s_en_edges = (SIGMA_DIV ** 2 + 2 * SIGMA_PFD ** 2) / T_REF * np.ones_like(f)
+    s_en_cp = loopeq.one_to_two_sided(duty * white + duty ** 2 * np.clip(s_cp - white, 0, None)) / icp ** 2
+    curve = p["curve"]
+    s_en_nl, e_rms = ms.charge_error_noise(curve[0], curve[1], p["x0"], icp, dt_mash, f, slope=icp)
+    s_en_edges = edges / T_REF ** 2                     # timing noise as a fraction of the period
     s_en_ref = 10 ** (L_REF_DBC / 10) / (2 * np.pi) ** 2 * np.ones_like(f)
+    s_div2, d2 = ms.div2_noise(c, p["band"], p["vtune"], p["f_lo_meas"], f)
     src = {
         "VCO (ISF, .noise)": loopeq.s_out_vco(f, a, loopeq.one_to_two_sided(s_vco) / 4),
         "pump (.noise, on time)": loopeq.s_out_pfd(f, a, p["n"], s_en_cp),
         "pump charge error x MASH": loopeq.s_out_pfd(f, a, p["n"], s_en_nl),
         "MASH quantization": loopeq.s_out_sd(f, a, T_REF),
         "filter resistors (.noise)": loopeq.s_out_lf(f, a, p["k_vco"] / 2, loopeq.one_to_two_sided(s_lf_vt)),
-        "divider + PFD edges (assumed)": loopeq.s_out_pfd(f, a, p["n"], s_en_edges),
-        "reference (assumed)": loopeq.s_out_pfd(f, a, p["n"], s_en_ref),
+        "divider + PFD edges (.noise, v_n/slew)": loopeq.s_out_pfd(f, a, p["n"], s_en_edges),
+        "div2 (.noise, v_n/slew)": loopeq.s_out_lo(f, a, s_div2),
+        "reference (assumed: crystal)": loopeq.s_out_pfd(f, a, p["n"], s_en_ref),
     }
     z_vt = abs(loopeq.freq_resp(loopeq.z_lf(filt["r1"], filt["c1"], filt["c2"], filt["r3"], filt["c3"]), F_REF))
     spur = loopeq.ref_spur_dbc(abs(lock["i1"]), z_vt, p["k_vco"] / 2, F_REF)
-    return src, {"spur": spur, "lock": lock, "duty": duty, "e_rms": e_rms, "isf": info}
+    return src, {"spur": spur, "lock": lock, "duty": duty, "e_rms": e_rms, "isf": info, "div2": d2}
 
 
 def plot(path, corner, f, src, label):
@@ -150,7 +173,8 @@ def main():
               f"(Icp {icp_by_code[code] * 1e6:.2f} uA here, K x Icp {icp_by_code[code] * (k_from * k_to) ** 0.5:.0f} "
               f"at the range's middle against {ms.ICP_K_DESIGN:.0f})")
 
-    points = loop_points(c, filt)
+    lin = ms.cp_linearity(c)
+    points = loop_points(c, filt, lin)
     for p in points:
         tag = f"b{p['band']}_v{round(p['vtune'] * 1000):03d}"
         print(f"# point {p['kind']}: band {p['band']}, vtune {p['vtune']:.4f} V, LO {p['f_lo_meas'] / 1e9:.5f} GHz, "
@@ -160,25 +184,46 @@ def main():
         print(f"bw_{tag}_khz = {p['bw'] / 1e3:.2f}")
         print(f"pm_{tag}_deg = {p['pm']:.2f}")
         print(f"code_{tag} = {p['code']}")
+        print(f"# {tag}: effective Icp under the MASH {p['icp_eff'] * 1e6:.2f} uA against DC {p['icp'] * 1e6:.2f} uA "
+              f"({(p['icp_eff'] / p['icp'] - 1) * 100:+.1f} %), mean charge zero at {p['x0'] * 1e12:.1f} ps; "
+              f"with the DC Icp: bw {p['bw_dc'] / 1e3:.1f} kHz, pm {p['pm_dc']:.1f} deg")
+        print(f"icp_eff_{tag}_ua = {p['icp_eff'] * 1e6:.3f}")
+        print(f"gain_eff_{tag}_pct = {(p['icp_eff'] / p['icp'] - 1) * 100:.2f}")
+        print(f"lock_offset_{tag}_ps = {p['x0'] * 1e12:.2f}")
+        print(f"bw_dc_{tag}_khz = {p['bw_dc'] / 1e3:.2f}")
+        print(f"pm_dc_{tag}_deg = {p['pm_dc']:.2f}")
     worst_bw = min(points, key=lambda p: bw_margin(p["bw"]))
     print(f"bw_khz = {worst_bw['bw'] / 1e3:.2f}")
     print(f"pm_deg = {min(p['pm'] for p in points):.2f}")
+    print(f"bw_dc_khz = {min(points, key=lambda p: bw_margin(p['bw_dc']))['bw_dc'] / 1e3:.2f}")
+    print(f"pm_dc_deg = {min(p['pm_dc'] for p in points):.2f}")
 
     # ---- noise and spur at the three channel points
     f = np.unique(np.concatenate([np.logspace(3, 7.5, 271), list(OFFSETS.values()), [1e4, 1e7]]))
     channel = [p for p in points if p["kind"] == "channel"]
     mid = channel[len(channel) // 2]
-    lin = ms.cp_linearity(c)
     for s, (x, q, i) in lin.items():
         q0 = float(np.interp(0.0, x, q))
         for sign, name in ((1, "p"), (-1, "m")):
             q1 = float(np.interp(sign * 1e-9, x, q))
             print(f"charge_error_{s}_{name}1ns_pct = {((q1 - q0) / (i * sign * 1e-9) - 1) * 100:.2f}")
     s_lf_vt = ms.lf_noise(c, mid["vtune"], f)
+    # the edges: fdiv (mmd_cml's CML-to-CMOS stage and the retiming flip-flop) and both PFD flops,
+    # at the middle channel's LO and trim code (the stages' bias does not depend on the channel)
+    cpu0 = sum(c.runs.values())
+    edge = ms.edge_jitter(c, mid["f_lo"], mid["code"], f)
+    for path, r in edge.items():
+        print(f"edge_{path}_jitter_ps = {r['sigma'] * 1e12:.4f}")
+        print(f"# edge {path}: {r['sigma'] * 1e12:.3f} ps rms from 10 kHz ({r['sigma_hf'] * 1e12:.3f} ps folded from above "
+              f"the reference's Nyquist band); by stage (node: fs rms, slew V/ns): "
+              + ", ".join(f"{n.split('.')[-1]} {sg * 1e15:.0f} {sr / 1e9:.1f}" for n, sg, sr in r["stages"]))
+    edges = sum(r["s_t"] for r in edge.values())
+    print(f"edge_cost_cpu_s = {sum(c.runs.values()) - cpu0:.1f}")
     worst = {k: -1e9 for k in OFFSETS}
     worst_j, worst_spur, worst_src = 0.0, -1e9, None
     for p in channel:
-        src, extra = noise_at(c, p, s_lf_vt, lin, f)
+        cpu0 = sum(c.runs.values())
+        src, extra = noise_at(c, p, s_lf_vt, edges, f)
         total = sum(src.values())
         tag = f"b{p['band']}_v{round(p['vtune'] * 1000):03d}"
         for name, fo in OFFSETS.items():
@@ -191,6 +236,13 @@ def main():
                 worst[name] = float(loopeq.dbc(total[i]))
                 if name == "pn_1m728_dbc":
                     worst_src = (p, src)
+        d2 = extra["div2"]
+        print(f"div2_jitter_{tag}_fs = {d2['sigma'] * 1e15:.2f}")
+        for name, fo in OFFSETS.items():
+            i = int(np.argmin(np.abs(f - fo)))
+            print(f"{name[:-4]}_div2_{tag}_dbc = {loopeq.dbc(src['div2 (.noise, v_n/slew)'][i]):.2f}")
+        print(f"# {tag}: div2 {d2['sigma'] * 1e15:.1f} fs rms an edge (I's slew {d2['slew'] / 1e9:.2f} V/ns, tank "
+              f"{d2['tank_peak']:.3f} V peak a side); this point's noise runs took {sum(c.runs.values()) - cpu0:.1f} s of CPU")
         j = loopeq.jitter_rms(f, total, p["f_lo"])
         print(f"jitter_{tag}_ps = {j * 1e12:.3f}")
         print(f"spur_{tag}_dbc = {extra['spur']:.2f}")

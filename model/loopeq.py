@@ -17,6 +17,7 @@ a one-sided density from ngspice's .noise is halved before it enters (one_to_two
             + S_vco,LO |1 - G|^2                             VCO-referred           (slide 27)
             + |G|^2 |2 pi z^-1 / (1 - z^-1)|^2 S_q T         modulator, z = e^{j 2 pi f T}  (slides 61 c, 67)
             + S_vt,lf (K_V,LO / f)^2 |1 - G|^2               the filter's resistor noise at vtune
+            + S_div2,LO |1 - G|^2                            div2's own noise, added at the LO
     S_q     = |1 - z^-1|^6 / 12                              MASH 1-1-1 NTF on a uniform error (slide 56)
 """
 import math
@@ -141,6 +142,13 @@ def s_out_sd(f, a_sys, t_ref):
     g = closed_loop(freq_resp(a_sys, f))
     zi = z_inv(f, t_ref)
     return np.abs(g) ** 2 * np.abs(2 * np.pi * zi / (1 - zi)) ** 2 * s_q(f, t_ref) * t_ref
+
+
+def s_out_lo(f, a_sys, s_lo):
+    """S_LO |1 - G|^2: a phase noise added at the LO inside the loop (div2's own, after the VCO and
+    before the divider that the loop reads): high-passed like the VCO's (slide 27)."""
+    g = closed_loop(freq_resp(a_sys, f))
+    return np.asarray(s_lo) * np.abs(1 - g) ** 2
 
 
 def s_out_lf(f, a_sys, k_lo, s_vt):

@@ -749,19 +749,21 @@ def mash_phase(n_int, frac, f_lo, cycles=2**16, settle=1024):
     return (e - e.mean()) / f_lo
 
 
-def charge_error_noise(offsets, q, d0, icp, dt_mash, f):
+def charge_error_noise(offsets, q, d0, icp, dt_mash, f, slope=None):
     """Two-sided PFD-referred density S_en (1/Hz) of the pump's charge error: the measured charge
     curve q(offset) less its straight line through the lock point d0 (None: the curve's zero), sampled at d0 + the modulator's
     phase each cycle (the sign-dependent error folds the modulator's noise in-band, R-4), as a
-    fraction e = charge / (Icp T) per cycle. Welch's two-sided estimate times nothing: it is already
-    var(e) T per Hz. Also returns the rms of e."""
+    fraction e = charge / (Icp T) per cycle. slope: the straight line's slope (A; the loop's
+    effective gain from effective_pump, with d0 its x0); None: the curve's own slope at d0. Welch's
+    two-sided estimate times nothing: it is already var(e) T per Hz. Also returns the rms of e."""
     from scipy import signal
     q_at = lambda x: np.interp(x, offsets, q)
     if d0 is None:                                   # the curve's own zero: where the loop holds it
         i = int(np.nonzero(np.diff(np.sign(q)) > 0)[0][0])
         d0 = offsets[i] - q[i] * (offsets[i + 1] - offsets[i]) / (q[i + 1] - q[i])
     h = 20e-12
-    slope = (q_at(d0 + h) - q_at(d0 - h)) / (2 * h)
+    if slope is None:                                # the curve's own slope at d0; else the loop's gain
+        slope = (q_at(d0 + h) - q_at(d0 - h)) / (2 * h)
     x = d0 + dt_mash
     if x.min() < offsets[0] or x.max() > offsets[-1]:
         raise MeasureError("the modulator's phase leaves the measured charge curve")
@@ -1173,3 +1175,53 @@ def edge_jitter(c, f_lo, code, f):
             rows.append((slews[path][k + 1][0], math.sqrt(hf + inb), sr[k + 1]))
         res[path] = {"sigma": math.sqrt(var_all), "sigma_hf": math.sqrt(var_hf), "stages": rows, "s_t": s_t}
     return res
+
+
+# ---------------------------------------------------------------- div2's own noise at the LO
+
+DIV2_COUPLING = 0.87      # share of the tank's swing that reaches div2's clock gates (blocks/div2.sp: 300 fF MIM
+                          # against ~45 fF of gates)
+DIV2_VB = 120 / 180       # div2's clock-gate bias vb as a share of vdd (its rppd ratio, blocks/div2.sp)
+
+
+def div2_stage(tank_peak, vdd):
+    """div2's master latch (output I) held at its switching bias: tracking (the clock at the tank's
+    peak through the coupling, gp = vb + a, gn = vb - a), its data pair (Q) swept until I's
+    differential output crosses zero, Q's common mode equal to I's (a noiseless B source: the slave
+    is the same latch). Loaded as in the loop: the slave's data gates, mmd_cml's clock pairs on each
+    side (8 um) and 12 um of lv NMOS gate on each output (the LO buffer's input, as the tuning bench)."""
+    a = DIV2_COUPLING * tank_peak
+    vb = DIV2_VB * vdd
+    return {"cell": "div2", "devices": ["xmb", "xmen", "xmtm", "xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xr1", "xr2"],
+            "out": ("ip", "in"), "inp": "qp", "rel": "qn",
+            "fixed": {"qn": ("cm", "ip", "in"), "gp": vb + a, "gn": vb - a, "ib": "ibd", "en": "vdd"},
+            "loads": [("div2", "ip"), ("div2", "in"), ("mmd_cml", "ckp")],
+            "extra": ["x{pre}llp 0 {ip} 0 0 sg13_lv_nmos w=12u l=0.13u ng=4",
+                      "x{pre}lln 0 {in} 0 0 sg13_lv_nmos w=12u l=0.13u ng=4"]}
+
+
+def div2_noise(c, band, vtune, f_lo, f):
+    """div2's own phase noise at the LO (two-sided rad^2/Hz at offsets f), which the VCO's noise deck
+    leaves out: its master latch at its switching bias (div2_stage), .noise there, and the slew of I's
+    differential output at its zero crossings in the VCO's ISF transient of the same point (VCO + coil
+    + div2 + bias at 200 steps a cycle, vco_isf: run before this). Both of I's crossings carry the
+    jitter, so the edge is sampled at 2 f_LO (edge_sequence_noise); at the LO
+        S_phi,LO(f) = (2 pi f_LO)^2 S_t(f)
+    Returns (S_phi,LO at f, info: sigma rms s, slew V/s, tank peak V)."""
+    work = c.dir / f"isf_b{band}_v{vtune:.4f}"
+    if not (work / "vco_0.txt").exists():
+        raise MeasureError(f"div2_noise: no ISF transient in {work.name} (vco_isf runs first)")
+    d = np.loadtxt(work / "vco_0.txt")
+    t, vi, vp = d[:, 0], d[:, 3], d[:, 5]
+    keep = (t > ISF_START) & (t < ISF_START + ISF_SPACING / (2 * f_lo))     # before the first kick
+    tk, vk = t[keep], vi[keep]
+    i = np.nonzero(np.sign(vk[:-1]) != np.sign(vk[1:]))[0]
+    if len(i) < 4:
+        raise MeasureError(f"div2_noise: I does not toggle in {work.name}")
+    slew = float(np.median(np.abs((vk[i + 1] - vk[i]) / (tk[i + 1] - tk[i]))))
+    tank_peak = 0.5 * float(np.max(vp[keep]) - np.min(vp[keep]))
+    st = div2_stage(tank_peak, c.vdd)
+    nets = "\n".join([f"Vhi hi 0 {c.vdd}", bias_lines(c, "b", ib_cml0="ibd")])
+    (fn, so, si), = stage_noise(c, f"div2noise_b{band}_v{vtune:.4f}", [st], nets, lambda s: (-0.15, 0.15))[0]
+    s_t, var_hf, var_in = edge_sequence_noise(fn, so, si, slew, slew, 2 * f_lo, f)
+    return (2 * np.pi * f_lo) ** 2 * s_t, {"sigma": math.sqrt(var_hf + var_in), "slew": slew, "tank_peak": tank_peak}
