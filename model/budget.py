@@ -243,6 +243,9 @@ def main():
             print(f"{name[:-4]}_div2_{tag}_dbc = {loopeq.dbc(src['div2 (.noise, v_n/slew)'][i]):.2f}")
         print(f"# {tag}: div2 {d2['sigma'] * 1e15:.1f} fs rms an edge (I's slew {d2['slew'] / 1e9:.2f} V/ns, tank "
               f"{d2['tank_peak']:.3f} V peak a side); this point's noise runs took {sum(c.runs.values()) - cpu0:.1f} s of CPU")
+        share = {k: loopeq.jitter_rms(f, sv, p["f_lo"]) for k, sv in src.items()}
+        print(f"# {tag} jitter by source (ps rms, 10 kHz-10 MHz, adding in power): "
+              + ", ".join(f"{k} {v * 1e12:.3f}" for k, v in sorted(share.items(), key=lambda kv: -kv[1])))
         j = loopeq.jitter_rms(f, total, p["f_lo"])
         print(f"jitter_{tag}_ps = {j * 1e12:.3f}")
         print(f"spur_{tag}_dbc = {extra['spur']:.2f}")

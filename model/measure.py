@@ -13,6 +13,10 @@ MeasureError: a check that cannot run fails.
     kvco_local(c, band, vtune)                     -> local dF/dV of the VCO in Hz/V (at the VCO)
     lo_frequency(c, band, vtune)                   -> the LO (div2 I) in Hz, same deck
     trim_code(k_vco, icp_by_code, product)         -> the pump trim code for a measured local K
+    effective_pump(offsets, q, dt_mash)            -> the loop's Icp under the MASH's dither (the mean
+                                                      charge's slope at its zero) and that zero
+    edge_jitter(c, f_lo, code, f)                  -> the fdiv and PFD edges' jitter (v_n / slew)
+    div2_noise(c, band, vtune, f_lo, f)            -> div2's own phase noise at the LO (v_n / slew)
 
 The pump's trim ports are read from its subcircuit line, so 3 (trim0..2) or 4 (trim0..3) bits serve.
 """
@@ -985,9 +989,13 @@ def stage_lines(c, k, st, vin):
             lines.append(f"B{pre}{n} {pre}{n} 0 V=(v({pre}{v[1]})+v({pre}{v[2]}))/2")
         elif not isinstance(v, str):
             lines.append(f"V{pre}{n} {pre}{n} 0 {v:.6f}")
+    outs = st["out"] if isinstance(st["out"], tuple) else (st["out"],)
+    used = {n for name in st["devices"] for n in devs[name][0]}
+    for n in [st["inp"], *outs]:
+        if n not in used:
+            raise MeasureError(f"{st['cell']}: node {n} of the stage reaches none of its devices")
     ref = node(st["rel"]) if st.get("rel") else "0"
     lines.append(f"V{pre}in {node(st['inp'])} {ref} dc {vin:.6f} ac 0")
-    outs = st["out"] if isinstance(st["out"], tuple) else (st["out"],)
     j = 0
     for cell, gate in st["loads"]:
         on = [gate.lower()] if gate.lower() in outs else outs      # a load named by an output goes there only

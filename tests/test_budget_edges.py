@@ -1,0 +1,126 @@
+"""Tests of the budget's effective loop gain and its edge-noise arithmetic (model/measure.py).
+
+Independent checks on made curves and spectra, no ngspice: the effective gain of a straight charge
+curve is its slope whatever the dither; a curve whose slope is 13 % high only near zero gives the
+loop ~the far slope under a +-1 ns dither (the DC slope near zero is not what the loop sees); the
+v_n / slew arithmetic against hand integrals; the stage builder on the kit flip-flop and the blocks.
+Cases that must fail: a dither wider than the curve; a curve whose mean charge has no zero; a stage
+whose input reaches none of its devices; div2's noise without its ISF transient.
+"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import measure  # noqa: E402
+
+X = np.linspace(-1.2e-9, 1.2e-9, 25)           # the cp_linearity deck's offsets
+ICP = 25e-6
+
+
+def uniform_dither(n=4096, half=1.0e-9, seed=1):
+    """A made modulator phase about its mean, as measure.mash_phase gives it."""
+    d = np.random.default_rng(seed).uniform(-half, half, n)
+    return d - d.mean()
+
+
+def test_straight_curve_gives_its_slope_and_zero():
+    q = ICP * X - 1.2e-15                        # -1.2 fC at zero offset, as the lead measured
+    icp, x0 = measure.effective_pump(X, q, uniform_dither())
+    assert icp == pytest.approx(ICP, rel=1e-6)
+    assert x0 == pytest.approx(1.2e-15 / ICP, rel=1e-4)
+
+
+def test_a_slope_high_near_zero_is_averaged_out_by_the_dither():
+    # slope 1.13 Icp inside +-100 ps, Icp outside: continuous, through zero (a 5 ps grid)
+    x = np.linspace(-1.2e-9, 1.2e-9, 481)
+    g = np.where(np.abs(x) < 100e-12, 1.13, 1.0)
+    q = np.concatenate([[0.0], np.cumsum(0.5 * (g[1:] + g[:-1]) * np.diff(x))]) * ICP
+    q -= np.interp(0.0, x, q)
+    no_dither, _ = measure.effective_pump(x, q, np.zeros(64))
+    dithered, _ = measure.effective_pump(x, q, uniform_dither())
+    assert no_dither == pytest.approx(1.13 * ICP, rel=0.02)
+    assert dithered == pytest.approx(ICP * (1 + 0.13 * 0.2 / 2.0), rel=0.03)   # the kink's share of +-1 ns
+
+
+def test_dither_wider_than_the_curve_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.effective_pump(X, ICP * X, uniform_dither(half=1.3e-9))
+
+
+def test_mean_charge_without_zero_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.effective_pump(X, ICP * X + 50e-15, uniform_dither(half=0.5e-9))
+
+
+def test_edge_sequence_noise_against_hand_integrals():
+    f_st = np.logspace(3, 11, 801)
+    s0, fp = 1e-14, 300e6                         # white noise through one pole (V^2/Hz, Hz)
+    s_out = s0 / (1 + (f_st / fp) ** 2)
+    s_in = np.full_like(f_st, 1e-16)
+    sr_out, sr_in, fs = 20e9, 10e9, 75e6
+    f = np.array([1e4, 1e6])
+    s_t, var_hf, var_in = measure.edge_sequence_noise(f_st, s_out, s_in, sr_out, sr_in, fs, f)
+    hand_hf = s0 * fp * (math.atan(1e11 / fp) - math.atan(fs / 2 / fp)) / sr_out ** 2
+    assert var_hf == pytest.approx(hand_hf, rel=0.01)
+    assert var_in == pytest.approx(1e-16 * (fs / 2 - 1e4) / sr_in ** 2, rel=0.01)
+    assert s_t == pytest.approx(0.5 * 1e-16 / sr_in ** 2 + hand_hf / fs, rel=0.01)
+    # half the slew: four times the variance
+    _, var_hf2, _ = measure.edge_sequence_noise(f_st, s_out, s_in, sr_out / 2, sr_in, fs, f)
+    assert var_hf2 == pytest.approx(4 * var_hf, rel=1e-9)
+
+
+class FakeCorner:
+    """Enough of measure.Corner for the stage builder: the blocks' own netlists as the corner's."""
+    def __init__(self, tmp):
+        self.netlist = tmp / "cells.spice"
+        self.netlist.write_text("\n".join((ROOT / "blocks" / f"{b}.sp").read_text()
+                                          for b in ("bias", "pfd", "cp", "div2", "mmd_cml", "mmd_cmos")))
+        self.dir = tmp
+        self.vdd = 1.2
+
+
+needs_kit = pytest.mark.skipif(not measure.os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
+
+
+@needs_kit
+def test_kit_flop_parses_into_its_34_devices():
+    text = (Path(measure.pdk_dir()) / measure.KIT_LIB).read_text()
+    devs = measure.subckt_devices(text, measure.FLOP)
+    assert len(devs) == 34
+    assert devs["xn2"][0] == ["clkneg", "clk", "vss", "vss"]
+
+
+@needs_kit
+def test_every_edge_stage_builds_with_its_loads(tmp_path):
+    c = FakeCorner(tmp_path)
+    for path, (stages, nodes) in measure.edge_paths(c).items():
+        assert len(nodes) == len(stages) + 1, path
+        for k, st in enumerate(stages):
+            lines = measure.stage_lines(c, k, st, 0.6)
+            assert any(ln.startswith(f"Vs{k}_in ") for ln in lines)
+            assert any(f"s{k}_ld" in ln for ln in lines), (path, st["out"])      # the output is loaded
+    st = measure.div2_stage(0.5, 1.2)
+    lines = measure.stage_lines(c, 0, st, 0.0)
+    assert sum("s0_ld" in ln for ln in lines) == 2 + 8        # slave data gates, mmd_cml clock pairs
+    assert any(ln.startswith("Bs0_qn") for ln in lines)
+
+
+@needs_kit
+def test_a_stage_whose_input_reaches_no_device_fails(tmp_path):
+    c = FakeCorner(tmp_path)
+    stages, _ = measure.edge_paths(c)["up"]
+    bad = dict(stages[0], inp="d")                 # the flop's D does not drive the clock inverter
+    with pytest.raises(measure.MeasureError):
+        measure.stage_lines(c, 0, bad, 0.6)
+
+
+def test_div2_noise_without_its_isf_transient_fails(tmp_path):
+    c = FakeCorner(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        measure.div2_noise(c, 7, 0.5678, 1.905e9, np.array([1e4, 1e6]))
