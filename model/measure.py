@@ -1027,12 +1027,19 @@ def stage_noise(c, tag, stages, nets, sweep):
     for k, st in enumerate(stages):
         lines += stage_lines(c, k, st, 0.5 * c.vdd)
     lines.append(".options sparse\n.control")
+    # the bias nets the stages take (a bias block that is off leaves them near 0 V and the stage
+    # starved: its noise would be read at the wrong bias): each must sit at a diode's voltage
+    bias = sorted({v for st in stages for v in st["fixed"].values() if isinstance(v, str) and v.startswith("ib")})
+    lines += ["op"] + [f"let b_{b} = v({b})\necho \"bias_{b} = $&b_{b}\"" for b in bias] + ["destroy all"]
     for k, st in enumerate(stages):
         lo, hi = sweep(st)
         lines += [f"dc Vs{k}_in {lo:.4f} {hi:.4f} {(hi - lo) / 1200:.6f}", f"wrdata dc_{k}.txt {_out_expr(k, st)}",
                   "destroy all"]
     lines.append(".endc")
-    _, work = c.run(f"{tag}_dc", "\n".join(lines), f"edge stages ({tag}): DC sweeps")
+    figs, work = c.run(f"{tag}_dc", "\n".join(lines), f"edge stages ({tag}): DC sweeps")
+    for b, v in zip(bias, need(figs, [f"bias_{b}" for b in bias], f"{tag}_dc")):
+        if v < 0.2:
+            raise MeasureError(f"{tag}: bias net {b} at {v:.3f} V: the bias block is not running")
     vin = []
     for k, st in enumerate(stages):
         d = np.loadtxt(work / f"dc_{k}.txt")

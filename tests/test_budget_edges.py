@@ -124,3 +124,27 @@ def test_div2_noise_without_its_isf_transient_fails(tmp_path):
     c = FakeCorner(tmp_path)
     with pytest.raises(measure.MeasureError):
         measure.div2_noise(c, 7, 0.5678, 1.905e9, np.array([1e4, 1e6]))
+
+
+def tt_corner(tmp):
+    """A tt corner from the kit's model libraries and the blocks' own netlists (no signoff)."""
+    models = Path(measure.pdk_dir()) / "libs.tech/ngspice/models"
+    header = tmp / "header.spice"
+    header.write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerRES.lib res_typ\n"
+                      f".lib {models}/cornerCAP.lib cap_typ\n.temp 27\n.param vdd=1.2\n")
+    fake = FakeCorner(tmp)
+    return measure.Corner(name="tt", header=header, netlist=fake.netlist, dir=tmp / "run", vdd=1.2, temp=27.0)
+
+
+@needs_kit
+def test_div2_stage_noise_runs_and_a_starved_bias_fails(tmp_path):
+    c = tt_corner(tmp_path)
+    st = measure.div2_stage(0.55, c.vdd)
+    sweep = lambda s: (-0.15, 0.15)
+    nets = "\n".join([f"Vhi hi 0 {c.vdd}", measure.bias_lines(c, "b", ib_cml0="ibd")])
+    ((f, s_out, s_in),), (vin,) = measure.stage_noise(c, "div2_ok", [st], nets, sweep)
+    assert abs(vin) < 0.02                        # a symmetric latch balances at zero input
+    assert np.all(s_out > 0) and np.all(s_in > 0)
+    # the bias block's enable net left out: the bias is off and the stage is starved
+    with pytest.raises(measure.MeasureError, match="bias block is not running"):
+        measure.stage_noise(c, "div2_nobias", [st], measure.bias_lines(c, "b", ib_cml0="ibd"), sweep)
