@@ -264,6 +264,7 @@ def main():
          f"band {p['band']}, vtune {p['vtune']:.3f} V, LO {p['f_lo'] / 1e9:.3f} GHz, code {p['code']}")
     print("# the phase noise, jitter and spur figures are ESTIMATES (linear model, .noise and ISF)")
     cpu = sum(c.runs.values())
+    print(f"div2_cost_cpu_s = {sum(v for k, v in c.runs.items() if k.startswith('div2noise')):.1f}")
     print(f"ngspice_cpu_s = {cpu:.1f}")
     print(f"wall_s = {time.time() - wall:.0f}")
 
