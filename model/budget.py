@@ -262,7 +262,9 @@ def main():
     p, src = worst_src
     plot(c.dir / f"pn_{c.name}.png", c.name, f, src,
          f"band {p['band']}, vtune {p['vtune']:.3f} V, LO {p['f_lo'] / 1e9:.3f} GHz, code {p['code']}")
-    print("# the phase noise, jitter and spur figures are ESTIMATES (linear model, .noise and ISF)")
+    print("# the phase noise, jitter and spur figures, the effective Icp and its loop figures, and the edge_* and "
+          "div2_* jitter figures are ESTIMATES (linear model, .noise, ISF, v_n / slew); the reference's noise "
+          "is the one stated assumption (an external crystal, -150 dBc/Hz flat)")
     cpu = sum(c.runs.values())
     print(f"div2_cost_cpu_s = {sum(v for k, v in c.runs.items() if k.startswith('div2noise')):.1f}")
     print(f"ngspice_cpu_s = {cpu:.1f}")
