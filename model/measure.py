@@ -936,11 +936,79 @@ def _flop_stages(q_node, q_loads):
     return st
 
 
+def flop_instances(text, cell):
+    """{instance: {pin: net}} of the kit flip-flops (FLOP) in a subcircuit, pins as the kit names them."""
+    pins = ["q", "q_n", "clk", "d", "reset_b", "vdd", "vss"]
+    body = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends\b", re.sub(r"\n\+", " ", text), re.I | re.M | re.S)
+    if not body:
+        raise MeasureError(f"no subcircuit {cell}")
+    out = {}
+    for line in body.group(0).splitlines():
+        tok = line.lower().split()
+        if len(tok) == 9 and tok[0].startswith("x") and tok[-1] == FLOP:
+            out[tok[0]] = dict(zip(pins, tok[1:8]))
+    return out
+
+
+def channel_stage(devs, out):
+    """The devices channel-connected to node out (through drain and source, not past the rails) and
+    the nets on their gates: the gate that drives out."""
+    found, nodes, todo = set(), {out}, [out]
+    while todo:
+        n = todo.pop()
+        for name, (nd, model, _) in devs.items():
+            if name in found or "mos" not in model.lower() or n not in (nd[0], nd[2]):
+                continue
+            found.add(name)
+            for m in (nd[0], nd[2]):
+                if m not in nodes and m not in ("vdd", "vss"):
+                    nodes.add(m)
+                    todo.append(m)
+    return sorted(found), sorted({devs[d][0][1] for d in found})
+
+
+def pfd_path(c, port, clk_top):
+    """The edge path from a PFD flop's clock to the pfd's output port (upb or dn, the nets on the
+    pump's out-side switches), read from the pfd subcircuit: the flop's stages, and the gate between
+    the flop and the port if there is one (its other inputs held at the level they have at the edge,
+    ("tran", node): read from the slew deck). Returns (stages, slew-deck nodes)."""
+    text = c.netlist.read_text()
+    flops = flop_instances(text, "pfd")
+    if len(flops) != 2:
+        raise MeasureError(f"pfd: {len(flops)} {FLOP} instances, not 2")
+    devs = subckt_devices(text, "pfd")
+    direct = [(i, pin) for i, nets in flops.items() for pin in ("q", "q_n") if nets[pin] == port]
+    if direct:
+        (inst, pin), gate = direct[0], None
+        flop_net = port
+    else:
+        names, gates = channel_stage(devs, port)
+        drivers = [(i, pin, g) for g in gates for i, nets in flops.items() for pin in ("q", "q_n") if nets[pin] == g]
+        if not names or len(drivers) != 1:
+            raise MeasureError(f"pfd: {port} is neither a flop's output nor one gate from exactly one")
+        inst, pin, flop_net = drivers[0]
+        gate = {"cell": "pfd", "devices": names, "out": port, "inp": flop_net,
+                "fixed": {g: ("tran", f"xpfd.{g}") for g in gates if g != flop_net},
+                "loads": [("pfd", port), ("cp", port)]}
+    clk = flops[inst]["clk"]
+    if {"ref": "ref", "fb": "fdiv"}.get(clk) != clk_top:
+        raise MeasureError(f"pfd: the flop driving {port} is clocked by {clk}, not by the expected input")
+    stages = _flop_stages(pin, [("pfd", flop_net)] + ([] if gate else [("cp", port)]))
+    nodes = [clk_top, f"xpfd.{inst}.clkneg", f"xpfd.{inst}.clkpos", f"xpfd.{inst}.net5"]
+    nodes += [f"xpfd.{inst}.net1"] if pin == "q" else []
+    if gate:
+        stages.append(gate)
+        nodes += [f"xpfd.{flop_net}", port]
+    else:
+        nodes.append(port)
+    return stages, nodes
+
+
 def edge_paths(c):
     """The three edge paths whose jitter enters S_en, with the transient node of each stage (for its
     slew) in the slew deck: the retimed fdiv (mmd_cml's CML-to-CMOS OTA and inverter, then the
-    retiming flip-flop into the PFD's fb and the MASH's clock pins), the PFD's up flop to Q_N (upb
-    closes the pump's out-side up switch) and its dn flop to Q (dn closes the out-side dn switch)."""
+    retiming flip-flop into the PFD's fb and the MASH's clock pins), and from each PFD flop's clock
+    to the net on the pump's out-side switch (upb for up, dn for dn: pfd_path reads the pfd)."""
     ota = ["xnb", "xnen", "xlt", "xl1", "xl2", "xp1", "xp2", "xp3", "xp4", "xn1", "xn2", "xpu"]
     fdiv = [{"cell": "mmd_cml", "devices": ota, "out": "a", "inp": "yp", "rel": "yn",
              "fixed": {"yn": "ycm", "ib": "ibm", "en": "vdd"}, "loads": [("mmd_cml", "a")]},
@@ -951,11 +1019,7 @@ def edge_paths(c):
     # transmission-gate stage is timed by clkpos, its input in this list)
     fdiv_nodes = ["ydiff", "xmmd.x0.a", "xmmd.o0", "xmmd.xrt.clkneg", "xmmd.xrt.clkpos", "xmmd.xrt.net5",
                   "xmmd.xrt.net1", "fdiv"]
-    up = _flop_stages("q_n", [("pfd", "upb"), ("cp", "upb")])
-    dn = _flop_stages("q", [("pfd", "dn"), ("cp", "dn")])
-    flop_nodes = lambda x, clk, last: [clk, f"xpfd.{x}.clkneg", f"xpfd.{x}.clkpos", f"xpfd.{x}.net5"] + last
-    return {"fdiv": (fdiv, fdiv_nodes), "up": (up, flop_nodes("x1", "ref", ["upb"])),
-            "dn": (dn, flop_nodes("x2", "fdiv", ["xpfd.x2.net1", "dn"]))}
+    return {"fdiv": (fdiv, fdiv_nodes), "up": pfd_path(c, "upb", "ref"), "dn": pfd_path(c, "dn", "fdiv")}
 
 
 def _cell_text(c, cell):
@@ -985,6 +1049,8 @@ def stage_lines(c, k, st, vin):
         nodes, model, params = devs[name]
         lines.append(f"x{pre}{name} " + " ".join(node(n) for n in nodes) + f" {model} {params}")
     for n, v in fixed.items():
+        if isinstance(v, tuple) and v[0] == "tran":
+            raise MeasureError(f"{st['cell']}: the level of {n} at the edge was not read from the slew deck")
         if isinstance(v, tuple):
             lines.append(f"B{pre}{n} {pre}{n} 0 V=(v({pre}{v[1]})+v({pre}{v[2]}))/2")
         elif not isinstance(v, str):
@@ -1106,8 +1172,9 @@ def edge_slews(c, f_lo, code):
     AC-coupled, so the common mode does not matter) into the mmd at modulus 16 (p = 0) and its loads as
     in the loop; fdiv into the PFD's fb and one more kit flip-flop clock pin (the MASH); ref at
     f_lo / 16 through a kit AND gate; the pump at the code, out held at vmid; everything biased by the
-    transistor bias block. Returns {path: [(node, mean slew V/s)]} and the mean of Y's common mode in
-    mmd_cml (V) over the run's second half."""
+    transistor bias block. Returns {path: [(node, mean slew V/s)]}, the mean of Y's common mode in
+    mmd_cml (V) over the run's second half, and {node: "vdd" or "0"}: the level of a gate's other
+    inputs at the edge (edge_paths' ("tran", node) entries)."""
     paths = edge_paths(c)
     t_ref = 16 / f_lo
     conn = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "ib": "ibp", "fast": "0", "hold": "0",
@@ -1128,7 +1195,9 @@ def edge_slews(c, f_lo, code):
              c.inst("Xcp", "cp", conn), "Cwin win 0 5f",
              f"Vref refi 0 PULSE(0 {c.vdd} 6n 50p 50p {t_ref / 2 - 50e-12:.6e} {t_ref:.6e})",
              "Xgr ref refi hi vdd 0 sg13g2_and2_1"]
-    nodes = sorted({n for _, (_, ns) in paths.items() for n in ns if n != "ydiff"} | {"xmmd.x0.yp", "xmmd.x0.yn"})
+    tran = {v[1] for _, (sts, _) in paths.items() for st in sts for v in st["fixed"].values()
+            if isinstance(v, tuple) and v[0] == "tran"}
+    nodes = sorted({n for _, (_, ns) in paths.items() for n in ns if n != "ydiff"} | {"xmmd.x0.yp", "xmmd.x0.yn"} | tran)
     lines += [".options sparse", ".control", f"tran 1p {EDGE_TRAN_STOP:.4e} 0 {EDGE_TRAN_STEP:.3g}",
               "wrdata edges.txt " + " ".join(f"v({n})" for n in nodes), ".endc"]
     body = "\n".join(lines)
@@ -1140,6 +1209,7 @@ def edge_slews(c, f_lo, code):
     late = t > EDGE_TRAN_STOP / 2
     ycm = float(np.mean(0.5 * (v["xmmd.x0.yp"] + v["xmmd.x0.yn"])[late]))
     mid = 0.5 * c.vdd
+    levels = {}
     v["ydiff"] = v["xmmd.x0.yp"] - v["xmmd.x0.yn"] + mid       # Y's differential output, crossing at mid
     out = {}
     for path, (_, ns) in paths.items():
@@ -1160,7 +1230,11 @@ def edge_slews(c, f_lo, code):
                 row.append(cs[1])
             per.append(row[::-1])
         out[path] = list(zip(ns, np.mean(per, axis=0)))
-    return out, ycm
+        # a gate's other inputs: the rail they sit nearest at the path's edge (the first one)
+        t_e = t[edge[0] + 1]
+        for n in tran:
+            levels[n] = "vdd" if float(np.interp(t_e, t, v[n])) > mid else "0"
+    return out, ycm, levels
 
 
 def edge_jitter(c, f_lo, code, f):
@@ -1174,10 +1248,13 @@ def edge_jitter(c, f_lo, code, f):
     over the edge's own transition time: an estimate on the high side.
     Returns {path: {"sigma": rms s (10 kHz up), "sigma_hf": s, "stages": [(node, sigma s)],
     "s_t": two-sided S_t (s^2/Hz) at f}}."""
-    slews, ycm = edge_slews(c, f_lo, code)
+    slews, ycm, levels = edge_slews(c, f_lo, code)
     nets = "\n".join([f"Vhi hi 0 {c.vdd}", bias_lines(c, "b", ib_cml1="ibm"), f"Vycm ycm 0 {ycm:.6f}"])
     res = {}
     for path, (stages, _) in edge_paths(c).items():
+        for st in stages:
+            st["fixed"] = {n: (levels[v[1]] if isinstance(v, tuple) and v[0] == "tran" else v)
+                           for n, v in st["fixed"].items()}
         sweep = lambda st: (-0.15, 0.15) if st.get("rel") else (0.25 * c.vdd, 0.75 * c.vdd)
         sv, _ = stage_noise(c, f"edge_{path}", stages, nets, sweep)
         sr = [x[1] for x in slews[path]]

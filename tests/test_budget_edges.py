@@ -148,3 +148,48 @@ def test_div2_stage_noise_runs_and_a_starved_bias_fails(tmp_path):
     # the bias block's enable net left out: the bias is off and the stage is starved
     with pytest.raises(measure.MeasureError, match="bias block is not running"):
         measure.stage_noise(c, "div2_nobias", [st], measure.bias_lines(c, "b", ib_cml0="ibd"), sweep)
+
+
+GATED_PFD = """.subckt pfd ref fb rst up upb dn dnb win vdd vss
+x1 qu qub ref vdd rb vdd vss sg13g2_dfrbp_1
+x2 qd qdb fb vdd rb vdd vss sg13g2_dfrbp_1
+xa1 upb qu g1 vss sg13_lv_nmos w=1.5u l=0.13u
+xa2 g1 rbd vss vss sg13_lv_nmos w=1.5u l=0.13u
+xa3 upb qu vdd vdd sg13_lv_pmos w=3u l=0.13u
+xa4 upb rbd vdd vdd sg13_lv_pmos w=3u l=0.13u
+xo1 h1 qdb vdd vdd sg13_lv_pmos w=5u l=0.13u
+xo2 dn rbn h1 vdd sg13_lv_pmos w=5u l=0.13u
+xo3 dn qdb vss vss sg13_lv_nmos w=0.6u l=0.13u
+xo4 dn rbn vss vss sg13_lv_nmos w=0.6u l=0.13u
+.ends pfd
+"""
+
+
+def gated_corner(tmp, pfd_text):
+    c = FakeCorner(tmp)
+    text = c.netlist.read_text()
+    start, end = text.index(".subckt pfd "), text.index(".ends pfd") + len(".ends pfd")
+    c.netlist.write_text(text[:start] + pfd_text + text[end:])
+    return c
+
+
+@needs_kit
+def test_pfd_paths_follow_a_gate_between_flop_and_pump(tmp_path):
+    c = gated_corner(tmp_path, GATED_PFD)
+    up, up_nodes = measure.edge_paths(c)["up"]
+    dn, dn_nodes = measure.edge_paths(c)["dn"]
+    assert up_nodes[-2:] == ["xpfd.qu", "upb"] and up[-1]["devices"] == ["xa1", "xa2", "xa3", "xa4"]
+    assert up[-1]["inp"] == "qu" and up[-1]["fixed"] == {"rbd": ("tran", "xpfd.rbd")}
+    assert up[-2]["out"] == "q" and dn[-2]["out"] == "q_n" and dn[-1]["inp"] == "qdb"
+    assert dn_nodes[0] == "fdiv" and up_nodes[0] == "ref"
+    with pytest.raises(measure.MeasureError, match="not read from the slew deck"):
+        measure.stage_lines(c, 0, up[-1], 0.6)               # the gate's other input must be read first
+
+
+@needs_kit
+@pytest.mark.parametrize("bad", [GATED_PFD.replace("xa3 upb qu", "xa3 upb qd"),          # upb from both flops
+                                 GATED_PFD.replace("x1 qu qub ref", "x1 qu qub fb")])    # up flop on fb
+def test_pfd_paths_refuse_a_pfd_they_cannot_read(tmp_path, bad):
+    c = gated_corner(tmp_path, bad)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_paths(c)
