@@ -28,6 +28,8 @@ the pump's charge error under the MASH, the filter's resistors, div2 (its master
 switching bias over I's slew, LO-referred: measure.div2_noise), and the edges of the retimed fdiv and
 both PFD flops (each stage's .noise at its switching bias over its slew: measure.edge_jitter). One
 stated assumption remains: the reference, an external 75 MHz crystal oscillator, at -150 dBc/Hz flat.
+Their cost: the edges' slew deck and stage decks ~75-110 s of one core a corner, div2's stage ~5 s
+(edge_cost_cpu_s, div2_cost_cpu_s); the whole bench ~10-13 minutes of one core a corner.
 """
 import math
 import sys
