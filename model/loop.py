@@ -256,8 +256,7 @@ class Bench:
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.vdd = vdd
         self.behavioural = list(behavioural)
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
-        (self.workdir / ".spiceinit").write_text(measure.SPICEINIT.format(pdk=pdk))
+        (self.workdir / ".spiceinit").write_text(measure.SPICEINIT.format(pdk=measure.pdk_dir()))
         self.n_int, self.frac = channel(LO_CHANNEL)
         self.n_mean = self.n_int + self.frac / 2**20
         self.f_target = self.n_mean * F_REF

@@ -102,6 +102,9 @@ def test_every_edge_stage_builds_with_its_loads(tmp_path):
     for path, (stages, nodes) in measure.edge_paths(c).items():
         assert len(nodes) == len(stages) + 1, path
         for k, st in enumerate(stages):
+            # the gated PFD's other gate inputs are read from the slew deck in the bench: a level here
+            st = dict(st, fixed={n: (1.2 if isinstance(v, tuple) and v[0] == "tran" else v)
+                                 for n, v in st.get("fixed", {}).items()})
             lines = measure.stage_lines(c, k, st, 0.6)
             assert any(ln.startswith(f"Vs{k}_in ") for ln in lines)
             assert any(f"s{k}_ld" in ln for ln in lines), (path, st["out"])      # the output is loaded

@@ -178,6 +178,15 @@ Each entry names the bench and corner where it showed.
   29.38 deg at vtune 0.80 V, where the local K was 3.1 MHz/V). Cause: R-1. Fix: the flattened VCO,
   then lf and the trim table recomputed (budget bench on commit 1819627: 139-163 kHz, >= 59.35 deg).
 
+- **fdiv's edge jitter read 4.8 ps** (budget, first stage decks). Cause: the stage decks left out
+  the bias block's enable net, so mmd_cml's OTA sat starved (its bias at 12 mV). Fix: the enable
+  source added; `stage_noise` fails when a bias net sits below 0.2 V (a pytest plants the missing net).
+- **The OTA's in-band noise came out as its DC gain times its flicker**, taken at the stage's output,
+  which a real edge never sees. Fix: in-band noise at the stage's input over the input's slew, the
+  rest at the output over the output's slew, folded in as white.
+- **The gated PFD would have been read as if its flops drove the pump.** Fix: `edge_paths` reads
+  the pfd netlist and refuses one it cannot read (pytest cases).
+
 ## Divide-by-two and divider (issue "Logic, model and every corner")
 
 - **The ss stall, fixed in the divider** (pending mmd-ss-stall of the first loop). Cause: four CML
