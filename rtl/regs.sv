@@ -8,11 +8,12 @@
 //   0x3 FHI     F[19:16]; a write here COMMITS N_int and F as the new channel    reset 0
 //               (chan_commit: the sequencer gates the LO and reruns the band search)
 //   0x4..0x7    Icp trim table: 4-bit code of band 4a+i in bits [4i+3:4i] of word 0x4+a;
-//               trim = table[band] (DR-4: Icp * K_VCO held within +-10 %)
-//               reset 0x6665 0x7666 0x7777 0x8888 (bands 0..15: 5, 6 x6, 7 x5, 8 x4): each
-//               band's code for its local K at vmid, the model's table_code on the tt
-//               tuning bench's K (tb/trim_table.py); a uniform 8 held Icp * K to within
-//               +-10 % only for K 77-83 MHz/V, and bands 0-11 sit at 84-98 MHz/V
+//               trim = table[band] (DR-4, R-1: one table for every corner)
+//               reset 0x6666 0x7777 0x7877 0x8888 (bands 0..15: 6 x4, 7 x6, 8, 7, 8 x4):
+//               each band's code puts the loop bandwidth, worst over vtune 0.35 / 0.575 /
+//               0.80 V at each corner whose band search uses the band for 1.870-1.940 GHz,
+//               farthest inside 120-180 kHz (tb/trim_table.py on the measured K, C, Icp and
+//               filter of tb/trim_data.json); model/trimtable.py reads TRIM_RESET from here
 //   0x8 STATUS  read: [0] locked [1] lo_en [2] band search at code 0/15 [3] reference lost
 //               since cleared (sticky) [7:4] band [11:8] sequencer state [12] band valid
 //               write 1 to [3] clears the sticky bit
@@ -55,7 +56,7 @@ module regs (
     logic [19:0] frac_n;
     logic [15:0] trim_w [4];
     // the trim table's reset words (tb/trim_table.py, see above)
-    localparam logic [63:0] TRIM_RESET = 64'h8888_7777_7666_6665;   // word 0x7 .. word 0x4
+    localparam logic [63:0] TRIM_RESET = 64'h8888_7877_7777_6666;   // word 0x7 .. word 0x4
     logic        lost_seen;
 
     always_ff @(posedge clk or negedge rst_n) begin
