@@ -32,7 +32,8 @@ def test_data_holds_every_corner_band_and_point():
     d = trim_table.load()
     for c in trim_table.CORNERS:
         cd = d["corners"][c]
-        assert len(trim_table.vtunes(cd)) == 3
+        vs = trim_table.vtunes(cd)
+        assert all(any(abs(v - w) < 1e-6 for v in vs) for w in (0.35, 0.4625, 0.575, 0.6875, 0.80))
         for b in range(16):
             for v in trim_table.vtunes(cd):
                 assert trim_table.vco_point(cd, b, v)["k_vco"] > 0
