@@ -8,8 +8,10 @@ measured block parameters (model/measure.py, model/loopeq.py).
 
 Points: the channels at both ends and the middle of the LO range (1.870, 1.905, 1.940 GHz) at the
 vtune where the VCO gives them, and vtune at 0.35 and 0.80 V in each of those bands. At each point
-the pump's trim is the register table's code for the local K measured there (the logic sets it from
-K near the lock point: R-1, DR-4); the table is fixed (measure.TRIM_ICP_TT), its Icp the corner's.
+the pump's trim is the code the logic sets for the point's band: trim = table[band], the reset table
+of rtl/regs.sv (model/trimtable.py; tb/trim_table.py chose it over the window and the corners). The
+logic cannot measure K, so across a band's window the loop's gain follows the local K; the table is
+fixed, its Icp the corner's.
 The VCO's capacitance at vtune adds to C3. Printed: bw_khz (the point whose bandwidth lies nearest an edge of, or
 farthest outside, 120-180 kHz), pm_deg (least), and the phase noise, jitter and spur at the worst
 channel point.
@@ -40,6 +42,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopeq  # noqa: E402
+import trimtable  # noqa: E402
 import measure as ms  # noqa: E402
 
 F_REF = 75e6
@@ -72,7 +75,7 @@ def loop_points(c, filt, lin):
             points.append({"kind": "window", "band": lp["band"], "vtune": v, "k_vco": r["k_vco"],
                            "c_vt": r["c_vt"], "f_lo": r["f_lo"], "f_lo_meas": r["f_lo"]})
     for p in points:
-        p["code"] = ms.table_code(p["k_vco"])                  # the logic's fixed table (tt Icp)
+        p["code"] = trimtable.logic_trim(p["band"])            # the logic's table: trim = table[band]
         p["icp"] = ms.pump_current(c, p["code"], vout=p["vtune"])
         p["n"] = p["f_lo"] / F_REF
         p["filt"] = with_vco(filt, p["c_vt"])
@@ -170,10 +173,9 @@ def main():
     print(f"lf_r1_fast_kohm = {filt_fast['r1'] * 1e-3:.4g}")
     for code in codes:
         print(f"icp_c{code}_ua = {icp_by_code[code] * 1e6:.3f}")
-    for k_from, k_to, code in ms.trim_table(ms.TRIM_ICP_TT, ms.ICP_K_DESIGN):
-        print(f"# trim table: K {k_from / 1e6:.1f}-{k_to / 1e6:.1f} MHz/V -> code {code} "
-              f"(Icp {icp_by_code[code] * 1e6:.2f} uA here, K x Icp {icp_by_code[code] * (k_from * k_to) ** 0.5:.0f} "
-              f"at the range's middle against {ms.ICP_K_DESIGN:.0f})")
+    print("# the logic's trim table (rtl/regs.sv TRIM_RESET), band: code (Icp here) = "
+          + ", ".join(f"{b}: {trimtable.logic_trim(b)} ({icp_by_code[trimtable.logic_trim(b)] * 1e6:.1f} uA)"
+                      for b in range(16)))
 
     lin = ms.cp_linearity(c)
     points = loop_points(c, filt, lin)

@@ -14,12 +14,12 @@ through the whole pre-roll (R-5); the PFD is in reset and the filter forced unti
      next_trial), and so on in the same transient until the LO is within 10 ppm of N f_ref. The band,
      vtune and slope to start from are measured first on VCO + coil + div2 + bias (first_guess), so the
      deck starts in its band and the search spends its readings on vtune alone.
-  2. Trim, pump curve and local slope: the pump's trim code is the logic's register table's for the
-     first guess's K (measure.table_code, DR-4, as the budget takes it), set from the operating point
-     on, so the pump's bias runs unchanged through the pre-roll. At that code and the first guess's
-     vtune the PFD + pump's net charge a cycle is measured against the offset (9 offsets over
-     +-1.2 ns, pump_curve): the model takes it, and the pump's static offset under the modulator's
-     dither (pump_offset) is where the locked loop sits. K at the preset, for the model, from VCO + coil +
+  2. Trim, pump curve and local slope: the pump's trim code is the one the logic sets for the first
+     guess's band (trim = table[band], rtl/regs.sv via model/trimtable.py, as the budget takes it), set
+     from the operating point, so the pump's bias runs unchanged through the pre-roll. At that code
+     and the first guess's vtune the PFD + pump's net charge a cycle is measured against the offset
+     (9 offsets over +-1.2 ns, pump_curve): the model takes it, and the pump's static offset under
+     the modulator's dither (pump_offset) is where the locked loop sits. K at the preset, for the model, from VCO + coil +
      div2 + bias at the corner, vtune +-15 mV about it (model/measure.py; the search's own secant is
      printed beside it); Icp at that code and the preset's vtune, measured at the corner.
   3. The step: the transient stops, the bench reads the fdiv edges so far, predicts the next ones from the
@@ -54,6 +54,7 @@ import mash  # noqa: E402  bit-exact twin of rtl/mash111.sv
 import loopeq  # noqa: E402  the loop's equations (bandwidth, margin)
 import measure  # noqa: E402  block measurements at the corner
 import trajectory  # noqa: E402  the sampled loop
+import trimtable  # noqa: E402  the logic's trim table
 from ngshared import Session, SimulationError, run_in_process  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -496,11 +497,11 @@ def local_slope(readings, band, v):
     return float((latest[others[0]] - here) / (others[0] - v))
 
 
-def choose_trim(bench, k_ppm):
-    """The trim code for the local slope k_ppm (ppm/V at the LO): the logic's fixed register table
-    (measure.table_code, DR-4), as the budget takes it; the corner's own Icp at that code then sets the
+def choose_trim(band):
+    """The trim code the logic sets for the band: trim = table[band], rtl/regs.sv's reset table
+    (model/trimtable.py), as the budget takes it; the corner's own Icp at that code then sets the
     loop's gain."""
-    return measure.table_code(2 * k_ppm * 1e-6 * bench.f_target)
+    return trimtable.logic_trim(band)
 
 
 def read_lo(s, bench, t0, t1):
@@ -726,10 +727,10 @@ def main():
     print("# filter at the corner: " + ", ".join(f"{k} {x:.4g}" for k, x in filt.items()))
 
     band0, v0, k0, step0, _ = first_guess(bench)
-    # the trim: the register table's code for the first guess's K, near the lock point; the pump's charge
+    # the trim: the logic's code for the first guess's band (the search keeps that band); the pump's charge
     # curve at that code and the first guess's vtune (the preset lands within ~20 mV of it), and from it
     # the static offset that the step is placed from (the locked loop's phase)
-    trim = choose_trim(bench, k0)
+    trim = choose_trim(band0)
     curve = pump_curve(bench, trim, v0)
     bench.cp_offset = -pump_offset(bench, curve)
     run = run_in_process(loop_session, bench, (band0, v0, k0, step0, trim))

@@ -12,8 +12,8 @@ its docstring has the steps. In short:
 - Before the transient, at the corner: the filter's elements fitted to the lf block's simulated
   admittance (`measure.filter_values`), and the first guess: band, vtune and slope measured on VCO +
   coil + div2 + bias (`first_guess`), so the loop deck starts in the channel's band. The pump's trim
-  is the logic's register table's code for that slope (`measure.table_code`), set from the operating
-  point on. At that code and the first guess's vtune the PFD + pump's net charge a cycle is measured
+  is the code the logic sets for that band (trim = table[band], `rtl/regs.sv`'s reset table read by
+  `model/trimtable.py`), set from the operating point on. At that code and the first guess's vtune the PFD + pump's net charge a cycle is measured
   against the offset d = t_fdiv - t_ref (9 offsets over +-1.2 ns, `pump_curve`, the pump with its bias
   block, ref and fb through kit gates); `pump_offset` finds where its mean over the modulator's phase
   is zero: the locked loop's static offset (`pump_offset_ps`).
