@@ -7,9 +7,9 @@ operating point with every loop-filter node held at the trial vtune, the divider
 and a 100 mV kick across the tank. The pump's hold is low from the operating point on, so its bias runs
 through the whole pre-roll (R-5); the PFD is in reset and the filter forced until the release.
 
-  1. Pre-roll and preset, open loop: vtune forced through 2 kohm (which keeps the varactor's ripple on C3,
+  1. Pre-roll and preset, open loop: vtune forced through 1 kohm (which keeps the varactor's ripple on C3,
      as in the loop), the pump's output and the filter's inner nodes through 1 ohm, from one bench source.
-     After the start-up (28 ns) the LO is measured from the tank's zero crossings over 8 ns, the source
+     After the start-up (60 ns) the LO is measured from the tank's zero crossings over 8 ns, the source
      moves (secant, then inverse quadratic steps; the band steps if the channel lies outside the window:
      next_trial), and so on in the same transient until the LO is within 10 ppm of N f_ref. The band,
      vtune and slope to start from are measured first on VCO + coil + div2 + bias (first_guess), so the
@@ -18,7 +18,7 @@ through the whole pre-roll (R-5); the PFD is in reset and the filter forced unti
      guess's band (trim = table[band], rtl/regs.sv via model/trimtable.py, as the budget takes it), set
      from the operating point, so the pump's bias runs unchanged through the pre-roll. At that code
      and the first guess's vtune the PFD + pump's net charge a cycle is measured against the offset
-     (9 offsets over +-1.2 ns, pump_curve): the model takes it, and the pump's static offset under
+     (7 offsets over +-1.2 ns, pump_curve): the model takes it, and the pump's static offset under
      the modulator's dither (pump_offset) is where the locked loop sits. K at the preset, for the model, from VCO + coil +
      div2 + bias at the corner, vtune +-15 mV about it (model/measure.py; the search's own secant is
      printed beside it); Icp at that code and the preset's vtune, measured at the corner.
@@ -63,7 +63,7 @@ F_REF = 75e6
 T_REF = 1.0 / F_REF
 LO_CHANNEL = 1897.344e6          # DECT carrier 0 (EU), middle of the 1.87-1.94 GHz range
 STEP = 200e-12                   # the specification's phase step
-PUMP_CURVE_OFFSETS = [x * 1e-9 for x in (-1.2, -0.8, -0.4, -0.2, 0.0, 0.2, 0.4, 0.8, 1.2)]
+PUMP_CURVE_OFFSETS = [x * 1e-9 for x in (-1.2, -0.6, -0.2, 0.0, 0.2, 0.6, 1.2)]
                                  # the PFD + pump's charge curve: the raw errors' span (+-1 ns of modulator
                                  # phase with the step), closer near zero where the reset overlap bends it
 CYCLES = 40                      # reference cycles judged
@@ -75,9 +75,9 @@ LONG_RUN = 1 << 14               # twin cycles over which the modulator's mean p
 START = 60e-9                    # tank, div2 and bias settled from the kick; after it the LO still
                                  # rises ~10 ppm over ~90 ns (28 ns left ~40: VCO + div2 deck, tt)
 MEASURE = 8e-9                   # one frequency reading: zero crossings over 8 ns (~30 VCO periods)
-R_FORCE_VTUNE = 2e3              # vtune's forcing resistor: >> C3's 15 ohm at f_VCO, tau with C3 ~6 ns
-MOVE = 20e-9                     # most settling after vtune moves (3.7 tau of 2 kohm // 53 kohm with C3);
-                                 # a band change waits 3 times as long
+R_FORCE_VTUNE = 1e3              # vtune's forcing resistor: >> C3's 15 ohm at f_VCO, tau with C3 ~3 ns
+MOVE = 12e-9                     # most settling after vtune moves (3.7 tau of 1 kohm // 53 kohm with C3)
+BAND_MOVE = 60e-9                # most settling after a band change (the bank's switch nodes), 20 ns at least
 MOVE_MIN = 6e-9                  # least settling after a move; between, until vtune's mean over the last
 SETTLE_CHUNK = 2e-9              # 2 ns is within a quarter of the preset tolerance of the source
                                  # (PPM_TOL / 4 at the slope in use)
@@ -279,7 +279,7 @@ class Bench:
 
     def deck(self, name, band, trim, v, tstop):
         """The run deck: header, cells, TMAX, parameters, the loop body, the bench's forcing, the start and
-        the transient. vtune is forced through 2 kohm from vpreset until trel, the pump's output and the
+        the transient. vtune is forced through 1 kohm from vpreset until trel, the pump's output and the
         filter's inner nodes through 1 ohm: the source holds the filter's DC while the tank starts and
         while the search moves it, but vtune keeps the ripple that the varactor's current makes on C3
         (15 ohm at 3.8 GHz), so the tank runs at the frequency it will have once released."""
@@ -400,7 +400,7 @@ def next_trial(readings, k_ppm, band_step_ppm=BAND_STEP_PPM, slope_at=None):
     offset holds, and the search restarts at the vtune that the band step (band_step_ppm: measured once
     the search has changed band, BAND_STEP_PPM before) and
     the slope predict, kept 50 mV inside the window, on the slope guess again; a band change waits
-    three times as long. A band is entered at most twice (so two bands can't take turns until the
+    up to BAND_MOVE. A band is entered at most twice (so two bands can't take turns until the
     trial count runs out; beyond that the band's window edge is taken), and a band entered the second
     time keeps its flat part: the search came back because the next band could not reach the
     channel inside its window. slope_at(band, vtune), if given, measures the slope (ppm/V) on the VCO
@@ -446,7 +446,7 @@ def next_trial(readings, k_ppm, band_step_ppm=BAND_STEP_PPM, slope_at=None):
         raise SimulationError("no band holds the channel within the tuning window")
     p_new = p + steps * band_step_ppm * (1 if higher_f else -1)
     v_new = min(max(v - p_new / k_ppm, WINDOW[0] + 0.05), WINDOW[1] - 0.05)
-    return new, v_new, 3 * MOVE, K_GUESS_PPM_PER_V
+    return new, v_new, BAND_MOVE, K_GUESS_PPM_PER_V
 
 
 def first_guess(bench):
@@ -512,7 +512,7 @@ def read_lo(s, bench, t0, t1):
 def loop_session(bench, guess):
     """The one transient: pre-roll with the preset search at the given trim, the step and the 40 cycles."""
     band, v, k_guess, band_step, trim = guess
-    t_max = START + MEASURE + (MAX_TRIALS + 2) * (3 * MOVE + MEASURE) + (CYCLES + 3) * T_REF
+    t_max = START + MEASURE + (MAX_TRIALS + 2) * (BAND_MOVE + MEASURE) + (CYCLES + 3) * T_REF
     s = Session(bench.workdir, "loop.log")
     # ngspice cuts trtol from its default 7 to 1 in a circuit with XSPICE 'A' devices (the MASH's
     # d_cosim and bridges): a step control 7 x tighter than that of the tuning, VCO and pump decks, so
@@ -537,7 +537,7 @@ def loop_session(bench, guess):
         last SETTLE_CHUNK against the source, at the slope k in use), MOVE_MIN at least and settle at
         most; then one reading's time."""
         nonlocal t_end, band
-        least = MOVE_MIN if band_new == band else MOVE
+        least = MOVE_MIN if band_new == band else BAND_MOVE / 3
         if band_new != band:
             band = band_new
             for i in range(4):

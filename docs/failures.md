@@ -162,6 +162,18 @@ Each entry names the bench and corner where it showed.
 - **A uniform trim reset of code 8 held Icp x K to within +23 % only** (band 0, K 98.4 MHz/V at tt),
   outside DR-4's +-10 %. Fix: a reset word per band (tb/trim_table.py).
 
+- **The budget and the loop bench took a trim the logic cannot set** (through commit 0a7410e). Cause:
+  both picked the pump's code at each operating point from the local K measured there
+  (measure.table_code), while the logic holds one code per band and cannot measure K. Fix: both take
+  trim = table[band] from rtl/regs.sv (model/trimtable.py); the table is chosen by tb/trim_table.py on
+  the worst bandwidth over the window and every corner that uses the band (measured local K, VCO C
+  and Icp at five vtunes, tb/trim_measure.py). It shows the bandwidth row cannot hold with one code a
+  band (pending meelo:spec:loop_bandwidth).
+- **The trim table came from K at vmid alone** (tb/trim_table.py, commit 6e19dd6). Cause: K peaks
+  inside the window and falls ~12-16 % toward its ends, and the corners move it further. Fix: the
+  code chosen on the worst bandwidth over five vtunes and the corners; three vtunes hid 2-5 kHz at ff
+  (band 10: 87.2 MHz/V at three points, 94.6 at five).
+
 ## Model and budget (issue "Logic, model and every corner")
 
 - **The local K read from one stepped transient was 90 instead of 70 MHz/V** (measure.kvco_local,

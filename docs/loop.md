@@ -14,12 +14,12 @@ its docstring has the steps. In short:
   coil + div2 + bias (`first_guess`), so the loop deck starts in the channel's band. The pump's trim
   is the code the logic sets for that band (trim = table[band], `rtl/regs.sv`'s reset table read by
   `model/trimtable.py`), set from the operating point on. At that code and the first guess's vtune the PFD + pump's net charge a cycle is measured
-  against the offset d = t_fdiv - t_ref (9 offsets over +-1.2 ns, `pump_curve`, the pump with its bias
+  against the offset d = t_fdiv - t_ref (7 offsets over +-1.2 ns, `pump_curve`, the pump with its bias
   block, ref and fb through kit gates); `pump_offset` finds where its mean over the modulator's phase
   is zero: the locked loop's static offset (`pump_offset_ps`).
 - One transient, with ngspice's trtol kept at its default 7 (`set xtrtol=7`: with the d_cosim in the
   deck ngspice would cut it to 1, a step control unlike the other decks'): the pre-roll with the
-  preset search (vtune forced through 2 kohm, the pump's output and the filter's inner nodes through
+  preset search (vtune forced through 1 kohm, the pump's output and the filter's inner nodes through
   1 ohm; the first reading from 60 ns, the LO read from the tank's zero crossings over 8 ns; secant,
   then inverse quadratic steps, a low or reversed secant checked on the VCO deck, until the LO is
   within 10 ppm of N f_ref), with the pump's

@@ -11,11 +11,11 @@ run that was made; "later" names the part of the work that will cover it.
 | DR-1 | Lock windows narrower than the modulator's phase wander | Loop bench (`model/loop.py`): raw window +-2 ns, judged on the phase error less T_LO*sum(y - F/2^20) from the d_cosim stream; `pfd` has its `win` output (+-2 ns); `lock_detect` counts win, and the cocotb case holds lock over 1e4 MASH-dithered cycles at three fractions with no false loss (modulator phase max 1.136 ns; logic bench, commit 7bcf10b). | covered |
 | DR-2 | The loop bench does not start in lock | Loop bench: preset searched in the loop deck itself (open loop, vtune forced, to 10 ppm) from a first guess measured on VCO + div2 at the corner, latches given a side, the pump's bias running through the pre-roll, first reference edge at the predicted fdiv edge + static offset + 200 ps; prints `preset_ppm` and `step_ps`. Presetting every node by `.ic` failed (docs/failures.md). | covered |
 | DR-3 | Band plan gaps, overlap lost at the slow corner | Tuning bench at every corner (`lo_min_ghz`, `lo_max_ghz`, `overlap_pct`, dF/dV at 6 points a band); `band_search` picks the nearest band at <= 1/8 step and never steps below code 0 or above 15 (cocotb nearest-band and band-limit cases, logic bench, commit 7bcf10b). | covered |
-| DR-4 | Loop gain, filter and bandwidth definition inconsistent | `lf` recomputed from the measured local K and Icp; the trim table (model/measure.py, table_code) keeps Icp x K near the design product; `model/budget.py` evaluates bandwidth (-3 dB of G) and margin at both range ends, the middle, and vtune 0.35 / 0.80 V at every corner. | covered (budget bench at every corner) |
+| DR-4 | Loop gain, filter and bandwidth definition inconsistent | `lf` recomputed from the measured local K and Icp; the logic's trim table, one code a band (rtl/regs.sv, chosen by tb/trim_table.py over the window and the corners), taken by the budget and the loop bench (model/trimtable.py); `model/budget.py` evaluates bandwidth (-3 dB of G, with the pump's effective gain under the MASH) and margin at both range ends, the middle, and vtune 0.35 / 0.80 V at every corner. | covered by the budget bench at every corner; the bandwidth misses at tt with one code a band (`signoff/pending`: meelo:spec:loop_bandwidth) |
 | DR-5 | Relock cannot close in 12 us as planned | Ports exist: `pfd` `rst`, `mmd` `sync`, `vco` `park`, `cp` `hold`/`fast`, `lf` `fast`; the logic's standby and wake order with its cocotb cases (logic bench, commit 7bcf10b). The relock bench (leakage at 85 C, model) comes with the relock issue. | logic covered; relock later |
 | DR-6 | fdiv domain timed at the wrong period; P's edge unstated | `rtl/mash111.sv` registers y and loads P on fdiv's rising edge with one cycle of latency, copied by `model/mash.py` and `model/trajectory.py`; pytest and a cocotb case compare RTL and twin cycle by cycle; the loop bench checks P's timing in the transistor deck (`p_timing_ok`) and the stream against the twin (`mash_twin_ok`). The 9.5 ns flow constraint comes with the flow. | covered; flow later |
 | DR-7 | LO gating cannot be runt-free as drawn | `lobuf` gates each output on its own falling edge and clamps it low; the gating bench (8 phases, every corner) comes later. | block built; bench later |
-| DR-8 | Trapezoidal step biases the tank frequency | One TMAX in `benches/tmax.inc` (4.9 ps: trap at 50 steps a cycle of the top band, R-7), included by the tuning and loop decks and by model/measure.py's VCO decks; the tuning bench prints the bias of TMAX against TMAX/2 (`tmax_bias_ppm`, -862 ppm at tt, commit 5e88b13); the preset is searched in the loop deck, so the bias is common to the search and the loop. | covered |
+| DR-8 | Trapezoidal step biases the tank frequency | One TMAX in `benches/tmax.inc` (4.9 ps: trap at 50 steps a cycle of the top band, R-7), included by the tuning and loop decks and by model/measure.py's VCO decks; the tuning bench prints the bias of TMAX against TMAX/2 (`tmax_bias_ppm`, -862 ppm at tt, commit 5e88b13); the preset is searched in the loop deck, so the bias is common to the search and the loop. The loop deck keeps ngspice's default trtol (`set xtrtol=7`; with XSPICE devices ngspice would cut it to 1), so its step control is the tuning, VCO and pump decks' too (docs/failures.md). | covered |
 
 ## Second review (cases read from the plan)
 
@@ -24,7 +24,7 @@ run that was made; "later" names the part of the work that will cover it.
 | 1 | A channel change never starts a band search | Built: on an N_int or F change, or a lasting loss of lock, the sequencer gates the LO and reruns the band search before closing the loop (cocotb channel-change case, logic bench, commit 7bcf10b). | `rtl/sequencer.sv`, `tb/test_logic.py` |
 | 2 | Relock ~17 us when the divider restarts half an LO cycle off | Held for the plan (hand calculation; not simulated here). Not built yet: the relock bench takes the worst over release phase (+-T_LO/2) and modulator state, and the gear shift is sized for it at the lowest bandwidth. | `signoff/pending`: relock-bench |
 | 3 | PFD reset release at wake untimed | Built: the standby block releases hold 0.327 us before rst and rst on ref's falling edge, between edge pairs (cocotb wake cases, logic bench, commit 7bcf10b); `benches/pfd_wake.sp` shows what an untimed release does (up held high). | `rtl/standby.sv`, `benches/pfd_wake.sp` |
-| 4 | Lock declared while more than a channel off | Built: lock only after win has held for a settling time, cold start and wake counted apart (cocotb lock cases with must-fail controls at 16 and 32 cycles). The counts are a linear estimate on the first-cut loop, not yet the model's trajectory. | `rtl/lock_detect.sv`; `signoff/pending`: logic-lock-counts |
+| 4 | Lock declared while more than a channel off | Built: lock only after win has held for the model's worst settling time to 2 ppm, cold start and wake counted apart: 4995 and 1691 reference cycles (66.6 and 22.5 us, ss, 120 kHz), from model/trajectory.py's sampled loop with the MASH twin and the measured filter, Icp and K (tb/settle_from_model.py); cocotb lock cases with must-fail controls (logic bench, commit 1c4ea79: 24 cases, 0 failures). | `rtl/lock_detect.sv`, `tb/settle_from_model.py` |
 | 5 | One retiming stage on asynchronous lo_en can make runts | Held for the plan. Still open: `lobuf` retimes once per output (the two-flop synchroniser did not fit the first cut's device budget), and the gating bench with the bisected lo_en time is not built. | `signoff/pending`: lobuf-synchroniser, gating-bench |
 | 6 | Range rows use a wider window than the band logic | Fixed in the benches: range and overlap between the vt_lo and vt_hi thresholds (0.35-0.80 V); the band search never steps below code 0 or above 15 (cocotb case, logic bench, commit 7bcf10b). | `benches/tuning.sp`, `rtl/band_search.sv` |
 
@@ -40,5 +40,5 @@ that commit; "CI" is `.ci/run` on a clean clone (README, Results).
 | R-3 | The loop bench's verdict passes a loop that is not there | `model/loop.py` judges the pull-in less the measured pre-roll drift, about the twin's long-run mean, against `model/trajectory.py`'s sampled loop (same MASH sequence, start edge, measured Icp, filter and local K) within 20 %; `vtune_error_pct` printed. pytest on made waveforms: a dead loop (-20 ... +20 ppm) and a half-gain loop give locked = 0; the fixed-frequency locked = 1 case is gone | covered (pytest; loop bench at every corner in CI) |
 | R-4 | The pump's dummy buffer can neither supply nor follow its current | `cp`: the dummy node on 5.8 pF of cap_cmim, held by two unity-gain followers (NMOS and PMOS input, 80 uA tails, x4 with fast); `benches/cp_linearity.sp`: net charge per cycle against PFD offset -1.2 ... +1.2 ns at 0.35, 0.575, 0.80 V, codes 0 and 15 and fast, every corner (charge error at +-1 ns, code 15: <= 2.9 %; cp_linearity bench, commit 7297ee8); the budget reads its curve | covered; fast at code 15 misses its mismatch (`signoff/pending`: cp-fast-high-code) |
 | R-5 | hold starves the pump's bias, and the loop is judged before it restarts | The loop bench holds the pump's hold low from the operating point on and releases only the PFD's rst and the forcing before the step; the trim is set from the operating point. The logic's wake order: hold released 0.327 us before rst, rst on ref's falling edge (cocotb wake cases, logic bench, commit 7bcf10b) | covered |
-| R-6 | The PFD has no delay in its reset | `pfd`: the reset path is a C-element with a keeper and a delay element on its release; the pfd bench at every corner sweeps the offset through zero (both signs, 0 and +-10 ps): both outputs low after every reset (<= 2.5 mV), no dead zone (gain at +-10 ps 105-131 % of the +-1 ns slope) (pfd bench, commit 7297ee8) | covered; the overlap is 324 / 452 ps at tt / ss against 150-300 ps (`signoff/pending`: pfd-reset-overlap) |
+| R-6 | The PFD has no delay in its reset | `pfd`: the reset path is a C-element with a keeper and a delay element on its release, and the outputs are gated by the delayed reset (upb a NAND, dn a NOR), so the overlap does not wait for the flops' reset-to-Q; the pfd bench at every corner sweeps the offset through zero (both signs, 0 and +-10 ps): overlap 209.6 / 275.3 / 163.8 ps (tt / ss / ff, inside 150-300), reset margin >= 418 ps, both outputs low after every reset (<= 12 mV), no dead zone (gain at +-10 ps 94-125 % of the slope) (pfd bench, commit 2054467) | covered |
 | R-7 | The loop bench costs more than CI can carry | TMAX 4.9 ps (trap at 50 steps a cycle of the top band, `benches/tmax.inc`, its bias -862 ppm at tt printed by the tuning bench); one transient for the preset search, pre-roll, step and 40 cycles; the first guess measured on VCO + div2 so the search starts in its band; the trim set from the operating point; `.ci/run` prints the CPU time in all and by bench | partly: the bench's cost stands over 35 minutes a corner (`signoff/pending`: loop-bench-cost) |
