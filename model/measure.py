@@ -1190,8 +1190,12 @@ def edge_slews(c, f_lo, code):
              "Ikd ip 0 PULSE(0 200u 0.2n 10p 10p 300p)",
              "Xmmd ip in 0 0 0 0 0 fdiv ibm hi vdd 0 mmd",
              "Xmash fq fqb fdiv hi hi vdd 0 sg13g2_dfrbp_1",
-             c.inst("Xpfd", "pfd", {"ref": "ref", "fb": "fdiv", "rst": "0", "up": "up", "upb": "upb", "dn": "dn",
+             c.inst("Xpfd", "pfd", {"ref": "ref", "fb": "fdiv", "rst": "prst", "up": "up", "upb": "upb", "dn": "dn",
                                     "dnb": "dnb", "win": "win", "vdd": "vdd", "vss": "0"}),
+             "* the PFD held in rst until 3 ns, as the logic holds it before a release: both flops start reset, so",
+             "* the first edges set them (from the operating point a flop may start set, and the reset it then",
+             "* starts at the first ref edge, ~1.4 ns at ss, swallowed fdiv's first edge)",
+             f"Vprst prst 0 PWL(0 {c.vdd} 3n {c.vdd} 3.02n 0)",   # the reset lifts ~1.3 ns later at ss
              c.inst("Xcp", "cp", conn), "Cwin win 0 5f",
              f"Vref refi 0 PULSE(0 {c.vdd} 6n 50p 50p {t_ref / 2 - 50e-12:.6e} {t_ref:.6e})",
              "Xgr ref refi hi vdd 0 sg13g2_and2_1"]
