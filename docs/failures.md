@@ -199,6 +199,12 @@ Each entry names the bench and corner where it showed.
 - **The gated PFD would have been read as if its flops drove the pump.** Fix: `edge_paths` reads
   the pfd netlist and refuses one it cannot read (pytest cases).
 
+- **The budget bench failed at ss and ff with the gated PFD** (commit 8700e9c: "edge_slews: no rising
+  dn edge"). Cause: the edge-slew deck let the PFD start from the operating point, where the dn flop
+  could sit set; the first ref edge then started a reset that lasts ~1.4 ns at ss (the C-element
+  waits for both flops and its delay), and fdiv's first edge fell inside it. Fix: the deck holds the
+  PFD in rst until 3 ns, as the logic does before a release.
+
 ## Divide-by-two and divider (issue "Logic, model and every corner")
 
 - **The ss stall, fixed in the divider** (pending mmd-ss-stall of the first loop). Cause: four CML
