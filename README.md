@@ -16,84 +16,86 @@ its benches are plain ngspice decks and Python scripts (`benches/`, `model/`, `t
 ```
 
 State: issue "Logic, model and every corner". Every analog block works at tt, ss and ff on its
-bench; the loop model and its budget are measured from the blocks at each corner; the logic passes
-its cocotb cases. Standby, relock, gating, the I/Q row, the drawn divide-by-two, the logic's flow and
+bench; the whole transistor loop locks at every corner and follows its model; the budget is measured
+from the blocks at each corner; the logic passes its cocotb cases. The bandwidth row misses at tt
+with the logic's one trim code a band. Standby, relock, gating, the I/Q row, the drawn divide-by-two, the logic's flow and
 the datasheet are later issues (`signoff/pending`).
 
 ## Results
 
-Each figure names the run that made it. "X bench" is `signoff sim signoff/meelo.toml X --corner C`
-on the commit named; `make test` runs every bench a row reads at every corner (`signoff run`).
+Each figure names the run that made it. "X bench, commit C" is `signoff sim signoff/meelo.toml X
+--corner c` on commit C; "CI 11a22e1" is `.ci/run` on a clean clone of commit 11a22e1 (empty HOME, 8
+cores), whose tuning and divider benches read blocks that have not changed since. `make test` runs
+every bench a row reads at every corner (`signoff run`).
 
-Rows of the specification (limits from `signoff/meelo.limits.toml`). Figures from `.ci/run` on a
-clean clone of commit 11a22e1 (empty HOME, 8 cores; "CI" below), unless the row says otherwise.
+Rows of the specification (limits from `signoff/meelo.limits.toml`):
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| lo_low_end | <= 1.87 GHz | 1.808 | 1.771 | 1.838 | CI, tuning bench |
-| lo_high_end | >= 1.94 GHz | 2.003 | 1.977 | 2.021 | CI, tuning bench |
-| band_overlap | >= 30 % | 35.3 | 34.4 | 51.1 | CI, tuning bench |
-| divider_speed | >= 1.94 GHz | 2.4 | 2.4 | 2.4 | CI, divider bench (every modulus 16-31 at 1.94 and 2.4 GHz, from div2 on transistors at the contract's least swing) |
-| loop_bandwidth | 120-180 kHz | 138.7 | 163.5 | 163.7 | CI, budget bench (the point nearest an edge of the band, of 9) |
-| phase_margin | >= 55 deg | 61.4 | 59.2 | 61.9 | CI, budget bench (least of 9 points) |
-| pn_1m728 | <= -92 dBc/Hz | -123.3 | -123.1 | -123.7 | CI, budget bench (estimate) |
-| pn_3m456 | <= -111 dBc/Hz | -130.1 | -129.9 | -130.5 | CI, budget bench (estimate) |
-| pn_5m184 | <= -117 dBc/Hz | -133.8 | -133.6 | -134.2 | CI, budget bench (estimate) |
-| pn_5m184_transmit (stretch) | <= -128 dBc/Hz | -133.8 | -133.6 | -134.2 | CI, budget bench (estimate) |
-| jitter | <= 3.5 ps rms | 1.85 | 1.40 | 0.98 | CI, budget bench (estimate, 10 kHz-10 MHz) |
-| ref_spur | <= -42 dBc (ss) | -173.8 | -170.0 | -166.7 | CI, budget bench (estimate) |
-| lock_typical | locked = 1 (tt) | **1** | | | CI, loop bench |
-| lock | locked = 1 | 1 | **0 (missed)** | **0 (missed)** | CI, loop bench |
-| vtune_follows_model | <= 20 % | 19.8 | **36.1 (missed)** | 18.8 | CI, loop bench |
-| power | <= 18 mW (tt) | 6.10 | | | CI, loop bench (whole transistor synthesizer in lock, LO buffer and mixer-switch gates included; the logic runs as RTL) |
-| logic_failures | 0 | 0 | | | CI, logic bench (19 cocotb cases, 3 of them must-fail controls) |
-| logic_cases | >= 8 | 19 | | | CI, logic bench |
+| lo_low_end | <= 1.87 GHz | 1.808 | 1.771 | 1.838 | CI 11a22e1, tuning bench |
+| lo_high_end | >= 1.94 GHz | 2.003 | 1.977 | 2.021 | CI 11a22e1, tuning bench |
+| band_overlap | >= 30 % | 35.3 | 34.4 | 51.1 | CI 11a22e1, tuning bench |
+| divider_speed | >= 1.94 GHz | 2.4 | 2.4 | 2.4 | CI 11a22e1, divider bench (every modulus 16-31 at 1.94 and 2.4 GHz, from div2 on transistors at the contract's least swing) |
+| loop_bandwidth | 120-180 kHz | **115.2 (missed)** | 171.2 | 179.4 | budget bench, commit 5e392d2 (the point nearest an edge of the band, or farthest outside it, of 9; the trim the logic sets, one code a band) |
+| phase_margin | >= 55 deg | 60.8 | 58.7 | 61.6 | budget bench, commit 5e392d2 (least of 9 points) |
+| pn_1m728 | <= -92 dBc/Hz | -123.3 | -123.2 | -123.7 | budget bench, commit 5e392d2 (estimate) |
+| pn_3m456 | <= -111 dBc/Hz | -130.1 | -129.9 | -130.5 | budget bench, commit 5e392d2 (estimate) |
+| pn_5m184 | <= -117 dBc/Hz | -133.8 | -133.6 | -134.2 | budget bench, commit 5e392d2 (estimate) |
+| pn_5m184_transmit (stretch) | <= -128 dBc/Hz | -133.8 | -133.6 | -134.2 | budget bench, commit 5e392d2 (estimate) |
+| jitter | <= 3.5 ps rms | 0.99 | 1.07 | 1.09 | budget bench, commit 5e392d2 (estimate, 10 kHz-10 MHz) |
+| ref_spur | <= -42 dBc (ss) | -163.0 | -163.0 | -162.2 | budget bench, commit 5e392d2 (estimate) |
+| lock_typical | locked = 1 (tt) | **1** | | | loop bench, commit 5cf3d80 |
+| lock | locked = 1 | 1 | 1 | 1 | loop bench, commit 5cf3d80 |
+| vtune_follows_model | <= 20 % | 6.9 | 10.3 | 5.3 | loop bench, commit 5cf3d80 |
+| power | <= 18 mW (tt) | 6.13 | | | loop bench, commit 5cf3d80 (whole transistor synthesizer in lock, LO buffer and mixer-switch gates included; the logic runs as RTL) |
+| logic_failures | 0 | 0 | | | logic bench, commit 8700e9c (24 cocotb cases, must-fail controls among them) |
+| logic_cases | >= 8 | 24 | | | logic bench, commit 8700e9c |
 
 Rows not built yet (relock, standby_power, iq_phase, no_runt, the flow's four rows) stand in
-`signoff/pending` with their reasons.
+`signoff/pending` with their reasons, and so does loop_bandwidth.
 
-At every corner the loop's raw phase error stays inside +-0.95 ns (raw_max_ps) and P's timing is
-right (p_timing_ok), but at ss and ff it pulls the 200 ps step in faster than its model:
-20.0 ps against 13.6 (47 % off) at ss and 32.8 against 24.1 (36 %) at ff, against the row's 20 %; tt
-is inside it (20.1 against 16.9, 18.8 %). The cause is not traced yet. At ss the preset search
-converged in two readings and the step came 66 ns after the start, while the VCO + div2 + bias deck
-still moves by +15-23 ppm between 30-80 ns and 100-150 ns after its start-up kick (scratch runs at
-ss, band 5), which the bench takes for pull-in; at ff the search ran 218 ns and the excess remains,
-so the loop gain that the model takes (the pump's charge near zero offset, the local K at the
-preset) is the other suspect. `signoff/pending` has it (meelo:spec:lock,
-meelo:spec:vtune_follows_model).
+The loop locks at every corner: no slip, raw phase error inside +-0.96 ns, P's timing right, and the
+pull-in of the 200 ps step within the trajectory row's 20 % of the model's: 12.75 against 15.77 ps
+(19.2 %) at tt, 16.43 against 16.38 (0.3 %) at ss, 20.13 against 22.91 (12.2 %) at ff. The model now
+takes the PFD + pump's measured charge a cycle against the offset, and the step is placed from the
+pump's own static offset (docs/failures.md: the model's pump). At tt the margin is thin and moves with
+the modulator's sequence: the same bench on 8700e9c, whose step fell on another edge, gave 14.3 %.
 
-`.ci/run` on commit 11a22e1: exit 0, `make test` 3323 s of wall time on 8 cores, 182.8 core-minutes
-of CPU (loop bench 42.6 / 27.1 / 48.8 at tt / ss / ff, budget 23.8, divider 21.0, tuning 15.7, logic
-0.8, the rest 3.1), SIGNOFF OPEN with 15 of 24 items passed and every failing one pending. The loop
-bench stays over its 35 minutes a corner at tt and ff (pending loop-bench-cost).
+The bandwidth row misses at tt. With the trim the logic can set, one code a band, the loop's gain
+follows the local K across the window: K peaks inside it and falls ~12-16 % toward 0.35 and 0.80 V,
+and with the corners band 10 spans 1.60:1 in gain against the 1.5:1 of 120-180 kHz, so no table holds
+every band (tb/trim_table.py on its measured data). At tt, band 10 at vtune 0.35 V gives 115.2 kHz;
+the lock points give 155-165 kHz. It needs a flatter K or a trim that follows vtune
+(`signoff/pending`).
 
-Diagnostics (CI, 11a22e1):
+Diagnostics:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| local K over all bands, 0.35-0.80 V (MHz/V at the VCO, tuning bench) | 63.6-99.0 | 64.7-98.8 | 63.9-105.7 |
-| tank swing, least peak a side (mV, tuning bench) | 532 | 461 | 599 |
-| tmax_bias_ppm (TMAX 4.9 ps against 2.45 ps, tuning bench) | -862 | -823 | -856 |
-| loop: band, preset vtune | 8, 0.694 V | 5, 0.519 V | 10, 0.598 V |
-| loop: preset_ppm (pre-roll), readings | 8.72, 6 | 2.84, 2 | 2.00, 6 |
-| loop: trim code, Icp | 7, 24.3 uA | 6, 21.0 uA | 7, 29.7 uA |
-| loop: local K at the preset (MHz/V at the VCO) | 84.6 | 92.6 | 88.6 |
-| loop: model bandwidth, margin | 142.5 kHz, 61.8 deg | 153.0 kHz, 60.0 deg | 162.0 kHz, 62.1 deg |
-| loop: step_ps | 199.98 | 199.99 | 199.99 |
-| loop: pull-in, transistors / model (ps) | 20.12 / 16.94 (18.8 %) | 20.00 / 13.58 (47.3 %) | 32.83 / 24.09 (36.3 %) |
-| loop: raw_max_ps | 950.0 | 941.2 | 943.7 |
-| loop: p_timing_ok | 1 | 1 | 1 |
-| loop: power_mw | 6.101 | 4.792 | 7.866 |
-| loop: cpu_min (the bench's own; limit 35, R-7) | 42.7 | 27.1 | 48.8 |
-| budget: ngspice CPU | 8.2 min | 8.5 min | 8.2 min |
+| local K over all bands, 0.35-0.80 V (MHz/V at the VCO, tuning bench, CI 11a22e1) | 63.6-99.0 | 64.7-98.8 | 63.9-105.7 |
+| tank swing, least peak a side (mV, tuning bench, CI 11a22e1) | 532 | 461 | 599 |
+| tmax_bias_ppm (TMAX 4.9 ps against 2.45 ps, tuning bench, CI 11a22e1) | -862 | -823 | -856 |
+| loop: band, preset vtune, readings | 8, 0.702 V, 3 | 5, 0.524 V, 2 | 10, 0.605 V, 3 |
+| loop: preset_ppm (pre-roll) | 1.11 | 6.45 | 2.44 |
+| loop: trim code, Icp (DC) | 7, 24.3 uA | 7, 22.9 uA | 7, 29.7 uA |
+| loop: pump's static offset (fdiv late, ps) | -12.2 | -8.9 | -4.3 |
+| loop: local K at the preset (MHz/V at the VCO) | 84.0 | 92.6 | 89.2 |
+| loop: step_ps (from the locked loop's phase) | 200.06 | 199.95 | 200.02 |
+| loop: raw_max_ps | 958.7 | 953.8 | 946.9 |
+| loop: power_mw | 6.133 | 4.826 | 7.902 |
+| loop: cpu_min (the bench's own, 6 benches at once on 8 cores; limit 35, R-7) | 31.5 | 30.4 | 33.4 |
+| budget: bandwidth with the DC Icp, worst point (kHz) | 109.5 | 124.6 | 118.4 |
+| budget: edge jitter fdiv / up / dn (ps rms, estimate) | 1.01 / 0.45 / 0.45 | 1.31 / 0.65 / 0.63 | 0.72 / 0.28 / 0.29 |
+| budget: ngspice CPU (s) | 748 | 749 | 788 |
 
 At 1.728, 3.456 and 5.184 MHz the VCO leads the phase noise at every corner (budget bench); the
-filter's resistors lead between ~30 and 300 kHz. The reference's noise (-150 dBc/Hz flat) and the
-divider's and PFD's edge jitter (0.2 and 0.1 ps) are stated assumptions of the budget, not
-simulated. `docs/plots/pn_ss.png` shows phase noise by source against the receive mask (make budget
-CORNER=ss, commit af240b9), `docs/plots/tuning_*.png` the bands and local slope, and
-`docs/plots/lock_*.png` the 40 cycles against the model.
+filter's resistors lead between ~30 and 300 kHz. The loop's gain in the budget is the pump's
+effective one under the modulator's dither (the slope of its mean charge), ~3-6 % above the DC Icp.
+The divider's and PFD's edge jitter and div2's noise are measured (v_n over slew at each stage's
+switching bias); the reference's noise (-150 dBc/Hz flat, an external crystal) is the budget's one
+stated assumption. `docs/plots/pn_ss.png` shows phase noise by source against the receive mask
+(budget bench, commit 5e392d2), `docs/plots/tuning_*.png` the bands and local slope (CI 11a22e1),
+and `docs/plots/lock_*.png` the 40 cycles against the model (loop bench, commit 5cf3d80).
 
 ## Commands
 

@@ -35,10 +35,10 @@ that commit; "CI" is `.ci/run` on a clean clone (README, Results).
 
 | R | Finding | Covered by | Status |
 |---|---|---|---|
-| R-1 | The loop gain can't be held: local K over 10:1, the trim 1.9:1 upward | `vco`: the varactor AC-coupled through cap_cmim, its gate biased from a fixed 0.92 vdd divider; the tuning bench prints dF/dV at 6 points a band (local K 63.6-99.0 MHz/V at tt over all bands, tuning bench, commit 5e88b13). `cp`: Icp ~10-40 uA in 4 b (cp bench, commit 7297ee8). `lf` and the trim table recomputed from the measured local K and Icp (model/measure.py, table_code); the budget evaluates bandwidth and margin at the three channel points and at vtune 0.35 and 0.80 V in each band, every corner | covered (budget bench, commit 1819627: 139-163 kHz, >= 59.35 deg at every corner; CI reruns it) |
+| R-1 | The loop gain can't be held: local K over 10:1, the trim 1.9:1 upward | `vco`: the varactor AC-coupled through cap_cmim, its gate biased from a fixed 0.92 vdd divider; the tuning bench prints dF/dV at 6 points a band (local K 63.6-99.0 MHz/V at tt over all bands, tuning bench, commit 5e88b13). `cp`: Icp ~10-40 uA in 4 b (cp bench, commit 7297ee8). `lf` recomputed from the measured local K and Icp; the logic's trim table, one code a band, chosen over the window and the corners (tb/trim_table.py); the budget evaluates bandwidth and margin with it at the three channel points and at vtune 0.35 and 0.80 V in each band, every corner | partly: K falls ~12-16 % from its peak toward the window's ends, against the +-15 % aimed at over the whole window; with one code a band the bandwidth is 115.2 kHz at tt (band 10, 0.35 V; budget bench, commit 5e392d2), margin >= 58.7 deg everywhere (`signoff/pending`: meelo:spec:loop_bandwidth) |
 | R-2 | At ss the VCO -> div2 -> divider chain gets less signal than its benches assume | VCO tank >= 0.46 V peak a side at ss (tuning bench); `div2` clock pairs AC-coupled, `swing_vpp` >= 0.508 V at ss at the contract's least swing and 0.521 V from the transistor VCO (div2 bench, commit b783d77); `mmd_cml` four latches each with its own tail, OTA CML-to-CMOS: every modulus 16-31 at 2.4 GHz at every corner, driven from div2 on transistors at the contract's least swing (divider bench, commit b783d77); in the loop deck at ss the divider gives its fdiv edges and `p_timing_ok` = 1 | covered for the VCO, div2 and divider; lobuf and the gating bench come with the gating issue (`signoff/pending`: lobuf-ss-swing) |
-| R-3 | The loop bench's verdict passes a loop that is not there | `model/loop.py` judges the pull-in less the measured pre-roll drift, about the twin's long-run mean, against `model/trajectory.py`'s sampled loop (same MASH sequence, start edge, measured Icp, filter and local K) within 20 %; `vtune_error_pct` printed. pytest on made waveforms: a dead loop (-20 ... +20 ppm) and a half-gain loop give locked = 0; the fixed-frequency locked = 1 case is gone | covered (pytest; loop bench at every corner in CI) |
+| R-3 | The loop bench's verdict passes a loop that is not there | `model/loop.py` judges the pull-in less the measured pre-roll drift, about the twin's long-run mean, against `model/trajectory.py`'s sampled loop (same MASH sequence, start edge, measured Icp, the PFD + pump's measured charge curve, filter and local K) within 20 %, the step placed from the pump's static offset; `vtune_error_pct` printed. pytest on made waveforms: a dead loop (-20 ... +20 ppm), a half-gain loop and a pump with a 60 ps offset judged against a model without its curve give locked = 0 | covered (pytest; loop bench, commit 5cf3d80: locked 1 / 1 / 1, pull-in 19.2 / 0.3 / 12.2 % off, vtune 6.9 / 10.3 / 5.3 % at tt / ss / ff) |
 | R-4 | The pump's dummy buffer can neither supply nor follow its current | `cp`: the dummy node on 5.8 pF of cap_cmim, held by two unity-gain followers (NMOS and PMOS input, 80 uA tails, x4 with fast); `benches/cp_linearity.sp`: net charge per cycle against PFD offset -1.2 ... +1.2 ns at 0.35, 0.575, 0.80 V, codes 0 and 15 and fast, every corner (charge error at +-1 ns, code 15: <= 2.9 %; cp_linearity bench, commit 7297ee8); the budget reads its curve | covered; fast at code 15 misses its mismatch (`signoff/pending`: cp-fast-high-code) |
 | R-5 | hold starves the pump's bias, and the loop is judged before it restarts | The loop bench holds the pump's hold low from the operating point on and releases only the PFD's rst and the forcing before the step; the trim is set from the operating point. The logic's wake order: hold released 0.327 us before rst, rst on ref's falling edge (cocotb wake cases, logic bench, commit 7bcf10b) | covered |
 | R-6 | The PFD has no delay in its reset | `pfd`: the reset path is a C-element with a keeper and a delay element on its release, and the outputs are gated by the delayed reset (upb a NAND, dn a NOR), so the overlap does not wait for the flops' reset-to-Q; the pfd bench at every corner sweeps the offset through zero (both signs, 0 and +-10 ps): overlap 209.6 / 275.3 / 163.8 ps (tt / ss / ff, inside 150-300), reset margin >= 418 ps, both outputs low after every reset (<= 12 mV), no dead zone (gain at +-10 ps 94-125 % of the slope) (pfd bench, commit 2054467) | covered |
-| R-7 | The loop bench costs more than CI can carry | TMAX 4.9 ps (trap at 50 steps a cycle of the top band, `benches/tmax.inc`, its bias -862 ppm at tt printed by the tuning bench); one transient for the preset search, pre-roll, step and 40 cycles; the first guess measured on VCO + div2 so the search starts in its band; the trim set from the operating point; `.ci/run` prints the CPU time in all and by bench | partly: the bench's cost stands over 35 minutes a corner (`signoff/pending`: loop-bench-cost) |
+| R-7 | The loop bench costs more than CI can carry | TMAX 4.9 ps (trap at 50 steps a cycle of the top band, `benches/tmax.inc`); ngspice's default trtol kept in the loop deck (`set xtrtol=7`: with XSPICE devices it would be cut to 1); one transient for the preset search, pre-roll, step and 40 cycles; the first guess measured on VCO + div2 so the search starts in its band, the first reading at 60 ns, a low or reversed secant checked on the VCO deck; the trim set from the operating point; `.ci/run` prints the CPU time in all and by bench | covered (loop bench, commit 5cf3d80, six benches at once on 8 cores: 31.5 / 30.4 / 33.4 CPU-minutes at tt / ss / ff, 2-3 preset readings) |
