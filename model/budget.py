@@ -173,9 +173,9 @@ def main():
     print(f"lf_r1_fast_kohm = {filt_fast['r1'] * 1e-3:.4g}")
     for code in codes:
         print(f"icp_c{code}_ua = {icp_by_code[code] * 1e6:.3f}")
+    table = [trimtable.logic_trim(b) for b in range(16)]
     print("# the logic's trim table (rtl/regs.sv TRIM_RESET), band: code (Icp here) = "
-          + ", ".join(f"{b}: {trimtable.logic_trim(b)} ({icp_by_code[trimtable.logic_trim(b)] * 1e6:.1f} uA)"
-                      for b in range(16)))
+          + ", ".join(f"{b}: {code} ({icp_by_code[code] * 1e6:.1f} uA)" for b, code in enumerate(table)))
 
     lin = ms.cp_linearity(c)
     points = loop_points(c, filt, lin)

@@ -355,24 +355,10 @@ def pump_curve(bench, code, vout):
 def pump_offset(bench, curve):
     """The pump's static offset d0 (s, fb late positive): where its charge, averaged over the modulator's
     phase (T_LO sum(y - F/2^20) about its long-run mean, LONG_RUN cycles of the twin), is zero; the
-    locked loop holds fdiv that late on average. Beyond the curve's ends the charge runs on at the
-    curve's end-to-end slope."""
-    x, q = curve
-    icp = (q[-1] - q[0]) / (x[-1] - x[0])
-    rest = q - icp * x
+    locked loop holds fdiv that late on average: measure.effective_pump's zero, as the budget takes it."""
     phase = modulator_phase(bench, twin_moduli(bench, 1, LONG_RUN))[:LONG_RUN]
     dt = (phase - phase.mean()) * T_REF / bench.n_mean
-
-    def mean_q(d):
-        return float(np.mean(icp * (d + dt) + np.interp(d + dt, x, rest)))
-
-    lo, hi = -1e-9, 1e-9
-    if not mean_q(lo) < 0 < mean_q(hi):
-        raise SimulationError("the pump's charge curve does not cross zero within +-1 ns")
-    for _ in range(40):                      # bisection to ~2 fs
-        mid = 0.5 * (lo + hi)
-        lo, hi = (mid, hi) if mean_q(mid) < 0 else (lo, mid)
-    return 0.5 * (lo + hi)
+    return measure.effective_pump(curve[0], curve[1], dt)[1]
 
 
 # ---------------------------------------------------------------- the preset search

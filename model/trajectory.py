@@ -158,13 +158,16 @@ def simulate(p, moduli, t_first, t_fdiv0, t_start, cycles, t_ref=None, curve=Non
     up = dn = False                            # the PFD's flops, both reset at the release
     t_set = None                               # the edge that set the flop that is on
 
+    if curve is not None:
+        x_curve = np.asarray(curve[0], dtype=float)
+        rest_curve = np.asarray(curve[1], dtype=float) - p.icp * x_curve
+
     def rest_of_charge(d):
         """The measured charge for offset d less the Icp d delivered between the edges, as a step of v2
         (beyond the curve's ends the rest is held at its end value)."""
         if curve is None:
             return 0.0
-        x = np.asarray(curve[0], dtype=float)
-        return float(np.interp(d, x, np.asarray(curve[1], dtype=float) - p.icp * x)) / p.c2
+        return float(np.interp(d, x_curve, rest_curve)) / p.c2
     i_pump = 0.0
     si = 0
     t_end = t_ref[cycles - 1] + 0.5 / 75e6     # half a cycle past the last judged reference edge
