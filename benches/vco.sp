@@ -4,7 +4,7 @@ MEELO vco block bench: one band (8) at vtune = vmid, tank frequency, swing, supp
 * VCO alone.
 * Figures: f_vco_ghz and f_lo_ghz (rising zero crossings over 16 VCO periods from 3 ns), amp_mv (peak
 * of one tank node about its mean), vcm_v (its mean), idd_ma and power_mw (VCO supply, mean), all over
-* those 16 periods; vb_v (the varactor's gate reference) and ivt_op_na (the mean current that vtune's
+* those 16 periods; vba_v and vbb_v (the varactor slices' gate references) and ivt_op_na (the mean current that vtune's
 * source delivers into the running VCO: gate oxide, channel junctions, park switches; it adds to the
 * pump's leakage in lock), both over 144 whole periods from 20 ns, after the varactor gates' ~3 ns
 * bias RC has settled. The varactor's channel carries ~0.7 mA at 2 f_VCO, so the mean is a small
@@ -12,7 +12,7 @@ MEELO vco block bench: one band (8) at vtune = vmid, tank frequency, swing, supp
 * differ by ~25 nA (tt), which is this figure's resolution; off_ua (VCO
 * supply current with en low and the bias off, as in standby; operating point), park_dv_mv and
 * park_ivt_na (standby with park high: largest |node - vtune| over the tank nodes, the varactor gates
-* and vb, and the current that vtune's source delivers; operating point), and the steady state for the
+* and their references, and the current that vtune's source delivers; operating point), and the steady state for the
 * loop bench's preset at the first rising differential zero crossing after 6 ns: ic_tp_v, ic_tn_v
 * (tank nodes) and ic_il_ma (coil current, from tp to tn).
 .include benches/tmax.inc
@@ -68,7 +68,8 @@ meas tran vmx max v(tp) from=$&w1 to=$&w2 > /dev/null
 meas tran vmn min v(tp) from=$&w1 to=$&w2 > /dev/null
 meas tran vav avg v(tp) from=$&w1 to=$&w2 > /dev/null
 meas tran iav avg i(vdd) from=$&w1 to=$&w2 > /dev/null
-meas tran vbav avg v(xvco.vb) from=$&za to=$&zb > /dev/null
+meas tran vbav avg v(xvco.vba) from=$&za to=$&zb > /dev/null
+meas tran vbbav avg v(xvco.vbb) from=$&za to=$&zb > /dev/null
 meas tran itav avg i(vt) from=$&za to=$&zb > /dev/null
 meas tran z when vd=0 rise=1 td=6n > /dev/null
 if (w1 > 0) & (w2 > w1)
@@ -89,7 +90,8 @@ echo "amp_mv = $&amp"
 echo "vcm_v = $&vav"
 echo "idd_ma = $&idd"
 echo "power_mw = $&pw"
-echo "vb_v = $&vbav"
+echo "vba_v = $&vbav"
+echo "vbb_v = $&vbbav"
 echo "ivt_op_na = $&ivt"
 if z > 0
   meas tran icp find v(tp) at=$&z > /dev/null
@@ -108,12 +110,15 @@ echo "off_ua = $&ioff"
 alterparam park_on = 1
 reset
 op
-let dv = vector(5)
+let dv = vector(8)
 let dv[0] = abs(v(tp) - v(vtune))
 let dv[1] = abs(v(tn) - v(vtune))
-let dv[2] = abs(v(xvco.gp) - v(vtune))
-let dv[3] = abs(v(xvco.gn) - v(vtune))
-let dv[4] = abs(v(xvco.vb) - v(vtune))
+let dv[2] = abs(v(xvco.gap) - v(vtune))
+let dv[3] = abs(v(xvco.gan) - v(vtune))
+let dv[4] = abs(v(xvco.gbp) - v(vtune))
+let dv[5] = abs(v(xvco.gbn) - v(vtune))
+let dv[6] = abs(v(xvco.vba) - v(vtune))
+let dv[7] = abs(v(xvco.vbb) - v(vtune))
 let dvm = vecmax(dv)*1e3
 let ivt = -i(vt)*1e9
 echo "park_dv_mv = $&dvm"

@@ -5,21 +5,22 @@
 *   capacitance and a LOWER frequency (code 0 highest band, code 15 lowest); LSB step ~21-27 MHz at the
 *   VCO (the step grows as f^3 toward code 0).
 * Tuning: vtune up -> varactor gate-to-channel voltage (vb - vtune) down -> less inversion -> less C ->
-*   frequency up (K_VCO > 0). The varactor's gate sits at vb = 0.92 vdd through 10 kohm, its channel
-*   on vtune, so its C-V transition lies at vtune ~ vb - Vt ~ 0.57 V, in the middle of the 0.35-0.80 V
-*   window, whatever the tank's common mode; the tank's ~0.5 V peak, coupled onto the gate, spreads
-*   the transition over the whole window, so the local slope varies about +-12 % across it.
+*   frequency up (K_VCO > 0). The varactor is two slices, each AC-coupled, with gates at vba = 0.87 vdd
+*   and vbb = 0.97 vdd through 10 kohm and channels on vtune, so their C-V transitions lie at vtune
+*   ~ vb - Vt ~ 0.51 and ~0.63 V, either side of the 0.35-0.80 V window's middle, whatever the tank's
+*   common mode; the tank's ~0.5 V peak, coupled onto the gates, spreads each transition, and their
+*   sum keeps the local slope within about +-12 % across the window (R-1).
 * Tank capacitance a side (tt, band 8, vtune 0.575 V, ~885 fF with the 4 nH coil): fixed MIM 436 fF,
-*   bank 86 fF (0-162 fF over codes 0-15, ~10.8 fF a step), varactor branch 26 fF (+-9 fF over the
-*   window), div2's AC-coupled clock input 40 fF, and ~297 fF of the rest (cross-coupled pairs, coil
+*   bank 86 fF (0-162 fF over codes 0-15, ~10.8 fF a step), varactor branches ~26 fF (+-9 fF over
+*   the window), div2's AC-coupled clock input 40 fF, and ~297 fF of the rest (cross-coupled pairs, coil
 *   ends, the bank's off switches, park switches), from the frequency with each part taken out; one
 *   LSB step is ~11 fF, so the bands can be re-centred by the fixed MIM (~7 fF a side per 0.1 um of its
 *   side).
 * en low: the tail switch and the vb divider's foot open, so no current flows.
-* park high (standby, with en low): the PMOS header and the vb divider's head open, and three small
-*   switches tie both tank nodes and vb to vtune, so the varactor's gate (through its bias resistors)
+* park high (standby, with en low): the PMOS header and the vb divider's head open, and four small
+*   switches tie both tank nodes, vba and vbb to vtune, so the varactor's gate (through its bias resistors)
 *   and its channel sit at the same voltage (oxide at ~0 V, DR-5); park low in operation.
-* Devices: 31 MOS (sg13_lv) + 12 cap_cmim + 4 rppd.
+* Devices: 34 MOS (sg13_lv) + 15 cap_cmim + 7 rppd.
 .subckt vco outp outn vtune band0 band1 band2 band3 park ib en vdd vss
 * ---- tail: mirrors the 40 uA of ib ----
 * diode: takes ib (40 uA) at Vgs ~0.5 V; L 0.5 um, as the tail, for mirror accuracy and low flicker
@@ -48,42 +49,56 @@ XH   ptop park vdd  vdd sg13_lv_pmos w=200u l=0.13u ng=40
 * sides >= 0.27 V); 1 um adds ~1 fF a side
 XK1  outp park vtune vss sg13_lv_nmos w=1u   l=0.13u ng=1
 XK2  outn park vtune vss sg13_lv_nmos w=1u   l=0.13u ng=1
-* ---- varactor: AC-coupled; gate (gp, gn) biased from vb, channel (source/drain) on vtune, bulk vss ----
-* coupling MIM: 13 um square, ~256 fF, ~5 x the varactor's largest C, so ~85 % of the tank's swing
-* reaches the gate and the series MIM keeps ~75 % of the varactor's C change
-XCCP outp gp   cap_cmim w=13u l=13u
-XCCN outn gn   cap_cmim w=13u l=13u
-* varactor: 4.4 um x 0.5 um (2.2 um2, ~35 fF at full inversion a side): its swept C change over the
-*   window (~18 fF a side through the coupling MIM) is ~1.35 LSB steps with the off switch nodes held
-*   at vdd (overlap 35 % at tt, 34 % at ss with cap wcs, 51 % at ff; tuning bench), over the 30 % that
-*   DR-3 asks at every corner; the local K is then ~64-105 MHz/V at the VCO over all bands and corners
-*   (60-120 budget); L 0.5 um keeps the overlap
-*   capacitance (a fixed C) small against the channel's
-XV1  vtune gp  vtune vss sg13_lv_nmos w=4.4u l=0.5u ng=8 rfmode=1
-XV2  vtune gn  vtune vss sg13_lv_nmos w=4.4u l=0.5u ng=8 rfmode=1
+* ---- varactor: AC-coupled; gates (gap, gan; gbp, gbn) biased from vba, vbb; channel (source/drain) on
+*      vtune; bulk vss ----
+* Two slices at staggered gate biases (4:1 in size): each slice's C-V transition lies at vtune ~ vb - Vt,
+*   slice A's at ~0.51 V, slice B's at ~0.63 V (tt), so their sum lifts the local slope at the window's
+*   low end, where one slice's inversion side falls steeply: over 0.35-0.80 V the local K spans
+*   1.25 / 1.32 / 1.30:1 (tt / ss / ff, band 10) against 1.32 / 1.28 / 1.44:1 with one slice at 0.92 vdd
+* coupling MIM: ~5 x each slice's largest C, so ~85 % of the tank's swing reaches its gate and the series
+*   MIM keeps ~75 % of its C change; A 11 um square (~185 fF), B 5.5 um square (~46 fF)
+XCAP outp gap  cap_cmim w=11u   l=11u
+XCAN outn gan  cap_cmim w=11u   l=11u
+XCBP outp gbp  cap_cmim w=5.5u  l=5.5u
+XCBN outn gbn  cap_cmim w=5.5u  l=5.5u
+* varactors: 3.9 um x 0.5 um in all a side (~31 fF at full inversion), split 3.1 um (A) and 0.8 um
+*   (B): the swept C change over the window (~18 fF a side through the coupling MIM) is ~1.35
+*   LSB steps with the off switch nodes held at vdd, over the 30 % overlap that DR-3 asks at every
+*   corner; the local K ~64-105 MHz/V at the VCO over all bands and corners (60-120 budget); L 0.5 um
+*   keeps the overlap capacitance (a fixed C) small against the channel's
+XVA1 vtune gap vtune vss sg13_lv_nmos w=3.1u l=0.5u ng=8 rfmode=1
+XVA2 vtune gan vtune vss sg13_lv_nmos w=3.1u l=0.5u ng=8 rfmode=1
+XVB1 vtune gbp vtune vss sg13_lv_nmos w=0.8u l=0.5u ng=2 rfmode=1
+XVB2 vtune gbn vtune vss sg13_lv_nmos w=0.8u l=0.5u ng=2 rfmode=1
 * gate bias resistors: rppd 0.5 x 20 um, ~10 kohm: far above the ~0.5 kohm of the coupling MIM and
 *   varactor at 3.8 GHz (they take ~5 % of the tank's Q), low enough that their noise on the gates
 *   stays ~-130 dBc/Hz at 1.728 MHz (VCO, estimate through K_VCO) and that the gates' bias, shifted by
 *   the start of oscillation, settles in ~3 ns (20 kohm: ~6 ns, beyond the tuning bench's skip)
-XRP  gp   vb   vss  rppd w=0.5u l=20u
-XRN  gn   vb   vss  rppd w=0.5u l=20u
-* vb: 0.92 x vdd from a ratio of like rppd (head 0.5 x 5 um ~2.8 kohm, foot 0.5 x 72 um ~37 kohm;
-*   ~28 uA), Thevenin ~3 kohm, whose noise through K_VCO stays ~-131 dBc/Hz at 1.728 MHz (VCO,
-*   estimate); the ratio holds over process and temperature, and the varactor's Vt shifts (ss +, hot -;
-*   ff -, cold +) largely cancel, so the transition stays inside the window at every corner
-XRBT vbt  vb   vss  rppd w=0.5u l=5u
-XRBB vb   vbf  vss  rppd w=0.5u l=72u
-* divider head and foot: opened by park and by en, so standby draws nothing; the head 4 um (~0.3 kohm,
-*   a tenth of the head resistor; at L 0.5 um its ~5 kohm pulled vb down to 0.82 vdd), the foot 2 um
-*   (~0.3 kohm, 1 % of the foot); the head's off leakage reaches vtune through the vb park switch
-*   (~0.1 nA at ss, against the tank header's ~4.6 nA)
+XRAP gap  vba  vss  rppd w=0.5u l=20u
+XRAN gan  vba  vss  rppd w=0.5u l=20u
+XRBP gbp  vbb  vss  rppd w=0.5u l=20u
+XRBN gbn  vbb  vss  rppd w=0.5u l=20u
+* vba ~0.87 x vdd and vbb ~0.97 x vdd from one string of like rppd (head 0.5 x 1.4 um, middle 0.5 x
+*   7.3 um, foot 0.5 x 67 um; ~28 uA), Thevenin ~3 kohm at vba, whose noise through K_VCO stays ~-131
+*   dBc/Hz at 1.728 MHz (VCO, estimate); the ratios hold over process and temperature, and the
+*   varactor's Vt shifts (ss +, hot -; ff -, cold +) largely cancel, so both transitions stay inside
+*   the window at every corner
+XRBT vbt  vbb  vss  rppd w=0.5u l=1.4u
+XRBM vbb  vba  vss  rppd w=0.5u l=7.3u
+XRBB vba  vbf  vss  rppd w=0.5u l=67u
+* divider head and foot: opened by park and by en, so standby draws nothing; the head 4 um (~0.3 kohm),
+*   the foot 2 um (~0.3 kohm, 1 % of the foot); the head's off leakage reaches vtune through the vb
+*   park switches (~0.1 nA at ss, against the tank header's ~4.6 nA)
 XBT  vbt  park vdd  vdd sg13_lv_pmos w=4u   l=0.13u ng=1
 XBF  vbf  en   vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
-* vb park switch: ties vb, and through the bias resistors the varactor gates, to vtune in standby
-XKB  vb   park vtune vss sg13_lv_nmos w=1u   l=0.13u ng=1
-* vb decoupling: 20 um square, ~0.6 pF, ~35 ohm at 2 f_VCO for the gates' common-mode current; tau
-*   ~2.3 ns against the 0.5 us wake
-XCB  vb   vss  cap_cmim w=20u l=20u
+* vb park switches: tie vba and vbb, and through the bias resistors the varactor gates, to vtune in
+*   standby
+XKBA vba  park vtune vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XKBB vbb  park vtune vss sg13_lv_nmos w=1u   l=0.13u ng=1
+* vb decoupling: ~35 ohm at 2 f_VCO for the gates' common-mode current, each tap in proportion to its
+*   slice (A 18 um square ~0.5 pF, B 9 um square ~0.12 pF); tau ~2 ns against the 0.5 us wake
+XCBA vba  vss  cap_cmim w=18u l=18u
+XCBB vbb  vss  cap_cmim w=9u  l=9u
 * ---- fixed MIM across the tank: 12 um square, ~218 fF differential (~0.44 pF a side) ----
 * centres the bands with the 4 nH coil: LO 1.80-2.00 GHz at tt, so that 1.87-1.94 GHz holds at ss and
 * ff with ~1.8 % left at each end for div2's redesigned load; MIM share of the tank ~58 % with the bank
