@@ -108,8 +108,8 @@ xp5 tp pbt vdd vdd sg13_lv_pmos w=4u l=1u m=32
 * 0.324 / 0.763 V at ss). xtm's gate g sits at its Vgs in weak inversion (~0.25 V at ~6 uA): at this
 * density ss's higher Vt and 85 C's lower, and ff's lower Vt and -40 C's higher, nearly cancel, and
 * the rppd string v80 - v35 - g - vss multiplies it: v80 = Vgs (1 + (Ra + Rb)/R2), v35 = Vgs (1 +
-* Rb/R2). Bench cp, trip points (comparator offsets in them): vt_lo 0.347 / 0.352 / 0.357 V, vt_hi
-* 0.790 / 0.802 / 0.812 V (tt / ss / ff) ----
+* Rb/R2). Bench cp, trip points (comparator offsets in them): vt_lo 0.347 / 0.346 / 0.352 V, vt_hi
+* 0.794 / 0.794 / 0.804 V (tt / ss / ff; ib from the bias block's Vgs/R reference) ----
 * copy: NMOS 7 units of ib's 8 (2u/2u, as the bank), ~9 uA; PMOS diode and source 16u/1u (Vov ~0.13
 * V: Vsd >= 0.34 V left at v80 = 0.80 V, vdd 1.14 V)
 xtn tpd ib vss vss sg13_lv_nmos w=2u l=2u m=7
@@ -121,9 +121,9 @@ xtps v80 tpd vdd vdd sg13_lv_pmos w=16u l=1u
 xth vdd hold v80 vss sg13_lv_nmos w=0.5u l=0.13u
 * the multiplier: 6u/1u (W/L 6 at ~6 uA: the density where its Vgs holds over the corners)
 xtm v80 g vss vss sg13_lv_nmos w=6u l=1u
-* string, rppd w = 0.5u, meanders of 8 legs (~4.2 kohm a um of leg): Ra 97.1k, Rb 16.1k, R2 60.0k
+* string, rppd w = 0.5u, meanders of 8 legs (~4.2 kohm a um of leg): Ra 98.3k, Rb 16.1k, R2 60.0k
 * (~3 uA); the ratios set the thresholds, centred over the corners
-xra v80 v35 vss rppd w=0.5u l=22.96u b=7
+xra v80 v35 vss rppd w=0.5u l=23.25u b=7
 xrb v35 g vss rppd w=0.5u l=3.82u b=7
 xr2 g vss vss rppd w=0.5u l=14.19u b=7
 * ---- vt_hi: 5T comparator (tail 1 unit, ~1.4 uA); ho is high while out < 0.80 V; ho's low level is
