@@ -1,8 +1,8 @@
 * MEELO cp: current-steering charge pump with a held dummy branch.
 * Icp ~ 10 uA + code x 2 uA (code = 8 trim3 + 4 trim2 + 2 trim1 + trim0), x4 with fast. Bench cp,
-* codes 0 / 5 / 15 at out = 0.575 V: 10.8 / 20.5 / 39.8 uA (tt), 10.2 / 19.2 / 37.3 (ss),
-* 13.3 / 25.1 / 48.6 (ff, the bias block's ib 18 % up): the first-cut filter's 21 uA is reachable at
-* every corner.
+* codes 0 / 5 / 15 at out = 0.575 V (up): 10.8 / 20.5 / 39.8 uA (tt), 9.7 / 18.3 / 35.5 (ss),
+* 12.5 / 23.6 / 45.7 (ff; ib from the bias block's Vgs/R reference, which holds Icp x R1 rather than
+* Icp): the design point (~21 uA) is reachable at every corner.
 * Reference: ib (10 uA from the bias block) into a diode of 8 NMOS units (1.25 uA a unit); the bank
 * mirrors a base of 7 units and 1.3, 2.6, 5.2, 10.4 units on trim0..3 into a PMOS diode of 4 units
 * (1 unit with fast). The bank's drains sit at ~0.7 V against the diode's ~0.45 V, and the lv NMOS's
