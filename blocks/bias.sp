@@ -7,10 +7,11 @@
 * R1/R_ref holds over process and temperature (like rppd), so Icp x R1 follows Vgs. At xcn1's density
 * Vgs rises at slow-hot (ss, 85 C) and falls at fast-cold (ff, -40 C) by about what the pump's own
 * mirror gain loses and gains there (-4 % ss, +4 % ff), and it hardly depends on vdd. Bench bias:
-* ib_cp x R1 +2.9 % (ss), -1.7 % (ff) over tt (the constant-gm copy gave +8.8 % and +5.4 %); vdd
-* 1.14 / 1.26 V at tt -0.5 / +0.5 %. It holds the corners as the specification pairs them (slow with
-* hot, fast with cold), not temperature or process apart: at tt -40 / 85 C +9.7 / -9.6 %, slow at
-* -40 C +21 %, fast at 85 C -2 %.
+* ib_cp x R1 +5.7 % (ss), -4.7 % (ff) over tt, so Icp x R1 at code 7 is +1.4 / +0.1 % (cp bench; the
+* constant-gm copy gave +4.3 / +9.1 %); vdd 1.14 / 1.26 V at tt -0.5 / +0.5 %. It holds the corners as
+* the specification pairs them (slow with hot, fast with cold), not temperature or process apart:
+* ib_cp x R1 at tt -40 / 85 C +5.7 / -5.7 %, slow at -40 / 27 C +16 / +11 %, fast at 27 / 85 C
+* -10 / -4.7 %.
 * en low: xpu and xcpu hold pb and pr at vdd (every PMOS off), the start-up branches, R_ref's foot and
 * the vmid divider are open: no static current; ib_* source nothing; vmid floats up to vdd through xrt.
 .subckt bias en ib_cp ib_vco ib_cml0 ib_cml1 ib_cml2 ib_cml3 ib_cml4 vmid vdd vss
@@ -39,16 +40,17 @@ xoc3 ib_cml3 pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xoc4 ib_cml4 pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 * -- Vgs/R reference for ib_cp: xcn1's Vgs stands across R_ref (xcn2 follows it to g), so the loop
 * sets I = Vgs(xcn1) / R_ref, 5 uA a branch at tt.
-* xcn1: W/L 2.4 at 5 uA (Vgs ~0.33 V, moderate inversion): the density where ss's higher Vt and 85 C's
-* lower nearly cancel less the pump's gain loss (and ff's, with -40 C, its gain rise); L = 1 um for
-* low DIBL (a moves 0.6-0.64 V over the corners)
-xcn1 a g vss vss sg13_lv_nmos w=2.4u l=1u
+* xcn1: W/L 1.2 at 5 uA (Vgs ~0.40 V, moderate to strong inversion): the density where the mobility's
+* fall with heat outweighs the Vt's, so Vgs rises at slow-hot (ss, 85 C) and falls at fast-cold (ff,
+* -40 C) by about what the pump's own mirror gain loses there (-4 %) and gains (+4 %): ib_cp x R1
+* +5.5 / -5.5 % at ss / ff, Icp x R1 at code 7 within +-1.5 % of tt; L = 1 um for low DIBL
+xcn1 a g vss vss sg13_lv_nmos w=1.2u l=1u
 * xcn2: a follower in weak inversion (W/L 8, Vgs ~0.3 V), so a = Vgs1 + Vgs2 leaves xcp2 >= 0.5 V at
 * 1.14 V, and its drain pr (vdd - Vsg) stays >= 0.2 V above g at ss
 xcn2 pr a g vss sg13_lv_nmos w=8u l=1u
-* R_ref: rppd w = 1 um like the filter's R1 (their ratio holds at every corner), 6 legs of 43.3 um
-* (b = 5), ~67 kOhm: 5 uA at tt
-xcr g rf vss rppd w=1u l=43.3u b=5
+* R_ref: rppd w = 1 um like the filter's R1 (their ratio holds at every corner), 6 legs of 50.6 um
+* (b = 5), ~78 kOhm: 5 uA at tt
+xcr g rf vss rppd w=1u l=50.6u b=5
 * R_ref's foot: opens with en low (the follower would otherwise run from a floating a); 4u/0.13u is
 * ~0.2 kOhm, 0.3 % of R_ref
 xcs rf en vss vss sg13_lv_nmos w=4u l=0.13u
@@ -56,8 +58,9 @@ xcs rf en vss vss sg13_lv_nmos w=4u l=0.13u
 xcp1 pr pr vdd vdd sg13_lv_pmos w=4u l=1u
 xcp2 a pr vdd vdd sg13_lv_pmos w=4u l=1u
 * start-up: with no current pr sits at vdd and a low, so xcsu (diode pr -> a) conducts and kicks
-* the loop; running, pr - a < 0.16 V (ff) and xcsu is off (long L keeps its leakage low)
-xcsu pr pr sc vss sg13_lv_nmos w=0.5u l=2u
+* the loop; running, pr sits below a and xcsu is off (long L keeps its leakage low); 1 um wide, so
+* that the wake stays ~30 ns at ff with R_ref 10 % either side (0.5 um: 0.95 us at +10 %)
+xcsu pr pr sc vss sg13_lv_nmos w=1u l=2u
 xcsw sc en a vss sg13_lv_nmos w=0.5u l=0.5u
 * en low pulls pr to vdd: the reference and ib_cp off
 xcpu pr en vdd vdd sg13_lv_pmos w=0.5u l=0.13u

@@ -1,7 +1,7 @@
 * MEELO cp: current-steering charge pump with a held dummy branch.
 * Icp ~ 10 uA + code x 2 uA (code = 8 trim3 + 4 trim2 + 2 trim1 + trim0), x4 with fast. Bench cp,
-* codes 0 / 5 / 15 at out = 0.575 V (up): 10.8 / 20.5 / 39.8 uA (tt), 9.7 / 18.3 / 35.5 (ss),
-* 12.5 / 23.6 / 45.7 (ff; ib from the bias block's Vgs/R reference, which holds Icp x R1 rather than
+* codes 0 / 5 / 15 at out = 0.575 V (up): 11.0 / 20.8 / 40.3 uA (tt), 10.0 / 19.0 / 36.8 (ss),
+* 12.3 / 23.3 / 45.1 (ff; ib from the bias block's Vgs/R reference, which holds Icp x R1 rather than
 * Icp): the design point (~21 uA) is reachable at every corner.
 * Reference: ib (10 uA from the bias block) into a diode of 8 NMOS units (1.25 uA a unit); the bank
 * mirrors a base of 7 units and 1.3, 2.6, 5.2, 10.4 units on trim0..3 into a PMOS diode of 4 units
@@ -108,8 +108,8 @@ xp5 tp pbt vdd vdd sg13_lv_pmos w=4u l=1u m=32
 * 0.324 / 0.763 V at ss). xtm's gate g sits at its Vgs in weak inversion (~0.25 V at ~6 uA): at this
 * density ss's higher Vt and 85 C's lower, and ff's lower Vt and -40 C's higher, nearly cancel, and
 * the rppd string v80 - v35 - g - vss multiplies it: v80 = Vgs (1 + (Ra + Rb)/R2), v35 = Vgs (1 +
-* Rb/R2). Bench cp, trip points (comparator offsets in them): vt_lo 0.347 / 0.346 / 0.352 V, vt_hi
-* 0.794 / 0.794 / 0.804 V (tt / ss / ff; ib from the bias block's Vgs/R reference) ----
+* Rb/R2). Bench cp, trip points (comparator offsets in them): vt_lo 0.347 / 0.349 / 0.348 V, vt_hi
+* 0.797 / 0.803 / 0.802 V (tt / ss / ff; ib from the bias block's Vgs/R reference) ----
 * copy: NMOS 7 units of ib's 8 (2u/2u, as the bank), ~9 uA; PMOS diode and source 16u/1u (Vov ~0.13
 * V: Vsd >= 0.34 V left at v80 = 0.80 V, vdd 1.14 V)
 xtn tpd ib vss vss sg13_lv_nmos w=2u l=2u m=7

@@ -54,7 +54,7 @@ XK2  outn park vtune vss sg13_lv_nmos w=1u   l=0.13u ng=1
 * Two slices at staggered gate biases (4:1 in size): each slice's C-V transition lies at vtune ~ vb - Vt,
 *   slice A's at ~0.51 V, slice B's at ~0.63 V (tt), so their sum lifts the local slope at the window's
 *   low end, where one slice's inversion side falls steeply: over 0.35-0.80 V the local K spans
-*   1.25 / 1.32 / 1.30:1 (tt / ss / ff, band 10) against 1.32 / 1.28 / 1.44:1 with one slice at 0.92 vdd
+*   1.26 / 1.31 / 1.31:1 (tt / ss / ff, band 10), where one slice at 0.92 vdd spans 1.32 / 1.28 / 1.44:1
 * coupling MIM: ~5 x each slice's largest C, so ~85 % of the tank's swing reaches its gate and the series
 *   MIM keeps ~75 % of its C change; A 11 um square (~185 fF), B 5.5 um square (~46 fF)
 XCAP outp gap  cap_cmim w=11u   l=11u
@@ -64,7 +64,7 @@ XCBN outn gbn  cap_cmim w=5.5u  l=5.5u
 * varactors: 3.9 um x 0.5 um in all a side (~31 fF at full inversion), split 3.1 um (A) and 0.8 um
 *   (B): the swept C change over the window (~18 fF a side through the coupling MIM) is ~1.35
 *   LSB steps with the off switch nodes held at vdd, over the 30 % overlap that DR-3 asks at every
-*   corner; the local K ~64-105 MHz/V at the VCO over all bands and corners (60-120 budget); L 0.5 um
+*   corner; the local K 64-111 MHz/V at the VCO over all bands, vtunes and corners (60-120 budget); L 0.5 um
 *   keeps the overlap capacitance (a fixed C) small against the channel's
 XVA1 vtune gap vtune vss sg13_lv_nmos w=3.1u l=0.5u ng=8 rfmode=1
 XVA2 vtune gan vtune vss sg13_lv_nmos w=3.1u l=0.5u ng=8 rfmode=1
