@@ -9,7 +9,7 @@
 //               (chan_commit: the sequencer gates the LO and reruns the band search)
 //   0x4..0x7    Icp trim table: 4-bit code of band 4a+i in bits [4i+3:4i] of word 0x4+a;
 //               trim = table[band] (DR-4, R-1: one table for every corner)
-//               reset 0x6666 0x7777 0x7776 0x7777 (bands 0..15: 6 x4, 7 x4, 6, 7 x7): each
+//               reset 0x6666 0x6666 0x7777 0x7777 (bands 0..15: 6 x8, 7 x8): each
 //               band's code puts the loop bandwidth, worst over vtune 0.35 to 0.80 V (five
 //               points) at each corner whose band search uses the band for 1.870-1.940 GHz,
 //               farthest inside 120-180 kHz (tb/trim_table.py on the measured K, C, Icp and
@@ -56,7 +56,7 @@ module regs (
     logic [19:0] frac_n;
     logic [15:0] trim_w [4];
     // the trim table's reset words (tb/trim_table.py, see above)
-    localparam logic [63:0] TRIM_RESET = 64'h7777_7776_7777_6666;   // word 0x7 .. word 0x4
+    localparam logic [63:0] TRIM_RESET = 64'h7777_7777_6666_6666;   // word 0x7 .. word 0x4
     logic        lost_seen;
 
     always_ff @(posedge clk or negedge rst_n) begin
