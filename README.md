@@ -17,76 +17,88 @@ its benches are plain ngspice decks and Python scripts (`benches/`, `model/`, `t
 
 State: issue "Logic, model and every corner". Every analog block works at tt, ss and ff on its
 bench; the whole transistor loop locks at every corner and follows its model; the budget is measured
-from the blocks at each corner; the logic passes its cocotb cases. The bandwidth row misses at tt
-with the logic's one trim code a band. Standby, relock, gating, the I/Q row, the drawn divide-by-two, the logic's flow and
-the datasheet are later issues (`signoff/pending`).
+from the blocks at each corner, and with the logic's one trim code a band the loop bandwidth holds
+120-180 kHz at every corner; the logic passes its cocotb cases. Standby, relock, gating, the I/Q
+row, the drawn divide-by-two, the logic's flow and the datasheet are later issues (`signoff/pending`).
 
 ## Results
 
 Each figure names the run that made it. "X bench, commit C" is `signoff sim signoff/meelo.toml X
---corner c` on commit C; "CI 11a22e1" is `.ci/run` on a clean clone of commit 11a22e1 (empty HOME, 8
-cores), whose tuning and divider benches read blocks that have not changed since. `make test` runs
-every bench a row reads at every corner (`signoff run`).
+--corner c` on commit C (several at once on 8 cores); "CI 11a22e1" is `.ci/run` on a clean clone of
+commit 11a22e1 (empty HOME, 8 cores), whose divider bench reads blocks that have not changed since.
+`make test` runs every bench a row reads at every corner (`signoff run`).
 
 Rows of the specification (limits from `signoff/meelo.limits.toml`):
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| lo_low_end | <= 1.87 GHz | 1.808 | 1.771 | 1.838 | CI 11a22e1, tuning bench |
-| lo_high_end | >= 1.94 GHz | 2.003 | 1.977 | 2.021 | CI 11a22e1, tuning bench |
-| band_overlap | >= 30 % | 35.3 | 34.4 | 51.1 | CI 11a22e1, tuning bench |
+| lo_low_end | <= 1.87 GHz | 1.807 | 1.771 | 1.837 | tuning bench, commit f47f81b |
+| lo_high_end | >= 1.94 GHz | 2.003 | 1.977 | 2.021 | tuning bench, commit f47f81b |
+| band_overlap | >= 30 % | 42.2 | 40.4 | 58.4 | tuning bench, commit f47f81b |
 | divider_speed | >= 1.94 GHz | 2.4 | 2.4 | 2.4 | CI 11a22e1, divider bench (every modulus 16-31 at 1.94 and 2.4 GHz, from div2 on transistors at the contract's least swing) |
-| loop_bandwidth | 120-180 kHz | **115.2 (missed)** | 171.2 | 179.4 | budget bench, commit 5e392d2 (the point nearest an edge of the band, or farthest outside it, of 9; the trim the logic sets, one code a band) |
-| phase_margin | >= 55 deg | 60.8 | 58.7 | 61.6 | budget bench, commit 5e392d2 (least of 9 points) |
-| pn_1m728 | <= -92 dBc/Hz | -123.3 | -123.2 | -123.7 | budget bench, commit 5e392d2 (estimate) |
-| pn_3m456 | <= -111 dBc/Hz | -130.1 | -129.9 | -130.5 | budget bench, commit 5e392d2 (estimate) |
-| pn_5m184 | <= -117 dBc/Hz | -133.8 | -133.6 | -134.2 | budget bench, commit 5e392d2 (estimate) |
-| pn_5m184_transmit (stretch) | <= -128 dBc/Hz | -133.8 | -133.6 | -134.2 | budget bench, commit 5e392d2 (estimate) |
-| jitter | <= 3.5 ps rms | 0.99 | 1.07 | 1.09 | budget bench, commit 5e392d2 (estimate, 10 kHz-10 MHz) |
-| ref_spur | <= -42 dBc (ss) | -163.0 | -163.0 | -162.2 | budget bench, commit 5e392d2 (estimate) |
-| lock_typical | locked = 1 (tt) | **1** | | | loop bench, commit 5cf3d80 |
-| lock | locked = 1 | 1 | 1 | 1 | loop bench, commit 5cf3d80 |
-| vtune_follows_model | <= 20 % | 6.9 | 10.3 | 5.3 | loop bench, commit 5cf3d80 |
-| power | <= 18 mW (tt) | 6.13 | | | loop bench, commit 5cf3d80 (whole transistor synthesizer in lock, LO buffer and mixer-switch gates included; the logic runs as RTL) |
-| logic_failures | 0 | 0 | | | logic bench, commit 8700e9c (24 cocotb cases, must-fail controls among them) |
-| logic_cases | >= 8 | 24 | | | logic bench, commit 8700e9c |
+| loop_bandwidth | 120-180 kHz | 127.0 | 121.2 | 123.4 | budget bench, commit d5f7eb0 (the point nearest an edge of the band, of 9; the trim the logic sets, one code a band; all 9 points: 127.0-166.4, 121.2-167.4, 123.4-170.1) |
+| phase_margin | >= 55 deg | 60.8 | 59.0 | 61.8 | budget bench, commit d5f7eb0 (least of 9 points) |
+| pn_1m728 | <= -92 dBc/Hz | -123.1 | -123.0 | -123.5 | budget bench, commit d5f7eb0 (estimate) |
+| pn_3m456 | <= -111 dBc/Hz | -129.9 | -129.7 | -130.3 | budget bench, commit d5f7eb0 (estimate) |
+| pn_5m184 | <= -117 dBc/Hz | -133.7 | -133.4 | -134.1 | budget bench, commit d5f7eb0 (estimate) |
+| pn_5m184_transmit (stretch) | <= -128 dBc/Hz | -133.7 | -133.4 | -134.1 | budget bench, commit d5f7eb0 (estimate) |
+| jitter | <= 3.5 ps rms | 1.10 | 1.11 | 1.05 | budget bench, commit d5f7eb0 (estimate, 10 kHz-10 MHz) |
+| ref_spur | <= -42 dBc (ss) | -162.7 | -162.7 | -161.8 | budget bench, commit d5f7eb0 (estimate) |
+| lock_typical | locked = 1 (tt) | **1** | | | loop bench, commit d5f7eb0 |
+| lock | locked = 1 | 1 | 1 | 1 | loop bench, commit d5f7eb0 |
+| vtune_follows_model | <= 20 % | 6.9 | 10.2 | 5.3 | loop bench, commit d5f7eb0 |
+| power | <= 18 mW (tt) | 6.16 | | | loop bench, commit d5f7eb0 (whole transistor synthesizer in lock, LO buffer and mixer-switch gates included; the logic runs as RTL) |
+| logic_failures | 0 | 0 | | | logic bench, commit d5f7eb0 (24 cocotb cases, must-fail controls among them) |
+| logic_cases | >= 8 | 24 | | | logic bench, commit d5f7eb0 |
 
 Rows not built yet (relock, standby_power, iq_phase, no_runt, the flow's four rows) stand in
-`signoff/pending` with their reasons, and so does loop_bandwidth.
+`signoff/pending` with their reasons.
 
 The loop locks at every corner: no slip, raw phase error inside +-0.96 ns, P's timing right, and the
-pull-in of the 200 ps step within the trajectory row's 20 % of the model's: 12.75 against 15.77 ps
-(19.2 %) at tt, 16.43 against 16.38 (0.3 %) at ss, 20.13 against 22.91 (12.2 %) at ff. The model now
+pull-in of the 200 ps step within the trajectory row's 20 % of the model's: 13.64 against 16.38 ps
+(16.7 %) at tt, 15.25 against 15.68 (2.7 %) at ss, 20.22 against 22.82 (11.4 %) at ff. The model now
 takes the PFD + pump's measured charge a cycle against the offset, and the step is placed from the
 pump's own static offset (docs/failures.md: the model's pump). At tt the margin is thin and moves with
-the modulator's sequence: the same bench on 8700e9c, whose step fell on another edge, gave 14.3 %.
+the modulator's sequence and the trim: on 5cf3d80 (the one-slice VCO, code 7) the bench gave 19.2 %,
+on 8700e9c, whose step fell on another edge, 14.3 %.
 
-The bandwidth row misses at tt. With the trim the logic can set, one code a band, the loop's gain
-follows the local K across the window: K peaks inside it and falls ~12-16 % toward 0.35 and 0.80 V,
-and with the corners band 10 spans 1.60:1 in gain against the 1.5:1 of 120-180 kHz, so no table holds
-every band (tb/trim_table.py on its measured data). At tt, band 10 at vtune 0.35 V gives 115.2 kHz;
-the lock points give 155-165 kHz. It needs a flatter K or a trim that follows vtune
-(`signoff/pending`).
+The loop bandwidth holds 120-180 kHz at every corner with the trim the logic can set, one code a band
+(rtl/regs.sv), wherever vtune sits in the 0.35-0.80 V window. Two changes made it hold (after two
+tables that could not, docs/failures.md):
+- the varactor is two slices whose gates sit at 0.87 and 0.97 vdd, so their C-V knees stagger about
+  the window's middle and the local K falls less toward its ends: a band spans at most 1.30 / 1.35 /
+  1.36:1 over the window at tt / ss / ff, where one slice spanned 1.40 / 1.35 / 1.47:1;
+- the pump's reference is a Vgs/R current whose R is an rppd of the filter's R1 width, so Icp x R1,
+  which the bandwidth follows, stays within +1.4 / +0.1 % of tt at ss / ff (the constant-gm copy gave
+  +4.3 / +9.1 %).
+
+The table (tb/trim_table.py on the trim benches' figures, tb/trim_data.json) then holds every band
+that a corner uses for 1.87-1.94 GHz inside the window, over five vtunes and the corners, by 2.0 kHz at
+the least (band 7 at ss); the budget's nine points give 1.2 kHz at the least (ss, band 7 at 0.80 V).
+The Vgs/R reference holds Icp x R1 at the specification's corners, which pair slow with hot and fast
+with cold; at slow and cold, or fast and warm, it moves by up to +16 / -10 % (bias bench `--at`), which
+no row here judges.
 
 Diagnostics:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| local K over all bands, 0.35-0.80 V (MHz/V at the VCO, tuning bench, CI 11a22e1) | 63.6-99.0 | 64.7-98.8 | 63.9-105.7 |
-| tank swing, least peak a side (mV, tuning bench, CI 11a22e1) | 532 | 461 | 599 |
-| tmax_bias_ppm (TMAX 4.9 ps against 2.45 ps, tuning bench, CI 11a22e1) | -862 | -823 | -856 |
-| loop: band, preset vtune, readings | 8, 0.702 V, 3 | 5, 0.524 V, 2 | 10, 0.605 V, 3 |
-| loop: preset_ppm (pre-roll) | 1.11 | 6.45 | 2.44 |
-| loop: trim code, Icp (DC) | 7, 24.3 uA | 7, 22.9 uA | 7, 29.7 uA |
-| loop: pump's static offset (fdiv late, ps) | -12.2 | -8.9 | -4.3 |
-| loop: local K at the preset (MHz/V at the VCO) | 84.0 | 92.6 | 89.2 |
-| loop: step_ps (from the locked loop's phase) | 200.06 | 199.95 | 200.02 |
-| loop: raw_max_ps | 958.7 | 953.8 | 946.9 |
-| loop: power_mw | 6.133 | 4.826 | 7.902 |
-| loop: cpu_min (the bench's own, 6 benches at once on 8 cores; limit 35, R-7) | 31.5 | 30.4 | 33.4 |
-| budget: bandwidth with the DC Icp, worst point (kHz) | 109.5 | 124.6 | 118.4 |
+| local K over all bands, 0.35-0.80 V (MHz/V at the VCO, tuning bench, commit f47f81b) | 70.5-104.7 | 65.3-104.0 | 70.2-110.7 |
+| tank swing, least peak a side (mV, tuning bench, commit f47f81b) | 527 | 455 | 595 |
+| tmax_bias_ppm (TMAX 4.9 ps against 2.45 ps, tuning bench, commit f47f81b) | -863 | -822 | -864 |
+| loop: band, preset vtune, readings | 8, 0.696 V, 3 | 5, 0.526 V, 2 | 10, 0.608 V, 3 |
+| loop: preset_ppm (pre-roll) | 1.31 | 2.57 | 2.73 |
+| loop: trim code, Icp (DC) | 7, 24.6 uA | 6, 20.8 uA | 7, 27.6 uA |
+| loop: pump's static offset (fdiv late, ps) | -12.3 | -7.6 | -3.8 |
+| loop: local K at the preset (MHz/V at the VCO) | 86.2 | 97.8 | 95.7 |
+| loop: step_ps (from the locked loop's phase) | 200.04 | 199.96 | 200.01 |
+| loop: raw_max_ps | 958.3 | 951.8 | 946.4 |
+| loop: power_mw | 6.160 | 4.834 | 7.905 |
+| loop: cpu_min (the bench's own, 7-9 benches at once on 8 cores; limit 35, R-7) | 30.1 | 29.3 | 31.4 |
+| budget: bandwidth with the DC Icp, lowest point (kHz; the row takes the effective gain) | 120.7 | 115.7 | 119.1 |
+| bias: Icp x R1 at code 7 (mV; cp and bias benches, commit d5f7eb0) | 356.7 | 361.8 | 357.1 |
 | budget: edge jitter fdiv / up / dn (ps rms, estimate) | 1.01 / 0.45 / 0.45 | 1.31 / 0.65 / 0.63 | 0.72 / 0.28 / 0.29 |
-| budget: ngspice CPU (s) | 748 | 749 | 788 |
+| budget: ngspice CPU (s) | 745 | 739 | 770 |
 
 At 1.728, 3.456 and 5.184 MHz the VCO leads the phase noise at every corner (budget bench); the
 filter's resistors lead between ~30 and 300 kHz. The loop's gain in the budget is the pump's
@@ -94,8 +106,9 @@ effective one under the modulator's dither (the slope of its mean charge), ~3-6 
 The divider's and PFD's edge jitter and div2's noise are measured (v_n over slew at each stage's
 switching bias); the reference's noise (-150 dBc/Hz flat, an external crystal) is the budget's one
 stated assumption. `docs/plots/pn_ss.png` shows phase noise by source against the receive mask
-(budget bench, commit 5e392d2), `docs/plots/tuning_*.png` the bands and local slope (CI 11a22e1),
-and `docs/plots/lock_*.png` the 40 cycles against the model (loop bench, commit 5cf3d80).
+(budget bench, commit d5f7eb0), `docs/plots/tuning_*.png` the bands and local slope (tuning bench,
+commit f47f81b),
+and `docs/plots/lock_*.png` the 40 cycles against the model (loop bench, commit d5f7eb0).
 
 ## Commands
 
@@ -130,9 +143,14 @@ its reason, which `make test` prints.
   TMAX, DR-8), `behavioural/` (the stand-ins that closed the loop first).
 - `rtl/`: `mash111`, `sequencer`, `band_search`, `lock_detect`, `ref_loss`, `standby`, `regs` and the
   top `meelo_logic`. `tb/`: the cocotb bench (`test_logic.py`, `run_logic.py`, its analog stand-in
-  `pll_model.py`) and the MASH's co-simulation top.
+  `pll_model.py`, `controls/` the deliberate test bugs of its must-fail cases), the MASH's
+  co-simulation top, the lock counts from the model (`settle_from_model.py`), and the trim table:
+  `trim_measure.py` (the `trim` and `trim_quarters` benches: local K, VCO C and Icp at a corner),
+  `trim_data.json` (their figures, generated, gathered by `trim_table.py collect`) and
+  `trim_table.py` (chooses rtl/regs.sv's TRIM_RESET).
 - `model/`: `loopeq.py` (the loop's equations), `measure.py` (the blocks measured at a corner),
   `budget.py` and `loop.py` (the two benches), `trajectory.py` (the sampled loop), `mash.py` (the
-  MASH's bit-exact twin), `ngshared.py`, `plots.py`. `tests/`: pytest.
+  MASH's bit-exact twin), `trimtable.py` (reads the logic's trim table), `ngshared.py`, `plots.py`.
+  `tests/`: pytest.
 - `signoff/`: the configuration, the locked limits, `pending`. `.ci/`: the CI script and its CPU count.
 - `docs/`: `blocks.md`, `loop.md`, `review.md` (review table), `failures.md`, `plots/`.

@@ -99,6 +99,15 @@ Each entry names the bench and corner where it showed.
   checked to divide within 0.1 %.
 - **vtune's current read -369 nA** (vco bench, tt). Cause: a mean over a part-period of the
   varactor's channel current at 2 f_VCO. Fix: a mean over whole VCO periods (-20 nA at tt).
+- **One varactor slice left the loop gain spread wider than the bandwidth window** (local K scan, band
+  10, 0.30-0.85 V, scratch command bench on model/measure.py vco_step, commit 326578c). Cause: the
+  slice's C-V knee is steep on its inversion side, so K fell from 85.5 to 64.6 MHz/V between vtune
+  0.55 and 0.35 V at tt (1.32:1 over the window; ff 1.44:1 with its plateau at 93). With the corners,
+  one pump code a band spanned 1.60:1 in bandwidth against 120-180 kHz's 1.5:1. Fix: two slices at
+  staggered gate biases, 4:1 in size, at 0.87 and 0.97 vdd (their knees ~0.51 and ~0.63 V at tt),
+  sized from the one slice's measured K curve shifted and summed: 1.26 / 1.31 / 1.31:1 over five
+  vtunes at tt / ss / ff (band 10, tb/trim_data.json on f47f81b); overlap 42.2 / 40.4 / 58.4 % (tuning bench on f47f81b). A 3:7
+  split (scratch, band 6) made ff's peak sharper (77.8-111.2 MHz/V, 1.43:1) and was not taken.
 
 ## Charge pump and PFD (issue "Logic, model and every corner")
 
@@ -134,6 +143,34 @@ Each entry names the bench and corner where it showed.
 - **The cp bench measured hold leakage only at each corner's own temperature**, not at the cp row's
   85 C. Fix: a rerun at 85 C at every corner's process and supply (leak_hold_85c_max_pa); it shows
   42.3 / 21.7 / 128.1 pA (pending cp-hold-leakage).
+
+- **The pump's reference put the loop gain 9 % higher at ff than at tt** (tb/trim_data.json on commit
+  6e19dd6..326578c: Icp x R1 at code 7 351 / 367 / 383 mV at tt / ss / ff). Cause: ib_cp was a copy of
+  the constant-gm core, I ~ 1/(mu Cox R^2), while the filter's zero follows R1 (rppd), so Icp x R1 went
+  as 1/(mu R) and the one trim code a band had to cover both ends; with the two-slice VCO alone
+  tb/trim_table.py still left band 10 1.2 kHz under 120 kHz at tt (figures of commit 7415c85). Fix:
+  ib_cp from a Vgs/R reference
+  with R an rppd of R1's width (blocks/bias.sp). It holds the specification's corners (slow with hot,
+  fast with cold); temperature or process apart move it (bias bench `--at`, below).
+- **The first Vgs/R sizing left ff's loop gain 2.6 % high** (xcn1 W/L 2.4: Icp x R1 351 / 349 / 360 mV,
+  bias and cp benches, commit 58437fd). With the two-slice VCO, band 6 at ff read 179.72 kHz at one
+  budget point (budget bench on f47f81b) and 180.8 kHz over five vtunes in tb/trim_table.py (bands 6
+  and 7 out by 0.8 and 0.1 kHz). Cause: at W/L 2.4 xcn1's Vgs follows temperature and Vt about
+  equally, so it took back only part of the pump's own gain at ff. Fix: W/L 1.2 (Vgs ~0.40 V), where
+  Vgs rises with heat: ib_cp x R1 +5.7 / -4.7 % at ss / ff and Icp x R1 at code 7 +1.4 / +0.1 % over
+  tt (bias and cp benches on 8f99f08); every band then fits in the table (worst margin 2.0 kHz).
+  Apart from the corners, ib_cp x R1 moves +5.7 / -5.7 % at tt, -40 / 85 C; +16 % slow at -40 C;
+  -10 % fast at 27 C (W/L 2.4: +-9.7 %, +21 %, -2 %).
+- **The Vgs/R reference woke in 0.41-0.95 us at ff** with R_ref 5-10 % above its value (bias bench,
+  scratch), against ~30 ns at its value: the 0.5 um start-up device hardly conducted from the
+  zero-current state at -40 C. Fix: a 1 um start-up device: ~80 ns at +10 %, 24 ns at the value.
+- **The first Vgs/R cut drew 0.6 / 0.3 / 1.3 uA with en low** (scratch). Cause: with pr pulled to vdd
+  the follower's gate node floated high and xcn2 ran through R_ref. Fix: a switch at R_ref's foot,
+  gated by en.
+- **The pump's thresholds moved with the new ib** (cp bench, ss: vt_hi 0.789 V). Cause: the threshold
+  reference runs on a copy of ib, which fell ~5 % at ss and ~7 % at ff. Fix: Ra lengthened 1.3 %.
+- **The bias bench read its start-up at a fixed 36 uA** that ib_vco never reaches at tt, -40 C.
+  Fix: it reads at 90 % of ib_vco's own settled value.
 
 ## Logic (issue "Logic, model and every corner")
 

@@ -11,7 +11,7 @@ run that was made; "later" names the part of the work that will cover it.
 | DR-1 | Lock windows narrower than the modulator's phase wander | Loop bench (`model/loop.py`): raw window +-2 ns, judged on the phase error less T_LO*sum(y - F/2^20) from the d_cosim stream; `pfd` has its `win` output (+-2 ns); `lock_detect` counts win, and the cocotb case holds lock over 1e4 MASH-dithered cycles at three fractions with no false loss (modulator phase max 1.136 ns; logic bench, commit 7bcf10b). | covered |
 | DR-2 | The loop bench does not start in lock | Loop bench: preset searched in the loop deck itself (open loop, vtune forced, to 10 ppm) from a first guess measured on VCO + div2 at the corner, latches given a side, the pump's bias running through the pre-roll, first reference edge at the predicted fdiv edge + static offset + 200 ps; prints `preset_ppm` and `step_ps`. Presetting every node by `.ic` failed (docs/failures.md). | covered |
 | DR-3 | Band plan gaps, overlap lost at the slow corner | Tuning bench at every corner (`lo_min_ghz`, `lo_max_ghz`, `overlap_pct`, dF/dV at 6 points a band); `band_search` picks the nearest band at <= 1/8 step and never steps below code 0 or above 15 (cocotb nearest-band and band-limit cases, logic bench, commit 7bcf10b). | covered |
-| DR-4 | Loop gain, filter and bandwidth definition inconsistent | `lf` recomputed from the measured local K and Icp; the logic's trim table, one code a band (rtl/regs.sv, chosen by tb/trim_table.py over the window and the corners), taken by the budget and the loop bench (model/trimtable.py); `model/budget.py` evaluates bandwidth (-3 dB of G, with the pump's effective gain under the MASH) and margin at both range ends, the middle, and vtune 0.35 / 0.80 V at every corner. | covered by the budget bench at every corner; the bandwidth misses at tt with one code a band (`signoff/pending`: meelo:spec:loop_bandwidth) |
+| DR-4 | Loop gain, filter and bandwidth definition inconsistent | `lf` recomputed from the measured local K and Icp; the logic's trim table, one code a band (rtl/regs.sv, chosen by tb/trim_table.py over the window and the corners from the trim benches' figures), taken by the budget and the loop bench (model/trimtable.py); `model/budget.py` evaluates bandwidth (-3 dB of G, with the pump's effective gain under the MASH) and margin at both range ends, the middle, and vtune 0.35 / 0.80 V at every corner. | covered (budget bench, commit d5f7eb0: bandwidth 127.0-166.4 / 121.2-167.4 / 123.4-170.1 kHz over the nine points at tt / ss / ff, margin >= 58.9 deg) |
 | DR-5 | Relock cannot close in 12 us as planned | Ports exist: `pfd` `rst`, `mmd` `sync`, `vco` `park`, `cp` `hold`/`fast`, `lf` `fast`; the logic's standby and wake order with its cocotb cases (logic bench, commit 7bcf10b). The relock bench (leakage at 85 C, model) comes with the relock issue. | logic covered; relock later |
 | DR-6 | fdiv domain timed at the wrong period; P's edge unstated | `rtl/mash111.sv` registers y and loads P on fdiv's rising edge with one cycle of latency, copied by `model/mash.py` and `model/trajectory.py`; pytest and a cocotb case compare RTL and twin cycle by cycle; the loop bench checks P's timing in the transistor deck (`p_timing_ok`) and the stream against the twin (`mash_twin_ok`). The 9.5 ns flow constraint comes with the flow. | covered; flow later |
 | DR-7 | LO gating cannot be runt-free as drawn | `lobuf` gates each output on its own falling edge and clamps it low; the gating bench (8 phases, every corner) comes later. | block built; bench later |
@@ -35,10 +35,10 @@ that commit; "CI" is `.ci/run` on a clean clone (README, Results).
 
 | R | Finding | Covered by | Status |
 |---|---|---|---|
-| R-1 | The loop gain can't be held: local K over 10:1, the trim 1.9:1 upward | `vco`: the varactor AC-coupled through cap_cmim, its gate biased from a fixed 0.92 vdd divider; the tuning bench prints dF/dV at 6 points a band (local K 63.6-99.0 MHz/V at tt over all bands, tuning bench, commit 5e88b13). `cp`: Icp ~10-40 uA in 4 b (cp bench, commit 7297ee8). `lf` recomputed from the measured local K and Icp; the logic's trim table, one code a band, chosen over the window and the corners (tb/trim_table.py); the budget evaluates bandwidth and margin with it at the three channel points and at vtune 0.35 and 0.80 V in each band, every corner | partly: K falls ~12-16 % from its peak toward the window's ends, against the +-15 % aimed at over the whole window; with one code a band the bandwidth is 115.2 kHz at tt (band 10, 0.35 V; budget bench, commit 5e392d2), margin >= 58.7 deg everywhere (`signoff/pending`: meelo:spec:loop_bandwidth) |
+| R-1 | The loop gain can't be held: local K over 10:1, the trim 1.9:1 upward | `vco`: the varactor AC-coupled through cap_cmim in two slices (4:1) whose gates sit at 0.87 and 0.97 vdd, so their C-V knees stagger about the window's middle; the tuning bench prints dF/dV at 6 points a band (local K 70.5-104.7 / 65.3-104.0 / 70.2-110.7 MHz/V at tt / ss / ff over all bands, tuning bench, commit f47f81b; over 0.35-0.80 V a band spans at most 1.30 / 1.35 / 1.36:1, tb/trim_data.json). `bias`: the pump's reference ib_cp from a Vgs/R reference whose R is an rppd of the filter's width, so Icp x R1 at code 7 holds within +1.4 / +0.1 % of tt at ss / ff (bias and cp benches, commit 8f99f08; the constant-gm copy gave +4.3 / +9.1 %). `cp`: Icp ~10-40 uA in 4 b. `lf` recomputed from the measured local K and Icp; the logic's trim table, one code a band, chosen over five vtunes and the corners (tb/trim_table.py: every used band inside 120-180 kHz, worst margin 2.0 kHz); the budget evaluates bandwidth and margin with it at the three channel points and at vtune 0.35 and 0.80 V in each band, every corner | covered (budget bench, commit d5f7eb0: 127.0 / 121.2 / 123.4 kHz at the point nearest an edge at tt / ss / ff). The local K spans +-13 to +-15 % over the window, at the +-15 % aimed at; the margin at ss is 1.2 kHz (band 7 at 0.80 V). The Vgs/R reference holds Icp x R1 at the specification's corners (slow with hot, fast with cold), not at slow-cold or fast-hot (+16 % slow at -40 C, -10 % fast at 27 C; bias bench `--at`) |
 | R-2 | At ss the VCO -> div2 -> divider chain gets less signal than its benches assume | VCO tank >= 0.46 V peak a side at ss (tuning bench); `div2` clock pairs AC-coupled, `swing_vpp` >= 0.508 V at ss at the contract's least swing and 0.521 V from the transistor VCO (div2 bench, commit b783d77); `mmd_cml` four latches each with its own tail, OTA CML-to-CMOS: every modulus 16-31 at 2.4 GHz at every corner, driven from div2 on transistors at the contract's least swing (divider bench, commit b783d77); in the loop deck at ss the divider gives its fdiv edges and `p_timing_ok` = 1 | covered for the VCO, div2 and divider; lobuf and the gating bench come with the gating issue (`signoff/pending`: lobuf-ss-swing) |
-| R-3 | The loop bench's verdict passes a loop that is not there | `model/loop.py` judges the pull-in less the measured pre-roll drift, about the twin's long-run mean, against `model/trajectory.py`'s sampled loop (same MASH sequence, start edge, measured Icp, the PFD + pump's measured charge curve, filter and local K) within 20 %, the step placed from the pump's static offset; `vtune_error_pct` printed. pytest on made waveforms: a dead loop (-20 ... +20 ppm), a half-gain loop and a pump with a 60 ps offset judged against a model without its curve give locked = 0 | covered (pytest; loop bench, commit 5cf3d80: locked 1 / 1 / 1, pull-in 19.2 / 0.3 / 12.2 % off, vtune 6.9 / 10.3 / 5.3 % at tt / ss / ff) |
+| R-3 | The loop bench's verdict passes a loop that is not there | `model/loop.py` judges the pull-in less the measured pre-roll drift, about the twin's long-run mean, against `model/trajectory.py`'s sampled loop (same MASH sequence, start edge, measured Icp, the PFD + pump's measured charge curve, filter and local K) within 20 %, the step placed from the pump's static offset; `vtune_error_pct` printed. pytest on made waveforms: a dead loop (-20 ... +20 ppm), a half-gain loop and a pump with a 60 ps offset judged against a model without its curve give locked = 0 | covered (pytest; loop bench, commit d5f7eb0: locked 1 / 1 / 1, pull-in 16.7 / 2.7 / 11.4 % off, vtune 6.9 / 10.2 / 5.3 % at tt / ss / ff) |
 | R-4 | The pump's dummy buffer can neither supply nor follow its current | `cp`: the dummy node on 5.8 pF of cap_cmim, held by two unity-gain followers (NMOS and PMOS input, 80 uA tails, x4 with fast); `benches/cp_linearity.sp`: net charge per cycle against PFD offset -1.2 ... +1.2 ns at 0.35, 0.575, 0.80 V, codes 0 and 15 and fast, every corner (charge error at +-1 ns, code 15: <= 2.9 %; cp_linearity bench, commit 7297ee8); the budget reads its curve | covered; fast at code 15 misses its mismatch (`signoff/pending`: cp-fast-high-code) |
 | R-5 | hold starves the pump's bias, and the loop is judged before it restarts | The loop bench holds the pump's hold low from the operating point on and releases only the PFD's rst and the forcing before the step; the trim is set from the operating point. The logic's wake order: hold released 0.327 us before rst, rst on ref's falling edge (cocotb wake cases, logic bench, commit 7bcf10b) | covered |
 | R-6 | The PFD has no delay in its reset | `pfd`: the reset path is a C-element with a keeper and a delay element on its release, and the outputs are gated by the delayed reset (upb a NAND, dn a NOR), so the overlap does not wait for the flops' reset-to-Q; the pfd bench at every corner sweeps the offset through zero (both signs, 0 and +-10 ps): overlap 209.6 / 275.3 / 163.8 ps (tt / ss / ff, inside 150-300), reset margin >= 418 ps, both outputs low after every reset (<= 12 mV), no dead zone (gain at +-10 ps 94-125 % of the slope) (pfd bench, commit 2054467) | covered |
-| R-7 | The loop bench costs more than CI can carry | TMAX 4.9 ps (trap at 50 steps a cycle of the top band, `benches/tmax.inc`); ngspice's default trtol kept in the loop deck (`set xtrtol=7`: with XSPICE devices it would be cut to 1); one transient for the preset search, pre-roll, step and 40 cycles; the first guess measured on VCO + div2 so the search starts in its band, the first reading at 60 ns, a low or reversed secant checked on the VCO deck; the trim set from the operating point; `.ci/run` prints the CPU time in all and by bench | covered (loop bench, commit 5cf3d80, six benches at once on 8 cores: 31.5 / 30.4 / 33.4 CPU-minutes at tt / ss / ff, 2-3 preset readings) |
+| R-7 | The loop bench costs more than CI can carry | TMAX 4.9 ps (trap at 50 steps a cycle of the top band, `benches/tmax.inc`); ngspice's default trtol kept in the loop deck (`set xtrtol=7`: with XSPICE devices it would be cut to 1); one transient for the preset search, pre-roll, step and 40 cycles; the first guess measured on VCO + div2 so the search starts in its band, the first reading at 60 ns, a low or reversed secant checked on the VCO deck; the trim set from the operating point; `.ci/run` prints the CPU time in all and by bench | covered (loop bench, commit d5f7eb0, 7-9 benches at once on 8 cores: 30.1 / 29.3 / 31.4 CPU-minutes at tt / ss / ff, 2-3 preset readings) |
