@@ -32,9 +32,13 @@ proc vw {layer x y1 y2 {w 0.26}} {
     if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
     rect $layer [expr {$x - $w/2.0}] [expr {$y1 - 0.15}] [expr {$x + $w/2.0}] [expr {$y2 + 0.15}]
 }
-# via1 on a vertical metal1 strip (dir v) or a horizontal bar (dir h); metal2 runs horizontal
+# via1 on a vertical metal1 strip (dir v), a horizontal bar (dir h) or a resistor head (dir r); metal2
+# runs horizontal (a rail or bus gives it the 0.144 um2 least area of Metal2; a resistor head's pad
+# has the 0.09 um2 of Metal1)
 proc v1 {x y {dir v}} {
-    if {$dir eq "v"} {
+    if {$dir eq "r"} {
+        rect metal1 [expr {$x - 0.2}] [expr {$y - 0.145}] [expr {$x + 0.2}] [expr {$y + 0.145}]
+    } elseif {$dir eq "v"} {
         rect metal1 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
     } else {
         rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
@@ -42,17 +46,20 @@ proc v1 {x y {dir v}} {
     rect metal2 [expr {$x - 0.145}] [expr {$y - 0.13}] [expr {$x + 0.145}] [expr {$y + 0.13}]
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
-# via2: metal2 horizontal, metal3 vertical
-proc v2 {x y} {
-    rect metal2 [expr {$x - 0.145}] [expr {$y - 0.13}] [expr {$x + 0.145}] [expr {$y + 0.13}]
+# via2: metal2 horizontal, metal3 vertical; its metal2 pad alone meets the least area (hw 0.3),
+# or, with hw 0.145, it lands on a wire that does
+proc v2 {x y {hw 0.3}} {
+    rect metal2 [expr {$x - $hw}] [expr {$y - 0.13}] [expr {$x + $hw}] [expr {$y + 0.13}]
     rect metal3 [expr {$x - 0.13}] [expr {$y - 0.145}] [expr {$x + 0.13}] [expr {$y + 0.145}]
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 # metal2 up to metal5 at one point (a MIM's bottom plate down to the wiring)
+# (pads 0.42 um square: the 0.144 um2 least area of Metal2 to Metal4)
 proc stack25 {x y} {
     v2 $x $y
-    rect metal3 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-    rect metal4 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    foreach m {metal2 metal3 metal4} {
+        rect $m [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    }
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     rect metal5 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
     rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -106,21 +113,24 @@ proc nmos {name cx cy w l nf e o g sx {rw 0.26}} {
             lappend xs $x
         }
         if {$sxx ne ""} {lappend xs [expr {$cx + $sxx}]}
-        hw metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $yr $rw
+        set xa [tcl::mathfunc::min {*}$xs]
+        set xb [tcl::mathfunc::max {*}$xs]
+        if {$xb - $xa < 0.4} {set xa [expr {($xa + $xb) / 2.0 - 0.2}]; set xb [expr {$xa + 0.4}]}
+        hw metal2 $xa $xb $yr $rw
         if {$sxx ne ""} {stub $net [expr {$cx + $sxx}] $yr}
     }
     # one via on the gate bar (the generator joins the fingers' gates on it)
     set xg [expr {$sxg ne "" ? $cx + $sxg : $cx}]
     if {$nf == 1} {set xg $cx}
     v1 $xg $yg h
-    hw metal2 $xg $xg $yg $rw
+    hw metal2 [expr {$xg - 0.2}] [expr {$xg + 0.2}] $yg $rw
     if {$sxg ne ""} {stub $g [expr {$cx + $sxg}] $yg}
     return [list $ye $yo $yg]
 }
 
 # ---- an rppd leg, w x l, vertical; returns the y of its top and bottom contacts ----
 proc rppd {name cx cy w l {guard 0}} {
-    place rppd $name $cx $cy w $w l $l bar 0 guard $guard
+    place rppd $name $cx $cy w $w l $l bar 0 guard $guard vias 0
     set d [expr {$l / 2.0 + 0.28}]
     return [list [expr {$cy + $d}] [expr {$cy - $d}]]
 }
@@ -182,8 +192,8 @@ nmos xmdn 13.6 19.5 6.5 0.13 2 ib ib qn {0.5 0 -0.5}
 # rppd 1 x 1.7 um with the generator's tap ring; I's pair over the master, Q's over the slave
 foreach {name cx net} {xr1 -3.0 ip  xr2 -6.0 in  xr3 3.0 qp  xr4 6.0 qn} {
     lassign [rppd $name $cx 27.0 1 1.7 1] yt yb
-    v1 $cx $yt h
-    v1 $cx $yb h
+    v1 $cx $yt r
+    v1 $cx $yb r
     stub $net $cx $yb
 }
 hw metal2 -6.0 6.0 $bus(vdd)
@@ -195,8 +205,9 @@ place cap_cmim xccp -8.5 -9.5 w 14 l 14
 place cap_cmim xccn  8.5 -9.5 w 14 l 14
 rect metal5 -1.2 -3.25 -0.15 -2.75
 rect metal5  0.15 -3.25 1.2 -2.75
-stack25 -0.3 -3.0
-stack25  0.3 -3.0
+# (the stacks sit 0.25 um outside the stubs they feed: their pads keep the 0.21 um metal space)
+stack25 -0.55 -3.0
+stack25  0.55 -3.0
 vw metal3 -0.3 -3.0 $bus(gp)
 vw metal3  0.3 -3.0 $bus(gn)
 v2 -0.3 $bus(gp)
@@ -205,7 +216,7 @@ lappend busx(gp) -0.3
 lappend busx(gn) 0.3
 
 # ======================= bias bank =======================
-# rppd legs 0.5 um wide, about 20 um long, side by side under the caps, each chain a serpentine of
+# rppd legs 0.5 um wide, about 20 um long, side by side under the caps at a 1.3 um pitch (EXTBlock space), each chain a serpentine of
 # equal legs: the vb ratio (xrvt 3 legs : xrvb 6 legs) is a ratio of like legs, heads included.
 # Gate resistors next to the axis, where gp and gn come down; the divider outward.
 set ybank -30.5
@@ -216,8 +227,8 @@ proc chain {name xs l} {
     for {set i 0} {$i < $n} {incr i} {
         set x [lindex $xs $i]
         lassign [rppd ${name}_$i $x $::ybank 0.5 $l] yt yb
-        v1 $x $yt h
-        v1 $x $yb h
+        v1 $x $yt r
+        v1 $x $yb r
         lappend tops $x $yt
         lappend bots $x $yb
     }
@@ -232,15 +243,15 @@ proc chain {name xs l} {
     set yl [expr {$n % 2 == 1 ? [lindex $bots 1] : [lindex $tops 1]}]
     return [list [lindex $xs 0] [lindex $tops 1] $xl $yl]
 }
-lassign [chain xrgp {-0.9 -2.1} 19] ga gay gb gby
-lassign [chain xrgn {0.9 2.1} 19] na nay nb nby
-lassign [chain xrvt {-3.3 -4.5 -5.7} 20] ta tay tb tby
-lassign [chain xrvb {3.3 4.5 5.7 6.9 8.1 9.3} 20] ba bay bb bby
+lassign [chain xrgp {-0.9 -2.2} 19] ga gay gb gby
+lassign [chain xrgn {0.9 2.2} 19] na nay nb nby
+lassign [chain xrvt {-3.5 -4.8 -6.1} 20] ta tay tb tby
+lassign [chain xrvb {3.5 4.8 6.1 7.4 8.7 10.0} 20] ba bay bb bby
 # gp, gn: the axis stubs continue down to the gate resistors' first legs
 vw metal3 -0.3 -3.0 $gay
 vw metal3  0.3 -3.0 $nay
-v2 -0.3 $gay
-v2  0.3 $nay
+v2 -0.3 $gay 0.145
+v2  0.3 $nay 0.145
 hw metal2 -0.3 $ga $gay
 hw metal2  0.3 $na $nay
 # vb: the far ends of the gate resistors and the divider's tap, joined on the vb bus above them
@@ -251,7 +262,7 @@ hw metal2 -6.6 $ba $bus(vb)
 # vb holding cap, 10 x 10 um, left of the bank: its top plate (TopMetal1) reaches the vb bus
 # through a TopVia1 stack beside it, its bottom plate (vss) climbs the left edge to the vss bus
 place cap_cmim xcvb -13.0 -30.0 w 10 l 10
-rect metal6 -9.0 -26.0 -5.6 -18.4
+rect metal6 -10.0 -27.0 -5.6 -18.4
 rect metal5 -7.01 -19.81 -6.19 -18.99
 rect via5 -6.91 -19.71 -6.29 -19.09
 stack25 -6.6 -19.4
