@@ -291,6 +291,10 @@ lappend busx(vss) -18.0 17.4
 
 # ======================= buses =======================
 lappend busx(ib) -5.0 5.0
+# I's buses run out to the mirror of the Q dummy's gate stubs: there mmd_cml's clock pair joins I, so
+# I and Q carry the same bus length to the load that each has beside the LO buffer's
+lappend busx(ip) -11.3
+lappend busx(in) -13.1
 foreach net [array names busx] {
     set xs $busx($net)
     hw metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $bus($net)
