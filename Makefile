@@ -6,7 +6,7 @@ PY     := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all loop tuning budget logic test pytest signoff pending plots clean
+.PHONY: all loop tuning budget logic test pytest signoff pending plots layout clean
 
 all: test
 
@@ -52,6 +52,21 @@ test: pytest signoff pending
 # plots for docs/plots from the last `make loop` and `make tuning` runs at CORNER
 plots: $(VENV)/.ready
 	$(PY) model/plots.py --corner $(CORNER)
+
+# the drawn div2: Magic draws build/layout/div2.gds from the kit's device generators (layout/div2.tcl),
+# layout/gds_fix.py adds the rppd EXTBlock that Magic leaves out, then the div2 configuration signs the
+# block off alone: drc (the kit's KLayout deck), lvs, pex and div2_swing on the extracted netlist at tt,
+# ss and ff. PYTHON_EXE: a Python with the klayout module. docs/plots/div2_layout.png: layout/render.py.
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/div2.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/div2.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/div2.gds || { tail -20 build/layout/magic.log; echo "layout: Magic wrote no build/layout/div2.gds"; exit 1; }
+	$(PYTHON_EXE) layout/gds_fix.py build/layout/div2.gds
+	$(PYTHON_EXE) layout/render.py build/layout/div2.gds docs/plots/div2_layout.png
+	signoff run signoff/div2.toml
 
 clean:
 	rm -rf build
