@@ -14,8 +14,8 @@ MEELO div2_swing bench: the drawn div2 alone at the contract's least tank swing,
 *   a run that does not divide (8 output periods within 0.5 % of fin/2, Q crossing as often as I) prints
 *   its swing as 0, a failed figure. The 3.88 GHz run also prints cin_ff, rin_kohm (load on each tank
 *   side at the fundamental), iq_err_deg, cm_i_v and power_mw (div2's supply).
-* A case that must fail: the same deck with amp = 0.15 (below the contract) reads swing_vpp = 0.317 at
-*   ss on the schematic div2 (benches/div2.sp's scratch run); see also the extracted run in the report.
+* A case that must fail: the same deck with amp = 0.15 (below the contract) reads swing_vpp = 0.310 V
+*   at ss on the extracted div2 (a scratch copy run by signoff sim; the row then misses).
 .include tmax.inc
 .include ../blocks/vco.sp
 .include ../blocks/coil.sp

@@ -216,13 +216,13 @@ lappend busx(gp) -0.3
 lappend busx(gn) 0.3
 
 # ======================= bias bank =======================
-# rppd legs 0.5 um wide, about 20 um long, side by side under the caps at a 1.3 um pitch (EXTBlock space), each chain a serpentine of
-# equal legs: the vb ratio (xrvt 3 legs : xrvb 6 legs) is a ratio of like legs, heads included.
-# Gate resistors next to the axis, where gp and gn come down; the divider outward.
+# rppd legs 0.5 um wide, 19-20 um long, side by side under the caps at a 1.3 um pitch (the EXTBlock
+# space), each resistor a serpentine of equal legs: the vb ratio (xrvt 3 legs : xrvb 6 legs) is a
+# ratio of like legs, heads included. Gate resistors next to the axis, where gp and gn come down;
+# the divider outward.
 set ybank -30.5
-# returns {top-of-first-leg end-of-last-leg} as {x y} pairs
+# returns x y of the first leg's top head, then x y of the last leg's free head
 proc chain {name xs l} {
-    set ends {}
     set n [llength $xs]
     for {set i 0} {$i < $n} {incr i} {
         set x [lindex $xs $i]
@@ -254,7 +254,7 @@ v2 -0.3 $gay 0.145
 v2  0.3 $nay 0.145
 hw metal2 -0.3 $ga $gay
 hw metal2  0.3 $na $nay
-# vb: the far ends of the gate resistors and the divider's tap, joined on the vb bus above them
+# vb: the gate resistors' far ends and the divider's tap, joined on the vb bus just above the bank
 foreach {x y} [list $gb $gby $nb $nby $ta $tay $ba $bay] {
     rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $bus(vb)
 }
