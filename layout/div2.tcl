@@ -7,8 +7,9 @@
 #   rows, bottom up: bias bank (rppd legs, vb cap) | clock coupling caps | vss tap and vss/vs buses |
 #   tails (and the enable switch at the centre) | clock pairs | data and cross pairs | loads.
 # Wiring is straight: metal2 runs horizontal (device rails and buses), metal3 vertical (stubs from a
-# rail to its bus); a via only where a stub meets its own net. gp and gn rise as a close pair up the
-# mirror axis (x = -/+0.3) and run as buses over both latches: each latch has one clock device at
+# rail to its bus); a via only where a stub meets its own net. gp and gn rise either side of the
+# mirror axis (x = -/+1.2, 2.4 um apart, each under its own coupling cap's plate) and run as buses
+# 1 um apart over both latches: each latch has one clock device at
 # 3.6 um and one at 6.4 um from the axis, so both clock lines reach both latches alike.
 # The Q dummy (mmd_cml's clock load, which I carries outside) sits beyond the slave's outer edge.
 
@@ -145,8 +146,8 @@ set bus(mt)  14.705 ;# the clock pair's drain rails, extended under the pairs th
 set bus(mh)  14.705
 set bus(st)  14.705
 set bus(sh)  14.705
-set bus(gp)  16.7
-set bus(gn)  17.3
+set bus(gp)  16.5 ;# gp and gn 1 um apart: their coupling loads the tank twice over (differential)
+set bus(gn)  17.5
 set bus(ip)  23.0
 set bus(in)  23.6
 set bus(qp)  24.2
@@ -159,9 +160,9 @@ set bus(vb)  -19.4
 nmos xmtm -5.0 6.3 9 0.26 8 vs tm ib {-0.3 "" ""}
 nmos xmts  5.0 6.3 9 0.26 8 vs ts ib {0.3 "" ""}
 # enable switch on the axis: its source strips go down to the vss tap row, drains to vs
-nmos xmen  0.0 6.3 5 0.13 6 vss vs en {-0.9 0.9 ""}
+nmos xmen  0.0 6.3 5 0.13 6 vss vs en {-0.3 0.3 ""}
 # diode beside the axis, its gate on the ib rail; its drain joins the rail by a stub
-nmos xmb   1.6 10.3 1 0.26 1 vs ib ib {-0.15 0.55 ""} 0.24
+nmos xmb   1.6 10.3 1 0.26 1 vs ib ib {0.1 0.65 ""} 0.24
 
 # ======================= clock pairs =======================
 # one clock device of each latch at 3.6 um from the axis, the other at 6.4 um (mirror pairs)
@@ -203,17 +204,17 @@ hw metal2 -6.0 6.0 $bus(vdd)
 # (Metal5) gp and gn, brought to the axis by a Metal5 tab and down a via stack to the pair of stubs
 place cap_cmim xccp -8.5 -9.5 w 14 l 14
 place cap_cmim xccn  8.5 -9.5 w 14 l 14
-rect metal5 -1.2 -3.25 -0.15 -2.75
-rect metal5  0.15 -3.25 1.2 -2.75
-# (the stacks sit 0.25 um outside the stubs they feed: their pads keep the 0.21 um metal space)
-stack25 -0.55 -3.0
-stack25  0.55 -3.0
-vw metal3 -0.3 -3.0 $bus(gp)
-vw metal3  0.3 -3.0 $bus(gn)
-v2 -0.3 $bus(gp)
-v2  0.3 $bus(gn)
-lappend busx(gp) -0.3
-lappend busx(gn) 0.3
+# (a Metal5 tab from each plate's corner by the axis up to a stack just above the plate)
+rect metal5 -1.45 -2.2 -0.95 -1.25
+rect metal5  0.95 -2.2 1.45 -1.25
+stack25 -1.2 -1.5
+stack25  1.2 -1.5
+vw metal3 -1.2 -1.5 $bus(gp)
+vw metal3  1.2 -1.5 $bus(gn)
+v2 -1.2 $bus(gp)
+v2  1.2 $bus(gn)
+lappend busx(gp) -1.2
+lappend busx(gn) 1.2
 
 # ======================= bias bank =======================
 # rppd legs 0.5 um wide, 19-20 um long, side by side under the caps at a 1.3 um pitch (the EXTBlock
@@ -248,12 +249,12 @@ lassign [chain xrgn {0.9 2.2} 19] na nay nb nby
 lassign [chain xrvt {-3.5 -4.8 -6.1} 20] ta tay tb tby
 lassign [chain xrvb {3.5 4.8 6.1 7.4 8.7 10.0} 20] ba bay bb bby
 # gp, gn: the axis stubs continue down to the gate resistors' first legs
-vw metal3 -0.3 -3.0 $gay
-vw metal3  0.3 -3.0 $nay
-v2 -0.3 $gay 0.145
-v2  0.3 $nay 0.145
-hw metal2 -0.3 $ga $gay
-hw metal2  0.3 $na $nay
+vw metal3 -1.2 -1.5 $gay
+vw metal3  1.2 -1.5 $nay
+v2 -1.2 $gay 0.145
+v2  1.2 $nay 0.145
+hw metal2 -1.2 $ga $gay
+hw metal2  1.2 $na $nay
 # vb: the gate resistors' far ends and the divider's tap, joined on the vb bus just above the bank
 foreach {x y} [list $gb $gby $nb $nby $ta $tay $ba $bay] {
     rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $bus(vb)
