@@ -57,7 +57,9 @@ plots: $(VENV)/.ready
 # layout/gds_fix.py adds the rppd EXTBlock that Magic leaves out, then the div2 configuration signs the
 # block off alone: drc (the kit's KLayout deck), lvs, pex and div2_swing on the extracted netlist at tt,
 # ss and ff. PYTHON_EXE: a Python with the klayout module. docs/plots/div2_layout.png: layout/render.py.
+# SIGNOFF_J: e.g. "-j 2" to hold signoff to two cores (its default is every core).
 PYTHON_EXE ?= python3
+SIGNOFF_J  ?=
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	mkdir -p build/layout
@@ -66,7 +68,7 @@ layout:
 	@test -s build/layout/div2.gds || { tail -20 build/layout/magic.log; echo "layout: Magic wrote no build/layout/div2.gds"; exit 1; }
 	$(PYTHON_EXE) layout/gds_fix.py build/layout/div2.gds
 	$(PYTHON_EXE) layout/render.py build/layout/div2.gds docs/plots/div2_layout.png
-	signoff run signoff/div2.toml
+	signoff run $(SIGNOFF_J) signoff/div2.toml
 
 clean:
 	rm -rf build
