@@ -6,7 +6,7 @@ PY     := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all loop tuning budget logic test pytest signoff pending plots layout clean
+.PHONY: all loop tuning budget logic test pytest signoff pending plots layout layout_plot clean
 
 all: test
 
@@ -47,7 +47,7 @@ pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 # plots for docs/plots from the last `make loop` and `make tuning` runs at CORNER
 plots: $(VENV)/.ready
@@ -56,7 +56,7 @@ plots: $(VENV)/.ready
 # the drawn div2: Magic draws build/layout/div2.gds from the kit's device generators (layout/div2.tcl),
 # layout/gds_fix.py adds the rppd EXTBlock that Magic leaves out, then the div2 configuration signs the
 # block off alone: drc (the kit's KLayout deck), lvs, pex and div2_swing on the extracted netlist at tt,
-# ss and ff. PYTHON_EXE: a Python with the klayout module. docs/plots/div2_layout.png: layout/render.py.
+# ss and ff. PYTHON_EXE: a Python with the klayout module (the machine's; the venv has none).
 # SIGNOFF_J: e.g. "-j 2" to hold signoff to two cores (its default is every core).
 PYTHON_EXE ?= python3
 SIGNOFF_J  ?=
@@ -67,8 +67,11 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/div2.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/div2.gds || { tail -20 build/layout/magic.log; echo "layout: Magic wrote no build/layout/div2.gds"; exit 1; }
 	$(PYTHON_EXE) layout/gds_fix.py build/layout/div2.gds
-	$(PYTHON_EXE) layout/render.py build/layout/div2.gds docs/plots/div2_layout.png
 	signoff run $(SIGNOFF_J) signoff/div2.toml
+
+# docs/plots/div2_layout.png from the last `make layout` (layout/render.py, the klayout module)
+layout_plot:
+	$(PYTHON_EXE) layout/render.py build/layout/div2.gds docs/plots/div2_layout.png
 
 clean:
 	rm -rf build

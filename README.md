@@ -18,8 +18,10 @@ its benches are plain ngspice decks and Python scripts (`benches/`, `model/`, `t
 State: issue "Logic, model and every corner". Every analog block works at tt, ss and ff on its
 bench; the whole transistor loop locks at every corner and follows its model; the budget is measured
 from the blocks at each corner, and with the logic's one trim code a band the loop bandwidth holds
-120-180 kHz at every corner; the logic passes its cocotb cases. Standby, relock, gating, the I/Q
-row, the drawn divide-by-two, the logic's flow and the datasheet are later issues (`signoff/pending`).
+120-180 kHz at every corner; the logic passes its cocotb cases. The divide-by-two is drawn and signed
+off alone (issue "The drawn divide-by-two", begun): the loop on its extracted netlist and the I/Q row
+are still to come. Standby, relock, gating, the logic's flow and the datasheet are later issues
+(`signoff/pending`).
 
 ## Results
 
@@ -110,26 +112,56 @@ stated assumption. `docs/plots/pn_ss.png` shows phase noise by source against th
 commit f47f81b),
 and `docs/plots/lock_*.png` the 40 cycles against the model (loop bench, commit d5f7eb0).
 
+## Layout: the drawn divide-by-two
+
+`layout/div2.tcl` is a short Magic Tcl script that places the kit's own device generators (`sg13_lv_nmos`,
+`rppd`, `cap_cmim`) for the 29 devices of `blocks/div2.sp`, wires them with straight metal and labels
+its ten ports; `layout/gds_fix.py` adds the EXTBlock layer that Magic leaves off its resistors.
+`signoff/div2.toml` signs the block off alone (`make layout`, commit dc023f8's tree): the kit's KLayout
+DRC clean, LVS 29 devices and 10 ports matched, capacitance extracted, and the div2_swing row on the
+extracted netlist.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| div2_swing, extracted (V, >= 0.4; contract drive, 3.74 and 3.88 GHz) | 0.531 | 0.492 | 0.534 |
+| div2_swing, schematic (V) | 0.540 | 0.508 | 0.538 |
+| load on each tank side, extracted / schematic (fF) | 53.2 / 43.1 | 53.0 / 42.1 | 53.4 / 44.1 |
+| I/Q error, extracted, no mismatch (deg) | 0.30 | 0.29 | 0.52 |
+
+- Area 2540.8 um2 (36.2 x 70.1 um), most of it the two 14 um coupling capacitors and the bias
+  resistors' legs. Wiring 166.7 fF in all: ip 10.6, in 11.0, qp 12.2, qn 12.4 fF on the outputs,
+  3.3 / 3.2 fF on the clock inputs, 11.9 / 13.9 fF on the clock gates gp / gn with 1.75 fF between them.
+- For I/Q, the master (I) latch and the slave (Q) mirror each other about one axis, each latch has
+  one clock device 3.6 um and one 6.4 um from the axis, so gp and gn reach both alike, and I's buses
+  run out to the mirror of the Q dummy's gate stubs, where the divider's clock pair joins I.
+- The extracted div2 adds ~10 fF a tank side, which lowers the tank ~0.6 % (div2_swing bench's VCO
+  run). The models configuration does not take the extracted div2 yet (`signoff/pending`:
+  div2-in-loop), so the range, divider and loop rows above are on its schematic.
+
+`docs/plots/div2_layout.png` is the drawing (`make layout_plot`).
+
 ## Commands
 
 On a fresh machine of this project's kind (ngspice 45 with its shared library, Icarus Verilog,
-Yosys, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` come with the machine; the Makefile makes
-the Python venv from `requirements.txt`):
+Yosys, Magic, KLayout with a Python that has its module in `$PYTHON_EXE`, the IHP SG13G2 kit under
+`$PDK_ROOT` and `signoff` come with the machine; the Makefile makes the Python venv from
+`requirements.txt`):
 
     make loop CORNER=tt    # the whole transistor loop with the MASH RTL, at one corner (tt, ss, ff)
-    make test              # pytest, then signoff run signoff/meelo.toml, then prints signoff/pending
+    make test              # pytest, make layout, signoff run signoff/meelo.toml, then prints signoff/pending
 
 Also: `make budget CORNER=ss` (blocks measured at the corner, the loop model's rows, and
 `docs/plots/pn_ss.png`), `make tuning CORNER=ss` (the range rows), `make logic` (the cocotb cases),
-`make plots CORNER=tt`. `.ci/run` installs what is missing, runs `make test` and prints its CPU time
+`make plots CORNER=tt`, `make layout` (draws div2 and runs `signoff run signoff/div2.toml`),
+`make layout_plot`. `.ci/run` installs what is missing, runs `make test` and prints its CPU time
 in all and by bench.
 
 ## Sign-off
 
 The project needs `signoff` (on PATH; `signoff help`), the sign-off tool that reads
 `signoff/meelo.toml`. That file includes `signoff/meelo.limits.toml`, the locked copy of the
-specification's limits, which the project never edits (`signoff/div2.limits.toml`, locked too,
-waits for the drawn divide-by-two). The last line of `signoff run` is the verdict, and only SIGNOFF
+specification's limits, which the project never edits. `signoff/div2.toml` signs off the drawn
+divide-by-two alone and includes the locked `signoff/div2.limits.toml`. The last line of `signoff run` is the verdict, and only SIGNOFF
 PASS is signed off. Today it ends SIGNOFF OPEN: every failing row stands in `signoff/pending` with
 its reason, which `make test` prints.
 
@@ -138,9 +170,10 @@ its reason, which `make test` prints.
 - `blocks/`: one leaf block a file (`bias`, `pfd`, `cp`, `lf`, `vco`, `coil`, `div2`, `mmd_cml`,
   `mmd_cmos`, `lobuf`); `mmd.sp` and `pll.sp` are the levels above. Ports and conventions:
   `docs/blocks.md`.
-- `benches/`: `tuning.sp` (range rows), `loop.sp` (the loop deck's body), block benches (`vco`,
-  `div2`, `divider`, `pfd`, `pfd_wake`, `cp`, `cp_linearity`, `bias`, `lobuf`), `tmax.inc` (the one
-  TMAX, DR-8), `behavioural/` (the stand-ins that closed the loop first).
+- `benches/`: `tuning.sp` (range rows), `loop.sp` (the loop deck's body), `div2_swing.sp` (the drawn
+  div2's row), block benches (`vco`, `div2`, `divider`, `pfd`, `pfd_wake`, `cp`, `cp_linearity`,
+  `bias`, `lobuf`), `tmax.inc` (the one TMAX, DR-8), `behavioural/` (the stand-ins that closed the
+  loop first).
 - `rtl/`: `mash111`, `sequencer`, `band_search`, `lock_detect`, `ref_loss`, `standby`, `regs` and the
   top `meelo_logic`. `tb/`: the cocotb bench (`test_logic.py`, `run_logic.py`, its analog stand-in
   `pll_model.py`, `controls/` the deliberate test bugs of its must-fail cases), the MASH's
@@ -152,5 +185,8 @@ its reason, which `make test` prints.
   `budget.py` and `loop.py` (the two benches), `trajectory.py` (the sampled loop), `mash.py` (the
   MASH's bit-exact twin), `trimtable.py` (reads the logic's trim table), `ngshared.py`, `plots.py`.
   `tests/`: pytest.
-- `signoff/`: the configuration, the locked limits, `pending`. `.ci/`: the CI script and its CPU count.
+- `layout/`: `div2.tcl` (the drawn divide-by-two, Magic Tcl), `gds_fix.py` (EXTBlock on its
+  resistors), `render.py` (its plot).
+- `signoff/`: the configurations (`meelo.toml`, `div2.toml`), the locked limits, `pending`. `.ci/`:
+  the CI script and its CPU count.
 - `docs/`: `blocks.md`, `loop.md`, `review.md` (review table), `failures.md`, `plots/`.

@@ -307,3 +307,27 @@ Each entry names the bench and corner where it showed.
   on the VCO deck, under the 60 MHz/V floor, and the search stepped a band and back. Fix: readings
   from 60 ns, no secant from two readings under 3 mV apart, and a low or reversed secant checked on
   the VCO deck before it is acted on.
+
+## Drawn divide-by-two (issue "The drawn divide-by-two")
+
+Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp unchanged).
+- **LVS: every rail shorted.** The transistor generator puts Metal2 vias on every source/drain strip
+  by default, and the Metal2 rails ran across them. Fix: those via options set to 0.
+- **LVS: resistors not recognised.** Magic leaves EXTBlock out of the GDS it writes. Fix:
+  layout/gds_fix.py adds it.
+- **DRC Rppd.c.** EXTBlock taken from the resistors' pSD also covered the load resistors' guard-ring
+  contacts. Fix: EXTBlock drawn over the resistor poly grown by 0.18 um, with SalBlock.
+- **DRC EXTB.b.** Bank legs 1.2 um apart left 0.30 um between EXTBlocks. Fix: a 1.3 um pitch.
+- **DRC V1.a / V1.b.** The resistor generator's own vias overlapped the drawn ones. Fix: its vias off.
+- **DRC M1.d to M4.d.** Lone via pads and via-stack pads under the least area. Fix: pads enlarged,
+  short rails lengthened.
+- **DRC TM1.a.** A 0.8 um neck of TopMetal1 joined the vb capacitor. Fix: a 1.8 um overlap.
+- **DRC M2.b to M4.b, then an LVS gp-gn short.** The gp and gn via stacks and their pads touched.
+  Fix: moved apart.
+- **DRC M2.b notch at the bias diode.** Fix: its stub moved by 0.05 um.
+- **Extraction: 6.66 fF between the clock gates gp and gn.** The differential coupling loaded each
+  tank side with 60 fF against the schematic's 43. Fix: the gp and gn lines 2.4 um apart, each
+  under its own coupling plate, and the buses 1 um apart: 1.75 fF, 53 fF a side.
+- **Extraction: the operating point failed.** Magic extracts each resistor body as a node with only
+  capacitors on it. Fix: `.options rshunt=1e12` in benches/div2_swing.sp (1 pA per volt); every
+  models deck that takes the extracted div2 will need the same (pending div2-in-loop).
