@@ -331,3 +331,19 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
 - **Extraction: the operating point failed.** Magic extracts each resistor body as a node with only
   capacitors on it. Fix: `.options rshunt=1e12` in benches/div2_swing.sp (1 pA per volt); every
   models deck that takes the extracted div2 will need the same (pending div2-in-loop).
+
+## The drawn divide-by-two in the loop (issue "The drawn divide-by-two", its rest)
+
+- **The extracted div2 cost 1.57x the schematic's CPU in a VCO + div2 transient** (one tuning point at
+  ss, 8.5 ns: the same 1770 time points and ~5700 Newton iterations, 13.6 against 8.7 s of one core;
+  the tuning bench at ss took ~2x its schematic CPU, the loop ~12 % more). Cause: Magic extracts every
+  gate stripe of a multi-finger transistor as a device of its own, so the 18 transistors of div2 became
+  67 PSP instances, each one model evaluation at every time point. A first merge into one instance of
+  summed width with ng stripes was not exact: the model then places the gate-edge junctions
+  otherwise (8.2 against 10.6 fF on a 4-stripe drain at 0.9 V) and the tank ran 0.5 % high. Fix:
+  layout/merge_fingers.py writes the stripes of one transistor as one instance with m = the stripe
+  count and the stripes' mean junction areas and perimeters (exact: the same 10.6 fF; the kit's
+  mismatch takes m into the area); the models configuration simulates that netlist (its extracted
+  key). The tuning point then reads 3.906368 against 3.906378 GHz on Magic's own netlist, at the
+  schematic's CPU.
+
