@@ -25,9 +25,11 @@ MEELO iq bench: I/Q phase error of the extracted div2, driven by the transistor 
 *   -0.980 against -0.878 for sample 24: the 2 ns figure reads 0.06-0.13 deg high while div2's mirror
 *   gate (ib, -5 mV) and the VCO's bias settle (~8 ns), so a negative error reads up to ~0.13 deg
 *   small; windows elsewhere in the mmd's cycle (its load on I) differ by up to ~0.06 deg.
-* Cost: ~18 s of one core a sample (operating point ~4 s, 4.2 ns of transient ~14 s).
+* Cost: 15 s of one core a sample on average, 11-20 s (30 samples at ss, two at a time on a shared
+*   machine): the operating point ~4 s, the rest 4.2 ns of transient.
 * A case that must fail: a scratch copy with div2's master cross pair (xm5, xm6, 16 um) 3.2 um (20 %)
-*   wider, planted beside the extracted div2 on its node mh, misses the row in all 30 samples.
+*   wider, planted beside the extracted div2 on its node mh, misses the row in all 30 samples
+*   (2.41-4.15 deg).
 .include tmax.inc
 .include ../blocks/mmd.sp
 

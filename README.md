@@ -19,9 +19,9 @@ State: issue "Logic, model and every corner". Every analog block works at tt, ss
 bench; the whole transistor loop locks at every corner and follows its model; the budget is measured
 from the blocks at each corner, and with the logic's one trim code a band the loop bandwidth holds
 120-180 kHz at every corner; the logic passes its cocotb cases. The divide-by-two is drawn and signed
-off alone (issue "The drawn divide-by-two", begun): the loop on its extracted netlist and the I/Q row
-are still to come. Standby, relock, gating, the logic's flow and the datasheet are later issues
-(`signoff/pending`).
+off alone (issue "The drawn divide-by-two", begun), and the I/Q row is met on its extracted netlist
+(iq bench); the loop on it is still to come. Standby, relock, gating, the logic's flow and the
+datasheet are later issues (`signoff/pending`).
 
 ## Results
 
@@ -52,8 +52,9 @@ Rows of the specification (limits from `signoff/meelo.limits.toml`):
 | power | <= 18 mW (tt) | 6.16 | | | loop bench, commit d5f7eb0 (whole transistor synthesizer in lock, LO buffer and mixer-switch gates included; the logic runs as RTL) |
 | logic_failures | 0 | 0 | | | logic bench, commit d5f7eb0 (24 cocotb cases, must-fail controls among them) |
 | logic_cases | >= 8 | 24 | | | logic bench, commit d5f7eb0 |
+| iq_phase | <= 2 deg (ss, each of 30 mismatch samples) | | 1.121 | | iq bench, commit 2a58705 (worst of 30 samples, sample 13; the extracted div2 from the transistor VCO into its loop loads) |
 
-Rows not built yet (relock, standby_power, iq_phase, no_runt, the flow's four rows) stand in
+Rows not built yet (relock, standby_power, no_runt, the flow's four rows) stand in
 `signoff/pending` with their reasons.
 
 The loop locks at every corner: no slip, raw phase error inside +-0.96 ns, P's timing right, and the
@@ -138,6 +139,25 @@ extracted netlist.
   run). The models configuration does not take the extracted div2 yet (`signoff/pending`:
   div2-in-loop), so the range, divider and loop rows above are on its schematic.
 
+The iq bench (`signoff sim -j 2 signoff/meelo.toml iq --corner ss --samples 30`, commit 2a58705) drives
+the extracted div2 from the transistor VCO (band 4, vtune 0.575 V) into the mmd at modulus 25, the LO
+buffer and the mixer-switch gates, and takes Q's fundamental against I's over 3 LO periods from 2 ns:
+
+| Figure, ss, 30 mismatch samples | least | greatest | mean | sigma |
+|---|---|---|---|---|
+| iq_error_deg, \|error\| (row iq_phase, <= 2) | 0.023 | 1.121 | 0.399 | 0.320 |
+| iq_signed_deg, Q's lag less 90 | -1.121 | 0.659 | -0.151 | 0.493 |
+| f_lo_ghz | 1.8954 | 1.9011 | 1.8980 | 0.0014 |
+| vco_amp_mv (tank, peak a side) | 487.7 | 494.1 | 491.4 | 1.5 |
+| swing_vpp (div2's least pk-pk a side) | 0.475 | 0.532 | 0.506 | 0.014 |
+
+A 17 ns window reads 0.06-0.13 deg more negative than the 2 ns one (samples 1, 2, 3, 13, 24; sample
+13 -1.196 deg), and TMAX 1.3 ps agrees with 4.9 ps within 0.004 deg (benches/iq.sp). ~15 s of one core
+a sample (7.7 core-minutes for the 30). A scratch copy with div2's master cross pair 20 % wider misses
+the row in all 30 samples (2.41-4.15 deg), so the verdict can fail. div2's own budget, I/Q error <= 1 deg
+at 3 sigma (architecture section 2), is not met: 3 x 0.493 deg about a mean of -0.151 deg reaches
+-1.63 deg.
+
 `docs/plots/div2_layout.png` is the drawing (`make layout_plot`).
 
 ## Commands
@@ -171,7 +191,7 @@ its reason, which `make test` prints.
   `mmd_cmos`, `lobuf`); `mmd.sp` and `pll.sp` are the levels above. Ports and conventions:
   `docs/blocks.md`.
 - `benches/`: `tuning.sp` (range rows), `loop.sp` (the loop deck's body), `div2_swing.sp` (the drawn
-  div2's row), block benches (`vco`, `div2`, `divider`, `pfd`, `pfd_wake`, `cp`, `cp_linearity`,
+  div2's row), `iq.sp` (the I/Q row on the extracted div2), block benches (`vco`, `div2`, `divider`, `pfd`, `pfd_wake`, `cp`, `cp_linearity`,
   `bias`, `lobuf`), `tmax.inc` (the one TMAX, DR-8), `behavioural/` (the stand-ins that closed the
   loop first).
 - `rtl/`: `mash111`, `sequencer`, `band_search`, `lock_detect`, `ref_loss`, `standby`, `regs` and the

@@ -331,3 +331,18 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
 - **Extraction: the operating point failed.** Magic extracts each resistor body as a node with only
   capacitors on it. Fix: `.options rshunt=1e12` in benches/div2_swing.sp (1 pA per volt); every
   models deck that takes the extracted div2 will need the same (pending div2-in-loop).
+
+## I/Q bench (issue "The drawn divide-by-two")
+
+- **The first iq deck read -4.5 deg at 3 ns, drifting to -1.0 deg at 17 ns** (iq bench, ss, no
+  mismatch, tank preset by .ic at 0.6 +- 0.05 V as the loop deck does). Cause: the operating point
+  charged div2's coupling capacitors with the preset's 100 mV across the tank, and that offset on the
+  clock gates decays through their 20 kOhm only in ~7 ns, moving the clock pairs' switching points.
+  Fix: no .ic on the tank, a 1.5 mA, 200 ps current kick across it (as benches/div2.sp): the figure
+  then holds within 0.06-0.13 deg of its 17 ns value from 2 ns on.
+- **The operating point took 19 s of a 36 s sample** (iq bench, ss): Newton and gmin stepping failed
+  and source stepping took ~3800 iterations. Cause: the mmd's TSPC cells have no DC state: with the
+  CML cell's output resting low, cell 1's output floats, and it clocks cell 2, whose output clocks cell
+  3. Fix: .ic presets on the three cells' outputs (low) and their mb nodes (high): ~4 s. The div2
+  bench, which holds the mmd without them, goes to source stepping in each of its 7 operating points
+  at ss (run on commit bcbc127's tree).
