@@ -1189,6 +1189,11 @@ def edge_slews(c, f_lo, code):
              "XLqp 0 qp 0 0 sg13_lv_nmos w=12u l=0.13u ng=4", "XLqn 0 qn 0 0 sg13_lv_nmos w=12u l=0.13u ng=4",
              "Ikd ip 0 PULSE(0 200u 0.2n 10p 10p 300p)",
              "Xmmd ip in 0 0 0 0 0 fdiv ibm hi vdd 0 mmd",
+             "* mmd_cml's latches given a side (its preset: Q = 1, M = 0): from a balanced operating point a",
+             "* noiseless run can hold its divide-by-two in a small-swing mode at the clock's rate (ss, the",
+             "* extracted div2: no fdiv edge in 15 ns; a 200 uA kick into Y at 4 ns ends it at once)",
+             f".ic v(xmmd.x0.yp)={c.vdd} v(xmmd.x0.yn)={c.vdd - 0.5} v(xmmd.x0.xp)={c.vdd} v(xmmd.x0.xn)={c.vdd - 0.5}"
+             f" v(xmmd.x0.zp)={c.vdd - 0.5} v(xmmd.x0.zn)={c.vdd} v(xmmd.x0.mp)={c.vdd - 0.5} v(xmmd.x0.mn)={c.vdd}",
              "Xmash fq fqb fdiv hi hi vdd 0 sg13g2_dfrbp_1",
              c.inst("Xpfd", "pfd", {"ref": "ref", "fb": "fdiv", "rst": "prst", "up": "up", "upb": "upb", "dn": "dn",
                                     "dnb": "dnb", "win": "win", "vdd": "vdd", "vss": "0"}),

@@ -346,4 +346,25 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
   mismatch takes m into the area); the models configuration simulates that netlist (its extracted
   key). The tuning point then reads 3.906368 against 3.906378 GHz on Magic's own netlist, at the
   schematic's CPU.
+## I/Q bench (issue "The drawn divide-by-two")
 
+- **The first iq deck read -4.5 deg at 3 ns, drifting to -1.0 deg at 17 ns** (iq bench, ss, no
+  mismatch, tank preset by .ic at 0.6 +- 0.05 V as the loop deck does). Cause: the operating point
+  charged div2's coupling capacitors with the preset's 100 mV across the tank, and that offset on the
+  clock gates decays through their 20 kOhm only in ~7 ns, moving the clock pairs' switching points.
+  Fix: no .ic on the tank, a 1.5 mA, 200 ps current kick across it (as benches/div2.sp): the figure
+  then holds within 0.06-0.13 deg of its 17 ns value from 2 ns on.
+- **The operating point took 19 s of a 36 s sample** (iq bench, ss): Newton and gmin stepping failed
+  and source stepping took ~3800 iterations. Cause: the mmd's TSPC cells have no DC state: with the
+  CML cell's output resting low, cell 1's output floats, and it clocks cell 2, whose output clocks cell
+  3. Fix: .ic presets on the three cells' outputs (low) and their mb nodes (high): ~4 s. The div2
+  bench, which holds the mmd without them, goes to source stepping in each of its 7 operating points
+  at ss (run on commit bcbc127's tree).
+- **The budget failed at ss on the extracted div2: no fdiv edge after 3 ns** (budget bench at ss on
+  d6399b7: edge_slews). Cause: the edge-slew deck (div2 at the contract's least swing into the mmd at
+  modulus 16) starts mmd_cml from its balanced operating point, and in this noiseless run its
+  divide-by-two held a small-swing mode at the clock's own rate (Y ~0.1 V, o0 stopped at 3.2 ns);
+  with the schematic div2 the start happened to break the balance. A 200 uA kick into Y at 4 ns ended
+  it at once (scratch copy of the deck), so the state is a balance that noise would break, not a mode
+  of the circuit. Fix: the deck gives mmd_cml's four latches a side by .ic (the block's own preset, as
+  the loop deck does): fdiv then rises at 1.45, 2.56, 6.73, 10.96 ns (scratch copy, ss).
