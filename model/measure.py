@@ -1285,15 +1285,34 @@ DIV2_COUPLING = 0.87      # share of the tank's swing that reaches div2's clock 
 DIV2_VB = 120 / 180       # div2's clock-gate bias vb as a share of vdd (its rppd ratio, blocks/div2.sp)
 
 
-def div2_stage(tank_peak, vdd):
-    """div2's master latch (output I) held at its switching bias: tracking (the clock at the tank's
-    peak through the coupling, gp = vb + a, gn = vb - a), its data pair (Q) swept until I's
-    differential output crosses zero, Q's common mode equal to I's (a noiseless B source: the slave
-    is the same latch). Loaded as in the loop: the slave's data gates, mmd_cml's clock pairs on each
-    side (8 um) and 12 um of lv NMOS gate on each output (the LO buffer's input, as the tuning bench)."""
+def div2_master(text):
+    """The devices of div2's master latch (output I) and its bias, found by their nets, so that the
+    schematic and the extracted netlist (other device names, stripes as m) give the same stage: the
+    transistors with a channel end on the master's tail or inner nets (tm, mt, mh), the bias diode
+    (drain and gate on ib), the enable switch (gate en) and the load resistors from vdd to ip and in."""
+    out = []
+    for name, (nodes, model, _) in subckt_devices(text, "div2").items():
+        if "mos" in model.lower():
+            d, g, s = nodes[:3]
+            if {d, s} & {"tm", "mt", "mh"} or (d == g == "ib") or g == "en":
+                out.append(name)
+        elif model.lower() == "rppd" and set(nodes[:2]) in ({"vdd", "ip"}, {"vdd", "in"}):
+            out.append(name)
+    if len(out) != 11:
+        raise MeasureError(f"div2: {len(out)} devices found for the master latch and its bias, not 11: {out}")
+    return out
+
+
+def div2_stage(tank_peak, vdd, devices):
+    """div2's master latch (output I; devices from div2_master) held at its switching bias: tracking
+    (the clock at the tank's peak through the coupling, gp = vb + a, gn = vb - a), its data pair (Q)
+    swept until I's differential output crosses zero, Q's common mode equal to I's (a noiseless B
+    source: the slave is the same latch). Loaded as in the loop: the slave's data gates, mmd_cml's clock
+    pairs on each side (8 um) and 12 um of lv NMOS gate on each output (the LO buffer's input, as the
+    tuning bench)."""
     a = DIV2_COUPLING * tank_peak
     vb = DIV2_VB * vdd
-    return {"cell": "div2", "devices": ["xmb", "xmen", "xmtm", "xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xr1", "xr2"],
+    return {"cell": "div2", "devices": devices,
             "out": ("ip", "in"), "inp": "qp", "rel": "qn",
             "fixed": {"qn": ("cm", "ip", "in"), "gp": vb + a, "gn": vb - a, "ib": "ibd", "en": "vdd"},
             "loads": [("div2", "ip"), ("div2", "in"), ("mmd_cml", "ckp")],
@@ -1321,7 +1340,7 @@ def div2_noise(c, band, vtune, f_lo, f):
         raise MeasureError(f"div2_noise: I does not toggle in {work.name}")
     slew = float(np.median(np.abs((vk[i + 1] - vk[i]) / (tk[i + 1] - tk[i]))))
     tank_peak = 0.5 * float(np.max(vp[keep]) - np.min(vp[keep]))
-    st = div2_stage(tank_peak, c.vdd)
+    st = div2_stage(tank_peak, c.vdd, div2_master(c.netlist.read_text()))
     nets = "\n".join([f"Vhi hi 0 {c.vdd}", bias_lines(c, "b", ib_cml0="ibd")])
     (fn, so, si), = stage_noise(c, f"div2noise_b{band}_v{vtune:.4f}", [st], nets, lambda s: (-0.15, 0.15))[0]
     s_t, var_hf, var_in = edge_sequence_noise(fn, so, si, slew, slew, 2 * f_lo, f)

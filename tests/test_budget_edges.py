@@ -108,7 +108,7 @@ def test_every_edge_stage_builds_with_its_loads(tmp_path):
             lines = measure.stage_lines(c, k, st, 0.6)
             assert any(ln.startswith(f"Vs{k}_in ") for ln in lines)
             assert any(f"s{k}_ld" in ln for ln in lines), (path, st["out"])      # the output is loaded
-    st = measure.div2_stage(0.5, 1.2)
+    st = measure.div2_stage(0.5, 1.2, measure.div2_master(c.netlist.read_text()))
     lines = measure.stage_lines(c, 0, st, 0.0)
     assert sum("s0_ld" in ln for ln in lines) == 2 + 8        # slave data gates, mmd_cml clock pairs
     assert any(ln.startswith("Bs0_qn") for ln in lines)
@@ -142,7 +142,7 @@ def tt_corner(tmp):
 @needs_kit
 def test_div2_stage_noise_runs_and_a_starved_bias_fails(tmp_path):
     c = tt_corner(tmp_path)
-    st = measure.div2_stage(0.55, c.vdd)
+    st = measure.div2_stage(0.55, c.vdd, measure.div2_master(c.netlist.read_text()))
     sweep = lambda s: (-0.15, 0.15)
     nets = "\n".join([f"Vhi hi 0 {c.vdd}", measure.bias_lines(c, "b", ib_cml0="ibd")])
     ((f, s_out, s_in),), (vin,) = measure.stage_noise(c, "div2_ok", [st], nets, sweep)

@@ -34,10 +34,10 @@ Rows of the specification (limits from `signoff/meelo.limits.toml`):
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| lo_low_end | <= 1.87 GHz | 1.807 | 1.771 | 1.837 | tuning bench, commit f47f81b |
-| lo_high_end | >= 1.94 GHz | 2.003 | 1.977 | 2.021 | tuning bench, commit f47f81b |
-| band_overlap | >= 30 % | 42.2 | 40.4 | 58.4 | tuning bench, commit f47f81b |
-| divider_speed | >= 1.94 GHz | 2.4 | 2.4 | 2.4 | CI 11a22e1, divider bench (every modulus 16-31 at 1.94 and 2.4 GHz, from div2 on transistors at the contract's least swing) |
+| lo_low_end | <= 1.87 GHz | 1.797 | 1.761 | 1.827 | tuning bench on the extracted div2: tt commit d6399b7, ss and ff commit bcbc127 (Magic's netlist unmerged; d6399b7 repeats tt to 1e-5) |
+| lo_high_end | >= 1.94 GHz | 1.990 | 1.964 | 2.008 | the same runs |
+| band_overlap | >= 30 % | 42.4 | 40.9 | 57.9 | the same runs |
+| divider_speed | >= 1.94 GHz | 2.4 | 2.4 | 2.4 | divider bench on the extracted div2 (every modulus 16-31 at 1.94 and 2.4 GHz, from div2 on transistors at the contract's least swing): ss commit d6399b7, tt and ff commit 780b535 |
 | loop_bandwidth | 120-180 kHz | 127.0 | 121.2 | 123.4 | budget bench, commit d5f7eb0 (the point nearest an edge of the band, of 9; the trim the logic sets, one code a band; all 9 points: 127.0-166.4, 121.2-167.4, 123.4-170.1) |
 | phase_margin | >= 55 deg | 60.8 | 59.0 | 61.8 | budget bench, commit d5f7eb0 (least of 9 points) |
 | pn_1m728 | <= -92 dBc/Hz | -123.1 | -123.0 | -123.5 | budget bench, commit d5f7eb0 (estimate) |
@@ -86,9 +86,9 @@ Diagnostics:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| local K over all bands, 0.35-0.80 V (MHz/V at the VCO, tuning bench, commit f47f81b) | 70.5-104.7 | 65.3-104.0 | 70.2-110.7 |
-| tank swing, least peak a side (mV, tuning bench, commit f47f81b) | 527 | 455 | 595 |
-| tmax_bias_ppm (TMAX 4.9 ps against 2.45 ps, tuning bench, commit f47f81b) | -863 | -822 | -864 |
+| local K over all bands, 0.35-0.80 V (MHz/V at the VCO, tuning bench, extracted div2, runs as the range rows) | 67.8-102.6 | 64.5-102.5 | 68.0-108.0 |
+| tank swing, least peak a side (mV, the same runs) | 526 | 454 | 594 |
+| tmax_bias_ppm (TMAX 4.9 ps against 2.45 ps, the same runs) | -851 | -810 | -852 |
 | loop: band, preset vtune, readings | 8, 0.696 V, 3 | 5, 0.526 V, 2 | 10, 0.608 V, 3 |
 | loop: preset_ppm (pre-roll) | 1.31 | 2.57 | 2.73 |
 | loop: trim code, Icp (DC) | 7, 24.6 uA | 6, 20.8 uA | 7, 27.6 uA |
