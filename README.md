@@ -15,13 +15,13 @@ its benches are plain ngspice decks and Python scripts (`benches/`, `model/`, `t
    logic (rtl/meelo_logic.sv): sequencer · band search · lock detect · ref-loss detect · standby · registers · mash111
 ```
 
-State: issue "Logic, model and every corner". Every analog block works at tt, ss and ff on its
-bench; the whole transistor loop locks at every corner and follows its model; the budget is measured
-from the blocks at each corner, and with the logic's one trim code a band the loop bandwidth holds
-120-180 kHz at every corner; the logic passes its cocotb cases. The divide-by-two is drawn and signed
-off alone (issue "The drawn divide-by-two", begun), and the I/Q row is met on its extracted netlist
-(iq bench); the loop on it is still to come. Standby, relock, gating, the logic's flow and the
-datasheet are later issues (`signoff/pending`).
+State: issue "The drawn divide-by-two". Every analog block works at tt, ss and ff on its bench; the
+divide-by-two is drawn (Magic Tcl from the kit's device generators), signed off alone, and every bench
+of the models configuration simulates it extracted: the whole transistor loop locks at every corner on
+it and follows its model, the range, divider and budget rows hold on it, and the I/Q row is met over 30
+mismatch samples at ss. The logic passes its cocotb cases. The loop bench costs more CPU than its 35
+minutes a corner on this session's machine (`signoff/pending`). Standby, relock, gating, the logic's
+flow and the datasheet are later issues (`signoff/pending`).
 
 ## Results
 
@@ -38,18 +38,18 @@ Rows of the specification (limits from `signoff/meelo.limits.toml`):
 | lo_high_end | >= 1.94 GHz | 1.990 | 1.964 | 2.008 | the same runs |
 | band_overlap | >= 30 % | 42.4 | 40.9 | 57.9 | the same runs |
 | divider_speed | >= 1.94 GHz | 2.4 | 2.4 | 2.4 | divider bench on the extracted div2 (every modulus 16-31 at 1.94 and 2.4 GHz, from div2 on transistors at the contract's least swing): ss commit d6399b7, tt and ff commit 780b535 |
-| loop_bandwidth | 120-180 kHz | 127.0 | 121.2 | 123.4 | budget bench, commit d5f7eb0 (the point nearest an edge of the band, of 9; the trim the logic sets, one code a band; all 9 points: 127.0-166.4, 121.2-167.4, 123.4-170.1) |
-| phase_margin | >= 55 deg | 60.8 | 59.0 | 61.8 | budget bench, commit d5f7eb0 (least of 9 points) |
-| pn_1m728 | <= -92 dBc/Hz | -123.1 | -123.0 | -123.5 | budget bench, commit d5f7eb0 (estimate) |
-| pn_3m456 | <= -111 dBc/Hz | -129.9 | -129.7 | -130.3 | budget bench, commit d5f7eb0 (estimate) |
-| pn_5m184 | <= -117 dBc/Hz | -133.7 | -133.4 | -134.1 | budget bench, commit d5f7eb0 (estimate) |
-| pn_5m184_transmit (stretch) | <= -128 dBc/Hz | -133.7 | -133.4 | -134.1 | budget bench, commit d5f7eb0 (estimate) |
-| jitter | <= 3.5 ps rms | 1.10 | 1.11 | 1.05 | budget bench, commit d5f7eb0 (estimate, 10 kHz-10 MHz) |
-| ref_spur | <= -42 dBc (ss) | -162.7 | -162.7 | -161.8 | budget bench, commit d5f7eb0 (estimate) |
-| lock_typical | locked = 1 (tt) | **1** | | | loop bench, commit d5f7eb0 |
-| lock | locked = 1 | 1 | 1 | 1 | loop bench, commit d5f7eb0 |
-| vtune_follows_model | <= 20 % | 6.9 | 10.2 | 5.3 | loop bench, commit d5f7eb0 |
-| power | <= 18 mW (tt) | 6.16 | | | loop bench, commit d5f7eb0 (whole transistor synthesizer in lock, LO buffer and mixer-switch gates included; the logic runs as RTL) |
+| loop_bandwidth | 120-180 kHz | 125.9 | 121.4 | 122.1 | budget bench, commit ee0fb1e, extracted div2 (the point nearest an edge of the band, of 9; the trim the logic sets, one code a band; all 9 points: 125.9-166.0, 121.4-169.6, 122.1-170.8) |
+| phase_margin | >= 55 deg | 60.8 | 58.8 | 61.8 | budget bench, commit ee0fb1e (least of 9 points) |
+| pn_1m728 | <= -92 dBc/Hz | -123.1 | -123.0 | -123.5 | budget bench, commit ee0fb1e (estimate) |
+| pn_3m456 | <= -111 dBc/Hz | -129.9 | -129.8 | -130.3 | budget bench, commit ee0fb1e (estimate) |
+| pn_5m184 | <= -117 dBc/Hz | -133.7 | -133.5 | -134.1 | budget bench, commit ee0fb1e (estimate) |
+| pn_5m184_transmit (stretch) | <= -128 dBc/Hz | -133.7 | -133.5 | -134.1 | budget bench, commit ee0fb1e (estimate) |
+| jitter | <= 3.5 ps rms | 1.10 | 1.11 | 1.04 | budget bench, commit ee0fb1e (estimate, 10 kHz-10 MHz) |
+| ref_spur | <= -42 dBc (ss) | -162.7 | -162.6 | -161.9 | budget bench, commit ee0fb1e (estimate) |
+| lock_typical | locked = 1 (tt) | **1** | | | loop bench, commit ee0fb1e (extracted div2) |
+| lock | locked = 1 | 1 | 1 | 1 | loop bench, commit ee0fb1e |
+| vtune_follows_model | <= 20 % | 6.5 | 9.2 | 7.1 | loop bench, commit ee0fb1e |
+| power | <= 18 mW (tt) | 6.15 | | | loop bench, commit ee0fb1e (whole transistor synthesizer in lock, LO buffer and mixer-switch gates included; the logic runs as RTL) |
 | logic_failures | 0 | 0 | | | logic bench, commit d5f7eb0 (24 cocotb cases, must-fail controls among them) |
 | logic_cases | >= 8 | 24 | | | logic bench, commit d5f7eb0 |
 | iq_phase | <= 2 deg (ss, each of 30 mismatch samples) | | 1.121 | | iq bench, commit 2a58705 (worst of 30 samples, sample 13; the extracted div2 from the transistor VCO into its loop loads) |
@@ -57,13 +57,13 @@ Rows of the specification (limits from `signoff/meelo.limits.toml`):
 Rows not built yet (relock, standby_power, no_runt, the flow's four rows) stand in
 `signoff/pending` with their reasons.
 
-The loop locks at every corner: no slip, raw phase error inside +-0.96 ns, P's timing right, and the
-pull-in of the 200 ps step within the trajectory row's 20 % of the model's: 13.64 against 16.38 ps
-(16.7 %) at tt, 15.25 against 15.68 (2.7 %) at ss, 20.22 against 22.82 (11.4 %) at ff. The model now
-takes the PFD + pump's measured charge a cycle against the offset, and the step is placed from the
-pump's own static offset (docs/failures.md: the model's pump). At tt the margin is thin and moves with
-the modulator's sequence and the trim: on 5cf3d80 (the one-slice VCO, code 7) the bench gave 19.2 %,
-on 8700e9c, whose step fell on another edge, 14.3 %.
+The loop locks at every corner on the extracted div2 (loop bench, commit ee0fb1e): no slip, raw phase
+error inside +-0.96 ns, P's timing right, and the pull-in of the 200 ps step within the trajectory
+row's 20 % of the model's: 13.77 against 15.73 ps (12.5 %) at tt, 15.76 against 15.61 (1.0 %) at ss,
+19.32 against 23.22 (16.8 %) at ff (on the schematic div2, commit d5f7eb0: 16.7 / 2.7 / 11.4 %). The
+model takes the PFD + pump's measured charge a cycle against the offset, and the step is placed from
+the pump's own static offset (docs/failures.md: the model's pump). The margin is thin at tt and ff
+and moves with the band, the trim and the modulator's sequence.
 
 The loop bandwidth holds 120-180 kHz at every corner with the trim the logic can set, one code a band
 (rtl/regs.sv), wherever vtune sits in the 0.35-0.80 V window. Two changes made it hold (after two
@@ -77,7 +77,10 @@ tables that could not, docs/failures.md):
 
 The table (tb/trim_table.py on the trim benches' figures, tb/trim_data.json) then holds every band
 that a corner uses for 1.87-1.94 GHz inside the window, over five vtunes and the corners, by 2.0 kHz at
-the least (band 7 at ss); the budget's nine points give 1.2 kHz at the least (ss, band 7 at 0.80 V).
+the least (band 7 at ss; the trim benches' figures are on the schematic div2). On the extracted div2
+the tank sits ~0.7 % lower, so the loop's channel lies one or two band codes lower (7 / 4 / 8 against
+8 / 5 / 10 at tt / ss / ff), and the budget's nine
+points give 1.4 kHz at the least (ss, band 6 at 0.80 V; budget bench, commit ee0fb1e).
 The Vgs/R reference holds Icp x R1 at the specification's corners, which pair slow with hot and fast
 with cold; at slow and cold, or fast and warm, it moves by up to +16 / -10 % (bias bench `--at`), which
 no row here judges.
@@ -89,19 +92,19 @@ Diagnostics:
 | local K over all bands, 0.35-0.80 V (MHz/V at the VCO, tuning bench, extracted div2, runs as the range rows) | 67.8-102.6 | 64.5-102.5 | 68.0-108.0 |
 | tank swing, least peak a side (mV, the same runs) | 526 | 454 | 594 |
 | tmax_bias_ppm (TMAX 4.9 ps against 2.45 ps, the same runs) | -851 | -810 | -852 |
-| loop: band, preset vtune, readings | 8, 0.696 V, 3 | 5, 0.526 V, 2 | 10, 0.608 V, 3 |
-| loop: preset_ppm (pre-roll) | 1.31 | 2.57 | 2.73 |
-| loop: trim code, Icp (DC) | 7, 24.6 uA | 6, 20.8 uA | 7, 27.6 uA |
-| loop: pump's static offset (fdiv late, ps) | -12.3 | -7.6 | -3.8 |
-| loop: local K at the preset (MHz/V at the VCO) | 86.2 | 97.8 | 95.7 |
-| loop: step_ps (from the locked loop's phase) | 200.04 | 199.96 | 200.01 |
-| loop: raw_max_ps | 958.3 | 951.8 | 946.4 |
-| loop: power_mw | 6.160 | 4.834 | 7.905 |
-| loop: cpu_min (the bench's own, 7-9 benches at once on 8 cores; limit 35, R-7) | 30.1 | 29.3 | 31.4 |
-| budget: bandwidth with the DC Icp, lowest point (kHz; the row takes the effective gain) | 120.7 | 115.7 | 119.1 |
+| loop: band, preset vtune, readings (loop bench, commit ee0fb1e, extracted div2) | 7, 0.651 V, 3 | 4, 0.533 V, 2 | 8, 0.413 V, 3 |
+| loop: preset_ppm (pre-roll) | 1.53 | 1.74 | -2.32 |
+| loop: trim code, Icp (DC) | 6, 22.6 uA | 6, 20.8 uA | 7, 27.6 uA |
+| loop: pump's static offset (fdiv late, ps) | -11.0 | -7.3 | -10.1 |
+| loop: local K at the preset (MHz/V at the VCO) | 89.6 | 97.4 | 87.3 |
+| loop: step_ps (from the locked loop's phase) | 200.05 | 199.95 | 200.03 |
+| loop: raw_max_ps | 956.9 | 950.8 | 951.7 |
+| loop: power_mw | 6.148 | 4.809 | 7.940 |
+| loop: cpu_min (the bench's own, 6-9 runs at once on this session's 8 cores; limit 35, R-7: missed, `signoff/pending` loop-bench-cost; commit d5f7eb0 on an earlier machine: 30.1 / 29.3 / 31.4) | 53.0 | 49.5 | 54.2 |
+| budget: bandwidth with the DC Icp, lowest point (kHz; the row takes the effective gain; budget bench, commit ee0fb1e) | 119.7 | 115.9 | 117.9 |
 | bias: Icp x R1 at code 7 (mV; cp and bias benches, commit d5f7eb0) | 356.7 | 361.8 | 357.1 |
-| budget: edge jitter fdiv / up / dn (ps rms, estimate) | 1.01 / 0.45 / 0.45 | 1.31 / 0.65 / 0.63 | 0.72 / 0.28 / 0.29 |
-| budget: ngspice CPU (s) | 745 | 739 | 770 |
+| budget: edge jitter fdiv / up / dn (ps rms, estimate, budget bench, commit ee0fb1e) | 1.02 / 0.45 / 0.45 | 1.32 / 0.65 / 0.63 | 0.72 / 0.28 / 0.29 |
+| budget: ngspice CPU (s; commit d5f7eb0 on an earlier machine / ee0fb1e on this session's, 6-9 runs at once on 8 cores) | 745 / 1546 | 739 / 1539 | 770 / 1561 |
 
 At 1.728, 3.456 and 5.184 MHz the VCO leads the phase noise at every corner (budget bench); the
 filter's resistors lead between ~30 and 300 kHz. The loop's gain in the budget is the pump's
@@ -118,7 +121,7 @@ and `docs/plots/lock_*.png` the 40 cycles against the model (loop bench, commit 
 `layout/div2.tcl` is a short Magic Tcl script that places the kit's own device generators (`sg13_lv_nmos`,
 `rppd`, `cap_cmim`) for the 29 devices of `blocks/div2.sp`, wires them with straight metal and labels
 its ten ports; `layout/gds_fix.py` adds the EXTBlock layer that Magic leaves off its resistors.
-`signoff/div2.toml` signs the block off alone (`make layout`, commit dc023f8's tree): the kit's KLayout
+`signoff/div2.toml` signs the block off alone (`make drawn`, part of `make test`; figures from `make layout`, commit dc023f8's tree): the kit's KLayout
 DRC clean, LVS 29 devices and 10 ports matched, capacitance extracted, and the div2_swing row on the
 extracted netlist.
 
@@ -135,9 +138,21 @@ extracted netlist.
 - For I/Q, the master (I) latch and the slave (Q) mirror each other about one axis, each latch has
   one clock device 3.6 um and one 6.4 um from the axis, so gp and gn reach both alike, and I's buses
   run out to the mirror of the Q dummy's gate stubs, where the divider's clock pair joins I.
-- The extracted div2 adds ~10 fF a tank side, which lowers the tank ~0.6 % (div2_swing bench's VCO
-  run). The models configuration does not take the extracted div2 yet (`signoff/pending`:
-  div2-in-loop), so the range, divider and loop rows above are on its schematic.
+- The extracted div2 adds ~10 fF a tank side, which lowers the tank ~0.7 %. Every bench of the models
+  configuration (tuning, divider, budget, loop, iq) simulates it: Magic's extraction (`signoff
+  extract`) with each transistor's gate stripes written back as one instance of m stripes
+  (`layout/merge_fingers.py`, its extracted key in signoff/meelo.toml). That is exact (a tuning point
+  at tt reads the same LO to 1e-5, overlap 42.354 against 42.347 %) and spares 49 of 67 model
+  instances: Magic's own netlist cost 1.57x the schematic's CPU in a VCO + div2 transient.
+- Band plan against the schematic div2 (tuning bench; the range rows above): the top of band 0 falls
+  from 2.003 / 1.977 / 2.021 to 1.990 / 1.964 / 2.008 GHz and the bottom of band 15 from 1.807 /
+  1.771 / 1.837 to 1.797 / 1.761 / 1.827 GHz at tt / ss / ff (-0.6 to -0.7 %); 1.87-1.94 GHz stays
+  covered with 24 MHz or more to spare at each end, and the least overlap is 42.4 / 40.9 / 57.9 %
+  (was 42.2 / 40.4 / 58.4).
+- The loop on the extracted div2 (loop bench, commit ee0fb1e): locked 1 / 1 / 1 at tt / ss / ff, band
+  7 / 4 / 8 at trim 6 / 6 / 7, pull-in 13.77 / 15.76 / 19.32 ps against the model's 15.73 / 15.61 /
+  23.22 (12.5 / 1.0 / 16.8 % off), vtune_error_pct 6.5 / 9.2 / 7.1 %, power 6.148 / 4.809 / 7.940 mW.
+  `make layout` reruns it at tt.
 
 The iq bench (`signoff sim -j 2 signoff/meelo.toml iq --corner ss --samples 30`, commit 2a58705) drives
 the extracted div2 from the transistor VCO (band 4, vtune 0.575 V) into the mmd at modulus 25, the LO
@@ -168,12 +183,13 @@ Yosys, Magic, KLayout with a Python that has its module in `$PYTHON_EXE`, the IH
 `requirements.txt`):
 
     make loop CORNER=tt    # the whole transistor loop with the MASH RTL, at one corner (tt, ss, ff)
-    make test              # pytest, make layout, signoff run signoff/meelo.toml, then prints signoff/pending
+    make test              # pytest, make drawn, signoff run signoff/meelo.toml, then prints signoff/pending
 
 Also: `make budget CORNER=ss` (blocks measured at the corner, the loop model's rows, and
 `docs/plots/pn_ss.png`), `make tuning CORNER=ss` (the range rows), `make logic` (the cocotb cases),
-`make plots CORNER=tt`, `make layout` (draws div2 and runs `signoff run signoff/div2.toml`),
-`make layout_plot`. `.ci/run` installs what is missing, runs `make test` and prints its CPU time
+`make plots CORNER=tt`, `make drawn` (draws div2 and runs `signoff run signoff/div2.toml`), `make layout`
+(`make drawn`, then the loop at tt on the extracted div2), `make layout_plot`. `make loop`, `tuning`,
+`budget` and the sign-off draw and extract div2 first: the models configuration simulates it extracted. `.ci/run` installs what is missing, runs `make test` and prints its CPU time
 in all and by bench.
 
 ## Sign-off
@@ -205,7 +221,8 @@ its reason, which `make test` prints.
   `budget.py` and `loop.py` (the two benches), `trajectory.py` (the sampled loop), `mash.py` (the
   MASH's bit-exact twin), `trimtable.py` (reads the logic's trim table), `ngshared.py`, `plots.py`.
   `tests/`: pytest.
-- `layout/`: `div2.tcl` (the drawn divide-by-two, Magic Tcl), `gds_fix.py` (EXTBlock on its
+- `layout/`: `div2.tcl` (the drawn divide-by-two, Magic Tcl), `merge_fingers.py` (the extracted
+  netlist the models configuration simulates: each transistor's stripes as one instance of m), `gds_fix.py` (EXTBlock on its
   resistors), `render.py` (its plot).
 - `signoff/`: the configurations (`meelo.toml`, `div2.toml`), the locked limits, `pending`. `.ci/`:
   the CI script and its CPU count.
