@@ -23,7 +23,7 @@ $(VENV)/.ready: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-# the whole transistor loop with the MASH RTL in d_cosim, at one corner (under 35 minutes of one core)
+# the whole transistor loop with the MASH RTL in d_cosim, at one corner (its budget: 35 minutes of one core)
 loop: $(VENV)/.ready $(DIV2_PEX)
 	signoff sim signoff/meelo.toml loop --corner $(CORNER)
 

@@ -52,7 +52,7 @@ Rows of the specification (limits from `signoff/meelo.limits.toml`):
 | power | <= 18 mW (tt) | 6.15 | | | loop bench, commit ee0fb1e (whole transistor synthesizer in lock, LO buffer and mixer-switch gates included; the logic runs as RTL) |
 | logic_failures | 0 | 0 | | | logic bench, commit d5f7eb0 (24 cocotb cases, must-fail controls among them) |
 | logic_cases | >= 8 | 24 | | | logic bench, commit d5f7eb0 |
-| iq_phase | <= 2 deg (ss, each of 30 mismatch samples) | | 1.121 | | iq bench, commit 2a58705 (worst of 30 samples, sample 13; the extracted div2 from the transistor VCO into its loop loads) |
+| iq_phase | <= 2 deg (ss, each of 30 mismatch samples) | | 0.743 | | CI 83fceef, iq bench (worst of 30 samples, sample 3; the extracted div2, stripes merged, from the transistor VCO into its loop loads; on Magic's unmerged netlist, commit 2a58705, another draw: 1.121, sample 13) |
 
 Rows not built yet (relock, standby_power, no_runt, the flow's four rows) stand in
 `signoff/pending` with their reasons.
@@ -100,7 +100,7 @@ Diagnostics:
 | loop: step_ps (from the locked loop's phase) | 200.05 | 199.95 | 200.03 |
 | loop: raw_max_ps | 956.9 | 950.8 | 951.7 |
 | loop: power_mw | 6.148 | 4.809 | 7.940 |
-| loop: cpu_min (the bench's own, 6-9 runs at once on this session's 8 cores; limit 35, R-7: missed, `signoff/pending` loop-bench-cost; commit d5f7eb0 on an earlier machine: 30.1 / 29.3 / 31.4) | 53.0 | 49.5 | 54.2 |
+| loop: cpu_min (the bench's own, 6-9 runs at once on this session's 8 cores; CI 83fceef: 44.0 / 41.1 / 44.4; limit 35, R-7: missed, `signoff/pending` loop-bench-cost; commit d5f7eb0 on an earlier machine: 30.1 / 29.3 / 31.4) | 53.0 | 49.5 | 54.2 |
 | budget: bandwidth with the DC Icp, lowest point (kHz; the row takes the effective gain; budget bench, commit ee0fb1e) | 119.7 | 115.9 | 117.9 |
 | bias: Icp x R1 at code 7 (mV; cp and bias benches, commit d5f7eb0) | 356.7 | 361.8 | 357.1 |
 | budget: edge jitter fdiv / up / dn (ps rms, estimate, budget bench, commit ee0fb1e) | 1.02 / 0.45 / 0.45 | 1.32 / 0.65 / 0.63 | 0.72 / 0.28 / 0.29 |
@@ -154,24 +154,27 @@ extracted netlist.
   23.22 (12.5 / 1.0 / 16.8 % off), vtune_error_pct 6.5 / 9.2 / 7.1 %, power 6.148 / 4.809 / 7.940 mW.
   `make layout` reruns it at tt.
 
-The iq bench (`signoff sim -j 2 signoff/meelo.toml iq --corner ss --samples 30`, commit 2a58705) drives
-the extracted div2 from the transistor VCO (band 4, vtune 0.575 V) into the mmd at modulus 25, the LO
-buffer and the mixer-switch gates, and takes Q's fundamental against I's over 3 LO periods from 2 ns:
+The iq bench drives the extracted div2 from the transistor VCO (band 4, vtune 0.575 V) into the mmd at
+modulus 25, the LO buffer and the mixer-switch gates, and takes Q's fundamental against I's over 3 LO
+periods from 2 ns. Two runs of 30 mismatch samples at ss: CI on 83fceef (the netlist the models
+configuration simulates, stripes merged as m) and `signoff sim -j 2 signoff/meelo.toml iq --corner ss
+--samples 30` on 2a58705 (Magic's unmerged netlist: the same circuit, but each stripe draws its own
+mismatch, so the samples are another draw):
 
-| Figure, ss, 30 mismatch samples | least | greatest | mean | sigma |
+| Figure, ss, 30 mismatch samples: CI 83fceef / commit 2a58705 | least | greatest | mean | sigma |
 |---|---|---|---|---|
-| iq_error_deg, \|error\| (row iq_phase, <= 2) | 0.023 | 1.121 | 0.399 | 0.320 |
-| iq_signed_deg, Q's lag less 90 | -1.121 | 0.659 | -0.151 | 0.493 |
-| f_lo_ghz | 1.8954 | 1.9011 | 1.8980 | 0.0014 |
-| vco_amp_mv (tank, peak a side) | 487.7 | 494.1 | 491.4 | 1.5 |
-| swing_vpp (div2's least pk-pk a side) | 0.475 | 0.532 | 0.506 | 0.014 |
+| iq_error_deg, \|error\| (row iq_phase, <= 2) | 0.002 / 0.023 | 0.743 / 1.121 | 0.293 / 0.399 | 0.190 / 0.320 |
+| iq_signed_deg, Q's lag less 90 | -0.743 / -1.121 | 0.466 / 0.659 | 0.019 / -0.151 | 0.353 / 0.493 |
+| f_lo_ghz | 1.8954 / 1.8954 | 1.9007 / 1.9011 | 1.8979 / 1.8980 | 0.0014 / 0.0014 |
+| vco_amp_mv (tank, peak a side) | 487.6 / 487.7 | 494.3 / 494.1 | 491.4 / 491.4 | 1.5 / 1.5 |
+| swing_vpp (div2's least pk-pk a side) | 0.489 / 0.475 | 0.548 / 0.532 | 0.517 / 0.506 | 0.016 / 0.014 |
 
 A 17 ns window reads 0.06-0.13 deg more negative than the 2 ns one (samples 1, 2, 3, 13, 24; sample
 13 -1.196 deg), and TMAX 1.3 ps agrees with 4.9 ps within 0.004 deg (benches/iq.sp). ~15 s of one core
-a sample (7.7 core-minutes for the 30). A scratch copy with div2's master cross pair 20 % wider misses
-the row in all 30 samples (2.41-4.15 deg), so the verdict can fail. div2's own budget, I/Q error <= 1 deg
-at 3 sigma (architecture section 2), is not met: 3 x 0.493 deg about a mean of -0.151 deg reaches
--1.63 deg.
+a sample on 2a58705 (7.7 core-minutes for the 30; 5.5 in CI on 83fceef). A scratch copy with div2's
+master cross pair 20 % wider misses the row in all 30 samples (2.41-4.15 deg, 2a58705), so the verdict
+can fail. div2's own budget, I/Q error <= 1 deg at 3 sigma (architecture section 2), is not met:
+3 sigma about the mean reaches -1.04 / +1.08 deg in CI's draw and -1.63 deg in the other.
 
 `docs/plots/div2_layout.png` is the drawing (`make layout_plot`).
 
