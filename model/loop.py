@@ -248,6 +248,28 @@ def latch_presets(text, vdd):
     return out
 
 
+def tspc_presets(text, vdd):
+    """A state for every TSPC cell of the mmd (mmd_cmos), as node names of the loop deck: its divided
+    clock out low and its mb node high (modout low, no swallow pending). Their clocked stages hold no DC
+    state (out and mb float while the cell's clock rests low), so without a preset the operating point
+    fails Newton and goes to gmin stepping, ~4000 iterations (26-36 s at tt, 23 s at ff, scratch runs of
+    the loop deck); with it it converges directly at tt, ss and ff in 2-4 s. The divider starts from
+    this state as from any other (the pre-roll runs it for ~100 ns before the step)."""
+    mmd, _ = instance_of(text, "pll", "mmd")
+    ports, cell = subckt_body(text, "mmd_cmos")
+    if "out" not in ports or not any("mb" in line.lower().split() for line in cell):
+        raise RuntimeError("mmd_cmos has no out port or no mb node to preset")
+    out = {}
+    for line in subckt_body(text, "mmd")[1]:
+        words = [w.lower() for w in line.split() if "=" not in w]
+        if words and words[0][0] == "x" and words[-1] == "mmd_cmos":
+            out[node_path(text, [("pll", "mmd")], words[1:-1][ports.index("out")])] = 0.0
+            out[f"xpll.{mmd}.{words[0]}.mb"] = vdd
+    if not out:
+        raise RuntimeError("no mmd_cmos cell inside mmd")
+    return out
+
+
 class Bench:
     """The loop deck at one corner, in one run folder."""
 
@@ -266,7 +288,8 @@ class Bench:
         cells = assemble(Path(netlist).read_text(), self.behavioural, self.n_int, self.frac)
         (self.workdir / "loop_cells.spice").write_text(cells)
         self.lf_nodes = [f"xpll.xlf.{n}" for n in inner_nodes(cells, "lf")]
-        self.latch_ic = {} if {"div2", "mmd"} & set(self.behavioural) else latch_presets(cells, vdd)
+        self.latch_ic = ({} if {"div2", "mmd"} & set(self.behavioural)
+                         else {**latch_presets(cells, vdd), **tspc_presets(cells, vdd)})
         if "mmd" in self.behavioural:
             # the behavioural divider carries the MASH (one Icarus d_cosim a simulation)
             subprocess.run(["iverilog", "-g2012", "-s", "mmd_mash_beh", "-o", str(self.workdir / "mmd_mash_beh.vvp"),
@@ -344,12 +367,46 @@ def static_offset(bench, m0):
 
 def pump_curve(bench, code, vout):
     """The PFD + pump's net charge a reference cycle against d = t_fdiv - t_ref (fb late: up longer), on
-    transistors at the corner with the bias block, ref and fb through kit gates (model/measure.py's
-    pump_cycles), at the trim code and vtune: (offsets s, charges C). Icp d leaves out the reset
+    transistors at the corner with the bias block, ref and fb through kit gates (as model/measure.py's
+    pump_cycles builds them), at the trim code and vtune: (offsets s, charges C). Icp d leaves out the reset
     overlap's net charge (up and dn both on, their mismatch, the switches' injection) and the gain's
-    bend near zero offset (docs/failures.md); the model takes the curve."""
-    r = measure.pump_cycles(bench.corner, code, vout, PUMP_CURVE_OFFSETS)
-    return np.array([x["offset"] for x in r]), np.array([x["q"] for x in r])
+    bend near zero offset (docs/failures.md); the model takes the curve.
+    One transient: a cycle at the first offset, then one cycle at each offset in turn, each read over the
+    reference period centred on its ref edge (R-7: half the CPU of a transient of two cycles an offset).
+    Each cycle follows the previous offset's where a transient of its own repeats its own: at tt, code 7,
+    0.705 V the first charge is the same to the last digit and the others differ by 3 to 18 aC (0.06 to
+    0.2 %; 2.8 aC, ~0.1 ps of offset, at zero), and in the loop the offset changes every cycle."""
+    c, vdd, offsets = bench.corner, bench.vdd, PUMP_CURVE_OFFSETS
+    t0 = 2e-9                                        # fb may lead ref by up to 1.2 ns
+    t_edge = t0 + measure.T_REF * np.arange(len(offsets) + 1)
+    fb = ["0 0"]
+    for te in t_edge + np.array([offsets[0], *offsets]):
+        fb += [f"{te:.6e} 0", f"{te + 50e-12:.6e} {vdd}", f"{te + measure.T_REF / 2:.6e} {vdd}",
+               f"{te + measure.T_REF / 2 + 50e-12:.6e} 0"]
+    conn = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "ib": "ibp", "fast": "0", "hold": "0",
+            "force": "0", "vmid": "vmidb", "out": "o", "vt_lo": "vlo", "vt_hi": "vhi", "vdd": "vdd", "vss": "0"}
+    conn.update(measure.bits(code, c.trim_ports()))
+    t_stop = t_edge[-1] + measure.T_REF / 2
+    lines = [measure.kit_cells(c, "sg13g2_and2_1"), c.vsrc(), f"Vhi hi 0 {vdd}", f"Vo o 0 {vout}",
+             measure.bias_lines(c, "b", ib_cp="ibp", vmid="vmidb"),
+             c.inst("Xpfd", "pfd", {"ref": "ref", "fb": "fb", "rst": "0", "up": "up", "upb": "upb", "dn": "dn",
+                                    "dnb": "dnb", "win": "win", "vdd": "vdd", "vss": "0"}),
+             c.inst("Xcp", "cp", conn),
+             "Cwin win 0 5f",
+             f"Vref refi 0 PULSE(0 {vdd} {t0:.6e} 50p 50p {measure.T_REF / 2 - 50e-12:.6e} {measure.T_REF:.6e})",
+             "Vfb fbi 0 PWL(" + " ".join(fb) + ")",
+             "* ref and fb through kit gates, as the reference buffer and the divider's retiming cell drive the PFD",
+             "Xgr ref refi hi vdd 0 sg13g2_and2_1", "Xgf fb fbi hi vdd 0 sg13g2_and2_1",
+             ".control", f"tran 1p {t_stop:.6e} 0 {measure.PUMP_TMAX:.3g}", "wrdata cycles.txt i(Vo)", ".endc"]
+    sub = f"pumpseq_c{code}_v{vout:.3f}_{len(offsets)}"
+    _, work = c.run(sub, "\n".join(lines), f"pfd + cp, code {code}, out {vout} V, one cycle at each offset")
+    d = np.loadtxt(work / "cycles.txt")
+    t, i_out = d[:, 0], d[:, 1]                      # current from the pump into out (through Vo)
+    q = []
+    for te in t_edge[1:]:
+        keep = (t >= te - measure.T_REF / 2) & (t <= te + measure.T_REF / 2)
+        q.append(np.trapezoid(i_out[keep], t[keep]))
+    return np.array(offsets), np.array(q)
 
 
 def pump_offset(bench, curve):
@@ -495,6 +552,25 @@ def read_lo(s, bench, t0, t1):
     return f, (f / bench.f_target - 1) * 1e6
 
 
+def tran_counts(s):
+    """(accepted time points, Newton iterations) of the session's transient so far (ngspice's rusage,
+    which counts on through every resume)."""
+    start = len(s.lines)
+    s.command("rusage tranpoints traniter")
+    text = "\n".join(s.lines[start:])
+    points = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
+    iters = re.search(r"Transient iterations\s*=\s*(\d+)", text)
+    if not (points and iters):
+        raise SimulationError("ngspice's rusage gave no transient counts")
+    return int(points.group(1)), int(iters.group(1))
+
+
+def own_cpu_s():
+    """CPU seconds of this process alone (the loop session's libngspice transient and its Icarus)."""
+    r = resource.getrusage(resource.RUSAGE_SELF)
+    return r.ru_utime + r.ru_stime
+
+
 def loop_session(bench, guess):
     """The one transient: pre-roll with the preset search at the given trim, the step and the 40 cycles."""
     band, v, k_guess, band_step, trim = guess
@@ -564,6 +640,7 @@ def loop_session(bench, guess):
         move(v, band_next, settle, k_ppm)
     k_search = local_slope(readings, band, v)
     t_search = t_end
+    counts_search, cpu_search = tran_counts(s), own_cpu_s()
     # the local slope at the preset for the model: VCO + coil + div2 + bias at the corner, vtune +-15 mV
     # about the preset (model/measure.py), the search's secant printed beside it. The trim stays the
     # first guess's code, so the pump's bias has run unchanged through the whole pre-roll (R-5).
@@ -574,6 +651,7 @@ def loop_session(bench, guess):
     edges = crossings(t, s.vec("v(fdiv)"), bench.vdd / 2)
     edges = edges[edges > MASH_RESET_END]
     common = dict(band=band, vpre=v, trim=trim, k_ppm=k_ppm, k_search=k_search, readings=readings, t_search=t_search,
+                  counts_search=counts_search, cpu_search=cpu_search, decks=dict(bench.corner.runs),
                   edges=len(edges), band_step=band_step)
     if not len(edges):
         s.close()          # the divider is stalled: the loop can't close, and the verdict says so
@@ -596,12 +674,14 @@ def loop_session(bench, guess):
     s.command(f"alter @vpctl[pwl] = [ 0 1 {t_rel:.12g} 1 {t_rel + 20e-12:.12g} 0 ]")
     tstop = t_first + (CYCLES - 1) * T_REF + RAW_WINDOW + 0.5e-9     # the last edge pair, inside +-2 ns
     s.run_to(tstop, resume=True)
+    counts, cpu = tran_counts(s), own_cpu_s()
     raw = {name: s.vec(name) for name in ["time"] + SAVE}
     s.close()
     # the pre-roll's LO: from the last reading's start to the release, vtune still forced
     f_pre = lo_frequency(raw["time"], raw["v(xpll.tp)"] - raw["v(xpll.tn)"], t_search - MEASURE, t_rel)
     np.savez_compressed(bench.workdir / "loop_vectors.npz", **{k.replace("/", "_"): x for k, x in raw.items()})
-    return dict(common, stalled=False, raw=raw, t_first=t_first, t_rel=t_rel, m0=m0, offset=offset,
+    return dict(common, stalled=False, raw=raw, t_first=t_first, t_rel=t_rel, m0=m0, offset=offset, counts=counts,
+                cpu=cpu, tstop=tstop,
                 f_pre=f_pre, t_pred=t_pred[i0])
 
 
@@ -776,6 +856,20 @@ def main():
         locked = r["locked"]
     print(f"tmax_ps = {tmax_seconds()*1e12:.3f}")
     print(f"search_ns = {run['t_search']*1e9:.0f}")
+    # the cost (R-7): the loop transient's accepted time points and Newton iterations (ngspice's rusage) and
+    # the pre-roll's share of them, the session's own CPU (pre-roll and cycles, without its measurement
+    # decks) and its share to the search's end, and each measurement deck's CPU
+    decks = dict(c.runs, **run["decks"])
+    print("# measurement decks, CPU s: " + ", ".join(f"{k} {v:.1f}" for k, v in decks.items()))
+    print(f"decks_cpu_min = {sum(decks.values()) / 60:.2f}")
+    print(f"preroll_points = {run['counts_search'][0]}")
+    print(f"preroll_iters = {run['counts_search'][1]}")
+    print(f"preroll_cpu_min = {run['cpu_search'] / 60:.2f}")
+    if not run["stalled"]:
+        print(f"loop_ns = {run['tstop']*1e9:.1f}")
+        print(f"tran_points = {run['counts'][0]}")
+        print(f"newton_iters = {run['counts'][1]}")
+        print(f"session_cpu_min = {run['cpu'] / 60:.2f}")
     print(f"wall_s = {time.time()-wall:.0f}")
     print(f"cpu_min = {cpu_minutes():.1f}")
     print(f"locked = {locked}")

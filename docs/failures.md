@@ -368,3 +368,15 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
   it at once (scratch copy of the deck), so the state is a balance that noise would break, not a mode
   of the circuit. Fix: the deck gives mmd_cml's four latches a side by .ic (the block's own preset, as
   the loop deck does): fdiv then rises at 1.45, 2.56, 6.73, 10.96 ns (scratch copy, ss).
+
+## Loop bench cost (the extracted div2 in the loop)
+
+- **A shorter pre-roll failed the pull-in** (loop bench at tt on the extracted div2, dev run
+  /work/runs-cost/new_tt_ext: `pullin_error_pct` 41.9, `locked = 0`, against 12.5 on the unchanged
+  bench, /work/runs-cost/base_tt_ext). Cause: to spare preset readings the first guess took its LO
+  180 ppm higher (the VCO deck reads 3-11 ns after its start, ~160 ppm below the settled tank), so the
+  search ended after one reading at 68 ns instead of three at 100 ns; the tank was still settling (1.4
+  ppm at 60-68 ns, 4.2 ppm over 60-75 ns), it went on rising through the 40 cycles, and the measured
+  pull-in fell from 13.8 to 9.5 ps against the model's 16.4. Fix: the offset taken out. The pre-roll's
+  length is part of what the bench judges, not a cost to cut; it still ends with the search's last
+  reading, so it follows the number of readings (open).

@@ -15,7 +15,8 @@ its docstring has the steps. In short:
   is the code the logic sets for that band (trim = table[band], `rtl/regs.sv`'s reset table read by
   `model/trimtable.py`), set from the operating point on. At that code and the first guess's vtune the PFD + pump's net charge a cycle is measured
   against the offset d = t_fdiv - t_ref (7 offsets over +-1.2 ns, `pump_curve`, the pump with its bias
-  block, ref and fb through kit gates); `pump_offset` finds where its mean over the modulator's phase
+  block, ref and fb through kit gates, one transient of a cycle at each offset in turn after one at the
+  first); `pump_offset` finds where its mean over the modulator's phase
   is zero: the locked loop's static offset (`pump_offset_ps`).
 - One transient, with ngspice's trtol kept at its default 7 (`set xtrtol=7`: with the d_cosim in the
   deck ngspice would cut it to 1, a step control unlike the other decks'): the pre-roll with the
@@ -41,7 +42,10 @@ its docstring has the steps. In short:
   `mash_twin_ok` the d_cosim stream against `model/mash.py`.
 - `power_mw` is the mean supply power of the whole transistor synthesizer, the LO buffer and its
   four mixer-switch gates included, over the 40 cycles; the logic runs as RTL and its 1 mW budget is
-  not in it. `cpu_min` is the bench's own CPU time, its ngspice runs included.
+  not in it. `cpu_min` is the bench's own CPU time, its ngspice runs included; beside it the loop
+  transient's accepted time points and Newton iterations (`tran_points`, `newton_iters`, ngspice's
+  rusage), the pre-roll's share (`preroll_points`, `preroll_iters`, `preroll_cpu_min`), the session's
+  own CPU (`session_cpu_min`) and each measurement deck's (`decks_cpu_min`, and a line by deck).
 - `lock_trace.csv` in the run folder holds the 40 cycles (raw, corrected and model errors, drift,
   vtune and the model's vtune, y) for `model/plots.py` (`docs/plots/lock_tt.png`, `lock_ss.png`).
 
