@@ -9,7 +9,10 @@
 + en lo_en up dn win vt_lo vt_hi vtune cpout loip loin loqp loqn vdd vss
 Xbias  en ib_cp ib_vco ib_cml0 ib_cml1 ib_cml2 ib_cml3 ib_cml4 vmid vdd vss bias
 Xpfd   ref fdiv rst up upb dn dnb win vdd vss pfd
-Xcp    up upb dn dnb ib_cp trim0 trim1 trim2 trim3 fast hold force vmid cpout vt_lo vt_hi vdd vss cp
+Xcp    up upb dn dnb ib_cp trim0 trim1 trim2 trim3 fast hold force vmid cpo vt_lo vt_hi vdd vss cp
+* 0 V in series with the pump's output: an ammeter, no device (the loop bench integrates its current,
+* the charge each reference cycle, R-8)
+Vcps   cpo cpout 0
 Xlf    cpout fast vtune vdd vss lf
 Xvco   tp tn vtune band0 band1 band2 band3 park ib_vco en vdd vss vco
 Xcoil  tp tn vss coil

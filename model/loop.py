@@ -114,7 +114,7 @@ Amash_out [p3_d p2_d p1_d p0_d y3_d y2_d y1_d y0_d] [p3 p2 p1 p0 y3 y2 y1 y0] ma
 
 SAVE = ["v(xpll.tp)", "v(xpll.tn)", "v(fdiv)", "v(ref)", "v(vtune)", "v(p0)", "v(p1)", "v(p2)", "v(p3)",
         "i(vdd)", "v(up)", "v(dn)", "v(xpll.ip)", "v(xpll.in)", "v(win)", "v(cpout)", "v(xpll.ib_vco)",
-        "v(xpll.ib_cp)"]
+        "v(xpll.ib_cp)", "i(v.xpll.vcps)"]
 
 
 def channel(f_lo):
@@ -710,6 +710,64 @@ def sample_vtune(t, vtune, t_ref, f_lo):
     return np.array(out)
 
 
+def cycle_windows(t_ref):
+    """Each judged reference cycle's window: one reference period centred on its ref edge (the pump's
+    pulses lie within +-2 ns of it)."""
+    return [(tr - T_REF / 2, tr + T_REF / 2) for tr in t_ref]
+
+
+def window_mean(t, x, a, b):
+    """Time average of x over [a, b] (the simulator's steps are uneven)."""
+    inner = (t > a) & (t < b)
+    tt = np.concatenate([[a], t[inner], [b]])
+    xx = np.concatenate([[np.interp(a, t, x)], x[inner], [np.interp(b, t, x)]])
+    return np.trapezoid(xx, tt) / (b - a)
+
+
+def ls_slope(x, y):
+    """Least-squares slope of y against x, with an intercept."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    return float(np.polyfit(x, y, 1)[0])
+
+
+def loop_gain_check(raw, vdd, t_ref, curve, k_lo):
+    """The loop's gain measured in its own transient (R-8), cycle by cycle over the judged cycles.
+    Pump: the charge each cycle, the current of the 0 V source at the pump's output (blocks/pll.sp,
+    Vcps) integrated over the cycle's window, against that cycle's PFD offset (up's rise less dn's, the
+    deck's own edges at mid-rail), beside the model's charge at the same offset: the pump curve that the
+    trajectory reads, q(d) at d = t_fdiv - t_ref = -(up - dn). pump_gain_ratio is the least-squares slope
+    of the measured against the model's charge. VCO: the LO (half the tank's frequency, from its rising
+    zero crossings) and vtune, each averaged over the same windows; kvco_ratio is the least-squares slope
+    of the LO against vtune over the local K that the model uses (k_lo, Hz/V at the LO)."""
+    t = raw["time"]
+    i_cp = raw["i(v.xpll.vcps)"]
+    up = crossings(t, raw["v(up)"], vdd / 2)
+    dn = crossings(t, raw["v(dn)"], vdd / 2)
+    tank = crossings(t, raw["v(xpll.tp)"] - raw["v(xpll.tn)"])
+    x, q = curve
+    rows = []
+    for a, b in cycle_windows(t_ref):
+        ua, da = up[(up > a) & (up < b)], dn[(dn > a) & (dn < b)]
+        inner = (t > a) & (t < b)
+        tt = np.concatenate([[a], t[inner], [b]])
+        ii = np.concatenate([[np.interp(a, t, i_cp)], i_cp[inner], [np.interp(b, t, i_cp)]])
+        charge = float(np.trapezoid(ii, tt))
+        tc = tank[(tank > a) & (tank < b)]
+        f_lo = 0.5 / np.polyfit(np.arange(len(tc)), tc, 1)[0] if len(tc) > 2 else math.nan
+        v = window_mean(t, raw["v(vtune)"], a, b)
+        if len(ua) == 1 and len(da) == 1:
+            off = float(ua[0] - da[0])
+            rows.append((off, charge, float(np.interp(-off, x, q)), f_lo, v))
+        else:                                    # a cycle without one rise of each: no offset to read
+            rows.append((math.nan, charge, math.nan, f_lo, v))
+    rows = np.array(rows)
+    ok = np.isfinite(rows[:, 0])
+    pump_ratio = ls_slope(rows[ok, 2], rows[ok, 1]) if np.count_nonzero(ok) >= CYCLES // 2 else math.nan
+    fin = np.isfinite(rows[:, 3])
+    kvco_ratio = ls_slope(rows[fin, 4], rows[fin, 3]) / k_lo if np.count_nonzero(fin) >= CYCLES // 2 else math.nan
+    return dict(rows=rows, pump_gain_ratio=pump_ratio, kvco_ratio=kvco_ratio)
+
+
 def pull_in(corrected, drift):
     """The loop's pull-in: the corrected error at the first edge less its mean over the last 4, each
     less the pre-roll frequency's drift."""
@@ -760,7 +818,7 @@ def judge(bench, run, params, curve=None):
               and pullin_error <= TRAJECTORY_TOL_PCT)
     sel = (t >= t_ref[0]) & (t <= t_ref[-1])
     power = -np.trapezoid(raw["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd
-    return dict(locked=int(locked), errors=errors, corrected=corrected, corrected_model=corrected_model,
+    return dict(t_ref=t_ref, locked=int(locked), errors=errors, corrected=corrected, corrected_model=corrected_model,
                 vtune=vtune, vtune_model=v_model, vtune_error_pct=vtune_error, pullin=pullin,
                 pullin_model=pullin_model, pullin_error_pct=pullin_error, drift=drift, power_mw=power * 1e3,
                 p_timing_ok=p_timing_ok, twin_ok=twin_ok, y=y, slip=slip, fdiv=fd, t_fd0=t_fd0)
@@ -818,15 +876,19 @@ def main():
         icp = measure.pump_current(c, run["trim"], vout=run["vpre"])
         params = trajectory.LoopParams(icp=icp, k_lo=k_lo, f0=run["f_pre"], v0=run["vpre"], **filt)
         r = judge(bench, run, params, curve)
+        r["gain"] = loop_gain_check(run["raw"], bench.vdd, r["t_ref"], curve, k_lo)
         fd = r["fdiv"]
         pred_err = r["t_fd0"] - run["t_pred"]
         with (Path(a.dir) / "lock_trace.csv").open("w") as out:
-            out.write("cycle,raw_ps,corrected_ps,model_corrected_ps,drift_ps,vtune_v,model_vtune_v,y\n")
+            out.write("cycle,raw_ps,corrected_ps,model_corrected_ps,drift_ps,vtune_v,model_vtune_v,y,"
+                      "pfd_up_minus_dn_ps,charge_fc,model_charge_fc,lo_cycle_hz,vtune_cycle_v\n")
+            g = r["gain"]["rows"]
             for k in range(CYCLES):
                 yk = r["y"][k] if k < len(r["y"]) else ""
                 out.write(f"{k},{r['errors'][k]*1e12:.3f},{r['corrected'][k]*1e12:.3f},"
                           f"{r['corrected_model'][k]*1e12:.3f},{r['drift'][k]*1e12:.3f},"
-                          f"{r['vtune'][k]:.6f},{r['vtune_model'][k]:.6f},{yk}\n")
+                          f"{r['vtune'][k]:.6f},{r['vtune_model'][k]:.6f},{yk},"
+                          f"{g[k, 0]*1e12:.3f},{g[k, 1]*1e15:.4f},{g[k, 2]*1e15:.4f},{g[k, 3]:.1f},{g[k, 4]:.6f}\n")
         print(f"icp_ua = {icp*1e6:.3f}")
         x, q = curve
         print("# pump charge curve (d = t_fdiv - t_ref, ps: fC): "
@@ -853,6 +915,16 @@ def main():
         print(f"p_timing_ok = {int(r['p_timing_ok'])}")
         print(f"mash_twin_ok = {int(r['twin_ok'])}")
         print(f"power_mw = {r['power_mw']:.3f}")
+        # the loop's gain in its own transient (R-8): per-cycle figures in lock_trace.csv
+        g = r["gain"]
+        for k, (off, qm, qmod, flo, vc) in enumerate(g["rows"]):
+            print(f"# cycle {k}: pfd up - dn {off*1e12:.2f} ps, charge {qm*1e15:.3f} fC, model {qmod*1e15:.3f} fC, "
+                  f"LO {flo/1e9:.7f} GHz, vtune {vc:.6f} V")
+        for name in ("pump_gain_ratio", "kvco_ratio"):
+            if math.isfinite(g[name]):
+                print(f"{name} = {g[name]:.4f}")
+            else:
+                print(f"# {name}: fewer than {CYCLES // 2} cycles gave a reading; not printed")
         locked = r["locked"]
     print(f"tmax_ps = {tmax_seconds()*1e12:.3f}")
     print(f"search_ns = {run['t_search']*1e9:.0f}")

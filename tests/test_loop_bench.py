@@ -345,3 +345,39 @@ def test_tspc_presets_give_each_mmd_cmos_cell_a_state():
     ic = loop.tspc_presets(text, 1.2)
     assert ic == {"xpll.xmmd.o1": 0.0, "xpll.xmmd.o2": 0.0, "xpll.xmmd.o3": 0.0,
                   "xpll.xmmd.x1.mb": 1.2, "xpll.xmmd.x2.mb": 1.2, "xpll.xmmd.x3.mb": 1.2}
+
+
+def synthetic_loop(gain, k_true, k_model):
+    """40 cycles on a grid: up and dn pulses at each cycle's offset, the pump's current a pulse whose
+    charge is gain x the model curve's at that offset, a tank whose LO follows vtune with slope k_true."""
+    vdd, t_first = 1.2, 10e-9
+    t_ref = t_first + loop.T_REF * np.arange(loop.CYCLES)
+    t = np.arange(t_first - loop.T_REF, t_ref[-1] + loop.T_REF, 1e-12)
+    curve = (np.array([-1.2e-9, 0.0, 1.2e-9]), np.array([-30e-15, 0.5e-15, 31e-15]))
+    offsets = 400e-12 * np.cos(0.7 * np.arange(loop.CYCLES))          # d = t_fdiv - t_ref
+    up = np.zeros_like(t)
+    dn = np.zeros_like(t)
+    i_cp = np.zeros_like(t)
+    for tr, d in zip(t_ref, offsets):
+        t_up, t_dn = tr, tr + d
+        end = max(t_up, t_dn) + 150e-12                                 # the reset after the later edge
+        up[(t >= t_up) & (t < end)] = vdd
+        dn[(t >= t_dn) & (t < end)] = vdd
+        q = gain * np.interp(d, *curve)
+        i_cp[(t >= tr + 2e-9) & (t < tr + 2.5e-9)] = q / 0.5e-9
+    vtune = 0.6 + 2e-3 * np.sin(2 * np.pi * (t - t_first) / (15 * loop.T_REF))
+    f_lo = 1.897e9 + k_true * (vtune - 0.6)
+    phase = 2 * np.pi * np.cumsum(2 * f_lo) * 1e-12
+    tank = 0.4 * np.sin(phase)
+    raw = {"time": t, "v(up)": up, "v(dn)": dn, "i(v.xpll.vcps)": i_cp, "v(xpll.tp)": tank / 2 + 0.6,
+           "v(xpll.tn)": -tank / 2 + 0.6, "v(vtune)": vtune}
+    return loop.loop_gain_check(raw, vdd, t_ref, curve, k_model)
+
+
+def test_loop_gain_check_reads_the_pump_and_vco_gain():
+    """The per-cycle check (R-8) returns the pump's gain against the model's curve and the VCO's slope
+    against the model's local K: 0.9 and 1.05 as made."""
+    g = synthetic_loop(gain=0.9, k_true=42e6, k_model=40e6)
+    assert g["pump_gain_ratio"] == pytest.approx(0.9, rel=2e-3)
+    assert g["kvco_ratio"] == pytest.approx(1.05, rel=5e-3)
+    assert np.all(np.isfinite(g["rows"][:, 0]))
