@@ -730,13 +730,16 @@ def ls_slope(x, y):
     return float(np.polyfit(x, y, 1)[0])
 
 
-def loop_gain_check(raw, vdd, t_ref, curve, k_lo):
+def loop_gain_check(raw, vdd, t_ref, errors, curve, k_lo):
     """The loop's gain measured in its own transient (R-8), cycle by cycle over the judged cycles.
     Pump: the charge each cycle, the current of the 0 V source at the pump's output (blocks/pll.sp,
     Vcps) integrated over the cycle's window, against that cycle's PFD offset (up's rise less dn's, the
     deck's own edges at mid-rail), beside the model's charge at the same offset: the pump curve that the
     trajectory reads, q(d) at d = t_fdiv - t_ref = -(up - dn). pump_gain_ratio is the least-squares slope
-    of the measured against the model's charge. VCO: the LO (half the tank's frequency, from its rising
+    of the measured against the model's charge. The curve's d is the offset at the PFD's inputs, and the
+    model reads it there (d = -errors, the cycle's ref and fdiv edges): the mean of the measured charge less
+    the model's at that offset is what the model misses each cycle (lock_charge, C), and over the model's
+    Icp it is the shift of the lock point that the model leaves out. VCO: the LO (half the tank's frequency, from its rising
     zero crossings) and vtune, each averaged over the same windows; kvco_ratio is the least-squares slope
     of the LO against vtune over the local K that the model uses (k_lo, Hz/V at the LO)."""
     t = raw["time"]
@@ -746,7 +749,7 @@ def loop_gain_check(raw, vdd, t_ref, curve, k_lo):
     tank = crossings(t, raw["v(xpll.tp)"] - raw["v(xpll.tn)"])
     x, q = curve
     rows = []
-    for a, b in cycle_windows(t_ref):
+    for (a, b), err in zip(cycle_windows(t_ref), errors):
         ua, da = up[(up > a) & (up < b)], dn[(dn > a) & (dn < b)]
         inner = (t > a) & (t < b)
         tt = np.concatenate([[a], t[inner], [b]])
@@ -757,15 +760,16 @@ def loop_gain_check(raw, vdd, t_ref, curve, k_lo):
         v = window_mean(t, raw["v(vtune)"], a, b)
         if len(ua) == 1 and len(da) == 1:
             off = float(ua[0] - da[0])
-            rows.append((off, charge, float(np.interp(-off, x, q)), f_lo, v))
+            rows.append((off, charge, float(np.interp(-off, x, q)), f_lo, v, float(np.interp(-err, x, q))))
         else:                                    # a cycle without one rise of each: no offset to read
-            rows.append((math.nan, charge, math.nan, f_lo, v))
+            rows.append((math.nan, charge, math.nan, f_lo, v, float(np.interp(-err, x, q))))
     rows = np.array(rows)
     ok = np.isfinite(rows[:, 0])
     pump_ratio = ls_slope(rows[ok, 2], rows[ok, 1]) if np.count_nonzero(ok) >= CYCLES // 2 else math.nan
     fin = np.isfinite(rows[:, 3])
     kvco_ratio = ls_slope(rows[fin, 4], rows[fin, 3]) / k_lo if np.count_nonzero(fin) >= CYCLES // 2 else math.nan
-    return dict(rows=rows, pump_gain_ratio=pump_ratio, kvco_ratio=kvco_ratio)
+    lock_charge = float(np.mean(rows[:, 1] - rows[:, 5]))
+    return dict(rows=rows, pump_gain_ratio=pump_ratio, kvco_ratio=kvco_ratio, lock_charge=lock_charge)
 
 
 def pull_in(corrected, drift):
@@ -876,19 +880,20 @@ def main():
         icp = measure.pump_current(c, run["trim"], vout=run["vpre"])
         params = trajectory.LoopParams(icp=icp, k_lo=k_lo, f0=run["f_pre"], v0=run["vpre"], **filt)
         r = judge(bench, run, params, curve)
-        r["gain"] = loop_gain_check(run["raw"], bench.vdd, r["t_ref"], curve, k_lo)
+        r["gain"] = loop_gain_check(run["raw"], bench.vdd, r["t_ref"], r["errors"], curve, k_lo)
         fd = r["fdiv"]
         pred_err = r["t_fd0"] - run["t_pred"]
         with (Path(a.dir) / "lock_trace.csv").open("w") as out:
             out.write("cycle,raw_ps,corrected_ps,model_corrected_ps,drift_ps,vtune_v,model_vtune_v,y,"
-                      "pfd_up_minus_dn_ps,charge_fc,model_charge_fc,lo_cycle_hz,vtune_cycle_v\n")
+                      "pfd_up_minus_dn_ps,charge_fc,model_charge_fc,lo_cycle_hz,vtune_cycle_v,model_charge_in_fc\n")
             g = r["gain"]["rows"]
             for k in range(CYCLES):
                 yk = r["y"][k] if k < len(r["y"]) else ""
                 out.write(f"{k},{r['errors'][k]*1e12:.3f},{r['corrected'][k]*1e12:.3f},"
                           f"{r['corrected_model'][k]*1e12:.3f},{r['drift'][k]*1e12:.3f},"
                           f"{r['vtune'][k]:.6f},{r['vtune_model'][k]:.6f},{yk},"
-                          f"{g[k, 0]*1e12:.3f},{g[k, 1]*1e15:.4f},{g[k, 2]*1e15:.4f},{g[k, 3]:.1f},{g[k, 4]:.6f}\n")
+                          f"{g[k, 0]*1e12:.3f},{g[k, 1]*1e15:.4f},{g[k, 2]*1e15:.4f},{g[k, 3]:.1f},{g[k, 4]:.6f},"
+                          f"{g[k, 5]*1e15:.4f}\n")
         print(f"icp_ua = {icp*1e6:.3f}")
         x, q = curve
         print("# pump charge curve (d = t_fdiv - t_ref, ps: fC): "
@@ -917,14 +922,16 @@ def main():
         print(f"power_mw = {r['power_mw']:.3f}")
         # the loop's gain in its own transient (R-8): per-cycle figures in lock_trace.csv
         g = r["gain"]
-        for k, (off, qm, qmod, flo, vc) in enumerate(g["rows"]):
-            print(f"# cycle {k}: pfd up - dn {off*1e12:.2f} ps, charge {qm*1e15:.3f} fC, model {qmod*1e15:.3f} fC, "
-                  f"LO {flo/1e9:.7f} GHz, vtune {vc:.6f} V")
+        for k, (off, qm, qmod, flo, vc, qin) in enumerate(g["rows"]):
+            print(f"# cycle {k}: pfd up - dn {off*1e12:.2f} ps, charge {qm*1e15:.3f} fC, model {qmod*1e15:.3f} fC "
+                  f"(at the inputs' offset {qin*1e15:.3f}), LO {flo/1e9:.7f} GHz, vtune {vc:.6f} V")
         for name in ("pump_gain_ratio", "kvco_ratio"):
             if math.isfinite(g[name]):
                 print(f"{name} = {g[name]:.4f}")
             else:
                 print(f"# {name}: fewer than {CYCLES // 2} cycles gave a reading; not printed")
+        print(f"pump_lock_charge_fc = {g['lock_charge']*1e15:.3f}")
+        print(f"lock_point_error_ps = {g['lock_charge'] / icp * 1e12:.2f}")
         locked = r["locked"]
     print(f"tmax_ps = {tmax_seconds()*1e12:.3f}")
     print(f"search_ns = {run['t_search']*1e9:.0f}")

@@ -371,7 +371,7 @@ def synthetic_loop(gain, k_true, k_model):
     tank = 0.4 * np.sin(phase)
     raw = {"time": t, "v(up)": up, "v(dn)": dn, "i(v.xpll.vcps)": i_cp, "v(xpll.tp)": tank / 2 + 0.6,
            "v(xpll.tn)": -tank / 2 + 0.6, "v(vtune)": vtune}
-    return loop.loop_gain_check(raw, vdd, t_ref, curve, k_model)
+    return loop.loop_gain_check(raw, vdd, t_ref, -offsets, curve, k_model)
 
 
 def test_loop_gain_check_reads_the_pump_and_vco_gain():
@@ -381,3 +381,6 @@ def test_loop_gain_check_reads_the_pump_and_vco_gain():
     assert g["pump_gain_ratio"] == pytest.approx(0.9, rel=2e-3)
     assert g["kvco_ratio"] == pytest.approx(1.05, rel=5e-3)
     assert np.all(np.isfinite(g["rows"][:, 0]))
+    assert g["lock_charge"] == pytest.approx(-0.1 * np.mean(np.interp(400e-12 * np.cos(0.7 * np.arange(loop.CYCLES)),
+                                                                      [-1.2e-9, 0.0, 1.2e-9], [-30e-15, 0.5e-15, 31e-15])),
+                                             rel=2e-3)
