@@ -100,6 +100,10 @@ Diagnostics:
 | loop: step_ps (from the locked loop's phase) | 200.05 | 199.95 | 200.03 |
 | loop: raw_max_ps | 956.9 | 950.8 | 951.7 |
 | loop: power_mw | 6.148 | 4.809 | 7.940 |
+| loop: pump_gain_ratio, the charge a cycle measured against the model's curve over the 40 cycles (R-8; loop bench, commit 133cf15) | 0.994 | 0.993 | 0.987 |
+| loop: kvco_ratio, the LO against vtune over the 40 cycles against the model's local K (the same runs) | 1.005 | 1.014 | 0.975 |
+| loop: lock_point_error_ps, the charge a cycle that the model misses at each cycle's input offset over Icp (the same runs' vectors, recomputed by f4a2aed's loop_gain_check) | 12.0 | 19.2 | 10.8 |
+| loop: pull-in, transistors against the model (ps; the same runs) | 13.53 / 15.74 | 15.52 / 15.59 | 17.05 / 20.57 |
 | loop: cpu_min (the bench's own, 6-9 runs at once on this session's 8 cores; CI 83fceef: 44.0 / 41.1 / 44.4; limit 35, R-7: missed, `signoff/pending` loop-bench-cost; commit d5f7eb0 on an earlier machine: 30.1 / 29.3 / 31.4) | 53.0 | 49.5 | 54.2 |
 | budget: bandwidth with the DC Icp, lowest point (kHz; the row takes the effective gain; budget bench, commit ee0fb1e) | 119.7 | 115.9 | 117.9 |
 | bias: Icp x R1 at code 7 (mV; cp and bias benches, commit d5f7eb0) | 356.7 | 361.8 | 357.1 |

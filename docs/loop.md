@@ -46,8 +46,20 @@ its docstring has the steps. In short:
   transient's accepted time points and Newton iterations (`tran_points`, `newton_iters`, ngspice's
   rusage), the pre-roll's share (`preroll_points`, `preroll_iters`, `preroll_cpu_min`), the session's
   own CPU (`session_cpu_min`) and each measurement deck's (`decks_cpu_min`, and a line by deck).
+- The loop's gain in its own transient (R-8, `loop_gain_check`): a 0 V source in series with the
+  pump's output (`Vcps` in `blocks/pll.sp`, an ammeter) gives each judged cycle's charge, its current
+  integrated over the reference period centred on the cycle's ref edge. Against that cycle's PFD offset
+  (up's rise less dn's at mid-rail, the deck's own edges) it stands beside the model's charge at the
+  same offset (the pump curve at d = -(up - dn)): `pump_gain_ratio` is the least-squares slope of the
+  measured against the model's charge over the 40 cycles. The curve's abscissa is the offset at the
+  PFD's inputs; at each cycle's own input offset (its ref and fdiv edges) the mean of the measured less
+  the model's charge is `pump_lock_charge_fc`, and over Icp `lock_point_error_ps`: the shift of the lock
+  point that the model leaves out. The LO (half the tank's frequency, from its rising zero crossings)
+  and vtune, each averaged over the same windows, give the slope of the LO against vtune:
+  `kvco_ratio` is that over the local K the model uses.
 - `lock_trace.csv` in the run folder holds the 40 cycles (raw, corrected and model errors, drift,
-  vtune and the model's vtune, y) for `model/plots.py` (`docs/plots/lock_tt.png`, `lock_ss.png`).
+  vtune and the model's vtune, y; the PFD offset, measured and model charge, the cycle's LO and vtune)
+  for `model/plots.py` (`docs/plots/lock_tt.png`, `lock_ss.png`).
 
 ## How the first transistor loop was closed: behavioural first, then one block at a time (first issue)
 
