@@ -30,10 +30,27 @@ the pump's charge error under the MASH, the filter's resistors, div2 (its master
 switching bias over I's slew, LO-referred: measure.div2_noise), and the edges of the retimed fdiv and
 both PFD flops (each stage's .noise at its switching bias over its slew: measure.edge_jitter). One
 stated assumption remains: the reference, an external 75 MHz crystal oscillator, at -150 dBc/Hz flat.
-Their cost: the edges' slew deck and stage decks ~75-110 s of one core a corner, div2's stage ~5 s
-(edge_cost_cpu_s, div2_cost_cpu_s); the whole bench ~10-13 minutes of one core a corner.
+
+Cost: 52 ngspice decks and ~16-20 min of one core a corner on this machine under its usual load (at
+tt this tree took 1186 / 995 s against 1358 / 1209 s for commit ed59a81 run beside it, two pairs,
+/work/runs-bud/sbs2_tt_* and sbs3_tt_*: 0.87 / 0.82; this tree alone at ss 917 s, at ff 957 s,
+/work/runs-bud/new_ss, new_ff), printed by measurement
+as cost_*_cpu_s. The ISF, kvco, lo, edge and pumpcyc step limits bind (accepted points within ~1-2 % of
+length / step; coarser, the figures move: see model/measure.py):
+  ISF     3 transients (one a channel point), 20 kicks 8 cycles apart at 200 steps a cycle (the
+          architecture's step for ISF runs), ~48 ns: ~1/3 of the bench
+  kvco    9 vco_steps (25 ns at the shared TMAX of benches/tmax.inc, DR-8): the window's ends of the
+          three bands, read by the lock search and the window points alike, and one a lock point
+  cp      the pump-curve deck (benches/cp_linearity.sp, two pairs, 407 ns as that bench runs it)
+  edge    the edge slew deck (12.5 ns at 2 ps), one DC sweep and one .noise deck a path
+  pumpcyc 3 transients a channel (22 ns at 10 ps: +-20 ps, then the lock offset)
+  lo      ~7 vmid probes (11.1 ns at TMAX) choosing the bands
+  the ops, .noise decks, lf fit and div2's stage: ~1 min; Python ~20 s (the MASH twin's 2^16 cycles a
+  point). Inside one run no VCO point, pump current, pump noise or pump-in-lock cycle is simulated
+  twice (model/measure.py Corner.memo). edge_cost_cpu_s and div2_cost_cpu_s as before.
 """
 import math
+import os
 import sys
 import time
 from pathlib import Path
@@ -61,9 +78,10 @@ def with_vco(filt, c_vt):
     return dict(filt, c3=filt["c3"] + c_vt)
 
 
-def loop_points(c, filt, lin):
+def loop_points(c, filt, lin, more_icp=()):
     """Lock points and window ends with their trim code, Icp, effective Icp under the MASH and loop
-    figures (the effective gain's; the DC Icp's as bw_dc, pm_dc)."""
+    figures (the effective gain's; the DC Icp's as bw_dc, pm_dc). more_icp: further (code, fast,
+    vout) pump currents to measure in the points' Icp deck (read back with ms.pump_current_table)."""
     probe, points = {}, []
     for f_lo in CHANNELS:
         lp = ms.lock_point(c, f_lo, probe)
@@ -76,7 +94,10 @@ def loop_points(c, filt, lin):
                            "c_vt": r["c_vt"], "f_lo": r["f_lo"], "f_lo_meas": r["f_lo"]})
     for p in points:
         p["code"] = trimtable.logic_trim(p["band"])            # the logic's table: trim = table[band]
-        p["icp"] = ms.pump_current(c, p["code"], vout=p["vtune"])
+    # every point's Icp at its own vtune, in one operating-point deck (a repeated code and vtune once)
+    icps = ms.pump_current_table(c, [(p["code"], False, p["vtune"]) for p in points] + list(more_icp), sub="icp_points")
+    for p, r in zip(points, icps):
+        p["icp"] = r["icp"]
         p["n"] = p["f_lo"] / F_REF
         p["filt"] = with_vco(filt, p["c_vt"])
         n_int, frac = int(p["n"]), round((p["n"] - int(p["n"])) * 2**20)
@@ -165,20 +186,22 @@ def main():
           "measured on transistors at this corner")
     filt = ms.filter_values(c)
     filt_fast = ms.filter_values(c, fast=True)
-    codes = range(2 ** len(c.trim_ports()))
-    icp_by_code = {code: ms.pump_current(c, code) for code in codes}
+    lin = ms.cp_linearity(c)
+    # Icp at vmid of the codes the logic's table holds (the cp bench prints every code's), in the
+    # points' own Icp deck (loop_points)
+    table = [trimtable.logic_trim(b) for b in range(16)]
+    codes = sorted(set(table))
+    points = loop_points(c, filt, lin, [(code, False, ms.VMID) for code in codes])
+    icp_by_code = {code: r["icp"] for code, r in zip(codes, ms.pump_current_table(c, [(code, False, ms.VMID) for code in codes]))}
     for k in ("r1", "c1", "c2", "r3", "c3"):
         scale = 1e-3 if k[0] == "r" else 1e12
         print(f"lf_{k}_{'kohm' if k[0] == 'r' else 'pf'} = {filt[k] * scale:.4g}")
     print(f"lf_r1_fast_kohm = {filt_fast['r1'] * 1e-3:.4g}")
     for code in codes:
         print(f"icp_c{code}_ua = {icp_by_code[code] * 1e6:.3f}")
-    table = [trimtable.logic_trim(b) for b in range(16)]
     print("# the logic's trim table (rtl/regs.sv TRIM_RESET), band: code (Icp here) = "
           + ", ".join(f"{b}: {code} ({icp_by_code[code] * 1e6:.1f} uA)" for b, code in enumerate(table)))
 
-    lin = ms.cp_linearity(c)
-    points = loop_points(c, filt, lin)
     for p in points:
         tag = f"b{p['band']}_v{round(p['vtune'] * 1000):03d}"
         print(f"# point {p['kind']}: band {p['band']}, vtune {p['vtune']:.4f} V, LO {p['f_lo_meas'] / 1e9:.5f} GHz, "
@@ -271,7 +294,12 @@ def main():
           "is the one stated assumption (an external crystal, -150 dBc/Hz flat)")
     cpu = sum(c.runs.values())
     print(f"div2_cost_cpu_s = {sum(v for k, v in c.runs.items() if k.startswith('div2noise')):.1f}")
+    for group in ("isf", "kvco", "lo", "cp_linearity", "pumpcyc", "edge", "vconoise", "icp"):
+        print(f"cost_{group}_cpu_s = {sum(v for k, v in c.runs.items() if k.split('_')[0] == group.split('_')[0]):.1f}")
+    print(f"ngspice_decks = {len(c.runs)}")
     print(f"ngspice_cpu_s = {cpu:.1f}")
+    t = os.times()
+    print(f"python_cpu_s = {t.user + t.system:.1f}")
     print(f"wall_s = {time.time() - wall:.0f}")
 
 

@@ -3,7 +3,9 @@
 Each measurement is a plain ngspice batch deck (the corner's header, the corner's cells, a few lines of
 stimulus) run in its own subfolder of the run folder, one thread, and read back from what it prints
 ("name = number") or writes (wrdata). Nothing is read from a block's nominal values; nothing is cached
-between benches. A simulation that fails, or a figure that is missing or not finite, raises
+between benches. Inside one run a measurement asked for again with the same inputs (the same VCO point,
+pump current, pump noise or pump-in-lock cycle) is read from its first run (Corner.memo), never from
+another corner or bench. A simulation that fails, or a figure that is missing or not finite, raises
 MeasureError: a check that cannot run fails.
 
     c = Corner.from_env()
@@ -76,7 +78,8 @@ class Corner:
     dir: Path
     vdd: float
     temp: float
-    runs: dict = field(default_factory=dict)      # subfolder -> CPU seconds of its ngspice run
+    runs: dict = field(default_factory=dict)      # subfolder -> CPU seconds of its ngspice run(s)
+    memo: dict = field(default_factory=dict)      # (measurement, inputs) -> its result, this run only
 
     @classmethod
     def from_env(cls, env=None):
@@ -123,7 +126,8 @@ class Corner:
             proc = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT,
                                   stdin=subprocess.DEVNULL, timeout=1800)
         t1 = os.times()
-        self.runs[sub] = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
+        cpu = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
+        self.runs[sub] = self.runs.get(sub, 0.0) + cpu
         text = (work / "run.log").read_text(errors="replace")
         bad = [ln for ln in text.splitlines() if FATAL.search(ln) and "warning" not in ln.lower()]
         if proc.returncode != 0 or bad:
@@ -188,25 +192,53 @@ def pump_current(c, code, fast=False, vout=VMID):
 
 def pump_currents(c, code, fast=False, vout=VMID):
     """Up and dn currents (A), their mean icp and mismatch (up - dn)/mean at a code and vout."""
-    trims = c.trim_ports()
-    lv = bits(code, trims)
-    lines = [c.vsrc(), "Vhi hi 0 {vdd}".replace("{vdd}", str(c.vdd)), f"Vo out 0 {vout}"]
-    for side, (up, upb, dn, dnb) in (("u", ("hi", "0", "0", "hi")), ("d", ("0", "hi", "hi", "0"))):
-        lines.append(bias_lines(c, f"b{side}", ib_cp=f"ib{side}", vmid=f"vm{side}"))
-        conn = {"up": up, "upb": upb, "dn": dn, "dnb": dnb, "ib": f"ib{side}", "fast": "hi" if fast else "0",
-                "hold": "0", "force": "0", "vmid": f"vm{side}", "out": f"o{side}", "vt_lo": f"l{side}",
-                "vt_hi": f"h{side}", "vdd": "vdd", "vss": "0"}
-        conn.update(lv)
-        lines.append(c.inst(f"Xcp{side}", "cp", conn))
-        lines.append(f"Vs{side} o{side} out 0")
-    lines.append(".control\nop\nlet iu = i(vsu)\nlet id = -i(vsd)\necho \"i_up = $&iu\"\necho \"i_dn = $&id\"\n.endc")
-    sub = f"icp_c{code}{'_fast' if fast else ''}_v{vout:.3f}"
-    figs, _ = c.run(sub, "\n".join(lines), f"pump current, code {code}, fast {int(fast)}, out {vout} V")
-    iu, idn = need(figs, ["i_up", "i_dn"], sub)
-    if iu <= 0 or idn <= 0:
-        raise MeasureError(f"{sub}: pump current not flowing (up {iu:.3g} A, dn {idn:.3g} A)")
-    icp = 0.5 * (iu + idn)
-    return {"up": iu, "dn": idn, "icp": icp, "mismatch": (iu - idn) / icp}
+    return pump_current_table(c, [(code, fast, vout)])[0]
+
+
+def pump_current_table(c, cases, sub=None):
+    """pump_currents for each (code, fast, vout) in cases, in one operating-point deck: each case is
+    its own pair of pumps (up alone on, dn alone on), each pump with its own bias block and out held
+    at the case's vout through a 0 V sense source. The pairs share only the ideal supplies and the
+    trim levels, so each pair's operating point is the one its own deck would give; one ngspice start
+    (~0.4 s of one core) and one op serve all of them. A case already measured in this run is read
+    from Corner.memo. sub: the deck's folder (default: the single case's icp_c<code>_v<vout>)."""
+    keys = [("icp", int(code), bool(fast), round(float(vout), 6)) for code, fast, vout in cases]
+    exact = {}
+    for k, (_, _, vout) in zip(keys, cases):
+        exact.setdefault(k, vout)                   # the deck holds out at the value as given
+    todo = list(dict.fromkeys(k for k in keys if k not in c.memo))
+    if todo:
+        trims = c.trim_ports()
+        lines = [c.vsrc(), "Vhi hi 0 {vdd}".replace("{vdd}", str(c.vdd))]
+        ctl = [".control", "op"]
+        for j, k in enumerate(todo):
+            code, fast, vout = k[1], k[2], exact[k]
+            lv = bits(code, trims)
+            lines.append(f"Vo{j} out{j} 0 {vout}")
+            for side, (up, upb, dn, dnb) in (("u", ("hi", "0", "0", "hi")), ("d", ("0", "hi", "hi", "0"))):
+                lines.append(bias_lines(c, f"b{side}{j}", ib_cp=f"ib{side}{j}", vmid=f"vm{side}{j}"))
+                conn = {"up": up, "upb": upb, "dn": dn, "dnb": dnb, "ib": f"ib{side}{j}",
+                        "fast": "hi" if fast else "0", "hold": "0", "force": "0", "vmid": f"vm{side}{j}",
+                        "out": f"o{side}{j}", "vt_lo": f"l{side}{j}", "vt_hi": f"h{side}{j}", "vdd": "vdd", "vss": "0"}
+                conn.update(lv)
+                lines.append(c.inst(f"Xcp{side}{j}", "cp", conn))
+                lines.append(f"Vs{side}{j} o{side}{j} out{j} 0")
+            ctl += [f"let iu{j} = i(vsu{j})", f"let id{j} = -i(vsd{j})",
+                    f"echo \"i_up_{j} = $&iu{j}\"", f"echo \"i_dn_{j} = $&id{j}\""]
+        lines.append("\n".join(ctl + [".endc"]))
+        if sub is None:
+            k = todo[0]
+            sub = f"icp_c{k[1]}{'_fast' if k[2] else ''}_v{exact[k]:.3f}" if len(todo) == 1 else f"icp_{len(todo)}"
+        what = ", ".join(f"code {k[1]}{' fast' if k[2] else ''} out {k[3]:.3f} V" for k in todo)
+        figs, _ = c.run(sub, "\n".join(lines), f"pump current: {what}")
+        for j, k in enumerate(todo):
+            iu, idn = need(figs, [f"i_up_{j}", f"i_dn_{j}"], sub)
+            if iu <= 0 or idn <= 0:
+                raise MeasureError(f"{sub}: pump current not flowing at code {k[1]}, out {k[3]:.3f} V "
+                                   f"(up {iu:.3g} A, dn {idn:.3g} A)")
+            icp = 0.5 * (iu + idn)
+            c.memo[k] = {"up": iu, "dn": idn, "icp": icp, "mismatch": (iu - idn) / icp}
+    return [dict(c.memo[k]) for k in keys]
 
 
 # Icp x K_VCO (A.Hz/V, K at the VCO) that blocks/lf.sp is computed for: the trim keeps the loop's
@@ -421,7 +453,16 @@ def vco_step(c, band, vtune):
     the difference, which gives the local K at the VCO. The first run then steps vtune to vtune + KV_DV
     (11-11.2 ns) and goes on to 14 ns: the charge that the vtune source delivers across the step,
     averaged over whole periods, gives the VCO's mean capacitance at vtune (the varactor's share of C3).
-    Returns k_vco (Hz/V), f_lo (Hz, the mean of the two), c_vt (F)."""
+    Returns k_vco (Hz/V), f_lo (Hz, the mean of the two), c_vt (F). Cost: 25 ns of VCO + div2 at the
+    shared TMAX, ~2300 steps a run at ~3 Newton iterations a step, ~15-25 s of one core; a point asked
+    for again in the same run (a window end that is also a lock point) is read from Corner.memo."""
+    key = ("vco_step", int(band), round(float(vtune), 6))
+    if key not in c.memo:
+        c.memo[key] = _vco_step(c, band, vtune)
+    return dict(c.memo[key])
+
+
+def _vco_step(c, band, vtune):
     lo, hi = vtune - KV_DV, vtune + KV_DV
     t_step, t_end = KV_T1, KV_T1 + 3e-9
     extra = (".param dstep = 0\n"
@@ -452,7 +493,8 @@ def vco_step(c, band, vtune):
 
 
 def lo_frequency(c, band, vtune):
-    """f_LO (Hz) at div2 I for one band and vtune."""
+    """f_LO (Hz) at div2 I for one band and vtune: one 11.1 ns run at the shared TMAX (the fit over
+    KV_T0-KV_T1, as vco_step's), ~7-10 s of one core."""
     return vco_frequencies(c, band, [vtune], f"lo_b{band}_v{vtune:.4f}")[0][1]
 
 
@@ -465,10 +507,15 @@ BAND_GUESS = 8
 def lock_point(c, f_lo, probe=None):
     """The band and vtune at which the VCO gives f_lo (Hz, at the LO) at the corner, as the band logic
     leaves it (nearest band: the one whose vmid frequency is nearest the channel, then vtune solved
-    by Newton steps on the measured local slope), with the local K there. probe caches this call
-    chain's own vmid readings {band: f_LO}. Returns dict band, vtune, k_vco (Hz/V at the VCO),
-    c_vt (F, the VCO's capacitance at vtune), f_lo_meas, err_ppm. The frequency is the TMAX-step simulation's (DR-8: ~-1000 ppm against a
-    fine step, common to the loop deck's preset)."""
+    by Newton steps on the measured local slope to within 100 ppm), with the local K there. probe
+    caches this call chain's own vmid readings {band: f_LO}. Returns dict band, vtune, k_vco (Hz/V at
+    the VCO), c_vt (F, the VCO's capacitance at vtune), f_lo_meas, err_ppm. The frequency is the
+    TMAX-step simulation's (DR-8: ~-1000 ppm against a fine step, common to the loop deck's preset).
+    The Newton steps start at vmid when the band's vmid reading is within the 100 ppm already, else
+    where the tuning curve through the vmid reading and the window's ends (vco_step at WINDOW: their
+    LO and local slope, the budget's window points, so measured once for both) meets the channel:
+    on the 9 channels of tt, ss and ff (commit ed59a81's runs) that start lands within 30 ppm, so one
+    vco_step at it ends the search where starting at vmid took two or three."""
     probe = {} if probe is None else probe
 
     def f_mid(b):
@@ -490,7 +537,7 @@ def lock_point(c, f_lo, probe=None):
         if not 0 <= nb <= 15 or abs(f_mid(nb) - f_lo) >= here:
             break
         b = nb
-    v, k, f = VMID, None, f_mid(b)
+    v = VMID if abs(f_mid(b) / f_lo - 1) < 100e-6 else tuning_guess(c, b, f_mid(b), f_lo)
     for _ in range(4):                               # Newton on the local slope
         r = vco_step(c, b, v)
         k, f = r["k_vco"], r["f_lo"]
@@ -505,10 +552,28 @@ def lock_point(c, f_lo, probe=None):
     return {"band": b, "vtune": v, "k_vco": k, "c_vt": r["c_vt"], "f_lo_meas": f, "err_ppm": (f / f_lo - 1) * 1e6}
 
 
+def tuning_guess(c, band, f_vmid, f_lo):
+    """The vtune where the band's tuning curve meets f_lo (Hz, at the LO), from the quartic through the
+    vmid reading and the window's ends (vco_step there: LO and slope dF_LO/dV = K/2); vmid when the
+    curve does not meet f_lo inside the window +- 50 mV."""
+    rows, rhs = [[0, 0, 0, 0, 1]], [f_vmid]
+    for v in WINDOW:
+        r = vco_step(c, band, v)
+        x = v - VMID
+        rows += [[x ** 4, x ** 3, x ** 2, x, 1], [4 * x ** 3, 3 * x ** 2, 2 * x, 1, 0]]
+        rhs += [r["f_lo"], 0.5 * r["k_vco"]]
+    p = np.linalg.solve(np.array(rows, dtype=float), np.array(rhs, dtype=float))
+    p[-1] -= f_lo
+    roots = [z.real + VMID for z in np.roots(p)
+             if abs(z.imag) < 1e-9 and WINDOW[0] - 0.05 <= z.real + VMID <= WINDOW[1] + 0.05]
+    return min(roots, key=lambda v: abs(v - VMID)) if roots else VMID
+
+
 # ---------------------------------------------------------------- VCO phase noise: ISF and .noise
 
 ISF_KICKS = 20            # charge kicks in the one transient (20-50; 24 x 12 cycles gave the same L within 0.1 dB, tt)
-ISF_SPACING = 10          # VCO cycles from kick to kick: 4 to settle, 5 crossings fitted
+ISF_SPACING = 8           # VCO cycles from kick to kick: 4 to settle, 3-4 crossings fitted (on the 9 channel
+                          # points of ed59a81's tt/ss/ff runs, 8 against 10 moved L by <= 0.06 dB; 7, by 0.3 dB)
 ISF_SETTLE = 4            # cycles after a kick before its crossings are fitted (amplitude recovered)
 ISF_Q = 4e-15             # C, differential: ~1 % of the tank's charge swing, a phase step <~ 0.4 ps
 ISF_PULSE = 2e-12         # s, the kick's width (<1 % of a cycle)
@@ -518,9 +583,11 @@ BIAS_POINTS = 16          # points of the cycle at which .noise runs
 
 def vco_isf(c, band, vtune, f_vco_guess):
     """Impulse sensitivity of the VCO's phase to a differential charge: ISF_KICKS kicks of ISF_Q (into
-    tp, out of tn) at phases stepping through the cycle, in one transient at 200 steps a cycle. Returns
-    (phase in rad from the rising zero crossing of v(tp)-v(tn), h in rad/C, f_VCO, the cycle's
-    waveform as (phase, v(tp), v(tn)) arrays)."""
+    tp, out of tn) at phases stepping through the cycle, in one transient at 200 steps a cycle (the
+    architecture's step for ISF runs: the step binds). Returns (phase in rad from the rising zero
+    crossing of v(tp)-v(tn), h in rad/C, f_VCO, the cycle's waveform as (phase, v(tp), v(tn)) arrays).
+    Cost: ISF_START + (ISF_KICKS + 1) x ISF_SPACING cycles, ~48 ns at 3.8 GHz, ~37000 steps of VCO + coil
+    + div2 + bias, ~2 min of one core: the budget's largest deck, one per channel point."""
     t0 = 1 / f_vco_guess
     step = t0 / 200
     kick_t = [ISF_START + (k + 1) * ISF_SPACING * t0 + (k / ISF_KICKS) * t0 for k in range(ISF_KICKS)]
@@ -542,7 +609,7 @@ def vco_isf(c, band, vtune, f_vco_guess):
         lo = edges[k] + (ISF_SETTLE if k > 0 else 0) * t0
         hi = edges[k + 1] - 0.5 * t0
         idx = np.nonzero((tc > lo) & (tc < hi))[0]
-        if len(idx) < 5:
+        if len(idx) < 3:
             raise MeasureError(f"ISF: too few crossings between kicks {k - 1} and {k}")
         lines.append(np.polyfit(idx, tc[idx], 1))           # crossing time against global index
     period = float(np.median([ln[0] for ln in lines]))
@@ -632,7 +699,8 @@ def vco_phase_noise(c, band, vtune, f_vco_guess, f_off):
 # ---------------------------------------------------------------- the pump in lock: charge and spur
 
 T_REF = 1 / 75e6
-PUMP_TMAX = 10e-12        # s: ~35 points over the ~0.35 ns reset overlap
+PUMP_TMAX = 10e-12        # s: ~35 points over the ~0.35 ns reset overlap; it binds (a cycle's charge moved by
+                          # ~90 aC, ~3.4 ps of offset, at 25 ps: tt, code 6, the budget's lock deck)
 
 
 def pump_cycles(c, code, vout, offsets, fast=False, cycles=2):
@@ -689,26 +757,45 @@ def pulse_width(t, v, level):
     return float(np.sum(dt[above[:-1] & above[1:]]) + 0.5 * np.sum(dt[above[:-1] ^ above[1:]]))
 
 
+LOCK_OFFSETS = (-20e-12, 20e-12)      # s: the straight line through these gives the lock offset
+
+
 def pump_in_lock(c, code, vout, fast=False):
     """The offset at which the pump's net charge per cycle is zero (the loop's static offset), found
-    from runs at 0 and +-20 ps, and the pump's cycle there: its f_ref current component (A, amplitude)
-    and pulse widths. Mismatch, leakage, charge sharing and the reset overlap are all in it."""
-    r = pump_cycles(c, code, vout, [-20e-12, 0.0, 20e-12], fast)
-    x = np.array([p["offset"] for p in r])
-    q = np.array([p["q"] for p in r])
-    slope, q0 = np.polyfit(x, q, 1)
-    if slope <= 0:
-        raise MeasureError(f"pump code {code}: net charge does not rise with the offset")
-    d0 = -q0 / slope
-    lock = pump_cycles(c, code, vout, [d0], fast)[0]
-    lock.update(slope=slope, offset=d0)
-    return lock
+    from the straight line through runs at +-20 ps (LOCK_OFFSETS), and the pump's cycle there, run
+    at that offset: its f_ref current component (A, amplitude) and pulse widths. Mismatch, leakage,
+    charge sharing and the reset overlap are all in it. Cost: three pump_cycles transients of 22 ns
+    at PUMP_TMAX (the 10 ps step binds: the pulse widths are read on it), ~10-15 s of one core each.
+    The line's slope is that of the least-squares line through -20, 0 and +20 ps that was run before;
+    its zero moves by the curve's bend over +-20 ps, (q(-20) + q(20) - 2 q(0)) / 6 / slope: -0.19 to
+    +0.02 ps on the 9 channel points of commit ed59a81's tt, ss and ff runs, against ~250 ps pulses
+    and a spur ~120 dB inside its limit."""
+    key = ("pump_in_lock", int(code), round(float(vout), 6), bool(fast))
+    if key not in c.memo:
+        r = pump_cycles(c, code, vout, list(LOCK_OFFSETS), fast)
+        x = np.array([p["offset"] for p in r])
+        q = np.array([p["q"] for p in r])
+        slope = (q[1] - q[0]) / (x[1] - x[0])
+        if slope <= 0:
+            raise MeasureError(f"pump code {code}: net charge does not rise with the offset")
+        d0 = x[0] - q[0] / slope
+        lock = pump_cycles(c, code, vout, [d0], fast)[0]
+        lock.update(slope=slope, offset=d0)
+        c.memo[key] = lock
+    return dict(c.memo[key])
 
 
 def pump_noise(c, code, vout, f):
     """One-sided noise current (A^2/Hz) of the pump into out held at vout, in the on state (up and dn
     both on, as through the PFD's reset overlap), at frequencies f; the pump biased by its transistor
-    bias block, whose noise is in it. The switch gates sit at the rails, as the PFD's outputs hold them."""
+    bias block, whose noise is in it. The switch gates sit at the rails, as the PFD's outputs hold them.
+    The deck's spectrum (5 points a decade over [min f, max f]) is kept for this run (Corner.memo): a
+    later call at the same code and vout whose band lies inside is read from it, on the same points."""
+    key = ("pump_noise", int(code), round(float(vout), 6))
+    held = c.memo.get(key)
+    if held is not None and held[0] <= min(f) and max(f) <= held[1]:
+        d = held[2]
+        return _pump_noise_at(d, f, f"cpnoise_c{code}_v{vout:.3f}")
     lv = bits(code, c.trim_ports())
     conn = {"up": "hi", "upb": "0", "dn": "hi", "dnb": "0", "ib": "ibp", "fast": "0", "hold": "0",
             "force": "0", "vmid": "vmidb", "out": "o", "vt_lo": "vlo", "vt_hi": "vhi", "vdd": "vdd", "vss": "0"}
@@ -720,6 +807,11 @@ def pump_noise(c, code, vout, f):
     sub = f"cpnoise_c{code}_v{vout:.3f}"
     _, work = c.run(sub, "\n".join(lines), f"pump noise in the on state, code {code}, out {vout} V")
     d = np.loadtxt(work / "cpnoise.txt")
+    c.memo[key] = (min(f), max(f), d)
+    return _pump_noise_at(d, f, sub)
+
+
+def _pump_noise_at(d, f, sub):
     s = np.exp(np.interp(np.log(f), np.log(d[:, 0]), np.log(d[:, 1] ** 2)))
     if not np.all(np.isfinite(s)) or np.any(s <= 0):
         raise MeasureError(f"{sub}: no finite noise current")
@@ -807,7 +899,9 @@ def kit_cells(c, text):
 def cp_linearity(c):
     """The pump helper's benches/cp_linearity.sp (PFD + pump pairs on transistors, ref and fb through
     kit gates, the bias block at the corner) run through the corner's header and netlist with only the
-    pairs LIN_SETS at LIN_V kept, and its printed points read back: {set: (offsets s, q C, Icp A)}."""
+    pairs LIN_SETS at LIN_V kept, and its printed points read back: {set: (offsets s, q C, Icp A)}.
+    Cost: the deck's 407 ns (25 swept cycles and the held pulses, its own step control), ~3 min of one
+    core, the budget's second-largest deck after the ISF runs; run as that bench runs it."""
     text = CP_LINEARITY.read_text()
     title, body = text.split("\n", 1)
     drop = [f"_{s}_{v}" for s in ("c0", "c15", "f15") for v in ("v035", "v0575", "v080")
@@ -882,8 +976,13 @@ def effective_pump(offsets, q, dt_mash, h=20e-12):
 # ---------------------------------------------------------------- edge jitter: v_n / slew at the switching bias
 
 EDGE_NOISE_F = (1e3, 1e11)     # Hz: each stage's .noise band; the node's own pole closes it inside
-EDGE_TRAN_STEP = 2e-12         # s: the slew deck's step (~25 points over a 50 ps edge)
-EDGE_TRAN_STOP = 15e-9         # s: one fdiv rise (modulus 16: 8.4 ns a cycle) and one ref edge after EDGE_T0
+EDGE_TRAN_STEP = 2e-12         # s: the slew deck's step (~25 points over a 50 ps edge; it binds: at 3 ps the
+                               # slews moved by up to 4.6 %)
+EDGE_TRAN_STOP = 12.5e-9       # s: the fdiv rise after EDGE_T0 (modulus 16: 8.4 ns a cycle, ~11.3 ns at tt,
+                               # ~10.4-11.0 at ff/ss), the dn edge it sets ~0.3 ns later and the up edge
+                               # of the ref edge at ~6.1 ns; to 15 ns a second up edge (~14.7 ns) came in
+                               # too, its slews within 2.3 % of the first's (tt, ed59a81), the up path's
+                               # jitter within 0.1 %
 EDGE_T0 = 3e-9                 # s: div2 and the mmd running (div2 kicked at 0.2 ns)
 KIT_LIB = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FLOP = "sg13g2_dfrbp_1"
@@ -1088,28 +1187,39 @@ def stage_noise(c, tag, stages, nets, sweep):
     """Each stage held at its switching bias: its input swept (DC) to the value that puts its output at
     its crossing level (vdd/2; 0 for a differential output), then .noise there. nets: extra deck lines
     (bias, fixed nets). Returns per stage (f, S_out, S_in): the output's and the input-referred
-    one-sided noise voltage (V^2/Hz) on a log grid over EDGE_NOISE_F; and the input values."""
-    lines = [c.vsrc(), nets]
+    one-sided noise voltage (V^2/Hz) on a log grid over EDGE_NOISE_F; and the input values.
+    The stages share only the deck's ideal sources and bias nets (on gates), so all of them are swept
+    in one DC sweep: each stage's input is a noiseless source at lo + (hi - lo) x, x swept 0 to 1 in
+    1200 steps, the grid each stage's own sweep had; one sweep of the deck instead of one a stage
+    (the fdiv path's 7 stages: ~2 s of one core instead of ~14)."""
+    lines = [c.vsrc(), nets, "Vswp swp 0 0"]
     for k, st in enumerate(stages):
-        lines += stage_lines(c, k, st, 0.5 * c.vdd)
+        lo, hi = sweep(st)
+        src = stage_lines(c, k, st, 0.5 * c.vdd)
+        at = [i for i, ln in enumerate(src) if re.fullmatch(rf"Vs{k}_in \S+ \S+ dc \S+ ac 0", ln)]
+        if len(at) != 1:
+            raise MeasureError(f"{tag} stage {k}: no input source line to sweep")
+        n_pos, n_neg = src[at[0]].split()[1:3]
+        src[at[0]] = f"Bs{k}_in {n_pos} {n_neg} V={lo:.4f}+({hi:.4f}-{lo:.4f})*v(swp)"
+        lines += src
     lines.append(".options sparse\n.control")
     # the bias nets the stages take (a bias block that is off leaves them near 0 V and the stage
     # starved: its noise would be read at the wrong bias): each must sit at a diode's voltage
     bias = sorted({v for st in stages for v in st["fixed"].values() if isinstance(v, str) and v.startswith("ib")})
     lines += ["op"] + [f"let b_{b} = v({b})\necho \"bias_{b} = $&b_{b}\"" for b in bias] + ["destroy all"]
-    for k, st in enumerate(stages):
-        lo, hi = sweep(st)
-        lines += [f"dc Vs{k}_in {lo:.4f} {hi:.4f} {(hi - lo) / 1200:.6f}", f"wrdata dc_{k}.txt {_out_expr(k, st)}",
-                  "destroy all"]
-    lines.append(".endc")
+    lines += ["dc Vswp 0 1 %.10g" % (1 / 1200), "wrdata dc.txt " + " ".join(_out_expr(k, st) for k, st in enumerate(stages)),
+              "destroy all", ".endc"]
     figs, work = c.run(f"{tag}_dc", "\n".join(lines), f"edge stages ({tag}): DC sweeps")
     for b, v in zip(bias, need(figs, [f"bias_{b}" for b in bias], f"{tag}_dc")):
         if v < 0.2:
             raise MeasureError(f"{tag}: bias net {b} at {v:.3f} V: the bias block is not running")
     vin = []
+    d = np.loadtxt(work / "dc.txt", ndmin=2)
+    if d.shape[1] != 2 * len(stages) or d.shape[0] < 1000:
+        raise MeasureError(f"{tag}_dc: the sweep wrote {d.shape[0]} rows of {d.shape[1]} columns")
     for k, st in enumerate(stages):
-        d = np.loadtxt(work / f"dc_{k}.txt")
-        x, y = d[:, 0], d[:, 1]
+        lo, hi = (float(f"{v:.4f}") for v in sweep(st))
+        x, y = lo + (hi - lo) * d[:, 2 * k], d[:, 2 * k + 1]
         level = 0.0 if isinstance(st["out"], tuple) else 0.5 * c.vdd
         sg = np.sign(y - level)
         i = np.nonzero(sg[:-1] != sg[1:])[0]
@@ -1174,7 +1284,8 @@ def edge_slews(c, f_lo, code):
     f_lo / 16 through a kit AND gate; the pump at the code, out held at vmid; everything biased by the
     transistor bias block. Returns {path: [(node, mean slew V/s)]}, the mean of Y's common mode in
     mmd_cml (V) over the run's second half, and {node: "vdd" or "0"}: the level of a gate's other
-    inputs at the edge (edge_paths' ("tran", node) entries)."""
+    inputs at the edge (edge_paths' ("tran", node) entries). Cost: 12.5 ns at EDGE_TRAN_STEP, ~6300
+    steps of div2 + mmd + PFD + pump + bias, ~2 min of one core."""
     paths = edge_paths(c)
     t_ref = 16 / f_lo
     conn = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "ib": "ibp", "fast": "0", "hold": "0",

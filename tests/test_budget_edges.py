@@ -75,6 +75,37 @@ def test_edge_sequence_noise_against_hand_integrals():
     assert var_hf2 == pytest.approx(4 * var_hf, rel=1e-9)
 
 
+class MemoCorner:
+    """A corner whose ngspice runs must not happen: what a test gives it sits in its memo."""
+    def __init__(self):
+        self.memo = {}
+
+    def __getattr__(self, name):                 # building or running a deck
+        raise AssertionError(f"ran a deck (Corner.{name}) that the memo holds")
+
+
+def test_the_lock_search_starts_where_the_window_curve_meets_the_channel():
+    # an S-shaped made tuning curve at the LO (Hz against V), its window ends' readings in the memo
+    f_of = lambda v: 1.905e9 + 45e6 * (v - 0.575) - 40e6 * (v - 0.575) ** 3
+    k_of = lambda v: 2 * (45e6 - 120e6 * (v - 0.575) ** 2)
+    c = MemoCorner()
+    for v in measure.WINDOW:
+        c.memo[("vco_step", 7, round(v, 6))] = {"k_vco": k_of(v), "f_lo": f_of(v), "c_vt": 70e-15}
+    v = measure.tuning_guess(c, 7, f_of(measure.VMID), 1.915e9)
+    assert abs(f_of(v) / 1.915e9 - 1) < 5e-6          # inside the search's 100 ppm by far
+    assert measure.tuning_guess(c, 7, f_of(measure.VMID), 2.2e9) == measure.VMID    # out of reach
+
+
+def test_pump_noise_is_read_again_inside_its_band_and_run_again_outside():
+    d = np.array([[1e3, 1e-11], [1e5, 3e-12], [1e7, 2e-12], [2.5e7, 2e-12]])
+    c = MemoCorner()
+    c.memo[("pump_noise", 6, 0.5)] = (1e3, 3.16e7, d)
+    s = measure.pump_noise(c, 6, 0.5, np.array([1e7, 3e7]))
+    assert s == pytest.approx([4e-24, 4e-24])
+    with pytest.raises(AssertionError, match="ran a deck"):
+        measure.pump_noise(c, 6, 0.5, np.array([1e2, 1e6]))
+
+
 class FakeCorner:
     """Enough of measure.Corner for the stage builder: the blocks' own netlists as the corner's."""
     def __init__(self, tmp):
