@@ -22,18 +22,19 @@ MEELO tuning bench: vco + coil + div2 + bias; LO measured at div2's I output, 16
 * Lengths:
 *   tset 0.5 ns: the start's own step (the coil's current, the internal nodes' first ps) is over within
 *   the first period.
-*   LO over 16 VCO periods from tset (w1 ... w2): the crossings' linear interpolation on the 4.9 ps step
-*   scatters a single period by ~+-30 ppm, 16 periods by ~+-4 ppm (8: ~+-8). div2 is checked over 7 of
-*   its periods from tset (u1 ... u2); a point counts when div2's output is half the VCO within 0.1 %
+*   LO over 8 VCO periods from tset (w1 ... w2): the crossings' linear interpolation on the 4.9 ps step
+*   scatters a single period by ~+-30 ppm, 8 periods by ~+-8 ppm (16: ~+-4), which moves a local slope
+*   by ~0.3 % (~2 % at the window's ends), and the ranges and the overlap not at all. div2 is checked
+*   over 3 of its periods from tset (u1 ... u2), a miscount being a third; a point counts when div2's output is half the VCO within 0.1 %
 *   (no skipped or extra edge), and its LO is then half the VCO's frequency (div2's own crossings wander
 *   ~100 ppm while its latches settle, which the local slopes would amplify). The tank's swing and the
 *   VCO's own supply current are taken over the same window.
-*   A run lasts tset + 17.5 periods of its neighbour's tank (the next point's within 0.7 %): w2 comes
-*   <= 17 periods after tset, u2 <= 16.
+*   A run lasts tset + 9.5 periods of its neighbour's tank (the next point's within 0.7 %): w2 comes
+*   <= 9 periods after tset, u2 <= 8.
 *   Cold start (the first point, and the point after one without a valid LO): 4 ns from the operating
 *   point with the kicks below; the tank's mean common mode over its last ns then holds the tank in a
 *   second operating point, so that div2's and the varactors' coupling capacitors start charged near
-*   their values in oscillation, and 24 ns more from there with the kicks (LO ~6 ppm under a 100 ns run,
+*   their values in oscillation, and 16 ns more from there with the kicks (LO ~10 ppm under a 100 ns run,
 *   tt, band 8 at 0.575 V), then the point's own warm run.
 *   TMAX check: both runs start from band 8's state at 0.53 V and read 16 periods from tset at 0.575 V;
 *   their common start cancels in the ratio.
@@ -71,7 +72,7 @@ MEELO tuning bench: vco + coil + div2 + bias; LO measured at div2's I output, 16
 * A point whose measure fails, or whose LO is not half the tank frequency within 0.1 %, prints no
 * figure and voids the bench figures that need it (a "note:" line says which).
 *
-* Count: one cold start (4 + 24 ns), 96 warm runs of tset + 17.5 tank periods (~5 ns), two of 5.5 ns
+* Count: one cold start (4 + 16 ns), 96 warm runs of tset + 9.5 tank periods (~3 ns), two of 5.5 ns
 * for the TMAX check (one at TMAX/2).
 .param vt = 0.35 b0 = 0 b1 = 0 b2 = 0 b3 = 0 kt = 0 kd = 0
 Vdd vdd 0 {vdd}
@@ -126,13 +127,13 @@ Itm ntm vss 0
 * KLU: the same time points and figures as Sparse 1.3, ~25 % less time (this deck, tt)
 .options klu
 .control
-* lengths (see above): warm start tset, then 16 VCO periods (div2 over 7 of its own), the run 17.5
+* lengths (see above): warm start tset, then 8 VCO periods (div2 over 3 of its own), the run 9.5
 * neighbour periods after tset; cold start: the tank's common mode (tcm), then settling (tcold); the
 * TMAX/2 check (tbs)
 let tset = 0.5e-9
-let nper = 17.5
+let nper = 9.5
 let tcm = 4e-9
-let tcold = 24e-9
+let tcold = 16e-9
 let tbs = 5.5e-9
 set nodes = ( tp tn ip in qp qn ib_vco ib_cml0 xvco.tail xvco.ptop xvco.gap xvco.gan xvco.gbp
 + xvco.gbn xvco.vba xvco.vbb xvco.a0 xvco.a1 xvco.a2 xvco.a3 xvco.b0 xvco.b1 xvco.b2 xvco.b3
@@ -295,12 +296,12 @@ while code < 16
         let w1 = -1
         let w2 = -1
         meas tran u1 when vi=0 rise=1 td=$&tset > /dev/null
-        meas tran u2 when vi=0 rise=8 td=$&tset > /dev/null
+        meas tran u2 when vi=0 rise=4 td=$&tset > /dev/null
         meas tran w1 when vd=0 rise=1 td=$&tset > /dev/null
-        meas tran w2 when vd=0 rise=17 td=$&tset > /dev/null
+        meas tran w2 when vd=0 rise=9 td=$&tset > /dev/null
         if (u1 > 0) & (u2 > u1) & (w1 > 0) & (w2 > w1)
-          let flo = 7/(u2 - u1)/1e9
-          let fvco = 16/(w2 - w1)/1e9
+          let flo = 3/(u2 - u1)/1e9
+          let fvco = 8/(w2 - w1)/1e9
           if abs(2*flo/fvco - 1) < 1e-3
             let okp = 1
             let flo = fvco/2
