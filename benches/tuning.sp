@@ -15,18 +15,19 @@ MEELO tuning bench: vco + coil + div2 + bias; LO measured at div2's I output, 16
 * the band takes its nodes' start from a bit that held its new state (below).
 * Why: a run from the operating point and a kick starts far from its orbit in slow nodes: div2's
 * clock-gate common mode settles with ~25 ns (~8 ppm of LO a mV), the bank's off nodes (rectified ~60 mV
-* under vdd) with ~3 ns; a neighbour's state holds them within a fraction of a mV. It cannot hold the
+* under vdd) with ~3 ns; a neighbour's state holds them within ~1 mV. It cannot hold the
 * varactors' internal bulk and charge nodes (the rf model's, which .ic does not reach): they restart from
-* their DC values and relax with ~4 ns, so the LO reads -35 to +99 ppm from 120 ns runs at 9 points (tt;
-* low at 0.35 V, high at 0.80 V).
+* their DC values and relax with ~4 ns, so the LO reads -27 to +148 ppm from 120 ns runs at 9 points
+* (tt), low at 0.35 V and high at 0.80 V: K_VCO of bands 7 and 8 1.1 % high, their overlap 44.9 %
+* against 43.4 %.
 * Lengths:
 *   tset 0.5 ns: the start's own step (the coil's current, the internal nodes' first ps) is over within
 *   the first period.
 *   LO over 8 VCO periods from tset (w1 ... w2): the crossings' linear interpolation on the 4.9 ps step
-*   scatters a single period by ~+-30 ppm, 8 periods by ~+-8 ppm (16: ~+-4), which moves a local slope
-*   by ~0.3 % (~2 % at the window's ends), and the ranges and the overlap not at all. div2 is checked
-*   over 3 of its periods from tset (u1 ... u2), a miscount being a third; a point counts when div2's output is half the VCO within 0.1 %
-*   (no skipped or extra edge), and its LO is then half the VCO's frequency (div2's own crossings wander
+*   moves a single period by up to ~30 ppm, 8 periods by ~2-3 ppm rms (16: ~1; 120 ns runs, tt), ~0.1 %
+*   of a local slope (~0.7 % at the window's ends). div2 is checked over 3 of its periods from
+*   tset (u1 ... u2), where a skipped or extra edge is a third: a point counts when div2's output is
+*   half the VCO within 0.1 %, and its LO is then half the VCO's frequency (div2's own crossings wander
 *   ~100 ppm while its latches settle, which the local slopes would amplify). The tank's swing and the
 *   VCO's own supply current are taken over the same window.
 *   A run lasts tset + 9.5 periods of its neighbour's tank (the next point's within 0.7 %): w2 comes
@@ -119,12 +120,12 @@ Itm ntm vss 0
 + v(xvco.b3)={c23} v(xdiv2.gp)={c24} v(xdiv2.gn)={c25} v(xdiv2.vb)={c26} v(xdiv2.vs)={c27}
 + v(xdiv2.mh)={c28} v(xdiv2.mt)={c29} v(xdiv2.sh)={c30} v(xdiv2.st)={c31} v(xdiv2.tm)={c32}
 + v(xdiv2.ts)={c33}
-* only what the control block reads is kept: the run's ~650 other vectors cost ~15 % of its time
+* only what the control block reads is kept, and KLU solves: together ~15 % less CPU than all ~650
+* vectors and Sparse 1.3, with the same figures (side by side, 4 bands, tt)
 .save v(tp) v(tn) v(ip) v(in) v(xl.m) i(vddv) v(vddv) v(qp) v(qn) v(ib_vco) v(ib_cml0) v(xvco.tail)
 + v(xvco.ptop) v(xvco.gap) v(xvco.gan) v(xvco.gbp) v(xvco.gbn) v(xvco.vba) v(xvco.vbb) v(xvco.a0)
 + v(xvco.a1) v(xvco.a2) v(xvco.a3) v(xvco.b0) v(xvco.b1) v(xvco.b2) v(xvco.b3) v(xdiv2.gp) v(xdiv2.gn)
 + v(xdiv2.vb) v(xdiv2.vs) v(xdiv2.mh) v(xdiv2.mt) v(xdiv2.sh) v(xdiv2.st) v(xdiv2.tm) v(xdiv2.ts)
-* KLU: the same time points and figures as Sparse 1.3, ~25 % less time (this deck, tt)
 .options klu
 .control
 * lengths (see above): warm start tset, then 8 VCO periods (div2 over 3 of its own), the run 9.5

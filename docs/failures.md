@@ -97,6 +97,19 @@ Each entry names the bench and corner where it showed.
 - **A false 56 MHz/V end slope** (tuning bench, tt, band 13). Cause: div2's zero crossings wander
   ~100 ppm while its latches settle. Fix: the LO is taken as half the tank's frequency, with div2
   checked to divide within 0.1 %.
+- **The tuning bench read the LO 140-380 ppm low and cost 10.8 core-minutes a corner** (tuning bench,
+  tt, commit ed59a81, against 120 ns runs at 9 points; helper's run folders /work/runs-tun/tt_old2
+  and scratch). Cause: each of the 96 points ran 8.5 ns from the operating point and a kick, and at
+  3.5 ns div2's AC-coupled clock gates still held the common mode of the tank's operating point (it
+  settles with ~25 ns, ~8 ppm of LO a mV), the bank's off nodes were still above their rectified
+  level and the varactors' internal nodes unsettled; the band 7/8 overlap read 42.35 % against the
+  long runs' 43.43 %. Fix: each point starts from its neighbour's state (.ic of 34 nodes at the coil
+  current's peak; a changing bank bit from a bit in its new state), the LO over 8 periods from 0.5 ns:
+  -27 to +148 ppm at the same points (the rf varactor's internal nodes, which .ic does not reach,
+  restart from DC and relax with ~4 ns, reading low at 0.35 V and high at 0.80 V: K_VCO of bands 7
+  and 8 1.1 % high, where the old start had it within 0.1 %), overlap 44.90 %, at 0.33 of the CPU
+  side by side (commit 7bf00bf, /work/runs-tun/tt_new2 against tt_old2). Not taken: the same start
+  with 16 periods (commit a929969: -35 to +99 ppm, overlap 44.61 %, 0.58 of the CPU).
 - **vtune's current read -369 nA** (vco bench, tt). Cause: a mean over a part-period of the
   varactor's channel current at 2 f_VCO. Fix: a mean over whole VCO periods (-20 nA at tt).
 - **One varactor slice left the loop gain spread wider than the bandwidth window** (local K scan, band
