@@ -26,7 +26,8 @@
 * diode: takes ib (40 uA) at Vgs ~0.5 V; L 0.5 um, as the tail, for mirror accuracy and low flicker
 XD   ib   ib   vss  vss sg13_lv_nmos w=5u   l=0.5u  ng=1
 * tail: 30 x the diode, 1.2 mA nominal: under the 0.61-0.70 V tank common mode it sits in triode
-* (Vds ~0.1-0.15 V), so the swing is voltage-limited, >= 0.46 V peak a side at ss in every band, and the
+* (Vds ~0.1-0.15 V), so the swing is voltage-limited, >= 0.44 V peak a side at ss in every band (0.447 V
+* least, tuning bench, commit 7bf00bf; the contract asks 0.4 V), and the
 * current settles at ~1.1 mA (tt), ~0.9 mA (ss), ~1.4 mA (ff); 20 x gave 0.32 V a side at ss in the
 * lowest band
 XT   tail ib   ten  vss sg13_lv_nmos w=150u l=0.5u  ng=10

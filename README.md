@@ -34,9 +34,9 @@ Rows of the specification (limits from `signoff/meelo.limits.toml`):
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| lo_low_end | <= 1.87 GHz | 1.797 | 1.761 | 1.827 | tuning bench on the extracted div2: tt commit d6399b7, ss and ff commit bcbc127 (Magic's netlist unmerged; d6399b7 repeats tt to 1e-5) |
+| lo_low_end | <= 1.87 GHz | 1.798 | 1.761 | 1.827 | tuning bench on the extracted div2, warm-started points (commit 7bf00bf, the deck of 7495066) |
 | lo_high_end | >= 1.94 GHz | 1.990 | 1.964 | 2.008 | the same runs |
-| band_overlap | >= 30 % | 42.4 | 40.9 | 57.9 | the same runs |
+| band_overlap | >= 30 % | 44.9 | 42.3 | 60.7 | the same runs (the cold-started deck of ed59a81 read 42.4 / 40.9 / 57.9; 120 ns runs at tt settle at 43.4: docs/failures.md) |
 | divider_speed | >= 1.94 GHz | 2.4 | 2.4 | 2.4 | divider bench on the extracted div2 (every modulus 16-31 at 1.94 and 2.4 GHz, from div2 on transistors at the contract's least swing): ss commit d6399b7, tt and ff commit 780b535 |
 | loop_bandwidth | 120-180 kHz | 125.9 | 121.4 | 122.1 | budget bench, commit ee0fb1e, extracted div2 (the point nearest an edge of the band, of 9; the trim the logic sets, one code a band; all 9 points: 125.9-166.0, 121.4-169.6, 122.1-170.8) |
 | phase_margin | >= 55 deg | 60.8 | 58.8 | 61.8 | budget bench, commit ee0fb1e (least of 9 points) |
@@ -89,9 +89,9 @@ Diagnostics:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| local K over all bands, 0.35-0.80 V (MHz/V at the VCO, tuning bench, extracted div2, runs as the range rows) | 67.8-102.6 | 64.5-102.5 | 68.0-108.0 |
-| tank swing, least peak a side (mV, the same runs) | 526 | 454 | 594 |
-| tmax_bias_ppm (TMAX 4.9 ps against 2.45 ps, the same runs) | -851 | -810 | -852 |
+| local K over all bands, 0.35-0.80 V (MHz/V at the VCO, tuning bench, extracted div2, runs as the range rows; up to +-5 % off the settled slope at the window's ends, tt against 120 ns runs: the varactor model's inner nodes restart at each point) | 67.2-103.2 | 62.6-103.1 | 64.5-109.4 |
+| tank swing, least peak a side (mV, the same runs) | 521 | 447 | 593 |
+| tmax_bias_ppm (TMAX 4.9 ps against 2.45 ps, the same runs) | -846 | -811 | -849 |
 | loop: band, preset vtune, readings (loop bench, commit ee0fb1e, extracted div2) | 7, 0.651 V, 3 | 4, 0.533 V, 2 | 8, 0.413 V, 3 |
 | loop: preset_ppm (pre-roll) | 1.53 | 1.74 | -2.32 |
 | loop: trim code, Icp (DC) | 6, 22.6 uA | 6, 20.8 uA | 7, 27.6 uA |

@@ -61,7 +61,7 @@ drain and source to vss.
 
 ## Signal levels
 
-- VCO tank (outp/outn): differential, common mode 0.61-0.71 V, >= 0.46 V peak on each side at ss
+- VCO tank (outp/outn): differential, common mode 0.61-0.71 V, >= 0.44 V peak on each side at ss (0.447 V least, tuning bench, commit 7bf00bf)
   (tuning bench); div2 takes it AC-coupled (architecture section 1: >= 0.4 V peak a side).
 - div2 outputs: CML, common mode ~vdd - 0.23 V, >= 0.4 V peak-to-peak on each side at ss into its
   real loads, mmd_cml (I) and lobuf (I and Q).

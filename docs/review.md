@@ -36,7 +36,7 @@ that commit; "CI" is `.ci/run` on a clean clone (README, Results).
 | R | Finding | Covered by | Status |
 |---|---|---|---|
 | R-1 | The loop gain can't be held: local K over 10:1, the trim 1.9:1 upward | `vco`: the varactor AC-coupled through cap_cmim in two slices (4:1) whose gates sit at 0.87 and 0.97 vdd, so their C-V knees stagger about the window's middle; the tuning bench prints dF/dV at 6 points a band (local K 70.5-104.7 / 65.3-104.0 / 70.2-110.7 MHz/V at tt / ss / ff over all bands, tuning bench, commit f47f81b; over 0.35-0.80 V a band spans at most 1.30 / 1.35 / 1.36:1, tb/trim_data.json). `bias`: the pump's reference ib_cp from a Vgs/R reference whose R is an rppd of the filter's width, so Icp x R1 at code 7 holds within +1.4 / +0.1 % of tt at ss / ff (bias and cp benches, commit 8f99f08; the constant-gm copy gave +4.3 / +9.1 %). `cp`: Icp ~10-40 uA in 4 b. `lf` recomputed from the measured local K and Icp; the logic's trim table, one code a band, chosen over five vtunes and the corners (tb/trim_table.py: every used band inside 120-180 kHz, worst margin 2.0 kHz); the budget evaluates bandwidth and margin with it at the three channel points and at vtune 0.35 and 0.80 V in each band, every corner | covered (budget bench, commit d5f7eb0: 127.0 / 121.2 / 123.4 kHz at the point nearest an edge at tt / ss / ff). The local K spans +-13 to +-15 % over the window, at the +-15 % aimed at; the margin at ss is 1.2 kHz (band 7 at 0.80 V). The Vgs/R reference holds Icp x R1 at the specification's corners (slow with hot, fast with cold), not at slow-cold or fast-hot (+16 % slow at -40 C, -10 % fast at 27 C; bias bench `--at`) |
-| R-2 | At ss the VCO -> div2 -> divider chain gets less signal than its benches assume | VCO tank >= 0.46 V peak a side at ss (tuning bench); `div2` clock pairs AC-coupled, `swing_vpp` >= 0.508 V at ss at the contract's least swing and 0.521 V from the transistor VCO (div2 bench, commit b783d77); `mmd_cml` four latches each with its own tail, OTA CML-to-CMOS: every modulus 16-31 at 2.4 GHz at every corner, driven from div2 on transistors at the contract's least swing (divider bench, commit b783d77); in the loop deck at ss the divider gives its fdiv edges and `p_timing_ok` = 1 ; the drawn div2 (layout/div2.tcl) on its extracted netlist at the contract's least swing: swing_vpp 0.531 / 0.492 / 0.534 V at tt / ss / ff, I/Q error 0.30 / 0.29 / 0.52 deg without mismatch (`make layout`, signoff/div2.toml, commit dc023f8's tree) | covered for the VCO, div2 (schematic and drawn), the divider and the I/Q row: every bench of the models configuration simulates the extracted div2 (stripes merged as m, layout/merge_fingers.py); the iq bench drives it from the transistor VCO into its loop loads (worst 0.743 deg over 30 samples at ss, CI 83fceef; 1.121 deg in another draw on Magic's unmerged netlist, commit 2a58705); on it the divider counts every modulus at 2.4 GHz at every corner (divider bench, commits d6399b7 / 780b535) and the loop locks at tt / ss / ff (loop bench, commit ee0fb1e); lobuf and the gating bench come later (`signoff/pending`: lobuf-ss-swing) |
+| R-2 | At ss the VCO -> div2 -> divider chain gets less signal than its benches assume | VCO tank >= 0.44 V peak a side at ss (0.447 V least, tuning bench, commit 7bf00bf, warm-started points; 0.454 on the cold-started deck of ed59a81; at tt 120 ns runs settle at 521.6 mV, the warm start reads 521.0 and the cold start read 525.9); `div2` clock pairs AC-coupled, `swing_vpp` >= 0.508 V at ss at the contract's least swing and 0.521 V from the transistor VCO (div2 bench, commit b783d77); `mmd_cml` four latches each with its own tail, OTA CML-to-CMOS: every modulus 16-31 at 2.4 GHz at every corner, driven from div2 on transistors at the contract's least swing (divider bench, commit b783d77); in the loop deck at ss the divider gives its fdiv edges and `p_timing_ok` = 1 ; the drawn div2 (layout/div2.tcl) on its extracted netlist at the contract's least swing: swing_vpp 0.531 / 0.492 / 0.534 V at tt / ss / ff, I/Q error 0.30 / 0.29 / 0.52 deg without mismatch (`make layout`, signoff/div2.toml, commit dc023f8's tree) | covered for the VCO, div2 (schematic and drawn), the divider and the I/Q row: every bench of the models configuration simulates the extracted div2 (stripes merged as m, layout/merge_fingers.py); the iq bench drives it from the transistor VCO into its loop loads (worst 0.743 deg over 30 samples at ss, CI 83fceef; 1.121 deg in another draw on Magic's unmerged netlist, commit 2a58705); on it the divider counts every modulus at 2.4 GHz at every corner (divider bench, commits d6399b7 / 780b535) and the loop locks at tt / ss / ff (loop bench, commit ee0fb1e); lobuf and the gating bench come later (`signoff/pending`: lobuf-ss-swing) |
 | R-3 | The loop bench's verdict passes a loop that is not there | `model/loop.py` judges the pull-in less the measured pre-roll drift, about the twin's long-run mean, against `model/trajectory.py`'s sampled loop (same MASH sequence, start edge, measured Icp, the PFD + pump's measured charge curve, filter and local K) within 20 %, the step placed from the pump's static offset; `vtune_error_pct` printed. pytest on made waveforms: a dead loop (-20 ... +20 ppm), a half-gain loop and a pump with a 60 ps offset judged against a model without its curve give locked = 0 | covered (pytest; loop bench, commit d5f7eb0: locked 1 / 1 / 1, pull-in 16.7 / 2.7 / 11.4 % off, vtune 6.9 / 10.2 / 5.3 % at tt / ss / ff) |
 | R-4 | The pump's dummy buffer can neither supply nor follow its current | `cp`: the dummy node on 5.8 pF of cap_cmim, held by two unity-gain followers (NMOS and PMOS input, 80 uA tails, x4 with fast); `benches/cp_linearity.sp`: net charge per cycle against PFD offset -1.2 ... +1.2 ns at 0.35, 0.575, 0.80 V, codes 0 and 15 and fast, every corner (charge error at +-1 ns, code 15: <= 2.9 %; cp_linearity bench, commit 7297ee8); the budget reads its curve | covered; fast at code 15 misses its mismatch (`signoff/pending`: cp-fast-high-code) |
 | R-5 | hold starves the pump's bias, and the loop is judged before it restarts | The loop bench holds the pump's hold low from the operating point on and releases only the PFD's rst and the forcing before the step; the trim is set from the operating point. The logic's wake order: hold released 0.327 us before rst, rst on ref's falling edge (cocotb wake cases, logic bench, commit 7bcf10b) | covered |
