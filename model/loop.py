@@ -700,14 +700,8 @@ def sample_vtune(t, vtune, t_ref, f_lo):
     the SAMPLE_VCO_PERIODS VCO periods that end SAMPLE_GAP before the edge, so that its ripple from the
     varactor (~4 mV peak-to-peak at f_VCO) averages out; a plain mean of the samples read 0.33 mV low."""
     win = trajectory.SAMPLE_VCO_PERIODS * 0.5 / f_lo
-    out = []
-    for tr in t_ref:
-        a, b = tr - trajectory.SAMPLE_GAP - win, tr - trajectory.SAMPLE_GAP
-        inner = (t > a) & (t < b)
-        tt = np.concatenate([[a], t[inner], [b]])
-        vv = np.concatenate([[np.interp(a, t, vtune)], vtune[inner], [np.interp(b, t, vtune)]])
-        out.append(np.trapezoid(vv, tt) / win)
-    return np.array(out)
+    return np.array([window_mean(t, vtune, tr - trajectory.SAMPLE_GAP - win, tr - trajectory.SAMPLE_GAP)
+                     for tr in t_ref])
 
 
 def cycle_windows(t_ref):
@@ -751,10 +745,7 @@ def loop_gain_check(raw, vdd, t_ref, errors, curve, k_lo):
     rows = []
     for (a, b), err in zip(cycle_windows(t_ref), errors):
         ua, da = up[(up > a) & (up < b)], dn[(dn > a) & (dn < b)]
-        inner = (t > a) & (t < b)
-        tt = np.concatenate([[a], t[inner], [b]])
-        ii = np.concatenate([[np.interp(a, t, i_cp)], i_cp[inner], [np.interp(b, t, i_cp)]])
-        charge = float(np.trapezoid(ii, tt))
+        charge = float(window_mean(t, i_cp, a, b) * (b - a))
         tc = tank[(tank > a) & (tank < b)]
         f_lo = 0.5 / np.polyfit(np.arange(len(tc)), tc, 1)[0] if len(tc) > 2 else math.nan
         v = window_mean(t, raw["v(vtune)"], a, b)
