@@ -22,14 +22,30 @@ MEELO divider bench: div2 on transistors into the mmd (mmd_cml + 3 x mmd_cmos + 
 * only where every cycle counted right; then fmax_ghz = the highest frequency run at which all 16
 * moduli counted right (0 if none: a lower bound of the divider's fmax, not a search).
 * LO period: 1/fin (div2 divides the ideal 2 fin drive exactly; a div2 that does not shows as miscounts).
+* Step: the drive is an ideal sine and the deck holds no LC tank, so the trapezoidal rule's frequency
+* bias that sets the tuning and loop decks' TMAX (DR-8, benches/tmax.inc, 4.9 ps) does not arise here.
+* What the step must hold is the mmd's delay from the LO to fdiv (CML latches of ~50 ps, the OTA, the
+* CMOS cells): each run's step limit is 20 steps a cycle of the 2 fin drive, 1/(40 fin) (12.9 ps at
+* 1.94 GHz, 10.4 ps at 2.4 GHz), and the truncation-error control takes finer steps through the edges.
+* Against 4.9 ps every cycle's length agrees within 0.001 LO period and fdiv_delay_ps reads at most
+* 0.8 ps later (ff; 16 steps a cycle: 1.2 ps); without a limit the steps reach 60 ps and the divider
+* stops at 1.94 GHz.
+* Length: each run ends 1 ns after fdiv's 21st rise, the last one a check reads (stop when the delayed
+* count 2 v(dd) passes 20.5), or at 510 LO periods if that rise never comes. At the stop ngspice prints
+* "tran simulation interrupted" and "doAnalyses: Too many iterations without convergence", the stale
+* message of the operating point's first Newton attempt (source stepping then finds the point), not a
+* failed run. The four warm-up cycles stay: div2's gate bias vb falls from vdd (en low) with ~23 ns,
+* and fdiv_delay_ps at fdiv's 3rd, 4th and 5th rise still reads ~8, ~2.5 and ~1 ps above its settled
+* value at tt.
+* Operating point: gmin stepping fails at every corner and source stepping finds the point, so
+* gminsteps=0 goes to source stepping at once (the same point within 0.1 mV, on the floating ib0).
 * Cases that must fail (scratch copies of this deck, plain ngspice, ss): a planted bug, the swallow
 * switch's gate in mmd_cml tied to vss (in a swallow neither side of the Q master's track stage then
 * conducts), miscounts 8 of 16 moduli at 1.94 GHz; the first-cut mmd_cml (four latches on one tail and
 * a force pair) misses 4 of 16 at 2.4 GHz and reads fmax_ghz = 2.2.
-.include tmax.inc
 .include ../blocks/mmd.sp
+.options gminsteps=0
 .param fin=1.94g
-.csparam tmaxc={tmax}
 .csparam vddc={vdd}
 
 vdd vdd 0 {vdd}
@@ -127,9 +143,14 @@ while j lt 3
   end
   alterparam fin=$&fv
   reset
-  * start-up (first fdiv rise within ~21 periods) + 4 warm-up cycles (84) + the 16 checked (376) + margin
+  * start-up (first fdiv rise within ~21 periods) + 4 warm-up cycles (84) + the 16 checked (376)
+  * + margin, as a bound: the run stops 1 ns after fdiv's 21st rise (2 v(dd) counts the rises, 1 ns late)
   let tstop = 510/fv
-  tran 2p $&tstop 0 $&tmaxc
+  * 20 steps a cycle of the 2 fin drive
+  let tmx = 1/(40*fv)
+  delete all
+  stop when v(dd) > 10.25
+  tran 2p $&tstop 0 $&tmx
   if fv lt 2e9
     set tag = f1g94
   else
