@@ -70,6 +70,12 @@ ik tp tn pulse(0 1.5m 10p 10p 10p 200p)
 * operating point one (4 s instead of 19 s of gmin and source stepping)
 .ic v(xmmd.o1)=0 v(xmmd.o2)=0 v(xmmd.o3)=0 v(xmmd.x1.mb)={vdd} v(xmmd.x2.mb)={vdd} v(xmmd.x3.mb)={vdd}
 .tran 2p 4.2n 0 {tmax}
+* KLU: 0.97 of Sparse 1.3's CPU, 361 against 373 s of signoff sim for the 30 samples at ss (side by
+* side, /work/runs-klu/small/iq_*_ss); the figures move in the sixth digit, iq_error_deg by at most
+* 2.3e-5 deg (sample 23: 0.323249 against 0.323272; worst 0.742752 against 0.742740), f_lo_ghz by
+* 1e-5: another pivot order's roundoff through the operating point and 4.2 ns, far under the step
+* check's 0.004 deg above
+.options klu
 
 .control
 set noaskquit

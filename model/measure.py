@@ -49,6 +49,11 @@ osdi {pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi
 """
 
 
+# Sparse 1.3 in every .noise deck: ngspice 45 refuses .noise under KLU ("Noise simulation is not (yet)
+# supported with 'option KLU'"); it is also ngspice's default solver here, named so that no deck depends on that.
+SPARSE = "* Sparse 1.3: ngspice 45 runs no .noise under KLU\n.options sparse"
+
+
 class MeasureError(RuntimeError):
     """A measurement that could not run or gave no figure."""
 
@@ -209,7 +214,11 @@ def pump_current_table(c, cases, sub=None):
     todo = list(dict.fromkeys(k for k in keys if k not in c.memo))
     if todo:
         trims = c.trim_ports()
-        lines = [c.vsrc(), "Vhi hi 0 {vdd}".replace("{vdd}", str(c.vdd))]
+        lines = [c.vsrc(), "Vhi hi 0 {vdd}".replace("{vdd}", str(c.vdd)),
+                 "* KLU, and source stepping at once instead of gmin stepping: the same currents to ngspice's",
+                 "* printed digits in ~3.3 s of analysis against ~6.4 s (tt, 9 cases, /work/runs-klu/scratch/e3),",
+                 "* the budget's icp_* the same at tt, ss and ff (/work/runs-klu/sbs2, sbs3)",
+                 ".options klu gminsteps=0"]
         ctl = [".control", "op"]
         for j, k in enumerate(todo):
             code, fast, vout = k[1], k[2], exact[k]
@@ -363,9 +372,13 @@ def elements_from_admittance(f, y):
 
 # ---------------------------------------------------------------- VCO
 
-def vco_deck(c, band, vtunes, t_stop, step=None, extra=""):
+VCO_SAVE = ("v(tp)", "v(tn)", "v(ip)", "v(in)")
+
+
+def vco_deck(c, band, vtunes, t_stop, step=None, extra="", save=VCO_SAVE):
     """VCO + coil + div2 + bias on transistors at the corner (div2 loaded as in the tuning bench), one
-    transient per vtune in vtunes (alterparam, reset), each writing the tank and div2 I to wrdata files."""
+    transient per vtune in vtunes (alterparam, reset), each writing the tank and div2 I to wrdata files.
+    save: the vectors kept (those the wrdata lines write)."""
     step = tmax() if step is None else step
     b = [(band >> i) & 1 for i in range(4)]
     conn = {"outp": "tp", "outn": "tn", "vtune": "vtune", "park": "0", "ib": "ibv", "en": "hi",
@@ -385,6 +398,12 @@ def vco_deck(c, band, vtunes, t_stop, step=None, extra=""):
              "XLip 0 ip 0 0 sg13_lv_nmos w=12u l=0.13u ng=4", "XLin 0 in 0 0 sg13_lv_nmos w=12u l=0.13u ng=4",
              "XLqp 0 qp 0 0 sg13_lv_nmos w=12u l=0.13u ng=4", "XLqn 0 qn 0 0 sg13_lv_nmos w=12u l=0.13u ng=4",
              "Ik tp tn PULSE(0 1.5m 10p 10p 10p 200p)", "Ikd ip 0 PULSE(0 200u 10p 10p 10p 300p)", extra,
+             "* KLU: the same time points and iterations as Sparse 1.3, its factor and solve ~1/3 faster (ISF",
+             "* and K decks, tt, /work/runs-klu/scratch/e1); with the .save below the budget's ISF decks took 0.88",
+             "* and its K decks 0.89 of their CPU, every figure the same (side by side, tt, /work/runs-klu/sbs3)",
+             ".options klu",
+             "* only what the wrdata lines write is kept, not all ~650 vectors: the same solution",
+             ".save " + " ".join(save),
              ".control"]
     for i, v in enumerate(vtunes):
         lines += [f"alterparam vt = {v:.6f}", "reset", f"tran 2p {t_stop:.4g} 0 {step:.4g}",
@@ -467,7 +486,7 @@ def _vco_step(c, band, vtune):
     t_step, t_end = KV_T1, KV_T1 + 3e-9
     extra = (".param dstep = 0\n"
              f"Vt2 vtune vt0 PWL(0 0 {t_step:.4e} 0 {t_step + 0.2e-9:.4e} {{dstep}})")
-    body = vco_deck(c, band, [lo], t_end, extra=extra)
+    body = vco_deck(c, band, [lo], t_end, extra=extra, save=VCO_SAVE[:2] + ("i(vt2)",) + VCO_SAVE[2:])
     body = body.replace("Vt vtune 0 {vt}", "Vt vt0 0 {vt}")
     body = body.replace("wrdata vco_0.txt vd vi v(tp) v(tn)", "wrdata vco_0.txt vd vi i(Vt2) v(tn)")
     body = body.replace(f"alterparam vt = {lo:.6f}", f"alterparam vt = {lo:.6f}\nalterparam dstep = {hi - lo:.6f}")
@@ -649,7 +668,7 @@ def vco_noise_currents(c, band, vtune, wave, f_vco, f_low):
                  "* i_d = (i(Vp) - i(Vn)) / 2 as a noiseless voltage",
                  "Hp nd1 0 Vp 0.5", "Hn nd nd1 Vn -0.5",
                  bias_lines(c, "b", ib_vco="ibv", vmid="vmidb"), c.inst("Xvco", "vco", conn),
-                 ".options sparse"]
+                 SPARSE]
         if with_coil:
             lines.append(c.inst("Xl", "coil", {"a": "tp", "b": "tn", "vss": "0"}))
         lines.append(".control")
@@ -727,6 +746,10 @@ def pump_cycles(c, code, vout, offsets, fast=False, cycles=2):
              f"Vfb fbi 0 PULSE(0 {c.vdd} {{{t_edge[0]:.6e} + dly}} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})",
              "* ref and fb through kit gates, as the reference buffer and the divider's retiming cell drive the PFD",
              "Xgr ref refi hi vdd 0 sg13g2_and2_1", "Xgf fb fbi hi vdd 0 sg13g2_and2_1",
+             "* Sparse 1.3: on this small matrix KLU factored slower (tt, /work/runs-klu/scratch/e1)",
+             ".options sparse",
+             "* only what the wrdata lines write is kept: the same solution",
+             ".save i(vo) v(up) v(dn)",
              ".control"]
     lines.insert(0, kit_cells(c, "sg13g2_and2_1"))
     t_stop = t_edge[-1] + T_REF / 2
@@ -802,7 +825,7 @@ def pump_noise(c, code, vout, f):
     conn.update(lv)
     lines = [c.vsrc(), f"Vhi hi 0 {c.vdd}", f"Vo o 0 dc {vout} ac 0", "* the noise current into Vo as a noiseless voltage",
              "Hi ni 0 Vo 1", bias_lines(c, "b", ib_cp="ibp", vmid="vmidb"), c.inst("Xcp", "cp", conn),
-             ".options sparse", ".control",
+             SPARSE, ".control",
              f"noise v(ni) Vo dec 5 {min(f):.4e} {max(f):.4e}", "wrdata cpnoise.txt noise1.onoise_spectrum", ".endc"]
     sub = f"cpnoise_c{code}_v{vout:.3f}"
     _, work = c.run(sub, "\n".join(lines), f"pump noise in the on state, code {code}, out {vout} V")
@@ -823,7 +846,7 @@ def lf_noise(c, vtune, f):
     current source (in held at vtune's DC through 1 Tohm), at frequencies f: the resistors' noise
     as the kit's rppd model gives it at the corner's temperature."""
     conn = {"in": "in", "fast": "0", "vtune": "vt", "vdd": "vdd", "vss": "0"}
-    lines = [c.vsrc(), f"Vb nb 0 dc {vtune} ac 0", "Rdc in nb 1e12", c.inst("Xlf", "lf", conn), ".options sparse",
+    lines = [c.vsrc(), f"Vb nb 0 dc {vtune} ac 0", "Rdc in nb 1e12", c.inst("Xlf", "lf", conn), SPARSE,
              ".control", f"noise v(vt) Vb dec 5 {min(f):.4e} {max(f):.4e}",
              "wrdata lfnoise.txt noise1.onoise_spectrum", ".endc"]
     _, work = c.run(f"lfnoise_v{vtune:.3f}", "\n".join(lines), "lf resistor noise at vtune")
@@ -910,8 +933,14 @@ def cp_linearity(c):
     body = "\n".join(lines)
     body, n1 = re.subn(r"^foreach s c0 c15 f15$", "foreach s " + " ".join(LIN_SETS), body, flags=re.M)
     body, n2 = re.subn(r"^  foreach v v035 v0575 v080$", f"  foreach v {LIN_V}", body, flags=re.M)
-    if n1 != 1 or n2 != 1:
-        raise MeasureError("benches/cp_linearity.sp: its loops over the pairs are not as this reader expects")
+    keep = ("* Sparse 1.3 (the bench's own): KLU's faster factor saved <1 % here, where the devices' load is ~90 %"
+            " (tt, /work/runs-klu/scratch/e1)\n.options sparse\n"
+            "* only the held outputs' currents, which the measures read, are kept: the same solution\n"
+            ".save " + " ".join(f"i(vo_{s}_{LIN_V})" for s in LIN_SETS) + "\n.control")
+    body, n3 = re.subn(r"^\.control$", lambda m: keep, body, count=1, flags=re.M)
+    if n1 != 1 or n2 != 1 or n3 != 1:
+        raise MeasureError("benches/cp_linearity.sp: its loops over the pairs or its .control are not as this "
+                           "reader expects")
     body = body.replace(".end\n", "").rstrip()
     if body.endswith(".end"):
         body = body[:-4]
@@ -1202,6 +1231,7 @@ def stage_noise(c, tag, stages, nets, sweep):
         n_pos, n_neg = src[at[0]].split()[1:3]
         src[at[0]] = f"Bs{k}_in {n_pos} {n_neg} V={lo:.4f}+({hi:.4f}-{lo:.4f})*v(swp)"
         lines += src
+    # Sparse here too: KLU factored this ~2 s sweep no faster (edge and div2 stage sweeps, tt, /work/runs-klu/scratch/e1)
     lines.append(".options sparse\n.control")
     # the bias nets the stages take (a bias block that is off leaves them near 0 V and the stage
     # starved: its noise would be read at the wrong bias): each must sit at a diode's voltage
@@ -1230,7 +1260,7 @@ def stage_noise(c, tag, stages, nets, sweep):
     lines = [c.vsrc(), nets]
     for k, st in enumerate(stages):
         lines += stage_lines(c, k, st, vin[k])
-    lines.append(".options sparse\n.control")
+    lines.append(SPARSE + "\n.control")
     for k, st in enumerate(stages):
         lines += [f"noise {_out_expr(k, st)} Vs{k}_in dec 10 {EDGE_NOISE_F[0]:.3e} {EDGE_NOISE_F[1]:.3e}",
                   f"wrdata noise_{k}.txt noise1.onoise_spectrum noise1.inoise_spectrum", "destroy all"]
@@ -1318,7 +1348,17 @@ def edge_slews(c, f_lo, code):
     tran = {v[1] for _, (sts, _) in paths.items() for st in sts for v in st["fixed"].values()
             if isinstance(v, tuple) and v[0] == "tran"}
     nodes = sorted({n for _, (_, ns) in paths.items() for n in ns if n != "ydiff"} | {"xmmd.x0.yp", "xmmd.x0.yn"} | tran)
-    lines += [".options sparse", ".control", f"tran 1p {EDGE_TRAN_STOP:.4e} 0 {EDGE_TRAN_STEP:.3g}",
+    lines += ["* Sparse 1.3 and gmin stepping, as this deck was measured with: the operating point sets the mmd's and",
+              "* its retiming flop's start state (.ic presets only mmd_cml's latches), and that state picks the fdiv",
+              "* edge the slews are read on. Source stepping (gminsteps=0) flipped fdiv's phase at ff and moved",
+              "* edge_fdiv_jitter_ps from 0.7153 to 0.7218 and edge_dn from 0.2888 to 0.2867 (/work/runs-klu/sbs2);",
+              "* KLU's pivoting changes the same path (the pump-current op: 258 iterations against 298), so KLU, with",
+              "* its factor and solve ~40 % faster here (~4 % of the deck, tt, /work/runs-klu/scratch/e1), waits for",
+              "* a preset of that state",
+              ".options sparse",
+              "* only the nodes that wrdata writes are kept: the same solution",
+              ".save " + " ".join(f"v({n})" for n in nodes),
+              ".control", f"tran 1p {EDGE_TRAN_STOP:.4e} 0 {EDGE_TRAN_STEP:.3g}",
               "wrdata edges.txt " + " ".join(f"v({n})" for n in nodes), ".endc"]
     body = "\n".join(lines)
     body = kit_cells(c, body + " sg13g2_dfrbp_1") + body          # mmd.sp's retiming flop too

@@ -254,6 +254,15 @@ Each entry names the bench and corner where it showed.
   could sit set; the first ref edge then started a reset that lasts ~1.4 ns at ss (the C-element
   waits for both flops and its delay), and fdiv's first edge fell inside it. Fix: the deck holds the
   PFD in rst until 3 ns, as the logic does before a release.
+- **The edge figures moved with the operating point's solver path** (budget at ff, a cost trial on
+  e31699b: the edge-slew deck's operating point by source stepping instead of gmin stepping,
+  /work/runs-klu/sbs2/after_ff against e31699b's before_ff: edge_fdiv_jitter_ps 0.7218 against
+  0.7153, edge_dn_jitter_ps 0.2867 against 0.2888; tt and ss unchanged). Cause: the deck presets only mmd_cml's latches; the TSPC cells' and
+  the retiming flop's start state comes from the operating point, and it sets fdiv's phase (at ff
+  fdiv rose at 6.24 ns instead of 10.43), so the slews were read on another edge. Fix: the trial
+  dropped; the deck keeps Sparse 1.3 and gmin stepping, the path it was measured with (KLU's pivoting
+  changes that path too). A preset of that state, which would free the solver and save most of the
+  ~16-20 s operating point, is not built.
 
 ## Divide-by-two and divider (issue "Logic, model and every corner")
 
