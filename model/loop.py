@@ -4,14 +4,16 @@
 Architecture section 6, design review DR-1, DR-2, DR-8 and R-3, R-5, R-7. One transient of the loop deck
 (benches/loop.sp around blocks/pll.sp) at the corner, with the one TMAX of benches/tmax.inc, from the
 operating point with every loop-filter node held at the trial vtune, the divider's latches given a side
-and a 100 mV kick across the tank. The pump's hold is low from the operating point on, so its bias runs
-through the whole pre-roll (R-5); the PFD is in reset and the filter forced until the release.
+and a 100 mV kick across the tank about its common mode in oscillation (measured by the first guess). The
+pump's hold is low from the operating point on, so its bias runs through the whole pre-roll (R-5); the
+PFD is in reset and the filter forced until the release.
 
   1. Pre-roll and preset, open loop: vtune forced through 1 kohm (which keeps the varactor's ripple on C3,
      as in the loop), the pump's output and the filter's inner nodes through 1 ohm, from one bench source.
-     After the start-up (60 ns) the LO is measured from the tank's zero crossings over 8 ns, the source
+     After the start-up (20 ns) the LO is measured from the tank's zero crossings over 8 ns, the source
      moves (secant, then inverse quadratic steps; the band steps if the channel lies outside the window:
-     next_trial), and so on in the same transient until the LO is within 10 ppm of N f_ref. The band,
+     next_trial), and so on in the same transient until the LO is within 10 ppm of N f_ref and agrees
+     within DRIFT_PPM with a reading at the same vtune just before it (settled). The band,
      vtune and slope to start from are measured first on VCO + coil + div2 + bias (first_guess), so the
      deck starts in its band and the search spends its readings on vtune alone.
   2. Trim, pump curve and local slope: the pump's trim code is the one the logic sets for the first
@@ -72,8 +74,19 @@ WINDOW = (0.35, 0.80)            # vt_lo / vt_hi: the window the band logic keep
 RAW_WINDOW = 2e-9                # raw phase-error window (DR-1)
 TRAJECTORY_TOL_PCT = 20.0        # the trajectory row's tolerance (vtune_follows_model)
 LONG_RUN = 1 << 14               # twin cycles over which the modulator's mean phase is taken
-START = 60e-9                    # tank, div2 and bias settled from the kick; after it the LO still
-                                 # rises ~10 ppm over ~90 ns (28 ns left ~40: VCO + div2 deck, tt)
+START = 10e-9                    # the first reading: the deck starts on the tank's settled orbit
+                                 # (tank_start), so only its fast nodes (the varactors' inner nodes, ~4
+                                 # ns) and the move from the orbit's vtune to the start's remain; the
+                                 # settling check (DRIFT_PPM) ends the search on a settled reading
+                                 # (open loop at the preset, 60 ns on: LO flat within +-1 ppm at tt /
+                                 # ss / ff, /work/runs-pre/cut/orb_tt, orb2_ss, orb_ff)
+ORBIT_RUN = 100e-9               # the VCO + div2 deck's run before its state is taken: >= 4 tau of its
+                                 # slowest nodes (the off bank bits' switch nodes ~20 ns, div2's gate
+                                 # bias ~25 ns); at 100 ns they sit within 1-4 mV of the loop deck's
+                                 # settled values (tt: a3/b3 1.120/1.127 V against ~1.125, vb 0.8134
+                                 # against 0.8133; /work/runs-pre/scan/tt, cut/orb_tt)
+DRIFT_PPM = 2.0                  # the search ends on a reading within this of the one before it at the
+                                 # same vtune (a reading's own scatter ~0.5 ppm)
 MEASURE = 8e-9                   # one frequency reading: zero crossings over 8 ns (~30 VCO periods)
 R_FORCE_VTUNE = 1e3              # vtune's forcing resistor: >> C3's 15 ohm at f_VCO, tau with C3 ~3 ns
 MOVE = 12e-9                     # most settling after vtune moves (3.7 tau of 1 kohm // 53 kohm with C3)
@@ -84,7 +97,8 @@ SETTLE_CHUNK = 2e-9              # 2 ns is within a quarter of the preset tolera
 MIN_SLOPE_DV = 0.003             # readings closer than this give no slope (~1 ppm a reading: < 2 %)
 SLOPE_SPAN = 0.06                # readings this far from the preset serve its local slope
 MAX_TRIALS = 16                  # preset readings, by count
-KICK = 0.05                      # +-50 mV across the tank in the operating point
+KICK = 0.05                      # with a behavioural VCO or div2 (no orbit to start from): +-50 mV
+                                 # across the tank about its common mode in oscillation
 LATCH_SWING = 0.4                # latch presets: the load's side at vdd, the other this far below
 MASH_RESET_END = 2.1e-9          # the MASH leaves reset at 2.05 ns; fdiv edges after it clock it
 BAND_START = 8                   # the first probe of the band plan: the middle of the 16 codes
@@ -270,6 +284,43 @@ def tspc_presets(text, vdd):
     return out
 
 
+def internal_nets(text, name):
+    """The nets of a subcircuit's devices that are not its ports (nor ground)."""
+    ports, body = subckt_body(text, name)
+    nets = set()
+    for line in body:
+        words = [w.lower() for w in line.split() if "=" not in w]
+        if not words or words[0][0] in "*.+":
+            continue
+        kind = words[0][0]
+        if kind == "x":
+            nets.update(words[1:-1])
+        elif kind in "rcl":
+            nets.update(words[1:3])
+        elif kind == "m":
+            nets.update(words[1:5])
+    return sorted(nets - set(ports) - {"0"})
+
+
+def orbit_nodes(text):
+    """The nodes of the VCO + coil + div2 deck (model/measure.py's vco_deck: instances Xvco, Xl, Xdiv2, the
+    tank tp/tn, div2's outputs ip/in/qp/qn) that the loop deck starts from, each with its loop deck name:
+    the tank, the coil's inner node, div2's outputs and every inner net of vco and div2."""
+    out = {}
+    for port, deck_net in (("outp", "tp"), ("outn", "tn")):
+        out[deck_net] = node_path(text, [("pll", "vco")], port)
+    for port in ("ip", "in", "qp", "qn"):
+        out[port] = node_path(text, [("pll", "div2")], port)
+    coil, _ = instance_of(text, "pll", "coil")
+    for net in internal_nets(text, "coil"):
+        out[f"xl.{net}"] = f"xpll.{coil}.{net}"
+    for block, deck_inst in (("vco", "xvco"), ("div2", "xdiv2")):
+        inst, _ = instance_of(text, "pll", block)
+        for net in internal_nets(text, block):
+            out[f"{deck_inst}.{net}"] = f"xpll.{inst}.{net}"
+    return out
+
+
 class Bench:
     """The loop deck at one corner, in one run folder."""
 
@@ -288,6 +339,7 @@ class Bench:
         cells = assemble(Path(netlist).read_text(), self.behavioural, self.n_int, self.frac)
         (self.workdir / "loop_cells.spice").write_text(cells)
         self.lf_nodes = [f"xpll.xlf.{n}" for n in inner_nodes(cells, "lf")]
+        self.orbit_map = {} if {"vco", "div2"} & set(self.behavioural) else orbit_nodes(cells)
         self.latch_ic = ({} if {"div2", "mmd"} & set(self.behavioural)
                          else {**latch_presets(cells, vdd), **tspc_presets(cells, vdd)})
         if "mmd" in self.behavioural:
@@ -300,18 +352,19 @@ class Bench:
             subprocess.run(["sh", str(ROOT / "tb" / "build_mash_cosim.sh"), str(self.workdir)], check=True)
             (self.workdir / "mash_cosim.inc").write_text(MASH_DECK.format(n_int=self.n_int, frac=self.frac))
 
-    def deck(self, name, band, trim, v, tstop):
+    def deck(self, name, band, trim, v, tstop, start):
         """The run deck: header, cells, TMAX, parameters, the loop body, the bench's forcing, the start and
         the transient. vtune is forced through 1 kohm from vpreset until trel, the pump's output and the
         filter's inner nodes through 1 ohm: the source holds the filter's DC while the tank starts and
         while the search moves it, but vtune keeps the ripple that the varactor's current makes on C3
-        (15 ohm at 3.8 GHz), so the tank runs at the frequency it will have once released."""
+        (15 ohm at 3.8 GHz), so the tank runs at the frequency it will have once released. start: the .ic
+        of the tank, the coil and every net of vco and div2 (tank_start), over the latch presets."""
         p = {f"b{i}": (band >> i) & 1 for i in range(4)}
         p.update({f"t{i}": (trim >> i) & 1 for i in range(4)})
         p.update(vpre=v, tref0=1.0, trel=1.0)            # no reference edge, reset throughout
         ic = {n: v for n in ["vtune", "cpout"] + self.lf_nodes}
-        ic.update({"xpll.tp": 0.6 + KICK, "xpll.tn": 0.6 - KICK})
         ic.update(self.latch_ic)
+        ic.update(start)
         force = ["* bench: vtune, the pump's output and the filter's inner nodes forced from vpreset until trel",
                  f"Vpreset vpreset 0 {v:.9g}",
                  "Vpctl pctl 0 PWL(0 1 {trel} 1 {trel+20p} 0)",
@@ -502,7 +555,8 @@ def first_guess(bench):
     c, vmid = bench.corner, sum(WINDOW) / 2
     band, step, seen = BAND_START, BAND_STEP_PPM, []
     for _ in range(GUESS_BANDS):
-        k_vco, f_lo = measure.kvco_and_lo(c, band, vmid)
+        r = measure.vco_step(c, band, vmid)
+        k_vco, f_lo, cm = r["k_vco"], r["f_lo"], r["v_cm"]
         p = (f_lo / bench.f_target - 1) * 1e6
         k_ppm = k_vco / 2 / bench.f_target * 1e6
         seen.append((band, p, k_ppm))
@@ -521,7 +575,25 @@ def first_guess(bench):
             break
         band = new
     v = min(max(v, WINDOW[0] + 0.05), WINDOW[1] - 0.05)
-    return band, v, k_ppm, step, seen
+    print(f"# first guess: tank common mode in band {band}: {cm:.4f} V", flush=True)
+    return band, v, k_ppm, step, cm, seen
+
+
+def tank_start(bench, band, v, k_ppm, cm):
+    """The .ic that the loop deck starts its tank from: the settled orbit of VCO + coil + div2 + bias at the
+    corner, band and the first guess's vtune (measure.vco_orbit, ORBIT_RUN from the tank's common mode in
+    oscillation), mapped to the loop deck's nodes, and the vtune to start from: the first guess's moved by
+    the orbit's settled LO at the first guess's slope (the first guess reads 3-11 ns after its kick,
+    where the tank is still settling). With a behavioural VCO or div2, the common mode KICK either
+    side and the first guess's vtune. Returns (ic, vtune)."""
+    if not bench.orbit_map:
+        return {"xpll.tp": cm + KICK, "xpll.tn": cm - KICK}, v
+    o = measure.vco_orbit(bench.corner, band, v, cm, list(bench.orbit_map), ORBIT_RUN)
+    p = (o["f_lo"] / bench.f_target - 1) * 1e6
+    v_start = min(max(v - p / max(k_ppm, K_MIN_PPM_PER_V), WINDOW[0] + 0.05), WINDOW[1] - 0.05)
+    print(f"# tank start: orbit of band {band} at {v:.5f} V after {o['t_snap']*1e9:.1f} ns, LO {p:+.1f} ppm; "
+          f"vtune from {v_start:.5f} V", flush=True)
+    return {bench.orbit_map[n]: x for n, x in o["state"].items()}, v_start
 
 
 def local_slope(readings, band, v):
@@ -538,6 +610,22 @@ def local_slope(readings, band, v):
     if here is None or not others:
         return None
     return float((latest[others[0]] - here) / (others[0] - v))
+
+
+def settled(readings):
+    """Whether the last reading agrees with the one just before it, at the same band and vtune (read in
+    the window before it, no move between), within DRIFT_PPM: the LO has stopped moving."""
+    if len(readings) < 2:
+        return False
+    (b0, v0, _, p0), (b1, v1, _, p1) = readings[-2:]
+    return b0 == b1 and v0 == v1 and abs(p1 - p0) <= DRIFT_PPM
+
+
+def latest_readings(readings):
+    """The readings with a run of readings at the same band and vtune (the settling check's) taken as its
+    latest one, so that the search's secant and interpolation see one reading a vtune."""
+    return [r for i, r in enumerate(readings)
+            if i + 1 == len(readings) or readings[i + 1][:2] != r[:2]]
 
 
 def choose_trim(band):
@@ -573,7 +661,7 @@ def own_cpu_s():
 
 def loop_session(bench, guess):
     """The one transient: pre-roll with the preset search at the given trim, the step and the 40 cycles."""
-    band, v, k_guess, band_step, trim = guess
+    band, v, k_guess, band_step, start, trim = guess
     t_max = START + MEASURE + (MAX_TRIALS + 2) * (BAND_MOVE + MEASURE) + (CYCLES + 3) * T_REF
     s = Session(bench.workdir, "loop.log")
     # ngspice cuts trtol from its default 7 to 1 in a circuit with XSPICE 'A' devices (the MASH's
@@ -582,7 +670,7 @@ def loop_session(bench, guess):
     # and every step cost more (~30 % of the pre-roll's CPU, tt). xtrtol keeps the default: the same
     # step control as the other decks, TMAX still 50 steps a cycle of the top band (benches/tmax.inc).
     s.command("set xtrtol=7")
-    s.load(bench.deck("loop", band, trim, v, t_max))
+    s.load(bench.deck("loop", band, trim, v, t_max, start))
     readings = []
     t_end = START + MEASURE
     s.run_to(t_end)
@@ -631,12 +719,18 @@ def loop_session(bench, guess):
             b0, v0, _, p0 = readings[-2]
             step = abs(p - (p0 + k_old * (v - v0))) / abs(band - b0)
             band_step = step if step > 0.2 * BAND_STEP_PPM else band_step
+        if len(readings) >= MAX_TRIALS and not (abs(p) <= PPM_TOL / 2 and settled(readings)):
+            raise SimulationError(f"preset search did not reach {PPM_TOL/2} ppm, settled, in {MAX_TRIALS} readings")
         if abs(p) <= PPM_TOL / 2:
-            break
-        if len(readings) >= MAX_TRIALS:
-            raise SimulationError(f"preset search did not reach {PPM_TOL/2} ppm in {MAX_TRIALS} readings")
+            if settled(readings):
+                break
+            # the LO is read again at the same vtune, in the next window: the search ends on a reading
+            # that agrees with the one before it (the tank has settled, not just passed the channel)
+            t_end += MEASURE
+            s.run_to(t_end, resume=True)
+            continue
         k_old = local_slope(readings, band, v) or k_ppm
-        band_next, v, settle, k_ppm = next_trial(readings, k_ppm, band_step, slope_at)
+        band_next, v, settle, k_ppm = next_trial(latest_readings(readings), k_ppm, band_step, slope_at)
         move(v, band_next, settle, k_ppm)
     k_search = local_slope(readings, band, v)
     t_search = t_end
@@ -845,14 +939,15 @@ def main():
     filt = {k: float(x) for k, x in measure.filter_values(c).items() if k != "fit_rms"}
     print("# filter at the corner: " + ", ".join(f"{k} {x:.4g}" for k, x in filt.items()))
 
-    band0, v0, k0, step0, _ = first_guess(bench)
+    band0, v0, k0, step0, cm0, _ = first_guess(bench)
+    start, v_start = tank_start(bench, band0, v0, k0, cm0)
     # the trim: the logic's code for the first guess's band (the search keeps that band); the pump's charge
     # curve at that code and the first guess's vtune (the preset lands within ~20 mV of it), and from it
     # the static offset that the step is placed from (the locked loop's phase)
     trim = choose_trim(band0)
     curve = pump_curve(bench, trim, v0)
     bench.cp_offset = -pump_offset(bench, curve)
-    run = run_in_process(loop_session, bench, (band0, v0, k0, step0, trim))
+    run = run_in_process(loop_session, bench, (band0, v_start, k0, step0, start, trim))
     k_lo = run["k_ppm"] * 1e-6 * bench.f_target                       # Hz/V at the LO
     print(f"band = {run['band']}")
     print(f"vpreset_v = {run['vpre']:.5f}")

@@ -453,7 +453,10 @@ def vco_step(c, band, vtune):
     the difference, which gives the local K at the VCO. The first run then steps vtune to vtune + KV_DV
     (11-11.2 ns) and goes on to 14 ns: the charge that the vtune source delivers across the step,
     averaged over whole periods, gives the VCO's mean capacitance at vtune (the varactor's share of C3).
-    Returns k_vco (Hz/V), f_lo (Hz, the mean of the two), c_vt (F). Cost: 25 ns of VCO + div2 at the
+    Returns k_vco (Hz/V), f_lo (Hz, the mean of the two), c_vt (F), v_cm (V: the tank's common mode in
+    oscillation, (v(tp) + v(tn)) / 2 averaged over the whole periods of the last ns before the step in
+    both runs; it settles within ~5 ns of the kick, where the frequency does not: the loop deck starts
+    its tank there, model/loop.py). Cost: 25 ns of VCO + div2 at the
     shared TMAX, ~2300 steps a run at ~3 Newton iterations a step, ~15-25 s of one core; a point asked
     for again in the same run (a window end that is also a lock point) is read from Corner.memo."""
     key = ("vco_step", int(band), round(float(vtune), 6))
@@ -489,7 +492,54 @@ def _vco_step(c, band, vtune):
     c_vt = -(mean_q(t_end) - mean_q(t_step)) / (hi - lo)     # i(Vt2) flows out of vtune through the source
     if not 0 < c_vt < 10e-12:
         raise MeasureError(f"{work.name}: VCO capacitance at vtune {c_vt:.3g} F is not plausible")
-    return {"k_vco": (fv2 - fv1) / (hi - lo), "f_lo": 0.5 * (fl1 + fl2), "c_vt": c_vt}
+    v_cm = 0.5 * (tank_common_mode(work, 0, t_step - 1e-9, t_step) + tank_common_mode(work, 1, t_step - 1e-9, t_step))
+    return {"k_vco": (fv2 - fv1) / (hi - lo), "f_lo": 0.5 * (fl1 + fl2), "c_vt": c_vt, "v_cm": v_cm}
+
+
+def tank_common_mode(work, i, t0, t1):
+    """The tank's mean common mode (V) over the whole VCO periods inside [t0, t1] of one wrdata file of
+    vco_step (columns: vd = v(tp) - v(tn), ..., v(tn)); whole periods, since the common mode carries
+    the tank's second harmonic."""
+    d = np.loadtxt(work / f"vco_{i}.txt")
+    t, vd, tn = d[:, 0], d[:, 1], d[:, 7]
+    tc = zero_crossings(t, vd)
+    tc = tc[(tc >= t0) & (tc <= t1)]
+    if len(tc) < 2:
+        raise MeasureError(f"{work.name}: no whole tank period in {t0:.3g}-{t1:.3g} s")
+    k = (t >= tc[0]) & (t <= tc[-1])
+    cm = tn[k] + vd[k] / 2
+    return float(np.trapezoid(cm, t[k]) / (t[k][-1] - t[k][0]))
+
+
+def vco_orbit(c, band, vtune, v_cm, nodes, t_run):
+    """The VCO's settled orbit at the corner: VCO + coil + div2 + bias (vco_deck) at band and vtune for
+    t_run, the tank started at its common mode in oscillation v_cm (vco_step's v_cm) with the deck's
+    kicks; the nodes' voltages at the last zero of the coil's inductor voltage in the run (its current
+    at a peak), so that a deck that takes them as its .ic starts on the orbit: its operating point under
+    .ic, with tp - tn = R_coil i_L, gives the coil that current (as benches/tuning.sp's warm starts). The
+    slow nodes that a start from the operating point leaves moving for ~100 ns (the bank's off switch
+    nodes, div2's gate bias after its gates' rectification, tau ~20-25 ns) cost ~6 x less a ns here
+    than in the loop deck. nodes: the deck's node names (tp, tn, xl.m, ip, ..., xvco.*, xdiv2.*).
+    Returns dict state {node: V}, f_lo (Hz, over the run's last 8 ns), t_snap (s)."""
+    body = vco_deck(c, band, [vtune], t_run, extra=f".ic v(tp)={v_cm:.6f} v(tn)={v_cm:.6f}")
+    t_keep = t_run - 8.5e-9
+    body = body.replace(f"tran 2p {t_run:.4g} 0 ", f"tran 2p {t_run:.4g} {t_keep:.4g} ")
+    want = ["tp", "tn", "xl.m"] + [n for n in nodes if n not in ("tp", "tn", "xl.m")]
+    body = body.replace("wrdata vco_0.txt vd vi v(tp) v(tn)",
+                        "wrdata vco_0.txt vd vi v(tp) v(tn)\nwrdata orbit.txt " + " ".join(f"v({n})" for n in want))
+    _, work = c.run(f"orbit_b{band}_v{vtune:.4f}", body, f"VCO + div2 orbit, band {band}, vtune {vtune:.4f}")
+    _, f_lo = read_vco(work, 0, t_run - 8e-9, t_run)
+    d = np.loadtxt(work / "orbit.txt")
+    t = d[:, 0]
+    cols = {n: d[:, 2 * i + 1] for i, n in enumerate(want)}
+    vl = cols["tp"] - cols["xl.m"]
+    idx = np.nonzero(np.sign(vl[:-1]) * np.sign(vl[1:]) < 0)[0]
+    if not len(idx):
+        raise MeasureError(f"{work.name}: the coil's voltage does not cross zero")
+    i = idx[-1]
+    frac = vl[i] / (vl[i] - vl[i + 1])
+    state = {n: float(x[i] + frac * (x[i + 1] - x[i])) for n, x in cols.items()}
+    return {"state": state, "f_lo": f_lo, "t_snap": float(t[i] + frac * (t[i + 1] - t[i]))}
 
 
 def lo_frequency(c, band, vtune):
