@@ -78,8 +78,8 @@ START = 10e-9                    # the first reading: the deck starts on the tan
                                  # (tank_start), so only its fast nodes (the varactors' inner nodes, ~4
                                  # ns) and the move from the orbit's vtune to the start's remain; the
                                  # settling check (DRIFT_PPM) ends the search on a settled reading
-                                 # (open loop at the preset, 60 ns on: LO flat within +-1 ppm at tt /
-                                 # ss / ff, /work/runs-pre/cut/orb_tt, orb2_ss, orb_ff)
+                                 # (held open loop 60 ns after it, the LO within 1 ppm of the last
+                                 # reading at tt / ss / ff: /work/runs-pre/cut/orb_tt, orb2_ss, orb_ff)
 ORBIT_RUN = 100e-9               # the VCO + div2 deck's run before its state is taken: >= 4 tau of its
                                  # slowest nodes (the off bank bits' switch nodes ~20 ns, div2's gate
                                  # bias ~25 ns); at 100 ns they sit within 1-4 mV of the loop deck's

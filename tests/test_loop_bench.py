@@ -384,3 +384,27 @@ def test_loop_gain_check_reads_the_pump_and_vco_gain():
     assert g["lock_charge"] == pytest.approx(-0.1 * np.mean(np.interp(400e-12 * np.cos(0.7 * np.arange(loop.CYCLES)),
                                                                       [-1.2e-9, 0.0, 1.2e-9], [-30e-15, 0.5e-15, 31e-15])),
                                              rel=2e-3)
+
+
+def test_orbit_nodes_map_the_vco_deck_to_the_loop_deck():
+    """The orbit's nodes (model/measure.py's vco_deck: tp, tn, Xl, Xvco, Xdiv2) map to the loop deck's
+    names: the tank, the coil's inner node, div2's outputs and the inner nets of vco and div2, no port."""
+    cells = "\n".join((ROOT / "blocks" / f"{b}.sp").read_text() for b in ("vco", "coil", "div2", "pll"))
+    m = loop.orbit_nodes(cells)
+    assert m["tp"] == "xpll.tp" and m["tn"] == "xpll.tn" and m["ip"] == "xpll.ip"
+    assert m["xl.m"] == "xpll.xcoil.m"
+    assert m["xvco.a3"] == "xpll.xvco.a3" and m["xdiv2.vb"] == "xpll.xdiv2.vb"
+    for block in ("vco", "div2"):
+        ports, _ = loop.subckt_body(cells, block)
+        assert not any(n.split(".", 1)[1] in ports for n in m if n.startswith(f"x{block}."))
+
+
+def test_the_search_ends_on_a_settled_reading():
+    """A reading within DRIFT_PPM of the one before it at the same band and vtune is settled; a moved
+    vtune or a larger change is not; the secant sees the latest reading of a run at one vtune."""
+    r = [(7, 0.659, 0.0, 190.0), (7, 0.651, 0.0, 7.6)]
+    assert not loop.settled(r)
+    assert loop.settled(r + [(7, 0.651, 0.0, 7.6 - 0.9 * loop.DRIFT_PPM)])
+    assert not loop.settled(r + [(7, 0.651, 0.0, 7.6 - 1.5 * loop.DRIFT_PPM)])
+    r2 = r + [(7, 0.651, 0.0, 4.5), (7, 0.651, 0.0, 4.7)]
+    assert loop.latest_readings(r2) == [r[0], r2[-1]]

@@ -393,3 +393,27 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
   pull-in fell from 13.8 to 9.5 ps against the model's 16.4. Fix: the offset taken out. The pre-roll's
   length is part of what the bench judges, not a cost to cut; it still ends with the search's last
   reading, so it follows the number of readings (open).
+- **The pre-roll waited ~100 ns for a start the bench made slow** (loop bench, CI on 089790f: 100 / 88
+  / 104 ns of pre-roll, 6.9 / 5.7 / 6.7 of 41.8 / 40.0 / 41.7 CPU-minutes at tt / ss / ff). Cause: the
+  deck started its tank at a fixed 0.6 V +- 50 mV, while in oscillation its common mode sits at 0.659
+  / 0.614 / 0.700 V; div2's AC-coupled clock gates and the bank's off switch nodes took the step (the
+  tn side's +109 mV at tt), div2's gate bias vb rose 22 / 4 / 35 mV and relaxed with ~25 ns, the off
+  nodes with ~20 ns, and at a fixed vtune the LO rose 360 / 80 / 570 ppm from 4 ns and was still 14 /
+  0 / 14 ppm under its settled value at 60 ns (scratch runs of the CI decks at the search's preset,
+  /work/runs-pre/scan/{tt,ss,ff}). Started at the measured common mode the LO was within 13 / 27 / 0.4
+  ppm of it from 20 ns (scan/{tt,ss,ff}_cm), but vb still dipped 0.4-2 mV as the clock gates'
+  capacitance rectified the swing, and the off nodes still fell ~80 mV (bit 3 ~0.25 ppm a mV): at ss
+  the LO fell 40 ppm over 80 ns (at the 0.6 V start the two had cancelled) and the search's secants
+  wandered (7 readings, 124 ns; /work/runs-pre/cut/new_ss). Fix: the loop deck starts on the settled
+  orbit of VCO + coil + div2 + bias at the corner, band and vtune (100 ns from the common mode, at
+  ~1/6 of the loop deck's cost a ns; every net of vco, div2 and the coil taken at a peak of the coil's
+  current, as the tuning bench's warm starts), from the vtune that the orbit's settled LO points to,
+  first reading at 10 ns; the search ends on a reading within 2 ppm of one at the same vtune just
+  before it, so what it reads is the settled LO. Side by side at tt with e31699b (commit c068ba1,
+  /work/runs-pre/full/new_tt against base_tt): pre-roll 50 against 100 ns, 2.83 against 6.32
+  CPU-minutes, the bench 40.2 against 42.9 (the orbit deck adds 0.9), the same verdict; at ss and ff
+  (new_ss, new_ff, against CI on 089790f, not side by side) 48 / 42 ns, 2.62 / 2.98 against 5.73 /
+  6.72 minutes of pre-roll, the bench 38.2 / 39.6 against 40.0 / 41.7, locked at both; held open
+  loop for 60 ns after the search, the LO's 8 ns readings stayed within 1 ppm of the last one on
+  average (+-2 ppm scatter) at tt, ss and ff (scratch driver, /work/runs-pre/cut/orb2_ss as committed;
+  orb_tt and orb_ff started at the first guess's vtune).
