@@ -540,10 +540,11 @@ def vco_orbit(c, band, vtune, v_cm, nodes, t_run):
     nodes, div2's gate bias after its gates' rectification, tau ~20-25 ns) cost ~6 x less a ns here
     than in the loop deck. nodes: the deck's node names (tp, tn, xl.m, ip, ..., xvco.*, xdiv2.*).
     Returns dict state {node: V}, f_lo (Hz, over the run's last 8 ns), t_snap (s)."""
-    body = vco_deck(c, band, [vtune], t_run, extra=f".ic v(tp)={v_cm:.6f} v(tn)={v_cm:.6f}")
+    want = ["tp", "tn", "xl.m"] + [n for n in nodes if n not in ("tp", "tn", "xl.m")]
+    body = vco_deck(c, band, [vtune], t_run, extra=f".ic v(tp)={v_cm:.6f} v(tn)={v_cm:.6f}",
+                    save=tuple(dict.fromkeys(VCO_SAVE + tuple(f"v({n})" for n in want))))
     t_keep = t_run - 8.5e-9
     body = body.replace(f"tran 2p {t_run:.4g} 0 ", f"tran 2p {t_run:.4g} {t_keep:.4g} ")
-    want = ["tp", "tn", "xl.m"] + [n for n in nodes if n not in ("tp", "tn", "xl.m")]
     body = body.replace("wrdata vco_0.txt vd vi v(tp) v(tn)",
                         "wrdata vco_0.txt vd vi v(tp) v(tn)\nwrdata orbit.txt " + " ".join(f"v({n})" for n in want))
     _, work = c.run(f"orbit_b{band}_v{vtune:.4f}", body, f"VCO + div2 orbit, band {band}, vtune {vtune:.4f}")

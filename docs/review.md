@@ -41,5 +41,5 @@ that commit; "CI" is `.ci/run` on a clean clone (README, Results).
 | R-4 | The pump's dummy buffer can neither supply nor follow its current | `cp`: the dummy node on 5.8 pF of cap_cmim, held by two unity-gain followers (NMOS and PMOS input, 80 uA tails, x4 with fast); `benches/cp_linearity.sp`: net charge per cycle against PFD offset -1.2 ... +1.2 ns at 0.35, 0.575, 0.80 V, codes 0 and 15 and fast, every corner (charge error at +-1 ns, code 15: <= 2.9 %; cp_linearity bench, commit 7297ee8); the budget reads its curve | covered; fast at code 15 misses its mismatch (`signoff/pending`: cp-fast-high-code) |
 | R-5 | hold starves the pump's bias, and the loop is judged before it restarts | The loop bench holds the pump's hold low from the operating point on and releases only the PFD's rst and the forcing before the step; the trim is set from the operating point. The logic's wake order: hold released 0.327 us before rst, rst on ref's falling edge (cocotb wake cases, logic bench, commit 7bcf10b) | covered |
 | R-6 | The PFD has no delay in its reset | `pfd`: the reset path is a C-element with a keeper and a delay element on its release, and the outputs are gated by the delayed reset (upb a NAND, dn a NOR), so the overlap does not wait for the flops' reset-to-Q; the pfd bench at every corner sweeps the offset through zero (both signs, 0 and +-10 ps): overlap 209.6 / 275.3 / 163.8 ps (tt / ss / ff, inside 150-300), reset margin >= 418 ps, both outputs low after every reset (<= 12 mV), no dead zone (gain at +-10 ps 94-125 % of the slope) (pfd bench, commit 2054467) | covered |
-| R-7 | The loop bench costs more than CI can carry | TMAX 4.9 ps (trap at 50 steps a cycle of the top band, `benches/tmax.inc`); ngspice's default trtol kept in the loop deck (`set xtrtol=7`: with XSPICE devices it would be cut to 1); one transient for the preset search, pre-roll, step and 40 cycles; the first guess measured on VCO + div2 so the search starts in its band, the first reading at 60 ns, a low or reversed secant checked on the VCO deck; the trim set from the operating point; `.ci/run` prints the CPU time in all and by bench | covered (loop bench, commit d5f7eb0, 7-9 benches at once on 8 cores: 30.1 / 29.3 / 31.4 CPU-minutes at tt / ss / ff, 2-3 preset readings) |
+| R-7 | The loop bench costs more than CI can carry | TMAX 4.9 ps (trap at 50 steps a cycle of the top band, `benches/tmax.inc`); ngspice's default trtol kept in the loop deck (`set xtrtol=7`: with XSPICE devices it would be cut to 1); one transient for the preset search, pre-roll, step and 40 cycles; the first guess measured on VCO + div2 so the search starts in its band, the first reading at 60 ns, a low or reversed secant checked on the VCO deck; the trim set from the operating point; `.ci/run` prints the CPU time in all and by bench | open on this session's machine: 40.2 / 38.2 / 39.6 CPU-minutes at tt / ss / ff (loop bench, commit c068ba1, the deck started on the tank's settled orbit, /work/runs-pre/full), of which the 40 judged cycles ~34.8 at TMAX's 205 points a ns (`signoff/pending` loop-bench-cost); on an earlier machine commit d5f7eb0 took 30.1 / 29.3 / 31.4 |
 | R-8 | The bandwidth row stands on a pump-gain credit that the transistor loop contradicts | Built so far: the loop bench measures the loop's gain in its own transient (`model/loop.py`, `loop_gain_check`; a 0 V ammeter at the pump's output in `blocks/pll.sp`): each judged cycle's charge against its PFD offset beside the model's curve there (`pump_gain_ratio`), the LO against vtune over the same cycles against the model's local K (`kvco_ratio`), and the charge a cycle that the model misses at each cycle's own input offset, over Icp (`lock_point_error_ps`). Not built yet: the pump curve measured on the loop's conditions, the trajectory with the VCO's capacitance and current at vtune, the trim table from the measured gain, the spur under the dither, and the bandwidth margin (`signoff/pending`) | open. Loop bench, commit 133cf15, at tt / ss / ff: pump_gain_ratio 0.994 / 0.993 / 0.987, kvco_ratio 1.005 / 1.014 / 0.975 (both inside 0.97-1.03), lock_point_error_ps 12.0 / 19.2 / 10.8 (the same runs' vectors); the pull-in still 14.0 / 0.4 / 17.1 % under the model. The gain the model takes is the transistors' within 1.4 % (pump) and 2.5 % (VCO): the pull-in's shortfall is not a gain error, and the lock point that the model leaves out (~11-19 ps, the gap R-8 names) is the next fault to find |
