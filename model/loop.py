@@ -3,14 +3,16 @@
 
 Architecture section 6, design review DR-1, DR-2, DR-8 and R-3, R-5, R-7. One transient of the loop deck
 (benches/loop.sp around blocks/pll.sp) at the corner, with the one TMAX of benches/tmax.inc, from the
-operating point with every loop-filter node held at the trial vtune, the divider's latches given a side
-and a 100 mV kick across the tank about its common mode in oscillation (measured by the first guess). The
+operating point with every loop-filter node held at the trial vtune, the divider's latches given a side,
+and the tank, the coil and every net of vco and div2 on their settled orbit (tank_start: a VCO + coil +
+div2 + bias deck run ORBIT_RUN at the first guess's band and vtune; with a behavioural VCO or div2, a
+100 mV kick across the tank about its common mode in oscillation, measured by the first guess). The
 pump's hold is low from the operating point on, so its bias runs through the whole pre-roll (R-5); the
 PFD is in reset and the filter forced until the release.
 
   1. Pre-roll and preset, open loop: vtune forced through 1 kohm (which keeps the varactor's ripple on C3,
      as in the loop), the pump's output and the filter's inner nodes through 1 ohm, from one bench source.
-     After the start-up (20 ns) the LO is measured from the tank's zero crossings over 8 ns, the source
+     After the start-up (START, 10 ns) the LO is measured from the tank's zero crossings over 8 ns, the source
      moves (secant, then inverse quadratic steps; the band steps if the channel lies outside the window:
      next_trial), and so on in the same transient until the LO is within 10 ppm of N f_ref and agrees
      within DRIFT_PPM with a reading at the same vtune just before it (settled). The band,
@@ -551,7 +553,7 @@ def first_guess(bench):
     band that the measured offset and band step point to, until the channel lies inside the window (at
     most GUESS_BANDS bands). Starting the loop deck in its band spares it band changes, after which the
     bank's switched-off nodes drift for hundreds of ns (docs/failures.md). Returns (band, vtune, slope in
-    ppm/V at the LO, band step in ppm, readings)."""
+    ppm/V at the LO, band step in ppm, the tank's common mode in oscillation in that band (V), readings)."""
     c, vmid = bench.corner, sum(WINDOW) / 2
     band, step, seen = BAND_START, BAND_STEP_PPM, []
     for _ in range(GUESS_BANDS):

@@ -21,8 +21,9 @@ its docstring has the steps. In short:
 - One transient, with ngspice's trtol kept at its default 7 (`set xtrtol=7`: with the d_cosim in the
   deck ngspice would cut it to 1, a step control unlike the other decks'): the pre-roll with the
   preset search (vtune forced through 1 kohm, the pump's output and the filter's inner nodes through
-  1 ohm; the tank started at its common mode in oscillation, which the first guess's VCO deck
-  measures, with the kick either side; the first reading from 20 ns, the LO read from the tank's zero
+  1 ohm; the tank, the coil and every net of vco and div2 started on their settled orbit, taken from a
+  VCO + coil + div2 + bias deck run 100 ns at the first guess's band and vtune from the tank's common
+  mode in oscillation; the first reading from 10 ns, the LO read from the tank's zero
   crossings over 8 ns; secant, then inverse quadratic steps, a low or reversed secant checked on the
   VCO deck, until the LO is within 10 ppm of N f_ref and a reading at the same vtune in the window
   before agrees within 2 ppm, so the LO read is the settled one), with the pump's
