@@ -13,7 +13,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DIV2_GDS   := build/layout/div2.gds
 DIV2_PEX   := build/layout/div2_pex.spice
 
-.PHONY: all loop tuning budget logic test pytest signoff pending plots drawn layout layout_plot clean
+.PHONY: all loop tuning budget logic flow logic_layout_plot test pytest signoff pending plots drawn layout layout_plot clean
 
 all: test
 
@@ -42,6 +42,16 @@ tuning: $(VENV)/.ready $(DIV2_PEX)
 # the logic's cocotb cases on Icarus (no corner bears on them): prints cases and failures
 logic: $(VENV)/.ready
 	signoff sim signoff/meelo.toml logic --corner tt
+
+# the logic's OpenROAD flow (flow/), then the kit's KLayout DRC and LVS on its GDS and netlist, and the two
+# must-fail copies: prints slack at the slow and fast Liberty corners, markers, mismatches, size and power
+FLOW_RUN := build/signoff/meelo.sim.flow/spec/flow/tt
+flow:
+	signoff sim signoff/meelo.toml flow --corner tt
+
+# docs/plots/logic_layout.png from the last `make flow` (layout/render.py, the klayout module)
+logic_layout_plot:
+	$(PYTHON_EXE) layout/render.py $(FLOW_RUN)/results/ihp-sg13g2/meelo_logic/base/6_final.gds docs/plots/logic_layout.png
 
 pytest: $(VENV)/.ready
 	mkdir -p build

@@ -1,7 +1,8 @@
-"""MEELO div2: the drawn block as a small PNG for the docs (docs/plots/div2_layout.png).
+"""MEELO layouts as small PNGs for the docs: the drawn div2 (docs/plots/div2_layout.png) and the logic's
+routed block from the flow (docs/plots/logic_layout.png).
 
-Renders build/layout/div2.gds with the klayout module: active, poly, the resistors, Metal1 to Metal3,
-Metal5, the MIM and TopMetal1, every level of the hierarchy shown.
+Renders a GDS with the klayout module: active, poly, the resistors, Metal1 to Metal5, the MIM and
+TopMetal1, every level of the hierarchy shown.
 Usage: $PYTHON_EXE layout/render.py build/layout/div2.gds docs/plots/div2_layout.png
 """
 import sys
@@ -18,6 +19,7 @@ LAYERS = [
     ((8, 0), 0x3050E0, 9),     # Metal1
     ((10, 0), 0xC030C0, 5),    # Metal2
     ((30, 0), 0xE0A000, 9),    # Metal3
+    ((50, 0), 0x40B040, 5),    # Metal4
     ((67, 0), 0x20A0A0, 13),   # Metal5
     ((36, 0), 0x805020, 13),   # MIM
     ((126, 0), 0x606060, 14),  # TopMetal1
