@@ -24,8 +24,16 @@
 // After lock, step_up / step_dn (from the sequencer on vt_lo / vt_hi) move the band one code,
 // clamped to 0..15 (at_edge when it cannot move). A band override (ovr_en) replaces the count.
 //
-// The fdiv-domain counter counts while the two-flop synchronised gate is high, and is read in the
-// ref domain READ_WAIT cycles after the gate falls, when it has stopped (a quasi-static read).
+// The count crosses to the ref domain in Gray code. The fdiv-domain counter cnt_f counts the fdiv
+// edges on which the gate, through two fdiv flops (gate_meta, gate_s), is high; it is never
+// cleared but by reset, so it only ever steps by one, and its Gray code cnt_g (a register) changes
+// one bit at a time. Two ref flops (cnt_meta, cnt_s) synchronise cnt_g bit by bit, and cnt_bin
+// holds it back in binary: any sample is a count the counter held (the last or the next), never
+// a mix of bits. The window's count is the difference (modulo 2^CNTW) between cnt_bin at the
+// gate's rise, taken when the counter has stood still since the last window (BAND_SETTLE or
+// SETTLE cycles at least), and cnt_bin READ_WAIT cycles after the gate's fall, when it has
+// stopped again: the fdiv edges on which gate_s was high. fdiv may stop at any time
+// (standby, abort): a late step after it restarts lands before the next window's base is taken.
 
 `timescale 1ns / 1ps
 
@@ -33,11 +41,15 @@ module band_search #(
     parameter int W_LOG2      = 12,      // count window 4096 reference cycles (54.6 us)
     parameter int SETTLE      = 12288,   // forced-filter settle, 164 us (see above)
     parameter int BAND_SETTLE = 32,      // after a band switch: VCO and counter pipeline, 0.43 us
-    parameter int READ_WAIT   = 8        // gate fall to read: > 3 fdiv cycles at fdiv >= 61 MHz
+    parameter int READ_WAIT   = 8        // gate fall to read: the gate's two fdiv flops and the
+                                         // count's last step (<= 2 fdiv cycles, 33 ns at fdiv >=
+                                         // 61 MHz), then cnt_meta (sure on the second ref edge
+                                         // after it), cnt_s and cnt_bin: <= 6 of the 8 cycles
 ) (
     input  logic        clk,        // ref
     input  logic        fdiv,
-    input  logic        rst_n,      // asynchronous, active low
+    input  logic        rst_n,      // ref domain reset: asynchronous, active low
+    input  logic        rst_f_n,    // fdiv domain reset: asserted at once, released on fdiv
     input  logic        start,      // pulse: search from start_band
     input  logic        abort,      // stop a search (standby or a lost reference); band kept
     input  logic [3:0]  start_band,
@@ -61,15 +73,24 @@ module band_search #(
     state_t state;
 
     logic [TW-1:0]   timer;
-    logic [CNTW-1:0] cnt_f;                          // fdiv domain
+    logic [CNTW-1:0] cnt_f, cnt_g;                   // fdiv domain: the count, its Gray code
+    logic [CNTW-1:0] cnt_meta, cnt_s;                // cnt_g synchroniser (ref domain)
+    logic [CNTW-1:0] cnt_bin;                        // cnt_s in binary
+    logic [CNTW-1:0] cnt_base;                       // cnt_bin at the gate's rise
     logic            first;                          // first measurement of this search
     logic            dir_up;                         // stepping toward higher codes
     logic signed [27:0] d, d_prev;
 
+    function automatic logic [CNTW-1:0] gray_to_bin(input logic [CNTW-1:0] g);
+        for (int i = 0; i < CNTW; i++) gray_to_bin[i] = ^(g >> i);
+    endfunction
+
     // ---- measured frequency against the target, in 2^-20 of the reference ----
     logic [27:0] m, tgt;
     logic [27:0] cnt_x, nint_x;
-    assign cnt_x  = 28'(cnt_f);
+    logic [CNTW-1:0] cnt_win;
+    assign cnt_win = cnt_bin - cnt_base;                 // modulo 2^CNTW
+    assign cnt_x  = 28'(cnt_win);
     assign nint_x = 28'(nint);
     assign m      = (cnt_x * nint_x) << (20 - W_LOG2);
     assign tgt = {3'b000, nint, 20'd0} | {8'd0, frac};
@@ -91,8 +112,15 @@ module band_search #(
             dir_up  <= 1'b0;
             d       <= '0;
             d_prev  <= '0;
+            cnt_meta <= '0;
+            cnt_s    <= '0;
+            cnt_bin  <= '0;
+            cnt_base <= '0;
         end else begin
-            done <= 1'b0;
+            done     <= 1'b0;
+            cnt_meta <= cnt_g;
+            cnt_s    <= cnt_meta;
+            cnt_bin  <= gray_to_bin(cnt_s);
             if (abort) begin
                 state <= IDLE;
                 gate  <= 1'b0;
@@ -121,8 +149,9 @@ module band_search #(
                         done  <= 1'b1;
                         state <= IDLE;
                     end else begin
-                        gate  <= 1'b1;
-                        timer <= TW'((1 << W_LOG2) - 1);
+                        gate     <= 1'b1;
+                        cnt_base <= cnt_bin;
+                        timer    <= TW'((1 << W_LOG2) - 1);
                         state <= COUNT;
                     end
                 end
@@ -172,17 +201,22 @@ module band_search #(
     end
 
     // ---- fdiv domain: count fdiv edges while the synchronised gate is high ----
-    logic [2:0] g;
-    always_ff @(posedge fdiv or negedge rst_n) begin
-        if (!rst_n) begin
-            g     <= 3'b000;
-            cnt_f <= '0;
+    logic            gate_meta, gate_s;              // gate synchroniser
+    logic [CNTW-1:0] cnt_next;
+    assign cnt_next = cnt_f + 1'b1;
+    always_ff @(posedge fdiv or negedge rst_f_n) begin
+        if (!rst_f_n) begin
+            gate_meta <= 1'b0;
+            gate_s    <= 1'b0;
+            cnt_f     <= '0;
+            cnt_g     <= '0;
         end else begin
-            g <= {g[1:0], gate};
-            if (g[1] && !g[2])
-                cnt_f <= CNTW'(1);
-            else if (g[1])
-                cnt_f <= cnt_f + 1'b1;
+            gate_meta <= gate;
+            gate_s    <= gate_meta;
+            if (gate_s) begin
+                cnt_f <= cnt_next;
+                cnt_g <= cnt_next ^ (cnt_next >> 1);
+            end
         end
     end
 

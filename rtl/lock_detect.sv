@@ -46,10 +46,10 @@ module lock_detect #(
     output logic win_s      // synchronised win (status and bench)
 );
 
-    logic win_n;            // first stage, on ref's falling edge
+    logic win_meta;         // first stage, on ref's falling edge
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) win_n <= 1'b0;
-        else        win_n <= win;
+        if (!rst_n) win_meta <= 1'b0;
+        else        win_meta <= win;
     end
 
     logic [CW-1:0] cnt;     // cycles of unbroken win
@@ -69,7 +69,7 @@ module lock_detect #(
             locked <= 1'b0;
             lost   <= 1'b0;
         end else begin
-            win_s <= win_n;
+            win_s <= win_meta;
             lost  <= 1'b0;
             if (!en) begin
                 cnt    <= '0;

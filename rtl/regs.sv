@@ -21,8 +21,16 @@
 //
 // The channel in use (nint_act, frac_act) is copied from the committed one on load (the
 // sequencer's load_chan), which comes only when the MASH's P is not in use: before the first fdiv
-// edge of a cold start, and at the start of a band search (fixed modulus). The MASH (fdiv domain)
-// reads nint_act and frac_act as quasi-static words.
+// edge of a cold start, and at the start of a band search (fixed modulus).
+//
+// The fdiv domain (the MASH and the fixed P) takes the channel in use through a toggle handshake
+// (meelo_logic.sv): a load due is sent when the previous one is acknowledged (chan_ack, through
+// two ref flops, equals chan_tgl): nint_tx, frac_tx take the channel in use and chan_tgl toggles.
+// The fdiv side loads its copy from nint_tx, frac_tx once the toggle has passed its two flops and
+// returns the toggle as chan_ack; nint_tx and frac_tx do not change until then. A load while one
+// is in flight is sent after its acknowledge, so every load arrives, the last one last, however
+// close the loads come and whether fdiv runs or not (it has no edge before SEARCH and in standby).
+// A load is sent on the second ref edge after load_chan when none is in flight.
 
 `timescale 1ns / 1ps
 
@@ -41,6 +49,11 @@ module regs (
     input  logic        load_chan,      // pulse from the sequencer
     output logic [4:0]  nint_act,
     output logic [19:0] frac_act,
+    // the channel in use, to the fdiv domain
+    output logic        chan_tgl,       // toggles when nint_tx, frac_tx are sent
+    output logic [4:0]  nint_tx,        // held from the toggle until its acknowledge
+    output logic [19:0] frac_tx,
+    input  logic        chan_ack,       // fdiv domain: the toggle, once copied; asynchronous
     input  logic [3:0]  band,
     output logic [3:0]  trim,
     // status
@@ -58,6 +71,11 @@ module regs (
     // the trim table's reset words (tb/trim_table.py, see above)
     localparam logic [63:0] TRIM_RESET = 64'h7777_7777_6666_6666;   // word 0x7 .. word 0x4
     logic        lost_seen;
+    logic        chan_due;              // a load not yet sent to the fdiv domain
+    logic        ack_meta, ack_s;       // chan_ack synchroniser
+    logic        chan_send;
+
+    assign chan_send = chan_due && (chan_tgl == ack_s);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -70,6 +88,12 @@ module regs (
             frac_act    <= 20'd0;
             chan_commit <= 1'b0;
             lost_seen   <= 1'b0;
+            chan_due    <= 1'b0;
+            chan_tgl    <= 1'b0;
+            nint_tx     <= 5'd25;
+            frac_tx     <= 20'd0;
+            ack_meta    <= 1'b0;
+            ack_s       <= 1'b0;
             for (int i = 0; i < 4; i++) trim_w[i] <= TRIM_RESET[16 * i +: 16];
         end else begin
             chan_commit <= 1'b0;
@@ -98,6 +122,15 @@ module regs (
             if (load_chan) begin
                 nint_act <= nint_n;
                 frac_act <= frac_n;
+            end
+            // to the fdiv domain: a load is sent the cycle after it, when none is in flight
+            ack_meta <= chan_ack;
+            ack_s    <= ack_meta;
+            chan_due <= load_chan || (chan_due && !chan_send);
+            if (chan_send) begin
+                nint_tx  <= nint_act;
+                frac_tx  <= frac_act;
+                chan_tgl <= !chan_tgl;
             end
         end
     end

@@ -67,7 +67,8 @@ module sequencer #(
     state_t state, nxt;
     logic   chan_pend;                  // a commit not yet loaded
     logic   restart;                    // rerun the search from inside SEARCH
-    logic [1:0] vlo_s, vhi_s;           // two-flop synchronisers
+    logic       vlo_meta, vlo_s;        // two-flop synchronisers of vt_lo, vt_hi
+    logic       vhi_meta, vhi_s;
     logic [3:0] vt_cnt;                 // cycles the same flag has held
     logic       vt_step_dn, vt_step_up; // a steady flag
     logic [13:0] timer;                 // cycles in the present state
@@ -75,8 +76,8 @@ module sequencer #(
 
     assign state_o = state;
     assign active  = (state != S_OFF) && (state != S_GATE) && (state != S_SLEEP);
-    assign vt_step_dn = (vt_cnt == 4'(VT_FILT)) && vhi_s[1] && (band != 4'd0);
-    assign vt_step_up = (vt_cnt == 4'(VT_FILT)) && vlo_s[1] && !vhi_s[1] && (band != 4'd15);
+    assign vt_step_dn = (vt_cnt == 4'(VT_FILT)) && vhi_s && (band != 4'd0);
+    assign vt_step_up = (vt_cnt == 4'(VT_FILT)) && vlo_s && !vhi_s && (band != 4'd15);
 
     // ---- next state ----
     always_comb begin
@@ -129,8 +130,10 @@ module sequencer #(
             bs_step_dn <= 1'b0;
             band_valid <= 1'b0;
             chan_pend  <= 1'b0;
-            vlo_s      <= 2'b00;
-            vhi_s      <= 2'b00;
+            vlo_meta   <= 1'b0;
+            vlo_s      <= 1'b0;
+            vhi_meta   <= 1'b0;
+            vhi_s      <= 1'b0;
             vt_cnt     <= '0;
             timer      <= '0;
         end else begin
@@ -140,14 +143,16 @@ module sequencer #(
             bs_abort   <= 1'b0;
             bs_step_up <= 1'b0;
             bs_step_dn <= 1'b0;
-            vlo_s      <= {vlo_s[0], vt_lo};
-            vhi_s      <= {vhi_s[0], vt_hi};
+            vlo_meta   <= vt_lo;
+            vlo_s      <= vlo_meta;
+            vhi_meta   <= vt_hi;
+            vhi_s      <= vhi_meta;
 
             if (nxt != state || restart) timer <= '0;
             else if (timer != 14'h3fff)  timer <= timer + 14'd1;
 
             // a flag counts only while locked (the comparators are unbiased in hold)
-            if (state != S_LOCKED || nxt != S_LOCKED || !(vlo_s[1] || vhi_s[1]))
+            if (state != S_LOCKED || nxt != S_LOCKED || !(vlo_s || vhi_s))
                 vt_cnt <= '0;
             else if (vt_cnt != 4'(VT_FILT))
                 vt_cnt <= vt_cnt + 4'd1;

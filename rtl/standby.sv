@@ -60,7 +60,7 @@ module standby #(
     localparam logic [2:0] CMD_OFF = 3'd0, CMD_UP = 3'd1, CMD_OPEN = 3'd2, CMD_CLOSE = 3'd3,
                            CMD_SLEEP = 3'd4;
 
-    logic       sby_m;
+    logic       sby_meta;           // sby_in synchroniser, first stage
     logic [2:0] cmd_q;              // the command of the previous cycle (entry detect)
     logic [7:0] timer;
     logic [7:0] fast_t;
@@ -75,7 +75,7 @@ module standby #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sby_m   <= 1'b0;
+            sby_meta <= 1'b0;
             sby     <= 1'b0;
             cmd_q   <= CMD_OFF;
             timer   <= '0;
@@ -91,8 +91,8 @@ module standby #(
             up_done <= 1'b0;
             closed  <= 1'b0;
         end else begin
-            sby_m <= sby_in;
-            sby   <= sby_m;
+            sby_meta <= sby_in;
+            sby      <= sby_meta;
             cmd_q <= cmd;
             if (cmd != cmd_q)
                 timer <= '0;

@@ -234,7 +234,7 @@ class Pll:
     def _phase_sum(self):
         """sum(y - F/2^20) over the MASH's edges so far, from tb_logic's counters."""
         d = self.dut
-        ys, n = int(d.y_sum.value), int(d.n_fdiv.value)
+        ys, n = int(d.y_sum.value), int(d.n_mash.value)
         self.s += (ys - self.ys_prev) - (n - self.n_prev) * self.ctl["frac"] / 2**20
         self.ys_prev, self.n_prev = ys, n
         return self.s

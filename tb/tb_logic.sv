@@ -6,8 +6,10 @@
 //         Python model from its VCO band table and vtune), P read 1 ps after the rising edge that
 //         loads it (the transistor MMD reads it ~2.6 ns after); no edge while en_rf is low or
 //         sync high, and after a release the first edge comes one whole count later.
-// It also counts fdiv edges (n_fdiv) and sums the MASH's y over them (y_sum), from which the
-// model takes the modulator's phase T_LO * sum(y - F/2^20) for win.
+// It also counts fdiv edges (n_fdiv), the edges on which the MASH steps (n_mash: out of its reset,
+// which lets go once the fdiv domain has its copy of the channel, meelo_logic.sv), and sums the
+// MASH's y over them (y_sum), from which the model takes the modulator's phase
+// T_LO * sum(y - F/2^20) for win.
 `timescale 1ps / 1ps
 
 module tb_logic #(
@@ -49,12 +51,15 @@ module tb_logic #(
     // ---- fdiv: the MMD of the model ----
     integer t_lo_fs = 533000;            // LO period, fs
     integer n_fdiv = 0;                  // fdiv rising edges since time 0
+    integer n_mash = 0;                  // those on which the MASH stepped
+    logic   mash_on;                     // the MASH out of reset before this edge
     integer y_sum = 0;                   // sum of the MASH's y over them
     real    t_next;                      // next rising edge, ps
 `define RUN ((en_rf === 1'b1) && (sync === 1'b0))
 
     always @(negedge rst_n) begin                    // each case starts its counts afresh
         n_fdiv = 0;
+        n_mash = 0;
         y_sum  = 0;
     end
 
@@ -67,9 +72,11 @@ module tb_logic #(
             while (`RUN) begin
                 #(t_next - $realtime);
                 if (!`RUN) break;
+                mash_on = (dut.mash_run === 1'b1);
                 fdiv = 1'b1;
                 #1;                                      // P and y loaded on this edge
                 n_fdiv = n_fdiv + 1;
+                if (mash_on) n_mash = n_mash + 1;
                 y_sum  = y_sum + $signed(dut.u_mash.y);
                 t_next = t_next + (16 + p) * t_lo_fs / 1000.0;
                 #(t_ref_ps / 2 - 1);

@@ -737,8 +737,9 @@ async def vt_flags_step_band_once(dut):
 @cocotb.test()
 async def mash_against_twin(dut):
     """The MASH in the top equals model/mash.py from reset through a cold start: its registers
-    after every fdiv edge so far and the sum of y; the MMD gets N_int - 16 in the search and the
-    MASH's P once the loop is closed."""
+    after every edge it has stepped on so far (every fdiv edge from the one after the fdiv
+    domain's copy of the channel) and the sum of y; the MMD gets N_int - 16 in the search and
+    the MASH's P once the loop is closed."""
     ck = Checks(dut)
     nint, frac = channel(F_LO_A)
     seen = {"search": [], "lock": []}
@@ -762,7 +763,10 @@ async def mash_against_twin(dut):
         await RisingEdge(dut.ref_clk)
     await FallingEdge(dut.fdiv)
     task.cancel()
-    n = int(dut.n_fdiv.value)
+    n = int(dut.n_mash.value)
+    n_held = int(dut.n_fdiv.value) - n
+    ck(n_held == 5, f"the MASH stepped from fdiv's sixth edge ({n_held} edges held: two of the "
+       "fdiv reset's synchroniser, three of the channel's copy)")
     y_m, p_m, s = mash.mash_sequence(nint, frac, n)
     m = dut.dut.u_mash
     regs = (int(m.acc1.value), int(m.acc2.value), int(m.acc3.value), int(m.c2_d1.value),
