@@ -21,7 +21,7 @@ RTL = ["mash111.sv", "regs.sv", "sequencer.sv", "standby.sv", "band_search.sv", 
 LIB_NAME = "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 # flip-flops the RTL holds (the count yosys must keep, less what it may share or find constant)
-FLOPS_MIN = 300
+FLOPS_MIN = 420
 
 
 def liberty():
