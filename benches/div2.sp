@@ -78,8 +78,8 @@ xmsqb 0 loqn 0 0 sg13_lv_nmos w=16u l=0.13u
 * balanced simulation can hold for many cycles
 ikd ip 0 pulse(0 200u 0.2n 10p 10p 300p)
 
-* Sparse 1.3 (ngspice's default, named): KLU gave no gain here, 153.8 against 153.2 s of signoff sim
-* (side by side, tt, /work/runs-klu/small/div2_*_tt), and moved ioff_na in its sixth digit
+* Sparse 1.3 (ngspice's default, named): KLU gave no gain here and moved ioff_na in its sixth digit
+* (commit 43cfa6e: docs/cost.md)
 .options sparse
 .control
 set noaskquit

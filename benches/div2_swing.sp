@@ -27,10 +27,8 @@ MEELO div2_swing bench: the drawn div2 alone at the contract's least tank swing,
 * of their own, with their wiring capacitance): 1 Tohm from every node to ground gives them a DC level
 * for the operating point (1 pA per volt: nothing any figure here can see).
 .options rshunt=1e12
-* KLU: 0.89 of Sparse 1.3's CPU over the three corners, 273 against 306 s of signoff sim (tt 73.1 /
-* 77.5, ss 103.9 / 130.9, ff 95.7 / 97.4 s; side by side, /work/runs-klu/small/div2swing_*): the 14
-* printed figures the same at tt and ss; at ff iq_err_deg reads 0.519256 against 0.519343 (another
-* pivot order's roundoff through the operating point and 7 ns; no row reads it), the rest the same
+* KLU: the same figures as Sparse 1.3 at less CPU, but for iq_err_deg's roundoff at ff, which no row
+* reads (commit 43cfa6e: docs/cost.md)
 .options klu
 .param fin = 3.88e9 vcm = 0.65 amp = 0.4 rid = 1e-3 rvco = 1e12 envco = 0
 .param b0 = 0 b1 = 0 b2 = 0 b3 = 1

@@ -45,8 +45,8 @@ MEELO divider bench: div2 on transistors into the mmd (mmd_cml + 3 x mmd_cmos + 
 * a force pair) misses 4 of 16 at 2.4 GHz and reads fmax_ghz = 2.2.
 .include ../blocks/mmd.sp
 .options gminsteps=0
-* KLU: the same figures as Sparse 1.3 (all 39 printed, every corner) for 0.98 of the CPU, 934 against
-* 953 s of signoff sim (tt 311 / 318, ss 332 / 337, ff 291 / 298 s; side by side, /work/runs-klu/small/divider_*)
+* KLU: the same figures as Sparse 1.3 (all 39 printed, every corner) at a little less CPU (commit
+* 43cfa6e: docs/cost.md)
 .options klu
 .param fin=1.94g
 .csparam vddc={vdd}

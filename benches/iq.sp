@@ -25,8 +25,8 @@ MEELO iq bench: I/Q phase error of the extracted div2, driven by the transistor 
 *   -0.980 against -0.878 for sample 24: the 2 ns figure reads 0.06-0.13 deg high while div2's mirror
 *   gate (ib, -5 mV) and the VCO's bias settle (~8 ns), so a negative error reads up to ~0.13 deg
 *   small; windows elsewhere in the mmd's cycle (its load on I) differ by up to ~0.06 deg.
-* Cost: 15 s of one core a sample on average, 11-20 s (30 samples at ss, two at a time on a shared
-*   machine): the operating point ~4 s, the rest 4.2 ns of transient.
+* Cost: ~15 s of one core a sample, the operating point ~4 s of it, the rest 4.2 ns of transient
+*   (iq bench at ss, commit 2a58705: docs/cost.md).
 * A case that must fail: a scratch copy with div2's master cross pair (xm5, xm6, 16 um) 3.2 um (20 %)
 *   wider, planted beside the extracted div2 on its node mh, misses the row in all 30 samples
 *   (2.41-4.15 deg).
@@ -70,11 +70,8 @@ ik tp tn pulse(0 1.5m 10p 10p 10p 200p)
 * operating point one (4 s instead of 19 s of gmin and source stepping)
 .ic v(xmmd.o1)=0 v(xmmd.o2)=0 v(xmmd.o3)=0 v(xmmd.x1.mb)={vdd} v(xmmd.x2.mb)={vdd} v(xmmd.x3.mb)={vdd}
 .tran 2p 4.2n 0 {tmax}
-* KLU: 0.97 of Sparse 1.3's CPU, 361 against 373 s of signoff sim for the 30 samples at ss (side by
-* side, /work/runs-klu/small/iq_*_ss); the figures move in the sixth digit, iq_error_deg by at most
-* 2.3e-5 deg (sample 23: 0.323249 against 0.323272; worst 0.742752 against 0.742740), f_lo_ghz by
-* 1e-5: another pivot order's roundoff through the operating point and 4.2 ns, far under the step
-* check's 0.004 deg above
+* KLU: a little less CPU than Sparse 1.3; the figures move only by another pivot order's roundoff,
+* iq_error_deg by at most 2.3e-5 deg, far under the step check's 0.004 deg (commit 43cfa6e: docs/cost.md)
 .options klu
 
 .control

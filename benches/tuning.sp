@@ -120,8 +120,8 @@ Itm ntm vss 0
 + v(xvco.b3)={c23} v(xdiv2.gp)={c24} v(xdiv2.gn)={c25} v(xdiv2.vb)={c26} v(xdiv2.vs)={c27}
 + v(xdiv2.mh)={c28} v(xdiv2.mt)={c29} v(xdiv2.sh)={c30} v(xdiv2.st)={c31} v(xdiv2.tm)={c32}
 + v(xdiv2.ts)={c33}
-* only what the control block reads is kept, and KLU solves: together ~15 % less CPU than all ~650
-* vectors and Sparse 1.3, with the same figures (side by side, 4 bands, tt)
+* only what the control block reads is kept, and KLU solves: the same figures as all ~650 vectors and
+* Sparse 1.3 at less CPU (commit 7495066: docs/cost.md)
 .save v(tp) v(tn) v(ip) v(in) v(xl.m) i(vddv) v(vddv) v(qp) v(qn) v(ib_vco) v(ib_cml0) v(xvco.tail)
 + v(xvco.ptop) v(xvco.gap) v(xvco.gan) v(xvco.gbp) v(xvco.gbn) v(xvco.vba) v(xvco.vbb) v(xvco.a0)
 + v(xvco.a1) v(xvco.a2) v(xvco.a3) v(xvco.b0) v(xvco.b1) v(xvco.b2) v(xvco.b3) v(xdiv2.gp) v(xdiv2.gn)

@@ -3,7 +3,7 @@
 
 Run by signoff as a command bench (`signoff sim signoff/meelo.toml budget --corner C`, or
 `make budget CORNER=C`): reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, one
-ngspice thread at a time. Every figure is an ESTIMATE from the linear model of the lecture with the
+ngspice thread at a time. Every figure is an ESTIMATE from the loop's linear model with the
 measured block parameters (model/measure.py, model/loopeq.py).
 
 Points: the channels at both ends and the middle of the LO range (1.870, 1.905, 1.940 GHz) at the
@@ -31,17 +31,12 @@ switching bias over I's slew, LO-referred: measure.div2_noise), and the edges of
 both PFD flops (each stage's .noise at its switching bias over its slew: measure.edge_jitter). One
 stated assumption remains: the reference, an external 75 MHz crystal oscillator, at -150 dBc/Hz flat.
 
-Cost: 52 ngspice decks and ~14-18 min of one core a corner on this machine under its usual load,
-printed by measurement as cost_*_cpu_s. At tt this tree's ngspice took 804 s against 862 s for commit
-e31699b run beside it (/work/runs-klu/sbs3: 0.93), with every printed figure the same there and at ss
-and ff (/work/runs-klu/sbs3/after_ss, after_ff against e31699b's sbs2/before_ss, before_ff): the VCO
-decks (ISF, kvco, lo) solve with KLU (ISF 260 against 297 s, kvco 120 against 135 s) and every
-transient deck keeps only the vectors it writes. What binds is the devices' load: ~80-90 % of each
-transient's time, at ~3 Newton iterations a point (rusage, tt, /work/runs-klu/scratch/e1). One cost is
-left that a preset could cut: the edge slew deck's operating point, ~16-20 s of gmin stepping that
-picks the mmd's start state (docs/failures.md: source stepping moved the ff edge figures). The ISF, kvco, lo,
-edge and pumpcyc step limits bind (accepted points within ~1-2 % of length / step; coarser, the
-figures move: see model/measure.py):
+Cost: 52 ngspice decks, printed by measurement as cost_*_cpu_s (at tt 804 s of ngspice, budget bench,
+commit 43cfa6e). The VCO decks (ISF, kvco, lo) solve with KLU and every transient deck keeps only the
+vectors it writes: the same figures at tt, ss and ff (commit 43cfa6e against e31699b; the trials and
+their timings: docs/cost.md). The edge slew deck keeps gmin stepping until the mmd's start state is
+preset (signoff/pending edge-deck-start). The ISF, kvco, lo, edge and pumpcyc step limits bind
+(accepted points within ~1-2 % of length / step; coarser, the figures move: see model/measure.py):
   ISF     3 transients (one a channel point), 20 kicks 8 cycles apart at 200 steps a cycle (the
           architecture's step for ISF runs), ~48 ns: ~1/3 of the bench
   kvco    9 vco_steps (25 ns at the shared TMAX of benches/tmax.inc, DR-8): the window's ends of the

@@ -81,12 +81,12 @@ START = 10e-9                    # the first reading: the deck starts on the tan
                                  # ns) and the move from the orbit's vtune to the start's remain; the
                                  # settling check (DRIFT_PPM) ends the search on a settled reading
                                  # (held open loop 60 ns after it, the LO within 1 ppm of the last
-                                 # reading at tt / ss / ff: /work/runs-pre/cut/orb_tt, orb2_ss, orb_ff)
+                                 # reading at tt / ss / ff: a scratch driver on commit c068ba1)
 ORBIT_RUN = 100e-9               # the VCO + div2 deck's run before its state is taken: >= 4 tau of its
                                  # slowest nodes (the off bank bits' switch nodes ~20 ns, div2's gate
                                  # bias ~25 ns); at 100 ns they sit within 1-4 mV of the loop deck's
                                  # settled values (tt: a3/b3 1.120/1.127 V against ~1.125, vb 0.8134
-                                 # against 0.8133; /work/runs-pre/scan/tt, cut/orb_tt)
+                                 # against 0.8133; scratch runs recorded with commit 79d98d3)
 DRIFT_PPM = 2.0                  # the search ends on a reading within this of the one before it at the
                                  # same vtune (a reading's own scatter ~0.5 ppm)
 MEASURE = 8e-9                   # one frequency reading: zero crossings over 8 ns (~30 VCO periods)
@@ -268,8 +268,8 @@ def tspc_presets(text, vdd):
     """A state for every TSPC cell of the mmd (mmd_cmos), as node names of the loop deck: its divided
     clock out low and its mb node high (modout low, no swallow pending). Their clocked stages hold no DC
     state (out and mb float while the cell's clock rests low), so without a preset the operating point
-    fails Newton and goes to gmin stepping, ~4000 iterations (26-36 s at tt, 23 s at ff, scratch runs of
-    the loop deck); with it it converges directly at tt, ss and ff in 2-4 s. The divider starts from
+    fails Newton and goes to gmin stepping, ~4000 iterations; with it it converges directly at tt, ss
+    and ff in a fraction of the time (commit 656b0fa: docs/cost.md). The divider starts from
     this state as from any other (the pre-roll runs it for ~100 ns before the step)."""
     mmd, _ = instance_of(text, "pll", "mmd")
     ports, cell = subckt_body(text, "mmd_cmos")
@@ -382,7 +382,7 @@ class Bench:
                  f".include {ROOT / 'benches' / 'loop.sp'}",
                  *force,
                  ".model swpreset sw vt=0.5 vh=0.05 ron=1 roff=1e13",
-                 "* KLU: the same time points and iterations as Sparse 1.3, 8 % less time (40 ns of this deck, tt)",
+                 "* KLU: the same time points and iterations as Sparse 1.3 in less time (commit 90aa97a: docs/cost.md)",
                  ".options klu",
                  ".ic " + " ".join(f"v({n})={val:.9g}" for n, val in ic.items()),
                  ".save " + " ".join(SAVE),
@@ -427,10 +427,10 @@ def pump_curve(bench, code, vout):
     overlap's net charge (up and dn both on, their mismatch, the switches' injection) and the gain's
     bend near zero offset (docs/failures.md); the model takes the curve.
     One transient: a cycle at the first offset, then one cycle at each offset in turn, each read over the
-    reference period centred on its ref edge (R-7: half the CPU of a transient of two cycles an offset).
-    Each cycle follows the previous offset's where a transient of its own repeats its own: at tt, code 7,
-    0.705 V the first charge is the same to the last digit and the others differ by 3 to 18 aC (0.06 to
-    0.2 %; 2.8 aC, ~0.1 ps of offset, at zero), and in the loop the offset changes every cycle."""
+    reference period centred on its ref edge (R-7: about half the CPU of a transient of two cycles an
+    offset). Each cycle follows the previous offset's where a transient of its own repeats its own: the
+    charges differ by 0 to 18 aC (tt, code 7, commit 656b0fa: docs/cost.md), and in the loop the offset
+    changes every cycle."""
     c, vdd, offsets = bench.corner, bench.vdd, PUMP_CURVE_OFFSETS
     t0 = 2e-9                                        # fb may lead ref by up to 1.2 ns
     t_edge = t0 + measure.T_REF * np.arange(len(offsets) + 1)
@@ -669,7 +669,7 @@ def loop_session(bench, guess):
     # ngspice cuts trtol from its default 7 to 1 in a circuit with XSPICE 'A' devices (the MASH's
     # d_cosim and bridges): a step control 7 x tighter than that of the tuning, VCO and pump decks, so
     # that the tank's trap bias (DR-8) differed between the first guess and this deck (~170 ppm at tt)
-    # and every step cost more (~30 % of the pre-roll's CPU, tt). xtrtol keeps the default: the same
+    # and every step cost more (commit 05f81f6: docs/cost.md). xtrtol keeps the default: the same
     # step control as the other decks, TMAX still 50 steps a cycle of the top band (benches/tmax.inc).
     s.command("set xtrtol=7")
     s.load(bench.deck("loop", band, trim, v, t_max, start))

@@ -215,9 +215,8 @@ def pump_current_table(c, cases, sub=None):
     if todo:
         trims = c.trim_ports()
         lines = [c.vsrc(), "Vhi hi 0 {vdd}".replace("{vdd}", str(c.vdd)),
-                 "* KLU, and source stepping at once instead of gmin stepping: the same currents to ngspice's",
-                 "* printed digits in ~3.3 s of analysis against ~6.4 s (tt, 9 cases, /work/runs-klu/scratch/e3),",
-                 "* the budget's icp_* the same at tt, ss and ff (/work/runs-klu/sbs2, sbs3)",
+                 "* KLU, and source stepping at once instead of gmin stepping: the same currents in less time",
+                 "* (budget bench, commit 43cfa6e against e31699b: docs/cost.md)",
                  ".options klu gminsteps=0"]
         ctl = [".control", "op"]
         for j, k in enumerate(todo):
@@ -398,9 +397,8 @@ def vco_deck(c, band, vtunes, t_stop, step=None, extra="", save=VCO_SAVE):
              "XLip 0 ip 0 0 sg13_lv_nmos w=12u l=0.13u ng=4", "XLin 0 in 0 0 sg13_lv_nmos w=12u l=0.13u ng=4",
              "XLqp 0 qp 0 0 sg13_lv_nmos w=12u l=0.13u ng=4", "XLqn 0 qn 0 0 sg13_lv_nmos w=12u l=0.13u ng=4",
              "Ik tp tn PULSE(0 1.5m 10p 10p 10p 200p)", "Ikd ip 0 PULSE(0 200u 10p 10p 10p 300p)", extra,
-             "* KLU: the same time points and iterations as Sparse 1.3, its factor and solve ~1/3 faster (ISF",
-             "* and K decks, tt, /work/runs-klu/scratch/e1); with the .save below the budget's ISF decks took 0.88",
-             "* and its K decks 0.89 of their CPU, every figure the same (side by side, tt, /work/runs-klu/sbs3)",
+             "* KLU: the same time points, iterations and figures as Sparse 1.3 at less CPU (budget bench,",
+             "* commit 43cfa6e against e31699b: docs/cost.md)",
              ".options klu",
              "* only what the wrdata lines write is kept, not all ~650 vectors: the same solution",
              ".save " + " ".join(save),
@@ -642,8 +640,8 @@ def tuning_guess(c, band, f_vmid, f_lo):
 # ---------------------------------------------------------------- VCO phase noise: ISF and .noise
 
 ISF_KICKS = 20            # charge kicks in the one transient (20-50; 24 x 12 cycles gave the same L within 0.1 dB, tt)
-ISF_SPACING = 8           # VCO cycles from kick to kick: 4 to settle, 3-4 crossings fitted (on the 9 channel
-                          # points of ed59a81's tt/ss/ff runs, 8 against 10 moved L by <= 0.06 dB; 7, by 0.3 dB)
+ISF_SPACING = 8           # VCO cycles from kick to kick: 4 to settle, 3-4 crossings fitted (8 against 10 moved L
+                          # by <= 0.06 dB, 7 by 0.3 dB: commit eeff281, docs/cost.md)
 ISF_SETTLE = 4            # cycles after a kick before its crossings are fitted (amplitude recovered)
 ISF_Q = 4e-15             # C, differential: ~1 % of the tank's charge swing, a phase step <~ 0.4 ps
 ISF_PULSE = 2e-12         # s, the kick's width (<1 % of a cycle)
@@ -770,7 +768,7 @@ def vco_phase_noise(c, band, vtune, f_vco_guess, f_off):
 
 T_REF = 1 / 75e6
 PUMP_TMAX = 10e-12        # s: ~35 points over the ~0.35 ns reset overlap; it binds (a cycle's charge moved by
-                          # ~90 aC, ~3.4 ps of offset, at 25 ps: tt, code 6, the budget's lock deck)
+                          # ~90 aC, ~3.4 ps of offset, at 25 ps: tt, code 6, commit eeff281)
 
 
 def pump_cycles(c, code, vout, offsets, fast=False, cycles=2):
@@ -797,7 +795,7 @@ def pump_cycles(c, code, vout, offsets, fast=False, cycles=2):
              f"Vfb fbi 0 PULSE(0 {c.vdd} {{{t_edge[0]:.6e} + dly}} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})",
              "* ref and fb through kit gates, as the reference buffer and the divider's retiming cell drive the PFD",
              "Xgr ref refi hi vdd 0 sg13g2_and2_1", "Xgf fb fbi hi vdd 0 sg13g2_and2_1",
-             "* Sparse 1.3: on this small matrix KLU factored slower (tt, /work/runs-klu/scratch/e1)",
+             "* Sparse 1.3: on this small matrix KLU factored slower (commit 43cfa6e: docs/cost.md)",
              ".options sparse",
              "* only what the wrdata lines write is kept: the same solution",
              ".save i(vo) v(up) v(dn)",
@@ -946,7 +944,7 @@ def charge_error_noise(offsets, q, d0, icp, dt_mash, f, slope=None):
 
 
 
-# ---------------------------------------------------------------- the pump helper's linearity deck
+# ---------------------------------------------------------------- the pump's linearity deck
 
 CP_LINEARITY = ROOT / "benches" / "cp_linearity.sp"
 LIN_SETS = ("c0", "c15")          # the deck's pairs whose curves the budget reads (codes 0 and 15)
@@ -971,7 +969,7 @@ def kit_cells(c, text):
 
 
 def cp_linearity(c):
-    """The pump helper's benches/cp_linearity.sp (PFD + pump pairs on transistors, ref and fb through
+    """The pump's benches/cp_linearity.sp (PFD + pump pairs on transistors, ref and fb through
     kit gates, the bias block at the corner) run through the corner's header and netlist with only the
     pairs LIN_SETS at LIN_V kept, and its printed points read back: {set: (offsets s, q C, Icp A)}.
     Cost: the deck's 407 ns (25 swept cycles and the held pulses, its own step control), ~3 min of one
@@ -984,8 +982,8 @@ def cp_linearity(c):
     body = "\n".join(lines)
     body, n1 = re.subn(r"^foreach s c0 c15 f15$", "foreach s " + " ".join(LIN_SETS), body, flags=re.M)
     body, n2 = re.subn(r"^  foreach v v035 v0575 v080$", f"  foreach v {LIN_V}", body, flags=re.M)
-    keep = ("* Sparse 1.3 (the bench's own): KLU's faster factor saved <1 % here, where the devices' load is ~90 %"
-            " (tt, /work/runs-klu/scratch/e1)\n.options sparse\n"
+    keep = ("* Sparse 1.3 (the bench's own): KLU saved <1 % here (commit 43cfa6e: docs/cost.md)"
+            "\n.options sparse\n"
             "* only the held outputs' currents, which the measures read, are kept: the same solution\n"
             ".save " + " ".join(f"i(vo_{s}_{LIN_V})" for s in LIN_SETS) + "\n.control")
     body, n3 = re.subn(r"^\.control$", lambda m: keep, body, count=1, flags=re.M)
@@ -1057,12 +1055,11 @@ def effective_pump(offsets, q, dt_mash, h=20e-12):
 
 EDGE_NOISE_F = (1e3, 1e11)     # Hz: each stage's .noise band; the node's own pole closes it inside
 EDGE_TRAN_STEP = 2e-12         # s: the slew deck's step (~25 points over a 50 ps edge; it binds: at 3 ps the
-                               # slews moved by up to 4.6 %)
+                               # slews moved by up to 4.6 %, commit eeff281)
 EDGE_TRAN_STOP = 12.5e-9       # s: the fdiv rise after EDGE_T0 (modulus 16: 8.4 ns a cycle, ~11.3 ns at tt,
                                # ~10.4-11.0 at ff/ss), the dn edge it sets ~0.3 ns later and the up edge
-                               # of the ref edge at ~6.1 ns; to 15 ns a second up edge (~14.7 ns) came in
-                               # too, its slews within 2.3 % of the first's (tt, ed59a81), the up path's
-                               # jitter within 0.1 %
+                               # of the ref edge at ~6.1 ns (15 ns added only a second up edge: commit
+                               # eeff281, docs/cost.md)
 EDGE_T0 = 3e-9                 # s: div2 and the mmd running (div2 kicked at 0.2 ns)
 KIT_LIB = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FLOP = "sg13g2_dfrbp_1"
@@ -1271,7 +1268,7 @@ def stage_noise(c, tag, stages, nets, sweep):
     The stages share only the deck's ideal sources and bias nets (on gates), so all of them are swept
     in one DC sweep: each stage's input is a noiseless source at lo + (hi - lo) x, x swept 0 to 1 in
     1200 steps, the grid each stage's own sweep had; one sweep of the deck instead of one a stage
-    (the fdiv path's 7 stages: ~2 s of one core instead of ~14)."""
+    (the same switching biases at ~1/4 of the CPU, commit eeff281: docs/cost.md)."""
     lines = [c.vsrc(), nets, "Vswp swp 0 0"]
     for k, st in enumerate(stages):
         lo, hi = sweep(st)
@@ -1282,7 +1279,7 @@ def stage_noise(c, tag, stages, nets, sweep):
         n_pos, n_neg = src[at[0]].split()[1:3]
         src[at[0]] = f"Bs{k}_in {n_pos} {n_neg} V={lo:.4f}+({hi:.4f}-{lo:.4f})*v(swp)"
         lines += src
-    # Sparse here too: KLU factored this ~2 s sweep no faster (edge and div2 stage sweeps, tt, /work/runs-klu/scratch/e1)
+    # Sparse 1.3, named: a trial with KLU was no faster on these sweeps (commit 43cfa6e: docs/cost.md)
     lines.append(".options sparse\n.control")
     # the bias nets the stages take (a bias block that is off leaves them near 0 V and the stage
     # starved: its noise would be read at the wrong bias): each must sit at a diode's voltage
@@ -1399,13 +1396,9 @@ def edge_slews(c, f_lo, code):
     tran = {v[1] for _, (sts, _) in paths.items() for st in sts for v in st["fixed"].values()
             if isinstance(v, tuple) and v[0] == "tran"}
     nodes = sorted({n for _, (_, ns) in paths.items() for n in ns if n != "ydiff"} | {"xmmd.x0.yp", "xmmd.x0.yn"} | tran)
-    lines += ["* Sparse 1.3 and gmin stepping, as this deck was measured with: the operating point sets the mmd's and",
-              "* its retiming flop's start state (.ic presets only mmd_cml's latches), and that state picks the fdiv",
-              "* edge the slews are read on. Source stepping (gminsteps=0) flipped fdiv's phase at ff and moved",
-              "* edge_fdiv_jitter_ps from 0.7153 to 0.7218 and edge_dn from 0.2888 to 0.2867 (/work/runs-klu/sbs2);",
-              "* KLU's pivoting changes the same path (the pump-current op: 258 iterations against 298), so KLU, with",
-              "* its factor and solve ~40 % faster here (~4 % of the deck, tt, /work/runs-klu/scratch/e1), waits for",
-              "* a preset of that state",
+    lines += ["* Sparse 1.3 and gmin stepping, as this deck was measured with: the operating point sets the TSPC",
+              "* cells' and the retiming flop's start state (.ic presets only mmd_cml's latches), and so the fdiv",
+              "* edge the slews are read on (source stepping moved the ff figures, commit 43cfa6e: docs/cost.md)",
               ".options sparse",
               "* only the nodes that wrdata writes are kept: the same solution",
               ".save " + " ".join(f"v({n})" for n in nodes),

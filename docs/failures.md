@@ -98,8 +98,8 @@ Each entry names the bench and corner where it showed.
   ~100 ppm while its latches settle. Fix: the LO is taken as half the tank's frequency, with div2
   checked to divide within 0.1 %.
 - **The tuning bench read the LO 140-380 ppm low and cost 10.8 core-minutes a corner** (tuning bench,
-  tt, commit ed59a81, against 120 ns runs at 9 points; helper's run folders /work/runs-tun/tt_old2
-  and scratch). Cause: each of the 96 points ran 8.5 ns from the operating point and a kick, and at
+  tt, commit ed59a81, against 120 ns scratch runs at 9 points; commit 7495066's message). Cause:
+  each of the 96 points ran 8.5 ns from the operating point and a kick, and at
   3.5 ns div2's AC-coupled clock gates still held the common mode of the tank's operating point (it
   settles with ~25 ns, ~8 ppm of LO a mV), the bank's off nodes were still above their rectified
   level and the varactors' internal nodes unsettled; the band 7/8 overlap read 42.35 % against the
@@ -108,7 +108,8 @@ Each entry names the bench and corner where it showed.
   -27 to +148 ppm at the same points (the rf varactor's internal nodes, which .ic does not reach,
   restart from DC and relax with ~4 ns, reading low at 0.35 V and high at 0.80 V: K_VCO of bands 7
   and 8 1.1 % high, where the old start had it within 0.1 %), overlap 44.90 %, at 0.33 of the CPU
-  side by side (commit 7bf00bf, /work/runs-tun/tt_new2 against tt_old2). Not taken: the same start
+  side by side (tuning bench at tt, `signoff sim -j 1`, commit 7bf00bf against ed59a81). Not taken:
+  the same start
   with 16 periods (commit a929969: -35 to +99 ppm, overlap 44.61 %, 0.58 of the CPU).
 - **vtune's current read -369 nA** (vco bench, tt). Cause: a mean over a part-period of the
   varactor's channel current at 2 f_VCO. Fix: a mean over whole VCO periods (-20 nA at tt).
@@ -255,8 +256,8 @@ Each entry names the bench and corner where it showed.
   waits for both flops and its delay), and fdiv's first edge fell inside it. Fix: the deck holds the
   PFD in rst until 3 ns, as the logic does before a release.
 - **The edge figures moved with the operating point's solver path** (budget at ff, a cost trial on
-  e31699b: the edge-slew deck's operating point by source stepping instead of gmin stepping,
-  /work/runs-klu/sbs2/after_ff against e31699b's before_ff: edge_fdiv_jitter_ps 0.7218 against
+  e31699b: the edge-slew deck's operating point by source stepping instead of gmin stepping, against
+  e31699b's own budget bench at ff, commit 43cfa6e's message: edge_fdiv_jitter_ps 0.7218 against
   0.7153, edge_dn_jitter_ps 0.2867 against 0.2888; tt and ss unchanged). Cause: the deck presets only mmd_cml's latches; the TSPC cells' and
   the retiming flop's start state comes from the operating point, and it sets fdiv's phase (at ff
   fdiv rose at 6.24 ns instead of 10.43), so the slews were read on another edge. Fix: the trial
@@ -393,9 +394,9 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
 
 ## Loop bench cost (the extracted div2 in the loop)
 
-- **A shorter pre-roll failed the pull-in** (loop bench at tt on the extracted div2, dev run
-  /work/runs-cost/new_tt_ext: `pullin_error_pct` 41.9, `locked = 0`, against 12.5 on the unchanged
-  bench, /work/runs-cost/base_tt_ext). Cause: to spare preset readings the first guess took its LO
+- **A shorter pre-roll failed the pull-in** (loop bench at tt on the extracted div2, a trial tree of
+  ee0fb1e, commit 656b0fa's message: `pullin_error_pct` 41.9, `locked = 0`, against 12.5 on the
+  unchanged bench, commit ee0fb1e). Cause: to spare preset readings the first guess took its LO
   180 ppm higher (the VCO deck reads 3-11 ns after its start, ~160 ppm below the settled tank), so the
   search ended after one reading at 68 ns instead of three at 100 ns; the tank was still settling (1.4
   ppm at 60-68 ns, 4.2 ppm over 60-75 ns), it went on rising through the 40 cycles, and the measured
@@ -408,21 +409,24 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
   / 0.614 / 0.700 V; div2's AC-coupled clock gates and the bank's off switch nodes took the step (the
   tn side's +109 mV at tt), div2's gate bias vb rose 22 / 4 / 35 mV and relaxed with ~25 ns, the off
   nodes with ~20 ns, and at a fixed vtune the LO rose 360 / 80 / 570 ppm from 4 ns and was still 14 /
-  0 / 14 ppm under its settled value at 60 ns (scratch runs of the CI decks at the search's preset,
-  /work/runs-pre/scan/{tt,ss,ff}). Started at the measured common mode the LO was within 13 / 27 / 0.4
-  ppm of it from 20 ns (scan/{tt,ss,ff}_cm), but vb still dipped 0.4-2 mV as the clock gates'
+  0 / 14 ppm under its settled value at 60 ns (scratch runs of CI 089790f's decks at the search's
+  preset, recorded with commit 79d98d3). Started at the measured common mode the LO was within 13 /
+  27 / 0.4 ppm of it from 20 ns (the same scratch runs), but vb still dipped 0.4-2 mV as the clock gates'
   capacitance rectified the swing, and the off nodes still fell ~80 mV (bit 3 ~0.25 ppm a mV): at ss
   the LO fell 40 ppm over 80 ns (at the 0.6 V start the two had cancelled) and the search's secants
-  wandered (7 readings, 124 ns; /work/runs-pre/cut/new_ss). Fix: the loop deck starts on the settled
+  wandered (7 readings, 124 ns; a scratch run at ss, recorded with commit 79d98d3). Fix: the loop
+  deck starts on the settled
   orbit of VCO + coil + div2 + bias at the corner, band and vtune (100 ns from the common mode, at
   ~1/6 of the loop deck's cost a ns; every net of vco, div2 and the coil taken at a peak of the coil's
   current, as the tuning bench's warm starts), from the vtune that the orbit's settled LO points to,
   first reading at 10 ns; the search ends on a reading within 2 ppm of one at the same vtune just
-  before it, so what it reads is the settled LO. Side by side at tt with e31699b (commit c068ba1,
-  /work/runs-pre/full/new_tt against base_tt): pre-roll 50 against 100 ns, 2.83 against 6.32
+  before it, so what it reads is the settled LO. Side by side at tt with e31699b (loop bench,
+  `signoff sim -j 1`, commit c068ba1 against e31699b, started together; commit 79d98d3's message):
+  pre-roll 50 against 100 ns, 2.83 against 6.32
   CPU-minutes, the bench 40.2 against 42.9 (the orbit deck adds 0.9), the same verdict; at ss and ff
-  (new_ss, new_ff, against CI on 089790f, not side by side) 48 / 42 ns, 2.62 / 2.98 against 5.73 /
+  (loop bench, commit c068ba1, against CI on 089790f, not side by side) 48 / 42 ns, 2.62 / 2.98
+  against 5.73 /
   6.72 minutes of pre-roll, the bench 38.2 / 39.6 against 40.0 / 41.7, locked at both; held open
   loop for 60 ns after the search, the LO's 8 ns readings stayed within 1 ppm of the last one on
-  average (+-2 ppm scatter) at tt, ss and ff (scratch driver, /work/runs-pre/cut/orb2_ss as committed;
-  orb_tt and orb_ff started at the first guess's vtune).
+  average (+-2 ppm scatter) at tt, ss and ff (a scratch driver on commit c068ba1, its message: at ss
+  as committed, at tt and ff started at the first guess's vtune).
