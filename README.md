@@ -20,8 +20,9 @@ divide-by-two is drawn (Magic Tcl from the kit's device generators), signed off 
 of the models configuration simulates it extracted: the whole transistor loop locks at every corner on
 it and follows its model, the range, divider and budget rows hold on it, and the I/Q row is met over 30
 mismatch samples at ss. The logic passes its cocotb cases. The loop bench costs more CPU than its 35
-minutes a corner on this session's machine (`signoff/pending`). Standby, relock, gating, the logic's
-flow and the datasheet are later issues (`signoff/pending`).
+minutes a corner on this session's machine and less on the review's (CI on 3693121 there: 20.0 / 19.1 /
+20.4 core-minutes at tt / ss / ff; `signoff/pending` loop-bench-cost, `docs/cost.md`). Standby, relock,
+gating, the logic's flow and the datasheet are later issues (`signoff/pending`).
 
 ## Results
 
@@ -92,7 +93,7 @@ Diagnostics:
 | local K over all bands, 0.35-0.80 V (MHz/V at the VCO, tuning bench, extracted div2, runs as the range rows; up to +-5 % off the settled slope at the window's ends, tt against 120 ns runs: the varactor model's inner nodes restart at each point) | 67.2-103.2 | 62.6-103.1 | 64.5-109.4 |
 | tank swing, least peak a side (mV, the same runs) | 521 | 447 | 593 |
 | tmax_bias_ppm (TMAX 4.9 ps against 2.45 ps, the same runs) | -846 | -811 | -849 |
-| loop: band, preset vtune, readings (loop bench, commit c068ba1, extracted div2, the deck started on the tank's settled orbit; /work/runs-pre/full) | 7, 0.651 V, 4 | 4, 0.533 V, 4 | 8, 0.413 V, 3 |
+| loop: band, preset vtune, readings (loop bench, commit c068ba1, extracted div2, the deck started on the tank's settled orbit) | 7, 0.651 V, 4 | 4, 0.533 V, 4 | 8, 0.413 V, 3 |
 | loop: preset_ppm (pre-roll; the same runs) | -1.86 | 1.19 | 4.30 |
 | loop: trim code, Icp (DC) | 6, 22.6 uA | 6, 20.8 uA | 7, 27.6 uA |
 | loop: pump's static offset (fdiv late, ps) | -11.0 | -7.3 | -10.1 |
@@ -100,15 +101,15 @@ Diagnostics:
 | loop: step_ps (from the locked loop's phase) | 200.05 | 199.95 | 200.03 |
 | loop: raw_max_ps | 956.9 | 950.8 | 951.7 |
 | loop: power_mw | 6.148 | 4.809 | 7.940 |
-| loop: pump_gain_ratio, the charge a cycle measured against the model's curve over the 40 cycles (R-8; loop bench, commit c068ba1, /work/runs-pre/full) | 0.994 | 0.994 | 0.987 |
+| loop: pump_gain_ratio, the charge a cycle measured against the model's curve over the 40 cycles (R-8; loop bench, commit c068ba1) | 0.994 | 0.994 | 0.987 |
 | loop: kvco_ratio, the LO against vtune over the 40 cycles against the model's local K (the same runs; 1.005 / 1.014 / 0.975 on 133cf15, whose pre-roll still drifted) | 0.987 | 0.982 | 0.988 |
 | loop: lock_point_error_ps, the charge a cycle that the model misses at each cycle's input offset over Icp (the same runs) | 12.3 | 19.4 | 11.0 |
 | loop: pull-in, transistors against the model (ps; the same runs: 5.4 / 8.5 / 13.0 % under it; 133cf15: 14.0 / 0.4 / 17.1 %) | 15.65 / 16.55 | 13.40 / 14.64 | 18.90 / 21.72 |
-| loop: cpu_min (the bench's own; commit c068ba1, 3-4 runs at once on this session's 8 cores, /work/runs-pre/full; side by side at tt e31699b took 42.9; pre-roll 2.8 / 2.6 / 3.0 of it, the orbit deck ~1; limit 35, R-7: missed, `signoff/pending` loop-bench-cost; commit d5f7eb0 on an earlier machine: 30.1 / 29.3 / 31.4) | 40.2 | 38.2 | 39.6 |
+| loop: cpu_min (the bench's own; commit c068ba1, 3-4 runs at once on this session's 8 cores; side by side at tt e31699b took 42.9; pre-roll 2.8 / 2.6 / 3.0 of it, the orbit deck ~1; limit 35, R-7: missed here, `signoff/pending` loop-bench-cost. On the review's machine, side by side at tt, 3693121's loop took 17.15 core-minutes against 2f7923c's 18.0 (0.95), and in CI on 3693121 20.0 / 19.1 / 20.4 (all of CI 108.0 core-minutes, 24.7 minutes of wall time); commit d5f7eb0 on an earlier machine: 30.1 / 29.3 / 31.4; `docs/cost.md`) | 40.2 | 38.2 | 39.6 |
 | budget: bandwidth with the DC Icp, lowest point (kHz; the row takes the effective gain; budget bench, commit ee0fb1e) | 119.7 | 115.9 | 117.9 |
 | bias: Icp x R1 at code 7 (mV; cp and bias benches, commit d5f7eb0) | 356.7 | 361.8 | 357.1 |
 | budget: edge jitter fdiv / up / dn (ps rms, estimate, budget bench, commit ee0fb1e) | 1.02 / 0.45 / 0.45 | 1.32 / 0.65 / 0.63 | 0.72 / 0.28 / 0.29 |
-| budget: ngspice CPU (s; commit d5f7eb0 on an earlier machine / ee0fb1e on this session's, 6-9 runs at once on 8 cores; at tt 43cfa6e's KLU decks took 804 against e31699b's 862 side by side, /work/runs-klu/sbs3) | 745 / 1546 | 739 / 1539 | 770 / 1561 |
+| budget: ngspice CPU (s; commit d5f7eb0 on an earlier machine / ee0fb1e on this session's, 6-9 runs at once on 8 cores; at tt 43cfa6e's KLU decks took 804 against e31699b's 862 side by side, `docs/cost.md`) | 745 / 1546 | 739 / 1539 | 770 / 1561 |
 
 At 1.728, 3.456 and 5.184 MHz the VCO leads the phase noise at every corner (budget bench); the
 filter's resistors lead between ~30 and 300 kHz. The loop's gain in the budget is the pump's
@@ -227,10 +228,12 @@ its reason, which `make test` prints.
 - `model/`: `loopeq.py` (the loop's equations), `measure.py` (the blocks measured at a corner),
   `budget.py` and `loop.py` (the two benches), `trajectory.py` (the sampled loop), `mash.py` (the
   MASH's bit-exact twin), `trimtable.py` (reads the logic's trim table), `ngshared.py`, `plots.py`.
-  `tests/`: pytest.
+  `tests/`: pytest (among them `test_no_machine_paths.py`: no tracked file names a folder of one
+  machine).
 - `layout/`: `div2.tcl` (the drawn divide-by-two, Magic Tcl), `merge_fingers.py` (the extracted
   netlist the models configuration simulates: each transistor's stripes as one instance of m), `gds_fix.py` (EXTBlock on its
   resistors), `render.py` (its plot).
 - `signoff/`: the configurations (`meelo.toml`, `div2.toml`), the locked limits, `pending`. `.ci/`:
   the CI script and its CPU count.
-- `docs/`: `blocks.md`, `loop.md`, `review.md` (review table), `failures.md`, `plots/`.
+- `docs/`: `blocks.md`, `loop.md`, `review.md` (review table), `failures.md` (design failures),
+  `cost.md` (the benches' CPU trials and what was kept), `plots/`.

@@ -1,8 +1,11 @@
 # MEELO review table
 
 The design review of the plan (DR-1 ... DR-8, in the shared design review), the second review's
-cases (filed as an issue) and the review of the first transistor loop (R-1 ... R-7), each with the test or run that covers it and its status. "Covered" names a
-run that was made; "later" names the part of the work that will cover it.
+cases (filed as an issue), the review of the first transistor loop (R-1 ... R-7), the review of the
+loop at every corner (R-8 here; its R-9 ... R-12 are in the shared design review, not yet in this
+table) and the review of the drawn divide-by-two in the loop (R-13 ... R-19), each with the test or
+run that covers it and its status.
+"Covered" names a run that was made; "later" names the part of the work that will cover it.
 
 ## Design review of the plan
 
@@ -41,5 +44,23 @@ that commit; "CI" is `.ci/run` on a clean clone (README, Results).
 | R-4 | The pump's dummy buffer can neither supply nor follow its current | `cp`: the dummy node on 5.8 pF of cap_cmim, held by two unity-gain followers (NMOS and PMOS input, 80 uA tails, x4 with fast); `benches/cp_linearity.sp`: net charge per cycle against PFD offset -1.2 ... +1.2 ns at 0.35, 0.575, 0.80 V, codes 0 and 15 and fast, every corner (charge error at +-1 ns, code 15: <= 2.9 %; cp_linearity bench, commit 7297ee8); the budget reads its curve | covered; fast at code 15 misses its mismatch (`signoff/pending`: cp-fast-high-code) |
 | R-5 | hold starves the pump's bias, and the loop is judged before it restarts | The loop bench holds the pump's hold low from the operating point on and releases only the PFD's rst and the forcing before the step; the trim is set from the operating point. The logic's wake order: hold released 0.327 us before rst, rst on ref's falling edge (cocotb wake cases, logic bench, commit 7bcf10b) | covered |
 | R-6 | The PFD has no delay in its reset | `pfd`: the reset path is a C-element with a keeper and a delay element on its release, and the outputs are gated by the delayed reset (upb a NAND, dn a NOR), so the overlap does not wait for the flops' reset-to-Q; the pfd bench at every corner sweeps the offset through zero (both signs, 0 and +-10 ps): overlap 209.6 / 275.3 / 163.8 ps (tt / ss / ff, inside 150-300), reset margin >= 418 ps, both outputs low after every reset (<= 12 mV), no dead zone (gain at +-10 ps 94-125 % of the slope) (pfd bench, commit 2054467) | covered |
-| R-7 | The loop bench costs more than CI can carry | TMAX 4.9 ps (trap at 50 steps a cycle of the top band, `benches/tmax.inc`); ngspice's default trtol kept in the loop deck (`set xtrtol=7`: with XSPICE devices it would be cut to 1); one transient for the preset search, pre-roll, step and 40 cycles; the first guess measured on VCO + div2 so the search starts in its band, the first reading at 60 ns, a low or reversed secant checked on the VCO deck; the trim set from the operating point; `.ci/run` prints the CPU time in all and by bench | open on this session's machine: 40.2 / 38.2 / 39.6 CPU-minutes at tt / ss / ff (loop bench, commit c068ba1, the deck started on the tank's settled orbit, /work/runs-pre/full), of which the 40 judged cycles ~34.8 at TMAX's 205 points a ns (`signoff/pending` loop-bench-cost); on an earlier machine commit d5f7eb0 took 30.1 / 29.3 / 31.4 |
+| R-7 | The loop bench costs more than CI can carry | TMAX 4.9 ps (trap at 50 steps a cycle of the top band, `benches/tmax.inc`); ngspice's default trtol kept in the loop deck (`set xtrtol=7`: with XSPICE devices it would be cut to 1); one transient for the preset search, pre-roll, step and 40 cycles; the first guess measured on VCO + div2 so the search starts in its band, the first reading at 60 ns, a low or reversed secant checked on the VCO deck; the trim set from the operating point; `.ci/run` prints the CPU time in all and by bench | open on this session's machine: 40.2 / 38.2 / 39.6 CPU-minutes at tt / ss / ff (loop bench, commit c068ba1, the deck started on the tank's settled orbit), of which the 40 judged cycles ~34.8 at TMAX's 205 points a ns (`signoff/pending` loop-bench-cost); on an earlier machine commit d5f7eb0 took 30.1 / 29.3 / 31.4 |
 | R-8 | The bandwidth row stands on a pump-gain credit that the transistor loop contradicts | Built so far: the loop bench measures the loop's gain in its own transient (`model/loop.py`, `loop_gain_check`; a 0 V ammeter at the pump's output in `blocks/pll.sp`): each judged cycle's charge against its PFD offset beside the model's curve there (`pump_gain_ratio`), the LO against vtune over the same cycles against the model's local K (`kvco_ratio`), and the charge a cycle that the model misses at each cycle's own input offset, over Icp (`lock_point_error_ps`). Not built yet: the pump curve measured on the loop's conditions, the trajectory with the VCO's capacitance and current at vtune, the trim table from the measured gain, the spur under the dither, and the bandwidth margin (`signoff/pending`) | open. Loop bench, commit 133cf15, at tt / ss / ff: pump_gain_ratio 0.994 / 0.993 / 0.987, kvco_ratio 1.005 / 1.014 / 0.975 (both inside 0.97-1.03), lock_point_error_ps 12.0 / 19.2 / 10.8 (the same runs' vectors); the pull-in still 14.0 / 0.4 / 17.1 % under the model. The gain the model takes is the transistors' within 1.4 % (pump) and 2.5 % (VCO): the pull-in's shortfall is not a gain error, and the lock point that the model leaves out (~11-19 ps, the gap R-8 names) is the next fault to find |
+
+## Review of the drawn divide-by-two in the loop (R-13 ... R-19, in the shared design review)
+
+Read at that review: the changes from 2f7923c to 3693121. Run there: `.ci/run` on a clean clone of
+3693121 (exit 0, 24.7 minutes of wall time, 108.0 core-minutes, every loop figure equal to the
+project's CI) and the loop bench at tt on 3693121 and on 2f7923c side by side on one machine (17.15
+against 18.0 core-minutes). R-16 ... R-19 were found after the flow issue was filed; they go to the
+issue that next changes the loop bench or the VCO, each with the review's test.
+
+| R | Finding | Covered by | Status |
+|---|---|---|---|
+| R-13 | Runs named by a folder of one machine | Every run that README, `docs/`, `signoff/pending` and the comments of `benches/` and `model/` cite is named by its commit and command ("loop bench, commit c068ba1" is `signoff sim signoff/meelo.toml loop --corner tt` on c068ba1; a scratch run by its deck's commit and the commit whose message records it), in place of the run folders of one machine; `tests/test_no_machine_paths.py` lists the tracked files (`git ls-files`) and fails naming each file and line that holds a folder under /work, /home or /root or a run folder under /tmp, with a case that must fail (a made text holding such a run folder is reported); without git it fails | covered (pytest) |
+| R-14 | Cost history inside the model | The solver, step and run-length trials of the loop, budget, tuning, divider, div2_swing, iq and div2 decks, with their side-by-side timings, in `docs/cost.md` (one section a bench: what was tried, the figures, the run by commit and command, what was kept and why); the code keeps a line or two on why each deck is as it is, naming the run's commit; only comment lines of `model/` and `benches/` changed | covered (reading) |
+| R-15 | The order of the remaining work: the unbuilt rows (relock, no_runt, the flow's four), standby and the datasheet waited behind the bandwidth-margin work | The flow is built next (`flow/`: flow_setup, flow_hold, flow_drc, flow_lvs); then park (R-9), wake (R-11, the relock row), gating (the no_runt row, with R-10's lost reference), standby (standby_power), the datasheet; the bandwidth margin beyond 120-180 kHz (R-8's remaining parts, R-18) last | open until those land |
+| R-16 | The settling check admits the drift that the verdict is sensitive to: two 8 ns readings within 2 ppm pass, ~0.25 ppm/ns, against a pull-in of ~16 ps judged to +-3 ps | Not built: the trend read at the final vtune over >= 40 ns and its phase carried into the drift and the model's f0 | open, not yet filed into an issue's work. Test: a made drift of tau = 100 ns, 1.4 ppm a window, judged not settled |
+| R-17 | The 200 ps step is placed from the model's lock point, 12.3 / 19.4 / 11.0 ps from the transistor loop's (lock_point_error_ps, loop bench, commit c068ba1) | Not built: the step placed from the transistors' own charge balance | open, not yet filed into an issue's work. Test: lock_point_error_ps <= 2 at every corner |
+| R-18 | loop_bandwidth at ss and ff stands on the model's gain: the loop bench's gain product 0.976 / 0.975 (pump_gain_ratio x kvco_ratio, loop bench, commit c068ba1) on 121.4 / 122.1 kHz (budget bench, commit ee0fb1e) gives ~118.5 / ~119.1 kHz at the channel's lock point | Not built: the trim table from the measured ratios, or the filter recentred so that the nine points sit in 126-171 kHz | open, not yet filed into an issue's work. Test: the budget at ss and ff >= 126 kHz |
+| R-19 | The VCO's start-up margin is ~1.9x, not the ~7x its comment states (a start from rest at ss, band 15, vtune 0.35 V: the shared design review's figure, from a run it does not name by commit) | Not built: the comment corrected; a start-from-rest case in the vco bench that prints the margin | open, not yet filed into an issue's work. Test: the margin >= 2.5x at a coil Q of 8, printed at every corner |
