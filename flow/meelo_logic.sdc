@@ -38,15 +38,18 @@ set async_in [get_ports {rst_n sby win vt_lo vt_hi}]
 set_max_delay -ignore_clock_latency 4.0 -from $async_in
 set_false_path -hold -from $async_in
 
-# ---- crossings between ref and fdiv: only into the synchronisers the RTL has. Their first stages end
-# in _meta, the reset synchronisers' stages hold _rsync, and a bus captured under a synchronised enable
-# ends in _cdc (rtl/meelo_logic.sv lists them). Each keeps a bound of one fdiv period, so a Gray count
-# or a captured bus arrives whole within a cycle; any other path between the clocks stays timed
-# against the clocks' edges and fails. ----
-foreach {from to} {ref fdiv fdiv ref} {
-  foreach pattern {*_meta* *_rsync* *_cdc*} {
+# ---- crossings between ref and fdiv: only into the synchronisers the RTL has (rtl/meelo_logic.sv lists
+# them; tests/test_crossings.py checks that nothing else crosses): first stages *_meta, the detector's
+# reset synchroniser det_rsync, and the channel's copy *_cdc, loaded under a synchronised toggle. Each
+# keeps a bound of one fdiv period from the other clock, so a Gray count or a captured bus arrives
+# whole within a cycle; its paths from its own clock stay timed. Any other path between the clocks is
+# timed against the clocks' edges and fails. ----
+set into_fdiv {u_bs.gate_meta* fix_meta* tgl_meta* u_rl.rdiv_meta* u_rl.ack_meta* u_rl.det_rsync* nint_cdc* frac_cdc*}
+set into_ref  {u_bs.cnt_meta* u_rl.lost_meta* u_regs.ack_meta*}
+foreach {from patterns} [list ref $into_fdiv fdiv $into_ref] {
+  foreach pattern $patterns {
     set sync [get_cells -quiet $pattern]
-    if {[llength $sync] == 0} { continue }
+    if {[llength $sync] == 0} { error "meelo_logic.sdc: no synchroniser register matches $pattern" }
     set_max_delay -ignore_clock_latency 9.5 -from [get_clocks $from] -to $sync
     set_false_path -hold -from [get_clocks $from] -to $sync
   }

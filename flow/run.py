@@ -1,7 +1,7 @@
 """The `flow` command bench: MEELO's logic (rtl/, top meelo_logic) through OpenROAD-flow-scripts on the
 ihp-sg13g2 platform (flow/config.mk, flow/meelo_logic.sdc), then the kit's KLayout DRC deck on its GDS
 and the kit's KLayout LVS deck against the flow's netlist (the flow's own `make lvs` fails as
-installed). One run folder ($SIGNOFF_DIR, or --work), the machine's cores.
+installed). One run folder ($SIGNOFF_DIR, or --work); the flow on two threads.
 
 Prints, as `name = number`:
   setup_slack_ns, hold_slack_ns   worst over the slow and fast Liberty corners, and each corner's
@@ -13,6 +13,7 @@ Prints, as `name = number`:
   power_run_mw, power_standby_mw, power_gated_uw   the flow's estimate at typical (flow/power.tcl)
   drc_control_violations, lvs_control_errors   the same decks on copies of the GDS and the netlist,
                                   each with a deliberate test bug (flow/controls/): both must be >= 1
+  cpu_min                         the bench's own CPU time, its tools' included
 A step that fails, a report that is missing, or a section or line that does not parse ends the bench
 with a non-zero exit: no figure reads as 0 for want of its report.
 
@@ -23,6 +24,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -78,17 +80,19 @@ def metric(metrics, key):
     return float(metrics[key])
 
 
-def drc_markers(gds, run_dir, cores, python, tables=()):
+def drc_markers(gds, run_dir, python, tables=()):
     """Markers of the kit's DRC deck on gds: every item of every report database it writes. The main
     and the extra rules; the global density rules are the chip's, after its fill (--no_density), as
-    signoff's own DRC of a block leaves them. tables: only those rule tables of the deck."""
+    signoff's own DRC of a block leaves them. tables: only those rule tables of the deck. One KLayout
+    process reads the layout once for all the main tables (--mp=1): split a process a table, the
+    loading cost twice the CPU (docs/cost.md)."""
     deck = Path(need_env("PDK_ROOT")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     log = run_dir / "drc.log"
     with open(log, "w") as f:
         rc = subprocess.run([python, str(deck), f"--path={gds}", f"--topcell={TOP}",
-                             f"--run_dir={run_dir}", f"--mp={cores}", "--no_density"]
+                             f"--run_dir={run_dir}", "--mp=1", "--no_density"]
                             + [f"--table={t}" for t in tables],
                             cwd=run_dir, stdout=f, stderr=subprocess.STDOUT).returncode
     said = read(log, "DRC log")
@@ -170,7 +174,8 @@ def control(script, src, dst, python):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"))
-    ap.add_argument("--cores", type=int, default=os.cpu_count())
+    # two threads: the placer and router spend less CPU on them than on eight (docs/cost.md)
+    ap.add_argument("--cores", type=int, default=2)
     args = ap.parse_args()
     if not args.work:
         sys.exit("flow: no run folder ($SIGNOFF_DIR or --work)")
@@ -218,7 +223,7 @@ def main():
     netlist = work / f"{TOP}.cdl"                 # the flow's netlist with the cells' own CDL
     cells_cdl = Path(flow_home) / "platforms/ihp-sg13g2/cdl/sg13g2_stdcell.cdl"
     netlist.write_text(read(results / "6_final.cdl", "the flow's CDL netlist") + read(cells_cdl, "cells' CDL"))
-    print(f"drc_violations = {drc_markers(gds, work / 'drc', args.cores, python)}")
+    print(f"drc_violations = {drc_markers(gds, work / 'drc', python)}")
     print(f"lvs_errors = {lvs_mismatches(gds, netlist, work / 'lvs', python)}")
 
     # ---- the cases that must fail: the same decks on copies, each with a deliberate test bug ----
@@ -227,12 +232,16 @@ def main():
     control("m1_spacing.py", gds, bad / "m1_spacing.gds", python)
     # the deck's Metal1 table alone: the rest of the copy is the GDS checked above
     print(f"drc_control_violations = "
-          f"{drc_markers(bad / 'm1_spacing.gds', bad / 'drc', args.cores, python, ['metal1'])}")
+          f"{drc_markers(bad / 'm1_spacing.gds', bad / 'drc', python, ['metal1'])}")
     control("swap_nets.py", netlist, bad / "swap_nets.cdl", python)
     extracted = work / "lvs" / f"{gds.stem}_extracted.cir"          # the layout, as the main run read it
     read(extracted, "layout netlist of the LVS run")
     print(f"lvs_control_errors = "
           f"{lvs_mismatches(gds, bad / 'swap_nets.cdl', bad / 'lvs', python, extracted)}")
+
+    # ---- the bench's own CPU: its processes' user and system time ----
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_min = {sum(u.ru_utime + u.ru_stime for u in used) / 60:.2f}")
 
 
 if __name__ == "__main__":

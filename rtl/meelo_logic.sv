@@ -94,6 +94,10 @@ module meelo_logic #(
     logic        ld_lost, win_s;
     logic [2:0]  cmd;
     logic        wake, force_req, seq_lo_en, ld_en, band_valid;
+    // the status's lo_en, as the ref domain sees it: the sequencer's, gated by the synchronised lost
+    // flag (lost_f itself is the fdiv domain's and reaches the output lo_en alone)
+    logic        lo_en_r;
+    assign lo_en_r = seq_lo_en & ~lost_r;
     logic        bs_start, bs_abort, bs_step_up, bs_step_dn, bs_busy, bs_done, bs_at_edge, bs_gate;
     logic [3:0]  state;
     logic        sb_hold, sb_rst, sb_force, up_done, closed;
@@ -105,7 +109,7 @@ module meelo_logic #(
         .load_chan(load_chan), .nint_act(nint_act), .frac_act(frac_act),
         .chan_tgl(chan_tgl), .nint_tx(nint_tx), .frac_tx(frac_tx), .chan_ack(chan_ack),
         .band(band), .trim(trim),
-        .locked(locked), .lo_en(lo_en), .at_edge(bs_at_edge), .ref_lost(lost_r),
+        .locked(locked), .lo_en(lo_en_r), .at_edge(bs_at_edge), .ref_lost(lost_r),
         .state(state), .band_valid(band_valid)
     );
 

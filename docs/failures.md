@@ -430,3 +430,35 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
   loop for 60 ns after the search, the LO's 8 ns readings stayed within 1 ppm of the last one on
   average (+-2 ppm scatter) at tt, ss and ff (a scratch driver on commit c068ba1, its message: at ss
   as committed, at tt and ff started at the first guess's vtune).
+
+## The logic's OpenROAD flow (issue "The logic's OpenROAD flow")
+
+- **Crossings timed against arbitrary edges.** The first flow run (flow/ of commit 45f9d02 with the
+  metal fill on, on the rtl/ of 3693121; a scratch run) missed setup by 8.38 / 7.58 ns at the slow /
+  fast corner, and its repair added 1173 buffers (~28 CPU-minutes, 17 of them in detailed routing).
+  OpenSTA finds no common period of 13.33 and 9.5 ns and times a crossing against the nearest edges.
+  Cause: crossings that the RTL did not pass through a synchroniser: nint_act / frac_act (ref) read as
+  "quasi-static" words by the MASH and, through the P multiplexer, by the output p; the band search's
+  fdiv count multiplied straight into a ref register; the fdiv domain's flops (and ref_loss's detector
+  through det_q) released from reset on a ref edge (recovery checks). Fix, in the RTL (commit
+  6a9fd3d): the fdiv domain keeps its own copy of the channel (nint_cdc, frac_cdc), loaded under a
+  toggle with an acknowledge (a one-way toggle loses two loads made while fdiv is stopped); the count
+  crosses as a Gray code through two ref flops a bit; an fdiv reset synchroniser (fdiv_rsync) and one
+  for the detector's clear (det_rsync). The synchronisers' registers are named `*_meta`, `*_rsync` and
+  `*_cdc`, the SDC bounds only those, and `tests/test_crossings.py` checks on the netlist that nothing
+  else crosses. The MASH now starts on fdiv's sixth edge, the lost-reference detector arms on the fifth.
+- **The status read lo_en across the domains.** The second run (on that RTL) left one miss: bus_rdata[1]
+  by 4.87 ns. The status's lo_en was the output lo_en, which takes lost_f (fdiv) straight in, so a
+  ref-timed read port saw an fdiv path. Fix: the status reads lo_en as the ref domain sees it,
+  seq_lo_en & ~lost_r (rtl/meelo_logic.sv, lo_en_r); the output lo_en keeps lost_f, bounded in the SDC.
+- **The kit's density rules on a block.** The first run's GDS broke M1.j, M2.j, M3.j, M4.j and AFil.g,
+  each once: global Metal1 density 27 % (45 298 of 167 236 um2) against 35 %, and Activ alike, after the
+  flow's metal fill (which found no room on Metal1); the extra rules took 473 s of one core on the
+  filled GDS. Cause: global density is the chip's, met by the chip's fill, not a block's. Fix: the
+  bench runs the kit's deck with `--no_density` (as signoff's own DRC of a block leaves density to an
+  option), and the flow places no metal fill; every other rule of the main and the extra sets runs.
+- **The DRC deck exits 1 when it finds markers.** The bench's step runner read that as a failed run.
+  Fix: the bench reads the exit with the markers, and fails only where they disagree or the deck did
+  not finish.
+- **report_power with no clock left ended OpenROAD** (26Q2, a scratch session on the placed design).
+  Fix: the gated figure is the leakage term of the standby report, in which fdiv is stopped and ref runs.
