@@ -15,14 +15,19 @@ its benches are plain ngspice decks and Python scripts (`benches/`, `model/`, `t
    logic (rtl/meelo_logic.sv): sequencer · band search · lock detect · ref-loss detect · standby · registers · mash111
 ```
 
-State: issue "The drawn divide-by-two". Every analog block works at tt, ss and ff on its bench; the
+State: issue "The logic's OpenROAD flow". The logic goes through OpenROAD-flow-scripts on the
+ihp-sg13g2 platform (`flow/`, `make flow`): routed, timed at the slow and fast Liberty corners with fdiv
+at 9.5 ns and every crossing between ref and fdiv through a named synchroniser, and clean in the kit's
+KLayout DRC and LVS (the four flow rows met; see "Layout: the logic's flow"). Before it, issue "The
+drawn divide-by-two": every analog block works at tt, ss and ff on its bench; the
 divide-by-two is drawn (Magic Tcl from the kit's device generators), signed off alone, and every bench
 of the models configuration simulates it extracted: the whole transistor loop locks at every corner on
 it and follows its model, the range, divider and budget rows hold on it, and the I/Q row is met over 30
 mismatch samples at ss. The logic passes its cocotb cases. The loop bench costs more CPU than its 35
 minutes a corner on this session's machine and less on the review's (CI on 3693121 there: 20.0 / 19.1 /
 20.4 core-minutes at tt / ss / ff; `signoff/pending` loop-bench-cost, `docs/cost.md`). Standby, relock,
-gating, the logic's flow and the datasheet are later issues (`signoff/pending`).
+gating and the datasheet are later issues (`signoff/pending`). The flow bench costs more than the 0.75
+of the loop bench at tt that its issue asks (1.21, side by side; `signoff/pending` flow-bench-cost).
 
 ## Results
 
@@ -53,10 +58,15 @@ Rows of the specification (limits from `signoff/meelo.limits.toml`):
 | power | <= 18 mW (tt) | 6.15 | | | loop bench, commit ee0fb1e (whole transistor synthesizer in lock, LO buffer and mixer-switch gates included; the logic runs as RTL) |
 | logic_failures | 0 | 0 | | | logic bench, commit d5f7eb0 (24 cocotb cases, must-fail controls among them) |
 | logic_cases | >= 8 | 24 | | | logic bench, commit d5f7eb0 |
+| flow_setup | >= 0 ns (slow and fast Liberty) | 0.946 | | | flow bench, commit 7537408 (worst of the slow corner's 0.946 and the fast corner's 1.861 ns, on the routed layout's extracted parasitics) |
+| flow_hold | >= 0 ns | 0.097 | | | the same run (fast corner 0.097, slow 0.147 ns) |
+| flow_drc | 0 markers | 0 | | | the same run (the kit's KLayout deck, main and extra rules; density left to the chip's fill) |
+| flow_lvs | 0 mismatches | 0 | | | the same run (the kit's KLayout LVS, deep mode, GDS against the flow's netlist) |
 | iq_phase | <= 2 deg (ss, each of 30 mismatch samples) | | 0.743 | | CI 83fceef, iq bench (worst of 30 samples, sample 3; the extracted div2, stripes merged, from the transistor VCO into its loop loads; on Magic's unmerged netlist, commit 2a58705, another draw: 1.121, sample 13) |
 
-Rows not built yet (relock, standby_power, no_runt, the flow's four rows) stand in
-`signoff/pending` with their reasons.
+Rows not built yet (relock, standby_power, no_runt) stand in `signoff/pending` with their reasons.
+The logic rows' figures (24 cases, 0 failures) are also those of the logic bench on commit 7537408, after
+the crossings' changes to the RTL.
 
 The loop locks at every corner on the extracted div2 (loop bench, commit ee0fb1e): no slip, raw phase
 error inside +-0.96 ns, P's timing right, and the pull-in of the 200 ps step within the trajectory
@@ -183,6 +193,49 @@ can fail. div2's own budget, I/Q error <= 1 deg at 3 sigma (architecture section
 
 `docs/plots/div2_layout.png` is the drawing (`make layout_plot`).
 
+## Layout: the logic's flow
+
+`flow/config.mk` takes `rtl/` through OpenROAD-flow-scripts on the ihp-sg13g2 platform with the settings
+of `signoff help closing`: the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run,
+a hold margin of 0.1 ns, clock-tree leaves of 8 and a buffer every 100 um, routing tracks on the
+cells' grid (0.48 x 0.42 um, Metal1-Metal5) with 30 % of each layer held back for the detailed router
+(half of Metal2), filler cells without decaps. `flow/meelo_logic.sdc`: ref at 13.33 ns, fdiv at 9.5 ns
+(DR-6), P's output delay against fdiv so that P is settled 2.6 ns after fdiv's edge at the port
+(blocks/mmd.sp: the MMD's first cell reads it 5.5 T_LO - t_cq after fdiv rises at 1.94 GHz), the bus
+and the analog controls against ref, the asynchronous inputs bounded into their synchronisers, and the
+crossings bounded only into the synchronisers' registers, each named (`*_meta`, `det_rsync`,
+`*_cdc`): any other path between the clocks is timed against their edges and fails.
+`tests/test_crossings.py` checks on the synthesised netlist that nothing else crosses.
+
+The `flow` bench (`flow/run.py`, `make flow`; no corner: the flow times its own two) runs the flow, the
+kit's KLayout DRC deck on its GDS and the kit's KLayout LVS against its netlist, and the two must-fail
+copies (`flow/controls/`, each a deliberate test bug): a Metal1 spacing break gives 1 marker (M1.b, the
+deck's Metal1 table) and two nets swapped on one instance give 4 LVS mismatches, each held by a
+`[[goal]]` of at least 1. A missing report, corner or line ends the bench; none reads as 0.
+Figures of the flow bench on commit 7537408 (`signoff sim signoff/meelo.toml flow --corner tt`):
+
+| Figure | Value |
+|---|---|
+| setup slack, slow / fast Liberty (ns) | 0.946 / 1.861 |
+| hold slack, slow / fast Liberty (ns) | 0.147 / 0.097 |
+| DRC markers / LVS mismatches | 0 / 0 |
+| must-fail copies: DRC markers / LVS mismatches | 1 / 4 |
+| cells (fill left out) / cell area | 4376 / 70 731 um2 |
+| core area / utilisation | 162 130 um2 (~403 x 403 um) / 43.6 % |
+| power running, both clocks at 75 MHz (mW, estimate) | 9.48 |
+| power in standby as the RTL runs it: fdiv stopped, ref at 75 MHz, inputs static (mW, estimate) | 3.04 |
+| power with both clocks gated: leakage (uW, estimate) | 0.95 |
+| the bench's CPU (core-minutes): flow 20.5, DRC 17.0 (main tables 4.0, extra rules 12.9 on one core), LVS 2.4 | 42.96 |
+
+The power figures are the flow's estimate at typical (1.2 V, 25 C) on the routed parasitics with
+OpenSTA's default activity (inputs toggling 0.1 a cycle, propagated through the logic); they are far
+above the logic's 1.0 mW budget of architecture section 2 and its share of the standby target
+(`signoff/pending` logic-power): in standby the RTL still clocks its ref-domain registers, most of its 564. The
+bench's CPU against the loop bench's at tt, both started together on this session's machine (loop
+bench, commit 7537408): 42.96 against 35.4 core-minutes, 1.21 against the issue's 0.75
+(`signoff/pending` flow-bench-cost, `docs/cost.md`). `docs/plots/logic_layout.png` is the routed block
+(`make logic_layout_plot`).
+
 ## Commands
 
 On a fresh machine of this project's kind (ngspice 45 with its shared library, Icarus Verilog,
@@ -195,7 +248,7 @@ Yosys, Magic, KLayout with a Python that has its module in `$PYTHON_EXE`, the IH
 
 Also: `make budget CORNER=ss` (blocks measured at the corner, the loop model's rows, and
 `docs/plots/pn_ss.png`), `make tuning CORNER=ss` (the range rows), `make logic` (the cocotb cases),
-`make plots CORNER=tt`, `make drawn` (draws div2 and runs `signoff run signoff/div2.toml`), `make layout`
+`make plots CORNER=tt`, `make flow` (the logic's OpenROAD flow, DRC and LVS), `make logic_layout_plot`, `make drawn` (draws div2 and runs `signoff run signoff/div2.toml`), `make layout`
 (`make drawn`, then the loop at tt on the extracted div2), `make layout_plot`. `make loop`, `tuning`,
 `budget` and the sign-off draw and extract div2 first: the models configuration simulates it extracted. `.ci/run` installs what is missing, runs `make test` and prints its CPU time
 in all and by bench.
@@ -230,9 +283,12 @@ its reason, which `make test` prints.
   MASH's bit-exact twin), `trimtable.py` (reads the logic's trim table), `ngshared.py`, `plots.py`.
   `tests/`: pytest (among them `test_no_machine_paths.py`: no tracked file names a folder of one
   machine).
+- `flow/`: the logic's OpenROAD flow: `config.mk`, `meelo_logic.sdc`, `make_tracks.tcl`, `fastroute.tcl`,
+  `final_slack.tcl` (each corner's slack after the final report), `power.tcl` (the power estimate),
+  `run.py` (the `flow` bench) and `controls/` (the deliberate test bugs of its must-fail copies).
 - `layout/`: `div2.tcl` (the drawn divide-by-two, Magic Tcl), `merge_fingers.py` (the extracted
   netlist the models configuration simulates: each transistor's stripes as one instance of m), `gds_fix.py` (EXTBlock on its
-  resistors), `render.py` (its plot).
+  resistors), `render.py` (the layouts' plots).
 - `signoff/`: the configurations (`meelo.toml`, `div2.toml`), the locked limits, `pending`. `.ci/`:
   the CI script and its CPU count.
 - `docs/`: `blocks.md`, `loop.md`, `review.md` (review table), `failures.md` (design failures),

@@ -197,3 +197,41 @@ tt on e31699b's decks that commit 43cfa6e records in its comments:
 - **KLU** (commit 43cfa6e; div2 bench at tt side by side with e31699b, its message): 153.8 against
   153.2 s, ioff_na moved in its sixth digit. Not kept: Sparse 1.3 (ngspice's default), named in the
   deck.
+
+## Flow bench (`flow/run.py`, `flow/config.mk`)
+
+The issue "The logic's OpenROAD flow" asks for at most 0.75 of the loop bench at tt, side by side on
+one machine (`signoff/pending` flow-bench-cost). CPU is the user + system time of the bench's processes
+(its `cpu_min`, or `/usr/bin/time` on `signoff sim`); the flow's steps by the CPU that each step's log
+prints. The runs not made through the bench were scratch runs of `make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=flow/config.mk` with the named settings on the make line, recorded with the commit that
+follows them (the commit of this section).
+
+| Run | Flow | DRC | LVS | Bench | Loop at tt, beside it |
+|---|---|---|---|---|---|
+| flow bench on the tree of 38c76d6 with the status fix: eight threads, the DRC deck a process a table | 28.9 | ~8 main + 12.0 extra | 2.4 | 55.6 | 29.0 (1.92) |
+| flow bench, commit 7537408: two threads, half of Metal2 held back, the deck in one process | 20.5 | 4.0 main + 12.9 extra | 2.4 | 42.96 | 35.4 (1.21) |
+
+The flow's steps alone (core-minutes; the RTL of 7537408, metal fill off), each a scratch run:
+
+| Settings | Threads | Flow | of it, detailed route | DRT iterations |
+|---|---|---|---|---|
+| as committed before the Metal2 hold-back | 2 | 20.3 | 15.5 | 5 |
+| utilisation 30 % | 2 | 25.5 | 20.4 | 14 |
+| half of Metal2 held back (kept) | 2 | 18.7 | 13.9 | 5 |
+| the same, ABC's area script, hold margin 0.05 ns | 2 | 22.0 | 17.1 | 9 |
+| the same | 1 | 22.7 | 18.4 | — |
+| as committed before the Metal2 hold-back, in the bench | 8 | 28.9 | 18.1 | 5 |
+
+- **Threads.** On eight threads global placement spent 403 s of CPU where two threads spent 27 s
+  (the same design), and the detailed router 1085 against 928 s. Kept: two threads.
+- **The DRC deck's processes.** `run_drc.py --mp=8` starts one KLayout a rule table (40 tables), each
+  loading the layout: ~8 core-minutes for the main tables; `--mp=1` reads it once: 4.0 (3.9 on the
+  scratch GDS of the Metal2 trial). The extra rules run in one process either way: 12.0-12.9
+  core-minutes (7.9 on an idle machine, on the filled GDS of the first run). Kept: one process.
+- **Metal fill.** The first run's metal fill added shapes that every DRC rule reads, and the global
+  density rules are the chip's (`docs/failures.md`). Taken out.
+- **The must-fail copies** cost little: the Metal1 table on the broken copy 22 s; the swapped netlist
+  compared against the layout netlist that the main LVS run extracted, 4.5 s.
+- What is left: the kit's extra rules (12.9) and the detailed router (~14) alone come to ~0.76 of the
+  loop bench's 35.4; the 0.75 is out of reach while both run in full.

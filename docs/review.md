@@ -16,7 +16,7 @@ run that covers it and its status.
 | DR-3 | Band plan gaps, overlap lost at the slow corner | Tuning bench at every corner (`lo_min_ghz`, `lo_max_ghz`, `overlap_pct`, dF/dV at 6 points a band); `band_search` picks the nearest band at <= 1/8 step and never steps below code 0 or above 15 (cocotb nearest-band and band-limit cases, logic bench, commit 7bcf10b). | covered |
 | DR-4 | Loop gain, filter and bandwidth definition inconsistent | `lf` recomputed from the measured local K and Icp; the logic's trim table, one code a band (rtl/regs.sv, chosen by tb/trim_table.py over the window and the corners from the trim benches' figures), taken by the budget and the loop bench (model/trimtable.py); `model/budget.py` evaluates bandwidth (-3 dB of G, with the pump's effective gain under the MASH) and margin at both range ends, the middle, and vtune 0.35 / 0.80 V at every corner. | covered (budget bench, commit d5f7eb0: bandwidth 127.0-166.4 / 121.2-167.4 / 123.4-170.1 kHz over the nine points at tt / ss / ff, margin >= 58.9 deg) |
 | DR-5 | Relock cannot close in 12 us as planned | Ports exist: `pfd` `rst`, `mmd` `sync`, `vco` `park`, `cp` `hold`/`fast`, `lf` `fast`; the logic's standby and wake order with its cocotb cases (logic bench, commit 7bcf10b). The relock bench (leakage at 85 C, model) comes with the relock issue. | logic covered; relock later |
-| DR-6 | fdiv domain timed at the wrong period; P's edge unstated | `rtl/mash111.sv` registers y and loads P on fdiv's rising edge with one cycle of latency, copied by `model/mash.py` and `model/trajectory.py`; pytest and a cocotb case compare RTL and twin cycle by cycle; the loop bench checks P's timing in the transistor deck (`p_timing_ok`) and the stream against the twin (`mash_twin_ok`). The 9.5 ns flow constraint comes with the flow. | covered; flow later |
+| DR-6 | fdiv domain timed at the wrong period; P's edge unstated | `rtl/mash111.sv` registers y and loads P on fdiv's rising edge with one cycle of latency, copied by `model/mash.py` and `model/trajectory.py`; pytest and a cocotb case compare RTL and twin cycle by cycle; the loop bench checks P's timing in the transistor deck (`p_timing_ok`) and the stream against the twin (`mash_twin_ok`). The flow (`flow/meelo_logic.sdc`) times fdiv at 9.5 ns and P's output delay against fdiv (settled 2.6 ns after its edge, blocks/mmd.sp), with the crossings bounded only into the synchronisers; the flow bench reports slack at the slow and fast Liberty corners (`make flow`, README: the logic's layout). | covered |
 | DR-7 | LO gating cannot be runt-free as drawn | `lobuf` gates each output on its own falling edge and clamps it low; the gating bench (8 phases, every corner) comes later. | block built; bench later |
 | DR-8 | Trapezoidal step biases the tank frequency | One TMAX in `benches/tmax.inc` (4.9 ps: trap at 50 steps a cycle of the top band, R-7), included by the tuning and loop decks and by model/measure.py's VCO decks; the tuning bench prints the bias of TMAX against TMAX/2 (`tmax_bias_ppm`, -862 ppm at tt, commit 5e88b13); the preset is searched in the loop deck, so the bias is common to the search and the loop. The loop deck keeps ngspice's default trtol (`set xtrtol=7`; with XSPICE devices ngspice would cut it to 1), so its step control is the tuning, VCO and pump decks' too (docs/failures.md). | covered |
 
@@ -59,7 +59,7 @@ issue that next changes the loop bench or the VCO, each with the review's test.
 |---|---|---|---|
 | R-13 | Runs named by a folder of one machine | Every run that README, `docs/`, `signoff/pending` and the comments of `benches/` and `model/` cite is named by its commit and command ("loop bench, commit c068ba1" is `signoff sim signoff/meelo.toml loop --corner tt` on c068ba1; a scratch run by its deck's commit and the commit whose message records it), in place of the run folders of one machine; `tests/test_no_machine_paths.py` lists the tracked files (`git ls-files`) and fails naming each file and line that holds a folder under /work, /home or /root or a run folder under /tmp, with a case that must fail (a made text holding such a run folder is reported); without git it fails | covered (pytest) |
 | R-14 | Cost history inside the model | The solver, step and run-length trials of the loop, budget, tuning, divider, div2_swing, iq and div2 decks, with their side-by-side timings, in `docs/cost.md` (one section a bench: what was tried, the figures, the run by commit and command, what was kept and why); the code keeps a line or two on why each deck is as it is, naming the run's commit; only comment lines of `model/` and `benches/` changed | covered (reading) |
-| R-15 | The order of the remaining work: the unbuilt rows (relock, no_runt, the flow's four), standby and the datasheet waited behind the bandwidth-margin work | The flow is built next (`flow/`: flow_setup, flow_hold, flow_drc, flow_lvs); then park (R-9), wake (R-11, the relock row), gating (the no_runt row, with R-10's lost reference), standby (standby_power), the datasheet; the bandwidth margin beyond 120-180 kHz (R-8's remaining parts, R-18) last | open until those land |
+| R-15 | The order of the remaining work: the unbuilt rows (relock, no_runt, the flow's four), standby and the datasheet waited behind the bandwidth-margin work | The flow is built (`flow/`, issue "The logic's OpenROAD flow": flow_setup, flow_hold, flow_drc, flow_lvs met, README); next park (R-9), wake (R-11, the relock row), gating (the no_runt row, with R-10's lost reference), standby (standby_power), the datasheet; the bandwidth margin beyond 120-180 kHz (R-8's remaining parts, R-18) last | open until those land |
 | R-16 | The settling check admits the drift that the verdict is sensitive to: two 8 ns readings within 2 ppm pass, ~0.25 ppm/ns, against a pull-in of ~16 ps judged to +-3 ps | Not built: the trend read at the final vtune over >= 40 ns and its phase carried into the drift and the model's f0 | open, not yet filed into an issue's work. Test: a made drift of tau = 100 ns, 1.4 ppm a window, judged not settled |
 | R-17 | The 200 ps step is placed from the model's lock point, 12.3 / 19.4 / 11.0 ps from the transistor loop's (lock_point_error_ps, loop bench, commit c068ba1) | Not built: the step placed from the transistors' own charge balance | open, not yet filed into an issue's work. Test: lock_point_error_ps <= 2 at every corner |
 | R-18 | loop_bandwidth at ss and ff stands on the model's gain: the loop bench's gain product 0.976 / 0.975 (pump_gain_ratio x kvco_ratio, loop bench, commit c068ba1) on 121.4 / 122.1 kHz (budget bench, commit ee0fb1e) gives ~118.5 / ~119.1 kHz at the channel's lock point | Not built: the trim table from the measured ratios, or the filter recentred so that the nine points sit in 126-171 kHz | open, not yet filed into an issue's work. Test: the budget at ss and ff >= 126 kHz |
