@@ -12,7 +12,8 @@ Prints, as `name = number`:
   cells, core_area_um2, utilisation_pct, cell_area_um2   the routed logic (fill and taps left out)
   power_run_mw, power_standby_mw, power_gated_uw   the flow's estimate at typical (flow/power.tcl)
   drc_control_violations, lvs_control_errors   the same decks on copies of the GDS and the netlist,
-                                  each with a deliberate test bug (flow/controls/): both must be >= 1
+                                  each with a deliberate test bug (flow/controls/): both must be >= 1,
+                                  or the bench fails
   cpu_min                         the bench's own CPU time, its tools' included
 A step that fails, a report that is missing, or a section or line that does not parse ends the bench
 with a non-zero exit: no figure reads as 0 for want of its report.
@@ -231,17 +232,22 @@ def main():
     bad.mkdir(exist_ok=True)
     control("m1_spacing.py", gds, bad / "m1_spacing.gds", python)
     # the deck's Metal1 table alone: the rest of the copy is the GDS checked above
-    print(f"drc_control_violations = "
-          f"{drc_markers(bad / 'm1_spacing.gds', bad / 'drc', python, ['metal1'])}")
+    drc_control = drc_markers(bad / "m1_spacing.gds", bad / "drc", python, ["metal1"])
+    print(f"drc_control_violations = {drc_control}")
     control("swap_nets.py", netlist, bad / "swap_nets.cdl", python)
     extracted = work / "lvs" / f"{gds.stem}_extracted.cir"          # the layout, as the main run read it
     read(extracted, "layout netlist of the LVS run")
-    print(f"lvs_control_errors = "
-          f"{lvs_mismatches(gds, bad / 'swap_nets.cdl', bad / 'lvs', python, extracted)}")
+    lvs_control = lvs_mismatches(gds, bad / "swap_nets.cdl", bad / "lvs", python, extracted)
+    print(f"lvs_control_errors = {lvs_control}")
 
     # ---- the bench's own CPU: its processes' user and system time ----
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_min = {sum(u.ru_utime + u.ru_stime for u in used) / 60:.2f}")
+
+    # a deck that passes a copy with a planted fault cannot judge the block: the bench fails
+    if drc_control < 1 or lvs_control < 1:
+        sys.exit(f"flow: a must-fail copy passed (DRC markers {drc_control}, LVS mismatches "
+                 f"{lvs_control}): the decks' verdicts on the block stand on nothing")
 
 
 if __name__ == "__main__":

@@ -210,8 +210,8 @@ crossings bounded only into the synchronisers' registers, each named (`*_meta`, 
 The `flow` bench (`flow/run.py`, `make flow`; no corner: the flow times its own two) runs the flow, the
 kit's KLayout DRC deck on its GDS and the kit's KLayout LVS against its netlist, and the two must-fail
 copies (`flow/controls/`, each a deliberate test bug): a Metal1 spacing break gives 1 marker (M1.b, the
-deck's Metal1 table) and two nets swapped on one instance give 4 LVS mismatches, each held by a
-`[[goal]]` of at least 1. A missing report, corner or line ends the bench; none reads as 0.
+deck's Metal1 table) and two nets swapped on one instance give 4 LVS mismatches; where either copy
+passes, the bench fails (a deck that misses a planted fault cannot judge the block). A missing report, corner or line ends the bench; none reads as 0.
 Figures of the flow bench on commit 7537408 (`signoff sim signoff/meelo.toml flow --corner tt`):
 
 | Figure | Value |

@@ -462,3 +462,7 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
   not finish.
 - **report_power with no clock left ended OpenROAD** (26Q2, a scratch session on the placed design).
   Fix: the gated figure is the leakage term of the standby report, in which fdiv is stopped and ref runs.
+- **Goals on bench figures** (CI on 51e4342): the two must-fail copies were held by `[[goal]]`s on
+  `flow.drc_control_violations` and `flow.lvs_control_errors`; a configuration of kind models records
+  only its rows' figures, so both goals errored ("measured no figure") and the sign-off failed. Fix:
+  the flow bench itself fails when either copy passes, as the logic bench does with its controls.
