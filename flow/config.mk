@@ -19,7 +19,7 @@ export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 export OR_SEED           = 1
 
-# ~2.6 k cells, ~43 000 um2: a square core at 40 %, with room for the power ring (>= 100 um core).
+# ~4.4 k cells, ~71 000 um2 routed: a square core at 40 %, with room for the power ring (>= 100 um core).
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY     = 0.60

@@ -8,7 +8,6 @@ read_liberty $::env(TYP_LIB)
 read_db $::env(ODB)
 read_spef $::env(SPEF)
 
-
 create_clock -name ref  -period 13.33 [get_ports ref_clk]
 create_clock -name fdiv -period 13.33 [get_ports fdiv]
 set_propagated_clock [all_clocks]

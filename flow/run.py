@@ -7,7 +7,7 @@ Prints, as `name = number`:
   setup_slack_ns, hold_slack_ns   worst over the slow and fast Liberty corners, and each corner's
                                   (setup_slack_slow_ns ... hold_slack_fast_ns): the flow's final report on
                                   the routed layout's extracted parasitics (flow/final_slack.tcl)
-  drc_violations                  markers of the kit's DRC deck (main and extra rules, density) on the GDS
+  drc_violations                  markers of the kit's DRC deck (main and extra rules; density is the chip's)
   lvs_errors                      unmatched nets, devices, pins and instances of the kit's LVS deck
   cells, core_area_um2, utilisation_pct, cell_area_um2   the routed logic (fill and taps left out)
   power_run_mw, power_standby_mw, power_gated_uw   the flow's estimate at typical (flow/power.tcl)
@@ -44,14 +44,16 @@ def need_env(name):
     return value
 
 
-def run(cmd, log, cwd, env=None):
-    """Run a step, its output into log; a non-zero exit ends the bench."""
+def run(cmd, log, cwd, env=None, check=True):
+    """Run a step, its output into log, and return its exit; with check, a non-zero exit ends the
+    bench (the kit's decks are read by their reports instead: check=False)."""
     with open(log, "w") as f:
         rc = subprocess.run(cmd, cwd=cwd, env=env, stdout=f, stderr=subprocess.STDOUT).returncode
-    if rc != 0:
+    if check and rc != 0:
         tail = Path(log).read_text(errors="replace").splitlines()[-15:]
         print("\n".join("# " + line for line in tail))
         sys.exit(f"flow: {cmd[0]} {' '.join(cmd[1:3])} ... failed with exit {rc} (log {log})")
+    return rc
 
 
 def read(path, what):
@@ -91,11 +93,8 @@ def drc_markers(gds, run_dir, python, tables=()):
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     log = run_dir / "drc.log"
-    with open(log, "w") as f:
-        rc = subprocess.run([python, str(deck), f"--path={gds}", f"--topcell={TOP}",
-                             f"--run_dir={run_dir}", "--mp=1", "--no_density"]
-                            + [f"--table={t}" for t in tables],
-                            cwd=run_dir, stdout=f, stderr=subprocess.STDOUT).returncode
+    rc = run([python, str(deck), f"--path={gds}", f"--topcell={TOP}", f"--run_dir={run_dir}",
+              "--mp=1", "--no_density"] + [f"--table={t}" for t in tables], log, run_dir, check=False)
     said = read(log, "DRC log")
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs or "Total DRC Run time" not in said:
@@ -145,10 +144,8 @@ def lvs_mismatches(gds, netlist, run_dir, python, extracted=None):
     run_dir.mkdir(parents=True)
     log = run_dir / "lvs.log"
     layout = f"--layout_netlist={extracted}" if extracted else f"--layout={gds}"
-    with open(log, "w") as f:
-        rc = subprocess.run([python, str(deck), layout, f"--netlist={netlist}",
-                             f"--topcell={TOP}", f"--run_dir={run_dir}", "--run_mode=deep"],
-                            cwd=run_dir, stdout=f, stderr=subprocess.STDOUT).returncode
+    rc = run([python, str(deck), layout, f"--netlist={netlist}", f"--topcell={TOP}",
+              f"--run_dir={run_dir}", "--run_mode=deep"], log, run_dir, check=False)
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
         sys.exit(f"flow: the LVS deck wrote no database in {run_dir} (exit {rc}, log {log})")
