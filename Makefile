@@ -13,7 +13,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DIV2_GDS   := build/layout/div2.gds
 DIV2_PEX   := build/layout/div2_pex.spice
 
-.PHONY: all loop tuning budget logic flow logic_layout_plot test pytest signoff pending plots drawn layout layout_plot clean
+.PHONY: all loop tuning budget park logic flow logic_layout_plot test pytest signoff pending plots drawn layout layout_plot clean
 
 all: test
 
@@ -38,6 +38,12 @@ budget: $(VENV)/.ready $(DIV2_PEX)
 # the range rows' bench (VCO, div2, bias) at one corner
 tuning: $(VENV)/.ready $(DIV2_PEX)
 	signoff sim signoff/meelo.toml tuning --corner $(CORNER)
+
+# the standby entry, parked leakage and wake as vtune sees them (benches/park.sp), at tt, ss and ff at 85 C,
+# held to the relock budget (benches/park_budget.py: entry and wake <= 5 ppm, leakage <= 40 pA, pump <= 20)
+park: $(VENV)/.ready $(DIV2_PEX)
+	signoff sim signoff/meelo.toml park --corner tt,ss,ff --at temp=85 -j 3 --out build/park
+	$(PY) benches/park_budget.py build/park
 
 # the logic's cocotb cases on Icarus (no corner bears on them): prints cases and failures
 logic: $(VENV)/.ready
