@@ -20,7 +20,7 @@
 * park high (standby, with en low): the PMOS header and the vb divider's head open, and four small
 *   switches tie both tank nodes, vba and vbb to vtune, so the varactor's gate (through its bias resistors)
 *   and its channel sit at the same voltage (oxide at ~0 V, DR-5); park low in operation.
-* Devices: 34 MOS (sg13_lv) + 15 cap_cmim + 7 rppd.
+* Devices: 53 MOS (sg13_lv) + 16 cap_cmim + 9 rppd.
 .subckt vco outp outn vtune band0 band1 band2 band3 park ib en vdd vss
 * ---- tail: mirrors the 40 uA of ib ----
 * diode: takes ib (40 uA) at Vgs ~0.5 V; L 0.5 um, as the tail, for mirror accuracy and low flicker
@@ -108,36 +108,74 @@ XCF  outp outn cap_cmim w=12u l=12u
 * ---- 4-bit binary bank: per bit a MIM from each tank node to a switch node, an NMOS switch between
 * the two switch nodes (its on-resistance shared by both sides: Q ~30 at 3.8 GHz), a 0.3 um pull-down
 * that gives the switch nodes a DC level when on (else gate leakage floats them up and the switch opens),
-* and a weak PMOS pull-up on each switch node that holds it at vdd when off: a floating off node charges
-* through its junction under the tank swing (rectified), and the bank's capacitance, with it the LO,
-* drifts for microseconds at a fixed vtune. At vdd the switch's junctions stay reverse-biased through
-* the whole swing and the switch stays off (Vgs = -vdd). Pull-up 0.15/2 um: ~200 kohm, a time constant
-* of a few ns on the node; in series with the node's capacitance it loads each tank side by > 100 kohm
-* a node (~1 % of the tank's loss); off (bit on) it leaks nothing against the 0.3 um pull-down.
+* and, when off, a weak transmission gate on each switch node to the bank's level vbk = vdd/2: a
+* floating off node charges through its junction under the tank swing (rectified), and the bank's
+* capacitance, with it the LO, drifts for microseconds at a fixed vtune. Off, a node carries ~0.87 of
+* the tank's swing (up to ~0.54 V peak at ff, band 0) about vbk, so it spans ~0.15-1.20 V at ff and
+* ~0.18-1.04 V at ss (benches/oxide.sp): under the lv oxide's 1.6 V against the switch's, the
+* pull-down's and the gates' 0 V, and inside the rails, so the switch's junctions (to vss) and the
+* PMOS's (to its well at vdd) stay reverse-biased and the switch (gate 0 V) stays off through the whole
+* swing; at vdd the node's peak reached 1.70 V at ff (R-12).
+* Transmission gate, not a lone PMOS to vbk: a PMOS with its gate at 0 V conducts hard only when the
+* node is above vbk, so the node's mean sags toward its trough under the swing (0.5 V of swing left a
+* 0.05 V trough at ss, and a ~100 ns time constant on the MSB's node); its NMOS twin (gate at the bit's
+* complement) conducts hard below vbk, and the pair holds the node's mean within ~0.05 V of vbk with
+* ~15 ns on the MSB's node (against the band search's 0.43 us wait). NMOS 0.15/0.5 um, PMOS 0.3/0.5
+* um: weak, so each loads its tank side by far over 100 kohm through the node (~1 % of the tank's
+* loss); off (bit on) both gates are reversed and the pull-down holds the node.
 * LSB: 2.9 um square MIM ~13 fF a side in series with the switch; off, the switch's ~2 fF of junction
 * leaves ~1.8 fF, so a step is ~11 fF a side, ~24 MHz at the VCO; each bit doubles MIM area and W.
 XC0P outp a0   cap_cmim w=2.9u l=2.9u
 XC0N outn b0   cap_cmim w=2.9u l=2.9u
 XS0  a0   band0 b0  vss sg13_lv_nmos w=3.2u  l=0.13u ng=2
 XR0  a0   band0 vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XUA0 a0   band0 vdd vdd sg13_lv_pmos w=0.15u l=2u
-XUB0 b0   band0 vdd vdd sg13_lv_pmos w=0.15u l=2u
+XUA0 a0   band0 vbk vdd sg13_lv_pmos w=0.3u  l=0.5u
+XUB0 b0   band0 vbk vdd sg13_lv_pmos w=0.3u  l=0.5u
+XLA0 a0   bn0   vbk vss sg13_lv_nmos w=0.15u l=0.5u
+XLB0 b0   bn0   vbk vss sg13_lv_nmos w=0.15u l=0.5u
 XC1P outp a1   cap_cmim w=4.1u l=4.1u
 XC1N outn b1   cap_cmim w=4.1u l=4.1u
 XS1  a1   band1 b1  vss sg13_lv_nmos w=6.4u  l=0.13u ng=4
 XR1  a1   band1 vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XUA1 a1   band1 vdd vdd sg13_lv_pmos w=0.15u l=2u
-XUB1 b1   band1 vdd vdd sg13_lv_pmos w=0.15u l=2u
+XUA1 a1   band1 vbk vdd sg13_lv_pmos w=0.3u  l=0.5u
+XUB1 b1   band1 vbk vdd sg13_lv_pmos w=0.3u  l=0.5u
+XLA1 a1   bn1   vbk vss sg13_lv_nmos w=0.15u l=0.5u
+XLB1 b1   bn1   vbk vss sg13_lv_nmos w=0.15u l=0.5u
 XC2P outp a2   cap_cmim w=5.8u l=5.8u
 XC2N outn b2   cap_cmim w=5.8u l=5.8u
 XS2  a2   band2 b2  vss sg13_lv_nmos w=12.8u l=0.13u ng=8
 XR2  a2   band2 vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XUA2 a2   band2 vdd vdd sg13_lv_pmos w=0.15u l=2u
-XUB2 b2   band2 vdd vdd sg13_lv_pmos w=0.15u l=2u
+XUA2 a2   band2 vbk vdd sg13_lv_pmos w=0.3u  l=0.5u
+XUB2 b2   band2 vbk vdd sg13_lv_pmos w=0.3u  l=0.5u
+XLA2 a2   bn2   vbk vss sg13_lv_nmos w=0.15u l=0.5u
+XLB2 b2   bn2   vbk vss sg13_lv_nmos w=0.15u l=0.5u
 XC3P outp a3   cap_cmim w=8.2u l=8.2u
 XC3N outn b3   cap_cmim w=8.2u l=8.2u
 XS3  a3   band3 b3  vss sg13_lv_nmos w=25.6u l=0.13u ng=16
 XR3  a3   band3 vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XUA3 a3   band3 vdd vdd sg13_lv_pmos w=0.15u l=2u
-XUB3 b3   band3 vdd vdd sg13_lv_pmos w=0.15u l=2u
+XUA3 a3   band3 vbk vdd sg13_lv_pmos w=0.3u  l=0.5u
+XUB3 b3   band3 vbk vdd sg13_lv_pmos w=0.3u  l=0.5u
+XLA3 a3   bn3   vbk vss sg13_lv_nmos w=0.15u l=0.5u
+XLB3 b3   bn3   vbk vss sg13_lv_nmos w=0.15u l=0.5u
+* the bits' complements for the gates' NMOS: minimum inverters, each drives two 0.15 um gates
+XIP0 bn0  band0 vdd vdd sg13_lv_pmos w=0.3u  l=0.13u
+XIN0 bn0  band0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XIP1 bn1  band1 vdd vdd sg13_lv_pmos w=0.3u  l=0.13u
+XIN1 bn1  band1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XIP2 bn2  band2 vdd vdd sg13_lv_pmos w=0.3u  l=0.13u
+XIN2 bn2  band2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XIP3 bn3  band3 vdd vdd sg13_lv_pmos w=0.3u  l=0.13u
+XIN3 bn3  band3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+* the bank's level vbk = vdd/2 from two like rppd (0.5 x 112 um, ~56 kohm each; ~10 uA), so it tracks
+*   the supply that sets the swing's centre; Thevenin ~28 kohm with a 10 um square MIM (~150 fF):
+*   ~4 ns, and the gates' currents ride on it by < 10 mV. Head opened by park, foot by en (as the vb
+*   divider): no current with en low; in standby (park high) a 0.3 um switch ties vbk to vss, so a
+*   wake starts the off nodes from vss (below the rating whatever the swing) and no parked path ends
+*   on a floating node.
+XKT  vbkt park vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XRKT vbkt vbk  vss rppd w=0.5u l=112u
+XRKB vbk  vbkf vss rppd w=0.5u l=112u
+XKF  vbkf en   vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XKP  vbk  park vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XCBK vbk  vss  cap_cmim w=10u l=10u
 .ends vco
