@@ -111,18 +111,17 @@ XCF  outp outn cap_cmim w=12u l=12u
 * and, when off, a weak transmission gate on each switch node to the bank's level vbk = vdd/2: a
 * floating off node charges through its junction under the tank swing (rectified), and the bank's
 * capacitance, with it the LO, drifts for microseconds at a fixed vtune. Off, a node carries ~0.87 of
-* the tank's swing (up to ~0.54 V peak at ff, band 0) about vbk, so it spans ~0.15-1.20 V at ff and
-* ~0.18-1.04 V at ss (benches/oxide.sp): under the lv oxide's 1.6 V against the switch's, the
-* pull-down's and the gates' 0 V, and inside the rails, so the switch's junctions (to vss) and the
-* PMOS's (to its well at vdd) stay reverse-biased and the switch (gate 0 V) stays off through the whole
-* swing; at vdd the node's peak reached 1.70 V at ff (R-12).
-* Transmission gate, not a lone PMOS to vbk: a PMOS with its gate at 0 V conducts hard only when the
-* node is above vbk, so the node's mean sags toward its trough under the swing (0.5 V of swing left a
-* 0.05 V trough at ss, and a ~100 ns time constant on the MSB's node); its NMOS twin (gate at the bit's
-* complement) conducts hard below vbk, and the pair holds the node's mean within ~0.05 V of vbk with
-* ~15 ns on the MSB's node (against the band search's 0.43 us wait). NMOS 0.15/0.5 um, PMOS 0.3/0.5
-* um: weak, so each loads its tank side by far over 100 kohm through the node (~1 % of the tank's
-* loss); off (bit on) both gates are reversed and the pull-down holds the node.
+* the tank's swing (~0.53 V peak at ff, band 0) about its level: at vdd/2 it spans 0.149-1.198 V at ff
+* and 0.175-1.038 V at ss (oxide bench, band 0, commit 82cad40), under the lv oxide's 1.6 V against
+* the 0 V gates of the switch, the pull-down and the PMOS, and inside the rails, so the switch's
+* junctions (to vss) and the PMOS's (to its well at vdd) stay reverse-biased and the switch (gate 0 V)
+* stays off through the whole swing.
+* A transmission gate, because a lone PMOS to vbk (gate 0 V) conducts hard only above vbk and the
+* node's mean sags toward its trough; its NMOS (gate at the bit's complement) conducts hard below vbk,
+* so the pair holds the node's mean within ~0.05 V of vbk. NMOS 0.15/0.5 um, PMOS 0.3/0.5 um (the
+* PMOS twice as wide for its mobility): weak, so the top band's swing falls ~1 % (tuning bench at tt,
+* amp_max_mv 559.4 on commit 9eae77b, 553.2 mV on 82cad40); off (bit on) both gates are reversed and
+* the pull-down holds the node.
 * LSB: 2.9 um square MIM ~13 fF a side in series with the switch; off, the switch's ~2 fF of junction
 * leaves ~1.8 fF, so a step is ~11 fF a side, ~24 MHz at the VCO; each bit doubles MIM area and W.
 XC0P outp a0   cap_cmim w=2.9u l=2.9u
@@ -166,12 +165,12 @@ XIP2 bn2  band2 vdd vdd sg13_lv_pmos w=0.3u  l=0.13u
 XIN2 bn2  band2 vss vss sg13_lv_nmos w=0.15u l=0.13u
 XIP3 bn3  band3 vdd vdd sg13_lv_pmos w=0.3u  l=0.13u
 XIN3 bn3  band3 vss vss sg13_lv_nmos w=0.15u l=0.13u
-* the bank's level vbk = vdd/2 from two like rppd (0.5 x 112 um, ~56 kohm each; ~10 uA), so it tracks
-*   the supply that sets the swing's centre; Thevenin ~28 kohm with a 10 um square MIM (~150 fF):
-*   ~4 ns, and the gates' currents ride on it by < 10 mV. Head opened by park, foot by en (as the vb
-*   divider): no current with en low; in standby (park high) a 0.3 um switch ties vbk to vss, so a
-*   wake starts the off nodes from vss (below the rating whatever the swing) and no parked path ends
-*   on a floating node.
+* the bank's level vbk = vdd/2 from two like rppd (0.5 x 112 um each, ~10 uA by their length), so the
+*   ratio holds over process and temperature and the level tracks the supply that sets the swing's
+*   centre; its 10 um square MIM (~150 fF) holds it against the gates' currents at 2 f_VCO. Head
+*   opened by park, foot by en (as the vb divider): no current with en low; in standby (park high) a
+*   0.3 um switch ties vbk to vss, so a wake starts the off nodes from vss (below the rating whatever
+*   the swing) and no parked path ends on a floating node.
 XKT  vbkt park vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
 XRKT vbkt vbk  vss rppd w=0.5u l=112u
 XRKB vbk  vbkf vss rppd w=0.5u l=112u

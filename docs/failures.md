@@ -466,3 +466,30 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
   `flow.drc_control_violations` and `flow.lvs_control_errors`; a configuration of kind models records
   only its rows' figures, so both goals errored ("measured no figure") and the sign-off failed. Fix:
   the flow bench itself fails when either copy passes, as the logic bench does with its controls.
+
+## Oxide (R-12: the VCO's off bank switches over the thin oxide's rating)
+
+- **The bank's off switch nodes rode the tank's swing about vdd.** Largest gate-to-drain voltage 1.701
+  / 1.519 / 1.609 V at ff / ss / tt on the MSB switch (xs3), 18 / 0 / 4 devices over the model card's
+  1.6 V at ff / ss / tt: every bank switch, pull-down and pull-up at ff (oxide bench, band 0, vtune
+  0.35 V, on commit 82cad40's bench with blocks/vco.sp of 9eae77b). Cause: a weak PMOS held each off
+  node at vdd, and the MIM carries ~0.87 of the tank's ~0.6 V peak onto it against the grounded
+  gates. Fix (commit 82cad40): the off nodes held at vbk = vdd/2 (two like rppd, opened by en and
+  park, tied to vss in standby); they now span 0.149-1.198 V at ff and 0.175-1.038 V at ss against the
+  0 V gates, and nothing in the bank is over (oxide bench, commit 82cad40).
+- **A lone PMOS to a lower level sagged.** First trial: the same 0.15/2 um PMOS pull-ups with their
+  sources on vbk = 0.6 vdd. The PMOS (gate 0 V) conducts hard only while the node is above vbk, so the
+  node's mean sagged toward its trough: at ss the off nodes fell to a 0.05 V trough (0.9564 V peak),
+  still moving after 150 ns (the MSB's node ~100 ns a time constant), where a band switch waits
+  0.43 us and a tenth of a volt of level moves the off junctions' capacitance (oxide bench at ss,
+  150 ns, on a trial tree of 9eae77b). Fix: a transmission gate a node (NMOS gated by the bit's
+  complement from a minimum inverter a bit), at vdd/2: the node's mean stays within ~0.05 V of vbk and
+  settles within ~20 ns (trial runs of the same deck without lobuf at ss and ff).
+- **The varactor's small slice stands over the card's VGB_MAX.** Its gate (vbb ~0.97 vdd plus ~0.85 of
+  the tank's swing) reaches 1.675 V over the bulk at ff (gate to channel 1.325 V at vtune 0.35 V),
+  1.592 V at tt, 1.499 V at ss (oxide bench, commit 82cad40). Not changed here: vba and vbb are being
+  reworked for the standby park elsewhere. Trials on scratch copies of the ff deck (oxide only, tree of
+  82cad40): slice B on vba (0.87 vdd) 1.565 V, nothing over, but the two staggered transitions of R-1
+  become one; vbb's head 4.5 um (~0.93 vdd) 1.629 V, still over; its head 8.5 um (vbb 1.118 V, 0.89 vdd, and vba
+  down to 1.005 V with it) 1.575 V, nothing over, both transitions moved. Neither change was run
+  through the tuning bench. Pending: vco-varactor-oxide.
