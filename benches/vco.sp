@@ -10,11 +10,21 @@ MEELO vco block bench: one band (8) at vtune = vmid, tank frequency, swing, supp
 * bias RC has settled. The varactor's channel carries ~0.7 mA at 2 f_VCO, so the mean is a small
 * difference: over a part-period window it is off by ~1 uA, and 32-period means from 20, 30 and 40 ns
 * differ by ~25 nA (tt), which is this figure's resolution; off_ua (VCO
-* supply current with en low and the bias off, as in standby; operating point), park_dv_mv and
-* park_ivt_na (standby with park high: largest |node - vtune| over the tank nodes, the varactor gates
-* and their references, and the current that vtune's source delivers; operating point), and the steady state for the
+* supply current with en low, park low and the bias off; operating point), and the steady state for the
 * loop bench's preset at the first rising differential zero crossing after 6 ns: ic_tp_v, ic_tn_v
 * (tank nodes) and ic_il_ma (coil current, from tp to tn).
+* Park (standby: en low, park high, the bias off; operating points at vtune 0.35, 0.575 and 0.80 V, at
+* the corner's temperature and again at 85 C at the corner's process and supply, the relock budget's
+* condition, architecture section 3):
+*   park_ivt_85c_035_pa, park_ivt_85c_0575_pa, park_ivt_85c_080_pa  the current that vtune's source
+*       delivers into the parked VCO at 85 C (varactor gates and junctions, the copy's input gates);
+*       park_ivt_85c_max_pa the largest magnitude of the three (budget 10 pA, DR-5)
+*   park_ivt_na      the same at the corner's temperature, vtune 0.575 V
+*   park_dv_mv       largest |varactor gate - vtune| over the four gates, the three vtunes and both
+*                    temperatures (the oxide in park, <= 100 mV, DR-5)
+*   park_tank_mv     largest level of a tank node in park (held at vss), over the same points
+*   park_idd_ua      the VCO's largest supply current in park at 85 C over the three vtunes (the copy
+*                    of vtune and leakage)
 .include benches/tmax.inc
 .param en_on = 1 park_on = 0
 Vdd vdd 0 {vdd}
@@ -109,19 +119,44 @@ let ioff = -i(vdd)*1e6
 echo "off_ua = $&ioff"
 alterparam park_on = 1
 reset
-op
-let dv = vector(8)
-let dv[0] = abs(v(tp) - v(vtune))
-let dv[1] = abs(v(tn) - v(vtune))
-let dv[2] = abs(v(xvco.gap) - v(vtune))
-let dv[3] = abs(v(xvco.gan) - v(vtune))
-let dv[4] = abs(v(xvco.gbp) - v(vtune))
-let dv[5] = abs(v(xvco.gbn) - v(vtune))
-let dv[6] = abs(v(xvco.vba) - v(vtune))
-let dv[7] = abs(v(xvco.vbb) - v(vtune))
-let dvm = vecmax(dv)*1e3
+* vtune at 0.35, 0.575 and 0.80 V: first at the corner's temperature
+dc vt 0.35 0.80 0.225
+let dv = vector(4)
+let dv[0] = vecmax(abs(v(xvco.gap) - v(vtune)))
+let dv[1] = vecmax(abs(v(xvco.gan) - v(vtune)))
+let dv[2] = vecmax(abs(v(xvco.gbp) - v(vtune)))
+let dv[3] = vecmax(abs(v(xvco.gbn) - v(vtune)))
+let a = vecmax(dv)*1e3
+set dvc = "$&a"
+let a = max(vecmax(abs(v(tp))), vecmax(abs(v(tn))))*1e3
+set tkc = "$&a"
 let ivt = -i(vt)*1e9
-echo "park_dv_mv = $&dvm"
-echo "park_ivt_na = $&ivt"
+let a = ivt[1]
+echo "park_ivt_na = $&a"
+* then at 85 C (the relock budget's temperature) at the corner's process and supply
+option temp=85
+dc vt 0.35 0.80 0.225
+let ivt = -i(vt)*1e12
+let a = ivt[0]
+echo "park_ivt_85c_035_pa = $&a"
+let a = ivt[1]
+echo "park_ivt_85c_0575_pa = $&a"
+let a = ivt[2]
+echo "park_ivt_85c_080_pa = $&a"
+let a = vecmax(abs(ivt))
+echo "park_ivt_85c_max_pa = $&a"
+let dv = vector(5)
+let dv[0] = vecmax(abs(v(xvco.gap) - v(vtune)))*1e3
+let dv[1] = vecmax(abs(v(xvco.gan) - v(vtune)))*1e3
+let dv[2] = vecmax(abs(v(xvco.gbp) - v(vtune)))*1e3
+let dv[3] = vecmax(abs(v(xvco.gbn) - v(vtune)))*1e3
+let dv[4] = $dvc
+let a = vecmax(dv)
+echo "park_dv_mv = $&a"
+let a = max(max(vecmax(abs(v(tp))), vecmax(abs(v(tn))))*1e3, $tkc)
+echo "park_tank_mv = $&a"
+let idd = -i(vdd)*1e6
+let a = vecmax(idd)
+echo "park_idd_ua = $&a"
 .endc
 .end

@@ -17,10 +17,17 @@
 *   LSB step is ~11 fF, so the bands can be re-centred by the fixed MIM (~7 fF a side per 0.1 um of its
 *   side).
 * en low: the tail switch and the vb divider's foot open, so no current flows.
-* park high (standby, with en low): the PMOS header and the vb divider's head open, and four small
-*   switches tie both tank nodes, vba and vbb to vtune, so the varactor's gate (through its bias resistors)
-*   and its channel sit at the same voltage (oxide at ~0 V, DR-5); park low in operation.
-* Devices: 34 MOS (sg13_lv) + 15 cap_cmim + 7 rppd.
+* park high (standby, with en low; R-9, DR-5): the PMOS header and the vb divider's head open; two
+*   switches hold the tank nodes at vss; two switches part the gate-bias resistors' common nodes (vga,
+*   vgb) from the decoupled references (vba, vbb), whose MIMs keep their charge for the wake (vba and
+*   vbb share it through the string's middle resistor and sit near 0.9 vdd); and a copy of
+*   vtune (two complementary single-stage followers, ~0.2-0.5 uA a branch from their own reference, on
+*   only while park is high) drives vga and vgb, so the varactor's gate sits at its channel's level
+*   (oxide <= 0.1 V) with the coupling MIMs' charge taken from the copy's supply, not from vtune. vtune
+*   then feeds only the varactor's own gate charge at entry and wake, and in park the copy's two input
+*   gates and the varactor's junctions; every other parked leakage ends on a rail. park low in operation:
+*   the copy off (no current), vga and vgb on vba and vbb.
+* Devices: 56 MOS (sg13_lv) + 15 cap_cmim + 7 rppd.
 .subckt vco outp outn vtune band0 band1 band2 band3 park ib en vdd vss
 * ---- tail: mirrors the 40 uA of ib ----
 * diode: takes ib (40 uA) at Vgs ~0.5 V; L 0.5 um, as the tail, for mirror accuracy and low flicker
@@ -46,10 +53,11 @@ XP2  outn outp ptop vdd sg13_lv_pmos w=48u  l=0.13u ng=20
 * park header: ~7.5 ohm, ~8 mV at 1.1 mA (a 60 um header's 20 mV lowered the tank top and cut the
 * swing); park high opens it so the parked tank draws nothing from vdd
 XH   ptop park vdd  vdd sg13_lv_pmos w=200u l=0.13u ng=40
-* park switches: only hold the idle tank at vtune against leakage; off in operation (gate 0 V, both
-* sides >= 0.27 V); 1 um adds ~1 fF a side
-XK1  outp park vtune vss sg13_lv_nmos w=1u   l=0.13u ng=1
-XK2  outn park vtune vss sg13_lv_nmos w=1u   l=0.13u ng=1
+* tank park switches: hold the idle tank at vss, so the header's off current and div2's gate-bias step
+* end on a rail and nothing reaches vtune; ~1 kohm discharges the tank in ~1 ns at entry; off in
+* operation (gate and source at 0 V); 1 um adds ~1 fF a side
+XK1  outp park vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XK2  outn park vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
 * ---- varactor: AC-coupled; gates (gap, gan; gbp, gbn) biased from vba, vbb; channel (source/drain) on
 *      vtune; bulk vss ----
 * Two slices at staggered gate biases (4:1 in size): each slice's C-V transition lies at vtune ~ vb - Vt,
@@ -75,10 +83,10 @@ XVB2 vtune gbn vtune vss sg13_lv_nmos w=0.8u l=0.5u ng=2 rfmode=1
 *   varactor at 3.8 GHz (they take ~5 % of the tank's Q), low enough that their noise on the gates
 *   stays ~-130 dBc/Hz at 1.728 MHz (VCO, estimate through K_VCO) and that the gates' bias, shifted by
 *   the start of oscillation, settles in ~3 ns (20 kohm: ~6 ns, beyond the tuning bench's skip)
-XRAP gap  vba  vss  rppd w=0.5u l=20u
-XRAN gan  vba  vss  rppd w=0.5u l=20u
-XRBP gbp  vbb  vss  rppd w=0.5u l=20u
-XRBN gbn  vbb  vss  rppd w=0.5u l=20u
+XRAP gap  vga  vss  rppd w=0.5u l=20u
+XRAN gan  vga  vss  rppd w=0.5u l=20u
+XRBP gbp  vgb  vss  rppd w=0.5u l=20u
+XRBN gbn  vgb  vss  rppd w=0.5u l=20u
 * vba ~0.87 x vdd and vbb ~0.97 x vdd from one string of like rppd (head 0.5 x 1.4 um, middle 0.5 x
 *   7.3 um, foot 0.5 x 67 um; ~28 uA), Thevenin ~3 kohm at vba, whose noise through K_VCO stays ~-131
 *   dBc/Hz at 1.728 MHz (VCO, estimate); the ratios hold over process and temperature, and the
@@ -88,18 +96,63 @@ XRBT vbt  vbb  vss  rppd w=0.5u l=1.4u
 XRBM vbb  vba  vss  rppd w=0.5u l=7.3u
 XRBB vba  vbf  vss  rppd w=0.5u l=67u
 * divider head and foot: opened by park and by en, so standby draws nothing; the head 4 um (~0.3 kohm),
-*   the foot 2 um (~0.3 kohm, 1 % of the foot); the head's off leakage reaches vtune through the vb
-*   park switches (~0.1 nA at ss, against the tank header's ~4.6 nA)
+*   the foot 2 um (~0.3 kohm, 1 % of the foot); in park their off currents and the isolation switches'
+*   set where vba and vbb drift, with no path to vtune
 XBT  vbt  park vdd  vdd sg13_lv_pmos w=4u   l=0.13u ng=1
 XBF  vbf  en   vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
-* vb park switches: tie vba and vbb, and through the bias resistors the varactor gates, to vtune in
-*   standby
-XKBA vba  park vtune vss sg13_lv_nmos w=1u   l=0.13u ng=1
-XKBB vbb  park vtune vss sg13_lv_nmos w=1u   l=0.13u ng=1
+* isolation switches: vga, vgb (the gate resistors' common nodes) on vba, vbb in operation; park opens
+*   them, so vba, vbb and their decoupling keep their charge (the wake does not recharge 0.6 pF from
+*   vtune's level) and none of it goes to the gates or vtune. In series with the two 10 kohm resistors (5 kohm), not with the decoupling,
+*   so the decoupling's ~35 ohm at 2 f_VCO stays as it was; PMOS (Vsg ~1 V at vba): A 8 um ~0.4 kohm at
+*   ss, 85 C, whose noise adds ~13 % to the divider's 3 kohm at vga; B 2 um ~1.7 kohm (slice B's share
+*   of K is a fifth). Off in park: gate at vdd, both sides below it
+XSA  vga  park vba  vdd sg13_lv_pmos w=8u   l=0.13u ng=2
+XSB  vgb  park vbb  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
 * vb decoupling: ~35 ohm at 2 f_VCO for the gates' common-mode current, each tap in proportion to its
 *   slice (A 18 um square ~0.5 pF, B 9 um square ~0.12 pF); tau ~2 ns against the 0.5 us wake
 XCBA vba  vss  cap_cmim w=18u l=18u
 XCBB vbb  vss  cap_cmim w=9u  l=9u
+* ---- copy of vtune for park: drives vga and vgb to vtune while park is high ----
+* Why a copy: with vga, vgb switched to vtune itself, the coupling MIMs' charge as the tank falls to
+*   vss, C_mim x (vtune - (vb - Vcm)) (370 fF on A, 92 fF on B), would come from vtune: ~180 fC at 0.80 V
+*   (~6 ppm, over the 5 ppm of an entry). From the copy, vtune gives only the varactors' gate charge.
+* parkb: a minimal inverter (no static current)
+XIP  parkb park vdd vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XIN  parkb park vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* reference: a long PMOS with its gate on parkb (on only in park) into an NMOS diode, ~0.35 / 0.49 /
+*   0.64 uA at 85 C (ss / tt / ff process and supply), 0.95 uA at ff, -40 C; no bias block in standby.
+*   With park low, parkb turns it off and XRN holds nb at vss, so every copy branch is off
+XRP  nb   parkb vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
+XRD  nb   nb   vss  vss sg13_lv_nmos w=1u   l=2u  ng=1
+XRN  nb   parkb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* PMOS tail reference: an NMOS copy of nb (1:1) into a PMOS diode; XRU holds pb at vdd with park low
+XRM  pb   nb   vss  vss sg13_lv_nmos w=1u   l=2u  ng=1
+XRPD pb   pb   vdd  vdd sg13_lv_pmos w=2u   l=2u  ng=1
+XRU  pb   park vdd  vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+* follower N (works from vtune ~0.45 V up): NMOS pair 1u/0.5u, weak inversion at ~0.2-0.5 uA a side
+*   (Vgs ~0.2-0.3 V); the input gate is kept at 0.5 um2 for its tunnelling into vtune (<= 0.6 pA at
+*   85 C, ff), at a mismatch offset of ~8 mV (1 sigma, from the kit's mismatch coefficients) against
+*   the oxide's 100 mV; PMOS mirror 2u/1u (Vsd >= 0.3 V at vc = 0.80 V, vdd 1.14 V); tail 1u/2u, 1:1 of nb
+XFN1 fna  vtune fnt vss sg13_lv_nmos w=1u   l=0.5u ng=1
+XFN2 vc   vc   fnt  vss sg13_lv_nmos w=1u   l=0.5u ng=1
+XFN3 fna  fna  vdd  vdd sg13_lv_pmos w=2u   l=1u  ng=1
+XFN4 vc   fna  vdd  vdd sg13_lv_pmos w=2u   l=1u  ng=1
+XFN5 fnt  nb   vss  vss sg13_lv_nmos w=1u   l=2u  ng=1
+* follower P (works up to vtune ~0.6 V at ss): PMOS pair 2u/0.5u (Vsg ~0.35 V); its input gate, 1 um2,
+*   tunnels <= 1.9 pA into vtune at 85 C (ff, vtune 0.35 V); NMOS mirror 1u/1u; tail 2u/2u, 1:1 of pb.
+*   At either end of the window one follower starves and the other holds vc within ~9 mV of vtune
+XFP1 fpa  vtune fpt vdd sg13_lv_pmos w=2u   l=0.5u ng=1
+XFP2 vc   vc   fpt  vdd sg13_lv_pmos w=2u   l=0.5u ng=1
+XFP3 fpa  fpa  vss  vss sg13_lv_nmos w=1u   l=1u  ng=1
+XFP4 vc   fpa  vss  vss sg13_lv_nmos w=1u   l=1u  ng=1
+XFP5 fpt  pb   vdd  vdd sg13_lv_pmos w=2u   l=2u  ng=1
+* copy to vga, vgb: transmission gates (an NMOS alone barely conducts at 0.80 V with vdd 1.14 V, a PMOS
+*   alone at 0.35 V); they carry only the gates' charge at entry, no DC; open with park low (the NMOS's
+*   gate at vss, the PMOS's at vdd, both sides between them); 0.5 um, ~1 fF on vga
+XTAN vga  park vc   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTAP vga  parkb vc  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XTBN vgb  park vc   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTBP vgb  parkb vc  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 * ---- fixed MIM across the tank: 12 um square, ~218 fF differential (~0.44 pF a side) ----
 * centres the bands with the 4 nH coil: LO 1.80-2.00 GHz at tt, so that 1.87-1.94 GHz holds at ss and
 * ff with ~1.8 % left at each end for div2's redesigned load; MIM share of the tank ~58 % with the bank
