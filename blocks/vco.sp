@@ -27,6 +27,10 @@
 *   then feeds only the varactor's own gate charge at entry and wake, and in park the copy's two input
 *   gates and the varactor's junctions; every other parked leakage ends on a rail. park low in operation:
 *   the copy off (no current), vga and vgb on vba and vbb.
+*   Parked at 85 C on the corner's process and supply, vtune 0.35-0.80 V (vco bench, tt / ss / ff,
+*   netlist of commit f4807f1): vtune's source delivers at most 1.06 / 0.82 / 2.12 pA (budget 10 pA),
+*   the gates sit within 8.6 / 8.7 / 8.4 mV of vtune (also at the corner's own temperature), and the
+*   block draws 2.40 / 1.64 / 3.66 uA.
 * Devices: 56 MOS (sg13_lv) + 15 cap_cmim + 7 rppd.
 .subckt vco outp outn vtune band0 band1 band2 band3 park ib en vdd vss
 * ---- tail: mirrors the 40 uA of ib ----

@@ -466,3 +466,22 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
   `flow.drc_control_violations` and `flow.lvs_control_errors`; a configuration of kind models records
   only its rows' figures, so both goals errored ("measured no figure") and the sign-off failed. Fix:
   the flow bench itself fails when either copy passes, as the logic bench does with its controls.
+
+## The VCO's park (R-9, DR-5)
+
+- **Entering standby moved charge into vtune, and the parked tank leaked into it.** park tied both tank
+  nodes, vba and vbb to vtune: at entry the tank's common mode, the vb decoupling (0.5 + 0.12 pF at
+  ~1.04 / 1.16 V) and div2's gate-bias step pushed ~0.3-0.9 pC into the ~641 pF filter (+10-27 ppm
+  against the 5 ppm of an entry), and in park the tank header's off current reached vtune through the
+  switches: park_ivt_na -2.67 / -4.67 / -1.02 nA at tt / ss / ff (vco bench, commit d5f7eb0; -2.6674 at
+  tt on 9eae77b) against 10 pA. Fix (blocks/vco.sp, commit f4807f1): the tank nodes are held at vss;
+  the gate-bias resistors' common nodes (vga, vgb) part from vba, vbb (so the decoupling keeps its
+  charge and none of it reaches the gates) through a PMOS in series with the 10 kohm resistors, not
+  with the decoupling; a copy of vtune (two complementary single-stage followers, ~0.35-0.95 uA a
+  branch from its own park-enabled reference) drives vga and vgb, so the coupling MIMs' charge
+  comes from the copy and vtune gives only the varactors' gate charge. Switching vga, vgb to vtune
+  itself with the tank at vss would still take C_mim x (vtune - (vb - Vcm)), ~180 fC at 0.80 V.
+- **The copy's input gates tunnelled into vtune.** With 2u/1u (N) and 4u/1u (P) input pairs the parked
+  vtune current reached -5.4 pA at ff, 85 C, vtune 0.35 V, 4.7 pA of it from the PMOS input gate
+  (scratch operating point on the tree before f4807f1). Fix: input pairs 1u/0.5u and 2u/0.5u, a
+  quarter of the gate area at the same W/L: -2.1 pA there (same scratch deck).
