@@ -31,11 +31,21 @@ xc1 c1t vss cap_cmim w=639u l=639u
 xc2 in vss cap_cmim w=130.4u l=130.4u
 xc3 vtune vss cap_cmim w=40.6u l=40.6u
 * fast: transmission gate across R1b. An NMOS alone (gate at vdd) is off at vtune = 0.85 V
-* (Vgs 0.35 V with body effect), so a PMOS on the inverted fast shares it:
-* NMOS 10u/0.13u (~100 ohm at 0.3 V), PMOS 20u/0.13u (carries the top of the window); both
-* sides sit at the same DC voltage, so the open gate leaks no subthreshold current.
-xsn m1 fast c1t vss sg13_lv_nmos w=10u l=0.13u
-xsp m1 fastb c1t vdd sg13_lv_pmos w=20u l=0.13u
+* (Vgs 0.35 V with body effect), so a PMOS on the inverted fast shares it. Off (fast low, standby
+* included), both sides sit at the same DC voltage, so the channel leaks nothing; what the filter sees is
+* each device's drain and source to its body and gate at 85 C (relock budget, architecture section 3:
+* <= 40 pA at vtune in all). The PMOS's body is c1t, a well of its own, not vdd: with the well at vdd its
+* junctions and gate-induced drain leakage fed the filter 211 / 166 / 320 pA at 0.35 V (tt / ss / ff
+* process and supply, 85 C, the 10u/20u pair of the first cut); on c1t only its gate's tunnelling
+* (vdd over the accumulated well) remains. Both kept small for it: NMOS 3u/0.13u, PMOS 1.5u/0.13u leak
+* +1.6 / +0.3 / +6.8 pA at 0.35 V and -2.0 / -0.7 / -6.9 pA at 0.80 V into the filter (scratch op of the
+* pair alone, 85 C). The well's own junction to the substrate is not in the model. Off in operation, c1t
+* and m1 differ by Icp x R1b <= 0.3 V, under the well junction's turn-on; on (fast), the switch holds
+* them together. Its on-resistance, 0.34-0.61 kohm at 0.30 V and 0.7-3.9 kohm at 0.575 V (ss worst,
+* the transmission gate's mid-rail hump), makes R1 in fast 0.52-0.67 of R1 against the 0.5 aimed at:
+* the gear shift's own switch comes with the relock issue's R1/4 (R-11; signoff/pending lf-fast-switch).
+xsn m1 fast c1t vss sg13_lv_nmos w=3u l=0.13u
+xsp m1 fastb c1t c1t sg13_lv_pmos w=1.5u l=0.13u
 xip fastb fast vdd vdd sg13_lv_pmos w=0.42u l=0.13u
 xin fastb fast vss vss sg13_lv_nmos w=0.42u l=0.13u
 .ends lf
