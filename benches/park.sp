@@ -24,8 +24,9 @@ MEELO park bench: standby entry, the parked leakage and the wake, as vtune sees 
 *      standby (every floating node where its leakage takes it), the filter held at v0 by .ic.
 *   4. the parked operating point (bias off) with vtune held at v0 by a source: its current is the
 *      leakage that the filter sees over the standby.
-* Runs 2 and 3 use a 20 ps step limit: they read charge, not frequency (the step is set by the
-* truncation error while the tank swings).
+* Run 2 uses a 20 ps step limit: it reads charge, not frequency (the step is set by the truncation error
+* while the tank swings). Run 3 keeps the shared TMAX: at ff, 85 C, v0 0.80 V the tank's start from the
+* rail stopped on a step too small at 20 ps (its 1 ns and 200 ps trials too, scratch decks of the park).
 * The step of vtune is read as the filter's charge level, v_eq = sum(C_i v_i) / sum(C_i) over lf's C1,
 * C2 and C3 (their cap_cmim areas: every MIM of the filter moves together with the corner, so the
 * area ratio is the capacitance ratio): the level that vtune settles to once R1 and R3 have spread a
@@ -189,7 +190,7 @@ foreach tag 035 0575 080
   alterparam hdA = 1
   alterparam hdB = 1
   reset
-  tran 2p 36n 0 20p
+  tran 2p 36n 0 $&tmax
   let veq = (a1*v(xlf.c1t) + a2*v(fin) + a3*v(vtune))/at
   meas tran x1 find veq at=0.9n > /dev/null
   meas tran x2 find veq at=35.9n > /dev/null

@@ -2,7 +2,7 @@
 
 Reads the run logs that `make park` leaves (a folder a corner at 85 C under build/park/spec/park/), prints the
 figures a corner per line, and exits 1 when a corner misses the budget, when a corner's log is missing,
-or when a figure is missing or unparsed. Budget at 85 C, each corner's process and supply:
+or when a figure is missing or unparsed, or the run has an ngspice error. Budget at 85 C, each corner's process and supply:
   entry_ppm  <= 5    the standby entry's step of the filter's level, through the local K
   wake_ppm   <= 5    the wake's step
   leak_pa    <= 40   everything that leaks into the filter in the parked state
@@ -16,11 +16,15 @@ from pathlib import Path
 BUDGET = {"entry_ppm": 5.0, "wake_ppm": 5.0, "leak_pa": 40.0, "leak_pump_pa": 20.0, "leak_vco_pa": 10.0}
 CORNERS = ("tt", "ss", "ff")
 LINE = re.compile(r"^(\w+) = (\S+)\s*$")
+# an ngspice error voids the run's figures (a failed measure leaves the last run's value in place)
+ERROR = re.compile(r"^Error|Timestep too small|simulation\(s\) aborted|no such variable|is not available")
 
 
 def figures(log):
     out = {}
     for line in log.read_text(errors="replace").splitlines():
+        if ERROR.search(line.strip()):
+            raise SystemExit(f"park: the run in {log} has an error: {line.strip()}")
         m = LINE.match(line.strip())
         if m:
             try:

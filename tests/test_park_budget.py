@@ -44,3 +44,10 @@ def test_unparsed_figure_fails(tmp_path):
     write(tmp_path, {c: GOOD + "leak_vco_pa = 3.1x\n" for c in ("tt", "ss", "ff")})
     with pytest.raises(SystemExit):
         park_budget.main(tmp_path)
+
+
+def test_ngspice_error_fails(tmp_path):
+    bad = GOOD + "doAnalyses: TRAN:  Timestep too small; time = 6.1822e-09, timestep = 2.5e-23\n"
+    write(tmp_path, {"tt": GOOD, "ss": GOOD, "ff": bad})
+    with pytest.raises(SystemExit):
+        park_budget.main(tmp_path)
