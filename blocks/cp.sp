@@ -18,12 +18,18 @@
 * hold = 1: the reference line is pulled to vss, so the bank, the PMOS diode, up source, copy, sink,
 * buffer and comparators all turn off (the comparators are then undriven: vt_lo reads 0, vt_hi 1;
 * the logic ignores both while hold = 1); the switches to out are open while the PFD is held in rst
-* (up = dn = 0), as the standby order does. force = 1: out tied to vmid by an NMOS.
+* (up = dn = 0), as the standby order does. In hold nothing on out sees a voltage but its own gate's:
+* a hold buffer (two 5T amplifiers at ~1 uA, their own bias from vdd, working with the bias block off)
+* holds dum, and through the dummy-side switches pu and pn, at out's level; the PMOS switches' well
+* moves from vdd to pu; the followers' and comparators' gates (node os) leave out through a
+* transmission gate and sit on dum; force's far side (fm) sits on dum. What remains is gate
+* tunnelling at the out-side devices' gate-drain overlap (the PMOS switch's gate at vdd, the NMOS
+* switches' at 0), in proportion to their width. force = 1: out tied to vmid by two NMOS in series.
 * vt_hi / vt_lo: 5-transistor comparators of out against 0.80 / 0.35 V from a Vgs multiplier fed by a
 * copy of ib (below; held over the corners to +-11 mV), each with an output inverter.
-* Devices: 63 MOS + 3 rppd + 1 cap_cmim = 67 (the first cut's 45, plus trim3's 2, the copy's level
-* shift 1, the cascode bias 2, the second follower 9, follower N's fast tail 2 and the thresholds'
-* reference 5).
+* Devices: 82 MOS + 3 rppd + 1 cap_cmim = 86; the hold's share is 20: holdb's inverter 2, the PMOS
+* pair's well switches 2, os's switches 3, follower P's tail-gate pull-up 1, the hold buffer 10,
+* force's second device and its far-side switch 2.
 .subckt cp up upb dn dnb ib trim0 trim1 trim2 trim3 fast hold force vmid out vt_lo vt_hi vdd vss
 * ---- reference and trim bank: NMOS unit W/L = 2u/2u (moderate inversion, 1.25 uA a unit) ----
 xm0 ib ib vss vss sg13_lv_nmos w=2u l=2u m=8
@@ -71,22 +77,35 @@ xmnc pn cb nn vss sg13_lv_nmos w=16u l=2u m=8
 * sink 1.25 % narrower than its diode: centres the window's error (the plain PMOS up source falls
 * ~1.5 % from out = 0.30 to 0.85 V, the sink rises ~0.8 %; ss runs ~0.8 % above ff) inside +-2 %
 xmdn nn pc vss vss sg13_lv_nmos w=7.9u l=2u m=8
-* ---- steering switches: PMOS 4u, NMOS 2u, L min (a few hundred ohm; small charge). Off, the
-* out-side pair leaks into out by gate-induced drain leakage (in proportion to W, not to L): at
-* ss, 85 C, ~22 pA at out = 0.30 V, ~12 pA at 0.575 V (bench cp), so they are kept this small ----
-xsuo out upb pu vdd sg13_lv_pmos w=4u l=0.13u
-xsud dum up pu vdd sg13_lv_pmos w=4u l=0.13u
+* ---- steering switches: PMOS 4u, NMOS 2u, L min (a few hundred ohm; small charge). Off, each
+* out-side switch leaks into out through its gate-drain overlap (gate tunnelling, in proportion to W,
+* not to L: the PMOS ~3 pA/um at out = 0.30 V, the NMOS ~2 pA/um at 0.85 V, ff, 85 C), so they are
+* kept this small. The PMOS pair shares a well of its own, wu: vdd while the pump runs (tied by xwv,
+* so Ron, charge and mismatch are those of a well on vdd), pu in hold (xwp), so the out-side drain's
+* junction, which leaked ~23 pA against a well on vdd (ff, 85 C, 0.30 V), sees ~0 V ----
+xsuo out upb pu wu sg13_lv_pmos w=4u l=0.13u
+xsud dum up pu wu sg13_lv_pmos w=4u l=0.13u
 xsdo out dn pn vss sg13_lv_nmos w=2u l=0.13u
 xsdd dum dnb pn vss sg13_lv_nmos w=2u l=0.13u
-* ---- force: out to vmid; 8u/0.13u (Vgs 0.63 V at vmid); off, its gate sits >= 0.3 V below both
-* sides, so only junction leakage remains ----
-xmf out force vmid vss sg13_lv_nmos w=8u l=0.13u
+* ---- force: out to vmid through two NMOS in series (Vgs ~0.6 V at vmid), with the middle node fm
+* tied to dum while force = 0 (xfh), so the out-side device sees ~0 V across it even when vmid
+* floats to vdd in standby (the bias block off). The out-side device is 6u: its overlap leaks ~1.9 pA
+* a um into out at 0.85 V (ff, 85 C) and that sets the hold's worst point; the vmid side is 48u, so
+* the pair's on-resistance near vmid (~1-2.5 kohm) stays a few % of vmid's ~63 kohm source, which
+* sets the forced filter's settling. xfh: 1u PMOS (on while force = 0; it carries only xmf2's
+* leakage, so a weak channel at out = 0.30 V is enough) ----
+xmf out force fm vss sg13_lv_nmos w=6u l=0.13u
+xmf2 fm force vmid vss sg13_lv_nmos w=48u l=0.13u
+xfh fm force dum vdd sg13_lv_pmos w=1u l=0.13u
 * ---- dummy node: 62u x 62u cap_cmim = 5.8 pF (5.2 pF at cap bcs) ----
 xcd dum vss cap_cmim w=62u l=62u
+* ---- the followers' and comparators' out-side gates are on os, which follows out through the
+* transmission gate xion / xiop (~10-40 kohm into ~0.25 pF of gates: ~10 ns, against out's
+* mV-a-cycle ripple) and sits on dum in hold ----
 * ---- follower N: NMOS pair 20u/0.3u (near weak inversion at 40 uA a side: Vgs ~0.4 V), PMOS mirror
 * 16u/0.5u (Vsd ~0.2 V left at out = 0.85 V); tail 2u/1u x 32 (80 uA), + x 96 through a switch with
 * fast (320 uA) ----
-xn1 na out tn vss sg13_lv_nmos w=20u l=0.3u
+xn1 na os tn vss sg13_lv_nmos w=20u l=0.3u
 xn2 dum dum tn vss sg13_lv_nmos w=20u l=0.3u
 xn3 na na vdd vdd sg13_lv_pmos w=16u l=0.5u
 xn4 dum na vdd vdd sg13_lv_pmos w=16u l=0.5u
@@ -95,7 +114,7 @@ xn6 tnf ib vss vss sg13_lv_nmos w=2u l=1u m=96
 xn7 tn fast tnf vss sg13_lv_nmos w=8u l=0.13u
 * ---- follower P: PMOS pair 40u/0.3u (Vsg ~0.4 V at 40 uA a side), NMOS mirror 8u/0.5u; tail from a
 * PMOS diode of 4 units (1 with fast) fed 10 uA from ib, tail 32 units of 4u/1u (80 uA; 320 uA) ----
-xp1 pa out tp vdd sg13_lv_pmos w=40u l=0.3u
+xp1 pa os tp vdd sg13_lv_pmos w=40u l=0.3u
 xp2 dum dum tp vdd sg13_lv_pmos w=40u l=0.3u
 xp3 pa pa vss vss sg13_lv_nmos w=8u l=0.5u
 xp4 dum pa vss vss sg13_lv_nmos w=8u l=0.5u
@@ -115,10 +134,6 @@ xp5 tp pbt vdd vdd sg13_lv_pmos w=4u l=1u m=32
 xtn tpd ib vss vss sg13_lv_nmos w=2u l=2u m=7
 xtpd tpd tpd vdd vdd sg13_lv_pmos w=16u l=1u
 xtps v80 tpd vdd vdd sg13_lv_pmos w=16u l=1u
-* hold: ib is off, and this 0.5u switch holds v80 near vdd - Vt (~0.6 V, ~4 uA in the string), so the
-* comparators' reference inputs stay on and their out-side input devices' channels sit near out:
-* with v80 at 0 the vt_hi input device's gate tunnels ~90 pA from out at 0.85 V (tt)
-xth vdd hold v80 vss sg13_lv_nmos w=0.5u l=0.13u
 * the multiplier: 6u/1u (W/L 6 at ~6 uA: the density where its Vgs holds over the corners)
 xtm v80 g vss vss sg13_lv_nmos w=6u l=1u
 * string, rppd w = 0.5u, meanders of 8 legs (~4.2 kohm a um of leg): Ra 98.3k, Rb 16.1k, R2 60.0k
@@ -129,18 +144,56 @@ xr2 g vss vss rppd w=0.5u l=14.19u b=7
 * ---- vt_hi: 5T comparator (tail 1 unit, ~1.4 uA); ho is high while out < 0.80 V; ho's low level is
 * the tail node (~0.6 V), so the inverter is skewed (strong PMOS, weak NMOS: threshold ~0.8 V) ----
 xh1 h1 v80 th vss sg13_lv_nmos w=4u l=0.5u
-xh2 ho out th vss sg13_lv_nmos w=4u l=0.5u
+xh2 ho os th vss sg13_lv_nmos w=4u l=0.5u
 xh3 h1 h1 vdd vdd sg13_lv_pmos w=2u l=1u
 xh4 ho h1 vdd vdd sg13_lv_pmos w=2u l=1u
 xh5 th ib vss vss sg13_lv_nmos w=2u l=2u
 xhip vt_hi ho vdd vdd sg13_lv_pmos w=2u l=0.13u
 xhin vt_hi ho vss vss sg13_lv_nmos w=0.15u l=1u
 * ---- vt_lo: 5T comparator; lo is high while out > 0.35 V; plain inverter ----
-xl1 l1 out tl vss sg13_lv_nmos w=4u l=0.5u
+xl1 l1 os tl vss sg13_lv_nmos w=4u l=0.5u
 xl2 lo v35 tl vss sg13_lv_nmos w=4u l=0.5u
 xl3 l1 l1 vdd vdd sg13_lv_pmos w=2u l=1u
 xl4 lo l1 vdd vdd sg13_lv_pmos w=2u l=1u
 xl5 tl ib vss vss sg13_lv_nmos w=2u l=2u
 xlip vt_lo lo vdd vdd sg13_lv_pmos w=0.42u l=0.13u
 xlin vt_lo lo vss vss sg13_lv_nmos w=0.42u l=0.13u
+* ---- hold: the switches around out ----
+* holdb for the gates below: min-size inverter (static in standby)
+xhbp holdb hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xhbn holdb hold vss vss sg13_lv_nmos w=0.3u l=0.13u
+* the steering PMOS pair's well: 4u to vdd while running (~1 kohm against the pair's ~30 fF, so
+* the switch edges' kick on it settles in ~0.1 ns); 0.3u to pu in hold (it carries only the well's
+* leakage, so a weak channel at pu = 0.85 V is enough)
+xwv wu hold vdd vdd sg13_lv_pmos w=4u l=0.13u
+xwp wu hold pu vss sg13_lv_nmos w=0.3u l=0.13u
+* os to out: 0.3u transmission gate (its own leakage into out in hold is the smallest that still
+* follows out in ~10 ns); the PMOS's well on os, so its out-side junction sees ~0 V in hold
+xion out holdb os vss sg13_lv_nmos w=0.3u l=0.13u
+xiop out hold os os sg13_lv_pmos w=0.3u l=0.13u
+* os to dum in hold: 0.5u (carries the sensing gates' own tunnelling, < 1 nA)
+xios os hold dum vss sg13_lv_nmos w=0.5u l=0.13u
+* follower P's tail gate to vdd in hold: its 32 units otherwise leak ~1.2 uA into dum (ff, 85 C),
+* more than the hold buffer can take; Icp and the buffer restart as before (released from hold, Icp
+* is 99 % back within ~200 ns either way)
+xpbh pbt holdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* ---- hold buffer: two 5T unity-gain amplifiers from out to dum, on only while hold = 1 (their
+* tails are long devices on hold / holdb, so they need no bias block). They take the pump's own
+* leakage into dum, pu and pn (up to ~1 uA at ff, 85 C, mostly the off sink) and hold those nodes
+* within ~25 mV of out over 0.30-0.85 V. Input pairs 0.5u/0.5u: the input gate on out tunnels < 1 pA
+* (ff, 85 C), and 0.25 um2 keeps the random offset ~10 mV. N amplifier (out >= ~0.45 V): tail
+* 0.4u/20u, ~1-3 uA over the corners; PMOS mirror 2u/1u (Vsg ~0.45 V: the input device's drain as
+* near dum's level as the pair's Vds allows, against the systematic offset) ----
+xq1 qa out qt vss sg13_lv_nmos w=0.5u l=0.5u
+xq2 dum dum qt vss sg13_lv_nmos w=0.5u l=0.5u
+xq3 qa qa vdd vdd sg13_lv_pmos w=2u l=1u
+xq4 dum qa vdd vdd sg13_lv_pmos w=2u l=1u
+xq5 qt hold vss vss sg13_lv_nmos w=0.4u l=20u
+* P amplifier (out <= ~0.65 V): pair in a well of its own on its tail node (no body effect, so it
+* reaches higher); tail 0.6u/10u, ~0.3-1 uA; NMOS mirror 1u/1u
+xr1 ra out rt rt sg13_lv_pmos w=0.5u l=0.5u
+xr2 dum dum rt rt sg13_lv_pmos w=0.5u l=0.5u
+xr3 ra ra vss vss sg13_lv_nmos w=1u l=1u
+xr4 dum ra vss vss sg13_lv_nmos w=1u l=1u
+xr5 rt holdb vdd vdd sg13_lv_pmos w=0.6u l=10u
 .ends cp
