@@ -10,6 +10,8 @@ MEELO cp bench: Icp at every code, up/dn mismatch over the window, fast, the dum
 *   h1      hold = 1 with up = dn = 1 (out switches closed): the case the hold-leakage figure must
 *           flag (it reads nA)
 *   f       force = 1, up = dn = 0, own supply
+*   s       standby as the logic leaves the pump with the bias block off: hold = 1, up = dn = 0, ib fed
+*           nothing, vmid at vdd (the bias block's vmid divider floats there with en low), own supply
 * Figures (window indices: 0.30 V = 10, 0.575 V = 65, 0.85 V = 120):
 *   icp_codeC_ua (up, at 0.575 V), icp_dn_codeC_ua, icp_fast_up_codeC_ua, icp_fast_dn_codeC_ua
 *   mismatch_codeC_V_pct  100 (up - dn) / dn at V = 030, 0575, 085; mismatch_max_pct the largest
@@ -23,10 +25,13 @@ MEELO cp bench: Icp at every code, up/dn mismatch over the window, fast, the dum
 *   vt_lo_hold_030_v, vt_hi_hold_085_v (comparator outputs in hold)
 *   leak_hold_85c_pa, leak_hold_85c_max_pa  the hold leakage as above, rerun at 85 C at this corner's
 *   process and supply (the cp row's condition; the corner's own temperature is -40 C at ff, 27 C at tt)
+*   idd_sby_ua (s's own supply, at the corner's temperature); leak_sby_85c_pa, leak_sby_85c_max_pa
+*   the hold leakage of s at 85 C, as leak_hold_85c_*
 vdd vdd 0 {vdd}
 vddh vddh 0 {vdd}
 vddi vddi 0 {vdd}
 vddf vddf 0 {vdd}
+vdds vdds 0 {vdd}
 vhi hi 0 {vdd}
 vlo lo 0 0
 vmf vmf 0 0.575
@@ -116,6 +121,8 @@ vs_h1 o_h1 out 0
 xf lo hi lo hi ib_f hi lo hi lo lo lo hi vmf o_f vl_f vh_f vddf 0 cp
 f_f vdd ib_f vsib 1
 vs_f o_f out 0
+xs lo hi lo hi ib_s hi lo hi lo lo hi lo vdds o_s vl_s vh_s vdds 0 cp
+vs_s o_s out 0
 
 .control
 dc vo 0.25 0.95 0.005
@@ -203,6 +210,9 @@ echo "idd_hold_ua = $&a"
 let ih = -i(vddi)*1e6
 let a = ih[65]
 echo "idd_idle_ua = $&a"
+let ih = -i(vdds)*1e6
+let a = ih[65]
+echo "idd_sby_ua = $&a"
 meas dc vt_lo_trip_v WHEN v(vl_u0)=0.6 FALL=1
 meas dc vt_hi_trip_v WHEN v(vh_u0)=0.6 RISE=1
 let vh = v(vl_h0)
@@ -219,5 +229,10 @@ let a = lk[65]
 echo "leak_hold_85c_pa = $&a"
 let a = vecmax(abs(lk[10,120]))
 echo "leak_hold_85c_max_pa = $&a"
+let lk = i(vs_s)*1e12
+let a = lk[65]
+echo "leak_sby_85c_pa = $&a"
+let a = vecmax(abs(lk[10,120]))
+echo "leak_sby_85c_max_pa = $&a"
 .endc
 .end
