@@ -24,7 +24,10 @@
 * moves from vdd to pu; the followers' and comparators' gates (node os) leave out through a
 * transmission gate and sit on dum; force's far side (fm) sits on dum. What remains is gate
 * tunnelling at the out-side devices' gate-drain overlap (the PMOS switch's gate at vdd, the NMOS
-* switches' at 0), in proportion to their width. force = 1: out tied to vmid by two NMOS in series.
+* switches' at 0), in proportion to their width. Bench cp (commit 19924ff), hold at 85 C, worst over
+* 0.30-0.85 V: 4.6 / 1.4 / 15.7 pA (tt / ss / ff; 4.6 / 1.4 / 15.8 with the bias block off); the
+* pump's own supply in hold 2.5 / 1.8 / 4.2 uA at the corners' temperatures.
+* force = 1: out tied to vmid by two NMOS in series.
 * vt_hi / vt_lo: 5-transistor comparators of out against 0.80 / 0.35 V from a Vgs multiplier fed by a
 * copy of ib (below; held over the corners to +-11 mV), each with an output inverter.
 * Devices: 82 MOS + 3 rppd + 1 cap_cmim = 86; the hold's share is 20: holdb's inverter 2, the PMOS
@@ -79,10 +82,10 @@ xmnc pn cb nn vss sg13_lv_nmos w=16u l=2u m=8
 xmdn nn pc vss vss sg13_lv_nmos w=7.9u l=2u m=8
 * ---- steering switches: PMOS 4u, NMOS 2u, L min (a few hundred ohm; small charge). Off, each
 * out-side switch leaks into out through its gate-drain overlap (gate tunnelling, in proportion to W,
-* not to L: the PMOS ~3 pA/um at out = 0.30 V, the NMOS ~2 pA/um at 0.85 V, ff, 85 C), so they are
-* kept this small. The PMOS pair shares a well of its own, wu: vdd while the pump runs (tied by xwv,
-* so Ron, charge and mismatch are those of a well on vdd), pu in hold (xwp), so the out-side drain's
-* junction, which leaked ~23 pA against a well on vdd (ff, 85 C, 0.30 V), sees ~0 V ----
+* not to L; one kit device at ff, 85 C: the PMOS ~3 pA/um at out = 0.30 V, the NMOS ~2 pA/um at
+* 0.85 V), so they are kept this small. The PMOS pair shares a well of its own, wu: vdd while the
+* pump runs (tied by xwv, so Ron, charge and mismatch are those of a well on vdd), pu in hold (xwp),
+* so the out-side drain's junction (~6 pA/um against a well on vdd, same conditions) sees ~0 V ----
 xsuo out upb pu wu sg13_lv_pmos w=4u l=0.13u
 xsud dum up pu wu sg13_lv_pmos w=4u l=0.13u
 xsdo out dn pn vss sg13_lv_nmos w=2u l=0.13u
@@ -91,9 +94,9 @@ xsdd dum dnb pn vss sg13_lv_nmos w=2u l=0.13u
 * tied to dum while force = 0 (xfh), so the out-side device sees ~0 V across it even when vmid
 * floats to vdd in standby (the bias block off). The out-side device is 6u: its overlap leaks ~1.9 pA
 * a um into out at 0.85 V (ff, 85 C) and that sets the hold's worst point; the vmid side is 48u, so
-* the pair's on-resistance near vmid (~1-2.5 kohm) stays a few % of vmid's ~63 kohm source, which
-* sets the forced filter's settling. xfh: 1u PMOS (on while force = 0; it carries only xmf2's
-* leakage, so a weak channel at out = 0.30 V is enough) ----
+* the pair stays a few % of vmid's ~63 kohm source, which sets the forced filter's settling (bench cp,
+* commit 19924ff: 388 / 3324 ohm from 0.30 / 0.85 V to vmid at tt, 647 / 10035 at ss). xfh: 1u PMOS
+* (on while force = 0; it carries only xmf2's leakage, so a weak channel at out = 0.30 V is enough) ----
 xmf out force fm vss sg13_lv_nmos w=6u l=0.13u
 xmf2 fm force vmid vss sg13_lv_nmos w=48u l=0.13u
 xfh fm force dum vdd sg13_lv_pmos w=1u l=0.13u
@@ -181,16 +184,17 @@ xpbh pbt holdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 * tails are long devices on hold / holdb, so they need no bias block). They take the pump's own
 * leakage into dum, pu and pn (up to ~1 uA at ff, 85 C, mostly the off sink) and hold those nodes
 * within ~25 mV of out over 0.30-0.85 V. Input pairs 0.5u/0.5u: the input gate on out tunnels < 1 pA
-* (ff, 85 C), and 0.25 um2 keeps the random offset ~10 mV. N amplifier (out >= ~0.45 V): tail
-* 0.4u/20u, ~1-3 uA over the corners; PMOS mirror 2u/1u (Vsg ~0.45 V: the input device's drain as
-* near dum's level as the pair's Vds allows, against the systematic offset) ----
+* (ff, 85 C), and 0.25 um2 keeps the random offset ~10 mV. The pump in standby draws 1.8 / 2.5 / 4.8 uA
+* at ss / tt / ff, most of it these two tails (bench cp idd_sby_ua, commit 19924ff). N amplifier (out >= ~0.45 V): tail
+* 0.4u/20u; PMOS mirror 2u/1u (Vsg ~0.45 V: the input device's drain as near dum's level as the
+* pair's Vds allows, against the systematic offset) ----
 xq1 qa out qt vss sg13_lv_nmos w=0.5u l=0.5u
 xq2 dum dum qt vss sg13_lv_nmos w=0.5u l=0.5u
 xq3 qa qa vdd vdd sg13_lv_pmos w=2u l=1u
 xq4 dum qa vdd vdd sg13_lv_pmos w=2u l=1u
 xq5 qt hold vss vss sg13_lv_nmos w=0.4u l=20u
 * P amplifier (out <= ~0.65 V): pair in a well of its own on its tail node (no body effect, so it
-* reaches higher); tail 0.6u/10u, ~0.3-1 uA; NMOS mirror 1u/1u
+* reaches higher); tail 0.6u/10u; NMOS mirror 1u/1u
 xr1 ra out rt rt sg13_lv_pmos w=0.5u l=0.5u
 xr2 dum dum rt rt sg13_lv_pmos w=0.5u l=0.5u
 xr3 ra ra vss vss sg13_lv_nmos w=1u l=1u

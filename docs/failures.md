@@ -466,3 +466,32 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
   `flow.drc_control_violations` and `flow.lvs_control_errors`; a configuration of kind models records
   only its rows' figures, so both goals errored ("measured no figure") and the sign-off failed. Fix:
   the flow bench itself fails when either copy passes, as the logic bench does with its controls.
+
+## The pump's hold leakage (issue "The pump's hold leakage")
+
+- **Hold leakage into out 42.1 / 21.7 / 126.8 pA** worst over 0.30-0.85 V at 85 C (cp bench,
+  leak_hold_85c_max_pa, tt / ss / ff, commit 9eae77b) against 20 pA. Cause, split by the device on out
+  (scratch decks of bias + one held pump, 85 C): at ff, 0.30 V the PMOS out switch 34.5 pA (its drain
+  junction's gate-edge part against a well on vdd 22.6, gate tunnelling at its gate-drain overlap
+  11.9), follower P's input gate 44.9, follower N's 26.0, the comparators' 12.0 and 7.1; at 0.85 V
+  follower P's gate -44.1, force -15.5 (its overlap), the NMOS out switch -3.9; at tt the PMOS switch
+  (22.4) and follower P (11.2) led. In hold the followers' and comparators' internal nodes floated
+  0.3-0.9 V away from out, so their gates tunnelled; GIDL itself is ~0 in the kit's model. Fix (commit
+  428491d): a ~1 uA hold buffer holds dum, pu and pn at out's level; the PMOS pair's well moves to pu
+  in hold; the sensing gates leave out through a 0.3u transmission gate and sit on dum; force is two
+  NMOS with the middle node on dum. 4.6 / 1.4 / 15.7 pA (cp bench, commit 19924ff); what remains is
+  overlap tunnelling, in proportion to the out-side devices' widths.
+- **The first hold buffer (~0.5 uA) left dum 95 mV under out** at 0.85 V, ff, 85 C (scratch). Cause: the
+  off pump leaks ~2 uA into dum, pu and pn there, 1.2 uA of it from follower P's 32-unit tail through
+  its mirror. Fix: that tail's gate pulled to vdd in hold (20 nA left) and tails of ~1-3 uA.
+- **The PMOS pair's well on pu for good moved the pump's mismatch** (cp bench on a scratch tree: +0.25 %
+  at 0.30 V at every corner; fast at code 15 6.40 -> 6.90 % at tt, fast at code 0 2.00 % at ss).
+  Cause: with the body on its source the switch's threshold fell and the up source got more Vsd. Fix:
+  the well is switched, vdd while the pump runs (every figure as before) and pu in hold. With a 1u
+  switch to vdd the charge curves near zero offset moved by ~0.1-0.2 fC (cp_linearity, tt, scratch:
+  the switch edges kick the well); a 4u switch brings them back within 0.05 fC.
+- **A 20-26 mV offset in the N hold amplifier at 0.85 V** (scratch, every corner). Cause: DIBL of its
+  L = 0.3u pair across the pair's unequal Vds. Fix: a 0.5u pair and a wider mirror (lower Vsg); ~20 mV
+  remain, worth ~1.7 pA at ff.
+- Not taken: force's out-side device at 8u with its far side on dum (19.6 pA at 0.85 V, ff: no margin)
+  or 5u + 20u (3.5 kohm near vmid at ss, against 1.6 kohm before, scratch); kept 6u + 48u (2.5 kohm).
