@@ -467,7 +467,7 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
   only its rows' figures, so both goals errored ("measured no figure") and the sign-off failed. Fix:
   the flow bench itself fails when either copy passes, as the logic bench does with its controls.
 
-## Oxide (R-12: the VCO's off bank switches over the thin oxide's rating)
+## Oxide (issue "A quiet park", R-12: the VCO's off bank switches over the thin oxide's rating)
 
 - **The bank's off switch nodes rode the tank's swing about vdd.** Largest gate-to-drain voltage 1.701
   / 1.519 / 1.609 V at ff / ss / tt on the MSB switch (xs3), 18 / 0 / 4 devices over the model card's
@@ -494,7 +494,7 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
   down to 1.005 V with it) 1.575 V, nothing over, both transitions moved. Neither change was run
   through the tuning bench. Pending: vco-varactor-oxide.
 
-## The VCO's park (R-9, DR-5)
+## The VCO's park (issue "A quiet park", R-9, DR-5)
 
 - **Entering standby moved charge into vtune, and the parked tank leaked into it.** park tied both tank
   nodes, vba and vbb to vtune: at entry the tank's common mode, the vb decoupling (0.5 + 0.12 pF at
@@ -513,7 +513,7 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
   (scratch operating point on the tree before f4807f1). Fix: input pairs 1u/0.5u and 2u/0.5u, a
   quarter of the gate area at the same W/L: -2.1 pA there (same scratch deck).
 
-## The pump's hold leakage (issue "The pump's hold leakage")
+## The pump's hold leakage (issue "A quiet park")
 
 - **Hold leakage into out 42.1 / 21.7 / 126.8 pA** worst over 0.30-0.85 V at 85 C (cp bench,
   leak_hold_85c_max_pa, tt / ss / ff, commit 9eae77b) against 20 pA. Cause, split by the device on out
