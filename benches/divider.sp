@@ -21,6 +21,11 @@ MEELO divider bench: div2 on transistors into the mmd (mmd_cml + 3 x mmd_cmos + 
 * 16 cycles) and power_mw_F (the mmd's supply incl. the 10 uA of ib, over the 16 cycles), the last two
 * only where every cycle counted right; then fmax_ghz = the highest frequency run at which all 16
 * moduli counted right (0 if none: a lower bound of the divider's fmax, not a search).
+* First it prints standby_ua: the mmd's supply current at the operating point, where en is low and the
+* ib currents are off (standby as the bias block leaves it; target < 0.1 uA, architecture section 2:
+* no static current). The mmd has its own supply branch (vmm, 0 V) for both figures, so neither counts
+* div2 (vd2) or the LO buffer's self-biased input inverters (vdd). An operating point that fails leaves
+* standby_ua at its preset, 1000 uA, which fails the target.
 * LO period: 1/fin (div2 divides the ideal 2 fin drive exactly; a div2 that does not shows as miscounts).
 * Step: the drive is an ideal sine and the deck holds no LC tank, so the trapezoidal rule's frequency
 * bias that sets the tuning and loop decks' TMAX (DR-8, benches/tmax.inc, 4.9 ps) does not arise here.
@@ -53,17 +58,19 @@ MEELO divider bench: div2 on transistors into the mmd (mmd_cml + 3 x mmd_cmos + 
 
 vdd vdd 0 {vdd}
 vd2 vdd2 0 {vdd}
+* the mmd's own supply branch: its current, ib's 10 uA with it, is i(vmm)
+vmm vdd vddm 0
 * div2 drive: 0.4 V peak a side at 2 fin about 0.65 V
 vinp inp 0 sin(0.65 0.4 {2*fin} 0 0 0)
 vinn inn 0 sin(0.65 0.4 {2*fin} 0 0 180)
 * the ib currents follow en, as the bias block's do (an ideal 10 uA into a cut-off pin would drive it
 * to several volts at the operating point)
 iib0 vdd2 ib0 pwl(0 0 0.1n 0 0.15n 10u)
-iib vdd ib pwl(0 0 0.1n 0 0.15n 10u)
+iib vddm ib pwl(0 0 0.1n 0 0.15n 10u)
 ven en 0 pwl(0 0 0.1n 0 0.15n {vdd})
 vsy sync 0 0
 xd2  inp inn ip in qp qn ib0 en vdd2 0 div2
-xdut ip in p0 p1 p2 p3 sync fdiv ib en vdd 0 mmd
+xdut ip in p0 p1 p2 p3 sync fdiv ib en vddm 0 mmd
 * div2 kick: 200 uA out of ip for 300 ps breaks its latches' symmetric state
 ikd ip 0 pulse(0 200u 0.2n 10p 10p 300p)
 * the LO buffer's input network on each div2 output (blocks/lobuf.sp: MIM, self-bias rppd, first
@@ -136,6 +143,11 @@ let fmax = 0
 let half = vddc/2
 let flist = vector(3)
 compose flist values 1.94e9 2.4e9 2.2e9
+* standby: the operating point with en low (P = seq[0], ib off)
+let isb = 1000
+op
+let isb = -i(vmm)*1e6
+echo standby_ua = $&isb
 let j = 0
 while j lt 3
   let fv = flist[j]
@@ -212,7 +224,7 @@ while j lt 3
   if nerr eq 0
     let ta = tr[4]
     let tb = tr[20]
-    meas tran iav avg i(vdd) from=$&ta to=$&tb > /dev/null
+    meas tran iav avg i(vmm) from=$&ta to=$&tb > /dev/null
     let pmw = -iav*vddc*1e3
     echo power_mw_{$tag} = $&pmw
     let vi = v(ip) - v(in)
