@@ -146,7 +146,7 @@ compose flist values 1.94e9 2.4e9 2.2e9
 * standby: the operating point with en low (P = seq[0], ib off)
 let isb = 1000
 op
-let isb = -i(vmm)*1e6
+let isb = i(vmm)*1e6
 echo standby_ua = $&isb
 let j = 0
 while j lt 3
@@ -225,7 +225,7 @@ while j lt 3
     let ta = tr[4]
     let tb = tr[20]
     meas tran iav avg i(vmm) from=$&ta to=$&tb > /dev/null
-    let pmw = -iav*vddc*1e3
+    let pmw = iav*vddc*1e3
     echo power_mw_{$tag} = $&pmw
     let vi = v(ip) - v(in)
     let dsum = 0

@@ -29,8 +29,8 @@
 * run includes $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice itself.
 .subckt mmd ckp ckn p0 p1 p2 p3 sync fdiv ib en vdd vss
 x0  ckp ckn p0 m1 m0 o0 o0b ib en vdd vss mmd_cml
-x1  o0 p1 m2 m1 o1 vdd vss mmd_cmos
-x2  o1 p2 m3 m2 o2 vdd vss mmd_cmos
-x3  o2 p3 vdd m3 o3 vdd vss mmd_cmos
+x1  o0 p1 m2 m1 o1 en vdd vss mmd_cmos
+x2  o1 p2 m3 m2 o2 en vdd vss mmd_cmos
+x3  o2 p3 vdd m3 o3 en vdd vss mmd_cmos
 xrt fdiv fdivb o0 m3 en vdd vss sg13g2_dfrbp_1
 .ends mmd
