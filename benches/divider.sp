@@ -148,6 +148,8 @@ let isb = 1000
 op
 let isb = i(vmm)*1e6
 echo standby_ua = $&isb
+* back to the constants' plot, where the loop's vectors live across its transient plots
+setplot const
 let j = 0
 while j lt 3
   let fv = flist[j]

@@ -20,9 +20,11 @@
 * sets the length of the division cycle that this fdiv rise starts (the next fdiv period), with
 * >= 1 ns to spare. Outside those windows p only gates idle logic, so a change of P has no effect.
 *
-* sync: not built yet (pending): the port is left unconnected here. Holding the chain needs a hold
-* input in the cells (their ports have none); the CML cell's en stops it but loses its state.
-* en: CML cell on/off; also holds the retiming flip-flop reset (fdiv low) while en is low.
+* sync: not built yet (pending): the port is left unconnected here. The cells' en stops the chain and
+* resets it (cell 0's CML latches lose their state; cells 1-3 rest at out = 0, modout = 0), but
+* nothing yet releases it on a chosen LO edge.
+* en: every cell on/off (standby, no static current): mmd_cml's tails off, outp low; each mmd_cmos reset
+* to out = 0, modout = 0 (blocks/mmd_cmos.sp); the retiming flip-flop held in reset (fdiv low).
 *
 * Kit cell: sg13g2_dfrbp_1 (Q Q_N CLK D RESET_B VDD VSS). signoff supplies the kit cell's netlist to
 * any deck that instantiates it (also through this file) and drops a deck's own copy; a plain ngspice

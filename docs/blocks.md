@@ -48,7 +48,7 @@ gates (CP dummy buffer, force switch) and must not be loaded with more than ~1 u
 | coil.sp | `coil a b vss` | — | pi model: L, series R for Q = 10 at 3.8 GHz, substrate C at each end |
 | div2.sp | `div2 inp inn ip in qp qn ib en vdd vss` | <= 29 | CML master-slave; clock pairs AC-coupled through cap_cmim with their own gate bias (R-2); Q carries a dummy matched to the delay of the mmd_cml clock load (below). 18 MOS, 3 cap_cmim, 8 rppd |
 | mmd_cml.sp | `mmd_cml ckp ckn p modin modout outp outn ib en vdd vss` | <= 64 | first 2/3 cell: four CML latches, each with its own tail and clock pair (R-2), the swallow AND merged into the Q master; OTA CML-to-CMOS; ckp/ckn CML from div2 I; p, modin CMOS in; modout, outp, outn CMOS out. 56 MOS, 8 rppd |
-| mmd_cmos.sp | `mmd_cmos ck p modin modout out vdd vss` | <= 26 | static CMOS 2/3 cell |
+| mmd_cmos.sp | `mmd_cmos ck p modin modout out en vdd vss` | <= 30 | CMOS 2/3 cell (two TSPC flip-flops); en low resets it (out, modout low) with no static current. Budget grown from 26 for the reset (4) |
 | mmd.sp | `mmd ckp ckn p0 p1 p2 p3 sync fdiv ib en vdd vss` | level | mmd_cml (p0) + 3 x mmd_cmos (p1..p3), modulus 16 + P, P = 8 p3 + 4 p2 + 2 p1 + p0; fdiv retimed |
 | lobuf.sp | `lobuf ip in qp qn en ib loip loin loqp loqn vdd vss` | <= 70 | CML to rail-to-rail; each output drives one mixer-switch gate; gate per output retimed on its own falling edge; outputs clamp low when gated |
 
