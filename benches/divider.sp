@@ -23,9 +23,9 @@ MEELO divider bench: div2 on transistors into the mmd (mmd_cml + 3 x mmd_cmos + 
 * moduli counted right (0 if none: a lower bound of the divider's fmax, not a search).
 * First it prints standby_ua: the mmd's supply current at the operating point, where en is low and the
 * ib currents are off (standby as the bias block leaves it; target < 0.1 uA, architecture section 2:
-* no static current). The mmd has its own supply branch (vmm, 0 V) for both figures, so neither counts
-* div2 (vd2) or the LO buffer's self-biased input inverters (vdd). An operating point that fails leaves
-* standby_ua at its preset, 1000 uA, which fails the target.
+* no static current). Both figures read vdd, which feeds only the mmd and its ib: div2 has vd2 and the LO
+* buffer's self-biased input inverters vlb. An operating point that fails leaves standby_ua at its
+* preset, 1000 uA, which fails the target.
 * LO period: 1/fin (div2 divides the ideal 2 fin drive exactly; a div2 that does not shows as miscounts).
 * Step: the drive is an ideal sine and the deck holds no LC tank, so the trapezoidal rule's frequency
 * bias that sets the tuning and loop decks' TMAX (DR-8, benches/tmax.inc, 4.9 ps) does not arise here.
@@ -58,38 +58,38 @@ MEELO divider bench: div2 on transistors into the mmd (mmd_cml + 3 x mmd_cmos + 
 
 vdd vdd 0 {vdd}
 vd2 vdd2 0 {vdd}
-* the mmd's own supply branch: its current, ib's 10 uA with it, is i(vmm)
-vmm vdd vddm 0
+* the LO buffer's input inverters (below) on their own supply, so that i(vdd) is the mmd's and ib's
+vlb vlb 0 {vdd}
 * div2 drive: 0.4 V peak a side at 2 fin about 0.65 V
 vinp inp 0 sin(0.65 0.4 {2*fin} 0 0 0)
 vinn inn 0 sin(0.65 0.4 {2*fin} 0 0 180)
 * the ib currents follow en, as the bias block's do (an ideal 10 uA into a cut-off pin would drive it
 * to several volts at the operating point)
 iib0 vdd2 ib0 pwl(0 0 0.1n 0 0.15n 10u)
-iib vddm ib pwl(0 0 0.1n 0 0.15n 10u)
+iib vdd ib pwl(0 0 0.1n 0 0.15n 10u)
 ven en 0 pwl(0 0 0.1n 0 0.15n {vdd})
 vsy sync 0 0
 xd2  inp inn ip in qp qn ib0 en vdd2 0 div2
-xdut ip in p0 p1 p2 p3 sync fdiv ib en vddm 0 mmd
+xdut ip in p0 p1 p2 p3 sync fdiv ib en vdd 0 mmd
 * div2 kick: 200 uA out of ip for 300 ps breaks its latches' symmetric state
 ikd ip 0 pulse(0 200u 0.2n 10p 10p 300p)
 * the LO buffer's input network on each div2 output (blocks/lobuf.sp: MIM, self-bias rppd, first
-* inverter; its rail taken as vss)
+* inverter; its rails taken as vlb and vss)
 xlc1 ip la1 cap_cmim w=3.5u l=3.5u
 xlr1 la1 lb1 0 rppd w=0.5u l=96u
-xlp1 lb1 la1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlp1 lb1 la1 vlb vlb sg13_lv_pmos w=2u l=0.13u
 xln1 lb1 la1 0 0 sg13_lv_nmos w=1u l=0.13u
 xlc2 in la2 cap_cmim w=3.5u l=3.5u
 xlr2 la2 lb2 0 rppd w=0.5u l=96u
-xlp2 lb2 la2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlp2 lb2 la2 vlb vlb sg13_lv_pmos w=2u l=0.13u
 xln2 lb2 la2 0 0 sg13_lv_nmos w=1u l=0.13u
 xlc3 qp la3 cap_cmim w=3.5u l=3.5u
 xlr3 la3 lb3 0 rppd w=0.5u l=96u
-xlp3 lb3 la3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlp3 lb3 la3 vlb vlb sg13_lv_pmos w=2u l=0.13u
 xln3 lb3 la3 0 0 sg13_lv_nmos w=1u l=0.13u
 xlc4 qn la4 cap_cmim w=3.5u l=3.5u
 xlr4 la4 lb4 0 rppd w=0.5u l=96u
-xlp4 lb4 la4 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlp4 lb4 la4 vlb vlb sg13_lv_pmos w=2u l=0.13u
 xln4 lb4 la4 0 0 sg13_lv_nmos w=1u l=0.13u
 * load of fdiv: two kit flip-flop clock pins (PFD, MASH) ~5 fF, and the 10 fF of the edge counter below
 
@@ -146,7 +146,7 @@ compose flist values 1.94e9 2.4e9 2.2e9
 * standby: the operating point with en low (P = seq[0], ib off)
 let isb = 1000
 op
-let isb = i(vmm)*1e6
+let isb = -i(vdd)*1e6
 echo standby_ua = $&isb
 * back to the constants' plot, where the loop's vectors live across its transient plots
 setplot const
@@ -226,8 +226,8 @@ while j lt 3
   if nerr eq 0
     let ta = tr[4]
     let tb = tr[20]
-    meas tran iav avg i(vmm) from=$&ta to=$&tb > /dev/null
-    let pmw = iav*vddc*1e3
+    meas tran iav avg i(vdd) from=$&ta to=$&tb > /dev/null
+    let pmw = -iav*vddc*1e3
     echo power_mw_{$tag} = $&pmw
     let vi = v(ip) - v(in)
     let dsum = 0
