@@ -466,3 +466,32 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
   `flow.drc_control_violations` and `flow.lvs_control_errors`; a configuration of kind models records
   only its rows' figures, so both goals errored ("measured no figure") and the sign-off failed. Fix:
   the flow bench itself fails when either copy passes, as the logic bench does with its controls.
+
+## The divider's standby (issue "The divider's standby")
+
+- **The TSPC cells floated in standby** (pending mmd-standby). With en low the mmd drew 32.8 / 15.1 /
+  75.1 uA at tt / ss / ff (the operating point of scratch copies of the divider bench of 12e505e with
+  the cells of 9eae77b). Cause: mmd_cmos had no en: with its clock resting low nothing drives its
+  stage-3 outputs (out, mb), so the operating point put them between the rails (o1 0.91 V, o2 0.34 V,
+  m2 0.33 V at tt) and the gates they feed (the cells' first stages, the modout inverters, the
+  retiming flip-flop's input) conducted. Fix: mmd_cmos has en (low = standby and reset): an NMOS on
+  enb pulls out low and a PMOS on en pulls mb high, so modout is low and every other node follows at
+  a rail; 4 devices a cell (30). With en low the mmd now draws 0.0032 / 0.0034 / 0.0037 uA (divider bench standby_ua at tt /
+  ss / ff, commit 12e505e), and the chain restarts from out = modout = 0; fmax_ghz stays 2.4 at every
+  corner; at 1.94 GHz at tt the mmd runs on 1.2634 against 1.2630 mW, its fdiv_delay_ps 534.22
+  against 534.34 (the bench of 12e505e, against a scratch copy of it with the cells of 9eae77b).
+- **The divider bench's power counted more than the mmd.** power_mw read i(vdd), which also fed the
+  LO buffer's four self-biased input inverters: 0.119 of 1.382 mW at 1.94 GHz at tt (a scratch copy
+  of the bench on d5355b3's tree, its i(vdd) beside the mmd's own). Fix: those inverters have their
+  own supply (vlb) in the bench.
+- **A 0 V branch in the bench's supply stopped its runs.** With the mmd fed through a 0 V source
+  (commit 1ff2500), the old cells' transient stopped at 5.8 ns at tt ("timestep too small" at
+  xdut.o1, a node that starts from the floating operating point at 0.91 V), and with the reset cells
+  (commit d5355b3) source stepping failed at ff, so ngspice's transient fallback gave the standby
+  point and then failed the transient's own (divider bench, ff: fmax_ghz 0). The other three
+  combinations, old or new cells with or without the branch, converged by source stepping at ff in
+  ~1.3 s (scratch operating-point decks). Cause, as far as traced: the deck's operating point is found
+  only by source stepping (gmin stepping fails at every corner), and whether it converges turns on
+  small changes to the matrix. Fix: no branch added to the mmd's supply; the inverters moved to vlb
+  instead (commit 12e505e), whose source stepping converged at tt, ss and ff (scratch decks, then the
+  bench at each corner).
