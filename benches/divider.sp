@@ -129,11 +129,12 @@ bp3 p3 0 v={vdd}*pwl(2*v(dd), -1,0, 0.45,0, 0.55,0, 1.45,0, 1.55,0, 2.45,0, 2.55
 + 15.55,0, 16.45,0, 16.55,1, 17.45,1, 17.55,0, 18.45,0, 18.55,1, 19.45,1, 19.55,0, 20.45,0, 20.55,0,
 + 40,0)
 
-* start-up: the operating point is taken with en low (CML cells off, retiming flip-flop reset, fdiv low),
-* and en rises at 0.1-0.15 ns. With en low the operating point converges at every corner, and the
-* latches leave their symmetric start within the first input periods. The divider then starts from an
-* arbitrary state, and its first division cycles can count wrong, so fdiv rises 1-4 start unchecked
-* warm-up cycles, and the checks start at rise 5.
+* start-up: the operating point is taken with en low (CML cells off, CMOS cells reset to out = modout = 0,
+* retiming flip-flop reset, fdiv low), and en rises at 0.1-0.15 ns. With en low the operating point
+* converges at every corner, and the CML latches leave their symmetric start within the first input
+* periods. The divider then starts from an arbitrary state of cell 0 (not timed to the LO: sync is not
+* built), and its first division cycles can count wrong, so fdiv rises 1-4 start unchecked warm-up
+* cycles, and the checks start at rise 5.
 
 .control
 set noaskquit

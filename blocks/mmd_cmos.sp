@@ -17,9 +17,11 @@
 * stage 1 a1 = a2 = vdd (out = modout = 0), the precharged b1 = b2 = vdd, w3 = w6 = vss, u1-u3 = vdd;
 * only inner nodes of stacks sit at a leakage level, as in any static gate, and carry no current: w1
 * and w4 between two off devices when p (modin) is low, and w2, w5 at ~vdd - Vt under an on device,
-* above ck's off one. No path conducts: the standby current is leakage. en low leaves the reset state out = 0, modout = 0,
-* mb = 1 (no swallow pending); released with ck low, the first rising edge of ck raises out. en high:
-* the two reset devices are off and the cell works as without them (its ck load is unchanged).
+* above ck's off one. No path conducts: the standby current is leakage (the whole mmd with en low:
+* 0.0032 / 0.0034 / 0.0037 uA, divider bench standby_ua at tt / ss / ff, commit 12e505e).
+* en low leaves the reset state out = 0, modout = 0, mb = 1 (no swallow pending); released with ck
+* low, the first rising edge of ck raises out. en high: the two reset devices are off and the cell
+* works as without them (its ck load is unchanged).
 *
 * ports: ck (CMOS clock: previous cell's out), p (CMOS), modin (next cell's modout, CMOS),
 *        modout, out (CMOS), en (CMOS, low = standby and reset)
