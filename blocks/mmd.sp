@@ -20,17 +20,19 @@
 * sets the length of the division cycle that this fdiv rise starts (the next fdiv period), with
 * >= 1 ns to spare. Outside those windows p only gates idle logic, so a change of P has no effect.
 *
-* sync: not built yet (pending): the port is left unconnected here. Holding the chain needs a hold
-* input in the cells (their ports have none); the CML cell's en stops it but loses its state.
-* en: CML cell on/off; also holds the retiming flip-flop reset (fdiv low) while en is low.
+* sync: not built yet (pending): the port is left unconnected here. The cells' en stops the chain and
+* resets it (cell 0's CML latches lose their state; cells 1-3 rest at out = 0, modout = 0), but
+* nothing yet releases it on a chosen LO edge.
+* en: every cell on/off (standby, no static current): mmd_cml's tails off, outp low; each mmd_cmos reset
+* to out = 0, modout = 0 (blocks/mmd_cmos.sp); the retiming flip-flop held in reset (fdiv low).
 *
 * Kit cell: sg13g2_dfrbp_1 (Q Q_N CLK D RESET_B VDD VSS). signoff supplies the kit cell's netlist to
 * any deck that instantiates it (also through this file) and drops a deck's own copy; a plain ngspice
 * run includes $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice itself.
 .subckt mmd ckp ckn p0 p1 p2 p3 sync fdiv ib en vdd vss
 x0  ckp ckn p0 m1 m0 o0 o0b ib en vdd vss mmd_cml
-x1  o0 p1 m2 m1 o1 vdd vss mmd_cmos
-x2  o1 p2 m3 m2 o2 vdd vss mmd_cmos
-x3  o2 p3 vdd m3 o3 vdd vss mmd_cmos
+x1  o0 p1 m2 m1 o1 en vdd vss mmd_cmos
+x2  o1 p2 m3 m2 o2 en vdd vss mmd_cmos
+x3  o2 p3 vdd m3 o3 en vdd vss mmd_cmos
 xrt fdiv fdivb o0 m3 en vdd vss sg13g2_dfrbp_1
 .ends mmd
