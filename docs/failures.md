@@ -542,7 +542,7 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
 - Not taken: force's out-side device at 8u with its far side on dum (19.6 pA at 0.85 V, ff: no margin)
   or 5u + 20u (3.5 kohm near vmid at ss, against 1.6 kohm before, scratch); kept 6u + 48u (2.5 kohm).
 
-## The divider's standby (issue "The divider's standby")
+## The divider's standby (issue "A quiet park")
 
 - **The TSPC cells floated in standby** (pending mmd-standby). With en low the mmd drew 32.8 / 15.1 /
   75.1 uA at tt / ss / ff (the operating point of scratch copies of the divider bench of 12e505e with
