@@ -2,8 +2,7 @@
 
 The design review of the plan (DR-1 ... DR-8, in the shared design review), the second review's
 cases (filed as an issue), the review of the first transistor loop (R-1 ... R-7), the review of the
-loop at every corner (R-8 here; its R-9 ... R-12 are in the shared design review, not yet in this
-table) and the review of the drawn divide-by-two in the loop (R-13 ... R-19), each with the test or
+loop at every corner (R-8 in the first loop's table; R-9 ... R-12 in a table of their own) and the review of the drawn divide-by-two in the loop (R-13 ... R-19), each with the test or
 run that covers it and its status.
 "Covered" names a run that was made; "later" names the part of the work that will cover it.
 
@@ -47,6 +46,19 @@ that commit; "CI" is `.ci/run` on a clean clone (README, Results).
 | R-7 | The loop bench costs more than CI can carry | TMAX 4.9 ps (trap at 50 steps a cycle of the top band, `benches/tmax.inc`); ngspice's default trtol kept in the loop deck (`set xtrtol=7`: with XSPICE devices it would be cut to 1); one transient for the preset search, pre-roll, step and 40 cycles; the first guess measured on VCO + div2 so the search starts in its band, the first reading at 60 ns, a low or reversed secant checked on the VCO deck; the trim set from the operating point; `.ci/run` prints the CPU time in all and by bench | open on this session's machine: 40.2 / 38.2 / 39.6 CPU-minutes at tt / ss / ff (loop bench, commit c068ba1, the deck started on the tank's settled orbit), of which the 40 judged cycles ~34.8 at TMAX's 205 points a ns (`signoff/pending` loop-bench-cost); on an earlier machine commit d5f7eb0 took 30.1 / 29.3 / 31.4 |
 | R-8 | The bandwidth row stands on a pump-gain credit that the transistor loop contradicts | Built so far: the loop bench measures the loop's gain in its own transient (`model/loop.py`, `loop_gain_check`; a 0 V ammeter at the pump's output in `blocks/pll.sp`): each judged cycle's charge against its PFD offset beside the model's curve there (`pump_gain_ratio`), the LO against vtune over the same cycles against the model's local K (`kvco_ratio`), and the charge a cycle that the model misses at each cycle's own input offset, over Icp (`lock_point_error_ps`). Not built yet: the pump curve measured on the loop's conditions, the trajectory with the VCO's capacitance and current at vtune, the trim table from the measured gain, the spur under the dither, and the bandwidth margin (`signoff/pending`) | open. Loop bench, commit 133cf15, at tt / ss / ff: pump_gain_ratio 0.994 / 0.993 / 0.987, kvco_ratio 1.005 / 1.014 / 0.975 (both inside 0.97-1.03), lock_point_error_ps 12.0 / 19.2 / 10.8 (the same runs' vectors); the pull-in still 14.0 / 0.4 / 17.1 % under the model. The gain the model takes is the transistors' within 1.4 % (pump) and 2.5 % (VCO): the pull-in's shortfall is not a gain error, and the lock point that the model leaves out (~11-19 ps, the gap R-8 names) is the next fault to find |
 
+## Review of the loop at every corner (R-9 ... R-12, in the shared design review; R-8 above)
+
+Built by issue "A quiet park" (R-9, R-12 and the parts of R-11 that the droop budget stands on: the
+pump's hold leakage and the divider's standby). "make park on C" is `make park` on commit C:
+`signoff sim signoff/meelo.toml park --corner tt,ss,ff --at temp=85`, then `benches/park_budget.py`.
+
+| R | Finding | Covered by | Status |
+|---|---|---|---|
+| R-9 | Entering standby dumps charge into vtune, and the parked tank leaks into it | `vco`: park holds the tank at vss; the gate-bias resistors' common nodes (vga, vgb) are parted from the decoupled references vba, vbb by PMOS switches, so the decoupling keeps its charge; a park-enabled copy of vtune (two complementary single-stage followers, ~0.2-1 uA a branch from their own reference) drives vga and vgb through transmission gates, so the varactor's gate sits at its channel's level with the coupling MIMs' charge taken from the copy, not from vtune. `cp`: in hold a ~1 uA hold buffer holds dum, pu and pn at out's level, the out-side PMOS pair's well goes to pu, the sensing gates are cut from out, force is two NMOS with its middle on dum. `lf`: the fast switch's PMOS on a well of its own (c1t), both devices small. `mmd_cmos`: an en input that resets out and modout low. The park bench (`benches/park.sp`: vco, coil, div2, lf, cp and bias on transistors at 85 C in the order of `rtl/standby.sv`, the filter at 0.35, 0.575 and 0.80 V) prints the entry's and the wake's step of the filter's charge level through the local K measured in the same deck, and the leakage into the filter at the parked point, by source; `make park` holds them to the budget (`benches/park_budget.py`, pytest on made logs: a miss, a missing figure or corner, an ngspice error each fail). On 9eae77b's park the bench read entry 20.0 / 14.9 ppm at 0.35 / 0.575 V and 52.4 nA (tt, 85 C) | covered (make park on 8cb849a, 85 C, tt / ss / ff: entry 1.29 / 1.11 / 1.41 ppm, wake 1.20 / 0.94 / 1.38 ppm, leakage 6.48 / 2.73 / 20.3 pA in all, pump 3.53 / 1.33 / 11.4, VCO 1.02 / 0.68 / 2.10, worst over the three levels; budget 5, 5, 40, 20, 10). The mmd draws 0.0032 / 0.0034 / 0.0037 uA with en low (divider bench, commit 12e505e; 32.8 / 15.1 / 75.1 before) |
+| R-10 | A lost reference leaves dn on until the detector holds the pump | Not built: the analog hold on a PFD output held beyond ~3-4 ns | later (issue "Runt-free gating", with the lost-reference case) |
+| R-11 | The wake cannot relock in 12 us with the planned release and gear shift | The droop budget it assumes is built (R-9 above, the pump's hold 4.61 / 1.35 / 15.68 pA worst over 0.30-0.85 V at 85 C, cp bench, commit 19924ff). Not built: the gear shift x4, the divider's synchronous release, the relock bench (`signoff/pending`: relock-bench, mmd-sync, cp-fast-high-code, lf-fast-switch, logic-wake-relock) | later (issue "A wake that relocks in 12 us") |
+| R-12 | The VCO's off bank switches and varactor gates see more than a thin oxide's rating | The oxide bench (`benches/oxide.sp`, `benches/oxide_table.py`: vco + coil + extracted div2 + lobuf driving its four mixer-switch gates, band code 0 at vtune 0.35 V, every lv MOS device's largest gate-to-source, gate-to-drain and gate-to-bulk voltage over two settled LO periods against the model card's 1.6 V, read from the card at each run; the kit's process specification gives 1.65 V at 125 C). `vco`: each off switch node held at vdd/2 through a weak transmission gate from two like rppd (opened with en low and park), in place of a PMOS to vdd: the off nodes stay 0.149-1.198 V at ff, inside the rails. Before (9eae77b's bank): 1.701 / 1.519 / 1.609 V at ff / ss / tt (the MSB switch's gate to drain), 18 devices over at ff | covered for gate to channel and gate to drain: largest 1.325 V (vco, the varactor's small slice), 1.260 (div2), 1.322 (lobuf) at ff, 1.166 / 1.140 / 1.163 at ss (oxide bench, commit 99f27e3). Open: that slice's gate to bulk, 1.675 V at ff against the card's VGB_MAX (`signoff/pending` vco-varactor-oxide); the range rows hold (tuning bench, commit 99f27e3: 1.798 / 1.761 / 1.827 and 1.990 / 1.964 / 2.009 GHz, overlap 55.4 / 46.7 / 75.1 %) |
+
 ## Review of the drawn divide-by-two in the loop (R-13 ... R-19, in the shared design review)
 
 Read at that review: the changes from 2f7923c to 3693121. Run there: `.ci/run` on a clean clone of
@@ -59,7 +71,7 @@ issue that next changes the loop bench or the VCO, each with the review's test.
 |---|---|---|---|
 | R-13 | Runs named by a folder of one machine | Every run that README, `docs/`, `signoff/pending` and the comments of `benches/` and `model/` cite is named by its commit and command ("loop bench, commit c068ba1" is `signoff sim signoff/meelo.toml loop --corner tt` on c068ba1; a scratch run by its deck's commit and the commit whose message records it), in place of the run folders of one machine; `tests/test_no_machine_paths.py` lists the tracked files (`git ls-files`) and fails naming each file and line that holds a folder under /work, /home or /root or a run folder under /tmp, with a case that must fail (a made text holding such a run folder is reported); without git it fails | covered (pytest) |
 | R-14 | Cost history inside the model | The solver, step and run-length trials of the loop, budget, tuning, divider, div2_swing, iq and div2 decks, with their side-by-side timings, in `docs/cost.md` (one section a bench: what was tried, the figures, the run by commit and command, what was kept and why); the code keeps a line or two on why each deck is as it is, naming the run's commit; only comment lines of `model/` and `benches/` changed | covered (reading) |
-| R-15 | The order of the remaining work: the unbuilt rows (relock, no_runt, the flow's four), standby and the datasheet waited behind the bandwidth-margin work | The flow is built (`flow/`, issue "The logic's OpenROAD flow": flow_setup, flow_hold, flow_drc, flow_lvs met, README); next park (R-9), wake (R-11, the relock row), gating (the no_runt row, with R-10's lost reference), standby (standby_power), the datasheet; the bandwidth margin beyond 120-180 kHz (R-8's remaining parts, R-18) last | open until those land |
+| R-15 | The order of the remaining work: the unbuilt rows (relock, no_runt, the flow's four), standby and the datasheet waited behind the bandwidth-margin work | The flow is built (`flow/`, issue "The logic's OpenROAD flow": flow_setup, flow_hold, flow_drc, flow_lvs met, README), then the park (R-9, R-12, issue "A quiet park": the park bench and the oxide bench); next wake (R-11, the relock row), gating (the no_runt row, with R-10's lost reference), standby (standby_power), the datasheet; the bandwidth margin beyond 120-180 kHz (R-8's remaining parts, R-18) last | open until those land |
 | R-16 | The settling check admits the drift that the verdict is sensitive to: two 8 ns readings within 2 ppm pass, ~0.25 ppm/ns, against a pull-in of ~16 ps judged to +-3 ps | Not built: the trend read at the final vtune over >= 40 ns and its phase carried into the drift and the model's f0 | open, not yet filed into an issue's work. Test: a made drift of tau = 100 ns, 1.4 ppm a window, judged not settled |
 | R-17 | The 200 ps step is placed from the model's lock point, 12.3 / 19.4 / 11.0 ps from the transistor loop's (lock_point_error_ps, loop bench, commit c068ba1) | Not built: the step placed from the transistors' own charge balance | open, not yet filed into an issue's work. Test: lock_point_error_ps <= 2 at every corner |
 | R-18 | loop_bandwidth at ss and ff stands on the model's gain: the loop bench's gain product 0.976 / 0.975 (pump_gain_ratio x kvco_ratio, loop bench, commit c068ba1) on 121.4 / 122.1 kHz (budget bench, commit ee0fb1e) gives ~118.5 / ~119.1 kHz at the channel's lock point | Not built: the trim table from the measured ratios, or the filter recentred so that the nine points sit in 126-171 kHz | open, not yet filed into an issue's work. Test: the budget at ss and ff >= 126 kHz |
