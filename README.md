@@ -15,19 +15,26 @@ its benches are plain ngspice decks and Python scripts (`benches/`, `model/`, `t
    logic (rtl/meelo_logic.sv): sequencer · band search · lock detect · ref-loss detect · standby · registers · mash111
 ```
 
-State: issue "The logic's OpenROAD flow". The logic goes through OpenROAD-flow-scripts on the
-ihp-sg13g2 platform (`flow/`, `make flow`): routed, timed at the slow and fast Liberty corners with fdiv
-at 9.5 ns and every crossing between ref and fdiv through a named synchroniser, and clean in the kit's
-KLayout DRC and LVS (the four flow rows met; see "Layout: the logic's flow"). Before it, issue "The
-drawn divide-by-two": every analog block works at tt, ss and ff on its bench; the
-divide-by-two is drawn (Magic Tcl from the kit's device generators), signed off alone, and every bench
-of the models configuration simulates it extracted: the whole transistor loop locks at every corner on
-it and follows its model, the range, divider and budget rows hold on it, and the I/Q row is met over 30
-mismatch samples at ss. The logic passes its cocotb cases. The loop bench costs more CPU than its 35
-minutes a corner on this session's machine and less on the review's (CI on 3693121 there: 20.0 / 19.1 /
-20.4 core-minutes at tt / ss / ff; `signoff/pending` loop-bench-cost, `docs/cost.md`). Standby, relock,
-gating and the datasheet are later issues (`signoff/pending`). The flow bench costs more than the 0.75
-of the loop bench at tt that its issue asks (1.21, side by side; `signoff/pending` flow-bench-cost).
+State: issue "A quiet park". Standby leaves vtune where the loop left it: the VCO's park holds the
+tank at vss and drives the varactor gates from a copy of vtune, the pump's hold and the filter's fast
+switch leak at most 11.4 and ~7 pA at 85 C, the divider draws nothing with en low, and the park bench
+(`make park`) holds the entry's and the wake's step of vtune and the parked leakage to the relock
+budget at every corner at 85 C (see "Standby: the park"). The oxide bench finds every lv device of the
+VCO, div2 and the LO buffer within the thin oxide's rating from gate to channel and to drain, once the
+bank's off nodes sit at vdd/2; the varactor's small slice stands 75 mV over the model card's
+gate-to-bulk limit at ff (`signoff/pending` vco-varactor-oxide). Before it, issue "The logic's
+OpenROAD flow": the logic goes through OpenROAD-flow-scripts on the ihp-sg13g2 platform (`flow/`,
+`make flow`), routed, timed at the slow and fast Liberty corners and clean in the kit's KLayout DRC
+and LVS; and issue "The drawn divide-by-two": every analog block works at tt, ss and ff on its bench,
+the divide-by-two is drawn (Magic Tcl from the kit's device generators), signed off alone, and every
+bench of the models configuration simulates it extracted: the whole transistor loop locks at every
+corner on it and follows its model, the range, divider and budget rows hold on it, and the I/Q row
+is met over 30 mismatch samples at ss. The logic passes its cocotb cases. The loop bench costs more
+CPU than its 35 minutes a corner on this session's machine and less on the review's (CI on 3693121
+there: 20.0 / 19.1 / 20.4 core-minutes at tt / ss / ff; `signoff/pending` loop-bench-cost,
+`docs/cost.md`), and the flow bench more than the 0.75 of the loop bench at tt that its issue asks
+(`signoff/pending` flow-bench-cost). The wake's gear shift and synchronous release, gating, standby
+power and the datasheet are later issues (`signoff/pending`).
 
 ## Results
 
@@ -40,10 +47,10 @@ Rows of the specification (limits from `signoff/meelo.limits.toml`):
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| lo_low_end | <= 1.87 GHz | 1.798 | 1.761 | 1.827 | tuning bench on the extracted div2, warm-started points (commit 7bf00bf, the deck of 7495066) |
-| lo_high_end | >= 1.94 GHz | 1.990 | 1.964 | 2.008 | the same runs |
-| band_overlap | >= 30 % | 44.9 | 42.3 | 60.7 | the same runs (the cold-started deck of ed59a81 read 42.4 / 40.9 / 57.9; 120 ns runs at tt settle at 43.4: docs/failures.md) |
-| divider_speed | >= 1.94 GHz | 2.4 | 2.4 | 2.4 | divider bench on the extracted div2 (every modulus 16-31 at 1.94 and 2.4 GHz, from div2 on transistors at the contract's least swing): ss commit d6399b7, tt and ff commit 780b535 |
+| lo_low_end | <= 1.87 GHz | 1.798 | 1.761 | 1.827 | tuning bench on the extracted div2, warm-started points (commit 99f27e3: the park and the bank's off nodes at vdd/2) |
+| lo_high_end | >= 1.94 GHz | 1.990 | 1.964 | 2.009 | the same runs |
+| band_overlap | >= 30 % | 55.4 | 46.7 | 75.1 | the same runs (with the off nodes at vdd: 44.9 / 42.3 / 60.7, commit 7bf00bf; 120 ns runs at tt settled at 43.4 then: docs/failures.md) |
+| divider_speed | >= 1.94 GHz | 2.4 | 2.4 | 2.4 | divider bench on the extracted div2 (every modulus 16-31 at 1.94 and 2.4 GHz, from div2 on transistors at the contract's least swing), commit 12e505e (the mmd_cmos cells with their en input) |
 | loop_bandwidth | 120-180 kHz | 125.9 | 121.4 | 122.1 | budget bench, commit ee0fb1e, extracted div2 (the point nearest an edge of the band, of 9; the trim the logic sets, one code a band; all 9 points: 125.9-166.0, 121.4-169.6, 122.1-170.8) |
 | phase_margin | >= 55 deg | 60.8 | 58.8 | 61.8 | budget bench, commit ee0fb1e (least of 9 points) |
 | pn_1m728 | <= -92 dBc/Hz | -123.1 | -123.0 | -123.5 | budget bench, commit ee0fb1e (estimate) |
@@ -100,9 +107,9 @@ Diagnostics:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| local K over all bands, 0.35-0.80 V (MHz/V at the VCO, tuning bench, extracted div2, runs as the range rows; up to +-5 % off the settled slope at the window's ends, tt against 120 ns runs: the varactor model's inner nodes restart at each point) | 67.2-103.2 | 62.6-103.1 | 64.5-109.4 |
+| local K over all bands, 0.35-0.80 V (MHz/V at the VCO, tuning bench, commit 99f27e3, extracted div2, runs as the range rows; up to +-5 % off the settled slope at the window's ends, tt against 120 ns runs: the varactor model's inner nodes restart at each point) | 67.2-103.9 | 62.8-104.3 | 64.3-109.9 |
 | tank swing, least peak a side (mV, the same runs) | 521 | 447 | 593 |
-| tmax_bias_ppm (TMAX 4.9 ps against 2.45 ps, the same runs) | -846 | -811 | -849 |
+| tmax_bias_ppm (TMAX 4.9 ps against 2.45 ps, the same runs) | -846 | -811 | -852 |
 | loop: band, preset vtune, readings (loop bench, commit c068ba1, extracted div2, the deck started on the tank's settled orbit) | 7, 0.651 V, 4 | 4, 0.533 V, 4 | 8, 0.413 V, 3 |
 | loop: preset_ppm (pre-roll; the same runs) | -1.86 | 1.19 | 4.30 |
 | loop: trim code, Icp (DC) | 6, 22.6 uA | 6, 20.8 uA | 7, 27.6 uA |
@@ -130,6 +137,71 @@ stated assumption. `docs/plots/pn_ss.png` shows phase noise by source against th
 (budget bench, commit d5f7eb0), `docs/plots/tuning_*.png` the bands and local slope (tuning bench,
 commit f47f81b),
 and `docs/plots/lock_*.png` the 40 cycles against the model (loop bench, commit d5f7eb0).
+
+## Standby: the park
+
+`make park` runs the park bench (`benches/park.sp`) at tt, ss and ff, each at 85 C, and holds it to
+the relock budget of architecture section 3 (`benches/park_budget.py`): vco, coil, div2, lf and cp on
+transistors fed by the bias block, in the order of `rtl/standby.sv` (hold, the PFD's rst and park
+rise and the enables fall on one reference edge; on the wake en_bias first, en and park 19 reference
+cycles later), with the filter charged to 0.35, 0.575 and 0.80 V. The steps are read as the filter's
+charge level (C1, C2 and C3 weighted by their MIM areas) and turned into ppm of the LO through the
+local K that the same deck measures at that level; the leakage is the current of a source that holds
+vtune at the parked operating point. Figures: make park on 8cb849a (the blocks it runs have not
+changed since), worst magnitude over the three levels:
+
+| Figure (85 C) | budget | tt | ss | ff |
+|---|---|---|---|---|
+| entry step (ppm; mV at the worst level) | <= 5 | 1.29 (-0.073) | 1.11 (-0.051) | 1.41 (-0.101) |
+| wake step (ppm) | <= 5 | 1.20 | 0.94 | 1.38 |
+| leakage into the filter, in all (pA) | <= 40 | 6.48 | 2.73 | 20.3 |
+| of it the pump in hold (pA) | <= 20 | 3.53 | 1.33 | 11.4 |
+| of it the VCO: varactors, the copy's inputs, the park's devices (pA) | <= 10 | 1.02 | 0.68 | 2.10 |
+| of it the filter's fast switch (pA, the rest) | | 1.9 | 0.7 | 6.9 |
+| local K at 0.35 / 0.575 / 0.80 V (MHz/V at the VCO, band 8) | | 66.2 / 89.5 / 75.0 | 79.7 / 92.0 / 68.8 | 52.7 / 85.8 / 78.3 |
+| supply current parked: vco, div2, cp, bias (uA) | | 5.40 | 3.41 | 9.10 |
+
+On the park of 9eae77b (tank nodes, vba and vbb switched to vtune) the same bench read entry +20.0 /
++14.9 ppm at 0.35 / 0.575 V and 52.4 nA of leakage (tt, 85 C): the tank's header current through the
+park switches, and the decoupling's and the tank's charge. What changed (docs/failures.md):
+- `vco`: park holds the tank at vss; the varactors' gate resistors meet on nodes that a PMOS switch
+  parts from the decoupled references, so the decoupling keeps its charge for the wake; a copy of
+  vtune (two complementary single-stage followers, ~0.2-1 uA a branch from their own reference, on
+  only in park) drives those nodes through transmission gates, so the varactor's gate sits at its
+  channel's level (within 8.7 mV, vco bench) and the coupling MIMs' charge comes from the copy.
+- `cp`: hold leakage into out 4.61 / 1.35 / 15.68 pA worst over 0.30-0.85 V at 85 C (tt / ss / ff;
+  42.1 / 21.7 / 126.8 before; cp bench, commit 19924ff): a ~1 uA hold buffer holds the dummy node and
+  the switches' inner nodes at out's level, the out-side PMOS pair's well goes to its inner node, the
+  sensing gates are cut from out, force is two NMOS with its middle on the dummy node. The force
+  switch's on-resistance rose 1.5-1.6x (258-10035 ohm over the window and the corners).
+- `lf`: the fast switch's PMOS on a well of its own and both devices small (the 10u/20u pair with its
+  well at vdd fed the filter 211 / 166 / 320 pA at 0.35 V); its on-resistance now leaves R1 at
+  0.52-0.67 of itself in fast (`signoff/pending` lf-fast-switch, for the relock issue's R1/4 gear).
+- `mmd_cmos`: an en input that resets out and modout low: the mmd draws 0.0032 / 0.0034 / 0.0037 uA
+  with en low (32.8 / 15.1 / 75.1 before; divider bench, commit 12e505e), and counts every modulus at
+  2.4 GHz at every corner.
+
+The oxide bench (`benches/oxide.sp`, `benches/oxide_table.py`; R-12) runs vco, coil, the extracted
+div2 and the LO buffer into its mixer-switch gates in band code 0 at vtune 0.35 V and prints every lv
+device's largest gate-to-source, gate-to-drain and gate-to-bulk voltage over two settled LO periods
+against the model card's 1.6 V (`sg13g2_moslv_parm.lib`, read at each run; the kit's process
+specification gives 1.65 V at 125 C). With the bank's off switch nodes at vdd/2 (a weak transmission
+gate a node from two like rppd, in place of a PMOS to vdd, which took them to 1.70 V at ff):
+
+| Largest over a cycle (V; oxide bench, commit 99f27e3) | tt | ss | ff |
+|---|---|---|---|
+| vco, gate to channel or drain | 1.242 | 1.166 | 1.325 |
+| div2, gate to channel or drain | 1.200 | 1.140 | 1.260 |
+| lobuf, gate to channel or drain | 1.250 | 1.163 | 1.322 |
+| gate to bulk, the varactor's small slice | 1.592 | 1.499 | **1.675** |
+| bank's off switch nodes, lowest-highest | 0.166-1.124 | 0.175-1.038 | 0.149-1.198 |
+
+The small slice's gate stands over its bulk by 75 mV more than the card's VGB_MAX at ff while its
+channel is inverted; what the oxide stands across, gate to channel, is 1.325 V (`signoff/pending`
+vco-varactor-oxide: the fix moves R-1's staggered slopes).
+Costs (CPU, side by side with the loop bench at tt on this session's machine): the park bench 5.8
+core-minutes at tt (`/usr/bin/time` on `signoff sim ... park --corner tt --at temp=85`, commit
+bcbacc2), the oxide bench ~0.8 a corner.
 
 ## Layout: the drawn divide-by-two
 
@@ -248,7 +320,7 @@ Yosys, Magic, KLayout with a Python that has its module in `$PYTHON_EXE`, the IH
 
 Also: `make budget CORNER=ss` (blocks measured at the corner, the loop model's rows, and
 `docs/plots/pn_ss.png`), `make tuning CORNER=ss` (the range rows), `make logic` (the cocotb cases),
-`make plots CORNER=tt`, `make flow` (the logic's OpenROAD flow, DRC and LVS), `make logic_layout_plot`, `make drawn` (draws div2 and runs `signoff run signoff/div2.toml`), `make layout`
+`make plots CORNER=tt`, `make park` (standby entry, parked leakage and wake at 85 C, every corner, held to the relock budget), `make flow` (the logic's OpenROAD flow, DRC and LVS), `make logic_layout_plot`, `make drawn` (draws div2 and runs `signoff run signoff/div2.toml`), `make layout`
 (`make drawn`, then the loop at tt on the extracted div2), `make layout_plot`. `make loop`, `tuning`,
 `budget` and the sign-off draw and extract div2 first: the models configuration simulates it extracted. `.ci/run` installs what is missing, runs `make test` and prints its CPU time
 in all and by bench.
@@ -268,8 +340,9 @@ its reason, which `make test` prints.
   `mmd_cmos`, `lobuf`); `mmd.sp` and `pll.sp` are the levels above. Ports and conventions:
   `docs/blocks.md`.
 - `benches/`: `tuning.sp` (range rows), `loop.sp` (the loop deck's body), `div2_swing.sp` (the drawn
-  div2's row), `iq.sp` (the I/Q row on the extracted div2), block benches (`vco`, `div2`, `divider`, `pfd`, `pfd_wake`, `cp`, `cp_linearity`,
-  `bias`, `lobuf`), `tmax.inc` (the one TMAX, DR-8), `behavioural/` (the stand-ins that closed the
+  div2's row), `iq.sp` (the I/Q row on the extracted div2), `park.sp` and `park_budget.py` (standby at 85 C,
+  `make park`), `oxide.sp` and `oxide_table.py` (every device's oxide against the kit's rating),
+  block benches (`vco`, `div2`, `divider`, `pfd`, `pfd_wake`, `cp`, `cp_linearity`, `bias`, `lobuf`), `tmax.inc` (the one TMAX, DR-8), `behavioural/` (the stand-ins that closed the
   loop first).
 - `rtl/`: `mash111`, `sequencer`, `band_search`, `lock_detect`, `ref_loss`, `standby`, `regs` and the
   top `meelo_logic`. `tb/`: the cocotb bench (`test_logic.py`, `run_logic.py`, its analog stand-in
