@@ -235,3 +235,28 @@ The flow's steps alone (core-minutes; the RTL of 7537408, metal fill off), each 
   compared against the layout netlist that the main LVS run extracted, 4.5 s.
 - What is left: the kit's extra rules (12.9) and the detailed router (~14) alone come to ~0.76 of the
   loop bench's 35.4; the 0.75 is out of reach while both run in full.
+
+## Park bench (`benches/park.sp`, issue "A quiet park")
+
+What was kept, and why:
+- Three filter levels, four runs each: the running VCO at v0 and v0 + 10 mV (11 ns each, at the shared
+  TMAX: the local K from the difference, in one step pattern), the entry (10 ns running, 150 ns parked,
+  at a 20 ps step limit: the run reads charge, not frequency), the wake from the parked operating point
+  with the bias up (36 ns at TMAX), and the parked operating point.
+- The step is read as the filter's charge level (C1, C2, C3 weighted by area), so the parked interval
+  needs only the fast nodes to settle (150 ns), not R1 and R3's ~2 us spreading of the step.
+- The bias block's 253 ns alone at the wake (en_bias before en and park, T_BIAS) is not simulated: with
+  en low and the pump in hold it drives nothing that reaches vtune; the wake starts from the parked
+  operating point with the bias up.
+- Tried and dropped: one transient from the running VCO through the parked interval and the whole
+  wake at TMAX, 137 488 points at v0 = 0.35 V alone (several minutes a level); the wake at a 20 ps limit,
+  which stopped on a step too small at ff, 85 C, 0.80 V (the tank's start from the rail).
+- Cost: 5.75 core-minutes at tt (`/usr/bin/time` on `signoff sim signoff/meelo.toml park --corner tt
+  --at temp=85`, commit bcbacc2) beside the loop bench at tt on the same commit, started together, at
+  39.2 (its cpu_min): 0.15 of it, against the quarter that a new bench may cost.
+
+## Oxide bench (`benches/oxide.sp`, `benches/oxide_table.py`, issue "A quiet park")
+
+One transient of 40 ns at TMAX (the bank's off nodes, the varactor gates' and div2's clock-gate bias
+settle in 3-25 ns), the deck writes only its last 2.5 ns, and the script reads two LO periods of it:
+~45-49 s of CPU a corner (oxide bench, commit 82cad40's runs), under 0.03 of the loop bench.
