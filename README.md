@@ -323,7 +323,7 @@ Also: `make budget CORNER=ss` (blocks measured at the corner, the loop model's r
 `make plots CORNER=tt`, `make park` (standby entry, parked leakage and wake at 85 C, every corner, held to the relock budget), `make flow` (the logic's OpenROAD flow, DRC and LVS), `make logic_layout_plot`, `make drawn` (draws div2 and runs `signoff run signoff/div2.toml`), `make layout`
 (`make drawn`, then the loop at tt on the extracted div2), `make layout_plot`. `make loop`, `tuning`,
 `budget` and the sign-off draw and extract div2 first: the models configuration simulates it extracted. `.ci/run` installs what is missing, runs `make test` and prints its CPU time
-in all and by bench.
+in all and by bench, then runs `make park` and prints its CPU time apart.
 
 ## Sign-off
 
