@@ -14,8 +14,9 @@ MEELO tuning bench: vco + coil + div2 + bias; LO measured at div2's I output, 16
 * that current, so the run starts on its neighbour's orbit, with no kick. A bank bit that changes with
 * the band takes its nodes' start from a bit that held its new state (below).
 * Why: a run from the operating point and a kick starts far from its orbit in slow nodes: div2's
-* clock-gate common mode settles with ~25 ns (~8 ppm of LO a mV), the bank's off nodes (rectified ~60 mV
-* under vdd) with ~3 ns; a neighbour's state holds them within ~1 mV. It cannot hold the
+* clock-gate common mode settles with ~25 ns (~8 ppm of LO a mV), the bank's off nodes (held at vdd/2
+* through weak transmission gates, riding the tank's swing) with a few ns; a neighbour's state holds them
+* close. It cannot hold the
 * varactors' internal bulk and charge nodes (the rf model's, which .ic does not reach): they restart from
 * their DC values and relax with ~4 ns, so the LO reads -27 to +148 ppm from 120 ns runs at 9 points
 * (tt), low at 0.35 V and high at 0.80 V: K_VCO of bands 7 and 8 1.1 % high, their overlap 44.9 %
@@ -177,7 +178,7 @@ while code < 16
     let i = i + 1
   end
 * a bit that changes takes its bank nodes' start (cs[16 + i] = a_i, cs[20 + i] = b_i) from a bit that
-* held its new state in the run before: an off bit's nodes ride ~60 mV under vdd on the tank's swing, an
+* held its new state in the run before: an off bit's nodes ride about vdd/2 on the tank's swing, an
 * on bit's sit near vss; with no such bit (an on bit after code 0), vss
   let cso = cs
   let i = 0

@@ -76,7 +76,8 @@ XCBP outp gbp  cap_cmim w=5.5u  l=5.5u
 XCBN outn gbn  cap_cmim w=5.5u  l=5.5u
 * varactors: 3.9 um x 0.5 um in all a side (~31 fF at full inversion), split 3.1 um (A) and 0.8 um
 *   (B): the swept C change over the window (~18 fF a side through the coupling MIM) is ~1.35
-*   LSB steps with the off switch nodes held at vdd, over the 30 % overlap that DR-3 asks at every
+*   LSB steps of a bank whose off switch nodes sat at vdd (more with them at vdd/2: overlap 55.4 / 46.7
+*   / 75.1 % at tt / ss / ff, tuning bench, commit 99f27e3), over the 30 % overlap that DR-3 asks at every
 *   corner; the local K 64-111 MHz/V at the VCO over all bands, vtunes and corners (60-120 budget); L 0.5 um
 *   keeps the overlap capacitance (a fixed C) small against the channel's
 XVA1 vtune gap vtune vss sg13_lv_nmos w=3.1u l=0.5u ng=8 rfmode=1
