@@ -18,8 +18,7 @@ its benches are plain ngspice decks and Python scripts (`benches/`, `model/`, `t
 State: issue "A quiet park". Standby leaves vtune where the loop left it: the VCO's park holds the
 tank at vss and drives the varactor gates from a copy of vtune, the pump in hold leaks at most 15.7 pA
 over 0.30-0.85 V at 85 C and the filter's fast switch ~7 pA, the divider draws nothing with en low, and
-the park bench
-(`make park`) holds the entry's and the wake's step of vtune and the parked leakage to the relock
+the park bench (`make park`) holds the entry's and the wake's step of vtune and the parked leakage to the relock
 budget at every corner at 85 C (see "Standby: the park"). The oxide bench finds every lv device of the
 VCO, div2 and the LO buffer within the thin oxide's rating from gate to channel and to drain, once the
 bank's off nodes sit at vdd/2; the varactor's small slice stands 75 mV over the model card's
