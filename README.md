@@ -51,34 +51,34 @@ Rows of the specification (limits from `signoff/meelo.limits.toml`):
 | lo_high_end | >= 1.94 GHz | 1.990 | 1.964 | 2.009 | the same runs |
 | band_overlap | >= 30 % | 55.4 | 46.7 | 75.1 | the same runs (with the off nodes at vdd: 44.9 / 42.3 / 60.7, commit 7bf00bf; 120 ns runs at tt settled at 43.4 then: docs/failures.md) |
 | divider_speed | >= 1.94 GHz | 2.4 | 2.4 | 2.4 | divider bench on the extracted div2 (every modulus 16-31 at 1.94 and 2.4 GHz, from div2 on transistors at the contract's least swing), commit 12e505e (the mmd_cmos cells with their en input) |
-| loop_bandwidth | 120-180 kHz | 125.9 | 121.4 | 122.1 | budget bench, commit ee0fb1e, extracted div2 (the point nearest an edge of the band, of 9; the trim the logic sets, one code a band; all 9 points: 125.9-166.0, 121.4-169.6, 122.1-170.8) |
-| phase_margin | >= 55 deg | 60.8 | 58.8 | 61.8 | budget bench, commit ee0fb1e (least of 9 points) |
-| pn_1m728 | <= -92 dBc/Hz | -123.1 | -123.0 | -123.5 | budget bench, commit ee0fb1e (estimate) |
-| pn_3m456 | <= -111 dBc/Hz | -129.9 | -129.8 | -130.3 | budget bench, commit ee0fb1e (estimate) |
-| pn_5m184 | <= -117 dBc/Hz | -133.7 | -133.5 | -134.1 | budget bench, commit ee0fb1e (estimate) |
-| pn_5m184_transmit (stretch) | <= -128 dBc/Hz | -133.7 | -133.5 | -134.1 | budget bench, commit ee0fb1e (estimate) |
-| jitter | <= 3.5 ps rms | 1.10 | 1.11 | 1.04 | budget bench, commit ee0fb1e (estimate, 10 kHz-10 MHz) |
-| ref_spur | <= -42 dBc (ss) | -162.7 | -162.6 | -161.9 | budget bench, commit ee0fb1e (estimate) |
-| lock_typical | locked = 1 (tt) | **1** | | | loop bench, commit ee0fb1e (extracted div2) |
-| lock | locked = 1 | 1 | 1 | 1 | loop bench, commit ee0fb1e |
-| vtune_follows_model | <= 20 % | 6.5 | 9.2 | 7.1 | loop bench, commit ee0fb1e |
-| power | <= 18 mW (tt) | 6.15 | | | loop bench, commit ee0fb1e (whole transistor synthesizer in lock, LO buffer and mixer-switch gates included; the logic runs as RTL) |
+| loop_bandwidth | 120-180 kHz | 126.2 | 121.7 | 123.2 | CI 3b38cb4, budget bench (the point nearest an edge of the band, of 9; the trim the logic sets, one code a band) |
+| phase_margin | >= 55 deg | 60.7 | 58.9 | 61.8 | CI 3b38cb4, budget bench (least of 9 points) |
+| pn_1m728 | <= -92 dBc/Hz | -123.1 | -122.9 | -123.4 | CI 3b38cb4, budget bench (estimate) |
+| pn_3m456 | <= -111 dBc/Hz | -129.9 | -129.6 | -130.2 | CI 3b38cb4, budget bench (estimate) |
+| pn_5m184 | <= -117 dBc/Hz | -133.7 | -133.3 | -134.0 | CI 3b38cb4, budget bench (estimate) |
+| pn_5m184_transmit (stretch) | <= -128 dBc/Hz | -133.7 | -133.3 | -134.0 | CI 3b38cb4, budget bench (estimate) |
+| jitter | <= 3.5 ps rms | 1.04 | 1.09 | 1.00 | CI 3b38cb4, budget bench (estimate, 10 kHz-10 MHz) |
+| ref_spur | <= -42 dBc (ss) | -162.6 | -162.7 | -161.8 | CI 3b38cb4, budget bench (estimate) |
+| lock_typical | locked = 1 (tt) | **1** | | | CI 3b38cb4, loop bench (extracted div2) |
+| lock | locked = 1 | 1 | 1 | 1 | CI 3b38cb4, loop bench |
+| vtune_follows_model | <= 20 % | 6.8 | 9.0 | 8.6 | CI 3b38cb4, loop bench |
+| power | <= 18 mW (tt) | 6.16 | | | CI 3b38cb4, loop bench (whole transistor synthesizer in lock, LO buffer and mixer-switch gates included; the logic runs as RTL) |
 | logic_failures | 0 | 0 | | | logic bench, commit d5f7eb0 (24 cocotb cases, must-fail controls among them) |
 | logic_cases | >= 8 | 24 | | | logic bench, commit d5f7eb0 |
 | flow_setup | >= 0 ns (slow and fast Liberty) | 0.946 | | | flow bench, commit 7537408 (worst of the slow corner's 0.946 and the fast corner's 1.861 ns, on the routed layout's extracted parasitics) |
 | flow_hold | >= 0 ns | 0.097 | | | the same run (fast corner 0.097, slow 0.147 ns) |
 | flow_drc | 0 markers | 0 | | | the same run (the kit's KLayout deck, main and extra rules; density left to the chip's fill) |
 | flow_lvs | 0 mismatches | 0 | | | the same run (the kit's KLayout LVS, deep mode, GDS against the flow's netlist) |
-| iq_phase | <= 2 deg (ss, each of 30 mismatch samples) | | 0.743 | | CI 83fceef, iq bench (worst of 30 samples, sample 3; the extracted div2, stripes merged, from the transistor VCO into its loop loads; on Magic's unmerged netlist, commit 2a58705, another draw: 1.121, sample 13) |
+| iq_phase | <= 2 deg (ss, each of 30 mismatch samples) | | 1.260 | | CI 3b38cb4, iq bench (worst of 30 samples, sample 8; the extracted div2, stripes merged, from the transistor VCO into its loop loads; 0.743 in CI 83fceef, before the bank's off nodes moved to vdd/2) |
 
 Rows not built yet (relock, standby_power, no_runt) stand in `signoff/pending` with their reasons.
 The logic rows' figures (24 cases, 0 failures) are also those of the logic bench on commit 7537408, after
 the crossings' changes to the RTL.
 
-The loop locks at every corner on the extracted div2 (loop bench, commit ee0fb1e): no slip, raw phase
-error inside +-0.96 ns, P's timing right, and the pull-in of the 200 ps step within the trajectory
-row's 20 % of the model's: 13.77 against 15.73 ps (12.5 %) at tt, 15.76 against 15.61 (1.0 %) at ss,
-19.32 against 23.22 (16.8 %) at ff (on the schematic div2, commit d5f7eb0: 16.7 / 2.7 / 11.4 %). The
+The loop locks at every corner on the extracted div2 (CI 3b38cb4, loop bench): no slip, P's timing
+right, and the pull-in of the 200 ps step within the trajectory row's 20 % of the model's: 15.52
+against 16.34 ps (5.0 %) at tt, 13.03 against 14.71 (11.4 %) at ss, 15.85 against 18.71 (15.3 %) at ff
+(commit ee0fb1e before the park: 12.5 / 1.0 / 16.8 %). The
 model takes the PFD + pump's measured charge a cycle against the offset, and the step is placed from
 the pump's own static offset (docs/failures.md: the model's pump). The margin is thin at tt and ff
 and moves with the band, the trim and the modulator's sequence.
