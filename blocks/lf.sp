@@ -35,9 +35,8 @@ xc3 vtune vss cap_cmim w=40.6u l=40.6u
 * included), both sides sit at the same DC voltage, so the channel leaks nothing; what the filter sees is
 * each device's drain and source to its body and gate at 85 C (relock budget, architecture section 3:
 * <= 40 pA at vtune in all). The PMOS's body is c1t, a well of its own, not vdd: with the well at vdd its
-* junctions and gate-induced drain leakage fed the filter 211 / 166 / 320 pA at 0.35 V (tt / ss / ff
-* process and supply, 85 C, the 10u/20u pair of the first cut); on c1t only its gate's tunnelling
-* (vdd over the accumulated well) remains. Both kept small for it: NMOS 3u/0.13u, PMOS 1.5u/0.13u leak
+* junctions and gate-induced drain leakage feed the filter a few hundred pA at 85 C (docs/failures.md);
+* on c1t only its gate's tunnelling (vdd over the accumulated well) remains. Both kept small for it: NMOS 3u/0.13u, PMOS 1.5u/0.13u leak
 * +1.6 / +0.3 / +6.8 pA at 0.35 V and -2.0 / -0.7 / -6.9 pA at 0.80 V into the filter (scratch op of the
 * pair alone, 85 C). The well's own junction to the substrate is not in the model. Off in operation, c1t
 * and m1 differ by Icp x R1b <= 0.3 V, under the well junction's turn-on; on (fast), the switch holds

@@ -201,7 +201,8 @@ channel is inverted; what the oxide stands across, gate to channel, is 1.325 V (
 vco-varactor-oxide: the fix moves R-1's staggered slopes).
 Costs (CPU, side by side with the loop bench at tt on this session's machine): the park bench 5.8
 core-minutes at tt (`/usr/bin/time` on `signoff sim ... park --corner tt --at temp=85`, commit
-bcbacc2), the oxide bench ~0.8 a corner.
+bcbacc2). The oxide bench took ~45-49 s of CPU a corner in its own runs (commit 82cad40), not measured
+beside the loop.
 
 ## Layout: the drawn divide-by-two
 

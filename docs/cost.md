@@ -259,4 +259,5 @@ What was kept, and why:
 
 One transient of 40 ns at TMAX (the bank's off nodes, the varactor gates' and div2's clock-gate bias
 settle in 3-25 ns), the deck writes only its last 2.5 ns, and the script reads two LO periods of it:
-~45-49 s of CPU a corner (oxide bench, commit 82cad40's runs), under 0.03 of the loop bench.
+~45-49 s of CPU a corner (oxide bench, commit 82cad40's runs). No run beside the loop bench was made, so
+no ratio to it is given.

@@ -570,3 +570,21 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
   small changes to the matrix. Fix: no branch added to the mmd's supply; the inverters moved to vlb
   instead (commit 12e505e), whose source stepping converged at tt, ss and ff (scratch decks, then the
   bench at each corner).
+
+## The filter's fast switch and the park bench (issue "A quiet park")
+
+- **The filter's fast switch leaked 211 / 166 / 320 pA into the filter at 85 C** (0.35 V, tt / ss / ff
+  process and supply; the park bench read 211 pA of the 247 pA in all at tt on the new VCO park, the
+  rest the pump's and the VCO's; a scratch operating point of the pair alone confirmed it). Cause: the
+  10u/20u transmission gate across R1b with its PMOS well at vdd: that PMOS's drain and source
+  junctions and gate-induced drain leakage, vdd against the filter's 0.3-0.85 V. Fix: the PMOS on a well
+  of its own (c1t), where only its gate's tunnelling remains, and both devices small (3u / 1.5u): <= 6.9
+  pA at ff. The price is the switch's on-resistance in fast (`signoff/pending` lf-fast-switch).
+- **A park bench run at 85 C from the deck's own `option temp=85` was voided by signoff** ("the deck ran
+  at 85 C, not 27 C"), and in ngspice `reset` restores the deck's temperature, so an option set before a
+  reset is lost. Fix: the deck sets no temperature; `make park` runs it with `--at temp=85`.
+- **The park bench's wake stopped on a step too small at ff, 85 C, vtune 0.80 V** (the tank's start from
+  the rail, at a 20 ps step limit; a scratch deck of the park saw the same at 1 ns and 200 ps). Fix: the
+  wake's run at the shared TMAX. A failed run left the last level's values in the control block's
+  vectors, so the bench printed a wrong wake step: `benches/park_budget.py` fails any run with an
+  ngspice error.
