@@ -13,7 +13,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DIV2_GDS   := build/layout/div2.gds
 DIV2_PEX   := build/layout/div2_pex.spice
 
-.PHONY: all loop tuning budget park logic flow logic_layout_plot test pytest signoff pending plots drawn layout layout_plot clean
+.PHONY: all loop tuning budget park relock logic flow logic_layout_plot test pytest signoff pending plots drawn layout layout_plot clean
 
 all: test
 
@@ -44,6 +44,12 @@ tuning: $(VENV)/.ready $(DIV2_PEX)
 park: $(VENV)/.ready $(DIV2_PEX)
 	signoff sim signoff/meelo.toml park --corner tt,ss,ff --at temp=85 -j 3 --out build/park
 	$(PY) benches/park_budget.py build/park
+
+# the relock row at tt, ss and ff at 85 C (model/relock.py): the park deck on transistors, the filter and the
+# pump's gear measured, the logic's cocotb cold-start, standby, wake and lost-reference cases, then the loop
+# model's worst wake over release phase, droop sign and MASH state at the row's least bandwidth
+relock: $(VENV)/.ready $(DIV2_PEX)
+	signoff sim signoff/meelo.toml relock --corner tt,ss,ff --at temp=85 -j 3 --out build/relock
 
 # the logic's cocotb cases on Icarus (no corner bears on them): prints cases and failures
 logic: $(VENV)/.ready

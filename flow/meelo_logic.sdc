@@ -23,7 +23,7 @@ set_output_delay -clock ref -min 0.0 [get_ports {bus_rdata[*]}]
 
 # ---- controls to the analog side, launched by ref: settled within 4 ns, before the next reference edge
 # and before the PFD's reset release half a cycle on (standby.sv) ----
-set ctrl [get_ports {band[*] trim[*] fast hold force_vmid rst sync park en_bias en_rf lo_en locked}]
+set ctrl [get_ports {band[*] trim[*] fast fast_r hold force_vmid rst sync park en_bias en_rf lo_en locked}]
 set_output_delay -clock ref -max 4.0 $ctrl
 set_output_delay -clock ref -min 0.0 $ctrl
 

@@ -129,14 +129,15 @@ def simulate(p, moduli, t_first, t_fdiv0, t_start, cycles, t_ref=None, curve=Non
     first judged reference edge. curve: (offsets, charges), the PFD + pump's net charge a cycle against
     d = t_fdiv - t_ref (s, C; model/loop.py measures it at the corner), or None for Icp d. Returns dict with the raw phase errors t_ref[k] - t_fdiv[k], the
     fdiv edges, vtune sampled before each reference edge, and the pump's charge per cycle.
-    gear: None, or (p_fast, t_gear_end): the wake's gear shift, the loop on p_fast (Icp x4, R1 halved)
-    from t_start until t_gear_end, then on p; the filter's nodes carry over (curve then stays p's)."""
+    gear: None, or (p_fast, t_gear_end), or a list of such stages in time order: the wake's gear shift,
+    the loop on each stage's parameters from the end of the stage before it (the first from t_start)
+    until its end, then on p; the filter's nodes carry over (curve then stays p's)."""
     if t_ref is None:
         t_ref = t_first + (1.0 / 75e6) * np.arange(cycles)
     t_ref = np.asarray(t_ref, dtype=float)
-    piece, active, t_gear = _Piece(p), p, math.inf
-    if gear is not None:
-        piece, active, t_gear = _Piece(gear[0]), gear[0], gear[1]
+    stages = [] if gear is None else ([gear] if isinstance(gear, tuple) else list(gear))
+    stages = [(_Piece(ps), ps, te) for ps, te in stages] + [(_Piece(p), p, math.inf)]
+    piece, active, t_gear = stages.pop(0)
     # the LO phase at t_start, counted so that edge m0 falls at t_fdiv0 (the filter is at v0 until then,
     # unless a reference edge comes first, which the event loop handles)
     z = np.array([p.v0, p.v0, p.v0, 0.0, 1.0])
@@ -194,8 +195,8 @@ def simulate(p, moduli, t_first, t_fdiv0, t_start, cycles, t_ref=None, curve=Non
                 z[0] += rest_of_charge(t - t_set)
             t_set = None if up else t
             up, dn = (False, False) if up else (False, True)
-        elif stop == t_gear < min(t_r, t_end):  # the gear shift ends
-            piece, active, t_gear = _Piece(p), p, math.inf
+        elif stop == t_gear < min(t_r, t_end):  # a gear stage ends: the next stage, or p
+            piece, active, t_gear = stages.pop(0)
         elif t_r <= t_end:                     # a reference edge: up sets, or it resets dn
             next_ref += 1
             if dn:                             # fdiv came first: d = t_set - t < 0

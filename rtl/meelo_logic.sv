@@ -25,7 +25,7 @@
 // synchroniser, three carry the toggle and load the copy). Until the first copy P holds the
 // copy's reset value, 9 (modulus 25): the band search's settle (SETTLE) covers it many times.
 //
-// Outputs to the analog side (blocks/pll.sp's control nets): band[3:0], trim[3:0], fast, hold,
+// Outputs to the analog side (blocks/pll.sp's control nets): band[3:0], trim[3:0], fast, fast_r, hold,
 // force, rst (PFD), sync (MMD), park (VCO), en_bias (bias block), en_rf (VCO, div2, MMD, LO
 // buffer), lo_en, and P[3:0] to the MMD. A lost reference takes lo_en low and hold and rst high
 // straight from the fdiv-domain flag, with no reference edge needed.
@@ -57,7 +57,8 @@ module meelo_logic #(
     output logic [3:0]  band,
     output logic [3:0]  p,          // MMD modulus control, P = N - 16
     output logic [3:0]  trim,
-    output logic        fast,
+    output logic        fast,       // the wake's gear: the pump's Icp x16
+    output logic        fast_r,     //                  the filter's R1/4
     output logic        hold,
     output logic        force_vmid, // the pump's force
     output logic        rst,        // the PFD's reset
@@ -127,7 +128,7 @@ module meelo_logic #(
     standby u_sby (
         .clk(ref_clk), .rst_n(rst_ref_n), .sby_in(sby), .cmd(cmd), .wake(wake),
         .force_req(force_req), .sby(sby_s), .en_bias(en_bias), .en_rf(en_rf), .park(park),
-        .hold(sb_hold), .sync(sync), .rst(sb_rst), .force_o(sb_force), .fast(fast),
+        .hold(sb_hold), .sync(sync), .rst(sb_rst), .force_o(sb_force), .fast(fast), .fast_r(fast_r),
         .up_done(up_done), .closed(closed)
     );
 

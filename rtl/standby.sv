@@ -14,7 +14,12 @@
 //              comes about one reference period later, near the next rising edge), and the PFD's
 //              rst on the FALLING edge of ref that follows, between that pair of edges (case 3).
 //              hold -> rst = T_LEAD + 1/2 = 24.5 cycles = 0.327 us >= 0.3 us (R-5). With wake
-//              set, fast (Icp x4, R1/2) is high for T_FAST cycles (3 us) from the release.
+//              set, the gear shift (R-11: bandwidth x4) from the release: fast (the pump's Icp
+//              x16) for T_FAST cycles, and fast_r (the filter's R1/4) for T_FAST + T_FAST_R,
+//              so the gear ends in two steps: the pump's current first, while R1/4 lets C2's
+//              share of the gear's large pulses spread into C1 (~R1/4 x C2, 0.1 us), then R1.
+//              Ending both at once leaves C2 off C1 by the last cycles' ripple at x16, a step
+//              of 10-20 ppm that the narrow loop then takes ~10 us to settle (tb/settle_from_model.py).
 //              force (the band search's vmid) is kept until sync's release, half a cycle before
 //              rst's. closed is high from the rising edge after the release.
 //   CMD_SLEEP  standby: hold, rst, sync and park high and every block off in one step. The
@@ -36,7 +41,8 @@ module standby #(
     parameter int T_BIAS = 19,      // bias start-up before the VCO, 0.25 us
     parameter int T_UP   = 38,      // bias and VCO, 0.51 us (budget 0.5 us, §3)
     parameter int T_LEAD = 24,      // hold release to sync release; rst 1/2 cycle later: 0.327 us
-    parameter int T_FAST = 225      // gear shift, 3.0 us
+    parameter int T_FAST   = 450,   // gear shift, Icp x16 and R1/4: 6.0 us (tb/settle_from_model.py)
+    parameter int T_FAST_R = 37     // R1/4 alone after it: 0.49 us, ~5 x R1/4 x C2
 ) (
     input  logic       clk,         // ref
     input  logic       rst_n,       // asynchronous, active low
@@ -52,7 +58,8 @@ module standby #(
     output logic       sync,
     output logic       rst,         // to the PFD
     output logic       force_o,     // to the pump: out tied to vmid
-    output logic       fast,
+    output logic       fast,        // to the pump: Icp x16
+    output logic       fast_r,      // to the filter: R1/4
     output logic       up_done,
     output logic       closed
 );
@@ -63,7 +70,7 @@ module standby #(
     logic       sby_meta;           // sby_in synchroniser, first stage
     logic [2:0] cmd_q;              // the command of the previous cycle (entry detect)
     logic [7:0] timer;
-    logic [7:0] fast_t;
+    logic [9:0] fast_t;
     logic       rst_req, rst_neg;
 
     assign rst = rst_req | rst_neg;
@@ -80,6 +87,7 @@ module standby #(
             cmd_q   <= CMD_OFF;
             timer   <= '0;
             fast_t  <= '0;
+            fast_r  <= 1'b0;
             en_bias <= 1'b0;
             en_rf   <= 1'b0;
             park    <= 1'b1;
@@ -99,9 +107,11 @@ module standby #(
             else if (timer != 8'hff)
                 timer <= timer + 8'd1;
 
-            // gear shift: T_FAST cycles from the release of rst, on a wake only
-            if (fast_t != '0) fast_t <= fast_t - 8'd1;
-            fast <= (fast_t != '0) && (cmd == CMD_CLOSE);
+            // gear shift from the release of rst, on a wake only: the pump's for T_FAST cycles,
+            // the filter's for T_FAST_R cycles more
+            if (fast_t != '0) fast_t <= fast_t - 10'd1;
+            fast   <= (fast_t > 10'(T_FAST_R)) && (cmd == CMD_CLOSE);
+            fast_r <= (fast_t != '0) && (cmd == CMD_CLOSE);
 
             case (cmd)
                 CMD_UP: begin
@@ -143,7 +153,7 @@ module standby #(
                         sync    <= 1'b0;                 // rising edge k
                         force_o   <= 1'b0;
                         rst_req <= 1'b0;                 // rst falls at the falling edge k + 1/2
-                        fast_t  <= wake ? 8'(T_FAST) : 8'd0;
+                        fast_t  <= wake ? 10'(T_FAST + T_FAST_R) : 10'd0;
                     end else if (!rst_req) begin
                         closed  <= 1'b1;
                     end

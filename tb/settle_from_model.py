@@ -21,8 +21,9 @@ the modulator's long-run mean, as model/loop.py's static offset):
         cold count, so the cold count covers the worst of cold and step;
   wake  standby or a lost reference: the budgeted droop, +-18 ppm (architecture section 3);
         up to half an LO cycle of release phase about the stored MASH phase (the relock row's
-        case); two MASH states; the gear shift (Icp x4, R1 halved) for T_FAST cycles of
-        rtl/standby.sv from the release.
+        case); two MASH states; the gear shift of rtl/standby.sv from the release (R-11): the
+        pump's Icp x GEAR_ICP with the filter's R1 at fast for T_FAST cycles, then R1 at fast
+        alone for T_FAST_R cycles, then the loop as it locks.
 Settling: the LO's mean frequency over each division cycle, N[k] / (t_fdiv[k+1] - t_fdiv[k]),
 against N f_ref; the settling time is the end of the last cycle off by more than 2 ppm, from the
 release. In lock the modulator alone moves it by up to ~1.2 ppm (printed: ripple; above 1.5 ppm
@@ -59,6 +60,7 @@ V_MID = 0.575
 BW_ROW = (120e3, 180e3)
 COLD_PHASE = 1.9e-9          # 2 T_LO (1.07 ns) of modulator phase + 0.8 ns of MMD delay (DR-2)
 DROOP_PPM = 18.0             # architecture section 3: <= 40 pA for 10 ms at 85 C -> <= 18 ppm
+GEAR_ICP = 16.0              # the pump's fast: Icp x16 (blocks/cp.sp; the relock bench measures it)
 MASH_COLD = (1000,)          # fdiv edges the twin has run from reset at the close
 MASH_WAKE = (1000, 3001)
 CYCLES_COLD = 6000           # 80 us
@@ -67,23 +69,25 @@ CYCLES_WAKE = 2250           # 30 us
 RIPPLE_MAX = 0.75            # the modulator's own ripple in lock must stay under 3/4 of TOL_PPM
 LONG_RUN = 4000              # cycles of the twin for its long-run mean phase (model/loop.py's)
 
-# Measured at the corners: filter (budget bench's lf fit, with R1 under fast), the widest band
+# Measured at the corners: filter (budget bench's lf fit; R1 in the gear as the fit's ratio of R1 with fast_r
+# high to R1, 0.2497 / 0.2615 / 0.2440 at tt / ss / ff, model/measure.py's fit on blocks/lf.sp of commit
+# 74c19ab), the widest band
 # step at vmid among the bands that cover 1.87-1.94 GHz (tuning bench, lo_b*_v053/v062 read at
 # 0.575 V), and the budget's points: (name, LO Hz, K_VCO Hz/V at the VCO, Icp A at the table's
 # code, capacitance at vtune F, bandwidth Hz as the budget printed it). CI on commit 11a22e1.
 CORNERS = {
     "tt": dict(filt=dict(r1=14.43e3, c1=612.6e-12, c2=25.55e-12, r3=57.51e3, c3=2.495e-12),
-               r1_fast=7.604e3, step=14.16e6,
+               r1_fast=14.43e3 * 0.2497, step=14.16e6,
                channel=("b7_v0.568", 1.905e9, 89.8e6, 24.35e-6, 69e-15, 152.0e3),
                bud_lo=("b7_v0.800", 1.9149e9, 77.4e6, 26.13e-6, 54e-15, 138.7e3),
                bud_hi=("b7_v0.568", 1.905e9, 89.8e6, 24.35e-6, 69e-15, 152.0e3)),
     "ss": dict(filt=dict(r1=16.03e3, c1=674e-12, c2=28.11e-12, r3=63.97e3, c3=2.743e-12),
-               r1_fast=8.872e3, step=14.93e6,
+               r1_fast=16.03e3 * 0.2615, step=14.93e6,
                channel=("b5_v0.707", 1.905e9, 84.6e6, 22.83e-6, 54e-15, 151.4e3),
                bud_lo=("b2_v0.800", 1.94924e9, 78.9e6, 24.53e-6, 48e-15, 148.0e3),
                bud_hi=("b7_v0.485", 1.87001e9, 89.1e6, 22.87e-6, 70e-15, 163.5e3)),
     "ff": dict(filt=dict(r1=12.89e3, c1=551.3e-12, c2=22.99e-12, r3=51.27e3, c3=2.247e-12),
-               r1_fast=6.66e3, step=13.29e6,
+               r1_fast=12.89e3 * 0.2440, step=13.29e6,
                channel=("b9_v0.542", 1.905e9, 92.5e6, 27.36e-6, 75e-15, 154.7e3),
                bud_lo=("b9_v0.800", 1.9163e9, 79.2e6, 31.91e-6, 60e-15, 153.5e3),
                bud_hi=("b13_v0.350", 1.85626e9, 59.5e6, 43.66e-6, 94e-15, 163.7e3)),
@@ -125,7 +129,7 @@ def loop(corner, kind):
     filt = dict(c["filt"], c3=c["filt"]["c3"] + c_vt)
     fig = loopeq.loop_figures(icp, k / 2, f_lo / F_REF, filt)
     return dict(corner=corner, kind=kind, name=name, f_lo=f_lo, n_int=n_int, frac=frac, k_lo=k / 2,
-                icp=icp, filt=filt, r1_fast=c["r1_fast"], bw=fig["bw"], pm=fig["pm"])
+                icp=icp, filt=filt, r1_fast=c["r1_fast"], gear_icp=GEAR_ICP, bw=fig["bw"], pm=fig["pm"])
 
 
 def moduli_from(lp, k0, n):
@@ -137,7 +141,19 @@ def moduli_from(lp, k0, n):
     return mod[:n + 1], float(np.mean(phase[:LONG_RUN]))
 
 
-def settle(lp, df_ppm, phase, k0, cycles, gear_cycles=0):
+def gear_stages(lp, p, t_rel, gear_cycles, gear_r_cycles):
+    """The wake's gear as model/trajectory.py takes it: the pump's current x gear_icp with the filter's
+    R1 at fast until gear_cycles reference cycles after the release, then R1 at fast alone for
+    gear_r_cycles more (rtl/standby.sv's fast and fast_r)."""
+    if not gear_cycles:
+        return None
+    stages = [(replace(p, icp=lp["gear_icp"] * p.icp, r1=lp["r1_fast"]), t_rel + gear_cycles * T_REF)]
+    if gear_r_cycles:
+        stages.append((replace(p, r1=lp["r1_fast"]), t_rel + (gear_cycles + gear_r_cycles) * T_REF))
+    return stages
+
+
+def settle(lp, df_ppm, phase, k0, cycles, gear_cycles=0, gear_r_cycles=0):
     """Settling time (s, from the release) to TOL_PPM, and the largest phase error (s)."""
     t_lo = 1 / lp["f_lo"]
     mod, s_bar = moduli_from(lp, k0, cycles + 2)
@@ -145,9 +161,7 @@ def settle(lp, df_ppm, phase, k0, cycles, gear_cycles=0):
                               v0=V_MID, **lp["filt"])
     t_first = 1e-6
     t_rel = t_first - T_REF / 2
-    gear = None
-    if gear_cycles:
-        gear = (replace(p, icp=4 * p.icp, r1=lp["r1_fast"]), t_rel + gear_cycles * T_REF)
+    gear = gear_stages(lp, p, t_rel, gear_cycles, gear_r_cycles)
     # the locked loop holds t_ref - t_fdiv = T_LO (s_bar - s_k): the first edge there, less `phase`
     r = trajectory.simulate(p, mod, t_first, t_first - t_lo * s_bar - phase, t_rel, cycles, gear=gear)
     fd = r["fdiv"]
@@ -161,12 +175,14 @@ def settle(lp, df_ppm, phase, k0, cycles, gear_cycles=0):
 def settle_case(case):
     """Settling time (s) of one stored case (tb/settle_figures.py): the pytest's recomputation."""
     lp = loop(case["corner"], case["kind"])
-    return settle(lp, case["df_ppm"], case["phase_s"], case["k0"], case["cycles"], case["gear"])[0]
+    return settle(lp, case["df_ppm"], case["phase_s"], case["k0"], case["cycles"], case["gear"],
+                  case.get("gear_r", 0))[0]
 
 
 def run_cases(corners=("tt", "ss", "ff"), kinds=("bw120", "bw180", "bud_lo", "bud_hi"), only=None):
     """Every case; returns {family: [(settle_s, label, case)]} and the ripple in lock per loop."""
     t_fast = rtl_param("rtl/standby.sv", "T_FAST")
+    t_fast_r = rtl_param("rtl/standby.sv", "T_FAST_R")
     out = {"cold": [], "wake": []}
     ripple = []
     for corner in corners:
@@ -202,11 +218,13 @@ def run_cases(corners=("tt", "ss", "ff"), kinds=("bw120", "bw180", "bud_lo", "bu
                         for k0 in MASH_WAKE:
                             cases.append(("wake", sign * DROOP_PPM, ph, k0, CYCLES_WAKE, t_fast))
             for what, df, ph, k0, cyc, gear in cases:
+                gear_r = t_fast_r if gear else 0
                 fam = "wake" if what == "wake" else "cold"          # a band step relocks on the cold count
-                ts, emax, _, span = settle(lp, df, ph, k0, cyc, gear)
-                case = dict(corner=corner, kind=kind, df_ppm=df, phase_s=ph, k0=k0, cycles=cyc, gear=gear)
+                ts, emax, _, span = settle(lp, df, ph, k0, cyc, gear, gear_r)
+                case = dict(corner=corner, kind=kind, df_ppm=df, phase_s=ph, k0=k0, cycles=cyc, gear=gear,
+                            gear_r=gear_r)
                 label = (f"{corner} {kind} {what}: {df:+.0f} ppm, phase {ph * 1e9:+.3f} ns, MASH at edge "
-                         f"{k0}{', gear shift %d cycles' % gear if gear else ''}")
+                         f"{k0}{', gear shift %d + %d cycles' % (gear, gear_r) if gear else ''}")
                 if ts > 0.85 * span:
                     raise SystemExit(f"{label}: not settled within 85 % of the run ({span * 1e6:.1f} us)")
                 print(f"#   {what}: {df:+8.1f} ppm, phase {ph * 1e9:+.3f} ns, MASH edge {k0}: settled to "

@@ -23,13 +23,13 @@ module tb_logic #(
     logic [15:0] bus_wdata = 16'd0;
     wire  [15:0] bus_rdata;
     wire  [3:0]  band, p, trim;
-    wire         fast, hold, force_vmid, rst, sync, park, en_bias, en_rf, lo_en, locked;
+    wire         fast, fast_r, hold, force_vmid, rst, sync, park, en_bias, en_rf, lo_en, locked;
 
     meelo_logic #(.SETTLE(SETTLE), .LOCK_COLD(LOCK_COLD), .LOCK_WAKE(LOCK_WAKE)) dut (
         .ref_clk(ref_clk), .fdiv(fdiv), .rst_n(rst_n), .sby(sby), .win(win),
         .vt_lo(vt_lo), .vt_hi(vt_hi), .bus_we(bus_we), .bus_addr(bus_addr),
         .bus_wdata(bus_wdata), .bus_rdata(bus_rdata), .band(band), .p(p), .trim(trim),
-        .fast(fast), .hold(hold), .force_vmid(force_vmid), .rst(rst), .sync(sync), .park(park),
+        .fast(fast), .fast_r(fast_r), .hold(hold), .force_vmid(force_vmid), .rst(rst), .sync(sync), .park(park),
         .en_bias(en_bias), .en_rf(en_rf), .lo_en(lo_en), .locked(locked)
     );
 

@@ -4,7 +4,9 @@ Run by tb/run_logic.py (the `logic` command bench), which counts the cases and t
 Each case starts from reset. Times are counted in reference cycles (T_REF_PS) of the bench.
 """
 
+import json
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -26,7 +28,7 @@ S_OFF, S_UP, S_SEARCH, S_CLOSE, S_ACQ, S_LOCKED, S_LOST, S_STEP, S_GATE, S_SLEEP
     range(11)
 
 F_LO_A = 1.9009e9            # a channel with a busy fraction
-WATCH = ["en_bias", "en_rf", "park", "hold", "sync", "rst", "fast", "force_vmid", "lo_en",
+WATCH = ["en_bias", "en_rf", "park", "hold", "sync", "rst", "fast", "fast_r", "force_vmid", "lo_en",
          "locked", "band", "trim"]
 
 
@@ -580,7 +582,9 @@ async def pfd_reset_whenever_hold(dut):
 async def standby_keeps_state_and_wakes_in_order(dut):
     """sby: lo_en low first, one reference cycle later hold, park, sync and blocks off; band, F
     and the MASH state kept; wake: bias and VCO, hold >= 0.3 us before rst, rst on ref's falling
-    edge, 3 us of gear shift, lock, lo_en."""
+    edge, the gear shift (the pump's fast for T_FAST cycles from the release, the filter's fast_r
+    T_FAST_R cycles longer), lock, lo_en. With MEELO_WAKE_ORDER set (the relock bench), it writes
+    the wake's times there (us from sby's fall), which the relock bench adds to the model's settling."""
     ck = Checks(dut)
     pll, rec = await cold_start(dut, f_lo=F_LO_A, v0=VMID, override=8)
     for _ in range(37):
@@ -621,10 +625,25 @@ async def standby_keeps_state_and_wakes_in_order(dut):
         ck(cycles(t_h - t_b) * T_REF_PS * 1e-6 >= 0.5, "bias and VCO given >= 0.5 us")
     t_rst = release_checks(ck, rec, t1, "wake")
     t_f1, t_f0 = rec.first("fast", 1, t1), rec.first("fast", 0, t1 + 1)
-    if None not in (t_f1, t_f0, t_rst):
-        us = (t_f0 - t_f1) * 1e-6
-        ck(2.95 <= us <= 3.1, f"gear shift {us:.3f} us")
+    t_r1 = rec.first("fast_r", 1, t1)
+    t_r0 = rec.first("fast_r", 0, t_r1 + 1) if t_r1 is not None else None
+    n_fast = param(dut, ["dut", "u_sby"], "T_FAST")
+    n_fast_r = param(dut, ["dut", "u_sby"], "T_FAST_R")
+    if None not in (t_f1, t_f0, t_r1, t_r0, t_rst):
+        n1, n2 = cycles(t_f0 - t_f1), cycles(t_r0 - t_f0)
+        ck(abs(n1 - n_fast) < 0.1, f"the pump's gear {n1:.2f} cycles (T_FAST {n_fast})")
+        ck(abs(n2 - n_fast_r) < 0.1, f"the filter's gear ends {n2:.2f} cycles after the pump's "
+           f"(T_FAST_R {n_fast_r})")
+        ck(abs(t_r1 - t_f1) < 1, "both gears start together")
         ck(0 <= cycles(t_f1 - t_rst) <= 1, "gear shift from the release of rst")
+        out = os.environ.get("MEELO_WAKE_ORDER")
+        if out:
+            Path(out).write_text(json.dumps({
+                "sby_fall_to_rst_us": (t_rst - t1) * 1e-6,
+                "rst_to_fast_us": (t_f1 - t_rst) * 1e-6,
+                "fast_us": (t_f0 - t_f1) * 1e-6,
+                "fast_r_us": (t_r0 - t_r1) * 1e-6,
+                "sby_fall_to_hold_us": (rec.first("hold", 0, t1) - t1) * 1e-6}))
     else:
         ck(False, "gear shift seen")
     ck(int(dut.band.value) == band0, "same band after the wake, no search")
