@@ -13,7 +13,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DIV2_GDS   := build/layout/div2.gds
 DIV2_PEX   := build/layout/div2_pex.spice
 
-.PHONY: all loop tuning budget park logic flow logic_layout_plot test pytest signoff pending plots drawn layout layout_plot clean
+.PHONY: all loop tuning budget park wake logic flow logic_layout_plot test pytest signoff pending plots drawn layout layout_plot clean
 
 all: test
 
@@ -44,6 +44,11 @@ tuning: $(VENV)/.ready $(DIV2_PEX)
 park: $(VENV)/.ready $(DIV2_PEX)
 	signoff sim signoff/meelo.toml park --corner tt,ss,ff --at temp=85 -j 3 --out build/park
 	$(PY) benches/park_budget.py build/park
+
+# the wake on transistors at ss from the release through the gear's first 0.5 us (model/wake.py): slip,
+# vtune against the model; a design aid, outside `make test` for its cost (about the loop bench's)
+wake: $(VENV)/.ready $(DIV2_PEX)
+	signoff sim signoff/meelo.toml wake --corner ss
 
 # the logic's cocotb cases on Icarus (no corner bears on them): prints cases and failures
 logic: $(VENV)/.ready

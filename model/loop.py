@@ -661,8 +661,10 @@ def own_cpu_s():
     return r.ru_utime + r.ru_stime
 
 
-def loop_session(bench, guess):
-    """The one transient: pre-roll with the preset search at the given trim, the step and the 40 cycles."""
+def loop_session(bench, guess, after_search=None):
+    """The one transient: pre-roll with the preset search at the given trim, the step and the 40 cycles.
+    after_search(session, bench, state), if given, takes the transient on from the search's end instead
+    of the step (model/wake.py: the wake from the preset); state holds the search's figures and t_end."""
     band, v, k_guess, band_step, start, trim = guess
     t_max = START + MEASURE + (MAX_TRIALS + 2) * (BAND_MOVE + MEASURE) + (CYCLES + 3) * T_REF
     s = Session(bench.workdir, "loop.log")
@@ -749,6 +751,8 @@ def loop_session(bench, guess):
     common = dict(band=band, vpre=v, trim=trim, k_ppm=k_ppm, k_search=k_search, readings=readings, t_search=t_search,
                   counts_search=counts_search, cpu_search=cpu_search, decks=dict(bench.corner.runs),
                   edges=len(edges), band_step=band_step)
+    if after_search is not None:
+        return after_search(s, bench, dict(common, t_end=t_end, t_max=t_max))
     if not len(edges):
         s.close()          # the divider is stalled: the loop can't close, and the verdict says so
         return dict(common, stalled=True)
