@@ -588,3 +588,18 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
   wake's run at the shared TMAX. A failed run left the last level's values in the control block's
   vectors, so the bench printed a wrong wake step: `benches/park_budget.py` fails any run with an
   ngspice error.
+
+## The wake on transistors (relock issue, `make wake`, R-5, R-11)
+
+- **The wake's first compared edge is the free-running divider's, 5.04 ns late, not the stored MASH
+  phase** (wake bench, ss, commit 84ca873: release_phase_ps -5038.25, largest_phase_error_ps 6462.41 at
+  cycle 1, 205 ps inside T_ref/2; slip 0 and vtune_error_pct 2.3 over the 37 cycles). Cause: today's mmd
+  ignores sync (`signoff/pending` mmd-sync), so its divider runs through the whole deck and its first
+  edge after rst's release (11.55 ns after it) falls wherever the reference grid puts it, against the
+  +-T_LO/2 (+-0.26 ns) of release phase that the settle model's wake cases take. The loop answers a 5 ns
+  phase step: vtune rose 198 mV (from 0.5416 to 0.7402 V, ~+5100 ppm of the LO at the local K of 97.7
+  MHz/V at the VCO) in 0.49 us while the phase error only moved from -5.04 to -4.56 ns, as the model
+  does (within 4.7 mV, the largest difference); the relock's 12 us is not shown by this run. Fix: the
+  mmd's synchronous release on sync (mmd-sync), then the same bench again: it takes the deck's own first
+  edge, so it judges the release phase that the synchronised mmd gives (`signoff/pending`
+  wake-release-phase).
