@@ -7,7 +7,8 @@
 *   crossover f_c 90 kHz; zero 1/(2 pi R1 C1) = f_c / 5 = 18.0 kHz; pole (C1 + C2)/(2 pi R1 C1 C2) =
 *   5 f_c = 450 kHz; pole 1/(2 pi R3 C3) = 12 f_c = 1.08 MHz; C3 = C2 / 10 (the third pole stands
 *   apart; a smaller C3 needs a larger, noisier R3); phase margin 61.6 deg, -3 dB of G 145 kHz.
-*   fast (Icp x 4, R1/2): crossover 178 kHz, phase margin 57 deg (the gear shift keeps zeta).
+*   fast (the wake's gear, R-11: Icp x 16 from the pump, R1/4 here): the zero keeps its ratio to the
+*   crossover (x4); the R3-C3 pole is not switched and comes to ~3 f_c.
 * Why these placements: the measured local K (64-98 MHz/V over the three channels and the window
 * ends, tt/ss/ff) with the trim table's codes leaves +-5 % of Icp x K, and rppd and cap_cmim at their
 * corners move R1 by -11/+11 % and C by -10/+10 % (the bias block's Icp moves the other way, -6/+22 %),
@@ -15,7 +16,7 @@
 * channels and the window ends at tt, ss and ff (budget bench); the zero and pole at f_c/5 and 5 f_c
 * give ~2 deg more margin at the R/C corners than 4.5 and 4.5, for 11 % more C_tot.
 * C_tot 641 pF, 0.427 mm2 of cap_cmim (limit 0.5 mm2).
-* Devices: 3 rppd, 3 cap_cmim, 4 MOS (the fast transmission gate and its inverter).
+* Devices: 4 rppd, 3 cap_cmim, 8 MOS (the gear's transmission gate, its gate drive and an inverter).
 .subckt lf in fast vtune vdd vss
 * rppd w = 1u (wide enough that +-0.01 um of width is 1 %), 259 ohm per um of length at res_typ
 * (the first cut's 27 um leg measured 7.005 kohm):
@@ -30,21 +31,38 @@ xr3 in vtune vss rppd w=1u l=36.3u b=5
 xc1 c1t vss cap_cmim w=639u l=639u
 xc2 in vss cap_cmim w=130.4u l=130.4u
 xc3 vtune vss cap_cmim w=40.6u l=40.6u
-* fast: transmission gate across R1b. An NMOS alone (gate at vdd) is off at vtune = 0.85 V
-* (Vgs 0.35 V with body effect), so a PMOS on the inverted fast shares it. Off (fast low, standby
-* included), both sides sit at the same DC voltage, so the channel leaks nothing; what the filter sees is
-* each device's drain and source to its body and gate at 85 C (relock budget, architecture section 3:
-* <= 40 pA at vtune in all). The PMOS's body is c1t, a well of its own, not vdd: with the well at vdd its
-* junctions and gate-induced drain leakage feed the filter a few hundred pA at 85 C (docs/failures.md);
-* on c1t only its gate's tunnelling (vdd over the accumulated well) remains. Both kept small for it: NMOS 3u/0.13u, PMOS 1.5u/0.13u leak
-* +1.6 / +0.3 / +6.8 pA at 0.35 V and -2.0 / -0.7 / -6.9 pA at 0.80 V into the filter (scratch op of the
-* pair alone, 85 C). The well's own junction to the substrate is not in the model. Off in operation, c1t
-* and m1 differ by Icp x R1b <= 0.3 V, under the well junction's turn-on; on (fast), the switch holds
-* them together. Its on-resistance, 0.34-0.61 kohm at 0.30 V and 0.7-3.9 kohm at 0.575 V (ss worst,
-* the transmission gate's mid-rail hump), makes R1 in fast 0.52-0.67 of R1 against the 0.5 aimed at:
-* the gear shift's own switch comes with the relock issue's R1/4 (R-11; signoff/pending lf-fast-switch).
-xsn m1 fast c1t vss sg13_lv_nmos w=3u l=0.13u
-xsp m1 fastb c1t c1t sg13_lv_pmos w=1.5u l=0.13u
+* ---- the gear: R1/4 in fast (R-11) ----
+* A leg of R_L = 4.33 kohm (16.68 um) and a transmission gate from in to C1's top plate, across all of
+* R1: in fast R1 || (R_L + Ron) = R1/4 with Ron at the middle of its spread. The leg carries 3/4 of the
+* current, so R1 in fast moves by only (3/4)^2 = 0.56 of the gate's Ron spread (series segments of R1
+* shorted by switches carry all of it: 1.0); R_L is R1/3 less the gate's middle Ron (~0.5 kohm). No
+* capacitor is switched: C1 keeps its charge, and the gate moves only its own channel's and overlaps'
+* charge, all of it between nodes of the filter but for the gates' rail-side capacitance.
+xrl in x vss rppd w=1u l=16.68u
+* The pair: the NMOS carries the bottom of the window (in 0.30 V, where the PMOS is off), the PMOS the
+* top; both are weak at mid-rail (the NMOS's body effect), worst at ss: 6u and 12u hold R1 in fast
+* inside +-5 % of R1/4 there. The PMOS on a well of its own (c1t): no body effect, and no junction to vdd.
+xsn x gn c1t vss sg13_lv_nmos w=6u l=0.13u
+xsp x gp c1t c1t sg13_lv_pmos w=12u l=0.13u
+* Gate drive. In fast gn = vdd and gp = vss. Off (operation and standby) both gates are tied to C1's
+* top plate by xtn and xtp, so neither oxide stands across a voltage (with rail-driven gates the gate
+* overlaps' tunnelling feeds the filter ~3 pA per um of NMOS at 0.80 V and ~5 pA per um of PMOS at
+* 0.35 V at ff, 85 C, which would cap the pair near 3u / 1.5u and Ron near 4 kohm at ss mid-rail) and
+* the channel has no voltage across it: the pair's width costs the filter no leakage. Their off
+* conductance at Vgs = 0 (the PMOS's, ~42 nS per um at ff, 85 C) lowers R1 by 0.5 % at ff, 85 C.
+* xdp pulls gp down to fastb and xup pulls gn up to fast, not to the rails: off, each has its far side
+* on its own gate's rail, so its gate stands 0.3-0.9 V beyond the filter-side terminal in the off
+* direction; a pull-down to vss with its gate at vss would draw its zero-bias subthreshold current
+* (~0.3 nA for 0.15u at ff, 85 C) from the filter through xtp. All four drive devices at the least
+* width: each leaks into the filter in proportion to its width (junctions, gate overlaps). xup's well
+* at vdd: its well's junction to the substrate stays off the filter and no junction of it forward-biases
+* at the gear's edges; its filter-side junction feeds the filter <= 1 pA at ff, 85 C.
+* At the gear's fall each gate is recharged from C1 itself, so the gate charge that the pair took from
+* the filter at the rise returns to it.
 xip fastb fast vdd vdd sg13_lv_pmos w=0.42u l=0.13u
 xin fastb fast vss vss sg13_lv_nmos w=0.42u l=0.13u
+xdp gp fast fastb vss sg13_lv_nmos w=0.15u l=0.13u
+xup gn fastb fast vdd sg13_lv_pmos w=0.15u l=0.13u
+xtp gp fast c1t c1t sg13_lv_pmos w=0.15u l=0.13u
+xtn gn fastb c1t vss sg13_lv_nmos w=0.15u l=0.13u
 .ends lf
