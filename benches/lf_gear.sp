@@ -10,12 +10,13 @@ MEELO lf gear bench: R1 in fast over the window, the filter's own leakage, the g
 *      through R1, the leg and R3 (C1's top plate let go): leak_V_pa, positive charging the filter up,
 *      at v0 = 0.35 / 0.575 / 0.80 V, and its worst magnitude leak_pa.
 *   3. The gear's charge step: a second lf block, every node charged to v0 (.ic), fast 0 -> vdd at 10 ns
-*      and back at 210 ns, 2 us after the fall for the gates to settle on C1. The step is read as the
-*      filter's charge level, v_eq = (C1 v(c1t) + C2 v(in) + C3 v(vtune)) / C_tot by cap_cmim area (as
-*      benches/park.sp reads it): step_rise_V_uv (at 200 ns less at 9.9 ns), step_fall_V_uv (at 2.2 us
-*      less at 200 ns), their worst magnitudes step_rise_uv / step_fall_uv, and the gates' distance from
-*      v0 at the end, gates_end_V_mv (the larger of gp and gn).
-.param v0 = 0.575 fs = 0 vin = 0.575 rc = 1e-3 tr = 10n tf = 210n
+*      and back 8 us later (the gear's longest), 2 us after the fall for the gates to settle on C1. The
+*      step is read as the filter's charge level, v_eq = (C1 v(c1t) + C2 v(in) + C3 v(vtune)) / C_tot by
+*      cap_cmim area (as benches/park.sp reads it): step_rise_V_uv (at 200 ns less at 9.9 ns),
+*      drift_fast_V_uv (at 8 us less at 200 ns: what leaks while fast is high, which the wide loop
+*      holds), step_fall_V_uv (at 10 us less at 8 us), the worst magnitudes step_rise_uv /
+*      step_fall_uv, and the gates' distance from v0 at the end, gates_end_V_mv (the larger of gp, gn).
+.param v0 = 0.575 fs = 0 vin = 0.575 rc = 1e-3 tr = 10n tf = 8.01u
 Vdd vdd 0 {vdd}
 * ---- 1 and 2: in at vin; C1's top plate forced 1 mV above it (rc = 1 mohm) or let go (rc = 1e15) ----
 Vin in 0 {vin}
@@ -98,21 +99,24 @@ foreach tag 035 0575 080
   end
   * 3. the gear's charge step
   reset
-  tran 5p 2.21u 0 1n
+  tran 5p 10.01u 0 1n
   let veq = (a1*v(xg.c1t) + a2*v(gin) + a3*v(gvt))/at
   meas tran q0 find veq at=9.9n > /dev/null
   meas tran q1 find veq at=200n > /dev/null
-  meas tran q2 find veq at=2.2u > /dev/null
-  meas tran gp2 find v(xg.gp) at=2.2u > /dev/null
-  meas tran gn2 find v(xg.gn) at=2.2u > /dev/null
+  meas tran q2 find veq at=8u > /dev/null
+  meas tran q3 find veq at=10u > /dev/null
+  meas tran gp2 find v(xg.gp) at=10u > /dev/null
+  meas tran gn2 find v(xg.gn) at=10u > /dev/null
   let sr = (q1 - q0)*1e6
-  let sf = (q2 - q1)*1e6
+  let dr = (q2 - q1)*1e6
+  let sf = (q3 - q2)*1e6
   let ge = abs(gp2 - const.lv[const.ntag - 1])*1e3
   let gne = abs(gn2 - const.lv[const.ntag - 1])*1e3
   if gne gt ge
     let ge = gne
   end
   echo "step_rise_{$tag}_uv = $&sr"
+  echo "drift_fast_{$tag}_uv = $&dr"
   echo "step_fall_{$tag}_uv = $&sf"
   echo "gates_end_{$tag}_mv = $&ge"
   if abs(sr) gt const.srw

@@ -16,7 +16,7 @@
 * channels and the window ends at tt, ss and ff (budget bench); the zero and pole at f_c/5 and 5 f_c
 * give ~2 deg more margin at the R/C corners than 4.5 and 4.5, for 11 % more C_tot.
 * C_tot 641 pF, 0.427 mm2 of cap_cmim (limit 0.5 mm2).
-* Devices: 4 rppd, 3 cap_cmim, 8 MOS (the gear's transmission gate, its gate drive and an inverter).
+* Devices: 4 rppd, 3 cap_cmim, 10 MOS (the gear's transmission gate, its gate drive and an inverter).
 .subckt lf in fast vtune vdd vss
 * rppd w = 1u (wide enough that +-0.01 um of width is 1 %), 259 ohm per um of length at res_typ
 * (the first cut's 27 um leg measured 7.005 kohm):
@@ -44,25 +44,35 @@ xrl in x vss rppd w=1u l=16.68u
 * inside +-5 % of R1/4 there. The PMOS on a well of its own (c1t): no body effect, and no junction to vdd.
 xsn x gn c1t vss sg13_lv_nmos w=6u l=0.13u
 xsp x gp c1t c1t sg13_lv_pmos w=12u l=0.13u
-* Gate drive. In fast gn = vdd and gp = vss. Off (operation and standby) both gates are tied to C1's
-* top plate by xtn and xtp, so neither oxide stands across a voltage (with rail-driven gates the gate
-* overlaps' tunnelling feeds the filter ~3 pA per um of NMOS at 0.80 V and ~5 pA per um of PMOS at
-* 0.35 V at ff, 85 C, which would cap the pair near 3u / 1.5u and Ron near 4 kohm at ss mid-rail) and
-* the channel has no voltage across it: the pair's width costs the filter no leakage. Their off
+* Gate drive. In fast gn = vdd and gp = vss. Off (operation and standby) each gate is tied to C1's top
+* plate by a transmission gate of least-width devices (xtp/xtpn for gp, xtn/xtnp for gn: a PMOS alone
+* does not bring gp back at the window's bottom when cold, nor an NMOS gn at its top), so neither oxide
+* of the pair stands across a voltage and its channel has none either: the pair's width costs the
+* filter no leakage. With its gates on the rails instead, the overlaps' tunnelling feeds the filter ~3
+* pA per um of NMOS at 0.80 V and ~5 pA per um of PMOS at 0.35 V at ff, 85 C (scratch op of single
+* devices), which held the pair near 3u / 1.5u and Ron near 4 kohm at ss mid-rail. The pair's off
 * conductance at Vgs = 0 (the PMOS's, ~42 nS per um at ff, 85 C) lowers R1 by 0.5 % at ff, 85 C.
 * xdp pulls gp down to fastb and xup pulls gn up to fast, not to the rails: off, each has its far side
 * on its own gate's rail, so its gate stands 0.3-0.9 V beyond the filter-side terminal in the off
 * direction; a pull-down to vss with its gate at vss would draw its zero-bias subthreshold current
-* (~0.3 nA for 0.15u at ff, 85 C) from the filter through xtp. All four drive devices at the least
-* width: each leaks into the filter in proportion to its width (junctions, gate overlaps). xup's well
-* at vdd: its well's junction to the substrate stays off the filter and no junction of it forward-biases
-* at the gear's edges; its filter-side junction feeds the filter <= 1 pA at ff, 85 C.
+* (~0.3 nA for 0.15u at ff, 85 C) from the filter. All six drive devices at the least width: each leaks
+* into the filter in proportion to its width (junctions, gate overlaps). xup's well at vdd: its well's
+* junction to the substrate stays off the filter and none of its junctions forward-biases at the gear's
+* edges (its filter-side junction feeds the filter <= 1 pA at ff, 85 C); xtnp's well on gn, so that off
+* its junctions stand at 0 V and in fast (gn at vdd) none forward-biases.
 * At the gear's fall each gate is recharged from C1 itself, so the gate charge that the pair took from
-* the filter at the rise returns to it.
+* the filter at the rise returns to it; in fast xtpn and xtnp (Vgs = 0) pass their subthreshold current
+* between C1 and the gates' drivers, which the wide loop holds.
+* Large signal: off, the gates sit at C1's level, so when a pump current held for long (acquisition,
+* cycle slips: up to Icp x R1 ~ 0.3 V) lifts in over C1 the PMOS opens in part (the NMOS when in falls
+* under C1): with in 0.3 V over C1, R1 falls 7.5 / 5.9 / 7.8 % at tt / ss / ff and 32 % at ff, 85 C;
+* within 0.1 V (lock, the relock's settling) by under 2 % (scratch op of the block, C1's plate held).
 xip fastb fast vdd vdd sg13_lv_pmos w=0.42u l=0.13u
 xin fastb fast vss vss sg13_lv_nmos w=0.42u l=0.13u
 xdp gp fast fastb vss sg13_lv_nmos w=0.15u l=0.13u
 xup gn fastb fast vdd sg13_lv_pmos w=0.15u l=0.13u
 xtp gp fast c1t c1t sg13_lv_pmos w=0.15u l=0.13u
+xtpn gp fastb c1t vss sg13_lv_nmos w=0.15u l=0.13u
 xtn gn fastb c1t vss sg13_lv_nmos w=0.15u l=0.13u
+xtnp gn fast c1t gn sg13_lv_pmos w=0.15u l=0.13u
 .ends lf
