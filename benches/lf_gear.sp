@@ -110,15 +110,15 @@ foreach tag 035 0575 080
   let sr = (q1 - q0)*1e6
   let dr = (q2 - q1)*1e6
   let sf = (q3 - q2)*1e6
-  let ge = abs(gp2 - const.lv[const.ntag - 1])*1e3
+  let gpe = abs(gp2 - const.lv[const.ntag - 1])*1e3
   let gne = abs(gn2 - const.lv[const.ntag - 1])*1e3
-  if gne gt ge
-    let ge = gne
+  if gne gt gpe
+    let gpe = gne
   end
   echo "step_rise_{$tag}_uv = $&sr"
   echo "drift_fast_{$tag}_uv = $&dr"
   echo "step_fall_{$tag}_uv = $&sf"
-  echo "gates_end_{$tag}_mv = $&ge"
+  echo "gates_end_{$tag}_mv = $&gpe"
   if abs(sr) gt const.srw
     let const.srw = abs(sr)
   end
