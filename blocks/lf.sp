@@ -8,7 +8,21 @@
 *   5 f_c = 450 kHz; pole 1/(2 pi R3 C3) = 12 f_c = 1.08 MHz; C3 = C2 / 10 (the third pole stands
 *   apart; a smaller C3 needs a larger, noisier R3); phase margin 61.6 deg, -3 dB of G 145 kHz.
 *   fast (the wake's gear, R-11: Icp x 16 from the pump, R1/4 here): the zero keeps its ratio to the
-*   crossover (x4); the R3-C3 pole is not switched and comes to ~3 f_c.
+*   crossover (x4); the R3-C3 pole is not switched and comes to ~3 f_c: crossover 345 kHz, margin 49 deg
+*   on the tt fit below at the design point (model/loopeq.py loop_figures).
+* R1 in fast over R1 (lf_gear bench, commit 31d879f; in = 0.30-0.85 V, R1/4 = 0.25):
+*   tt 0.2396-0.2502, ss 0.2418-0.2615, ff 0.2386-0.2446 (ff at 85 C 0.2406-0.2435, tt at 85 C
+*   0.2400-0.2478): inside -4.6 / +4.6 % of R1/4. At ss, -40 C (not a corner of the limits) the
+*   mid-rail hump lifts it to 0.298 (+19 %) at 0.55 V. R1 off 14.43 / 16.03 / 12.89 kohm, in fast
+*   3.60 / 4.19 / 3.14 kohm at 0.575 V (tt / ss / ff).
+*   The budget's fit (model/measure.py filter_values, in at vmid, on the same netlist from a script
+*   outside the repository): r1 14429 / 16026 / 12886 ohm, fast r1 3603 / 4190 / 3144 ohm, r1 fast
+*   over r1 0.2497 / 0.2615 / 0.2440 at tt / ss / ff.
+* The gear's own leakage into the filter, fast low (lf_gear, commit 31d879f, in at 0.35 / 0.575 /
+*   0.80 V): +0.18 / -0.16 / -0.53 pA at tt, +0.22 / -0.17 / -0.59 at ss (85 C), +2.08 / -0.67 / -3.07 at
+*   ff at 85 C. Its charge step, as the filter's level: at fast's rise +4.6 / -5.4 / -15.5 uV at tt,
+*   at most 17.6 uV (ff at 85 C, 0.80 V); at its fall after 8 us of fast at most 2.8 uV (ff); while
+*   fast is high at most 5.5 uV over 8 us (ff at 85 C) - all under the relock budget's ~50 uV.
 * Why these placements: the measured local K (64-98 MHz/V over the three channels and the window
 * ends, tt/ss/ff) with the trim table's codes leaves +-5 % of Icp x K, and rppd and cap_cmim at their
 * corners move R1 by -11/+11 % and C by -10/+10 % (the bias block's Icp moves the other way, -6/+22 %),
