@@ -588,3 +588,38 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
   wake's run at the shared TMAX. A failed run left the last level's values in the control block's
   vectors, so the bench printed a wrong wake step: `benches/park_budget.py` fails any run with an
   ngspice error.
+
+## The filter's gear: R1/4 in fast (relock issue, R-11)
+
+- **A transmission gate with its gates on the rails cannot give both R1/4 and a small leakage.** Its
+  leakage into the filter when off is the gate overlaps' tunnelling, in proportion to the width and not
+  to the length: ~3 pA per um of NMOS at 0.80 V and ~5 pA per um of PMOS (own well) at 0.35 V at ff,
+  85 C (scratch op of single devices). Within ~8 pA the pair stays near 3u / 1.5u, whose Ron (0.3 to
+  ~5.6 kohm over the window and the corners, ss mid-rail the top) spreads R1 in fast over 0.59-1.41 of
+  R1/4 even with the leg's resistor set for the middle (a scratch table of the devices' Ron at tt, ss,
+  ff and ff at 85 C), where +-10 % needs at least ~4u / 12u. Fix (blocks/lf.sp, commit ec592fe): off, each gate is returned to C1's level
+  through a least-width transmission gate, so no oxide of the pair and no channel stands across a
+  voltage and the pair's width costs no leakage; R1 in fast 0.2386-0.2615 of R1 at tt / ss / ff and the
+  filter's own leakage -3.04 to +2.11 pA at ff, 85 C (park bench, commit 74c19ab).
+- **Gate off-levels from source followers (gp from vdd - Vtn, gn from |Vtp|) sat 0.17-0.26 V under vdd
+  and 0.05-0.12 V over vss**, not near the window's ends: a follower in subthreshold against a leakage
+  load settles near its rail; the tunnelling fell by a third at most (scratch op, ff at 85 C). Fix: as
+  above.
+- **A pull-down of a gate node to vss with its gate at vss draws its zero-bias subthreshold current,
+  ~0.3 nA for 0.15u at ff, 85 C, from the filter** once that node is tied to C1 (scratch op). Fix: the
+  pull devices end on the inverter's node of their own gate's rail (xdp to fastb, xup to fast), so
+  off their gate stands 0.3-0.9 V beyond the filter-side terminal in the off direction.
+- **xup at 0.5u on a well of its own (gn) took -2.6 pA from the filter at 0.80 V, ff, 85 C** (its
+  fast-side junction and gate edge, gate at vdd over a diffusion at 0 V; scratch op). Fix: every drive
+  device at the least width and xup's well at vdd (its filter-side junction then feeds <= 1 pA).
+- **A PMOS alone returning gp to C1 left gp 0.37 V off C1's 0.35 V 2 us after the gear's fall at ss,
+  -40 C** (0.12 V at tt, -40 C; lf_gear on commit ecb2e8f): a PMOS does not pass the window's bottom when
+  cold. Fix (commit ec592fe): a transmission gate for each gate's return (xtp/xtpn, xtn/xtnp): within
+  0.03 mV at every corner and level (lf_gear, commit 31d879f).
+- **lf_gear printed the gates' distance from C1 from gp alone** (`ge` is an ngspice comparison
+  operator, so the line comparing gn with it failed with PPerror and the figure kept gp's value). Fix
+  (commit 31d879f): the variable renamed; the bench's run log holds no error at any corner.
+- Still open, outside the limits' corners: at ss, -40 C the mid-rail hump lifts R1 in fast to 0.298 of
+  R1 (+19 %) at 0.55 V (lf_gear, commit 31d879f); and off, with in held 0.3 V over C1 (a long pump
+  current), the pair opens in part and R1 falls 7.5 / 5.9 / 7.8 % at tt / ss / ff, 32 % at ff, 85 C
+  (under 2 % within 0.1 V; scratch op of the block).
