@@ -60,14 +60,14 @@ xsn x gn c1t vss sg13_lv_nmos w=6u l=0.13u
 xsp x gp c1t c1t sg13_lv_pmos w=12u l=0.13u
 * Gate drive. In fast gn = vdd and gp = vss. Off (operation and standby) each gate is tied to C1's top
 * plate by a transmission gate of least-width devices (xtp/xtpn for gp, xtn/xtnp for gn: a PMOS alone
-* does not bring gp back at the window's bottom when cold, nor an NMOS gn at its top), so neither oxide
-* of the pair stands across a voltage and its channel has none either: the pair's width costs the
-* filter no leakage. With its gates on the rails instead, the overlaps' tunnelling feeds the filter ~3
-* pA per um of NMOS at 0.80 V and ~5 pA per um of PMOS at 0.35 V at ff, 85 C (scratch op of single
-* devices), which held the pair near 3u / 1.5u and Ron near 4 kohm at ss mid-rail. The pair's off
+* passes the window's bottom only weakly when cold, an NMOS its top), so neither oxide of the pair
+* stands across a voltage and its channel has none either: the pair's width costs the filter no
+* leakage. With its gates on the rails instead, the overlaps' tunnelling feeds the filter ~3 pA per um
+* of NMOS at 0.80 V and ~5 pA per um of PMOS at 0.35 V at ff, 85 C (scratch op of single devices),
+* which within ~8 pA would hold the pair near 3u / 1.5u, Ron ~4-5 kohm at ss mid-rail. The pair's off
 * conductance at Vgs = 0 (the PMOS's, ~42 nS per um at ff, 85 C) lowers R1 by 0.5 % at ff, 85 C.
 * xdp pulls gp down to fastb and xup pulls gn up to fast, not to the rails: off, each has its far side
-* on its own gate's rail, so its gate stands 0.3-0.9 V beyond the filter-side terminal in the off
+* on its own gate's rail, so its gate stands 0.3-0.95 V beyond the filter-side terminal in the off
 * direction; a pull-down to vss with its gate at vss would draw its zero-bias subthreshold current
 * (~0.3 nA for 0.15u at ff, 85 C) from the filter. All six drive devices at the least width: each leaks
 * into the filter in proportion to its width (junctions, gate overlaps). xup's well at vdd: its well's
@@ -81,6 +81,7 @@ xsp x gp c1t c1t sg13_lv_pmos w=12u l=0.13u
 * cycle slips: up to Icp x R1 ~ 0.3 V) lifts in over C1 the PMOS opens in part (the NMOS when in falls
 * under C1): with in 0.3 V over C1, R1 falls 7.5 / 5.9 / 7.8 % at tt / ss / ff and 32 % at ff, 85 C;
 * within 0.1 V (lock, the relock's settling) by under 2 % (scratch op of the block, C1's plate held).
+* fastb: a small inverter; at the gear's rise it sinks gp's charge through xdp
 xip fastb fast vdd vdd sg13_lv_pmos w=0.42u l=0.13u
 xin fastb fast vss vss sg13_lv_nmos w=0.42u l=0.13u
 xdp gp fast fastb vss sg13_lv_nmos w=0.15u l=0.13u
