@@ -17,7 +17,8 @@
 *   3.60 / 4.19 / 3.14 kohm at 0.575 V (tt / ss / ff).
 *   The budget's fit (model/measure.py filter_values, in at vmid, on the same netlist from a script
 *   outside the repository): r1 14429 / 16026 / 12886 ohm, fast r1 3603 / 4190 / 3144 ohm, r1 fast
-*   over r1 0.2497 / 0.2615 / 0.2440 at tt / ss / ff.
+*   over r1 0.2497 / 0.2615 / 0.2440 at tt / ss / ff; the budget bench at ss (commit 74c19ab) prints
+*   lf_r1_kohm 16.03 and lf_r1_fast_kohm 4.19.
 * The gear's own leakage into the filter, fast low (lf_gear, commit 31d879f, in at 0.35 / 0.575 /
 *   0.80 V): +0.18 / -0.16 / -0.53 pA at tt, +0.22 / -0.17 / -0.59 at ss (85 C), +2.08 / -0.67 / -3.07 at
 *   ff at 85 C. Its charge step, as the filter's level: at fast's rise +4.6 / -5.4 / -15.5 uV at tt,
