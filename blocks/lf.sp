@@ -7,7 +7,23 @@
 *   crossover f_c 90 kHz; zero 1/(2 pi R1 C1) = f_c / 5 = 18.0 kHz; pole (C1 + C2)/(2 pi R1 C1 C2) =
 *   5 f_c = 450 kHz; pole 1/(2 pi R3 C3) = 12 f_c = 1.08 MHz; C3 = C2 / 10 (the third pole stands
 *   apart; a smaller C3 needs a larger, noisier R3); phase margin 61.6 deg, -3 dB of G 145 kHz.
-*   fast (Icp x 4, R1/2): crossover 178 kHz, phase margin 57 deg (the gear shift keeps zeta).
+*   fast (the wake's gear, R-11: Icp x 16 from the pump, R1/4 here): the zero keeps its ratio to the
+*   crossover (x4); the R3-C3 pole is not switched and comes to ~3 f_c: crossover 345 kHz, margin 49 deg
+*   on the tt fit below at the design point (model/loopeq.py loop_figures).
+* R1 in fast over R1 (lf_gear bench, commit 31d879f; in = 0.30-0.85 V, R1/4 = 0.25):
+*   tt 0.2396-0.2502, ss 0.2418-0.2615, ff 0.2386-0.2446 (ff at 85 C 0.2406-0.2435, tt at 85 C
+*   0.2400-0.2478): inside -4.6 / +4.6 % of R1/4. At ss, -40 C (not a corner of the limits) the
+*   mid-rail hump lifts it to 0.298 (+19 %) at 0.55 V. R1 off 14.43 / 16.03 / 12.89 kohm, in fast
+*   3.60 / 4.19 / 3.14 kohm at 0.575 V (tt / ss / ff).
+*   The budget's fit (model/measure.py filter_values, in at vmid, on the same netlist from a script
+*   outside the repository): r1 14429 / 16026 / 12886 ohm, fast r1 3603 / 4190 / 3144 ohm, r1 fast
+*   over r1 0.2497 / 0.2615 / 0.2440 at tt / ss / ff; the budget bench at ss (commit 74c19ab) prints
+*   lf_r1_kohm 16.03 and lf_r1_fast_kohm 4.19.
+* The gear's own leakage into the filter, fast low (lf_gear, commit 31d879f, in at 0.35 / 0.575 /
+*   0.80 V): +0.18 / -0.16 / -0.53 pA at tt, +0.22 / -0.17 / -0.59 at ss (85 C), +2.08 / -0.67 / -3.07 at
+*   ff at 85 C. Its charge step, as the filter's level: at fast's rise +4.6 / -5.4 / -15.5 uV at tt,
+*   at most 17.6 uV (ff at 85 C, 0.80 V); at its fall after 8 us of fast at most 2.8 uV (ff); while
+*   fast is high at most 5.5 uV over 8 us (ff at 85 C) - all under the relock budget's ~50 uV.
 * Why these placements: the measured local K (64-98 MHz/V over the three channels and the window
 * ends, tt/ss/ff) with the trim table's codes leaves +-5 % of Icp x K, and rppd and cap_cmim at their
 * corners move R1 by -11/+11 % and C by -10/+10 % (the bias block's Icp moves the other way, -6/+22 %),
@@ -15,7 +31,7 @@
 * channels and the window ends at tt, ss and ff (budget bench); the zero and pole at f_c/5 and 5 f_c
 * give ~2 deg more margin at the R/C corners than 4.5 and 4.5, for 11 % more C_tot.
 * C_tot 641 pF, 0.427 mm2 of cap_cmim (limit 0.5 mm2).
-* Devices: 3 rppd, 3 cap_cmim, 4 MOS (the fast transmission gate and its inverter).
+* Devices: 4 rppd, 3 cap_cmim, 10 MOS (the gear's transmission gate, its gate drive and an inverter).
 .subckt lf in fast vtune vdd vss
 * rppd w = 1u (wide enough that +-0.01 um of width is 1 %), 259 ohm per um of length at res_typ
 * (the first cut's 27 um leg measured 7.005 kohm):
@@ -30,21 +46,49 @@ xr3 in vtune vss rppd w=1u l=36.3u b=5
 xc1 c1t vss cap_cmim w=639u l=639u
 xc2 in vss cap_cmim w=130.4u l=130.4u
 xc3 vtune vss cap_cmim w=40.6u l=40.6u
-* fast: transmission gate across R1b. An NMOS alone (gate at vdd) is off at vtune = 0.85 V
-* (Vgs 0.35 V with body effect), so a PMOS on the inverted fast shares it. Off (fast low, standby
-* included), both sides sit at the same DC voltage, so the channel leaks nothing; what the filter sees is
-* each device's drain and source to its body and gate at 85 C (relock budget, architecture section 3:
-* <= 40 pA at vtune in all). The PMOS's body is c1t, a well of its own, not vdd: with the well at vdd its
-* junctions and gate-induced drain leakage feed the filter a few hundred pA at 85 C (docs/failures.md);
-* on c1t only its gate's tunnelling (vdd over the accumulated well) remains. Both kept small for it: NMOS 3u/0.13u, PMOS 1.5u/0.13u leak
-* +1.6 / +0.3 / +6.8 pA at 0.35 V and -2.0 / -0.7 / -6.9 pA at 0.80 V into the filter (scratch op of the
-* pair alone, 85 C). The well's own junction to the substrate is not in the model. Off in operation, c1t
-* and m1 differ by Icp x R1b <= 0.3 V, under the well junction's turn-on; on (fast), the switch holds
-* them together. Its on-resistance, 0.34-0.61 kohm at 0.30 V and 0.7-3.9 kohm at 0.575 V (ss worst,
-* the transmission gate's mid-rail hump), makes R1 in fast 0.52-0.67 of R1 against the 0.5 aimed at:
-* the gear shift's own switch comes with the relock issue's R1/4 (R-11; signoff/pending lf-fast-switch).
-xsn m1 fast c1t vss sg13_lv_nmos w=3u l=0.13u
-xsp m1 fastb c1t c1t sg13_lv_pmos w=1.5u l=0.13u
+* ---- the gear: R1/4 in fast (R-11) ----
+* A leg of R_L = 4.33 kohm (16.68 um) and a transmission gate from in to C1's top plate, across all of
+* R1: in fast R1 || (R_L + Ron) = R1/4 with Ron at the middle of its spread. The leg carries 3/4 of the
+* current, so R1 in fast moves by only (3/4)^2 = 0.56 of the gate's Ron spread (series segments of R1
+* shorted by switches carry all of it: 1.0); R_L is R1/3 less the gate's middle Ron (~0.5 kohm). No
+* capacitor is switched: C1 keeps its charge, and the gate moves only its own channel's and overlaps'
+* charge, all of it between nodes of the filter but for the gates' rail-side capacitance.
+xrl in x vss rppd w=1u l=16.68u
+* The pair: the NMOS carries the bottom of the window (in 0.30 V, where the PMOS is off), the PMOS the
+* top; both are weak at mid-rail (the NMOS's body effect), worst at ss: 6u and 12u hold R1 in fast
+* inside +-5 % of R1/4 there. The PMOS on a well of its own (c1t): no body effect, and no junction to vdd.
+xsn x gn c1t vss sg13_lv_nmos w=6u l=0.13u
+xsp x gp c1t c1t sg13_lv_pmos w=12u l=0.13u
+* Gate drive. In fast gn = vdd and gp = vss. Off (operation and standby) each gate is tied to C1's top
+* plate by a transmission gate of least-width devices (xtp/xtpn for gp, xtn/xtnp for gn: a PMOS alone
+* passes the window's bottom only weakly when cold, an NMOS its top), so neither oxide of the pair
+* stands across a voltage and its channel has none either: the pair's width costs the filter no
+* leakage. With its gates on the rails instead, the overlaps' tunnelling feeds the filter ~3 pA per um
+* of NMOS at 0.80 V and ~5 pA per um of PMOS at 0.35 V at ff, 85 C (scratch op of single devices),
+* which within ~8 pA would hold the pair near 3u / 1.5u, Ron ~4-5 kohm at ss mid-rail. The pair's off
+* conductance at Vgs = 0 (the PMOS's, ~42 nS per um at ff, 85 C) lowers R1 by 0.5 % at ff, 85 C.
+* xdp pulls gp down to fastb and xup pulls gn up to fast, not to the rails: off, each has its far side
+* on its own gate's rail, so its gate stands 0.3-0.95 V beyond the filter-side terminal in the off
+* direction; a pull-down to vss with its gate at vss would draw its zero-bias subthreshold current
+* (~0.3 nA for 0.15u at ff, 85 C) from the filter. All six drive devices at the least width: each leaks
+* into the filter in proportion to its width (junctions, gate overlaps). xup's well at vdd: its well's
+* junction to the substrate stays off the filter and none of its junctions forward-biases at the gear's
+* edges (its filter-side junction feeds the filter <= 1 pA at ff, 85 C); xtnp's well on gn, so that off
+* its junctions stand at 0 V and in fast (gn at vdd) none forward-biases.
+* At the gear's fall each gate is recharged from C1 itself, so the gate charge that the pair took from
+* the filter at the rise returns to it; in fast xtpn and xtnp (Vgs = 0) pass their subthreshold current
+* between C1 and the gates' drivers, which the wide loop holds.
+* Large signal: off, the gates sit at C1's level, so when a pump current held for long (acquisition,
+* cycle slips: up to Icp x R1 ~ 0.3 V) lifts in over C1 the PMOS opens in part (the NMOS when in falls
+* under C1): with in 0.3 V over C1, R1 falls 7.5 / 5.9 / 7.8 % at tt / ss / ff and 32 % at ff, 85 C;
+* within 0.1 V (lock, the relock's settling) by under 2 % (scratch op of the block, C1's plate held).
+* fastb: a small inverter; at the gear's rise it sinks gp's charge through xdp
 xip fastb fast vdd vdd sg13_lv_pmos w=0.42u l=0.13u
 xin fastb fast vss vss sg13_lv_nmos w=0.42u l=0.13u
+xdp gp fast fastb vss sg13_lv_nmos w=0.15u l=0.13u
+xup gn fastb fast vdd sg13_lv_pmos w=0.15u l=0.13u
+xtp gp fast c1t c1t sg13_lv_pmos w=0.15u l=0.13u
+xtpn gp fastb c1t vss sg13_lv_nmos w=0.15u l=0.13u
+xtn gn fastb c1t vss sg13_lv_nmos w=0.15u l=0.13u
+xtnp gn fast c1t gn sg13_lv_pmos w=0.15u l=0.13u
 .ends lf
