@@ -12,6 +12,7 @@ MEELO pump linearity: net charge per reference cycle against PFD offset, PFD + C
 * Timing (deck parameters): T = 13.3333 ns (75 MHz); ref edges t_k = 5 ns + k T; fb runs at a period
 * of T + 0.1 ns, so the offset o_k = t(fb_k) - t(ref_k) = -1.4 ns + k x 0.1 ns (o > 0: ref leads, an up
 * pulse, charge into out). rst is high for k = 0, 1 and released at 25 ns (between edge pairs).
+* locked is high through the sweep and low for the Icp readings (held pulses, k = 27 and 29).
 *   k = 2 .. 26   the sweep, o = -1.2 ... +1.2 ns in 0.1 ns steps, one reference cycle each
 *   k = 27        fb_27 dropped: up is held on from ref_27 to fb_28; Icp(up) = mean current into out
 *                 over t_27 + 3 ... t_27 + 12 ns
@@ -45,66 +46,70 @@ vrst rst 0 pwl(0 {vdd} 25n {vdd} 25.05n 0)
 * while its input is low
 venf enf 0 pwl(0 {vdd} 364n {vdd} 364.05n 0 374n 0 374.05n {vdd})
 venr enr 0 pwl(0 {vdd} 390n {vdd} 390.05n 0 399.5n 0 399.55n {vdd})
+* locked: high through the sweep (k <= 26, the PFD as the locked loop has it, its missing-edge hold
+* armed), low from 360 ns, before the held pulses of k = 27 and 29 (as in acquisition, which keeps
+* its long pulses: the hold would end them after ~3 ns)
+vlocked locked 0 pwl(0 {vdd} 360n {vdd} 360.05n 0)
 * -- c0_v035: out held at 0.35 V
 xr_c0_v035 r_c0_v035 refi enr vdd 0 sg13g2_and2_1
 xf_c0_v035 f_c0_v035 fbi enf vdd 0 sg13g2_and2_1
-xp_c0_v035 r_c0_v035 f_c0_v035 rst u_c0_v035 ub_c0_v035 d_c0_v035 db_c0_v035 w_c0_v035 vdd 0 pfd
+xp_c0_v035 r_c0_v035 f_c0_v035 rst locked u_c0_v035 ub_c0_v035 d_c0_v035 db_c0_v035 w_c0_v035 vdd 0 pfd
 xc_c0_v035 u_c0_v035 ub_c0_v035 d_c0_v035 db_c0_v035 ib_c0_v035 lo lo lo lo lo lo lo vmid o_c0_v035 vl_c0_v035 vh_c0_v035 vdd 0 cp
 f_c0_v035 vdd ib_c0_v035 vsib 1
 vo_c0_v035 o_c0_v035 0 0.35
 * -- c0_v0575: out held at 0.575 V
 xr_c0_v0575 r_c0_v0575 refi enr vdd 0 sg13g2_and2_1
 xf_c0_v0575 f_c0_v0575 fbi enf vdd 0 sg13g2_and2_1
-xp_c0_v0575 r_c0_v0575 f_c0_v0575 rst u_c0_v0575 ub_c0_v0575 d_c0_v0575 db_c0_v0575 w_c0_v0575 vdd 0 pfd
+xp_c0_v0575 r_c0_v0575 f_c0_v0575 rst locked u_c0_v0575 ub_c0_v0575 d_c0_v0575 db_c0_v0575 w_c0_v0575 vdd 0 pfd
 xc_c0_v0575 u_c0_v0575 ub_c0_v0575 d_c0_v0575 db_c0_v0575 ib_c0_v0575 lo lo lo lo lo lo lo vmid o_c0_v0575 vl_c0_v0575 vh_c0_v0575 vdd 0 cp
 f_c0_v0575 vdd ib_c0_v0575 vsib 1
 vo_c0_v0575 o_c0_v0575 0 0.575
 * -- c0_v080: out held at 0.80 V
 xr_c0_v080 r_c0_v080 refi enr vdd 0 sg13g2_and2_1
 xf_c0_v080 f_c0_v080 fbi enf vdd 0 sg13g2_and2_1
-xp_c0_v080 r_c0_v080 f_c0_v080 rst u_c0_v080 ub_c0_v080 d_c0_v080 db_c0_v080 w_c0_v080 vdd 0 pfd
+xp_c0_v080 r_c0_v080 f_c0_v080 rst locked u_c0_v080 ub_c0_v080 d_c0_v080 db_c0_v080 w_c0_v080 vdd 0 pfd
 xc_c0_v080 u_c0_v080 ub_c0_v080 d_c0_v080 db_c0_v080 ib_c0_v080 lo lo lo lo lo lo lo vmid o_c0_v080 vl_c0_v080 vh_c0_v080 vdd 0 cp
 f_c0_v080 vdd ib_c0_v080 vsib 1
 vo_c0_v080 o_c0_v080 0 0.80
 * -- c15_v035: out held at 0.35 V
 xr_c15_v035 r_c15_v035 refi enr vdd 0 sg13g2_and2_1
 xf_c15_v035 f_c15_v035 fbi enf vdd 0 sg13g2_and2_1
-xp_c15_v035 r_c15_v035 f_c15_v035 rst u_c15_v035 ub_c15_v035 d_c15_v035 db_c15_v035 w_c15_v035 vdd 0 pfd
+xp_c15_v035 r_c15_v035 f_c15_v035 rst locked u_c15_v035 ub_c15_v035 d_c15_v035 db_c15_v035 w_c15_v035 vdd 0 pfd
 xc_c15_v035 u_c15_v035 ub_c15_v035 d_c15_v035 db_c15_v035 ib_c15_v035 hi hi hi hi lo lo lo vmid o_c15_v035 vl_c15_v035 vh_c15_v035 vdd 0 cp
 f_c15_v035 vdd ib_c15_v035 vsib 1
 vo_c15_v035 o_c15_v035 0 0.35
 * -- c15_v0575: out held at 0.575 V
 xr_c15_v0575 r_c15_v0575 refi enr vdd 0 sg13g2_and2_1
 xf_c15_v0575 f_c15_v0575 fbi enf vdd 0 sg13g2_and2_1
-xp_c15_v0575 r_c15_v0575 f_c15_v0575 rst u_c15_v0575 ub_c15_v0575 d_c15_v0575 db_c15_v0575 w_c15_v0575 vdd 0 pfd
+xp_c15_v0575 r_c15_v0575 f_c15_v0575 rst locked u_c15_v0575 ub_c15_v0575 d_c15_v0575 db_c15_v0575 w_c15_v0575 vdd 0 pfd
 xc_c15_v0575 u_c15_v0575 ub_c15_v0575 d_c15_v0575 db_c15_v0575 ib_c15_v0575 hi hi hi hi lo lo lo vmid o_c15_v0575 vl_c15_v0575 vh_c15_v0575 vdd 0 cp
 f_c15_v0575 vdd ib_c15_v0575 vsib 1
 vo_c15_v0575 o_c15_v0575 0 0.575
 * -- c15_v080: out held at 0.80 V
 xr_c15_v080 r_c15_v080 refi enr vdd 0 sg13g2_and2_1
 xf_c15_v080 f_c15_v080 fbi enf vdd 0 sg13g2_and2_1
-xp_c15_v080 r_c15_v080 f_c15_v080 rst u_c15_v080 ub_c15_v080 d_c15_v080 db_c15_v080 w_c15_v080 vdd 0 pfd
+xp_c15_v080 r_c15_v080 f_c15_v080 rst locked u_c15_v080 ub_c15_v080 d_c15_v080 db_c15_v080 w_c15_v080 vdd 0 pfd
 xc_c15_v080 u_c15_v080 ub_c15_v080 d_c15_v080 db_c15_v080 ib_c15_v080 hi hi hi hi lo lo lo vmid o_c15_v080 vl_c15_v080 vh_c15_v080 vdd 0 cp
 f_c15_v080 vdd ib_c15_v080 vsib 1
 vo_c15_v080 o_c15_v080 0 0.80
 * -- f15_v035: out held at 0.35 V
 xr_f15_v035 r_f15_v035 refi enr vdd 0 sg13g2_and2_1
 xf_f15_v035 f_f15_v035 fbi enf vdd 0 sg13g2_and2_1
-xp_f15_v035 r_f15_v035 f_f15_v035 rst u_f15_v035 ub_f15_v035 d_f15_v035 db_f15_v035 w_f15_v035 vdd 0 pfd
+xp_f15_v035 r_f15_v035 f_f15_v035 rst locked u_f15_v035 ub_f15_v035 d_f15_v035 db_f15_v035 w_f15_v035 vdd 0 pfd
 xc_f15_v035 u_f15_v035 ub_f15_v035 d_f15_v035 db_f15_v035 ib_f15_v035 hi hi hi hi hi lo lo vmid o_f15_v035 vl_f15_v035 vh_f15_v035 vdd 0 cp
 f_f15_v035 vdd ib_f15_v035 vsib 1
 vo_f15_v035 o_f15_v035 0 0.35
 * -- f15_v0575: out held at 0.575 V
 xr_f15_v0575 r_f15_v0575 refi enr vdd 0 sg13g2_and2_1
 xf_f15_v0575 f_f15_v0575 fbi enf vdd 0 sg13g2_and2_1
-xp_f15_v0575 r_f15_v0575 f_f15_v0575 rst u_f15_v0575 ub_f15_v0575 d_f15_v0575 db_f15_v0575 w_f15_v0575 vdd 0 pfd
+xp_f15_v0575 r_f15_v0575 f_f15_v0575 rst locked u_f15_v0575 ub_f15_v0575 d_f15_v0575 db_f15_v0575 w_f15_v0575 vdd 0 pfd
 xc_f15_v0575 u_f15_v0575 ub_f15_v0575 d_f15_v0575 db_f15_v0575 ib_f15_v0575 hi hi hi hi hi lo lo vmid o_f15_v0575 vl_f15_v0575 vh_f15_v0575 vdd 0 cp
 f_f15_v0575 vdd ib_f15_v0575 vsib 1
 vo_f15_v0575 o_f15_v0575 0 0.575
 * -- f15_v080: out held at 0.80 V
 xr_f15_v080 r_f15_v080 refi enr vdd 0 sg13g2_and2_1
 xf_f15_v080 f_f15_v080 fbi enf vdd 0 sg13g2_and2_1
-xp_f15_v080 r_f15_v080 f_f15_v080 rst u_f15_v080 ub_f15_v080 d_f15_v080 db_f15_v080 w_f15_v080 vdd 0 pfd
+xp_f15_v080 r_f15_v080 f_f15_v080 rst locked u_f15_v080 ub_f15_v080 d_f15_v080 db_f15_v080 w_f15_v080 vdd 0 pfd
 xc_f15_v080 u_f15_v080 ub_f15_v080 d_f15_v080 db_f15_v080 ib_f15_v080 hi hi hi hi hi lo lo vmid o_f15_v080 vl_f15_v080 vh_f15_v080 vdd 0 cp
 f_f15_v080 vdd ib_f15_v080 vsib 1
 vo_f15_v080 o_f15_v080 0 0.80

@@ -23,8 +23,10 @@ Vfast fast 0 0
 Vforce force 0 0
 Vsync sync 0 0
 Vpark park 0 0
+* locked high: the bench judges a loop in lock, so the PFD's missing-edge hold is armed as there
+Vlocked locked 0 {vdd}
 Ven en 0 {vdd}
 Vloen lo_en 0 {vdd}
 Xpll ref p0 p1 p2 p3 fdiv band0 band1 band2 band3 trim0 trim1 trim2 trim3 fast hold force rst sync park
-+ en lo_en up dn win vt_lo vt_hi vtune cpout loip loin loqp loqn vdd vss pll
++ locked en lo_en up dn win vt_lo vt_hi vtune cpout loip loin loqp loqn vdd vss pll
 .include mash_cosim.inc

@@ -13,7 +13,9 @@ Vdd vdd 0 {vdd}
 Vref ref 0 PULSE(0 {vdd} 10n 20p 20p 6.6n 13.333n)
 Vfb fb 0 PULSE(0 {vdd} 8.7n 20p 20p 6.6n 13.333n)
 Vrst rst 0 PWL(0 {vdd} 8.8n {vdd} 8.82n 0)
-X1 ref fb rst up upb dn dnb win vdd 0 pfd
+* locked low: at a wake the logic's lock flag is clear (its count restarts with the loop)
+Vlocked locked 0 0
+X1 ref fb rst locked up upb dn dnb win vdd 0 pfd
 .tran 1p 40n
 .control
 run

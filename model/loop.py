@@ -444,7 +444,7 @@ def pump_curve(bench, code, vout):
     t_stop = t_edge[-1] + measure.T_REF / 2
     lines = [measure.kit_cells(c, "sg13g2_and2_1"), c.vsrc(), f"Vhi hi 0 {vdd}", f"Vo o 0 {vout}",
              measure.bias_lines(c, "b", ib_cp="ibp", vmid="vmidb"),
-             c.inst("Xpfd", "pfd", {"ref": "ref", "fb": "fb", "rst": "0", "up": "up", "upb": "upb", "dn": "dn",
+             c.inst("Xpfd", "pfd", {"ref": "ref", "fb": "fb", "rst": "0", "locked": "vdd", "up": "up", "upb": "upb", "dn": "dn",
                                     "dnb": "dnb", "win": "win", "vdd": "vdd", "vss": "0"}),
              c.inst("Xcp", "cp", conn),
              "Cwin win 0 5f",

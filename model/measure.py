@@ -787,7 +787,7 @@ def pump_cycles(c, code, vout, offsets, fast=False, cycles=2):
     conn.update(lv)
     lines = [c.vsrc(), f"Vhi hi 0 {c.vdd}", ".param dly = 0", f"Vo o 0 {vout}",
              bias_lines(c, "b", ib_cp="ibp", vmid="vmidb"),
-             c.inst("Xpfd", "pfd", {"ref": "ref", "fb": "fb", "rst": "0", "up": "up", "upb": "upb", "dn": "dn",
+             c.inst("Xpfd", "pfd", {"ref": "ref", "fb": "fb", "rst": "0", "locked": "vdd", "up": "up", "upb": "upb", "dn": "dn",
                                     "dnb": "dnb", "win": "win", "vdd": "vdd", "vss": "0"}),
              c.inst("Xcp", "cp", conn),
              "Cwin win 0 5f",
@@ -1384,7 +1384,7 @@ def edge_slews(c, f_lo, code):
              f".ic v(xmmd.x0.yp)={c.vdd} v(xmmd.x0.yn)={c.vdd - 0.5} v(xmmd.x0.xp)={c.vdd} v(xmmd.x0.xn)={c.vdd - 0.5}"
              f" v(xmmd.x0.zp)={c.vdd - 0.5} v(xmmd.x0.zn)={c.vdd} v(xmmd.x0.mp)={c.vdd - 0.5} v(xmmd.x0.mn)={c.vdd}",
              "Xmash fq fqb fdiv hi hi vdd 0 sg13g2_dfrbp_1",
-             c.inst("Xpfd", "pfd", {"ref": "ref", "fb": "fdiv", "rst": "prst", "up": "up", "upb": "upb", "dn": "dn",
+             c.inst("Xpfd", "pfd", {"ref": "ref", "fb": "fdiv", "rst": "prst", "locked": "0", "up": "up", "upb": "upb", "dn": "dn",
                                     "dnb": "dnb", "win": "win", "vdd": "vdd", "vss": "0"}),
              "* the PFD held in rst until 3 ns, as the logic holds it before a release: both flops start reset, so",
              "* the first edges set them (from the operating point a flop may start set, and the reset it then",

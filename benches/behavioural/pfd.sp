@@ -1,6 +1,7 @@
 * Behavioural PFD: two XSPICE flip-flops with D high, reset by up AND dn through 200 ps, held by rst;
 * win is tied high (the stand-in has no window).
-.subckt pfd ref fb rst up upb dn dnb win vdd vss
+* locked: the block's port (its missing-edge hold, R-10), unused here: this stand-in has no hold
+.subckt pfd ref fb rst locked up upb dn dnb win vdd vss
 Aadc [ref fb rst] [dref dfb drst] adc_pfd
 Apu one pu_pfd
 Aup one dref NULL rr dup dupb ff_pfd
