@@ -588,3 +588,19 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
   wake's run at the shared TMAX. A failed run left the last level's values in the control block's
   vectors, so the bench printed a wrong wake step: `benches/park_budget.py` fails any run with an
   ngspice error.
+
+## The PFD's missing-edge hold (R-10)
+
+- **The first timer held dn 5.1 ns at tt** (pfd_lost at tt on a trial tree of 0a5fc57 with that timer:
+  stop 5.13 ns, 191 fC, 6.4 ppm). Cause: RH of 8 legs (~83 kohm) into 50 fF of cap_cmim, tripped by an
+  inverter of 0.42u / 0.42u, whose NMOS-strong threshold (~0.45 V) let tc fall ~1.0 RH CH before it
+  flipped. Fix: the trip inverter's PMOS 1u (near mid-rail) and a shorter RH.
+- **With a cap_cmim the timer spread 1.64x from ff to ss** (trial trees of 0a5fc57, RH 6 legs of 20 um,
+  pfd_lost with a 30 ns window: stop 2.85 / 3.64 / 4.67 ns and 3.86 / 4.39 / 5.14 ppm at ff / tt / ss):
+  at ss the return's 5 ppm was missed while the shortest held pulse (ff, 2.66 ns) kept little margin
+  over the 2.5 ns that must pass. Cause: rppd and cap_cmim both move +-10 % with the process corner, in
+  the same sense. Fix: CH a MOS gate in inversion (NMOS 2u x 2.2u, ~55 fF at 0.6-1.2 V: 59 / 54 fF at
+  1.2 V at ff -40 C / ss 85 C, a scratch AC deck), whose oxide moves the other way; RH 6 legs of 18.5 um.
+- **A first MOS capacitor was wired by its drain** (`xch tc vss vss vss sg13_lv_nmos`: the kit's pin
+  order is d g s b), so CH read ~2 fF and the hold fired after ~0.6 ns (pfd_lost at ff on a trial
+  tree of 0a5fc57: 38 fC); the scratch AC deck showed it. Fix: the gate on tc.
