@@ -7,22 +7,21 @@ Each tree (the product's blocks, and a copy with the patch) is copied into a tem
 its pfd_lost bench runs at tt through `signoff sim` there. The run is shortened to 40 ns after the last
 reference edge (the deck's twin; 100 ns in the bench itself): the held dn edge comes 13.3 ns after the
 last edge, so the copy's pump has drained for ~27 ns by the end (~1 pC), while the product's stops
-~3-4 ns after the held edge. A run that ends in an error, or a log without the figure, fails."""
+~3-4 ns after the held edge. A run that ends in an error, a log without the figure, or a machine without
+the signoff command fails; nothing is skipped."""
 
+import os
 import re
 import shutil
+import signal
 import subprocess
 from pathlib import Path
-
-import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests" / "controls" / "pfd_no_missing_edge_hold.patch"
 BUDGET_PPM = 5.0
 TWIN_BENCH = ".param twin = 100n"
 TWIN_SHORT = ".param twin = 40n"
-
-needs_signoff = pytest.mark.skipif(shutil.which("signoff") is None, reason="the signoff command is not installed")
 
 
 def make_tree(tmp, patched):
@@ -41,9 +40,9 @@ def make_tree(tmp, patched):
 
 
 def start(tree):
-    log = open(tree / "sim.out", "w")
-    return subprocess.Popen(["signoff", "sim", "signoff/meelo.toml", "pfd_lost", "--corner", "tt"], cwd=tree,
-                            stdout=log, stderr=subprocess.STDOUT)
+    with open(tree / "sim.out", "w") as log:
+        return subprocess.Popen(["signoff", "sim", "signoff/meelo.toml", "pfd_lost", "--corner", "tt"], cwd=tree,
+                                stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
 
 
 def lost_ppm(tree, proc):
@@ -60,11 +59,15 @@ def lost_ppm(tree, proc):
     return ppm
 
 
-@needs_signoff
 def test_missing_edge_hold_keeps_the_lost_charge_in_budget(tmp_path):
     product, patched = make_tree(tmp_path, False), make_tree(tmp_path, True)
     # the two runs at once (one thread each): ~2 minutes of wall time instead of ~4
     runs = [(product, start(product)), (patched, start(patched))]
-    ppm = {tree.name: lost_ppm(tree, proc) for tree, proc in runs}
+    try:
+        ppm = {tree.name: lost_ppm(tree, proc) for tree, proc in runs}
+    finally:
+        for _, proc in runs:
+            if proc.poll() is None:
+                os.killpg(proc.pid, signal.SIGKILL)      # the run's own group: signoff and its ngspice
     assert ppm["patched"] > BUDGET_PPM, f"the copy without the hold reads {ppm['patched']} ppm: the bench misses the case"
     assert ppm["product"] < BUDGET_PPM, f"the product reads {ppm['product']} ppm against the {BUDGET_PPM} ppm budget"
