@@ -128,8 +128,10 @@ xmon win s vss vss sg13_lv_nmos w=0.42u l=0.13u
 * and the longest (ss) ends within ~4 ns: each ns of a held dn drains ~40 fC at code 15 (R-10's
 * return budget, < 5 ppm, is ~150 fC). Bench pfd_lost, commit d84d12b, ff / tt / ss: the held dn ends
 * after 2.92 / 3.31 / 3.83 ns (3.11 / 3.58 / 4.21 ns from its fb edge), 127.5 / 129.6 / 137.4 fC, 4.25 /
-* 4.32 / 4.58 ppm; the shortest held pulse (ff) is 0.42 ns over the 2.5 ns that must pass. The switches
-* load up and dn with 0.72u of gate each, as win does.
+* 4.32 / 4.58 ppm. The latch sets ~0.35-0.7 ns before the held pulse ends: at ff from ~2.6 ns of
+* pulse (bench pfd, ff, commit feb9a50: not at 2.41 ns, at 2.66 ns, where the normal reset still ends
+* the pulse and its charge is unchanged), so pulses of ~2.5 ns pass with ~0.1 ns to spare at ff
+* (signoff/pending pfd-hold-margin). The switches load up and dn with 0.72u of gate each, as win does.
 xmhp1 tc up tcw vdd sg13_lv_pmos w=0.3u l=0.13u
 xmhp2 tcw dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xrh tc th vss rppd w=0.5u l=18.5u b=5
