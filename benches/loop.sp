@@ -20,6 +20,7 @@ Vt1 trim1 0 {vdd*t1}
 Vt2 trim2 0 {vdd*t2}
 Vt3 trim3 0 {vdd*t3}
 Vfast fast 0 0
+Vfastr fast_r 0 0
 Vforce force 0 0
 Vsync sync 0 0
 Vpark park 0 0
@@ -27,6 +28,6 @@ Vpark park 0 0
 Vlocked locked 0 {vdd}
 Ven en 0 {vdd}
 Vloen lo_en 0 {vdd}
-Xpll ref p0 p1 p2 p3 fdiv band0 band1 band2 band3 trim0 trim1 trim2 trim3 fast hold force rst sync park
+Xpll ref p0 p1 p2 p3 fdiv band0 band1 band2 band3 trim0 trim1 trim2 trim3 fast fast_r hold force rst sync park
 + locked en lo_en up dn win vt_lo vt_hi vtune cpout loip loin loqp loqn vdd vss pll
 .include mash_cosim.inc

@@ -46,14 +46,17 @@ xr3 in vtune vss rppd w=1u l=36.3u b=5
 xc1 c1t vss cap_cmim w=639u l=639u
 xc2 in vss cap_cmim w=130.4u l=130.4u
 xc3 vtune vss cap_cmim w=40.6u l=40.6u
-* ---- the gear: R1/4 in fast (R-11) ----
-* A leg of R_L = 4.33 kohm (16.68 um) and a transmission gate from in to C1's top plate, across all of
-* R1: in fast R1 || (R_L + Ron) = R1/4 with Ron at the middle of its spread. The leg carries 3/4 of the
-* current, so R1 in fast moves by only (3/4)^2 = 0.56 of the gate's Ron spread (series segments of R1
-* shorted by switches carry all of it: 1.0); R_L is R1/3 less the gate's middle Ron (~0.5 kohm). No
+* ---- the gear: R1/2 in fast, to match the pump's x4 (R-11 asks for R1/4 with Icp x16; the pump's x16
+* is not built, signoff/pending cp-fast-high-code, and R1/4 with Icp x4 would keep the crossover and
+* move the zero up 4x) ----
+* A leg of R_L = 13.95 kohm (53.74 um) and a transmission gate from in to C1's top plate, across all of
+* R1: in fast R1 || (R_L + Ron) = R1/2 with Ron at the middle of its spread (~0.48 kohm). The leg
+* carries 1/2 of the current, so R1 in fast moves by only (1/2)^2 = 0.25 of the gate's Ron spread
+* (series segments of R1 shorted by switches carry all of it: 1.0); for R1/4 the leg is R1/3 less the
+* same Ron, 4.33 kohm (16.68 um). No
 * capacitor is switched: C1 keeps its charge, and the gate moves only its own channel's and overlaps'
 * charge, all of it between nodes of the filter but for the gates' rail-side capacitance.
-xrl in x vss rppd w=1u l=16.68u
+xrl in x vss rppd w=1u l=53.74u
 * The pair: the NMOS carries the bottom of the window (in 0.30 V, where the PMOS is off), the PMOS the
 * top; both are weak at mid-rail (the NMOS's body effect), worst at ss: 6u and 12u hold R1 in fast
 * inside +-5 % of R1/4 there. The PMOS on a well of its own (c1t): no body effect, and no junction to vdd.

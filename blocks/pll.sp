@@ -3,10 +3,11 @@
 * (the receive mixer's switches, sg13_lv_nmos W = 16 um, L = 0.13 um, docs/blocks.md).
 * The MASH and the logic stand outside (RTL); their nets are ports here:
 *   p0..p3      modulus control P = N[k] - 16 from the MASH (fdiv domain)
-*   band0..3, trim0..3, fast, hold, force, rst, sync, park, locked, en, lo_en   from the logic
+*   band0..3, trim0..3, fast (the pump's gear), fast_r (the filter's), hold, force, rst, sync, park,
+*   locked, en, lo_en                                                  from the logic
 *               (locked: the lock flag, which arms the PFD's missing-edge hold, R-10)
 *   up, dn, win, vt_lo, vt_hi, fdiv, vtune, cpout                       to the logic and benches
-.subckt pll ref p0 p1 p2 p3 fdiv band0 band1 band2 band3 trim0 trim1 trim2 trim3 fast hold force rst sync park
+.subckt pll ref p0 p1 p2 p3 fdiv band0 band1 band2 band3 trim0 trim1 trim2 trim3 fast fast_r hold force rst sync park
 + locked en lo_en up dn win vt_lo vt_hi vtune cpout loip loin loqp loqn vdd vss
 Xbias  en ib_cp ib_vco ib_cml0 ib_cml1 ib_cml2 ib_cml3 ib_cml4 vmid vdd vss bias
 Xpfd   ref fdiv rst locked up upb dn dnb win vdd vss pfd
@@ -14,7 +15,7 @@ Xcp    up upb dn dnb ib_cp trim0 trim1 trim2 trim3 fast hold force vmid cpo vt_l
 * 0 V in series with the pump's output: an ammeter, no device (the loop bench integrates its current,
 * the charge each reference cycle, R-8)
 Vcps   cpo cpout 0
-Xlf    cpout fast vtune vdd vss lf
+Xlf    cpout fast_r vtune vdd vss lf
 Xvco   tp tn vtune band0 band1 band2 band3 park ib_vco en vdd vss vco
 Xcoil  tp tn vss coil
 Xdiv2  tp tn ip in qp qn ib_cml0 en vdd vss div2

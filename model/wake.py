@@ -91,6 +91,8 @@ def wake_body(body, cells):
     held high until the bench sets its fall (as rst's), and pll's `locked` (once the pfd has it) low.
     Every control must be found once: a deck that cannot be set up fails, it is not run as the loop's."""
     out, n = re.subn(r"(?m)^Vfast\s+fast\s+0\s+.*$", "Vfast fast 0 {vdd}", body)
+    if n == 1:
+        out, n = re.subn(r"(?m)^Vfastr\s+fast_r\s+0\s+.*$", "Vfastr fast_r 0 {vdd}", out)
     if n != 1:
         raise SimulationError("benches/loop.sp: no single Vfast source to raise")
     out, n = re.subn(r"(?m)^Vsync\s+sync\s+0\s+.*$", "Vsync sync 0 PWL(0 {vdd} {trel} {vdd} {trel+20p} 0)", out)

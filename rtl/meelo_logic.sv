@@ -57,8 +57,8 @@ module meelo_logic #(
     output logic [3:0]  band,
     output logic [3:0]  p,          // MMD modulus control, P = N - 16
     output logic [3:0]  trim,
-    output logic        fast,       // the wake's gear: the pump's Icp x16
-    output logic        fast_r,     //                  the filter's R1/4
+    output logic        fast,       // the wake's gear: the pump's Icp x4
+    output logic        fast_r,     //                  the filter's R1/2
     output logic        hold,
     output logic        force_vmid, // the pump's force
     output logic        rst,        // the PFD's reset

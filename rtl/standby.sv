@@ -14,12 +14,13 @@
 //              comes about one reference period later, near the next rising edge), and the PFD's
 //              rst on the FALLING edge of ref that follows, between that pair of edges (case 3).
 //              hold -> rst = T_LEAD + 1/2 = 24.5 cycles = 0.327 us >= 0.3 us (R-5). With wake
-//              set, the gear shift (R-11: bandwidth x4) from the release: fast (the pump's Icp
-//              x16) for T_FAST cycles, and fast_r (the filter's R1/4) for T_FAST + T_FAST_R,
-//              so the gear ends in two steps: the pump's current first, while R1/4 lets C2's
-//              share of the gear's large pulses spread into C1 (~R1/4 x C2, 0.1 us), then R1.
-//              Ending both at once leaves C2 off C1 by the last cycles' ripple at x16, a step
-//              of 10-20 ppm that the narrow loop then takes ~10 us to settle (tb/settle_from_model.py).
+//              set, the gear shift from the release: fast (the pump's Icp x4) for T_FAST cycles,
+//              and fast_r (the filter's R1/2) for T_FAST + T_FAST_R: bandwidth x2 (R-11 asks for
+//              x4, Icp x16 and R1/4; the pump's x16 is not built: signoff/pending cp-fast-high-code),
+//              so the gear ends in two steps: the pump's current first, while R1/2 lets C2's
+//              share of the gear's large pulses spread into C1 (~R1/2 x C2, 0.2 us), then R1.
+//              Ending both at once leaves C2 off C1 by the last cycles' ripple in the gear, a step
+//              of several ppm that the narrow loop then takes ~10 us to settle (tb/settle_from_model.py).
 //              force (the band search's vmid) is kept until sync's release, half a cycle before
 //              rst's. closed is high from the rising edge after the release.
 //   CMD_SLEEP  standby: hold, rst, sync and park high and every block off in one step. The
@@ -41,8 +42,8 @@ module standby #(
     parameter int T_BIAS = 19,      // bias start-up before the VCO, 0.25 us
     parameter int T_UP   = 38,      // bias and VCO, 0.51 us (budget 0.5 us, §3)
     parameter int T_LEAD = 24,      // hold release to sync release; rst 1/2 cycle later: 0.327 us
-    parameter int T_FAST   = 450,   // gear shift, Icp x16 and R1/4: 6.0 us (tb/settle_from_model.py)
-    parameter int T_FAST_R = 37     // R1/4 alone after it: 0.49 us, ~5 x R1/4 x C2
+    parameter int T_FAST   = 700,   // gear shift, Icp x4 and R1/2: 9.33 us (model/relock.py at ss)
+    parameter int T_FAST_R = 37     // R1/2 alone after it: 0.49 us
 ) (
     input  logic       clk,         // ref
     input  logic       rst_n,       // asynchronous, active low
@@ -58,8 +59,8 @@ module standby #(
     output logic       sync,
     output logic       rst,         // to the PFD
     output logic       force_o,     // to the pump: out tied to vmid
-    output logic       fast,        // to the pump: Icp x16
-    output logic       fast_r,      // to the filter: R1/4
+    output logic       fast,        // to the pump: Icp x4
+    output logic       fast_r,      // to the filter: R1/2
     output logic       up_done,
     output logic       closed
 );

@@ -60,7 +60,8 @@ V_MID = 0.575
 BW_ROW = (120e3, 180e3)
 COLD_PHASE = 1.9e-9          # 2 T_LO (1.07 ns) of modulator phase + 0.8 ns of MMD delay (DR-2)
 DROOP_PPM = 18.0             # architecture section 3: <= 40 pA for 10 ms at 85 C -> <= 18 ppm
-GEAR_ICP = 16.0              # the pump's fast: Icp x16 (blocks/cp.sp; the relock bench measures it)
+GEAR_ICP = 3.8               # the pump's fast: Icp x3.8 (cp bench, fast over normal, 3.53-3.83 over codes 0 and 15 and the
+                             # corners, commit 800d609; the relock bench measures it)
 MASH_COLD = (1000,)          # fdiv edges the twin has run from reset at the close
 MASH_WAKE = (1000, 3001)
 CYCLES_COLD = 6000           # 80 us
@@ -69,25 +70,26 @@ CYCLES_WAKE = 2250           # 30 us
 RIPPLE_MAX = 0.75            # the modulator's own ripple in lock must stay under 3/4 of TOL_PPM
 LONG_RUN = 4000              # cycles of the twin for its long-run mean phase (model/loop.py's)
 
-# Measured at the corners: filter (budget bench's lf fit; R1 in the gear as the fit's ratio of R1 with fast_r
-# high to R1, 0.2497 / 0.2615 / 0.2440 at tt / ss / ff, model/measure.py's fit on blocks/lf.sp of commit
-# 74c19ab), the widest band
+# R1 in the gear over R1 at vmid (lf_gear bench, r1_fast_kohm over r1_off_kohm, at tt / ss / ff on blocks/lf.sp's
+# R1/2 leg; the relock bench measures it at its corner)
+R1_GEAR = {"tt": 0.5, "ss": 8.0722 / 16.026, "ff": 0.5}
+# Measured at the corners: filter (budget bench's lf fit; R1 in the gear as R1_GEAR of it), the widest band
 # step at vmid among the bands that cover 1.87-1.94 GHz (tuning bench, lo_b*_v053/v062 read at
 # 0.575 V), and the budget's points: (name, LO Hz, K_VCO Hz/V at the VCO, Icp A at the table's
 # code, capacitance at vtune F, bandwidth Hz as the budget printed it). CI on commit 11a22e1.
 CORNERS = {
     "tt": dict(filt=dict(r1=14.43e3, c1=612.6e-12, c2=25.55e-12, r3=57.51e3, c3=2.495e-12),
-               r1_fast=14.43e3 * 0.2497, step=14.16e6,
+               r1_fast=14.43e3 * R1_GEAR["tt"], step=14.16e6,
                channel=("b7_v0.568", 1.905e9, 89.8e6, 24.35e-6, 69e-15, 152.0e3),
                bud_lo=("b7_v0.800", 1.9149e9, 77.4e6, 26.13e-6, 54e-15, 138.7e3),
                bud_hi=("b7_v0.568", 1.905e9, 89.8e6, 24.35e-6, 69e-15, 152.0e3)),
     "ss": dict(filt=dict(r1=16.03e3, c1=674e-12, c2=28.11e-12, r3=63.97e3, c3=2.743e-12),
-               r1_fast=16.03e3 * 0.2615, step=14.93e6,
+               r1_fast=16.03e3 * R1_GEAR["ss"], step=14.93e6,
                channel=("b5_v0.707", 1.905e9, 84.6e6, 22.83e-6, 54e-15, 151.4e3),
                bud_lo=("b2_v0.800", 1.94924e9, 78.9e6, 24.53e-6, 48e-15, 148.0e3),
                bud_hi=("b7_v0.485", 1.87001e9, 89.1e6, 22.87e-6, 70e-15, 163.5e3)),
     "ff": dict(filt=dict(r1=12.89e3, c1=551.3e-12, c2=22.99e-12, r3=51.27e3, c3=2.247e-12),
-               r1_fast=12.89e3 * 0.2440, step=13.29e6,
+               r1_fast=12.89e3 * R1_GEAR["ff"], step=13.29e6,
                channel=("b9_v0.542", 1.905e9, 92.5e6, 27.36e-6, 75e-15, 154.7e3),
                bud_lo=("b9_v0.800", 1.9163e9, 79.2e6, 31.91e-6, 60e-15, 153.5e3),
                bud_hi=("b13_v0.350", 1.85626e9, 59.5e6, 43.66e-6, 94e-15, 163.7e3)),
@@ -142,14 +144,16 @@ def moduli_from(lp, k0, n):
 
 
 def gear_stages(lp, p, t_rel, gear_cycles, gear_r_cycles):
-    """The wake's gear as model/trajectory.py takes it: the pump's current x gear_icp with the filter's
-    R1 at fast until gear_cycles reference cycles after the release, then R1 at fast alone for
-    gear_r_cycles more (rtl/standby.sv's fast and fast_r)."""
+    """The wake's gear as model/trajectory.py takes it, timed as rtl/standby.sv drives it: fast and
+    fast_r rise on the rising edge of ref after the one on which sync falls, half a reference cycle
+    after the PFD's release (t_rel); then the pump's current x gear_icp with the filter's R1 at fast
+    for gear_cycles reference cycles, then R1 at fast alone for gear_r_cycles more."""
     if not gear_cycles:
         return None
-    stages = [(replace(p, icp=lp["gear_icp"] * p.icp, r1=lp["r1_fast"]), t_rel + gear_cycles * T_REF)]
+    t_on = t_rel + T_REF / 2
+    stages = [(p, t_on), (replace(p, icp=lp["gear_icp"] * p.icp, r1=lp["r1_fast"]), t_on + gear_cycles * T_REF)]
     if gear_r_cycles:
-        stages.append((replace(p, r1=lp["r1_fast"]), t_rel + (gear_cycles + gear_r_cycles) * T_REF))
+        stages.append((replace(p, r1=lp["r1_fast"]), t_on + (gear_cycles + gear_r_cycles) * T_REF))
     return stages
 
 

@@ -105,6 +105,7 @@ def test_wake_controls_on_the_loop_body():
     cells = (ROOT / "blocks" / "pll.sp").read_text()
     out = wake.wake_body(body, cells)
     assert "Vfast fast 0 {vdd}" in out
+    assert "Vfastr fast_r 0 {vdd}" in out
     assert "Vsync sync 0 PWL(0 {vdd} {trel} {vdd} {trel+20p} 0)" in out
     if "locked" in loop.subckt_body(cells, "pll")[0]:
         assert "Vlocked locked 0 0" in out
