@@ -14,6 +14,9 @@ MEELO cp bench: Icp at every code, up/dn mismatch over the window, fast, the dum
 *           nothing, vmid at vdd (the bias block's vmid divider floats there with en low), own supply
 * Figures (window indices: 0.30 V = 10, 0.575 V = 65, 0.85 V = 120):
 *   icp_codeC_ua (up, at 0.575 V), icp_dn_codeC_ua, icp_fast_up_codeC_ua, icp_fast_dn_codeC_ua
+*   icp_fast_ratio_codeC  icp_fast_up_codeC_ua / icp_codeC_ua at 0.575 V (the gear's x16), codes 0, 15
+*   idd_fast15_ua  uf15's own supply at 0.575 V (the pump with fast at code 15, up on; the bias
+*   block's 10 uA into ib on top)
 *   mismatch_codeC_V_pct  100 (up - dn) / dn at V = 030, 0575, 085; mismatch_max_pct the largest
 *   magnitude over 0.30-0.85 V for codes 0, 7, 15; mismatch_fast_max_pct the same with fast, codes 0, 15
 *   dum_err_code15_max_mv, dum_err_fast15_max_mv  largest |v(dum) - v(out)| over 0.30-0.85 V with one
@@ -31,6 +34,7 @@ vdd vdd 0 {vdd}
 vddh vddh 0 {vdd}
 vddi vddi 0 {vdd}
 vddf vddf 0 {vdd}
+vddu vddu 0 {vdd}
 vdds vdds 0 {vdd}
 vhi hi 0 {vdd}
 vlo lo 0 0
@@ -103,7 +107,7 @@ vs_uf0 o_uf0 out 0
 xdf0 lo hi hi lo ib_df0 lo lo lo lo hi lo lo vmid o_df0 vl_df0 vh_df0 vdd 0 cp
 f_df0 vdd ib_df0 vsib 1
 vs_df0 o_df0 out 0
-xuf15 hi lo lo hi ib_uf15 hi hi hi hi hi lo lo vmid o_uf15 vl_uf15 vh_uf15 vdd 0 cp
+xuf15 hi lo lo hi ib_uf15 hi hi hi hi hi lo lo vmid o_uf15 vl_uf15 vh_uf15 vddu 0 cp
 f_uf15 vdd ib_uf15 vsib 1
 vs_uf15 o_uf15 out 0
 xdf15 lo hi hi lo ib_df15 hi hi hi hi hi lo lo vmid o_df15 vl_df15 vh_df15 vdd 0 cp
@@ -160,6 +164,9 @@ foreach c 0 15
   let mm = 100*(iu - id)/id
   let a = iu[65]*1e6
   echo "icp_fast_up_code{$c}_ua = $&a"
+  let iu0 = i(vs_u{$c})
+  let a = iu[65]/iu0[65]
+  echo "icp_fast_ratio_code{$c} = $&a"
   let a = id[65]*1e6
   echo "icp_fast_dn_code{$c}_ua = $&a"
   let a = mm[10]
@@ -213,6 +220,9 @@ echo "idd_idle_ua = $&a"
 let ih = -i(vdds)*1e6
 let a = ih[65]
 echo "idd_sby_ua = $&a"
+let ih = -i(vddu)*1e6
+let a = ih[65]
+echo "idd_fast15_ua = $&a"
 meas dc vt_lo_trip_v WHEN v(vl_u0)=0.6 FALL=1
 meas dc vt_hi_trip_v WHEN v(vh_u0)=0.6 RISE=1
 let vh = v(vl_h0)
