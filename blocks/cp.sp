@@ -16,8 +16,8 @@
 * level shift, the diode, the sink and both cascodes 15x more (gates on pcf, cbf), steering switches of
 * their own on pu and pn. Without fast these lines sit at their rail and the fast stacks' middle
 * nodes at vdd, so the fast devices carry nothing and leak nothing into pc or pn. The PMOS diode is not
-* divided (a 4:1 diode runs every device at 4x the current a unit: at ss the up source then had
-* ~0.17 V against ~0.3 V needed at out = 0.85 V).
+* divided: a 4:1 diode runs every device at 4x the current a unit, and at ss, out = 0.85 V, the up
+* source and its switch have ~0.29 V.
 * Steering: each source goes to out, or to the dummy node dum. dum is held at out's voltage by 5.8 pF
 * of cap_cmim (>= 5 pF at cap bcs; a 1.2 ns pulse of 40 uA moves it < 10 mV) and by a unity-gain
 * buffer made of two single-stage followers in parallel (NMOS-input, works from ~0.45 V up; PMOS-input,
@@ -39,7 +39,12 @@
 * ~0.2-0.4 V below), far from a rail (overlap tunnelling) and off by more than the hold buffer's
 * tracking error (a gate parked on dum itself leaves the channel at Vgs ~ 0, and the 10-40 mV
 * between pu, pn and out drive nA through 30 um at 85 C). What the fast switches still leak is
-* channel and gate current of an lv device in proportion to its width: see the figures below.
+* channel and gate current of an lv device in proportion to its width. Bench cp (commit 7865ba6),
+* hold at 85 C, worst over 0.30-0.85 V: 15.1 / 6.8 / 71.3 pA (tt / ss / ff; ff over the 20 pA budget,
+* the 32 um fast PMOS switch: signoff/pending cp-hold-leakage-fast); the pump's own supply in hold
+* 6.3 / 10.6 / 6.4 uA at the corners' temperatures. With fast (same run): x15.84 / 15.92 / 15.57 at
+* code 0 and x15.96 / 15.97 / 15.94 at code 15, mismatch over 0.30-0.85 V within 1.55 / 1.94 /
+* 1.79 %. The gear takes microseconds to engage (its gate lines; signoff/pending cp-fast-engage).
 * force = 1: out tied to vmid by two NMOS in series.
 * vt_hi / vt_lo: 5-transistor comparators of out against 0.80 / 0.35 V from a Vgs multiplier fed by a
 * copy of ib (below; held over the corners to +-11 mV), each with an output inverter.
@@ -113,9 +118,7 @@ xlsn lsf fastb vss vss sg13_lv_nmos w=1u l=0.13u
 * diode and sink x15 (8u/2u x 120, 7.9u/2u x 120: the same 1.25 % centring) with their cascodes
 * (16u/2u x 120). Bottom gates on pcf, cascode gates on cbf: both at vss without fast. The middle
 * nodes ndf, nnf go to vdd without fast (0.3u PMOS): the cascode then has Vgs = -pc or -pn and
-* blocks the bottom device's leakage (~2 uA for 948 um at Vgs = 0, 85 C, tt), which with the middle
-* node left low reached pc and pn (the pump's mismatch moved 0.3 % at code 0, tt, and the hold buffer
-* lost dum)
+* blocks the bottom device's leakage (~2 uA for 948 um at Vgs = 0, 85 C, tt) from pc and pn
 xmndcf pc cbf ndf vss sg13_lv_nmos w=16u l=2u m=120
 xmndf ndf pcf vss vss sg13_lv_nmos w=8u l=2u m=120
 xmncf pn cbf nnf vss sg13_lv_nmos w=16u l=2u m=120
@@ -126,8 +129,8 @@ xpcp pcf fast pc vss sg13_lv_nmos w=2u l=0.13u
 xpcn pcf fastb vss vss sg13_lv_nmos w=1u l=0.13u
 xcbp cbf fast cb vss sg13_lv_nmos w=1u l=0.13u
 xcbn cbf fastb vss vss sg13_lv_nmos w=1u l=0.13u
-* pc to vss in hold (2u): the 60-unit copy leaks tens of nA into pcc at 85 C even with its gate at vdd;
-* left to the diode, pc rose ~70 mV and the sink's own leakage into pn outran the hold buffer
+* pc to vss in hold (2u): the 60-unit copy leaks tens of nA into pcc at 85 C even with its gate at
+* vdd; it ends here, not in the diode, so pc and the sink's gate stay at ~10 mV
 xpch pc hold vss vss sg13_lv_nmos w=2u l=0.13u
 * ---- steering switches: PMOS 4u, NMOS 2u, L min (a few hundred ohm; small charge). Off, each
 * out-side switch leaks into out through its gate-drain overlap (gate tunnelling, in proportion to W,
@@ -139,8 +142,8 @@ xsuo out upb pu wu sg13_lv_pmos w=4u l=0.13u
 xsud dum up pu wu sg13_lv_pmos w=4u l=0.13u
 xsdo out dn pn vss sg13_lv_nmos w=2u l=0.13u
 xsdd dum dnb pn vss sg13_lv_nmos w=2u l=0.13u
-* ---- the second pump's steering switches, in fingers of the first's (4u PMOS, 2u NMOS; a single
-* 64u PMOS finger dropped 0.24 V more than 16 fingers of 4u at the same current, ss). PMOS 8 fingers
+* ---- the second pump's steering switches, in fingers of the first's (4u PMOS, 2u NMOS: the kit's
+* model gives a wide single finger a far higher drop at the same current a um). PMOS 8 fingers
 * (32u) in a well on pu (no body effect: at ss, out = 0.85 V, the 16x current leaves ~0.3 V for source
 * and switch), NMOS 15 fingers (30u). Gates: gfu, gfud, gfd, gfdd below ----
 xsuof out gfu pu pu sg13_lv_pmos w=4u l=0.13u m=8
@@ -201,8 +204,8 @@ xn2 dum dum tn vss sg13_lv_nmos w=20u l=0.3u
 xn3 na na vdd vdd sg13_lv_pmos w=16u l=0.5u
 xn4 dum na vdd vdd sg13_lv_pmos w=16u l=0.5u
 xn5 tn ib vss vss sg13_lv_nmos w=2u l=1u m=32
-* the second follower N (fast): the first x16 on nodes of its own (a tail of 16x through the first
-* pair left its tail node at ~0 and dum 0.4 V under out, tt), tail 2u/1u x 512 (1.28 mA) through a
+* the second follower N (fast): the first x16 on nodes of its own (pair and mirror at the first's
+* current a um, so its range is the first's), tail 2u/1u x 512 (1.28 mA) through a
 * 32u switch; its mirror's sources on snf, tied to vdd only with fast (16 x 4u), and naf on snf
 * otherwise, so its 256 um output device neither conducts nor leaks into dum in hold
 xn6 tnf ib vss vss sg13_lv_nmos w=2u l=1u m=512
@@ -223,8 +226,8 @@ xpb pbt ib vss vss sg13_lv_nmos w=2u l=2u m=8
 xpd1 pbt pbt vdd vdd sg13_lv_pmos w=4u l=1u m=4
 xp5 tp pbt vdd vdd sg13_lv_pmos w=4u l=1u m=32
 * the second follower P (fast): the first x16, tail 4u/1u x 512 (1.28 mA) through a 64u switch; its
-* mirror's sources on spf, tied to vss only with fast (8 x 4u; its 128 um output device at Vgs = 0
-* took ~1 uA from dum in hold at ff, 85 C, with its sources on vss), paf on spf otherwise
+* mirror's sources on spf, tied to vss only with fast (8 x 4u: its 128 um output device, L 0.5u,
+* leaks ~8 nA/um at Vgs = 0 at ff, 85 C, which the hold buffer cannot take), paf on spf otherwise
 xp6 tpf pbt vdd vdd sg13_lv_pmos w=4u l=1u m=512
 xp7 tpp fastb tpf vdd sg13_lv_pmos w=4u l=0.13u m=16
 xp1f paf os tpp vdd sg13_lv_pmos w=40u l=0.3u m=16

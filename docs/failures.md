@@ -588,3 +588,45 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
   wake's run at the shared TMAX. A failed run left the last level's values in the control block's
   vectors, so the bench printed a wrong wake step: `benches/park_budget.py` fails any run with an
   ngspice error.
+
+## The pump's x16 gear (issue "Wake gear shift, Icp x16, matched")
+
+- **A 4:1 PMOS diode cannot give a matched gear at ss.** It runs every device at 4x the current a
+  unit; at x4 the up source had ~0.17 V against ~0.3 V at out = 0.85 V, ss (6.4 / 16.1 / 4.7 % at code
+  15, pending of commit d5f7eb0). Fix: the diode stays 4 units; fast adds a second pump of 15x the
+  first's devices on gate lines of their own (pgf, pcf, cbf, lsf), so every unit carries what it
+  carries without fast. Fast mismatch 1.55 / 1.94 / 1.79 % (cp bench, tt / ss / ff, commit 7865ba6).
+- **A single 64 um PMOS finger dropped 0.24 V more than 16 fingers of 4 um** at 587 uA (scratch op,
+  ss, 0.575 V), and with it the fast mismatch at ss read 5.9 % at 0.85 V. Fix: every fast switch in
+  fingers of the first pump's switch.
+- **The fast stacks' middle nodes left low leaked into pc and pn** (scratch, tt: normal code 0 moved
+  from -0.93 to -1.21 % at 0.85 V; in hold ~2 uA at 85 C, dum 0.25 V under out, 162 nA from out).
+  Cause: 948-1920 um of NMOS at Vgs = 0. Fix: the fast cascodes' gates (cbf) at vss and the middle
+  nodes at vdd without fast, so each cascode blocks at Vgs = -pc or -pn.
+- **The 60-unit fast copy's leakage lifted pc in hold** (scratch, tt, 85 C: pc 88 mV against 16 mV,
+  dum 70 mV under out, 5.8 nA from out). Fix: pc to vss in hold (xpch).
+- **A fast switch gate parked on dum leaked nA** (scratch, tt, 85 C: 3.2 nA at 0.85 V). Cause: with
+  the gate at out's level the channel sits at Vgs ~ 0, and the hold buffer leaves pu and pn 10-70 mV
+  from out. Fix: each gate parked by a source follower on dum, a Vgs beyond it (PMOS gate ~0.3-0.4 V
+  above out, NMOS gate ~0.2-0.4 V below). What remains (a single device at ff, 85 C, scratch op): a
+  15 x 4u PMOS ~16-47 pA by gate current alone at 0.1-0.4 V of park, more with 5-20 mV of tracking
+  error; the NMOS ~2-8 pA for 15 x 2u. Not met at ff: pending cp-hold-leakage-fast.
+- **The fast PMOS switch's width is a trade at ff against ss** (scratch, the final topology, 85 C for
+  the leakage): 2 fingers (8u) 31.7 pA at ff, fast mismatch 13.8 % at ss; 4 fingers 41.0 pA, 4.4 %;
+  8 fingers (taken) 71.3 pA, 1.94 % (cp bench, commit 7865ba6).
+- **A 16x tail through the first follower pair left dum 0.42 V under out** (scratch, tt, code 15 with
+  fast, dn alone on): the 20u pair and 16u mirror at 16x the current starved the tail node (~0 V).
+  4x-wide pairs always in place gave 0.40 V and moved the normal dum error 81 -> 127 mV. Fix: a second
+  follower of each kind, 16x the first, on nodes of its own; 84 / 119 / 65 mV (cp bench,
+  dum_err_fast15_max_mv, commit 7865ba6) against 148 mV (tt) at x4.
+- **The second followers' output devices took ~1 uA from dum in hold** at ff, 85 C (scratch: hold
+  leakage 621 pA at 0.85 V). Cause: 128 um of NMOS mirror (L 0.5u: ~8 nA/um at Vgs = 0) and 256 um
+  of PMOS mirror with their sources on the rails. Fix: their sources switched (snf, spf), on with fast.
+- **The gear engages far too slowly** (scratch transient, tt, out 0.575 V, fast raised with up or dn
+  held on): code 15 up reaches 36 uA at 1 us, 310 uA at 4 us, 624 uA at 8 us (642 final); code 0 up
+  stays at 9.5-15 uA for 12 us; code 0 dn falls from 10.9 to 0.4-2.6 uA for ~1 us. Cause: the fast
+  devices' gates (~100 pF on pgf, ~50 pF on each of pcf and cbf) are charged from the lines they are
+  tied to, which carry 2.5-40 uA (cb from one PMOS unit), and tying pcf at vss to pc takes pc's
+  charge. Not fixed: pending cp-fast-engage.
+- **The pump's standby supply rose** from 2.5 / 1.8 / 4.2 uA to 6.3 / 10.6 / 6.9 uA (idd_sby_ua, tt
+  / ss / ff, cp bench, commit 7865ba6): the parks' 0.3u/20u bias devices run at full Vgs in hold.
