@@ -1,30 +1,20 @@
 * MEELO cp: current-steering charge pump with a held dummy branch.
-* Icp ~ 10 uA + code x 2 uA (code = 8 trim3 + 4 trim2 + 2 trim1 + trim0), x16 with fast. Bench cp,
+* Icp ~ 10 uA + code x 2 uA (code = 8 trim3 + 4 trim2 + 2 trim1 + trim0), x4 with fast. Bench cp,
 * codes 0 / 5 / 15 at out = 0.575 V (up): 11.0 / 20.8 / 40.3 uA (tt), 10.0 / 19.0 / 36.8 (ss),
 * 12.3 / 23.3 / 45.1 (ff; ib from the bias block's Vgs/R reference, which holds Icp x R1 rather than
 * Icp): the design point (~21 uA) is reachable at every corner.
 * Reference: ib (10 uA from the bias block) into a diode of 8 NMOS units (1.25 uA a unit); the bank
-* mirrors a base of 7 units and 1.3, 2.6, 5.2, 10.4 units on trim0..3 into a PMOS diode of 4 units.
-* The bank's drains sit at ~0.7 V against the diode's ~0.45 V, and the lv NMOS's output conductance
-* adds ~20 % to the unit ratio: the base and step are sized with it.
-* Up source and dn copy: 4 PMOS units each (1:1).
+* mirrors a base of 7 units and 1.3, 2.6, 5.2, 10.4 units on trim0..3 into a PMOS diode of 4 units
+* (1 unit with fast). The bank's drains sit at ~0.7 V against the diode's ~0.45 V, and the lv NMOS's
+* output conductance adds ~20 % to the unit ratio: the base and step are sized with it.
+* Up source and dn copy: 4 PMOS units each (1:1; 4:1 with fast, the diode down to 1 unit).
 * dn side: copy -> cascoded NMOS diode -> cascoded NMOS sink, both cascodes gated from a bias that
 * follows the current, so sink and diode see the same Vds whatever out is. The PMOS side is plain.
-* fast = 1 (the wake's gear, x16): a second pump of 15 times the first's devices, at the same current
-* a unit, so every node of the dn path and the up source's Vsd sit where they sit at the same code
-* without fast: up source and copy 60 units more (gates on pgf, tied to pg only with fast), the copy's
-* level shift, the diode, the sink and both cascodes 15x more (gates on pcf, cbf), steering switches of
-* their own on pu and pn. Without fast these lines sit at their rail and the fast stacks' middle
-* nodes at vdd, so the fast devices carry nothing and leak nothing into pc or pn. The PMOS diode is not
-* divided: a 4:1 diode runs every device at 4x the current a unit, and at ss, out = 0.85 V, the up
-* source and its switch have ~0.29 V.
 * Steering: each source goes to out, or to the dummy node dum. dum is held at out's voltage by 5.8 pF
 * of cap_cmim (>= 5 pF at cap bcs; a 1.2 ns pulse of 40 uA moves it < 10 mV) and by a unity-gain
 * buffer made of two single-stage followers in parallel (NMOS-input, works from ~0.45 V up; PMOS-input,
 * works up to ~0.7 V), so the window 0.30-0.85 V is covered at every corner. Each follower's tail is
-* 80 uA (twice the largest Icp; it sources or sinks up to its tail); with fast a second follower of
-* each kind, 16x the first (pair, mirror and a 1.28 mA tail), joins in parallel (twice the largest
-* fast Icp, ~720 uA at ff).
+* 80 uA (twice the largest Icp; it sources or sinks up to its tail), x4 with fast.
 * hold = 1: the reference line is pulled to vss, so the bank, the PMOS diode, up source, copy, sink,
 * buffer and comparators all turn off (the comparators are then undriven: vt_lo reads 0, vt_hi 1;
 * the logic ignores both while hold = 1); the switches to out are open while the PFD is held in rst
@@ -34,25 +24,15 @@
 * moves from vdd to pu; the followers' and comparators' gates (node os) leave out through a
 * transmission gate and sit on dum; force's far side (fm) sits on dum. What remains is gate
 * tunnelling at the out-side devices' gate-drain overlap (the PMOS switch's gate at vdd, the NMOS
-* switches' at 0), in proportion to their width. The fast path's out-side switches are parked in
-* hold: their gates a source follower's Vgs beyond dum (PMOS gate ~0.3-0.4 V above out, NMOS gate
-* ~0.2-0.4 V below), far from a rail (overlap tunnelling) and off by more than the hold buffer's
-* tracking error (a gate parked on dum itself leaves the channel at Vgs ~ 0, and the 10-40 mV
-* between pu, pn and out drive nA through 30 um at 85 C). What the fast switches still leak is
-* channel and gate current of an lv device in proportion to its width. Bench cp (commit 7865ba6),
-* hold at 85 C, worst over 0.30-0.85 V: 15.1 / 6.8 / 71.3 pA (tt / ss / ff; ff over the 20 pA budget,
-* the 32 um fast PMOS switch: signoff/pending cp-hold-leakage-fast); the pump's own supply in hold
-* 6.3 / 10.6 / 6.4 uA at the corners' temperatures. With fast (same run): x15.84 / 15.92 / 15.57 at
-* code 0 and x15.96 / 15.97 / 15.94 at code 15, mismatch over 0.30-0.85 V within 1.55 / 1.94 /
-* 1.79 %. The gear takes microseconds to engage (its gate lines; signoff/pending cp-fast-engage).
+* switches' at 0), in proportion to their width. Bench cp (commit 19924ff), hold at 85 C, worst over
+* 0.30-0.85 V: 4.6 / 1.4 / 15.7 pA (tt / ss / ff; 4.6 / 1.4 / 15.8 with the bias block off); the
+* pump's own supply in hold 2.5 / 1.8 / 4.2 uA at the corners' temperatures.
 * force = 1: out tied to vmid by two NMOS in series.
 * vt_hi / vt_lo: 5-transistor comparators of out against 0.80 / 0.35 V from a Vgs multiplier fed by a
 * copy of ib (below; held over the corners to +-11 mV), each with an output inverter.
-* Devices: 136 MOS + 3 rppd + 1 cap_cmim = 140; the hold's share is 20: holdb's inverter 2, the PMOS
+* Devices: 82 MOS + 3 rppd + 1 cap_cmim = 86; the hold's share is 20: holdb's inverter 2, the PMOS
 * pair's well switches 2, os's switches 3, follower P's tail-gate pull-up 1, the hold buffer 10,
-* force's second device and its far-side switch 2; the fast path's 58 (4 of the x4 gear's removed):
-* fastb's inverter 2, the second pump 20 (with their line switches and pc's pull-down in hold), its
-* four steering switches 4, their gate drivers 20 (with the hold parks), the second followers 14.
+* force's second device and its far-side switch 2.
 .subckt cp up upb dn dnb ib trim0 trim1 trim2 trim3 fast hold force vmid out vt_lo vt_hi vdd vss
 * ---- reference and trim bank: NMOS unit W/L = 2u/2u (moderate inversion, 1.25 uA a unit) ----
 xm0 ib ib vss vss sg13_lv_nmos w=2u l=2u m=8
@@ -73,65 +53,33 @@ xst3 pg trim3 s4 vss sg13_lv_nmos w=2u l=0.13u
 * 1u/0.13u: ~1 kohm, ib sits at ~10 mV
 xmhd ib hold vss vss sg13_lv_nmos w=1u l=0.13u
 * ---- PMOS diode: unit W/L = 24u/3u (2.5-10 uA a unit, Vsg ~0.5-0.65 V; L = 3u for output
-* resistance); 4 units, with fast too ----
-xmpd1 pg pg vdd vdd sg13_lv_pmos w=24u l=3u m=4
-* up source and dn copy: 4 units each (1:1)
+* resistance); 1 unit always, 3 more through the fast switch (on while fast = 0) ----
+xmpd1 pg pg vdd vdd sg13_lv_pmos w=24u l=3u
+xmpd3 pf pg vdd vdd sg13_lv_pmos w=24u l=3u m=3
+xmpf pf fast pg vdd sg13_lv_pmos w=4u l=0.13u
+* up source and dn copy: 4 units each (1:1 normally, 4:1 with fast)
 xmup pu pg vdd vdd sg13_lv_pmos w=24u l=3u m=4
 xmcp pcc pg vdd vdd sg13_lv_pmos w=24u l=3u m=4
 * level shift: a wide NMOS diode (weak inversion, ~0.3 V) lifts the copy's drain to ~0.55-0.7 V, so
 * its Vsd is near the up source's (vdd - out) in the window's middle at every corner and code
 * (with the copy's drain at pc the copy ran 2-3 % above the up source, by a corner-dependent amount)
 xmls pcc pcc pc vss sg13_lv_nmos w=16u l=0.5u
-* cascode bias: one PMOS unit (Icp/4; the same with fast, as the fast cascodes run the same current a
-* unit) into a weak NMOS diode (W/L 2,
+* cascode bias: one PMOS unit (Icp/4, x4 with fast like the rest) into a weak NMOS diode (W/L 2,
 * 1/32 of the cascodes' W/L per unit current): cb sits ~0.1 V (weak inversion) to ~0.2 V (40 uA)
 * above a cascode's Vgs, so nd and nn sit above the bottom devices' saturation and below pc by more
-* than the diode-side cascode needs, over 10-40 uA a 4 units (a fixed gate at vmid starved the
-* diode-side cascode at code 0: docs/failures.md)
+* than the diode-side cascode needs, over 10-160 uA (a fixed gate at vmid starved the diode-side
+* cascode at code 0: docs/failures.md)
 xmcb cb pg vdd vdd sg13_lv_pmos w=24u l=3u
 xmcbd cb cb vss vss sg13_lv_nmos w=2u l=1.5u
 * ---- dn side: cascoded diode (the sink's gate pc is the diode-side cascode's drain) and cascoded
-* sink. Diode and sink 8u/2u x 8 (W/L 32: weak inversion at 10 uA, Vov ~0.1 V at 40 uA; L = 2u
-* for low DIBL); cascodes 16u/2u x 8 (W/L 64), gates on cb ----
+* sink. Diode and sink 8u/2u x 8 (W/L 32: weak inversion at 10 uA, Vov ~0.1 V at 40 uA, ~0.2 V
+* at 160 uA with fast; L = 2u for low DIBL); cascodes 16u/2u x 8 (W/L 64), gates on cb ----
 xmndc pc cb nd vss sg13_lv_nmos w=16u l=2u m=8
 xmnd nd pc vss vss sg13_lv_nmos w=8u l=2u m=8
 xmnc pn cb nn vss sg13_lv_nmos w=16u l=2u m=8
 * sink 1.25 % narrower than its diode: centres the window's error (the plain PMOS up source falls
 * ~1.5 % from out = 0.30 to 0.85 V, the sink rises ~0.8 %; ss runs ~0.8 % above ff) inside +-2 %
 xmdn nn pc vss vss sg13_lv_nmos w=7.9u l=2u m=8
-* ---- the second pump (fast): each device the first's unit x 15, so at x16 every unit carries what
-* it carries at the same code without fast (a source of 4 units at 16x ran out of Vsd at ss) ----
-* fastb for the line switches and gate drivers: min-size inverter
-xfi fastb fast vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xfn fastb fast vss vss sg13_lv_nmos w=0.3u l=0.13u
-* pgf: tied to pg with fast (2u NMOS: pg ~0.5-0.65 V, no DC current), held at vdd otherwise (1u)
-xpgp pgf fast pg vss sg13_lv_nmos w=2u l=0.13u
-xpgu pgf fast vdd vdd sg13_lv_pmos w=1u l=0.13u
-* up source and copy, 60 units each (15 x 4)
-xmupf pu pgf vdd vdd sg13_lv_pmos w=24u l=3u m=60
-xmcpf pcc pgf vdd vdd sg13_lv_pmos w=24u l=3u m=60
-* the copy's level shift x15 (so pcc sits where it sits without fast); its gate lsf on pcc with fast,
-* at vss otherwise (1u switches: gate charge only)
-xmlsf pcc lsf pc vss sg13_lv_nmos w=16u l=0.5u m=15
-xlsp lsf fast pcc vss sg13_lv_nmos w=1u l=0.13u
-xlsn lsf fastb vss vss sg13_lv_nmos w=1u l=0.13u
-* diode and sink x15 (8u/2u x 120, 7.9u/2u x 120: the same 1.25 % centring) with their cascodes
-* (16u/2u x 120). Bottom gates on pcf, cascode gates on cbf: both at vss without fast. The middle
-* nodes ndf, nnf go to vdd without fast (0.3u PMOS): the cascode then has Vgs = -pc or -pn and
-* blocks the bottom device's leakage (~2 uA for 948 um at Vgs = 0, 85 C, tt) from pc and pn
-xmndcf pc cbf ndf vss sg13_lv_nmos w=16u l=2u m=120
-xmndf ndf pcf vss vss sg13_lv_nmos w=8u l=2u m=120
-xmncf pn cbf nnf vss sg13_lv_nmos w=16u l=2u m=120
-xmdnf nnf pcf vss vss sg13_lv_nmos w=7.9u l=2u m=120
-xndu ndf fast vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xnnu nnf fast vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xpcp pcf fast pc vss sg13_lv_nmos w=2u l=0.13u
-xpcn pcf fastb vss vss sg13_lv_nmos w=1u l=0.13u
-xcbp cbf fast cb vss sg13_lv_nmos w=1u l=0.13u
-xcbn cbf fastb vss vss sg13_lv_nmos w=1u l=0.13u
-* pc to vss in hold (2u): the 60-unit copy leaks tens of nA into pcc at 85 C even with its gate at
-* vdd; it ends here, not in the diode, so pc and the sink's gate stay at ~10 mV
-xpch pc hold vss vss sg13_lv_nmos w=2u l=0.13u
 * ---- steering switches: PMOS 4u, NMOS 2u, L min (a few hundred ohm; small charge). Off, each
 * out-side switch leaks into out through its gate-drain overlap (gate tunnelling, in proportion to W,
 * not to L; one kit device at ff, 85 C: the PMOS ~3 pA/um at out = 0.30 V, the NMOS ~2 pA/um at
@@ -142,46 +90,6 @@ xsuo out upb pu wu sg13_lv_pmos w=4u l=0.13u
 xsud dum up pu wu sg13_lv_pmos w=4u l=0.13u
 xsdo out dn pn vss sg13_lv_nmos w=2u l=0.13u
 xsdd dum dnb pn vss sg13_lv_nmos w=2u l=0.13u
-* ---- the second pump's steering switches, in fingers of the first's (4u PMOS, 2u NMOS: the kit's
-* model gives a wide single finger a far higher drop at the same current a um). PMOS 8 fingers
-* (32u) in a well on pu (no body effect: at ss, out = 0.85 V, the 16x current leaves ~0.3 V for source
-* and switch), NMOS 15 fingers (30u). Gates: gfu, gfud, gfd, gfdd below ----
-xsuof out gfu pu pu sg13_lv_pmos w=4u l=0.13u m=8
-xsudf dum gfud pu pu sg13_lv_pmos w=4u l=0.13u m=8
-xsdof out gfd pn vss sg13_lv_nmos w=2u l=0.13u m=15
-xsddf dum gfdd pn vss sg13_lv_nmos w=2u l=0.13u m=15
-* gate drivers: transmission gates (2u / 4u) from the PFD's own up, upb, dn, dnb with fast, so the
-* second pump switches on the first's edges; without fast each gate sits at the rail that keeps its
-* switch off (1u pull-up or pull-down)
-* gfu (out-side PMOS): from upb; vdd through xgu3 and xvr (1u, off in hold); in hold parked by a PMOS
-* source follower on dum (0.3u/1u, its well on its source, drain to vss through xpf2 in hold) fed by
-* a long PMOS from vdd (0.3u/20u, on in hold, tens of nA): gfu sits a Vsg above dum (~0.3-0.4 V),
-* or near vdd at the window's top
-xgu1 upb fast gfu vss sg13_lv_nmos w=2u l=0.13u
-xgu2 upb fastb gfu vdd sg13_lv_pmos w=4u l=0.13u
-xgu3 gfu fast vr vdd sg13_lv_pmos w=1u l=0.13u
-xvr vr hold vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpb1 gfu holdb vdd vdd sg13_lv_pmos w=0.3u l=20u
-xpf1 kf dum gfu gfu sg13_lv_pmos w=0.3u l=1u
-xpf2 kf hold vss vss sg13_lv_nmos w=0.3u l=0.13u
-* gfud (dummy-side PMOS): from up; vdd otherwise (its leakage goes to dum and pu, not out)
-xgd1 up fast gfud vss sg13_lv_nmos w=2u l=0.13u
-xgd2 up fastb gfud vdd sg13_lv_pmos w=4u l=0.13u
-xgd3 gfud fast vdd vdd sg13_lv_pmos w=1u l=0.13u
-* gfd (out-side NMOS): from dn; vss through xgn3 and xvs (1u, off in hold); in hold parked by an NMOS
-* source follower on dum (drain to vdd through xnf2 in hold) over a long NMOS to vss (0.3u/20u):
-* gfd sits a Vgs below dum (~0.2-0.4 V), or at vss at the window's bottom
-xgn1 dn fast gfd vss sg13_lv_nmos w=2u l=0.13u
-xgn2 dn fastb gfd vdd sg13_lv_pmos w=4u l=0.13u
-xgn3 gfd fastb vs0 vss sg13_lv_nmos w=1u l=0.13u
-xvs vs0 holdb vss vss sg13_lv_nmos w=1u l=0.13u
-xnb1 gfd hold vss vss sg13_lv_nmos w=0.3u l=20u
-xnf1 kn dum gfd vss sg13_lv_nmos w=0.3u l=1u
-xnf2 kn holdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-* gfdd (dummy-side NMOS): from dnb; vss otherwise
-xgm1 dnb fast gfdd vss sg13_lv_nmos w=2u l=0.13u
-xgm2 dnb fastb gfdd vdd sg13_lv_pmos w=4u l=0.13u
-xgm3 gfdd fastb vss vss sg13_lv_nmos w=1u l=0.13u
 * ---- force: out to vmid through two NMOS in series (Vgs ~0.6 V at vmid), with the middle node fm
 * tied to dum while force = 0 (xfh), so the out-side device sees ~0 V across it even when vmid
 * floats to vdd in standby (the bias block off). The out-side device is 6u: its overlap leaks ~1.9 pA
@@ -198,44 +106,26 @@ xcd dum vss cap_cmim w=62u l=62u
 * transmission gate xion / xiop (~10-40 kohm into ~0.25 pF of gates: ~10 ns, against out's
 * mV-a-cycle ripple) and sits on dum in hold ----
 * ---- follower N: NMOS pair 20u/0.3u (near weak inversion at 40 uA a side: Vgs ~0.4 V), PMOS mirror
-* 16u/0.5u (Vsd ~0.2 V left at out = 0.85 V); tail 2u/1u x 32 (80 uA) ----
+* 16u/0.5u (Vsd ~0.2 V left at out = 0.85 V); tail 2u/1u x 32 (80 uA), + x 96 through a switch with
+* fast (320 uA) ----
 xn1 na os tn vss sg13_lv_nmos w=20u l=0.3u
 xn2 dum dum tn vss sg13_lv_nmos w=20u l=0.3u
 xn3 na na vdd vdd sg13_lv_pmos w=16u l=0.5u
 xn4 dum na vdd vdd sg13_lv_pmos w=16u l=0.5u
 xn5 tn ib vss vss sg13_lv_nmos w=2u l=1u m=32
-* the second follower N (fast): the first x16 on nodes of its own (pair and mirror at the first's
-* current a um, so its range is the first's), tail 2u/1u x 512 (1.28 mA) through a
-* 32u switch; its mirror's sources on snf, tied to vdd only with fast (16 x 4u), and naf on snf
-* otherwise, so its 256 um output device neither conducts nor leaks into dum in hold
-xn6 tnf ib vss vss sg13_lv_nmos w=2u l=1u m=512
-xn7 tnp fast tnf vss sg13_lv_nmos w=4u l=0.13u m=8
-xn1f naf os tnp vss sg13_lv_nmos w=20u l=0.3u m=16
-xn2f dum dum tnp vss sg13_lv_nmos w=20u l=0.3u m=16
-xn3f naf naf snf vdd sg13_lv_pmos w=16u l=0.5u m=16
-xn4f dum naf snf vdd sg13_lv_pmos w=16u l=0.5u m=16
-xn10 snf fastb vdd vdd sg13_lv_pmos w=4u l=0.13u m=16
-xn9 naf fast snf vdd sg13_lv_pmos w=0.3u l=0.13u
+xn6 tnf ib vss vss sg13_lv_nmos w=2u l=1u m=96
+xn7 tn fast tnf vss sg13_lv_nmos w=8u l=0.13u
 * ---- follower P: PMOS pair 40u/0.3u (Vsg ~0.4 V at 40 uA a side), NMOS mirror 8u/0.5u; tail from a
-* PMOS diode of 4 units fed 10 uA from ib, tail 32 units of 4u/1u (80 uA) ----
+* PMOS diode of 4 units (1 with fast) fed 10 uA from ib, tail 32 units of 4u/1u (80 uA; 320 uA) ----
 xp1 pa os tp vdd sg13_lv_pmos w=40u l=0.3u
 xp2 dum dum tp vdd sg13_lv_pmos w=40u l=0.3u
 xp3 pa pa vss vss sg13_lv_nmos w=8u l=0.5u
 xp4 dum pa vss vss sg13_lv_nmos w=8u l=0.5u
 xpb pbt ib vss vss sg13_lv_nmos w=2u l=2u m=8
-xpd1 pbt pbt vdd vdd sg13_lv_pmos w=4u l=1u m=4
+xpd1 pbt pbt vdd vdd sg13_lv_pmos w=4u l=1u
+xpd3 pbf pbt vdd vdd sg13_lv_pmos w=4u l=1u m=3
+xpfs pbf fast pbt vdd sg13_lv_pmos w=2u l=0.13u
 xp5 tp pbt vdd vdd sg13_lv_pmos w=4u l=1u m=32
-* the second follower P (fast): the first x16, tail 4u/1u x 512 (1.28 mA) through a 64u switch; its
-* mirror's sources on spf, tied to vss only with fast (8 x 4u: its 128 um output device, L 0.5u,
-* leaks ~8 nA/um at Vgs = 0 at ff, 85 C, which the hold buffer cannot take), paf on spf otherwise
-xp6 tpf pbt vdd vdd sg13_lv_pmos w=4u l=1u m=512
-xp7 tpp fastb tpf vdd sg13_lv_pmos w=4u l=0.13u m=16
-xp1f paf os tpp vdd sg13_lv_pmos w=40u l=0.3u m=16
-xp2f dum dum tpp vdd sg13_lv_pmos w=40u l=0.3u m=16
-xp3f paf paf spf vss sg13_lv_nmos w=8u l=0.5u m=16
-xp4f dum paf spf vss sg13_lv_nmos w=8u l=0.5u m=16
-xp10 spf fast vss vss sg13_lv_nmos w=4u l=0.13u m=8
-xp9 paf fastb spf vss sg13_lv_nmos w=0.3u l=0.13u
 * ---- thresholds: a Vgs multiplier on a copy of ib, not a divider on vdd (which moved them with vdd,
 * 0.324 / 0.763 V at ss). xtm's gate g sits at its Vgs in weak inversion (~0.25 V at ~6 uA): at this
 * density ss's higher Vt and 85 C's lower, and ff's lower Vt and -40 C's higher, nearly cancel, and

@@ -591,6 +591,9 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
 
 ## The pump's x16 gear (issue "Wake gear shift, Icp x16, matched")
 
+A x16 pump was built on commit 7865ba6 and not taken: blocks/cp.sp keeps the x4 gear (pending
+cp-fast-high-code). The items below are that pump's failures and fixes, and last why it was not taken.
+
 - **A 4:1 PMOS diode cannot give a matched gear at ss.** It runs every device at 4x the current a
   unit; at x4 the up source had ~0.17 V against ~0.3 V at out = 0.85 V, ss (6.4 / 16.1 / 4.7 % at code
   15, pending of commit d5f7eb0). Fix: the diode stays 4 units; fast adds a second pump of 15x the
@@ -630,3 +633,14 @@ Met while drawing layout/div2.tcl; each fix is in the drawing (blocks/div2.sp un
   charge. Not fixed: pending cp-fast-engage.
 - **The pump's standby supply rose** from 2.5 / 1.8 / 4.2 uA to 6.3 / 10.6 / 6.9 uA (idd_sby_ua, tt
   / ss / ff, cp bench, commit 7865ba6): the parks' 0.3u/20u bias devices run at full Vgs in hold.
+- **The x16 pump made the normal mode weaker, so it was not taken.** On commit 7865ba6: the hold
+  leakage above (71.3 pA at ff), the standby supply above, the engagement above, and the normal-mode
+  charge curve at ss (cp_linearity, ss, commit 7865ba6): qerr_up / qerr_dn at code 15 -16.0 % (0.80 V)
+  / -16.2 % (0.35 V), at code 0 -62.7 % (0.80 V) / -46.6 % (0.35 V), nonlin_max 27.0 %, against <= 2.9 %
+  at code 15 for the x4 pump (docs/review.md, cp_linearity, commit 7297ee8). The x4 pump was not rerun
+  at ss beside it, so the comparison is across commits; the suspected cause, not verified, is the
+  second pump's drains (~1440 um of PMOS, ~1920 um of NMOS cascode) on pu and pn, which the
+  steering then has to move. Fast at x16 there: icp 586 / 585 / 577 uA up, qerr 7.7 / 6.7 / 1.4 % up
+  and 11.9 / 16.9 / 16.6 % dn at 0.35 / 0.575 / 0.80 V. Next: the second pump on steering nodes of its
+  own, its gate lines driven by buffers, an out-side fast path within ~4 pA at ff, 85 C.
+
