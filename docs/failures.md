@@ -613,7 +613,7 @@ cp-fast-high-code). The items below are that pump's failures and fixes, and last
   from out. Fix: each gate parked by a source follower on dum, a Vgs beyond it (PMOS gate ~0.3-0.4 V
   above out, NMOS gate ~0.2-0.4 V below). What remains (a single device at ff, 85 C, scratch op): a
   15 x 4u PMOS ~16-47 pA by gate current alone at 0.1-0.4 V of park, more with 5-20 mV of tracking
-  error; the NMOS ~2-8 pA for 15 x 2u. Not met at ff: pending cp-hold-leakage-fast.
+  error; the NMOS ~2-8 pA for 15 x 2u. Not met at ff (pending cp-fast-high-code).
 - **The fast PMOS switch's width is a trade at ff against ss** (scratch, the final topology, 85 C for
   the leakage): 2 fingers (8u) 31.7 pA at ff, fast mismatch 13.8 % at ss; 4 fingers 41.0 pA, 4.4 %;
   8 fingers (taken) 71.3 pA, 1.94 % (cp bench, commit 7865ba6).
@@ -630,7 +630,7 @@ cp-fast-high-code). The items below are that pump's failures and fixes, and last
   stays at 9.5-15 uA for 12 us; code 0 dn falls from 10.9 to 0.4-2.6 uA for ~1 us. Cause: the fast
   devices' gates (~100 pF on pgf, ~50 pF on each of pcf and cbf) are charged from the lines they are
   tied to, which carry 2.5-40 uA (cb from one PMOS unit), and tying pcf at vss to pc takes pc's
-  charge. Not fixed: pending cp-fast-engage.
+  charge. Not fixed (pending cp-fast-high-code).
 - **The pump's standby supply rose** from 2.5 / 1.8 / 4.2 uA to 6.3 / 10.6 / 6.9 uA (idd_sby_ua, tt
   / ss / ff, cp bench, commit 7865ba6): the parks' 0.3u/20u bias devices run at full Vgs in hold.
 - **The x16 pump made the normal mode weaker, so it was not taken.** On commit 7865ba6: the hold
