@@ -24,7 +24,11 @@ at the corner (signoff runs it at 85 C), every block in cell; it shares no resul
      from -T_LO/2 to +T_LO/2; three MASH states.
 
 relock_us = the wake's lead (cocotb) + the worst settling time to 2 ppm from the release (the model),
-printed with the case that sets it. A figure that cannot be measured (an ngspice error, a missing park
+printed with the case that sets it. The release phase of +-T_LO/2 stands on the mmd's synchronous release
+(architecture section 3, DR-5): where the corner's netlist has an mmd whose sync port reaches no device,
+the divider runs free through the wake and the release phase is anywhere within a reference period (the
+wake bench read -5.04 ns at ss on such a divider), so the bench prints the model's figure at +-T_LO/2 as
+relock_if_sync_us and no relock_us. A figure that cannot be measured (an ngspice error, a missing park
 figure, a failed cocotb case, a model case that does not settle within its run) prints no relock_us.
 
     signoff sim signoff/meelo.toml relock --corner tt --at temp=85     (make relock: tt, ss and ff)
@@ -160,6 +164,23 @@ def worst_wake(lp, droop_ppm, t_fast, t_fast_r, phases=PHASES, states=MASH_STATE
     return worst
 
 
+def synchronous_release(netlist=ROOT / "blocks" / "mmd.sp"):
+    """True when the mmd subcircuit (blocks/mmd.sp, the level above the mmd's cells, which the decks
+    include) connects its sync port to one of its own devices."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    m = re.search(r"^\.subckt\s+mmd\s+(.*?)$(.*?)^\.ends", text, re.I | re.M | re.S)
+    if not m:
+        raise RelockError("the netlist has no mmd subcircuit")
+    ports = m.group(1).split()
+    if "sync" not in [p.lower() for p in ports]:
+        raise RelockError("the mmd has no sync port")
+    for line in m.group(2).splitlines():
+        words = line.split()
+        if words and not line.lstrip().startswith("*") and "sync" in [w.lower() for w in words[1:]]:
+            return True
+    return False
+
+
 def main():
     try:
         c = measure.Corner.from_env()
@@ -221,6 +242,10 @@ def main():
         print(f"# worst: droop {case['droop_ppm']:+.2f} ppm, release phase {case['phase_tlo']:+.3f} T_LO, MASH at "
               f"edge {case['k0']}")
         print(f"settle_us = {ts * 1e6:.3f}")
+        if not synchronous_release():
+            print(f"relock_if_sync_us = {(lead + ts) * 1e6:.3f}")
+            raise RelockError("blocks/mmd.sp connects sync to no device: no synchronous release, so the "
+                              "release phase is not bounded to +-T_LO/2 (signoff/pending mmd-sync)")
         print(f"relock_us = {(lead + ts) * 1e6:.3f}")
     except (RelockError, measure.MeasureError) as e:
         print(f"# relock: no figure: {e}")

@@ -71,8 +71,8 @@ RIPPLE_MAX = 0.75            # the modulator's own ripple in lock must stay unde
 LONG_RUN = 4000              # cycles of the twin for its long-run mean phase (model/loop.py's)
 
 # R1 in the gear over R1 at vmid (lf_gear bench, r1_fast_kohm over r1_off_kohm, at tt / ss / ff on blocks/lf.sp's
-# R1/2 leg; the relock bench measures it at its corner)
-R1_GEAR = {"tt": 0.5, "ss": 8.0722 / 16.026, "ff": 0.5}
+# R1/2 leg, commit 176dcc0's tree; the relock bench measures it at its corner)
+R1_GEAR = {"tt": 7.1877 / 14.429, "ss": 8.0722 / 16.026, "ff": 6.3819 / 12.886}
 # Measured at the corners: filter (budget bench's lf fit; R1 in the gear as R1_GEAR of it), the widest band
 # step at vmid among the bands that cover 1.87-1.94 GHz (tuning bench, lo_b*_v053/v062 read at
 # 0.575 V), and the budget's points: (name, LO Hz, K_VCO Hz/V at the VCO, Icp A at the table's

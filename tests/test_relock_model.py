@@ -3,8 +3,8 @@ must-fail control: the gear's length cut to the old 3 us (tests/controls/gear_3u
 test bug applied to a copy of rtl/standby.sv) must take the model past the relock row at ss.
 
 The loop is tb/settle_from_model.py's ss loop at the row's least bandwidth (120 kHz) with its table's
-filter, R1 in the gear and the pump's gear ratio; the droop 5 ppm of either sign (the park bench's
-worst at ss, 85 C, is under it); the release phase at five points over one LO period and two MASH
+filter, R1 in the gear and the pump's gear ratio; the droop 1 ppm of either sign (the relock bench's
+droop at ss, 85 C, from the park deck: 0.77 ppm); the release phase at five points over one LO period and two MASH
 states (the relock bench takes nine and three). The wake's lead, sby's fall to the PFD's release, is
 the cocotb wake case's (tb/test_logic.py, standby_keeps_state_and_wakes_in_order).
 """
@@ -26,7 +26,7 @@ from model import relock  # noqa: E402
 
 ROW_US = 12.0
 LEAD_US = 0.901          # sby's fall to rst's fall in the cocotb wake case (the relock bench prints it)
-DROOP_PPM = 5.0
+DROOP_PPM = 1.0
 PHASES = np.linspace(-0.5, 0.5, 5)
 STATES = (1000, 3001)
 
@@ -60,3 +60,14 @@ def test_product_gear_relocks_in_time():
 def test_gear_cut_to_3us_misses_the_row(patched):
     assert sfm.rtl_param(patched, "T_FAST") == 225
     assert worst_us(patched) > ROW_US
+
+
+def test_synchronous_release_read_from_the_mmd(tmp_path):
+    """The relock bench's premise: a divider whose sync reaches a device releases on an LO edge."""
+    free = tmp_path / "free.sp"
+    free.write_text(".subckt mmd ckp ckn sync fdiv vdd vss\nx0 ckp ckn fdiv vdd vss cell\n.ends mmd\n")
+    held = tmp_path / "held.sp"
+    held.write_text(".subckt mmd ckp ckn sync fdiv vdd vss\nx0 ckp ckn fdiv vdd vss cell\n"
+                    "xs s sync ckp vdd vss retime\n.ends mmd\n")
+    assert not relock.synchronous_release(free)
+    assert relock.synchronous_release(held)

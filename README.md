@@ -15,9 +15,19 @@ its benches are plain ngspice decks and Python scripts (`benches/`, `model/`, `t
    logic (rtl/meelo_logic.sv): sequencer · band search · lock detect · ref-loss detect · standby · registers · mash111
 ```
 
-State: issue "A quiet park". Standby leaves vtune where the loop left it: the VCO's park holds the
+State: issue "A wake that relocks in 12 us", in progress (not closed). Built: the relock bench (`make
+relock`, row relock: the park deck on transistors, the filter and the pump's gear measured, the logic's
+cocotb wake order, then the loop model's worst wake at the row's least bandwidth, at 85 C at every
+corner); the PFD's missing-edge hold (R-10: a lost reference now moves the filter 4.3-4.6 ppm, not
+~114); the filter's gear switch, leak-free and exact; a two-step gear end in the logic; the wake
+transient on transistors (`make wake`, a design aid). Not built: the pump's Icp x16 (tried, not taken:
+its hold leakage and charge curve), so the gear is bandwidth x2 (Icp x4, R1/2) held 9.3 us, not R-11's
+x4; and the divider's synchronous release (built on its own, not yet in the loop), without which the
+relock bench gives no relock_us: its model gives 11.23 / 11.93 / 10.91 us at tt / ss / ff on a release
+phase of +-T_LO/2 that this tree's free-running divider does not give (see "Wake and relock";
+`signoff/pending`). Before it, issue "A quiet park". Standby leaves vtune where the loop left it: the VCO's park holds the
 tank at vss and drives the varactor gates from a copy of vtune, the pump in hold leaks at most 15.7 pA
-over 0.30-0.85 V at 85 C and the filter's fast switch ~7 pA, the divider draws nothing with en low, and
+over 0.30-0.85 V at 85 C and the filter's gear switch ~3 pA, the divider draws nothing with en low, and
 the park bench (`make park`) holds the entry's and the wake's step of vtune and the parked leakage to the relock
 budget at every corner at 85 C (see "Standby: the park"). The oxide bench finds every lv device of the
 VCO, div2 and the LO buffer within the thin oxide's rating from gate to channel and to drain, once the
@@ -33,8 +43,8 @@ is met over 30 mismatch samples at ss. The logic passes its cocotb cases. The lo
 CPU than its 35 minutes a corner on this session's machine and less on the review's (CI on 3693121
 there: 20.0 / 19.1 / 20.4 core-minutes at tt / ss / ff; `signoff/pending` loop-bench-cost,
 `docs/cost.md`), and the flow bench more than the 0.75 of the loop bench at tt that its issue asks
-(`signoff/pending` flow-bench-cost). The wake's gear shift and synchronous release, gating, standby
-power and the datasheet are later issues (`signoff/pending`).
+(`signoff/pending` flow-bench-cost). Gating, standby power and the datasheet are later issues
+(`signoff/pending`).
 
 ## Results
 
@@ -71,7 +81,7 @@ Rows of the specification (limits from `signoff/meelo.limits.toml`):
 | flow_lvs | 0 mismatches | 0 | | | the same run (the kit's KLayout LVS, deep mode, GDS against the flow's netlist) |
 | iq_phase | <= 2 deg (ss, each of 30 mismatch samples) | | 1.260 | | CI 3b38cb4, iq bench (worst of 30 samples, sample 8; the extracted div2, stripes merged, from the transistor VCO into its loop loads; 0.743 in CI 83fceef, before the bank's off nodes moved to vdd/2) |
 
-Rows not built yet (relock, standby_power, no_runt) stand in `signoff/pending` with their reasons.
+Rows not met or not built yet (relock, standby_power, no_runt) stand in `signoff/pending` with their reasons.
 The logic rows' figures (24 cases, 0 failures) are also those of the logic bench on commit 7537408, after
 the crossings' changes to the RTL.
 
@@ -175,8 +185,8 @@ park switches, and the decoupling's and the tank's charge. What changed (docs/fa
   sensing gates are cut from out, force is two NMOS with its middle on the dummy node. The force
   switch's on-resistance rose 1.5-1.6x (258-10035 ohm over the window and the corners).
 - `lf`: the fast switch's PMOS on a well of its own and both devices small (the 10u/20u pair with its
-  well at vdd fed the filter 211 / 166 / 320 pA at 0.35 V); its on-resistance now leaves R1 at
-  0.52-0.67 of itself in fast (`signoff/pending` lf-fast-switch, for the relock issue's R1/4 gear).
+  well at vdd fed the filter 211 / 166 / 320 pA at 0.35 V); since then replaced by the gear's switch
+  of the relock issue (below).
 - `mmd_cmos`: an en input that resets out and modout low: the mmd draws 0.0032 / 0.0034 / 0.0037 uA
   with en low (32.8 / 15.1 / 75.1 before; divider bench, commit 12e505e), and counts every modulus at
   2.4 GHz at every corner.
@@ -203,6 +213,58 @@ Costs (CPU, side by side with the loop bench at tt on this session's machine): t
 core-minutes at tt (`/usr/bin/time` on `signoff sim ... park --corner tt --at temp=85`, commit
 bcbacc2). The oxide bench took ~45-49 s of CPU a corner in its own runs (commit 82cad40), not measured
 beside the loop.
+
+## Wake and relock
+
+`make relock` runs the relock bench (`model/relock.py`, bench `relock`, the row relock) at tt, ss and ff,
+each at 85 C. At the corner, on transistors: the park deck (`benches/park.sp`) for the standby entry's
+and the wake's step and the leakage into the filter at 0.35 / 0.575 / 0.80 V, held to the park budget;
+the filter's fit with the gear off and on (C_tot, R1, R1 in the gear); the pump's current with fast at
+the channel band's trim code. Then the logic's cocotb cold-start, standby and wake, repeated-standby,
+lost-reference and PFD-reset cases (they must pass; the wake case gives sby's fall to the PFD's
+release, 0.901 us). Then the loop model (`tb/settle_from_model.py` on `model/trajectory.py`): the droop
+after 10 ms is the entry step + leakage x 10 ms / C_tot + the wake step through the park deck's
+local K, worst level, either sign; the loop is the measured filter and K with Icp set for the
+loop_bandwidth row's least bandwidth, 120 kHz; the gear of `rtl/standby.sv`; nine release phases over
++-T_LO/2 and three MASH states. relock_us = lead + the worst settling time to 2 ppm.
+
+| relock bench at 85 C (commit 176dcc0) | tt | ss | ff |
+|---|---|---|---|
+| droop after 10 ms, worst level (ppm) | 1.79 | 0.77 | 6.21 |
+| park: entry / wake (ppm), leakage (pA) | 1.29 / 1.20, 5.68 | 1.11 / 0.94, 2.73 | 1.41 / 1.39, 16.5 |
+| the gear measured: Icp ratio, R1 ratio | 3.80, 0.497 | 3.76, 0.504 | 3.79, 0.497 |
+| worst case: droop sign, release phase, MASH edge | -, +T_LO/2, 1000 | -, -T_LO/2, 2001 | -, +T_LO/2, 2001 |
+| settling from the release (us) | 10.33 | 11.03 | 10.01 |
+| lead + settling (us; the row's 12) | 11.23 | 11.93 | 10.91 |
+
+These figures stand on a release phase of +-T_LO/2, i.e. on the divider releasing on a chosen LO edge.
+This tree's mmd does not (its sync port is unconnected), so the bench now prints that sum as
+`relock_if_sync_us` and gives no relock_us: the row stays open (`signoff/pending` meelo:spec:relock,
+mmd-sync). The wake on transistors (`make wake`, `model/wake.py`: the loop deck at ss started as a wake,
+the filter drooped 18 ppm, the PFD released as `rtl/standby.sv` does) shows why: with the divider
+running free the first compared edge came -5.04 ns off, no slip over 37 cycles, vtune within 2.3 % of
+the model (wake bench, ss, commit 84ca873, before the gear's change; 46.6 CPU-minutes).
+
+What is built for it:
+- `rtl/standby.sv`: the gear from the release, fast (the pump's Icp x4) for T_FAST = 700 reference
+  cycles (9.33 us) and fast_r (the filter's R1/2) 37 cycles longer. Ending both at once leaves C2 off C1
+  by the gear's ripple, a step the narrow loop then takes ~10 us to settle; the two-step end takes
+  2-5 us off the worst case in the model. The length is the model's choice at ss, and the optimum is narrow: 650 cycles give 14.85 us of
+  settling at ss against 700's 11.03 (docs/failures.md).
+- `lf`: the gear's switch (R-11), a 6u/12u transmission gate in a leg across R1 whose gates sit at C1's
+  level when off, so its width costs no leakage: R1 in fast 0.494-0.504 of R1 over 0.30-0.85 V at tt, ss
+  and ff (lf_gear bench, commit 176dcc0's tree), its own leakage <= 3 pA at 85 C, its charge step
+  <= 18 uV. The leg for R1/4 is 4.33 kohm; it is 13.95 kohm for R1/2 while the pump stays at x4.
+- `pfd`: the missing-edge hold (R-10): while locked, an up or dn held past an RC timer (~2.6-4.2 ns over
+  the corners) resets both flops and holds them until rst, locked low or a falling edge of ref after
+  the hold. A lost reference now takes 127.5 / 129.6 / 137.4 fC from the filter (ff / tt / ss), 4.25 /
+  4.32 / 4.58 ppm, against 3413.5 fC (113.9 ppm) in 100 ns before (pfd_lost bench, commit 234b8ab;
+  pytest applies a patch that takes the hold out and sees 34.7 ppm in its 40 ns run).
+- Not taken: the pump's x16 (commit 7865ba6, a second pump of 15x the devices: fast mismatch 1.55 /
+  1.94 / 1.79 %, but hold leakage 71.3 pA at ff against 20, its gate lines engaging over ~8 us, the
+  normal-mode charge curve -16 % at ss; docs/failures.md). The divider's synchronous release
+  (branch h-mmd, commit e44dca8: release on one LO edge, every modulus at 2.4 GHz) is not in the loop yet
+  (`signoff/pending` mmd-sync).
 
 ## Layout: the drawn divide-by-two
 
@@ -321,10 +383,11 @@ Yosys, Magic, KLayout with a Python that has its module in `$PYTHON_EXE`, the IH
 
 Also: `make budget CORNER=ss` (blocks measured at the corner, the loop model's rows, and
 `docs/plots/pn_ss.png`), `make tuning CORNER=ss` (the range rows), `make logic` (the cocotb cases),
-`make plots CORNER=tt`, `make park` (standby entry, parked leakage and wake at 85 C, every corner, held to the relock budget), `make flow` (the logic's OpenROAD flow, DRC and LVS), `make logic_layout_plot`, `make drawn` (draws div2 and runs `signoff run signoff/div2.toml`), `make layout`
+`make plots CORNER=tt`, `make park` (standby entry, parked leakage and wake at 85 C, every corner, held to the relock budget), `make relock` (the relock row at tt, ss and ff at 85 C), `make wake` (the wake on transistors at ss: a design aid), `make flow` (the logic's OpenROAD flow, DRC and LVS), `make logic_layout_plot`, `make drawn` (draws div2 and runs `signoff run signoff/div2.toml`), `make layout`
 (`make drawn`, then the loop at tt on the extracted div2), `make layout_plot`. `make loop`, `tuning`,
 `budget` and the sign-off draw and extract div2 first: the models configuration simulates it extracted. `.ci/run` installs what is missing, runs `make test` and prints its CPU time
-in all and by bench, then runs `make park` and prints its CPU time apart.
+in all and by bench (the sign-off's relock bench runs the park deck at each corner, so `make park` is
+not run apart).
 
 ## Sign-off
 
@@ -342,7 +405,8 @@ its reason, which `make test` prints.
   `docs/blocks.md`.
 - `benches/`: `tuning.sp` (range rows), `loop.sp` (the loop deck's body), `div2_swing.sp` (the drawn
   div2's row), `iq.sp` (the I/Q row on the extracted div2), `park.sp` and `park_budget.py` (standby at 85 C,
-  `make park`), `oxide.sp` and `oxide_table.py` (every device's oxide against the kit's rating),
+  `make park`; the relock bench runs the park deck too), `oxide.sp` and `oxide_table.py` (every device's oxide against the kit's rating),
+`pfd_lost.sp` (the charge a lost reference takes, R-10), `lf_gear.sp` (the filter's gear),
   block benches (`vco`, `div2`, `divider`, `pfd`, `pfd_wake`, `cp`, `cp_linearity`, `bias`, `lobuf`), `tmax.inc` (the one TMAX, DR-8), `behavioural/` (the stand-ins that closed the
   loop first).
 - `rtl/`: `mash111`, `sequencer`, `band_search`, `lock_detect`, `ref_loss`, `standby`, `regs` and the
@@ -353,7 +417,8 @@ its reason, which `make test` prints.
   `trim_data.json` (their figures, generated, gathered by `trim_table.py collect`) and
   `trim_table.py` (chooses rtl/regs.sv's TRIM_RESET).
 - `model/`: `loopeq.py` (the loop's equations), `measure.py` (the blocks measured at a corner),
-  `budget.py` and `loop.py` (the two benches), `trajectory.py` (the sampled loop), `mash.py` (the
+  `budget.py` and `loop.py` (the two benches), `relock.py` (the relock bench), `wake.py` (the wake on
+  transistors, `make wake`), `trajectory.py` (the sampled loop), `mash.py` (the
   MASH's bit-exact twin), `trimtable.py` (reads the logic's trim table), `ngshared.py`, `plots.py`.
   `tests/`: pytest (among them `test_no_machine_paths.py`: no tracked file names a folder of one
   machine).
