@@ -41,9 +41,9 @@ gates (CP dummy buffer, force switch) and must not be loaded with more than ~1 u
 | file | `.subckt` line | devices | notes |
 |---|---|---|---|
 | bias.sp | `bias en ib_cp ib_vco ib_cml0 ib_cml1 ib_cml2 ib_cml3 ib_cml4 vmid vdd vss` | <= 28 | constant-gm with start-up for ib_vco and ib_cml0..4; ib_cp from a Vgs/R reference (R an rppd of the filter's width, so Icp x R1 holds at the corners) with its own start-up; starts from a 1 us supply ramp. Budget grown from 20 for the Vgs/R reference |
-| pfd.sp | `pfd ref fb rst up upb dn dnb win vdd vss` | <= 114 | two sg13g2_dfrbp_1; reset path a C-element with a keeper and a delay element on its release, so the reset ends only after both flops have reset; the outputs gated by the delayed reset (upb a NAND, dn a NOR), so the overlap does not wait for the flops' reset-to-Q; rst=1 holds up, dn low; win=1 when the cycle's phase error is inside +-2 ns. Budget grown from 90 for the reset delay and from 96 for the output gating |
+| pfd.sp | `pfd ref fb rst locked up upb dn dnb win vdd vss` | <= 162 | two sg13g2_dfrbp_1; reset path a C-element with a keeper and a delay element on its release, so the reset ends only after both flops have reset; the outputs gated by the delayed reset (upb a NAND, dn a NOR), so the overlap does not wait for the flops' reset-to-Q; rst=1 holds up, dn low; win=1 when the cycle's phase error is inside +-2 ns; while locked=1 an up or dn held past an RC timer resets and holds both flops (R-10). Budget grown from 90 for the reset delay, from 96 for the output gating and from 114 for the missing-edge hold |
 | cp.sp | `cp up upb dn dnb ib trim0 trim1 trim2 trim3 fast hold force vmid out vt_lo vt_hi vdd vss` | <= 86 | Icp = 10-40 uA by 4-bit trim, x4 with fast; dummy node held at out by >= 5 pF of cap_cmim and two unity-gain followers (NMOS- and PMOS-input, 80 uA tail each, x4 with fast); hold: sources off (the switches open only with the PFD held in rst), the dummy node and the switches' inner nodes held at out's level by a ~1 uA hold buffer (<= 20 pA into out at 85 C); force: out tied to vmid; vt_lo/vt_hi comparators at 0.35/0.80 V (CMOS out) from a weak-inversion Vgs multiplier on a copy of ib. Budget grown from 45 for trim3, the second follower, the fast tails, the cascode bias and the copy's level shift, and from 62 for the threshold reference. Budget grown from 67 for the standby hold (R-9: a ~1 uA hold buffer that holds dum, pu and pn at out's level, the out-side PMOS pair's switched well, the sensing gates' cut from out, force as two NMOS): 82 MOS, 3 rppd, 1 cap_cmim |
-| lf.sp | `lf in fast vtune vdd vss` | <= 4 | R1-C1 // C2, then R3-C3; cap_cmim, rppd; fast shorts half of R1 through a small transmission gate whose PMOS sits on a well of its own (c1t), for the standby leakage |
+| lf.sp | `lf in fast vtune vdd vss` | <= 17 | R1-C1 // C2, then R3-C3; cap_cmim, rppd; fast (pll's fast_r, the wake's gear) puts a leg of rppd and a 6u/12u transmission gate across R1 (R1/2 with the pump's x4), its gates at C1's level when off so its width costs no leakage, driven through least-width pull devices |
 | vco.sp | `vco outp outn vtune band0 band1 band2 band3 park ib en vdd vss` | <= 100 | complementary cross-coupled; 4-bit binary cap_cmim bank, NMOS switches; MOS varactor in two slices (4:1), each AC-coupled through cap_cmim, their gates biased at 0.87 and 0.97 vdd from one rppd string that en switches off, their channels on vtune (staggered transitions, a flatter local K, R-1); the coil is connected outside, across outp/outn. Budget grown from 39 (which the block had outgrown: 31 MOS, 12 cap_cmim, 4 rppd) for the second slice and its bias tap. Budget grown from 56 for the park (R-9: tank to vss, the gate-bias nodes parted from their decoupling, a park-enabled copy of vtune on the varactor gates, 22 MOS) and the bank's off nodes at vdd/2 (R-12: a transmission gate and an inverter a bit, the level's rppd pair, its switches and MIM): 75 MOS, 16 cap_cmim, 9 rppd |
 | coil.sp | `coil a b vss` | — | pi model: L, series R for Q = 10 at 3.8 GHz, substrate C at each end |
 | div2.sp | `div2 inp inn ip in qp qn ib en vdd vss` | <= 29 | CML master-slave; clock pairs AC-coupled through cap_cmim with their own gate bias (R-2); Q carries a dummy matched to the delay of the mmd_cml clock load (below). 18 MOS, 3 cap_cmim, 8 rppd |

@@ -710,3 +710,29 @@ cp-fast-high-code). The items below are that pump's failures and fixes, and last
   and 11.9 / 16.9 / 16.6 % dn at 0.35 / 0.575 / 0.80 V. Next: the second pump on steering nodes of its
   own, its gate lines driven by buffers, an out-side fast path within ~4 pA at ff, 85 C.
 
+
+## The wake's gear and the relock bench (relock issue, R-11, the second review's case 2)
+
+- **A gear that ended in one step left the wake 2 ppm off for ~10 us.** In the settle model (scratch
+  runs of tb/settle_from_model.py's loop at ss, 120 kHz, the gear Icp x16 with R1/4 for 6 us, the
+  trajectory's gear ending both at once) every case with half an LO period of release phase jumped by
+  10-20 ppm at the gear's end and then crept back with the narrow loop's slow tail, 1.5-2 ppm for
+  ~10 us: worst 13.07 us with +-18 ppm, and the case without release phase 6.7 us. Cause: C2 carries
+  the gear's large pulses (their ripple and the phase error's share) over C1; switched back to R1 and
+  Icp at once, that difference becomes a step of the filter's level. Fix: the gear ends in two steps,
+  the pump's fast first and the filter's fast_r 37 cycles later (rtl/standby.sv), so C2's share
+  spreads into C1 through the low R1 first: 13.07 -> 8.77 us in the same case set.
+- **The gear's length has a narrow optimum.** With the tail near 2 ppm, the worst case over nine release
+  phases and three MASH states moves in steps with the length: at ss, 3 ppm of droop, the x2 gear of
+  this tree, 650 cycles 14.85 us, 700 11.03, 725 (one step) 12.62 (scratch runs of
+  model/relock.worst_wake); the x16 gear's 420 cycles did not settle within 13.6 us where 450 gave
+  8.66. The release phase, not the droop, sets it: without it the same loop settles at the gear's end.
+  Not fixed: the chosen length (700 + 37 cycles) is stated with this sensitivity.
+- **The relock bench's first run had the old gear and did not settle** (relock bench, tt, on the tree of
+  9c8b0e7: the pump's fast x3.80 with R1 x0.58, the settle model's R1/4 gear assumed, "not settled
+  within 85 % of 16 us"). Cause: the filter still had its small R1/2 switch and the pump its x4. Fix:
+  the gear measured at the corner in the bench (the pump's ratio, the filter's fit with fast_r) is
+  what the model takes, and the length is chosen for what is built.
+- **The x16 pump did not come with the filter's R1/4**, so R1/4 with the pump's x4 would keep the
+  crossover and move the zero up 4x. Fix for this tree: the gear's leg set for R1/2 (13.95 kohm), the
+  gear bandwidth x2; the R1/4 leg (4.33 kohm) waits for the pump (`signoff/pending` cp-fast-high-code).

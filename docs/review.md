@@ -24,7 +24,7 @@ run that covers it and its status.
 | Case | Finding | Answer | Where |
 |---|---|---|---|
 | 1 | A channel change never starts a band search | Built: on an N_int or F change, or a lasting loss of lock, the sequencer gates the LO and reruns the band search before closing the loop (cocotb channel-change case, logic bench, commit 7bcf10b). | `rtl/sequencer.sv`, `tb/test_logic.py` |
-| 2 | Relock ~17 us when the divider restarts half an LO cycle off | Held for the plan (hand calculation; not simulated here). Not built yet: the relock bench takes the worst over release phase (+-T_LO/2) and modulator state, and the gear shift is sized for it at the lowest bandwidth. | `signoff/pending`: relock-bench |
+| 2 | Relock ~17 us when the divider restarts half an LO cycle off | Built: the relock bench takes the worst over release phase (nine points over +-T_LO/2), droop sign and three MASH states at the row's least bandwidth, and the gear is sized for it at ss (T_FAST 700 + 37 cycles: 11.93 us at ss, relock bench, commit 176dcc0). The +-T_LO/2 needs the divider's synchronous release, not yet in the loop | `model/relock.py`; `signoff/pending`: meelo:spec:relock, mmd-sync |
 | 3 | PFD reset release at wake untimed | Built: the standby block releases hold 0.327 us before rst and rst on ref's falling edge, between edge pairs (cocotb wake cases, logic bench, commit 7bcf10b); `benches/pfd_wake.sp` shows what an untimed release does (up held high). | `rtl/standby.sv`, `benches/pfd_wake.sp` |
 | 4 | Lock declared while more than a channel off | Built: lock only after win has held for the model's worst settling time to 2 ppm, cold start and wake counted apart: 4995 and 1691 reference cycles (66.6 and 22.5 us, ss, 120 kHz), from model/trajectory.py's sampled loop with the MASH twin and the measured filter, Icp and K (tb/settle_from_model.py); cocotb lock cases with must-fail controls (logic bench, commit 1c4ea79: 24 cases, 0 failures). | `rtl/lock_detect.sv`, `tb/settle_from_model.py` |
 | 5 | One retiming stage on asynchronous lo_en can make runts | Held for the plan. Still open: `lobuf` retimes once per output (the two-flop synchroniser did not fit the first cut's device budget), and the gating bench with the bisected lo_en time is not built. | `signoff/pending`: lobuf-synchroniser, gating-bench |
@@ -55,8 +55,8 @@ pump's hold leakage and the divider's standby). "make park on C" is `make park` 
 | R | Finding | Covered by | Status |
 |---|---|---|---|
 | R-9 | Entering standby dumps charge into vtune, and the parked tank leaks into it | `vco`: park holds the tank at vss; the gate-bias resistors' common nodes (vga, vgb) are parted from the decoupled references vba, vbb by PMOS switches, so the decoupling keeps its charge; a park-enabled copy of vtune (two complementary single-stage followers, ~0.2-1 uA a branch from their own reference) drives vga and vgb through transmission gates, so the varactor's gate sits at its channel's level with the coupling MIMs' charge taken from the copy, not from vtune. `cp`: in hold a ~1 uA hold buffer holds dum, pu and pn at out's level, the out-side PMOS pair's well goes to pu, the sensing gates are cut from out, force is two NMOS with its middle on dum. `lf`: the fast switch's PMOS on a well of its own (c1t), both devices small. `mmd_cmos`: an en input that resets out and modout low. The park bench (`benches/park.sp`: vco, coil, div2, lf, cp and bias on transistors at 85 C in the order of `rtl/standby.sv`, the filter at 0.35, 0.575 and 0.80 V) prints the entry's and the wake's step of the filter's charge level through the local K measured in the same deck, and the leakage into the filter at the parked point, by source; `make park` holds them to the budget (`benches/park_budget.py`, pytest on made logs: a miss, a missing figure or corner, an ngspice error each fail). On 9eae77b's park the bench read entry 20.0 / 14.9 ppm at 0.35 / 0.575 V and 52.4 nA (tt, 85 C) | covered (make park on 8cb849a, 85 C, tt / ss / ff: entry 1.29 / 1.11 / 1.41 ppm, wake 1.20 / 0.94 / 1.38 ppm, leakage 6.48 / 2.73 / 20.3 pA in all, pump 3.53 / 1.33 / 11.4, VCO 1.02 / 0.68 / 2.10, worst over the three levels; budget 5, 5, 40, 20, 10). The mmd draws 0.0032 / 0.0034 / 0.0037 uA with en low (divider bench, commit 12e505e; 32.8 / 15.1 / 75.1 before) |
-| R-10 | A lost reference leaves dn on until the detector holds the pump | Not built: the analog hold on a PFD output held beyond ~3-4 ns | later (issue "Runt-free gating", with the lost-reference case) |
-| R-11 | The wake cannot relock in 12 us with the planned release and gear shift | The droop budget it assumes is built (R-9 above, the pump's hold 4.61 / 1.35 / 15.68 pA worst over 0.30-0.85 V at 85 C, cp bench, commit 19924ff). Not built: the gear shift x4, the divider's synchronous release, the relock bench (`signoff/pending`: relock-bench, mmd-sync, cp-fast-high-code, lf-fast-switch, logic-wake-relock) | later (issue "A wake that relocks in 12 us") |
+| R-10 | A lost reference leaves dn on until the detector holds the pump | `pfd`: a `locked` input; while locked, an up or dn held past an RC timer (an rppd into an NMOS gate's capacitance, whose corner spread opposes the resistor's) resets both flops and holds them until rst, locked low, or a falling edge of ref after the hold (a clear on the rising edge would lose that edge and hold dn again each cycle). The pfd_lost bench (`benches/pfd_lost.sp`: pfd + cp at code 15 + lf in lock, then the reference stopped low and high) prints the charge that leaves the filter; pytest (`tests/test_pfd_lost.py`) applies `tests/controls/pfd_no_missing_edge_hold.patch` to a copy and sees it rise past 5 ppm | covered (pfd_lost bench, commit 234b8ab: 127.5 / 129.6 / 137.4 fC, 4.25 / 4.32 / 4.58 ppm at ff / tt / ss; main's pfd through the patch at tt: 3413.5 fC, 113.9 ppm in 100 ns; pytest 4.32 against 34.7 ppm in 40 ns). The pfd bench's overlap, reset margin and win unchanged at locked 0 and 1 (210.3 / 276.5 / 164.4 ps). Open: the latch's least set point has ~0.1 ns over the ~2.5 ns that must pass at ff (`signoff/pending` pfd-hold-margin); pfd_wake at ss no longer shows its case (pfd-wake-ss) |
+| R-11 | The wake cannot relock in 12 us with the planned release and gear shift | The relock bench (`model/relock.py`, `make relock`, row relock at 85 C: the park deck, the filter and the pump's gear measured, the cocotb wake order, then the settle model at the row's least bandwidth, worst over nine release phases in +-T_LO/2, droop sign and three MASH states). `rtl/standby.sv`: the gear ends in two steps (the pump's fast, then the filter's fast_r 37 cycles later: ending both at once left a step of several ppm that the narrow loop took ~10 us to settle). `lf`: the gear's switch, R1 in fast 0.494-0.504 of R1 at R1/2 (its leg for R1/4 is 4.33 kohm), leakage <= 3 pA. pytest (`tests/test_relock_model.py`): the gear cut to 3 us by a patch on a copy of rtl/standby.sv takes the model at ss past 12 us. The wake on transistors (`make wake`, `model/wake.py`) | open. The pump's x16 was built and not taken (hold leakage 71.3 pA at ff, its engagement over ~8 us, the normal-mode curve -16 % at ss: commit 7865ba6, `signoff/pending` cp-fast-high-code), so the gear is bandwidth x2 (Icp x4, R1/2) held 700 cycles; the divider's synchronous release is built on its own and not merged (mmd-sync). At +-T_LO/2 the model gives 11.23 / 11.93 / 10.91 us at tt / ss / ff (relock bench, commit 176dcc0); the bench now gives no relock_us while the mmd has no synchronous release. The wake bench at ss (commit 84ca873, the free-running divider, the old gear): no slip over 37 cycles, vtune within 2.3 % of the model, release phase -5.04 ns |
 | R-12 | The VCO's off bank switches and varactor gates see more than a thin oxide's rating | The oxide bench (`benches/oxide.sp`, `benches/oxide_table.py`: vco + coil + extracted div2 + lobuf driving its four mixer-switch gates, band code 0 at vtune 0.35 V, every lv MOS device's largest gate-to-source, gate-to-drain and gate-to-bulk voltage over two settled LO periods against the model card's 1.6 V, read from the card at each run; the kit's process specification gives 1.65 V at 125 C). `vco`: each off switch node held at vdd/2 through a weak transmission gate from two like rppd (opened with en low and park), in place of a PMOS to vdd: the off nodes stay 0.149-1.198 V at ff, inside the rails. Before (9eae77b's bank): 1.701 / 1.519 / 1.609 V at ff / ss / tt (the MSB switch's gate to drain), 18 devices over at ff | covered for gate to channel and gate to drain: largest 1.325 V (vco, the varactor's small slice), 1.260 (div2), 1.322 (lobuf) at ff, 1.166 / 1.140 / 1.163 at ss (oxide bench, commit 99f27e3). Open: that slice's gate to bulk, 1.675 V at ff against the card's VGB_MAX (`signoff/pending` vco-varactor-oxide); the range rows hold (tuning bench, commit 99f27e3: 1.798 / 1.761 / 1.827 and 1.990 / 1.964 / 2.009 GHz, overlap 55.4 / 46.7 / 75.1 %) |
 
 ## Review of the drawn divide-by-two in the loop (R-13 ... R-19, in the shared design review)
