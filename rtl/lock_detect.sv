@@ -19,7 +19,8 @@
 //              66.59 us (ss, 120 kHz) -> 4995 cycles;
 //   LOCK_WAKE  wake from standby or a lost reference: +-18 ppm of droop (architecture.md §3),
 //              +-T_LO/2 of release phase about the stored MASH phase, two MASH states, the
-//              3 us gear shift of standby.sv: worst 22.54 us (ss, 120 kHz) -> 1691 cycles.
+//              gear of standby.sv (Icp x3.8 with R1/2 for 700 cycles, R1/2 alone 37 more):
+//              worst 16.03 us (ss, 120 kHz) -> 1203 cycles (tb/settle_figures.py).
 // The count covers the settling from the release whatever win does before its last miss.
 // Both are far from the 32 cycles (0.43 us) first planned (second review case 4).
 //
@@ -33,7 +34,7 @@
 
 module lock_detect #(
     parameter int LOCK_COLD = 4995,     // 66.60 us of win, see above
-    parameter int LOCK_WAKE = 1691,     // 22.55 us of win, see above
+    parameter int LOCK_WAKE = 1203,     // 16.04 us of win, see above
     parameter int CW        = 13        // count width: LOCK_COLD < 2^CW
 ) (
     input  logic clk,       // ref

@@ -41,7 +41,7 @@
 module meelo_logic #(
     parameter int SETTLE    = 12288,    // band search: forced-filter settle (band_search.sv)
     parameter int LOCK_COLD = 4995,     // lock counts (lock_detect.sv)
-    parameter int LOCK_WAKE = 1691
+    parameter int LOCK_WAKE = 1203
 ) (
     input  logic        ref_clk,    // 75 MHz reference
     input  logic        fdiv,       // divider output

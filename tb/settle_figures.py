@@ -5,8 +5,8 @@ tb/test_logic.py and checked against the script by tests/test_settle_model.py.""
 COLD_SETTLE_US = 66.594
 COLD_CYCLES = 4995
 COLD_WORST = 'ss bw120 step: +7837 ppm, phase +0.000 ns, MASH at edge 1000'
-COLD_CASE = {'corner': 'ss', 'kind': 'bw120', 'df_ppm': 7837.270458911342, 'phase_s': 0.0, 'k0': 1000, 'cycles': 7500, 'gear': 0}
-WAKE_SETTLE_US = 22.540
-WAKE_CYCLES = 1691
-WAKE_WORST = 'ss bw120 wake: -18 ppm, phase +0.262 ns, MASH at edge 1000, gear shift 225 cycles'
-WAKE_CASE = {'corner': 'ss', 'kind': 'bw120', 'df_ppm': -18.0, 'phase_s': 2.6246719554291166e-10, 'k0': 1000, 'cycles': 2250, 'gear': 225}
+COLD_CASE = {'corner': 'ss', 'kind': 'bw120', 'df_ppm': 7837.270458911342, 'phase_s': 0.0, 'k0': 1000, 'cycles': 7500, 'gear': 0, 'gear_r': 0}
+WAKE_SETTLE_US = 16.033
+WAKE_CYCLES = 1203
+WAKE_WORST = 'ss bw120 wake: -18 ppm, phase +0.262 ns, MASH at edge 3001, gear shift 700 + 37 cycles'
+WAKE_CASE = {'corner': 'ss', 'kind': 'bw120', 'df_ppm': -18.0, 'phase_s': 2.6246719554291166e-10, 'k0': 3001, 'cycles': 2250, 'gear': 700, 'gear_r': 37}

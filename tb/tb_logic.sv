@@ -15,7 +15,7 @@
 module tb_logic #(
     parameter int SETTLE    = 12288,
     parameter int LOCK_COLD = 4995,
-    parameter int LOCK_WAKE = 1691
+    parameter int LOCK_WAKE = 1203
 );
     logic        ref_clk = 1'b0, fdiv = 1'b0, rst_n = 1'b1, sby = 1'b0, win = 1'b0;
     logic        vt_lo = 1'b0, vt_hi = 1'b0, bus_we = 1'b0;

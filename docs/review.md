@@ -26,7 +26,7 @@ run that covers it and its status.
 | 1 | A channel change never starts a band search | Built: on an N_int or F change, or a lasting loss of lock, the sequencer gates the LO and reruns the band search before closing the loop (cocotb channel-change case, logic bench, commit 7bcf10b). | `rtl/sequencer.sv`, `tb/test_logic.py` |
 | 2 | Relock ~17 us when the divider restarts half an LO cycle off | Built: the relock bench takes the worst over release phase (nine points over +-T_LO/2), droop sign and three MASH states at the row's least bandwidth, and the gear is sized for it at ss (T_FAST 700 + 37 cycles: 11.93 us at ss, relock bench, commit 176dcc0). The +-T_LO/2 needs the divider's synchronous release, not yet in the loop | `model/relock.py`; `signoff/pending`: meelo:spec:relock, mmd-sync |
 | 3 | PFD reset release at wake untimed | Built: the standby block releases hold 0.327 us before rst and rst on ref's falling edge, between edge pairs (cocotb wake cases, logic bench, commit 7bcf10b); `benches/pfd_wake.sp` shows what an untimed release does (up held high). | `rtl/standby.sv`, `benches/pfd_wake.sp` |
-| 4 | Lock declared while more than a channel off | Built: lock only after win has held for the model's worst settling time to 2 ppm, cold start and wake counted apart: 4995 and 1691 reference cycles (66.6 and 22.5 us, ss, 120 kHz), from model/trajectory.py's sampled loop with the MASH twin and the measured filter, Icp and K (tb/settle_from_model.py); cocotb lock cases with must-fail controls (logic bench, commit 1c4ea79: 24 cases, 0 failures). | `rtl/lock_detect.sv`, `tb/settle_from_model.py` |
+| 4 | Lock declared while more than a channel off | Built: lock only after win has held for the model's worst settling time to 2 ppm, cold start and wake counted apart: 4995 and 1203 reference cycles (66.6 and 16.0 us, ss, 120 kHz; the wake count 1691 before the relock issue's gear), from model/trajectory.py's sampled loop with the MASH twin and the measured filter, Icp and K (tb/settle_from_model.py); cocotb lock cases with must-fail controls (logic bench, commit 1c4ea79: 24 cases, 0 failures). | `rtl/lock_detect.sv`, `tb/settle_from_model.py` |
 | 5 | One retiming stage on asynchronous lo_en can make runts | Held for the plan. Still open: `lobuf` retimes once per output (the two-flop synchroniser did not fit the first cut's device budget), and the gating bench with the bisected lo_en time is not built. | `signoff/pending`: lobuf-synchroniser, gating-bench |
 | 6 | Range rows use a wider window than the band logic | Fixed in the benches: range and overlap between the vt_lo and vt_hi thresholds (0.35-0.80 V); the band search never steps below code 0 or above 15 (cocotb case, logic bench, commit 7bcf10b). | `benches/tuning.sp`, `rtl/band_search.sv` |
 
