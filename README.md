@@ -61,34 +61,35 @@ Rows of the specification (limits from `signoff/meelo.limits.toml`):
 | lo_high_end | >= 1.94 GHz | 1.990 | 1.964 | 2.009 | the same runs |
 | band_overlap | >= 30 % | 55.4 | 46.7 | 75.1 | the same runs (with the off nodes at vdd: 44.9 / 42.3 / 60.7, commit 7bf00bf; 120 ns runs at tt settled at 43.4 then: docs/failures.md) |
 | divider_speed | >= 1.94 GHz | 2.4 | 2.4 | 2.4 | divider bench on the extracted div2 (every modulus 16-31 at 1.94 and 2.4 GHz, from div2 on transistors at the contract's least swing), commit 12e505e (the mmd_cmos cells with their en input) |
-| loop_bandwidth | 120-180 kHz | 126.2 | 121.7 | 123.2 | CI 3b38cb4, budget bench (the point nearest an edge of the band, of 9; the trim the logic sets, one code a band) |
-| phase_margin | >= 55 deg | 60.7 | 58.9 | 61.8 | CI 3b38cb4, budget bench (least of 9 points) |
-| pn_1m728 | <= -92 dBc/Hz | -123.1 | -122.9 | -123.4 | CI 3b38cb4, budget bench (estimate) |
-| pn_3m456 | <= -111 dBc/Hz | -129.9 | -129.6 | -130.2 | CI 3b38cb4, budget bench (estimate) |
-| pn_5m184 | <= -117 dBc/Hz | -133.7 | -133.3 | -134.0 | CI 3b38cb4, budget bench (estimate) |
-| pn_5m184_transmit (stretch) | <= -128 dBc/Hz | -133.7 | -133.3 | -134.0 | CI 3b38cb4, budget bench (estimate) |
-| jitter | <= 3.5 ps rms | 1.04 | 1.09 | 1.00 | CI 3b38cb4, budget bench (estimate, 10 kHz-10 MHz) |
-| ref_spur | <= -42 dBc (ss) | -162.6 | -162.7 | -161.8 | CI 3b38cb4, budget bench (estimate) |
-| lock_typical | locked = 1 (tt) | **1** | | | CI 3b38cb4, loop bench (extracted div2) |
-| lock | locked = 1 | 1 | 1 | 1 | CI 3b38cb4, loop bench |
-| vtune_follows_model | <= 20 % | 6.8 | 9.0 | 8.6 | CI 3b38cb4, loop bench |
-| power | <= 18 mW (tt) | 6.16 | | | CI 3b38cb4, loop bench (whole transistor synthesizer in lock, LO buffer and mixer-switch gates included; the logic runs as RTL) |
-| logic_failures | 0 | 0 | | | logic bench, commit d5f7eb0 (24 cocotb cases, must-fail controls among them) |
-| logic_cases | >= 8 | 24 | | | logic bench, commit d5f7eb0 |
-| flow_setup | >= 0 ns (slow and fast Liberty) | 0.946 | | | flow bench, commit 7537408 (worst of the slow corner's 0.946 and the fast corner's 1.861 ns, on the routed layout's extracted parasitics) |
-| flow_hold | >= 0 ns | 0.097 | | | the same run (fast corner 0.097, slow 0.147 ns) |
+| loop_bandwidth | 120-180 kHz | 126.0 | 121.8 | 121.9 | CI 3da49d5, budget bench (the point nearest an edge of the band, of 9; the trim the logic sets, one code a band) |
+| phase_margin | >= 55 deg | 60.7 | 58.9 | 61.8 | CI 3da49d5, budget bench (least of 9 points) |
+| pn_1m728 | <= -92 dBc/Hz | -123.1 | -122.9 | -123.4 | CI 3da49d5, budget bench (estimate) |
+| pn_3m456 | <= -111 dBc/Hz | -130.0 | -129.6 | -130.2 | CI 3da49d5, budget bench (estimate) |
+| pn_5m184 | <= -117 dBc/Hz | -133.7 | -133.3 | -134.0 | CI 3da49d5, budget bench (estimate) |
+| pn_5m184_transmit (stretch) | <= -128 dBc/Hz | -133.7 | -133.3 | -134.0 | CI 3da49d5, budget bench (estimate) |
+| jitter | <= 3.5 ps rms | 1.15 | 1.19 | 0.93 | CI 3da49d5, budget bench (estimate, 10 kHz-10 MHz) |
+| ref_spur | <= -42 dBc (ss) | -163.0 | -163.0 | -162.0 | CI 3da49d5, budget bench (estimate) |
+| lock_typical | locked = 1 (tt) | **1** | | | CI 3da49d5, loop bench (extracted div2) |
+| lock | locked = 1 | 1 | 1 | 1 | CI 3da49d5, loop bench |
+| vtune_follows_model | <= 20 % | 8.2 | 10.8 | 9.6 | CI 3da49d5, loop bench |
+| power | <= 18 mW (tt) | 6.16 | | | CI 3da49d5, loop bench (whole transistor synthesizer in lock, LO buffer and mixer-switch gates included; the logic runs as RTL) |
+| logic_failures | 0 | 0 | | | CI 3da49d5, logic bench (24 cocotb cases, must-fail controls among them) |
+| logic_cases | >= 8 | 24 | | | CI 3da49d5, logic bench |
+| flow_setup | >= 0 ns (slow and fast Liberty) | 1.120 | | | CI 3da49d5, flow bench (worst of the slow corner's 1.120 and the fast corner's 1.942 ns, on the routed layout's extracted parasitics; 0.946 on commit 7537408, before the gear's fast_r and 10-bit count) |
+| flow_hold | >= 0 ns | 0.096 | | | the same run (fast corner 0.096, slow 0.160 ns) |
 | flow_drc | 0 markers | 0 | | | the same run (the kit's KLayout deck, main and extra rules; density left to the chip's fill) |
 | flow_lvs | 0 mismatches | 0 | | | the same run (the kit's KLayout LVS, deep mode, GDS against the flow's netlist) |
-| iq_phase | <= 2 deg (ss, each of 30 mismatch samples) | | 1.260 | | CI 3b38cb4, iq bench (worst of 30 samples, sample 8; the extracted div2, stripes merged, from the transistor VCO into its loop loads; 0.743 in CI 83fceef, before the bank's off nodes moved to vdd/2) |
+| iq_phase | <= 2 deg (ss, each of 30 mismatch samples) | | 1.260 | | CI 3da49d5 and 3b38cb4, iq bench (worst of 30 samples, sample 8; the extracted div2, stripes merged, from the transistor VCO into its loop loads; 0.743 in CI 83fceef, before the bank's off nodes moved to vdd/2) |
 
 Rows not met or not built yet (relock, standby_power, no_runt) stand in `signoff/pending` with their reasons.
 The logic rows' figures (24 cases, 0 failures) are also those of the logic bench on commit 7537408, after
 the crossings' changes to the RTL.
 
-The loop locks at every corner on the extracted div2 (CI 3b38cb4, loop bench): no slip, P's timing
-right, and the pull-in of the 200 ps step within the trajectory row's 20 % of the model's: 15.52
-against 16.34 ps (5.0 %) at tt, 13.03 against 14.71 (11.4 %) at ss, 15.85 against 18.71 (15.3 %) at ff
-(commit ee0fb1e before the park: 12.5 / 1.0 / 16.8 %). The
+The loop locks at every corner on the extracted div2 (CI 3da49d5, loop bench): no slip, P's timing
+right, and the pull-in of the 200 ps step within the trajectory row's 20 % of the model's: 15.25
+against 16.38 ps (6.9 %) at tt, 12.79 against 14.76 (13.4 %) at ss, 15.84 against 18.70 (15.3 %) at ff
+(CI 3b38cb4, before the PFD's missing-edge hold: 5.0 / 11.4 / 15.3 %; commit ee0fb1e before the park:
+12.5 / 1.0 / 16.8 %). The
 model takes the PFD + pump's measured charge a cycle against the offset, and the step is placed from
 the pump's own static offset (docs/failures.md: the model's pump). The margin is thin at tt and ff
 and moves with the band, the trim and the modulator's sequence.
@@ -242,8 +243,9 @@ This tree's mmd does not (its sync port is unconnected), so the bench now prints
 `relock_if_sync_us` and gives no relock_us: the row stays open (`signoff/pending` meelo:spec:relock,
 mmd-sync). The wake on transistors (`make wake`, `model/wake.py`: the loop deck at ss started as a wake,
 the filter drooped 18 ppm, the PFD released as `rtl/standby.sv` does) shows why: with the divider
-running free the first compared edge came -5.04 ns off, no slip over 37 cycles, vtune within 2.3 % of
-the model (wake bench, ss, commit 84ca873, before the gear's change; 46.6 CPU-minutes).
+running free the first compared edge came -5.04 ns off, no slip over 37 cycles, vtune within 1.4 % of
+the model (wake bench, ss, on 3da49d5's tree: the gear measured Icp x3.76, R1 x0.504; 48.9 CPU-minutes;
+on 84ca873 with the old gear -5.04 ns and 2.3 %).
 
 What is built for it:
 - `rtl/standby.sv`: the gear from the release, fast (the pump's Icp x4) for T_FAST = 700 reference

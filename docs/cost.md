@@ -261,3 +261,17 @@ One transient of 40 ns at TMAX (the bank's off nodes, the varactor gates' and di
 settle in 3-25 ns), the deck writes only its last 2.5 ns, and the script reads two LO periods of it:
 ~45-49 s of CPU a corner (oxide bench, commit 82cad40's runs). No run beside the loop bench was made, so
 no ratio to it is given.
+
+## Relock, wake and pfd_lost benches (issue "A wake that relocks in 12 us")
+
+- Relock bench (`model/relock.py`, in `make test` through the sign-off's relock row): the park deck
+  (most of it), the filter's two fits, one pump operating point, six cocotb cases (~1 minute) and the
+  settle model's 54 wake cases (~1.5 s each). In CI on 3da49d5, every bench at once: 10.0 / 9.7 / 9.9
+  core-minutes at tt / ss / ff beside the loop bench's 48.7 / 46.5 / 48.8 in the same run (0.21, against
+  the quarter that a new bench may cost). CI no longer runs `make park` apart: the relock bench carries
+  the park deck.
+- Wake bench (`model/wake.py`, `make wake`, outside `make test`): the loop deck's preset search and 37
+  reference cycles, 48.9 CPU-minutes at ss on 3da49d5's tree (its cpu_min, run beside CI's last hour).
+  It is a design aid at about one loop bench's cost; it is not in CI.
+- pfd_lost (`benches/pfd_lost.sp`): 3.2 core-minutes in CI on 3da49d5, run by `tests/test_pfd_lost.py`
+  (both trees at tt, 40 ns after the last edge).
