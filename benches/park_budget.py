@@ -34,6 +34,12 @@ def figures(log):
     return out
 
 
+def misses(f):
+    """One corner's misses of the budget: each figure not printed, or over its limit."""
+    return [f"{k} not printed" if k not in f else f"{k} = {f[k]:.3g} against {lim:g}"
+            for k, lim in BUDGET.items() if k not in f or not abs(f[k]) <= lim]
+
+
 def main(root):
     bad = []
     print("corner " + " ".join(f"{k:>13}" for k in BUDGET))
@@ -45,16 +51,8 @@ def main(root):
             continue
         log = logs[0]
         f = figures(log)
-        row = []
-        for k, lim in BUDGET.items():
-            if k not in f:
-                bad.append(f"{c}: {k} not printed")
-                row.append(f"{'-':>13}")
-                continue
-            row.append(f"{f[k]:>13.3g}")
-            if not abs(f[k]) <= lim:
-                bad.append(f"{c}: {k} = {f[k]:.3g} against {lim:g}")
-        print(f"{c:6} " + " ".join(row))
+        bad += [f"{c}: {m}" for m in misses(f)]
+        print(f"{c:6} " + " ".join(f"{f[k]:>13.3g}" if k in f else f"{'-':>13}" for k in BUDGET))
     for b in bad:
         print("park: miss: " + b)
     print("park: " + ("budget met at tt, ss and ff (85 C)" if not bad else f"{len(bad)} misses"))

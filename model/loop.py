@@ -926,8 +926,10 @@ def cpu_minutes():
     return (a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime) / 60
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+def bench_parser(doc):
+    """The arguments of a bench on the loop deck (this one, model/wake.py): signoff's environment as
+    defaults, or the same by hand."""
+    ap = argparse.ArgumentParser(description=doc, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -935,9 +937,19 @@ def main():
     ap.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--behavioural", default="", help="blocks replaced by benches/behavioural stand-ins")
+    return ap
+
+
+def bench_args(ap):
+    """bench_parser's arguments, parsed; an error without a header, a netlist and a run folder."""
     a = ap.parse_args()
     if not (a.header and a.netlist and a.dir):
         ap.error("needs $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR (or --header, --netlist, --dir)")
+    return a
+
+
+def main():
+    a = bench_args(bench_parser(__doc__))
     wall = time.time()
     bench = Bench(a.header, a.netlist, a.dir, [b for b in a.behavioural.split(",") if b], a.vdd, a.temp, a.corner)
     c = bench.corner

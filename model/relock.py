@@ -34,7 +34,6 @@ figure, a failed cocotb case, a model case that does not settle within its run) 
     signoff sim signoff/meelo.toml relock --corner tt --at temp=85     (make relock: tt, ss and ff)
 """
 import json
-import math
 import os
 import re
 import resource
@@ -135,12 +134,7 @@ def lowest_loop(corner, filt, k_vco, f_lo, r1_fast, gear_icp):
     """The loop of tb/settle_from_model.py on the measured filter and K, Icp set for BW_LOWEST."""
     n_int, frac = sfm.channel_words(f_lo)
     f_lo = (n_int + frac / sfm.mash.ACC_MOD) * sfm.F_REF
-    lo, hi = 1e-6, 1e-3
-    for _ in range(50):                          # bandwidth rises with Icp: bisect in log Icp
-        mid = math.sqrt(lo * hi)
-        bw = loopeq.loop_figures(mid, k_vco / 2, f_lo / sfm.F_REF, filt)["bw"]
-        lo, hi = (mid, hi) if bw < BW_LOWEST else (lo, mid)
-    icp = math.sqrt(lo * hi)
+    icp = sfm.icp_for_bandwidth(BW_LOWEST, k_vco / 2, f_lo / sfm.F_REF, filt, 1e-6, 1e-3, 50)
     fig = loopeq.loop_figures(icp, k_vco / 2, f_lo / sfm.F_REF, filt)
     return dict(corner=corner, kind="bw120", name="measured", f_lo=f_lo, n_int=n_int, frac=frac,
                 k_lo=k_vco / 2, icp=icp, filt=filt, r1_fast=r1_fast, gear_icp=gear_icp, bw=fig["bw"],
@@ -193,8 +187,7 @@ def main():
         return 2
     try:
         fig = park(c)
-        bad = [f"{k} = {fig[k]:.3g} against {lim:g}" for k, lim in park_budget.BUDGET.items()
-               if not abs(fig[k]) <= lim]
+        bad = park_budget.misses(fig)
         for k in park_budget.BUDGET:
             print(f"park_{k} = {fig[k]:.4g}")
         print(f"park_ok = {int(not bad)}")

@@ -43,9 +43,7 @@ Judged:
 Run by signoff as a command bench (reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, works in $SIGNOFF_DIR),
 or by hand: model/wake.py --header H --netlist N --dir D [--cycles K] [--behavioural vco,div2,...].
 """
-import argparse
 import math
-import os
 import re
 import sys
 import time
@@ -222,18 +220,9 @@ def gear_curve(curve_fast, icp_fast, icp):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    ap.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
-    ap.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
-    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap = loop.bench_parser(__doc__)
     ap.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after the release")
-    ap.add_argument("--behavioural", default="", help="blocks replaced by benches/behavioural stand-ins")
-    a = ap.parse_args()
-    if not (a.header and a.netlist and a.dir):
-        ap.error("needs $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR (or --header, --netlist, --dir)")
+    a = loop.bench_args(ap)
     wall = time.time()
     bench = WakeBench(a.header, a.netlist, a.dir, [b for b in a.behavioural.split(",") if b], a.vdd, a.temp,
                       a.corner, cycles=a.cycles)

@@ -111,6 +111,16 @@ def channel_words(f_lo):
     return n_int, frac
 
 
+def icp_for_bandwidth(want, k_lo, n, filt, lo, hi, steps):
+    """The pump current (A) between lo and hi at which model/loopeq.py's -3 dB bandwidth is want (Hz):
+    the bandwidth rises with Icp, so a bisection in log Icp, steps halvings."""
+    for _ in range(steps):
+        mid = math.sqrt(lo * hi)
+        bw = loopeq.loop_figures(mid, k_lo, n, filt)["bw"]
+        lo, hi = (mid, hi) if bw < want else (lo, mid)
+    return math.sqrt(lo * hi)
+
+
 def loop(corner, kind):
     """One loop: dict with LoopParams fields but f0 and v0, its LO, name, bandwidth and margin."""
     c = CORNERS[corner]
@@ -120,12 +130,7 @@ def loop(corner, kind):
         name, f_lo, k, icp0, c_vt, _ = c["channel"]
         want = BW_ROW[0] if kind == "bw120" else BW_ROW[1]
         filt = dict(c["filt"], c3=c["filt"]["c3"] + c_vt)
-        lo, hi = 0.2 * icp0, 5 * icp0            # bandwidth rises with Icp: bisect in log Icp
-        for _ in range(40):
-            mid = math.sqrt(lo * hi)
-            bw = loopeq.loop_figures(mid, k / 2, f_lo / F_REF, filt)["bw"]
-            lo, hi = (mid, hi) if bw < want else (lo, mid)
-        icp = math.sqrt(lo * hi)
+        icp = icp_for_bandwidth(want, k / 2, f_lo / F_REF, filt, 0.2 * icp0, 5 * icp0, 40)
     n_int, frac = channel_words(f_lo)
     f_lo = (n_int + frac / mash.ACC_MOD) * F_REF
     filt = dict(c["filt"], c3=c["filt"]["c3"] + c_vt)
