@@ -56,8 +56,13 @@ T_STANDBY = 10e-3                 # the row's standby: 10 ms
 LEVELS = ("035", "0575", "080")   # the park deck's filter levels
 BW_LOWEST = 120e3                 # the loop_bandwidth row's least -3 dB bandwidth
 PHASES = np.linspace(-0.5, 0.5, 9)  # release phase in LO periods about the stored MASH phase
-MASH_STATES = (1000, 2001, 3001)  # fdiv edges the MASH twin has run when the loop is released
-CYCLES = 1200                     # 16 us of reference cycles from the release
+# fdiv edges the MASH twin has run when the loop is released: 100 states drawn once with a fixed seed
+MASH_STATES = tuple(sorted(int(k) for k in np.random.default_rng(20261223).integers(1000, 1000 + 2**16, 100)))
+TOP = 16                          # screened cases run exactly (worst_wake)
+CYCLES = 1500                     # 20 us of reference cycles from the release
+GEAR_WINDOW = (-50, -25, 0, 25, 50)  # the gear's length about rtl/standby.sv's T_FAST (R-21)
+RELEASE_SLACK = 5e-12             # s: the release phase may pass +-T_LO/2 by this much
+CURVE_OFFSETS = [x * 1e-9 for x in (-1.2, -0.6, -0.2, 0.0, 0.2, 0.6, 1.2)]  # the loop bench's pump curve
 SETTLED_SHARE = 0.85              # a case not settled within this share of its run is no figure
 V_MID = 0.575
 LOGIC_CASES = ["cold_start_order", "standby_keeps_state_and_wakes_in_order",
@@ -109,6 +114,24 @@ def gear_ratio(c, band):
     return code, fast["icp"] / slow["icp"]
 
 
+def pump_curves(c, code):
+    """The PFD + pump's net charge a cycle against d = t_fdiv - t_ref (model/measure.py pump_cycles, out at
+    vmid) at the trim code with fast low and with fast high (R-22): (offsets, charges) each."""
+    out = []
+    for fast in (False, True):
+        cyc = measure.pump_cycles(c, code, V_MID, CURVE_OFFSETS, fast=fast)
+        out.append((list(CURVE_OFFSETS), [float(r["q"]) for r in cyc]))
+    return out
+
+
+def lock_offset(curve):
+    """The offset (s) at which a charge curve crosses zero: where that pump's loop locks."""
+    x, q = np.asarray(curve[0]), np.asarray(curve[1])
+    if not np.all(np.diff(q) > 0):
+        raise RelockError("the pump's charge does not rise with the offset over the curve")
+    return float(np.interp(0.0, q, x))
+
+
 def logic(work):
     """The cocotb cases; the wake's times from the standby case."""
     order = work / "wake_order.json"
@@ -141,21 +164,60 @@ def lowest_loop(corner, filt, k_vco, f_lo, r1_fast, gear_icp):
                 pm=fig["pm"])
 
 
-def worst_wake(lp, droop_ppm, t_fast, t_fast_r, phases=PHASES, states=MASH_STATES, cycles=CYCLES):
-    """The worst settling time (s, from the release) over droop sign, release phase and MASH state,
-    and its case; RelockError when a case does not settle within SETTLED_SHARE of its run."""
-    t_lo = 1 / lp["f_lo"]
+def _settle_estimate(err):
+    """The settling time (s, from the release) that a division-cycle error sequence (ppm) gives, its
+    cycles taken as whole reference periods from the first compared edge (half a period after the
+    release): the screen's estimate; the exact runs read the divider's edges."""
+    bad = np.nonzero(np.abs(err) > sfm.TOL_PPM)[0]
+    return (bad[-1] + 1.5) * sfm.T_REF if len(bad) else 0.0
+
+
+def _exact(lp, droop, ph, k0, cycles, t_fast, t_fast_r):
+    ts, _, err, span = sfm.settle(lp, droop, ph / lp["f_lo"], k0, cycles, t_fast, t_fast_r)
+    if ts > SETTLED_SHARE * span:
+        raise RelockError(f"droop {droop:+.2f} ppm, phase {ph:+.3f} T_LO, MASH edge {k0}, gear {t_fast} + "
+                          f"{t_fast_r} cycles: not settled within {SETTLED_SHARE:.0%} of {span * 1e6:.1f} us")
+    return ts, err
+
+
+def worst_wake(lp, droop_ppm, t_fast, t_fast_r, phases=PHASES, states=MASH_STATES, cycles=CYCLES, top=TOP):
+    """The worst settling time (s, from the release) over droop sign, release phase (LO periods) and
+    MASH state, its case, and the screen's largest error (s) on the cases run exactly.
+
+    Every (sign, phase) case runs exactly at the first MASH state; every state runs exactly with no
+    droop and no release phase. The loop is linear but for the PFD's pulse timing and the pump's curve,
+    so the error sequence of a case (sign, phase, k0) is screened as the state's own sequence plus the
+    first state's departure for (sign, phase); the `top` cases the screen ranks slowest then run exactly,
+    and the worst exact figure is returned. RelockError when a case does not settle within
+    SETTLED_SHARE of its run."""
+    k_ref = states[0]
+    signs = (1, -1) if droop_ppm else (1,)
     worst = (-1.0, None)
-    for sign in (1, -1):
+    done = {}
+    base = {k0: _exact(lp, 0.0, 0.0, k0, cycles, t_fast, t_fast_r)[1] for k0 in states}
+    dev = {}
+    for sign in signs:
         for ph in phases:
-            for k0 in states:
-                ts, _, _, span = sfm.settle(lp, sign * abs(droop_ppm), ph * t_lo, k0, cycles, t_fast, t_fast_r)
-                if ts > SETTLED_SHARE * span:
-                    raise RelockError(f"droop {sign * abs(droop_ppm):+.1f} ppm, phase {ph:+.3f} T_LO, MASH edge "
-                                      f"{k0}: not settled within {SETTLED_SHARE:.0%} of {span * 1e6:.1f} us")
-                if ts > worst[0]:
-                    worst = (ts, dict(droop_ppm=sign * abs(droop_ppm), phase_tlo=float(ph), k0=k0))
-    return worst
+            d = sign * abs(droop_ppm)
+            ts, err = _exact(lp, d, float(ph), k_ref, cycles, t_fast, t_fast_r)
+            done[(d, float(ph), k_ref)] = ts
+            n = min(len(err), len(base[k_ref]))
+            dev[(d, float(ph))] = err[:n] - base[k_ref][:n]
+    est = []
+    for k0 in states[1:]:
+        for (d, ph), dv in dev.items():
+            n = min(len(dv), len(base[k0]))
+            est.append((_settle_estimate(base[k0][:n] + dv[:n]), d, ph, k0))
+    est.sort(key=lambda x: -x[0])
+    screen_err = 0.0
+    for t_est, d, ph, k0 in est[:top]:
+        ts, _ = _exact(lp, d, ph, k0, cycles, t_fast, t_fast_r)
+        done[(d, ph, k0)] = ts
+        screen_err = max(screen_err, abs(ts - t_est))
+    for (d, ph, k0), ts in done.items():
+        if ts > worst[0]:
+            worst = (ts, dict(droop_ppm=d, phase_tlo=ph, k0=k0))
+    return worst[0], worst[1], screen_err
 
 
 def synchronous_release(netlist=ROOT / "blocks" / "mmd.sp"):
@@ -173,6 +235,15 @@ def synchronous_release(netlist=ROOT / "blocks" / "mmd.sp"):
         if words and not line.lstrip().startswith("*") and "sync" in [w.lower() for w in words[1:]]:
             return True
     return False
+
+
+def release_window(c):
+    """The release phase measured on transistors at the corner, (least, largest) in LO periods about the
+    reference edge plus the stored MASH phase, or None where the divider has no synchronous release."""
+    if not synchronous_release():
+        return None
+    raise RelockError("the mmd's sync reaches a device, but no release deck measures its phase yet "
+                      "(benches/mmd_sync.sp)")
 
 
 def main():
@@ -206,6 +277,14 @@ def main():
         code, ratio = gear_ratio(c, band)
         print(f"# the pump at band {band}'s trim code {code}, out at {V_MID} V: fast / normal")
         print(f"icp_gear_ratio = {ratio:.3f}")
+        curve, curve_fast = pump_curves(c, code)
+        off, off_fast = lock_offset(curve), lock_offset(curve_fast)
+        print("# pump charge curves (d = t_fdiv - t_ref, ps: fC, fast low | fast high): "
+              + ", ".join(f"{x * 1e12:.0f}: {q * 1e15:.2f} | {qf * 1e15:.2f}"
+                          for x, q, qf in zip(curve[0], curve[1], curve_fast[1])))
+        print(f"pump_offset_ps = {off * 1e12:.2f}")
+        print(f"pump_offset_fast_ps = {off_fast * 1e12:.2f}")
+        print(f"lock_step_ps = {(off - off_fast) * 1e12:.2f}")
 
         dr = droops(fig, c_tot)
         for v, d in dr.items():
@@ -223,28 +302,69 @@ def main():
 
         t_fast = sfm.rtl_param("rtl/standby.sv", "T_FAST")
         t_fast_r = sfm.rtl_param("rtl/standby.sv", "T_FAST_R")
+        lock_wake = sfm.rtl_param("rtl/lock_detect.sv", "LOCK_WAKE")
         print(f"gear_cycles = {t_fast}")
         print(f"gear_r_cycles = {t_fast_r}")
+        print(f"lock_wake_cycles = {lock_wake}")
         k_vco = fig["k_0575_mhz_v"] * 1e6
         filt = dict(r1=fil["r1"], c1=fil["c1"], c2=fil["c2"], r3=fil["r3"], c3=fil["c3"])
         f_lo = sfm.CORNERS[corner]["channel"][1]
         lp = lowest_loop(corner, filt, k_vco, f_lo, fil_fast["r1"], ratio)
+        lp.update(curve=curve, curve_fast=curve_fast)
         print(f"# loop: LO {lp['f_lo'] / 1e9:.4f} GHz, K_VCO {k_vco / 1e6:.1f} MHz/V, Icp {lp['icp'] * 1e6:.2f} uA "
               f"(x{ratio:.2f} in the gear), bandwidth {lp['bw'] / 1e3:.1f} kHz, margin {lp['pm']:.1f} deg")
-        ts, case = worst_wake(lp, droop, t_fast, t_fast_r)
-        print(f"# worst: droop {case['droop_ppm']:+.2f} ppm, release phase {case['phase_tlo']:+.3f} T_LO, MASH at "
-              f"edge {case['k0']}")
+
+        window = release_window(c)
+        phases = PHASES if window is None else np.linspace(window[0], window[1], len(PHASES))
+        if window is not None:
+            print(f"release_min_tlo = {window[0]:+.4f}")
+            print(f"release_max_tlo = {window[1]:+.4f}")
+        worst = {}
+        for dl in GEAR_WINDOW:
+            ts, case, scr = worst_wake(lp, droop, t_fast + dl, t_fast_r, phases=phases)
+            worst[dl] = (ts, case, scr)
+            tag = f"{'p' if dl > 0 else 'm' if dl < 0 else ''}{abs(dl)}" if dl else "nominal"
+            print(f"# gear {t_fast + dl} + {t_fast_r} cycles: settled at {ts * 1e6:.3f} us, worst case droop "
+                  f"{case['droop_ppm']:+.2f} ppm, release phase {case['phase_tlo']:+.3f} T_LO, MASH at edge "
+                  f"{case['k0']}; the screen's largest error on the {TOP} exact cases {scr * 1e6:.3f} us")
+            if dl:
+                print(f"settle_gear_{tag}_us = {ts * 1e6:.3f}")
+        ts, case, _ = worst[0]
+        print(f"# worst over {len(MASH_STATES)} MASH states, {len(phases)} release phases and both droop signs, "
+              f"nominal gear: droop {case['droop_ppm']:+.2f} ppm, release phase {case['phase_tlo']:+.3f} T_LO, "
+              f"MASH at edge {case['k0']}")
         print(f"settle_us = {ts * 1e6:.3f}")
-        if not synchronous_release():
+        print(f"relock_window_max_us = {(lead + max(w[0] for w in worst.values())) * 1e6:.3f}")
+        (c.dir / "wake_case.json").write_text(json.dumps(dict(
+            lp={k: v for k, v in lp.items()}, droop_ppm=droop, phases=[float(x) for x in phases],
+            t_fast=t_fast, t_fast_r=t_fast_r, lead_us=lead * 1e6, settle_us=ts * 1e6, case=case), indent=1))
+
+        if "sby_fall_to_lo_en_us" not in order:
+            print(f"relock_if_sync_us = {(lead + ts) * 1e6:.3f}")
+            raise RelockError("the cocotb wake case gives no time from sby's fall to lo_en (R-20: not built yet)")
+        t_lo_en = order["sby_fall_to_lo_en_us"] * 1e-6
+        print(f"lo_en_after_sby_us = {t_lo_en * 1e6:.3f}")
+        if window is None:
             print(f"relock_if_sync_us = {(lead + ts) * 1e6:.3f}")
             raise RelockError("blocks/mmd.sp connects sync to no device: no synchronous release, so the "
-                              "release phase is not bounded to +-T_LO/2 (signoff/pending mmd-sync)")
-        print(f"relock_us = {(lead + ts) * 1e6:.3f}")
+                              "release phase is not bounded (signoff/pending mmd-sync)")
+        if max(abs(window[0]), abs(window[1])) > 0.5 + RELEASE_SLACK * lp["f_lo"]:
+            raise RelockError(f"the measured release phase {window[0]:+.3f} .. {window[1]:+.3f} T_LO exceeds "
+                              f"+-T_LO/2 by more than {RELEASE_SLACK * 1e12:.0f} ps")
+        gear_end = lead + (t_fast + t_fast_r + 0.5) * sfm.T_REF
+        if t_lo_en < gear_end:
+            raise RelockError(f"lo_en at {t_lo_en * 1e6:.3f} us rises inside the gear (it ends at "
+                              f"{gear_end * 1e6:.3f} us)")
+        if t_lo_en < lead + ts:
+            raise RelockError(f"lo_en at {t_lo_en * 1e6:.3f} us rises before the model's worst case is within "
+                              f"{sfm.TOL_PPM:.0f} ppm ({(lead + ts) * 1e6:.3f} us): LOCK_WAKE {lock_wake} is short")
+        print(f"relock_us = {t_lo_en * 1e6:.3f}")
     except (RelockError, measure.MeasureError) as e:
         print(f"# relock: no figure: {e}")
         return 1
-    use = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_min = {sum(u.ru_utime + u.ru_stime for u in use) / 60:.2f}")
+    finally:
+        use = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+        print(f"cpu_min = {sum(u.ru_utime + u.ru_stime for u in use) / 60:.2f}")
     return 0
 
 

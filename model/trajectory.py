@@ -62,18 +62,6 @@ def _matrix(p):
     return m, b
 
 
-def _phi1(x):
-    """(e^x - 1) / x, 1 at 0."""
-    small = np.abs(x) < 1e-8
-    return np.where(small, 1 + x / 2, np.expm1(x) / np.where(small, 1, x))
-
-
-def _phi2(x):
-    """(e^x - 1 - x) / x^2, 1/2 at 0."""
-    small = np.abs(x) < 1e-4
-    return np.where(small, 0.5 + x / 6 + x * x / 24, (np.expm1(x) - x) / np.where(small, 1, x * x))
-
-
 class _Piece:
     """Exact propagation of z over a time with a constant pump current: the filter's three nodes through
     the eigenvectors of its (RC, real-eigenvalued) matrix, phi as the integral of vtune; the same as
@@ -86,16 +74,32 @@ class _Piece:
         self.inv = np.linalg.inv(self.vec)
         self.vb = self.inv @ self.b[:3, 4]
         self.k, self.c = p.k_lo, p.f0 - p.k_lo * p.v0
+        # the same numbers as plain floats: three-element numpy products cost more in call overhead
+        # than in arithmetic, and propagate runs a few times an edge
+        self._lam = [float(x) for x in self.lam]
+        self._vec = [[float(x) for x in row] for row in self.vec]
+        self._inv = [[float(x) for x in row] for row in self.inv]
+        self._vb = [float(x) for x in self.vb]
 
     def propagate(self, z, i, dt):
         if dt <= 0:
             return z.copy()
-        x = self.lam * dt
-        p1, p2 = _phi1(x) * dt, _phi2(x) * dt * dt
-        w0 = self.inv @ z[:3]
-        w = np.exp(x) * w0 + p1 * self.vb * i
-        integral = self.vec @ (p1 * w0 + p2 * self.vb * i)
-        return np.concatenate([self.vec @ w, [z[3] + self.c * dt + self.k * integral[2], z[4]]])
+        z0, z1, z2 = float(z[0]), float(z[1]), float(z[2])
+        inv, vec, vb = self._inv, self._vec, self._vb
+        w0 = [r[0] * z0 + r[1] * z1 + r[2] * z2 for r in inv]
+        w, g = [], []
+        for j in range(3):
+            x = self._lam[j] * dt
+            em1 = math.expm1(x)
+            p1 = (em1 / x if abs(x) >= 1e-8 else 1 + x / 2) * dt                       # (e^x - 1) / x
+            p2 = ((em1 - x) / (x * x) if abs(x) >= 1e-4 else 0.5 + x / 6 + x * x / 24) * dt * dt
+            w.append((em1 + 1) * w0[j] + p1 * vb[j] * i)
+            g.append(p1 * w0[j] + p2 * vb[j] * i)
+        out = z.copy()
+        for r in range(3):
+            out[r] = vec[r][0] * w[0] + vec[r][1] * w[1] + vec[r][2] * w[2]
+        out[3] = float(z[3]) + self.c * dt + self.k * (vec[2][0] * g[0] + vec[2][1] * g[1] + vec[2][2] * g[2])
+        return out
 
     def crossing(self, z, i, dt_max, target):
         """Time (<= dt_max) after which phi reaches target under current i, or None."""
@@ -120,7 +124,15 @@ class _Piece:
         return t
 
 
-def simulate(p, moduli, t_first, t_fdiv0, t_start, cycles, t_ref=None, curve=None, gear=None):
+def _rest(curve, p):
+    """A charge curve (offsets, charges) as (offsets, charges less p's Icp x offset), or None."""
+    if curve is None:
+        return None
+    x = np.asarray(curve[0], dtype=float)
+    return x, np.asarray(curve[1], dtype=float) - p.icp * x
+
+
+def simulate(p, moduli, t_first, t_fdiv0, t_start, cycles, t_ref=None, curve=None, gear=None, sample=True):
     """The sampled loop from t_start (the bench's release of the PFD and the forcing) to just before the
     last judged reference edge.
 
@@ -131,13 +143,17 @@ def simulate(p, moduli, t_first, t_fdiv0, t_start, cycles, t_ref=None, curve=Non
     fdiv edges, vtune sampled before each reference edge, and the pump's charge per cycle.
     gear: None, or (p_fast, t_gear_end), or a list of such stages in time order: the wake's gear shift,
     the loop on each stage's parameters from the end of the stage before it (the first from t_start)
-    until its end, then on p; the filter's nodes carry over (curve then stays p's)."""
+    until its end, then on p; the filter's nodes carry over. A stage (p_stage, t_end, curve_stage)
+    brings the pump's own charge curve for that stage (R-22: the pump with fast high has its own
+    mismatch and lock point), its rest taken against p_stage's Icp; a stage of two keeps p's curve.
+    sample: False skips vtune's samples (the settling cases read only the divider edges)."""
     if t_ref is None:
         t_ref = t_first + (1.0 / 75e6) * np.arange(cycles)
     t_ref = np.asarray(t_ref, dtype=float)
     stages = [] if gear is None else ([gear] if isinstance(gear, tuple) else list(gear))
-    stages = [(_Piece(ps), ps, te) for ps, te in stages] + [(_Piece(p), p, math.inf)]
-    piece, active, t_gear = stages.pop(0)
+    stages = [(_Piece(st[0]), st[0], st[1], _rest(st[2], st[0]) if len(st) > 2 else _rest(curve, p))
+              for st in stages] + [(_Piece(p), p, math.inf, _rest(curve, p))]
+    piece, active, t_gear, rest = stages.pop(0)
     # the LO phase at t_start, counted so that edge m0 falls at t_fdiv0 (the filter is at v0 until then,
     # unless a reference edge comes first, which the event loop handles)
     z = np.array([p.v0, p.v0, p.v0, 0.0, 1.0])
@@ -148,7 +164,7 @@ def simulate(p, moduli, t_first, t_fdiv0, t_start, cycles, t_ref=None, curve=Non
     t_vco = 0.5 / p.f0
     win = SAMPLE_VCO_PERIODS * t_vco
     samples = []                              # (time, k) sample points: 5 across each vtune window
-    for k, tr in enumerate(t_ref[:cycles]):
+    for k, tr in enumerate(t_ref[:cycles] if sample else []):
         for x in np.linspace(0, 1, 5):
             samples.append((tr - SAMPLE_GAP - win + x * win, k))
     samples.sort()
@@ -159,16 +175,12 @@ def simulate(p, moduli, t_first, t_fdiv0, t_start, cycles, t_ref=None, curve=Non
     up = dn = False                            # the PFD's flops, both reset at the release
     t_set = None                               # the edge that set the flop that is on
 
-    if curve is not None:
-        x_curve = np.asarray(curve[0], dtype=float)
-        rest_curve = np.asarray(curve[1], dtype=float) - p.icp * x_curve
-
     def rest_of_charge(d):
         """The measured charge for offset d less the Icp d delivered between the edges, as a step of v2
-        (beyond the curve's ends the rest is held at its end value)."""
-        if curve is None:
+        (beyond the curve's ends the rest is held at its end value), on the active stage's curve."""
+        if rest is None:
             return 0.0
-        return float(np.interp(d, x_curve, rest_curve)) / p.c2
+        return float(np.interp(d, rest[0], rest[1])) / active.c2
     i_pump = 0.0
     si = 0
     t_end = t_ref[cycles - 1] + 0.5 / 75e6     # half a cycle past the last judged reference edge
@@ -196,7 +208,7 @@ def simulate(p, moduli, t_first, t_fdiv0, t_start, cycles, t_ref=None, curve=Non
             t_set = None if up else t
             up, dn = (False, False) if up else (False, True)
         elif stop == t_gear < min(t_r, t_end):  # a gear stage ends: the next stage, or p
-            piece, active, t_gear = stages.pop(0)
+            piece, active, t_gear, rest = stages.pop(0)
         elif t_r <= t_end:                     # a reference edge: up sets, or it resets dn
             next_ref += 1
             if dn:                             # fdiv came first: d = t_set - t < 0

@@ -19,11 +19,13 @@ the modulator's long-run mean, as model/loop.py's static offset):
   step  a band step after lock (vt_lo / vt_hi, the sequencer's STEP): the loop stays closed and
         the LO jumps by a whole band step, the corner's widest, either sign; it relocks on the
         cold count, so the cold count covers the worst of cold and step;
-  wake  standby or a lost reference: the budgeted droop, +-18 ppm (architecture section 3);
-        up to half an LO cycle of release phase about the stored MASH phase (the relock row's
-        case); two MASH states; the gear shift of rtl/standby.sv from the release (R-11): the
-        pump's Icp x GEAR_ICP with the filter's R1 at fast for T_FAST cycles, then R1 at fast
-        alone for T_FAST_R cycles, then the loop as it locks.
+  wake  standby or a lost reference (the relock row's case, R-20): the relock bench's own loop at
+        each corner (model/relock.py at 85 C: the filter, K, the pump's gear and its charge curves
+        with fast low and high measured on transistors, Icp for the row's least bandwidth, 120 kHz),
+        its measured droop after 10 ms, its release phases, the 100 MASH states and both droop signs,
+        the gear of rtl/standby.sv, worst found as model/relock.py's worst_wake finds it. The cases
+        come from the bench's run folders (wake_case.json) through --wake-from, and are kept in
+        tb/wake_cases.json (generated) so that the count and its pytest recompute from them.
 Settling: the LO's mean frequency over each division cycle, N[k] / (t_fdiv[k+1] - t_fdiv[k]),
 against N f_ref; the settling time is the end of the last cycle off by more than 2 ppm, from the
 release. In lock the modulator alone moves it by up to ~1.2 ppm (printed: ripple; above 1.5 ppm
@@ -59,14 +61,13 @@ TOL_PPM = 2.0
 V_MID = 0.575
 BW_ROW = (120e3, 180e3)
 COLD_PHASE = 1.9e-9          # 2 T_LO (1.07 ns) of modulator phase + 0.8 ns of MMD delay (DR-2)
-DROOP_PPM = 18.0             # architecture section 3: <= 40 pA for 10 ms at 85 C -> <= 18 ppm
 GEAR_ICP = 3.8               # the pump's fast: Icp x3.8 (cp bench, fast over normal, 3.53-3.83 over codes 0 and 15 and the
                              # corners, commit 800d609; the relock bench measures it)
 MASH_COLD = (1000,)          # fdiv edges the twin has run from reset at the close
 MASH_WAKE = (1000, 3001)
 CYCLES_COLD = 6000           # 80 us
 CYCLES_STEP = 7500           # 100 us
-CYCLES_WAKE = 2250           # 30 us
+CYCLES_RELOCK = 1500         # 20 us: model/relock.py's run
 RIPPLE_MAX = 0.75            # the modulator's own ripple in lock must stay under 3/4 of TOL_PPM
 LONG_RUN = 4000              # cycles of the twin for its long-run mean phase (model/loop.py's)
 
@@ -152,18 +153,23 @@ def gear_stages(lp, p, t_rel, gear_cycles, gear_r_cycles):
     """The wake's gear as model/trajectory.py takes it, timed as rtl/standby.sv drives it: fast and
     fast_r rise on the rising edge of ref after the one on which sync falls, half a reference cycle
     after the PFD's release (t_rel); then the pump's current x gear_icp with the filter's R1 at fast
-    for gear_cycles reference cycles, then R1 at fast alone for gear_r_cycles more."""
+    for gear_cycles reference cycles, then R1 at fast alone for gear_r_cycles more. Each stage takes
+    its pump's charge curve where lp has them (lp["curve"] with fast low, lp["curve_fast"] with fast
+    high, R-22); without them the pump gives Icp d alone."""
     if not gear_cycles:
         return None
     t_on = t_rel + T_REF / 2
-    stages = [(p, t_on), (replace(p, icp=lp["gear_icp"] * p.icp, r1=lp["r1_fast"]), t_on + gear_cycles * T_REF)]
+    c_n, c_f = lp.get("curve"), lp.get("curve_fast")
+    stages = [(p, t_on, c_n), (replace(p, icp=lp["gear_icp"] * p.icp, r1=lp["r1_fast"]),
+                               t_on + gear_cycles * T_REF, c_f)]
     if gear_r_cycles:
-        stages.append((replace(p, r1=lp["r1_fast"]), t_on + (gear_cycles + gear_r_cycles) * T_REF))
+        stages.append((replace(p, r1=lp["r1_fast"]), t_on + (gear_cycles + gear_r_cycles) * T_REF, c_n))
     return stages
 
 
 def settle(lp, df_ppm, phase, k0, cycles, gear_cycles=0, gear_r_cycles=0):
-    """Settling time (s, from the release) to TOL_PPM, and the largest phase error (s)."""
+    """Settling time (s, from the release) to TOL_PPM, the largest phase error (s), each division
+    cycle's LO error (ppm) and the run's span (s)."""
     t_lo = 1 / lp["f_lo"]
     mod, s_bar = moduli_from(lp, k0, cycles + 2)
     p = trajectory.LoopParams(icp=lp["icp"], k_lo=lp["k_lo"], f0=lp["f_lo"] * (1 + df_ppm * 1e-6),
@@ -172,7 +178,8 @@ def settle(lp, df_ppm, phase, k0, cycles, gear_cycles=0, gear_r_cycles=0):
     t_rel = t_first - T_REF / 2
     gear = gear_stages(lp, p, t_rel, gear_cycles, gear_r_cycles)
     # the locked loop holds t_ref - t_fdiv = T_LO (s_bar - s_k): the first edge there, less `phase`
-    r = trajectory.simulate(p, mod, t_first, t_first - t_lo * s_bar - phase, t_rel, cycles, gear=gear)
+    r = trajectory.simulate(p, mod, t_first, t_first - t_lo * s_bar - phase, t_rel, cycles, gear=gear,
+                            curve=lp.get("curve"), sample=False)
     fd = r["fdiv"]
     n_cyc = len(fd) - 1
     err_ppm = (mod[:n_cyc] / np.diff(fd) / lp["f_lo"] - 1) * 1e6
@@ -181,8 +188,46 @@ def settle(lp, df_ppm, phase, k0, cycles, gear_cycles=0, gear_r_cycles=0):
     return float(t_settle), float(np.max(np.abs(r["errors"]))), err_ppm, fd[-1] - t_rel
 
 
+WAKE_CASES = ROOT / "tb" / "wake_cases.json"
+
+
+def wake_loops():
+    """The relock bench's loops and cases at each corner, as tb/wake_cases.json keeps them."""
+    import json
+    if not WAKE_CASES.exists():
+        raise SystemExit(f"no {WAKE_CASES.relative_to(ROOT)}: run with --wake-from the relock bench's folders")
+    return json.loads(WAKE_CASES.read_text())
+
+
+def wake_worst(cases):
+    """The worst wake over the corners' relock cases (model/relock.py's worst_wake on each, at the gear
+    of rtl/standby.sv): (settling s, label, case)."""
+    sys.path.insert(0, str(ROOT / "model"))
+    from model import relock
+    t_fast = rtl_param("rtl/standby.sv", "T_FAST")
+    t_fast_r = rtl_param("rtl/standby.sv", "T_FAST_R")
+    worst = (-1.0, "", None)
+    for corner, w in sorted(cases.items()):
+        ts, case, scr = relock.worst_wake(w["lp"], w["droop_ppm"], t_fast, t_fast_r, phases=w["phases"])
+        print(f"#   wake {corner}: droop {w['droop_ppm']:.2f} ppm, settled to {TOL_PPM:.0f} ppm at "
+              f"{ts * 1e6:6.3f} us (screen's error {scr * 1e6:.3f} us)")
+        label = (f"{corner} relock loop ({w['lp']['bw'] / 1e3:.1f} kHz) wake: {case['droop_ppm']:+.2f} ppm, "
+                 f"phase {case['phase_tlo']:+.3f} T_LO, MASH at edge {case['k0']}, gear shift {t_fast} + "
+                 f"{t_fast_r} cycles")
+        full = dict(corner=corner, kind="relock", df_ppm=case["droop_ppm"],
+                    phase_s=case["phase_tlo"] / w["lp"]["f_lo"], k0=case["k0"], cycles=CYCLES_RELOCK,
+                    gear=t_fast, gear_r=t_fast_r)
+        if ts > worst[0]:
+            worst = (ts, label, full)
+    return worst
+
+
 def settle_case(case):
     """Settling time (s) of one stored case (tb/settle_figures.py): the pytest's recomputation."""
+    if case["kind"] == "relock":
+        lp = wake_loops()[case["corner"]]["lp"]
+        return settle(lp, case["df_ppm"], case["phase_s"], case["k0"], case["cycles"], case["gear"],
+                      case["gear_r"])[0]
     lp = loop(case["corner"], case["kind"])
     return settle(lp, case["df_ppm"], case["phase_s"], case["k0"], case["cycles"], case["gear"],
                   case.get("gear_r", 0))[0]
@@ -192,7 +237,7 @@ def run_cases(corners=("tt", "ss", "ff"), kinds=("bw120", "bw180", "bud_lo", "bu
     """Every case; returns {family: [(settle_s, label, case)]} and the ripple in lock per loop."""
     t_fast = rtl_param("rtl/standby.sv", "T_FAST")
     t_fast_r = rtl_param("rtl/standby.sv", "T_FAST_R")
-    out = {"cold": [], "wake": []}
+    out = {"cold": []}
     ripple = []
     for corner in corners:
         c = CORNERS[corner]
@@ -221,14 +266,9 @@ def run_cases(corners=("tt", "ss", "ff"), kinds=("bw120", "bw180", "bud_lo", "bu
                 for sign in (1, -1):
                     cases.append(("step", sign * c["step"] / lp["f_lo"] * 1e6, 0.0, MASH_COLD[0],
                                   CYCLES_STEP, 0))
-            if only in (None, "wake"):
-                for sign in (1, -1):
-                    for ph in (-t_lo / 2, t_lo / 2):
-                        for k0 in MASH_WAKE:
-                            cases.append(("wake", sign * DROOP_PPM, ph, k0, CYCLES_WAKE, t_fast))
             for what, df, ph, k0, cyc, gear in cases:
                 gear_r = t_fast_r if gear else 0
-                fam = "wake" if what == "wake" else "cold"          # a band step relocks on the cold count
+                fam = "cold"                                        # a band step relocks on the cold count
                 ts, emax, _, span = settle(lp, df, ph, k0, cyc, gear, gear_r)
                 case = dict(corner=corner, kind=kind, df_ppm=df, phase_s=ph, k0=k0, cycles=cyc, gear=gear,
                             gear_r=gear_r)
@@ -264,9 +304,20 @@ def write_figures(worst, counts):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--write", action="store_true", help="rewrite tb/settle_figures.py")
+    ap.add_argument("--wake-from", nargs="+", metavar="DIR",
+                    help="the relock bench's run folders (wake_case.json in each): rewrite tb/wake_cases.json")
     args = ap.parse_args()
     t0 = time.process_time()
+    if args.wake_from:
+        import json
+        cases = {}
+        for d in args.wake_from:
+            w = json.loads((Path(d) / "wake_case.json").read_text())
+            cases[w["lp"]["corner"]] = dict(lp=w["lp"], droop_ppm=w["droop_ppm"], phases=w["phases"])
+        WAKE_CASES.write_text(json.dumps(cases, indent=1) + "\n")
+        print(f"# wrote {WAKE_CASES.relative_to(ROOT)} from {len(cases)} relock run(s)")
     out, ripple = run_cases()
+    out["wake"] = [wake_worst(wake_loops())]
     worst, counts = {}, {}
     for fam in ("cold", "wake"):
         worst[fam] = max(out[fam], key=lambda x: x[0])

@@ -36,7 +36,7 @@ def worst_us(standby_sv):
     t_fast_r = sfm.rtl_param(standby_sv, "T_FAST_R")
     lp = sfm.loop("ss", "bw120")
     try:
-        ts, _ = relock.worst_wake(lp, DROOP_PPM, t_fast, t_fast_r, phases=PHASES, states=STATES)
+        ts, _, _ = relock.worst_wake(lp, DROOP_PPM, t_fast, t_fast_r, phases=PHASES, states=STATES)
     except relock.RelockError:
         return math.inf          # not settled within 85 % of the 16 us run: past the row
     return LEAD_US + ts * 1e6
