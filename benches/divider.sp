@@ -8,7 +8,9 @@ MEELO divider bench: div2 on transistors into the mmd (mmd_cml + 3 x mmd_cmos + 
 * ib: ideal 10 uA into div2's and the mmd's pins (the bias block's ib_cml0, ib_cml1); sync low; en low at
 * the operating point and high from 0.15 ns on (the divider starts from an arbitrary state, as on the chip).
 * fin (the LO, div2's output) runs 1.94 GHz (the row), then 2.4 GHz (the aim at ss), and 2.2 GHz if
-* 2.4 GHz fails.
+* 2.4 GHz fails; with the parameter speeds = 1 (the row divider_speed_pvt, signoff/meelo.toml) only
+* 1.94 GHz. A frequency counts only where every lower one counted right: when 1.94 GHz fails, no
+* higher frequency is run and fmax_ghz is 0.
 * P is stepped as the MASH would step it: a counter of fdiv rising edges picks P = seq[count], and the bits
 * reach the divider 1.0 ns after each fdiv rise (the MASH's worst case). seq runs 5 five times (the
 * start-up cycle and four warm-up cycles, not checked), then 21 -> 29 -> 25 (P 5, 13, 9), then the
@@ -20,7 +22,8 @@ MEELO divider bench: div2 on transistors into the mmd (mmd_cml + 3 x mmd_cmos + 
 * 16 when the divider stops), fdiv_delay_ps_F (fdiv rise after the LO's rising crossing, mean over the
 * 16 cycles) and power_mw_F (the mmd's supply incl. the 10 uA of ib, over the 16 cycles), the last two
 * only where every cycle counted right; then fmax_ghz = the highest frequency run at which all 16
-* moduli counted right (0 if none: a lower bound of the divider's fmax, not a search).
+* moduli counted right, with every lower frequency run counting right too (0 if 1.94 GHz fails: a
+* lower bound of the divider's fmax, not a search).
 * First it prints standby_ua: the mmd's supply current at the operating point, where en is low and the
 * ib currents are off (standby as the bias block leaves it; target < 0.1 uA, architecture section 2:
 * no static current). Both figures read vdd, which feeds only the mmd and its ib: div2 has vd2 and the LO
@@ -54,7 +57,10 @@ MEELO divider bench: div2 on transistors into the mmd (mmd_cml + 3 x mmd_cmos + 
 * 43cfa6e: docs/cost.md)
 .options klu
 .param fin=1.94g
+* speeds: 3 runs 1.94, 2.4 (and 2.2) GHz; 1 runs 1.94 GHz alone (the row at the supply and temperature ends)
+.param speeds=3
 .csparam vddc={vdd}
+.csparam nspeeds={speeds}
 
 vdd vdd 0 {vdd}
 vd2 vdd2 0 {vdd}
@@ -155,8 +161,11 @@ let j = 0
 while j lt 3
   let fv = flist[j]
   let j = j + 1
-  * 2.2 GHz only when 2.4 GHz failed
+  * 2.2 GHz only when 2.4 GHz failed; above 1.94 GHz only when 1.94 GHz counted right and speeds = 3
   if (fv lt 2.3e9) & (fv gt 2e9) & (fmax gt 2.3)
+    continue
+  end
+  if (fv gt 2e9) & ((fmax lt 1.9) | (nspeeds lt 2))
     continue
   end
   alterparam fin=$&fv

@@ -61,6 +61,7 @@ Rows of the specification (limits from `signoff/meelo.limits.toml`):
 | lo_high_end | >= 1.94 GHz | 1.990 | 1.964 | 2.009 | the same runs |
 | band_overlap | >= 30 % | 55.4 | 46.7 | 75.1 | the same runs (with the off nodes at vdd: 44.9 / 42.3 / 60.7, commit 7bf00bf; 120 ns runs at tt settled at 43.4 then: docs/failures.md) |
 | divider_speed | >= 1.94 GHz | 2.4 | 2.4 | 2.4 | divider bench on the extracted div2 (every modulus 16-31 at 1.94 and 2.4 GHz, from div2 on transistors at the contract's least swing), commit 12e505e (the mmd_cmos cells with their en input) |
+| divider_speed_pvt (this project's row) | >= 1.94 GHz at 1.14 / 1.26 V and -40 / 85 C | 1.94 | 1.94 | **0** | divider bench with speeds = 1 at the four crossings, on the tree of the commit that added the row: every modulus right at tt and ss and at ff at -40 C; at ff at 85 C 16 / 15 of 16 moduli count wrong at 1.14 / 1.26 V (`signoff/pending` meelo:spec:divider_speed_pvt) |
 | loop_bandwidth | 120-180 kHz | 126.0 | 121.8 | 121.9 | CI 3da49d5, budget bench (the point nearest an edge of the band, of 9; the trim the logic sets, one code a band) |
 | phase_margin | >= 55 deg | 60.7 | 58.9 | 61.8 | CI 3da49d5, budget bench (least of 9 points) |
 | pn_1m728 | <= -92 dBc/Hz | -123.1 | -122.9 | -123.4 | CI 3da49d5, budget bench (estimate) |
@@ -82,6 +83,8 @@ Rows of the specification (limits from `signoff/meelo.limits.toml`):
 | iq_phase | <= 2 deg (ss, each of 30 mismatch samples) | | 1.260 | | CI 3da49d5 and 3b38cb4, iq bench (worst of 30 samples, sample 8; the extracted div2, stripes merged, from the transistor VCO into its loop loads; 0.743 in CI 83fceef, before the bank's off nodes moved to vdd/2) |
 
 Rows not met or not built yet (relock, standby_power, no_runt) stand in `signoff/pending` with their reasons.
+The divider fails with fast devices on a warm die: at ff from about 50 C it miscounts (row
+divider_speed_pvt, `signoff/pending`), so a fast part cannot lock there.
 The logic rows' figures (24 cases, 0 failures) are also those of the logic bench on commit 7537408, after
 the crossings' changes to the RTL.
 
