@@ -66,8 +66,8 @@ xmsq  0 loqp 0 0 sg13_lv_nmos w=16u l=0.13u
 xmsqb 0 loqn 0 0 sg13_lv_nmos w=16u l=0.13u
 ik tp tn pulse(0 1.5m 10p 10p 10p 200p)
 .ic v(ip)={vdd} v(in)={vdd-0.4} v(qp)={vdd-0.4} v(qn)={vdd}
-* the mmd's TSPC cells have no DC state (outputs whose clock rests low float): these presets give the
-* operating point one (4 s instead of 19 s of gmin and source stepping)
+* the mmd's CMOS cells: these presets name one of their latches' two DC states for the operating point
+* (with the dynamic cells they replaced, 4 s instead of 19 s of gmin and source stepping)
 .ic v(xmmd.o1)=0 v(xmmd.o2)=0 v(xmmd.o3)=0 v(xmmd.x1.mb)={vdd} v(xmmd.x2.mb)={vdd} v(xmmd.x3.mb)={vdd}
 .tran 2p 4.2n 0 {tmax}
 * KLU: a little less CPU than Sparse 1.3; the figures move only by another pivot order's roundoff,

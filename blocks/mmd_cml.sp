@@ -5,7 +5,7 @@
 *   M+ = Q                  Q one input period later
 *   c  = modin & p          CMOS, from cell 1's modout and the modulus bit
 *   modout = M & modin      end-of-cycle pulse (Vaucher modout; no reader in the chain)
-* modin rises ~0.3 ns after outp rises (cell 1's TSPC flip-flop) and must be high from the middle of
+* modin rises ~0.1-0.15 ns after outp rises (cell 1's static flip-flop) and must be high from the middle of
 * the period after Q fell, when the Q master decides the swallow (blocks/mmd.sp gives the windows).
 *
 * Structure (R-2): two CML flip-flops, Q (master X, slave Y) and M (master Z, slave M), each of the
@@ -65,9 +65,12 @@ xxs   ax cb cxn vss sg13_lv_nmos w=3u l=0.13u ng=1
 xxc   xp yp cxn vss sg13_lv_nmos w=3u l=0.13u ng=1
 xxd   xp mp bx vss sg13_lv_nmos w=3u l=0.13u ng=1
 xxe   bx c cxn vss sg13_lv_nmos w=3u l=0.13u ng=1
-* hold pair: 3 um, gm*R ~2.5 at 0.1 mA a side
-xxh1  xn xp cxp vss sg13_lv_nmos w=3u l=0.13u ng=1
-xxh2  xp xn cxp vss sg13_lv_nmos w=3u l=0.13u ng=1
+* hold pair: 5 um. Its gm at 0.1 mA a side against the rppd load sets how much of the swing the latch
+* regenerates, and both are least with fast devices on a warm die (res bcs): at ff, 85 C, 1.14 V the
+* divide-by-two's swing then settles at 0.17 V with 3 um pairs (the divider stops), 0.38 V with 3.5 um,
+* 0.43 V with 5 um, and 5 um still holds 0.40 V at 125 C (P = 0, div2 at the contract's least swing)
+xxh1  xn xp cxp vss sg13_lv_nmos w=5u l=0.13u ng=1
+xxh2  xp xn cxp vss sg13_lv_nmos w=5u l=0.13u ng=1
 * loads: rppd 0.5 x 4.6 um, ~2.5 kOhm: 0.5 V swing at 0.2 mA; ~20 fF a node gives ~50 ps, a quarter of
 * the half period at 2.4 GHz
 xrx1  vdd xp vss rppd w=0.5u l=4.6u
@@ -79,8 +82,8 @@ xycp  cyp ckp ty vss sg13_lv_nmos w=2u l=0.13u ng=1
 xycn  cyn ckn ty vss sg13_lv_nmos w=2u l=0.13u ng=1
 xyt1  yn xp cyp vss sg13_lv_nmos w=3u l=0.13u ng=1
 xyt2  yp xn cyp vss sg13_lv_nmos w=3u l=0.13u ng=1
-xyh1  yn yp cyn vss sg13_lv_nmos w=3u l=0.13u ng=1
-xyh2  yp yn cyn vss sg13_lv_nmos w=3u l=0.13u ng=1
+xyh1  yn yp cyn vss sg13_lv_nmos w=5u l=0.13u ng=1
+xyh2  yp yn cyn vss sg13_lv_nmos w=5u l=0.13u ng=1
 xry1  vdd yp vss rppd w=0.5u l=4.6u
 xry2  vdd yn vss rppd w=0.5u l=4.6u
 
@@ -90,8 +93,8 @@ xzcn  czn ckn tz vss sg13_lv_nmos w=2u l=0.13u ng=1
 xzcp  czp ckp tz vss sg13_lv_nmos w=2u l=0.13u ng=1
 xzt1  zn yp czn vss sg13_lv_nmos w=3u l=0.13u ng=1
 xzt2  zp yn czn vss sg13_lv_nmos w=3u l=0.13u ng=1
-xzh1  zn zp czp vss sg13_lv_nmos w=3u l=0.13u ng=1
-xzh2  zp zn czp vss sg13_lv_nmos w=3u l=0.13u ng=1
+xzh1  zn zp czp vss sg13_lv_nmos w=5u l=0.13u ng=1
+xzh2  zp zn czp vss sg13_lv_nmos w=5u l=0.13u ng=1
 xrz1  vdd zp vss rppd w=0.5u l=4.6u
 xrz2  vdd zn vss rppd w=0.5u l=4.6u
 
@@ -101,8 +104,8 @@ xmcp  cmp ckp tm vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmcn  cmn ckn tm vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmt1  mn zp cmp vss sg13_lv_nmos w=3u l=0.13u ng=1
 xmt2  mp zn cmp vss sg13_lv_nmos w=3u l=0.13u ng=1
-xmh1  mn mp cmn vss sg13_lv_nmos w=3u l=0.13u ng=1
-xmh2  mp mn cmn vss sg13_lv_nmos w=3u l=0.13u ng=1
+xmh1  mn mp cmn vss sg13_lv_nmos w=5u l=0.13u ng=1
+xmh2  mp mn cmn vss sg13_lv_nmos w=5u l=0.13u ng=1
 xrm1  vdd mp vss rppd w=0.5u l=4.6u
 xrm2  vdd mn vss rppd w=0.5u l=4.6u
 

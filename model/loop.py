@@ -264,13 +264,13 @@ def latch_presets(text, vdd):
     return out
 
 
-def tspc_presets(text, vdd):
-    """A state for every TSPC cell of the mmd (mmd_cmos), as node names of the loop deck: its divided
-    clock out low and its mb node high (modout low, no swallow pending). Their clocked stages hold no DC
-    state (out and mb float while the cell's clock rests low), so without a preset the operating point
-    fails Newton and goes to gmin stepping, ~4000 iterations; with it it converges directly at tt, ss
-    and ff in a fraction of the time (commit 656b0fa: docs/cost.md). The divider starts from
-    this state as from any other (the pre-roll runs it for ~100 ns before the step)."""
+def cmos_cell_presets(text, vdd):
+    """A state for every CMOS cell of the mmd (mmd_cmos), as node names of the loop deck: its divided
+    clock out low and its mb node high (modout low, no swallow pending). Each cell's slaves are static
+    latches, which have two DC states, so the preset names one of them for the operating point, as it
+    did for the dynamic cells this one replaced, whose Newton start without it went to gmin stepping
+    (~4000 iterations; commit 656b0fa: docs/cost.md). The divider starts from this state as from any
+    other (the pre-roll runs it for ~100 ns before the step)."""
     mmd, _ = instance_of(text, "pll", "mmd")
     ports, cell = subckt_body(text, "mmd_cmos")
     if "out" not in ports or not any("mb" in line.lower().split() for line in cell):
@@ -343,7 +343,7 @@ class Bench:
         self.lf_nodes = [f"xpll.xlf.{n}" for n in inner_nodes(cells, "lf")]
         self.orbit_map = {} if {"vco", "div2"} & set(self.behavioural) else orbit_nodes(cells)
         self.latch_ic = ({} if {"div2", "mmd"} & set(self.behavioural)
-                         else {**latch_presets(cells, vdd), **tspc_presets(cells, vdd)})
+                         else {**latch_presets(cells, vdd), **cmos_cell_presets(cells, vdd)})
         if "mmd" in self.behavioural:
             # the behavioural divider carries the MASH (one Icarus d_cosim a simulation)
             subprocess.run(["iverilog", "-g2012", "-s", "mmd_mash_beh", "-o", str(self.workdir / "mmd_mash_beh.vvp"),

@@ -1396,7 +1396,7 @@ def edge_slews(c, f_lo, code):
     tran = {v[1] for _, (sts, _) in paths.items() for st in sts for v in st["fixed"].values()
             if isinstance(v, tuple) and v[0] == "tran"}
     nodes = sorted({n for _, (_, ns) in paths.items() for n in ns if n != "ydiff"} | {"xmmd.x0.yp", "xmmd.x0.yn"} | tran)
-    lines += ["* Sparse 1.3 and gmin stepping, as this deck was measured with: the operating point sets the TSPC",
+    lines += ["* Sparse 1.3 and gmin stepping, as this deck was measured with: the operating point sets the CMOS",
               "* cells' and the retiming flop's start state (.ic presets only mmd_cml's latches), and so the fdiv",
               "* edge the slews are read on (source stepping moved the ff figures, commit 43cfa6e: docs/cost.md)",
               ".options sparse",

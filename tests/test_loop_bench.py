@@ -337,12 +337,12 @@ def test_a_low_secant_is_checked_before_the_band_is_left():
     assert band == 8 and k == 22300.0 and v == pytest.approx(0.69973 - 98.1 / 22300.0)
 
 
-def test_tspc_presets_give_each_mmd_cmos_cell_a_state():
+def test_cmos_cell_presets_give_each_mmd_cmos_cell_a_state():
     """Every mmd_cmos cell of the mmd gets its divided clock low and its mb node high, named as in the
     loop deck (the operating point then needs no gmin stepping)."""
     blocks = Path(__file__).resolve().parent.parent / "blocks"
     text = "\n".join((blocks / f"{b}.sp").read_text() for b in ("mmd_cml", "mmd_cmos", "mmd", "pll"))
-    ic = loop.tspc_presets(text, 1.2)
+    ic = loop.cmos_cell_presets(text, 1.2)
     assert ic == {"xpll.xmmd.o1": 0.0, "xpll.xmmd.o2": 0.0, "xpll.xmmd.o3": 0.0,
                   "xpll.xmmd.x1.mb": 1.2, "xpll.xmmd.x2.mb": 1.2, "xpll.xmmd.x3.mb": 1.2}
 
