@@ -15,7 +15,10 @@ its benches are plain ngspice decks and Python scripts (`benches/`, `model/`, `t
    logic (rtl/meelo_logic.sv): sequencer · band search · lock detect · ref-loss detect · standby · registers · mash111
 ```
 
-State: issue "A wake that relocks in 12 us", in progress (not closed). Built: the relock bench (`make
+State: issue "The divider miscounts with fast devices when warm" is built: the three CMOS 2/3 cells
+are static CMOS and mmd_cml regenerates with fast devices on a warm die, so every modulus 16-31 counts
+right at 1.94 GHz at each crossing of 1.14 / 1.26 V and -40 / 85 C with tt, ss and ff devices (row
+divider_speed_pvt). Before it, issue "A wake that relocks in 12 us", in progress (not closed). Built: the relock bench (`make
 relock`, row relock: the park deck on transistors, the filter and the pump's gear measured, the logic's
 cocotb wake order, then the loop model's worst wake at the row's least bandwidth, at 85 C at every
 corner); the PFD's missing-edge hold (R-10: a lost reference now moves the filter 4.3-4.6 ppm, not
@@ -60,8 +63,8 @@ Rows of the specification (limits from `signoff/meelo.limits.toml`):
 | lo_low_end | <= 1.87 GHz | 1.798 | 1.761 | 1.827 | tuning bench on the extracted div2, warm-started points (commit 99f27e3: the park and the bank's off nodes at vdd/2) |
 | lo_high_end | >= 1.94 GHz | 1.990 | 1.964 | 2.009 | the same runs |
 | band_overlap | >= 30 % | 55.4 | 46.7 | 75.1 | the same runs (with the off nodes at vdd: 44.9 / 42.3 / 60.7, commit 7bf00bf; 120 ns runs at tt settled at 43.4 then: docs/failures.md) |
-| divider_speed | >= 1.94 GHz | 2.4 | 2.4 | 2.4 | divider bench on the extracted div2 (every modulus 16-31 at 1.94 and 2.4 GHz, from div2 on transistors at the contract's least swing), commit 12e505e (the mmd_cmos cells with their en input) |
-| divider_speed_pvt (this project's row) | >= 1.94 GHz at 1.14 / 1.26 V and -40 / 85 C | 1.94 | 1.94 | **0** | divider bench with speeds = 1 at the four crossings, on the tree of the commit that added the row: every modulus right at tt and ss and at ff at -40 C; at ff at 85 C 16 / 15 of 16 moduli count wrong at 1.14 / 1.26 V (`signoff/pending` meelo:spec:divider_speed_pvt) |
+| divider_speed | >= 1.94 GHz | 2.4 | 2.4 | 2.4 | divider bench on the extracted div2 (every modulus 16-31 at 1.94 and 2.4 GHz, from div2 on transistors at the contract's least swing), commit 004b062 (static CMOS cells, mmd_cml's 5 um hold pairs) |
+| divider_speed_pvt (this project's row) | >= 1.94 GHz at 1.14 / 1.26 V and -40 / 85 C | 1.94 | 1.94 | 1.94 | divider bench with speeds = 1 (1.94 GHz alone) at the four crossings of each corner's devices, commit 004b062: every modulus right at all 12 |
 | loop_bandwidth | 120-180 kHz | 126.0 | 121.8 | 121.9 | CI 3da49d5, budget bench (the point nearest an edge of the band, of 9; the trim the logic sets, one code a band) |
 | phase_margin | >= 55 deg | 60.7 | 58.9 | 61.8 | CI 3da49d5, budget bench (least of 9 points) |
 | pn_1m728 | <= -92 dBc/Hz | -123.1 | -122.9 | -123.4 | CI 3da49d5, budget bench (estimate) |
@@ -83,8 +86,10 @@ Rows of the specification (limits from `signoff/meelo.limits.toml`):
 | iq_phase | <= 2 deg (ss, each of 30 mismatch samples) | | 1.260 | | CI 3da49d5 and 3b38cb4, iq bench (worst of 30 samples, sample 8; the extracted div2, stripes merged, from the transistor VCO into its loop loads; 0.743 in CI 83fceef, before the bank's off nodes moved to vdd/2) |
 
 Rows not met or not built yet (relock, standby_power, no_runt) stand in `signoff/pending` with their reasons.
-The divider fails with fast devices on a warm die: at ff from about 50 C it miscounts (row
-divider_speed_pvt, `signoff/pending`), so a fast part cannot lock there.
+The divider's row divider_speed_pvt holds the mmd at the supply's and temperature's ends, which the
+locked corners (fast with cold, slow with hot) leave out; on its cells the whole transistor loop locks
+at ff, 1.26 V, 85 C too (`signoff sim signoff/meelo.toml loop --corner ff --at temp=85`, commit
+004b062: locked 1, vtune_error_pct 8.3, pull-in 20.13 against the model's 22.23 ps, power 9.371 mW).
 The logic rows' figures (24 cases, 0 failures) are also those of the logic bench on commit 7537408, after
 the crossings' changes to the RTL.
 
@@ -191,9 +196,9 @@ park switches, and the decoupling's and the tank's charge. What changed (docs/fa
 - `lf`: the fast switch's PMOS on a well of its own and both devices small (the 10u/20u pair with its
   well at vdd fed the filter 211 / 166 / 320 pA at 0.35 V); since then replaced by the gear's switch
   of the relock issue (below).
-- `mmd_cmos`: an en input that resets out and modout low: the mmd draws 0.0032 / 0.0034 / 0.0037 uA
-  with en low (32.8 / 15.1 / 75.1 before; divider bench, commit 12e505e), and counts every modulus at
-  2.4 GHz at every corner.
+- `mmd_cmos`: en low resets out and modout low (in the static cells, through the slaves' keepers):
+  the mmd draws 0.0038 / 0.0039 / 0.0046 uA with en low at tt / ss / ff, 0.195 uA at ff, 85 C, 1.26 V
+  (divider bench, commit 004b062), and counts every modulus at 2.4 GHz at every corner.
 
 The oxide bench (`benches/oxide.sp`, `benches/oxide_table.py`; R-12) runs vco, coil, the extracted
 div2 and the LO buffer into its mixer-switch gates in band code 0 at vtune 0.35 V and prints every lv

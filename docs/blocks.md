@@ -47,8 +47,8 @@ gates (CP dummy buffer, force switch) and must not be loaded with more than ~1 u
 | vco.sp | `vco outp outn vtune band0 band1 band2 band3 park ib en vdd vss` | <= 100 | complementary cross-coupled; 4-bit binary cap_cmim bank, NMOS switches; MOS varactor in two slices (4:1), each AC-coupled through cap_cmim, their gates biased at 0.87 and 0.97 vdd from one rppd string that en switches off, their channels on vtune (staggered transitions, a flatter local K, R-1); the coil is connected outside, across outp/outn. Budget grown from 39 (which the block had outgrown: 31 MOS, 12 cap_cmim, 4 rppd) for the second slice and its bias tap. Budget grown from 56 for the park (R-9: tank to vss, the gate-bias nodes parted from their decoupling, a park-enabled copy of vtune on the varactor gates, 22 MOS) and the bank's off nodes at vdd/2 (R-12: a transmission gate and an inverter a bit, the level's rppd pair, its switches and MIM): 75 MOS, 16 cap_cmim, 9 rppd |
 | coil.sp | `coil a b vss` | — | pi model: L, series R for Q = 10 at 3.8 GHz, substrate C at each end |
 | div2.sp | `div2 inp inn ip in qp qn ib en vdd vss` | <= 29 | CML master-slave; clock pairs AC-coupled through cap_cmim with their own gate bias (R-2); Q carries a dummy matched to the delay of the mmd_cml clock load (below). 18 MOS, 3 cap_cmim, 8 rppd |
-| mmd_cml.sp | `mmd_cml ckp ckn p modin modout outp outn ib en vdd vss` | <= 64 | first 2/3 cell: four CML latches, each with its own tail and clock pair (R-2), the swallow AND merged into the Q master; OTA CML-to-CMOS; ckp/ckn CML from div2 I; p, modin CMOS in; modout, outp, outn CMOS out. 56 MOS, 8 rppd |
-| mmd_cmos.sp | `mmd_cmos ck p modin modout out en vdd vss` | <= 30 | CMOS 2/3 cell (two TSPC flip-flops); en low resets it (out, modout low) with no static current. Budget grown from 26 for the reset (4) |
+| mmd_cml.sp | `mmd_cml ckp ckn p modin modout outp outn ib en vdd vss` | <= 64 | first 2/3 cell: four CML latches, each with its own tail and clock pair (R-2), hold pairs of 5 um so the toggle regenerates with fast devices on a warm die, the swallow AND merged into the Q master; OTA CML-to-CMOS; ckp/ckn CML from div2 I; p, modin CMOS in; modout, outp, outn CMOS out. 56 MOS, 8 rppd |
+| mmd_cmos.sp | `mmd_cmos ck p modin modout out en vdd vss` | <= 52 | static CMOS 2/3 cell: two master-slave flip-flops of clocked-CMOS stages with clocked keepers, the AOI21 and NAND2 merged into the masters, a local clock inverter; en low resets it through the slaves' keepers (out, modout low) with no static current. Budget grown from 30 (two dynamic TSPC flip-flops, which lost their state with fast devices on a warm die) for the keepers and the clock inverter: 26 NMOS, 26 PMOS |
 | mmd.sp | `mmd ckp ckn p0 p1 p2 p3 sync fdiv ib en vdd vss` | level | mmd_cml (p0) + 3 x mmd_cmos (p1..p3), modulus 16 + P, P = 8 p3 + 4 p2 + 2 p1 + p0; fdiv retimed |
 | lobuf.sp | `lobuf ip in qp qn en ib loip loin loqp loqn vdd vss` | <= 70 | CML to rail-to-rail; each output drives one mixer-switch gate; gate per output retimed on its own falling edge; outputs clamp low when gated |
 

@@ -32,6 +32,7 @@ What it costs, by the run:
 | loop bench, commit c068ba1, -j 1 (3-4 runs at once) | 40.2 | 38.2 | 39.6 | this session's |
 | loop bench, commit 3693121 | 17.15 | | | the review's |
 | CI 3693121 (all of CI 108.0 core-minutes, 24.7 minutes of wall time) | 20.0 | 19.1 | 20.4 | the review's |
+| loop bench, commit 004b062, -j 1 (5-7 runs at once) | 25.0 | | | this session's |
 
 (CPU-minutes of one core; the review's figures are core-minutes as `.ci/run` counts them.)
 
@@ -42,6 +43,9 @@ Side by side at tt, on one machine:
   message).
 - 3693121 17.15 against 2f7923c 18.0 core-minutes: 0.95 (the review's machine, the shared design
   review's last section).
+- 004b062 (the static CMOS divider cells, 66 MOS more in the deck) 25.0 against 49c0a9c 22.6 (the
+  bench's cpu_min; 1501.7 against 1359.1 s of /usr/bin/time: 1.105), loop bench -j 1, both started
+  together on one machine (issue "The divider miscounts with fast devices when warm").
 
 What binds: TMAX (4.9 ps, `benches/tmax.inc`: trap at 50 steps a cycle of the top band, DR-8) sets
 the step over 99 % of the 40 judged cycles, 205 points a ns at 3.5 Newton iterations a point (scratch
@@ -173,6 +177,14 @@ tt on e31699b's decks that commit 43cfa6e records in its comments:
 - **KLU** (commit 43cfa6e; divider bench side by side with e31699b, its message): 934 against 953 s of
   signoff sim over tt, ss and ff (tt 311 / 318, ss 332 / 337, ff 291 / 298 s: 0.98), all 39 printed
   figures the same. Kept.
+
+- **Static CMOS cells and the supply-temperature row** (issue "The divider miscounts with fast devices
+  when warm"): at tt the bench's deck with 004b062's cells took 216.2 against 165.2 s of ngspice CPU
+  with 49c0a9c's (1.31; the same deck and folder copies, both started together on one machine; mmd_cmos
+  52 devices a cell against 30). The row divider_speed_pvt runs the deck with speeds = 1 (1.94 GHz
+  alone) at four crossings a corner: 107.6 s of CPU at tt, 85 C, 1.26 V (plain ngspice on the run's
+  deck, 004b062), ~21 core-minutes for the twelve. Kept: the row must see every crossing, and 2.4 GHz
+  adds nothing to it.
 
 ## div2_swing bench (`benches/div2_swing.sp`)
 

@@ -736,3 +736,23 @@ cp-fast-high-code). The items below are that pump's failures and fixes, and last
 - **The x16 pump did not come with the filter's R1/4**, so R1/4 with the pump's x4 would keep the
   crossover and move the zero up 4x. Fix for this tree: the gear's leg set for R1/2 (13.95 kohm), the
   gear bandwidth x2; the R1/4 leg (4.33 kohm) waits for the pump (`signoff/pending` cp-fast-high-code).
+
+## The divider with fast devices on a warm die (issue "The divider miscounts with fast devices when warm")
+
+- **The divider miscounted at ff from about 50 C** (row divider_speed_pvt, divider bench with
+  speeds = 1 on commit 49c0a9c: at ff, 85 C, 16 / 15 of 16 moduli wrong at 1.14 / 1.26 V; every other
+  crossing of 1.14 / 1.26 V and -40 / 85 C right). The locked corners pair fast devices with -40 C
+  only, and the bench had not been run fast and warm. Two causes, each enough alone:
+  - mmd_cml's toggle stopped regenerating. With P held at 0 (a scratch copy of the divider deck, ff,
+    85 C, 1.14 V) the X latch's swing settled at 0.17 V, and at 1.26 V it decayed from 0.40 V over
+    ~70 ns and collapsed; at 50 C it held 0.455 V. The hold pairs' gm at 0.1 mA a side against the
+    rppd load (res bcs, warm) is least there. Fix: hold pairs 3 -> 5 um in all four latches (3.5 um
+    gave 0.38 V, 5 um 0.43 V, and 0.40 V at 125 C; wider clock pairs, 3 um, did not help: 0.21 V).
+  - mmd_cmos's TSPC flip-flops are dynamic: their stage-2 and output nodes float for a clock phase
+    (up to ~7 ns in cell 3), and leakage moves them with fast devices on a warm die. With the CML fix
+    alone the bench still miscounted 6 / 10 of 16 moduli at ff, 85 C, 1.14 / 1.26 V. Fix: the static
+    CMOS cell the specification names, two master-slave flip-flops of clocked-CMOS stages with clocked
+    keepers, en's reset through the slaves' keepers (52 devices a cell, 30 before).
+  With both, every modulus counts right at 1.94 GHz at all 12 crossings with tt, ss and ff devices
+  and at 2.4 GHz at the three corners (divider bench, commit 004b062), in 12 mismatch samples at ff
+  85 C and ss -40 C and at ff 125 C (scratch copies of its deck).

@@ -76,3 +76,9 @@ issue that next changes the loop bench or the VCO, each with the review's test.
 | R-17 | The 200 ps step is placed from the model's lock point, 12.3 / 19.4 / 11.0 ps from the transistor loop's (lock_point_error_ps, loop bench, commit c068ba1) | Not built: the step placed from the transistors' own charge balance | open, not yet filed into an issue's work. Test: lock_point_error_ps <= 2 at every corner |
 | R-18 | loop_bandwidth at ss and ff stands on the model's gain: the loop bench's gain product 0.976 / 0.975 (pump_gain_ratio x kvco_ratio, loop bench, commit c068ba1) on 121.4 / 122.1 kHz (budget bench, commit ee0fb1e) gives ~118.5 / ~119.1 kHz at the channel's lock point | Not built: the trim table from the measured ratios, or the filter recentred so that the nine points sit in 126-171 kHz | open, not yet filed into an issue's work. Test: the budget at ss and ff >= 126 kHz |
 | R-19 | The VCO's start-up margin is ~1.9x, not the ~7x its comment states (a start from rest at ss, band 15, vtune 0.35 V: the shared design review's figure, from a run it does not name by commit) | Not built: the comment corrected; a start-from-rest case in the vco bench that prints the margin | open, not yet filed into an issue's work. Test: the margin >= 2.5x at a coil Q of 8, printed at every corner |
+
+## Faults found between reviews
+
+| Fault | Covered by | Status |
+|---|---|---|
+| Divider miscounted at ff from ~50 C: dynamic mmd_cmos, mmd_cml's toggle without regeneration | Row divider_speed_pvt: every modulus at 1.94 GHz at 12 supply-temperature crossings (divider bench, commit 004b062) | covered |
