@@ -65,25 +65,25 @@ Rows of the specification (limits from `signoff/meelo.limits.toml`):
 | band_overlap | >= 30 % | 55.4 | 46.7 | 75.1 | the same runs (with the off nodes at vdd: 44.9 / 42.3 / 60.7, commit 7bf00bf; 120 ns runs at tt settled at 43.4 then: docs/failures.md) |
 | divider_speed | >= 1.94 GHz | 2.4 | 2.4 | 2.4 | divider bench on the extracted div2 (every modulus 16-31 at 1.94 and 2.4 GHz, from div2 on transistors at the contract's least swing), commit 004b062 (static CMOS cells, mmd_cml's 5 um hold pairs) |
 | divider_speed_pvt (this project's row) | >= 1.94 GHz at 1.14 / 1.26 V and -40 / 85 C | 1.94 | 1.94 | 1.94 | divider bench with speeds = 1 (1.94 GHz alone) at the four crossings of each corner's devices, commit 004b062: every modulus right at all 12 |
-| loop_bandwidth | 120-180 kHz | 126.0 | 121.8 | 121.9 | CI 3da49d5, budget bench (the point nearest an edge of the band, of 9; the trim the logic sets, one code a band) |
-| phase_margin | >= 55 deg | 60.7 | 58.9 | 61.8 | CI 3da49d5, budget bench (least of 9 points) |
-| pn_1m728 | <= -92 dBc/Hz | -123.1 | -122.9 | -123.4 | CI 3da49d5, budget bench (estimate) |
-| pn_3m456 | <= -111 dBc/Hz | -130.0 | -129.6 | -130.2 | CI 3da49d5, budget bench (estimate) |
-| pn_5m184 | <= -117 dBc/Hz | -133.7 | -133.3 | -134.0 | CI 3da49d5, budget bench (estimate) |
-| pn_5m184_transmit (stretch) | <= -128 dBc/Hz | -133.7 | -133.3 | -134.0 | CI 3da49d5, budget bench (estimate) |
-| jitter | <= 3.5 ps rms | 1.15 | 1.19 | 0.93 | CI 3da49d5, budget bench (estimate, 10 kHz-10 MHz) |
-| ref_spur | <= -42 dBc (ss) | -163.0 | -163.0 | -162.0 | CI 3da49d5, budget bench (estimate) |
-| lock_typical | locked = 1 (tt) | **1** | | | CI 3da49d5, loop bench (extracted div2) |
-| lock | locked = 1 | 1 | 1 | 1 | CI 3da49d5, loop bench |
-| vtune_follows_model | <= 20 % | 8.2 | 10.8 | 9.6 | CI 3da49d5, loop bench |
-| power | <= 18 mW (tt) | 6.16 | | | CI 3da49d5, loop bench (whole transistor synthesizer in lock, LO buffer and mixer-switch gates included; the logic runs as RTL) |
-| logic_failures | 0 | 0 | | | CI 3da49d5, logic bench (24 cocotb cases, must-fail controls among them) |
-| logic_cases | >= 8 | 24 | | | CI 3da49d5, logic bench |
-| flow_setup | >= 0 ns (slow and fast Liberty) | 1.120 | | | CI 3da49d5, flow bench (worst of the slow corner's 1.120 and the fast corner's 1.942 ns, on the routed layout's extracted parasitics; 0.946 on commit 7537408, before the gear's fast_r and 10-bit count) |
+| loop_bandwidth | 120-180 kHz | 126.0 | 121.8 | 121.9 | CI 60cbec8 (the same in CI 3da49d5), budget bench (the point nearest an edge of the band, of 9; the trim the logic sets, one code a band) |
+| phase_margin | >= 55 deg | 60.7 | 58.9 | 61.8 | CI 60cbec8 (the same in CI 3da49d5), budget bench (least of 9 points) |
+| pn_1m728 | <= -92 dBc/Hz | -123.1 | -122.9 | -123.4 | CI 60cbec8 (the same in CI 3da49d5), budget bench (estimate) |
+| pn_3m456 | <= -111 dBc/Hz | -130.0 | -129.6 | -130.2 | CI 60cbec8 (the same in CI 3da49d5), budget bench (estimate) |
+| pn_5m184 | <= -117 dBc/Hz | -133.7 | -133.3 | -134.0 | CI 60cbec8 (the same in CI 3da49d5), budget bench (estimate) |
+| pn_5m184_transmit (stretch) | <= -128 dBc/Hz | -133.7 | -133.3 | -134.0 | CI 60cbec8 (the same in CI 3da49d5), budget bench (estimate) |
+| jitter | <= 3.5 ps rms | 1.15 | 1.19 | 0.93 | CI 60cbec8 (the same in CI 3da49d5), budget bench (estimate, 10 kHz-10 MHz) |
+| ref_spur | <= -42 dBc (ss) | -163.0 | -163.0 | -162.0 | CI 60cbec8 (the same in CI 3da49d5), budget bench (estimate) |
+| lock_typical | locked = 1 (tt) | **1** | | | CI 60cbec8, loop bench (extracted div2) |
+| lock | locked = 1 | 1 | 1 | 1 | CI 60cbec8, loop bench |
+| vtune_follows_model | <= 20 % | 8.1 | 10.9 | 9.6 | CI 60cbec8, loop bench (8.2 / 10.8 / 9.6 in CI 3da49d5, before the static divider cells) |
+| power | <= 18 mW (tt) | 6.21 | | | CI 60cbec8, loop bench (whole transistor synthesizer in lock, LO buffer and mixer-switch gates included; the logic runs as RTL) |
+| logic_failures | 0 | 0 | | | CI 60cbec8 (the same in CI 3da49d5), logic bench (24 cocotb cases, must-fail controls among them) |
+| logic_cases | >= 8 | 24 | | | CI 60cbec8 (the same in CI 3da49d5), logic bench |
+| flow_setup | >= 0 ns (slow and fast Liberty) | 1.120 | | | CI 60cbec8 (the same in CI 3da49d5), flow bench (worst of the slow corner's 1.120 and the fast corner's 1.942 ns, on the routed layout's extracted parasitics; 0.946 on commit 7537408, before the gear's fast_r and 10-bit count) |
 | flow_hold | >= 0 ns | 0.096 | | | the same run (fast corner 0.096, slow 0.160 ns) |
 | flow_drc | 0 markers | 0 | | | the same run (the kit's KLayout deck, main and extra rules; density left to the chip's fill) |
 | flow_lvs | 0 mismatches | 0 | | | the same run (the kit's KLayout LVS, deep mode, GDS against the flow's netlist) |
-| iq_phase | <= 2 deg (ss, each of 30 mismatch samples) | | 1.260 | | CI 3da49d5 and 3b38cb4, iq bench (worst of 30 samples, sample 8; the extracted div2, stripes merged, from the transistor VCO into its loop loads; 0.743 in CI 83fceef, before the bank's off nodes moved to vdd/2) |
+| iq_phase | <= 2 deg (ss, each of 30 mismatch samples) | | 1.360 | | CI 60cbec8, iq bench (worst of 30 samples, sample 8; 1.260 in CI 3da49d5, before the static divider cells; the extracted div2, stripes merged, from the transistor VCO into its loop loads; 0.743 in CI 83fceef, before the bank's off nodes moved to vdd/2) |
 
 Rows not met or not built yet (relock, standby_power, no_runt) stand in `signoff/pending` with their reasons.
 The divider's row divider_speed_pvt holds the mmd at the supply's and temperature's ends, which the
@@ -93,10 +93,10 @@ at ff, 1.26 V, 85 C too (`signoff sim signoff/meelo.toml loop --corner ff --at t
 The logic rows' figures (24 cases, 0 failures) are also those of the logic bench on commit 7537408, after
 the crossings' changes to the RTL.
 
-The loop locks at every corner on the extracted div2 (CI 3da49d5, loop bench): no slip, P's timing
-right, and the pull-in of the 200 ps step within the trajectory row's 20 % of the model's: 15.25
-against 16.38 ps (6.9 %) at tt, 12.79 against 14.76 (13.4 %) at ss, 15.84 against 18.70 (15.3 %) at ff
-(CI 3b38cb4, before the PFD's missing-edge hold: 5.0 / 11.4 / 15.3 %; commit ee0fb1e before the park:
+The loop locks at every corner on the extracted div2 (CI 60cbec8, loop bench): no slip, P's timing
+right, and the pull-in of the 200 ps step within the trajectory row's 20 % of the model's: 15.09
+against 16.38 ps (7.9 %) at tt, 12.70 against 14.75 (13.9 %) at ss, 15.37 against 18.69 (17.7 %) at ff
+(CI 3da49d5, before the static divider cells: 6.9 / 13.4 / 15.3 %; CI 3b38cb4, before the PFD's missing-edge hold: 5.0 / 11.4 / 15.3 %; commit ee0fb1e before the park:
 12.5 / 1.0 / 16.8 %). The
 model takes the PFD + pump's measured charge a cycle against the offset, and the step is placed from
 the pump's own static offset (docs/failures.md: the model's pump). The margin is thin at tt and ff
