@@ -339,7 +339,7 @@ def test_a_low_secant_is_checked_before_the_band_is_left():
 
 def test_cmos_cell_presets_give_each_mmd_cmos_cell_a_state():
     """Every mmd_cmos cell of the mmd gets its divided clock low and its mb node high, named as in the
-    loop deck (the operating point then needs no gmin stepping)."""
+    loop deck (a named start for the operating point)."""
     blocks = Path(__file__).resolve().parent.parent / "blocks"
     text = "\n".join((blocks / f"{b}.sp").read_text() for b in ("mmd_cml", "mmd_cmos", "mmd", "pll"))
     ic = loop.cmos_cell_presets(text, 1.2)

@@ -744,7 +744,7 @@ cp-fast-high-code). The items below are that pump's failures and fixes, and last
   crossing of 1.14 / 1.26 V and -40 / 85 C right). The locked corners pair fast devices with -40 C
   only, and the bench had not been run fast and warm. Two causes, each enough alone:
   - mmd_cml's toggle stopped regenerating. With P held at 0 (a scratch copy of the divider deck, ff,
-    85 C, 1.14 V) the X latch's swing settled at 0.17 V, and at 1.26 V it decayed from 0.40 V over
+    85 C, 1.14 V; these swings are recorded in commit 004b062's message) the X latch's swing settled at 0.17 V, and at 1.26 V it decayed from 0.40 V over
     ~70 ns and collapsed; at 50 C it held 0.455 V. The hold pairs' gm at 0.1 mA a side against the
     rppd load (res bcs, warm) is least there. Fix: hold pairs 3 -> 5 um in all four latches (3.5 um
     gave 0.38 V, 5 um 0.43 V, and 0.40 V at 125 C; wider clock pairs, 3 um, did not help: 0.21 V).
