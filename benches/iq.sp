@@ -17,6 +17,13 @@ MEELO iq bench: I/Q phase error of the extracted div2, driven by the transistor 
 *   not crossing as often as I) or whose LO lies outside 1.87-1.94 GHz prints iq_error_deg = 90, a failed figure.
 *   Also printed: f_lo_ghz over the window (0 where div2 does not divide), and from tst to the end
 *   vco_amp_mv (half the pk-pk of tp) and swing_vpp (the least pk-pk of ip, in, qp and qn).
+* The LO buffer's outputs, as the mixer-switch gates get them (rows iq_lobuf and lobuf_gates_iq), over
+*   3 whole LO periods from the first rising zero crossing of vi after tlo = 3 ns (the buffer's AC
+*   couplings settle within ~3 ns of the start; a window from 2 ns reads up to ~0.15 deg off):
+*   lobuf_iq_error_deg / lobuf_iq_signed_deg, the same figure for loip - loin against loqp - loqn;
+*   lobuf_gates_switched, the outputs that go under 0.2 vdd and over 0.8 vdd in the window (of 4);
+*   lobuf_duty_min_pct / lobuf_duty_max_pct, the outputs' least and largest share over vdd / 2. A run
+*   whose div2 does not divide prints 90 deg, 0 gates and 0 / 100 %.
 * Checks of the short run (ss; scratch copies of this deck as signoff ran it, samples of one 30 run):
 *   step: TMAX 4.9 ps (benches/tmax.inc, ~54 steps a VCO period) against 1.3 ps (200 steps), samples
 *   1 / 2 / 3 / 13: +0.1919 / +0.0235 / +0.4070 / -1.1214 against +0.1903 / +0.0223 / +0.4039 /
@@ -69,7 +76,7 @@ ik tp tn pulse(0 1.5m 10p 10p 10p 200p)
 * the mmd's CMOS cells: these presets name one of their latches' two DC states for the operating point
 * (with the dynamic cells they replaced, 4 s instead of 19 s of gmin and source stepping)
 .ic v(xmmd.o1)=0 v(xmmd.o2)=0 v(xmmd.o3)=0 v(xmmd.x1.mb)={vdd} v(xmmd.x2.mb)={vdd} v(xmmd.x3.mb)={vdd}
-.tran 2p 4.2n 0 {tmax}
+.tran 2p 5.2n 0 {tmax}
 * KLU: a little less CPU than Sparse 1.3; the figures move only by another pivot order's roundoff,
 * iq_error_deg by at most 2.3e-5 deg, far under the step check's 0.004 deg (commit 43cfa6e: docs/cost.md)
 .options klu
@@ -78,7 +85,7 @@ ik tp tn pulse(0 1.5m 10p 10p 10p 200p)
 set noaskquit
 let tst = 2e-9
 let nper = 3
-save tp tn ip in qp qn
+save vdd tp tn ip in qp qn loip loin loqp loqn
 run
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
@@ -152,11 +159,63 @@ if ok > 0.5
   let e = ph(xi/xq)*180/pi - 90
   let err = abs(e)
 end
+* the LO buffer's outputs
+let lerr = 90
+let lsg = 90
+let lsw = 0
+let ldmin = 0
+let ldmax = 100
+if ok > 0.5
+  let tlo = 3e-9
+  meas tran c0 when vi=0 rise=1 td=$&tlo > /dev/null
+  meas tran c1 when vi=0 rise=$&n1 td=$&tlo > /dev/null
+  let li = v(loip) - v(loin)
+  let lq = v(loqp) - v(loqn)
+  let cli = integ(li*cos(w*time))
+  let sli = integ(li*sin(w*time))
+  let clq = integ(lq*cos(w*time))
+  let slq = integ(lq*sin(w*time))
+  meas tran cli0 find cli at=$&c0 > /dev/null
+  meas tran cli1 find cli at=$&c1 > /dev/null
+  meas tran sli0 find sli at=$&c0 > /dev/null
+  meas tran sli1 find sli at=$&c1 > /dev/null
+  meas tran clq0 find clq at=$&c0 > /dev/null
+  meas tran clq1 find clq at=$&c1 > /dev/null
+  meas tran slq0 find slq at=$&c0 > /dev/null
+  meas tran slq1 find slq at=$&c1 > /dev/null
+  let xli = (cli1 - cli0) - j(sli1 - sli0)
+  let xlq = (clq1 - clq0) - j(slq1 - slq0)
+  let lsg = ph(xli/xlq)*180/pi - 90
+  let lerr = abs(lsg)
+  let vdd0 = v(vdd)[0]
+  let ldmin = 100
+  let ldmax = 0
+  foreach o loip loin loqp loqn
+    let h = v($o) gt 0.5*vdd0
+    meas tran m_du avg h from=$&c0 to=$&c1 > /dev/null
+    meas tran m_mx max v($o) from=$&c0 to=$&c1 > /dev/null
+    meas tran m_mn min v($o) from=$&c0 to=$&c1 > /dev/null
+    if 100*m_du < ldmin
+      let ldmin = 100*m_du
+    end
+    if 100*m_du > ldmax
+      let ldmax = 100*m_du
+    end
+    if (m_mx > 0.8*vdd0) & (m_mn < 0.2*vdd0)
+      let lsw = lsw + 1
+    end
+  end
+end
 let flg = flo/1e9
 echo "iq_error_deg = $&err"
 echo "iq_signed_deg = $&e"
 echo "f_lo_ghz = $&flg"
 echo "vco_amp_mv = $&amp"
 echo "swing_vpp = $&sw"
+echo "lobuf_iq_error_deg = $&lerr"
+echo "lobuf_iq_signed_deg = $&lsg"
+echo "lobuf_gates_switched = $&lsw"
+echo "lobuf_duty_min_pct = $&ldmin"
+echo "lobuf_duty_max_pct = $&ldmax"
 .endc
 .end

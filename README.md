@@ -329,6 +329,12 @@ mismatch, so the samples are another draw):
 | vco_amp_mv (tank, peak a side) | 487.6 / 487.7 | 494.3 / 494.1 | 491.4 / 491.4 | 1.5 / 1.5 |
 | swing_vpp (div2's least pk-pk a side) | 0.489 / 0.475 | 0.548 / 0.532 | 0.517 / 0.506 | 0.016 / 0.014 |
 
+The same 30 samples read at the LO buffer's outputs into the mixer-switch gates (rows iq_lobuf and
+lobuf_gates_iq, this project's own) miss at ss: the I/Q row holds at div2's outputs and fails at the
+LO buffer's outputs, 26 of 30 samples over 2 deg (worst 11.99 deg), and 19 samples leave a gate that
+the LO never drives rail to rail; the LO buffer alone at ss over 30 mismatch samples (rows lobuf_duty
+and lobuf_swing) leaves outputs stuck or far from 50 % in every sample (`signoff/pending`).
+
 A 17 ns window reads 0.06-0.13 deg more negative than the 2 ns one (samples 1, 2, 3, 13, 24; sample
 13 -1.196 deg), and TMAX 1.3 ps agrees with 4.9 ps within 0.004 deg (benches/iq.sp). ~15 s of one core
 a sample on 2a58705 (7.7 core-minutes for the 30; 5.5 in CI on 83fceef). A scratch copy with div2's
