@@ -50,7 +50,7 @@ gates (CP dummy buffer, force switch) and must not be loaded with more than ~1 u
 | mmd_cml.sp | `mmd_cml ckp ckn p modin modout outp outn ib en vdd vss` | <= 64 | first 2/3 cell: four CML latches, each with its own tail and clock pair (R-2), hold pairs of 5 um so the toggle regenerates with fast devices on a warm die, the swallow AND merged into the Q master; OTA CML-to-CMOS; ckp/ckn CML from div2 I; p, modin CMOS in; modout, outp, outn CMOS out. 56 MOS, 8 rppd |
 | mmd_cmos.sp | `mmd_cmos ck p modin modout out en vdd vss` | <= 52 | static CMOS 2/3 cell: two master-slave flip-flops of clocked-CMOS stages with clocked keepers, the AOI21 and NAND2 merged into the masters, a local clock inverter; en low resets it through the slaves' keepers (out, modout low) with no static current. Budget grown from 30 (two dynamic TSPC flip-flops, which lost their state with fast devices on a warm die) for the keepers and the clock inverter: 26 NMOS, 26 PMOS |
 | mmd.sp | `mmd ckp ckn p0 p1 p2 p3 sync fdiv ib en vdd vss` | level | mmd_cml (p0) + 3 x mmd_cmos (p1..p3), modulus 16 + P, P = 8 p3 + 4 p2 + 2 p1 + p0; fdiv retimed |
-| lobuf.sp | `lobuf ip in qp qn en ib loip loin loqp loqn vdd vss` | <= 70 | CML to rail-to-rail; each output drives one mixer-switch gate; gate per output retimed on its own falling edge; outputs clamp low when gated |
+| lobuf.sp | `lobuf ip in qp qn en ib loip loin loqp loqn vdd vss` | <= 82 | CML to rail-to-rail: a CML pre-amplifier for I and for Q (a 3.5 um pair on each pin, rppd loads, 0.4 mA tails from ib), then a phase each: AC coupling, an 8 / 16 um inverter self-biased at its trip point, a 4 / 9 um inverter to the rail phase, the output NOR; each output drives one mixer-switch gate; gate per output retimed on its own falling edge; outputs clamp low when gated; static gates on Q's rail phases copy l1's clock load on I. Budget grown from 70 for the pre-amplifiers (at ss the self-biased inverters fed straight from div2 were too small for full swing, and the pins allow no larger load) and the Q copy of l1's clock load: 39 NMOS, 30 PMOS, 9 rppd, 4 cap_cmim |
 
 The mmd_cml clock load, which div2 copies as its Q dummy: each of `ckp`, `ckn` drives the gates of
 `sg13_lv_nmos` totalling W = 8 um, L = 0.13 um (four 2 um clock-pair devices, switching); div2's static Q dummy is
