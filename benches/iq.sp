@@ -19,7 +19,8 @@ MEELO iq bench: I/Q phase error of the extracted div2, driven by the transistor 
 *   vco_amp_mv (half the pk-pk of tp) and swing_vpp (the least pk-pk of ip, in, qp and qn).
 * The LO buffer's outputs, as the mixer-switch gates get them (rows iq_lobuf and lobuf_gates_iq), over
 *   3 whole LO periods from the first rising zero crossing of vi after tlo = 3 ns (the buffer's AC
-*   couplings settle within ~3 ns of the start; a window from 2 ns reads up to ~0.15 deg off):
+*   couplings settle in ~3 ns: from 3 ns the figure reads within 0.13 deg of a window from 5.5 ns, about
+*   half of it div2's own drift, and from 2 ns up to 0.26 deg off; scratch copies, samples 1 and 2):
 *   lobuf_iq_error_deg / lobuf_iq_signed_deg, the same figure for loip - loin against loqp - loqn;
 *   lobuf_gates_switched, the outputs that go under 0.2 vdd and over 0.8 vdd in the window (of 4);
 *   lobuf_duty_min_pct / lobuf_duty_max_pct, the outputs' least and largest share over vdd / 2. A run
@@ -32,8 +33,11 @@ MEELO iq bench: I/Q phase error of the extracted div2, driven by the transistor 
 *   -0.980 against -0.878 for sample 24: the 2 ns figure reads 0.06-0.13 deg high while div2's mirror
 *   gate (ib, -5 mV) and the VCO's bias settle (~8 ns), so a negative error reads up to ~0.13 deg
 *   small; windows elsewhere in the mmd's cycle (its load on I) differ by up to ~0.06 deg.
-* Cost: ~15 s of one core a sample, the operating point ~4 s of it, the rest 4.2 ns of transient
-*   (iq bench at ss, commit 2a58705: docs/cost.md).
+* Cost: ~15 s of one core a sample on commit 2a58705, the operating point ~4 s of it, the rest 4.2 ns
+*   of transient; the transient now runs to 5.2 ns for the LO buffer's window: 11.3 against 7.5 s a
+*   sample at ss, side by side on one machine (docs/cost.md).
+* Cases that must fail, the LO buffer's rows: on commit 7d395cf's buffer (self-biased 1 / 2 um input
+*   inverters) iq_lobuf missed in 26 of 30 samples and lobuf_gates_iq in 19.
 * A case that must fail: a scratch copy with div2's master cross pair (xm5, xm6, 16 um) 3.2 um (20 %)
 *   wider, planted beside the extracted div2 on its node mh, misses the row in all 30 samples
 *   (2.41-4.15 deg).

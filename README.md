@@ -15,7 +15,14 @@ its benches are plain ngspice decks and Python scripts (`benches/`, `model/`, `t
    logic (rtl/meelo_logic.sv): sequencer · band search · lock detect · ref-loss detect · standby · registers · mash111
 ```
 
-State: issue "The divider miscounts with fast devices when warm" is built: the three CMOS 2/3 cells
+State: issue "At ss with mismatch the LO buffer leaves mixer-switch gates stuck or far from 50 %" is
+built: the LO buffer has a CML pre-amplifier ahead of wider self-biased inverters, so at ss over 30
+mismatch samples every output swings rail to rail within 49.2-51.4 % of a period from the contract's
+least swing at 1.94 GHz (rows lobuf_duty, lobuf_swing), and in the iq bench's 30 samples every
+mixer-switch gate is driven rail to rail (row lobuf_gates_iq). The I/Q row holds at div2's outputs;
+at the LO buffer's outputs it still misses at ss, 5 of 30 samples over 2 deg, worst 2.72 deg
+(`signoff/pending` meelo:spec:iq_lobuf, with the attempts). Before it, issue "The divider miscounts
+with fast devices when warm" is built: the three CMOS 2/3 cells
 are static CMOS and mmd_cml regenerates with fast devices on a warm die, so every modulus 16-31 counts
 right at 1.94 GHz at each crossing of 1.14 / 1.26 V and -40 / 85 C with tt, ss and ff devices (row
 divider_speed_pvt). Before it, issue "A wake that relocks in 12 us", in progress (not closed). Built: the relock bench (`make
@@ -76,7 +83,7 @@ Rows of the specification (limits from `signoff/meelo.limits.toml`):
 | lock_typical | locked = 1 (tt) | **1** | | | CI 60cbec8, loop bench (extracted div2) |
 | lock | locked = 1 | 1 | 1 | 1 | CI 60cbec8, loop bench |
 | vtune_follows_model | <= 20 % | 8.1 | 10.9 | 9.6 | CI 60cbec8, loop bench (8.2 / 10.8 / 9.6 in CI 3da49d5, before the static divider cells) |
-| power | <= 18 mW (tt) | 6.21 | | | CI 60cbec8, loop bench (whole transistor synthesizer in lock, LO buffer and mixer-switch gates included; the logic runs as RTL) |
+| power | <= 18 mW (tt) | 7.75 | | | loop bench, commit 03cb3c9 (whole transistor synthesizer in lock, LO buffer and mixer-switch gates included; the logic runs as RTL; 6.21 in CI 60cbec8, before the LO buffer's pre-amplifiers; at ss 6.25) |
 | logic_failures | 0 | 0 | | | CI 60cbec8 (the same in CI 3da49d5), logic bench (24 cocotb cases, must-fail controls among them) |
 | logic_cases | >= 8 | 24 | | | CI 60cbec8 (the same in CI 3da49d5), logic bench |
 | flow_setup | >= 0 ns (slow and fast Liberty) | 1.120 | | | CI 60cbec8 (the same in CI 3da49d5), flow bench (worst of the slow corner's 1.120 and the fast corner's 1.942 ns, on the routed layout's extracted parasitics; 0.946 on commit 7537408, before the gear's fast_r and 10-bit count) |
@@ -84,8 +91,12 @@ Rows of the specification (limits from `signoff/meelo.limits.toml`):
 | flow_drc | 0 markers | 0 | | | the same run (the kit's KLayout deck, main and extra rules; density left to the chip's fill) |
 | flow_lvs | 0 mismatches | 0 | | | the same run (the kit's KLayout LVS, deep mode, GDS against the flow's netlist) |
 | iq_phase | <= 2 deg (ss, each of 30 mismatch samples) | | 1.360 | | CI 60cbec8, iq bench (worst of 30 samples, sample 8; 1.260 in CI 3da49d5, before the static divider cells; the extracted div2, stripes merged, from the transistor VCO into its loop loads; 0.743 in CI 83fceef, before the bank's off nodes moved to vdd/2) |
+| iq_lobuf (this project's row) | <= 2 deg at the LO buffer's outputs (ss, each of 30 samples) | | **2.72** | | iq bench, ss, 30 samples, commit 03cb3c9: 5 of 30 over 2 deg (sample 9; 26 of 30, worst 11.99, on 7d395cf's buffer); unmet, `signoff/pending` |
+| lobuf_gates_iq (this project's row) | 4 gates driven under 0.2 and over 0.8 vdd (ss, each of 30 samples) | | 4 | | the same runs (as few as 1 in 19 samples on 7d395cf's buffer) |
+| lobuf_duty (this project's row) | \|duty - 50\| <= 5 % (ss, each of 30 samples) | | 1.43 | | lobuf bench, short = 1, ss, 30 samples, commit 03cb3c9 (duty 49.2-51.4 %; 14.8-50 % off on 7d395cf's buffer) |
+| lobuf_swing (this project's row) | 4 outputs under 0.2 and over 0.8 vdd (ss, each of 30 samples) | | 4 | | the same runs (0-3 on 7d395cf's buffer) |
 
-Rows not met or not built yet (relock, standby_power, no_runt) stand in `signoff/pending` with their reasons.
+Rows not met or not built yet (relock, standby_power, no_runt, iq_lobuf) stand in `signoff/pending` with their reasons.
 The divider's row divider_speed_pvt holds the mmd at the supply's and temperature's ends, which the
 locked corners (fast with cold, slow with hot) leave out; on its cells the whole transistor loop locks
 at ff, 1.26 V, 85 C too (`signoff sim signoff/meelo.toml loop --corner ff --at temp=85`, commit
@@ -211,7 +222,7 @@ gate a node from two like rppd, in place of a PMOS to vdd, which took them to 1.
 |---|---|---|---|
 | vco, gate to channel or drain | 1.242 | 1.166 | 1.325 |
 | div2, gate to channel or drain | 1.200 | 1.140 | 1.260 |
-| lobuf, gate to channel or drain | 1.250 | 1.163 | 1.322 |
+| lobuf, gate to channel or drain (oxide bench, commit 03cb3c9, the pre-amplified buffer) | 1.268 | 1.199 | 1.336 |
 | gate to bulk, the varactor's small slice | 1.592 | 1.499 | **1.675** |
 | bank's off switch nodes, lowest-highest | 0.166-1.124 | 0.175-1.038 | 0.149-1.198 |
 
@@ -329,12 +340,6 @@ mismatch, so the samples are another draw):
 | vco_amp_mv (tank, peak a side) | 487.6 / 487.7 | 494.3 / 494.1 | 491.4 / 491.4 | 1.5 / 1.5 |
 | swing_vpp (div2's least pk-pk a side) | 0.489 / 0.475 | 0.548 / 0.532 | 0.517 / 0.506 | 0.016 / 0.014 |
 
-The same 30 samples read at the LO buffer's outputs into the mixer-switch gates (rows iq_lobuf and
-lobuf_gates_iq, this project's own) miss at ss: the I/Q row holds at div2's outputs and fails at the
-LO buffer's outputs, 26 of 30 samples over 2 deg (worst 11.99 deg), and 19 samples leave a gate that
-the LO never drives rail to rail; the LO buffer alone at ss over 30 mismatch samples (rows lobuf_duty
-and lobuf_swing) leaves outputs stuck or far from 50 % in every sample (`signoff/pending`).
-
 A 17 ns window reads 0.06-0.13 deg more negative than the 2 ns one (samples 1, 2, 3, 13, 24; sample
 13 -1.196 deg), and TMAX 1.3 ps agrees with 4.9 ps within 0.004 deg (benches/iq.sp). ~15 s of one core
 a sample on 2a58705 (7.7 core-minutes for the 30; 5.5 in CI on 83fceef). A scratch copy with div2's
@@ -343,6 +348,35 @@ can fail. div2's own budget, I/Q error <= 1 deg at 3 sigma (architecture section
 3 sigma about the mean reaches -1.04 / +1.08 deg in CI's draw and -1.63 deg in the other.
 
 `docs/plots/div2_layout.png` is the drawing (`make layout_plot`).
+
+## The LO buffer
+
+The iq bench reads the same 30 samples at the LO buffer's outputs into the mixer-switch gates too (rows
+iq_lobuf and lobuf_gates_iq, this project's own): over 3 LO periods from 3 ns, Q's fundamental
+against I's for loip - loin and loqp - loqn, and the gates driven under 0.2 vdd and over 0.8 vdd. The
+lobuf bench drives the buffer alone from the contract's least swing (0.2 V peak a side) at 1.94 GHz
+into its four 16 um gates, with en's gating events at five LO phases; short = 1 runs its steady
+window alone, 30 mismatch samples at ss for rows lobuf_duty and lobuf_swing.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| duty, least-largest of 4 (%) | 50.1-50.6 | 50.0-50.2 | 50.5-51.0 | lobuf bench, commit 03cb3c9, no mismatch |
+| the same, 30 samples (%) | | 49.2-51.4 | | lobuf bench, short = 1, commit 03cb3c9 |
+| loip 10-90 % rise / fall (ps) | 65.0 / 34.7 | 85.0 / 45.7 | 48.9 / 28.6 | lobuf bench, commit 03cb3c9 |
+| outputs' own I/Q (deg) | -0.23 | -0.20 | -0.10 | the same runs |
+| the same, 30 samples (deg) | | -2.22..+2.07, sigma 1.03 | | lobuf bench, short = 1, commit 03cb3c9 |
+| power with ib (mW) | 2.57 | 2.02 | 3.37 | lobuf bench, commit 03cb3c9 (the architecture's budget: 3.0 at tt) |
+| pin_load_ratio (a 4 um NMOS gate = 1) | 0.93 | 1.05 | 0.83 | the same runs |
+| shortest pulse, gating included (% of a period) | 50.3 | **20.3** | 50.5 | the same runs: at ss the first loqp pulse after the gates open (`signoff/pending` lobuf-ss-gate-open) |
+| I/Q at the outputs, 30 samples (deg) | | -2.30..+2.72, 5 over 2 | | iq bench, commit 03cb3c9 (div2's outputs in the same samples: 1.34 at most) |
+| outputs' duty in the iq bench, 30 samples (%) | | 46.6-50.8 | | the same runs (3 LO periods) |
+
+On 7d395cf's buffer (self-biased 1 / 2 um inverters fed from the pins through 18 fF) the same benches
+gave, at ss: 26 of 30 samples over 2 deg, worst 11.99, and 19 samples with a gate not driven rail to
+rail (iq bench); outputs 14.8-50 % off 50 % and 0-3 of 4 switched in every sample (lobuf bench, short =
+1); duty 54.5-55.7 % and a shortest pulse of 6.2 % without mismatch. The buffer's own I/Q spread at
+ss, ~1 deg (1 sigma), is what keeps iq_lobuf unmet: a self-biased inverter at its trip point has
+~0.1 V of overdrive at ss, so its delay follows Vt mismatch; five attempts are in `signoff/pending`.
 
 ## Layout: the logic's flow
 
@@ -420,10 +454,10 @@ its reason, which `make test` prints.
   `mmd_cmos`, `lobuf`); `mmd.sp` and `pll.sp` are the levels above. Ports and conventions:
   `docs/blocks.md`.
 - `benches/`: `tuning.sp` (range rows), `loop.sp` (the loop deck's body), `div2_swing.sp` (the drawn
-  div2's row), `iq.sp` (the I/Q row on the extracted div2), `park.sp` and `park_budget.py` (standby at 85 C,
+  div2's row), `iq.sp` (the I/Q row on the extracted div2, and the same samples at the LO buffer's outputs), `park.sp` and `park_budget.py` (standby at 85 C,
   `make park`; the relock bench runs the park deck too), `oxide.sp` and `oxide_table.py` (every device's oxide against the kit's rating),
 `pfd_lost.sp` (the charge a lost reference takes, R-10), `lf_gear.sp` (the filter's gear),
-  block benches (`vco`, `div2`, `divider`, `pfd`, `pfd_wake`, `cp`, `cp_linearity`, `bias`, `lobuf`), `tmax.inc` (the one TMAX, DR-8), `behavioural/` (the stand-ins that closed the
+  block benches (`vco`, `div2`, `divider`, `pfd`, `pfd_wake`, `cp`, `cp_linearity`, `bias`, `lobuf`: it also carries the LO buffer's rows lobuf_duty and lobuf_swing), `tmax.inc` (the one TMAX, DR-8), `behavioural/` (the stand-ins that closed the
   loop first).
 - `rtl/`: `mash111`, `sequencer`, `band_search`, `lock_detect`, `ref_loss`, `standby`, `regs` and the
   top `meelo_logic`. `tb/`: the cocotb bench (`test_logic.py`, `run_logic.py`, its analog stand-in

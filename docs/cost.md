@@ -287,3 +287,17 @@ no ratio to it is given.
   It is a design aid at about one loop bench's cost; it is not in CI.
 - pfd_lost (`benches/pfd_lost.sp`): 3.2 core-minutes in CI on 3da49d5, run by `tests/test_pfd_lost.py`
   (both trees at tt, 40 ns after the last edge).
+
+## LO buffer rows (issue "At ss with mismatch the LO buffer leaves mixer-switch gates stuck or far from 50 %")
+
+Side by side on this session's machine (`/usr/bin/time` on ngspice over the run folders that
+`signoff sim` wrote, three at once, two loop benches running beside them):
+- lobuf bench at ss: 22.7 s of CPU on commit 03cb3c9 (215 LO periods at 1.94 GHz, the pre-amplified
+  buffer) against 17.5 s on caec008 (175 periods at 1.9 GHz): 1.30. Its rows run short = 1 (the
+  steady window alone, 70.5 periods): 7.8 s a sample, ~3.9 core-minutes for the 30 at ss in
+  `make test`.
+- iq bench at ss, one sample: 11.3 s on 03cb3c9's tree (the transient to 5.2 ns for the LO buffer's
+  window, the larger buffer) against 7.5 s on caec008's (4.2 ns): 1.49, ~1.9 core-minutes more for
+  the 30.
+- Together ~5.8 core-minutes more in `make test`; the loop bench at ss on 60cbec8 took 30.8 in CI, so
+  the new rows cost ~0.19 of it, against the quarter that a new bench may cost.

@@ -756,3 +756,41 @@ cp-fast-high-code). The items below are that pump's failures and fixes, and last
   With both, every modulus counts right at 1.94 GHz at all 12 crossings with tt, ss and ff devices
   and at 2.4 GHz at the three corners (divider bench, commit 004b062), in 12 mismatch samples at ff
   85 C and ss -40 C and at ff 125 C (scratch copies of its deck).
+
+## The LO buffer at ss with mismatch (issue "At ss with mismatch the LO buffer leaves mixer-switch gates stuck or far from 50 %")
+
+- **At ss the buffer left mixer-switch gates stuck or far from 50 %** (rows iq_lobuf, lobuf_gates_iq,
+  lobuf_duty, lobuf_swing on commit 7d395cf, the buffer unchanged: iq bench, ss, 30 samples, 26 over
+  2 deg at the outputs, worst 11.99 deg, 19 samples with a gate not driven rail to rail; lobuf bench,
+  short = 1, ss, 30 samples, every sample with an output 14.8-50 % off 50 % and 0-3 of 4 outputs
+  switched). The iq bench had read div2's outputs alone and the lobuf bench had run without mismatch,
+  so neither showed it. Cause: at ss (1.14 V, 85 C) an inverter at its own trip point has ~0.1 V of
+  overdrive; the 1 / 2 um self-biased first inverters, fed from the pins through 18 fF, swung ~0.3 V
+  pk-pk, the second inverters ~0.5-0.6 V, so each output's duty and delay followed the mismatched
+  thresholds of the second inverter and the NOR, and where the mismatch exceeded the swing an output
+  stopped. The pins allow no larger load (div2's contract: about a 4 um NMOS gate). Fix (commit
+  03cb3c9): a CML pre-amplifier for I and for Q (a 3.5 um pair on each pin: pin_load_ratio ~1.05 at
+  ss), 11 x 11 um coupling, first inverters 8 / 16 um self-biased through ~10 kOhm, second inverters
+  4 / 9 um, and static gates on aqn / aqp copying l1's clock load on I (-1.63 deg at ss without them,
+  no mismatch). On its tree: every output within 49.2-51.4 % and rail to rail over the 30 samples
+  (lobuf bench, short = 1), every gate driven rail to rail in the iq bench's 30 samples, power 2.57 mW
+  at tt (lobuf bench).
+- **The I/Q row at the buffer's outputs still misses at ss** (iq bench, ss, 30 samples, commit 03cb3c9:
+  5 of 30 over 2 deg, worst 2.72). The buffer's own I/Q spread from the contract's drive is ~1 deg (1
+  sigma, lobuf bench, short = 1, 30 samples: -2.22..+2.07 deg): its delay follows the first
+  inverters' gm, which Vt mismatch moves at 0.1 V of overdrive, and the handoff to the second
+  inverter's threshold. Attempts on scratch copies (the buffer alone at ss, 1.94 GHz, 1 sigma of the
+  outputs' I/Q): wider inverters 1.49 -> 1.07 deg (60 samples; 1.07 built), wider still 1.11; devices
+  split into separate instances 1.34 against 1.27; cross-coupled inverters between complementary
+  chains 1.23-2.63; a resistor-loaded NMOS gain stage ahead of a self-biased stage that drives the NOR
+  0.81, with rail phases of 0.59 V pk-pk at ss that the gate latches cannot take as clocks, and 1.53
+  with a further inverter to the rail; the second inverter self-biased too 1.21 (`signoff/pending`
+  meelo:spec:iq_lobuf).
+- **The lobuf bench's steady window was not steady for the new chain**: at 30-38 periods after en rose
+  its duty read 53.5 % at ss against 50.0-50.2 % from 62 periods on (scratch copy of the deck): the
+  footer's gate follows rc (~10 ns), and the pre-amplifiers' tails add to the footer's current. Fix:
+  the window at 62-70 periods, the gating events 40 periods later at the same LO phases (commit
+  7d395cf).
+- **A longer feedback resistor left the chain settling for over 6 ns** after a start (50 kOhm with the
+  larger coupling cap: duty 40 / 57 % at 4 ns in the iq chain); ~10 kOhm settles within ~3 ns, which
+  the iq bench's LO buffer window (from 3 ns) takes.

@@ -82,3 +82,4 @@ issue that next changes the loop bench or the VCO, each with the review's test.
 | Fault | Covered by | Status |
 |---|---|---|
 | Divider miscounted at ff from ~50 C: dynamic mmd_cmos, mmd_cml's toggle without regeneration | Row divider_speed_pvt: every modulus at 1.94 GHz at 12 supply-temperature crossings (divider bench, commit 004b062) | covered |
+| LO buffer at ss with mismatch: gates stuck, duty far from 50 % | Rows lobuf_duty, lobuf_swing, lobuf_gates_iq (commit 03cb3c9); iq_lobuf still misses, 5 of 30 | covered; I/Q at the outputs pending |
