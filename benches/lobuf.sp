@@ -96,20 +96,20 @@ end
 let power_mw = 1e3*m_p
 let pin_load_ratio = sqrt(m_ps^2+m_pc^2)/sqrt(m_rs^2+m_rc^2)
 print duty_loip_pct duty_loin_pct duty_loqp_pct duty_loqn_pct rise_ps fall_ps power_mw pin_load_ratio
-* the four outputs in the window: duty extremes, full swing, and the I/Q of their fundamentals
-let dmin = 100
-let dmax = 0
+* the four outputs in the window: duty extremes (of the duties above), full swing, and the I/Q of
+* their fundamentals
+let dmin = duty_loip_pct
+let dmax = duty_loip_pct
+foreach du duty_loin_pct duty_loqp_pct duty_loqn_pct
+  if $du lt dmin
+    let dmin = $du
+  end
+  if $du gt dmax
+    let dmax = $du
+  end
+end
 let nsw = 0
 foreach o loip loin loqp loqn
-  let h = v($o) gt th
-  meas tran m_du avg h from=$&t0 to=$&t1
-  let du = 100*m_du
-  if du lt dmin
-    let dmin = du
-  end
-  if du gt dmax
-    let dmax = du
-  end
   meas tran m_mx max v($o) from=$&t0 to=$&t1
   meas tran m_mn min v($o) from=$&t0 to=$&t1
   if (m_mx gt 0.8*vd) & (m_mn lt 0.2*vd)
