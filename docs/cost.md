@@ -299,5 +299,6 @@ Side by side on this session's machine (`/usr/bin/time` on ngspice over the run 
 - iq bench at ss, one sample: 11.3 s on 03cb3c9's tree (the transient to 5.2 ns for the LO buffer's
   window, the larger buffer) against 7.5 s on caec008's (4.2 ns): 1.49, ~1.9 core-minutes more for
   the 30.
-- Together ~5.8 core-minutes more in `make test`; the loop bench at ss on 60cbec8 took 30.8 in CI, so
-  the new rows cost ~0.19 of it, against the quarter that a new bench may cost.
+- In one CI run, every bench at once (CI on 85e755c, this session's machine): the lobuf bench (its rows'
+  30 short runs at ss) 3.4 core-minutes and the iq bench 3.8, beside the loop bench's 22.6 at ss: the
+  lobuf rows 0.15 of it, against the quarter that a new bench may cost; make test 190.9 in all.
