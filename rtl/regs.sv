@@ -1,5 +1,6 @@
 // regs: MEELO's register block (architecture.md §4). Synchronous to ref; one write port, one
-// combinational read port. 16-bit words, 4-bit address:
+// combinational read port. 16-bit words, 4-bit address. Writes are taken from the third rising
+// edge of ref after meelo_logic's rst_n (the power-on reset) rises; a write before it is lost.
 //
 //   0x0 CTRL    [0] pll_en (run the synthesizer; 0 -> off)  [1] band override enable
 //               [7:4] band override code                                         reset 0
