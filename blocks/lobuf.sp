@@ -27,7 +27,7 @@
 xib ib ib vss vss sg13_lv_nmos w=1u l=0.5u
 * ---- pre-amplifiers: p* in phase with the pin of the same name (the drain of the opposite pin's device)
 * pair 3.5 um: a pin then loads about as the 4 um NMOS gate that div2's contract allows
-* (pin_load_ratio ~1.05 at ss, benches/lobuf.sp; 4 um read ~1.2, 8 um 2.1)
+* (pin_load_ratio ~1.05 at ss, benches/lobuf.sp; a 4 um pair would read ~1.2, 8 um 2.1)
 xpaip pip in  csi vss sg13_lv_nmos w=3.5u l=0.13u ng=2
 xpain pin ip  csi vss sg13_lv_nmos w=3.5u l=0.13u ng=2
 xpaqp pqp qn  csq vss sg13_lv_nmos w=3.5u l=0.13u ng=2
@@ -51,13 +51,13 @@ xcin pin xin cap_cmim w=11u l=11u
 xcqp pqp xqp cap_cmim w=11u l=11u
 xcqn pqn xqn cap_cmim w=11u l=11u
 * ~10 kOhm feedback: input at the trip point (no DC current); with the coupling cap the chain settles
-* within ~3 ns of a start (50 kOhm took over 6 ns), and the high-pass corner stays under 1 GHz
+* within ~3 ns of a start (50 kOhm would take over 6 ns), and the high-pass corner stays under 1 GHz
 xrip xip yip vss rppd w=0.5u l=20u
 xrin xin yin vss rppd w=0.5u l=20u
 xrqp xqp yqp vss rppd w=0.5u l=20u
 xrqn xqn yqn vss rppd w=0.5u l=20u
 * first inverter 8 / 16 um: at ss its trip point leaves ~0.1 V of overdrive; this width gives y
-* ~0.9 V pk-pk at ss against the second inverter's and the resistor's load (1 / 2 um gave 0.3 V), and
+* ~0.9 V pk-pk at ss against the second inverter's and the resistor's load (1 / 2 um would give 0.3 V), and
 * its area keeps the Vt spread that sets its delay small (4 / 8 um with a 2 / 4.5 um second inverter:
 * I/Q 1.49 deg against 1.07 deg, 1 sigma of 60 samples at ss); source on the footed rail vs1
 xp1ip yip xip vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4

@@ -17,10 +17,10 @@ its benches are plain ngspice decks and Python scripts (`benches/`, `model/`, `t
 
 State: issue "At ss with mismatch the LO buffer leaves mixer-switch gates stuck or far from 50 %" is
 built: the LO buffer has a CML pre-amplifier ahead of wider self-biased inverters, so at ss over 30
-mismatch samples every output swings rail to rail within 49.2-51.4 % of a period from the contract's
-least swing at 1.94 GHz (rows lobuf_duty, lobuf_swing), and in the iq bench's 30 samples every
-mixer-switch gate is driven rail to rail (row lobuf_gates_iq). The I/Q row holds at div2's outputs;
-at the LO buffer's outputs it still misses at ss, 5 of 30 samples over 2 deg, worst 2.72 deg
+mismatch samples every output swings under 0.2 vdd and over 0.8 vdd within 49.2-51.4 % of a period
+from the contract's least swing at 1.94 GHz (rows lobuf_duty, lobuf_swing), and in the iq bench's 30
+samples every mixer-switch gate is driven under 0.2 vdd and over 0.8 vdd (row lobuf_gates_iq). The
+I/Q row holds at div2's outputs; at the LO buffer's outputs it still misses at ss, 5 of 30 samples over 2 deg, worst 2.72 deg
 (`signoff/pending` meelo:spec:iq_lobuf, with the attempts). Before it, issue "The divider miscounts
 with fast devices when warm" is built: the three CMOS 2/3 cells
 are static CMOS and mmd_cml regenerates with fast devices on a warm die, so every modulus 16-31 counts

@@ -772,8 +772,8 @@ cp-fast-high-code). The items below are that pump's failures and fixes, and last
   03cb3c9): a CML pre-amplifier for I and for Q (a 3.5 um pair on each pin: pin_load_ratio ~1.05 at
   ss), 11 x 11 um coupling, first inverters 8 / 16 um self-biased through ~10 kOhm, second inverters
   4 / 9 um, and static gates on aqn / aqp copying l1's clock load on I (-1.63 deg at ss without them,
-  no mismatch). On its tree: every output within 49.2-51.4 % and rail to rail over the 30 samples
-  (lobuf bench, short = 1), every gate driven rail to rail in the iq bench's 30 samples, power 2.57 mW
+  no mismatch). On its tree: every output within 49.2-51.4 % and under 0.2 vdd and over 0.8 vdd over the 30
+  samples (lobuf bench, short = 1), every gate driven so in the iq bench's 30 samples, power 2.57 mW
   at tt (lobuf bench).
 - **The I/Q row at the buffer's outputs still misses at ss** (iq bench, ss, 30 samples, commit 03cb3c9:
   5 of 30 over 2 deg, worst 2.72). The buffer's own I/Q spread from the contract's drive is ~1 deg (1
